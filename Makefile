@@ -1,0 +1,45 @@
+# Kimsett build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kimsett.toml
+CORNER ?= tt
+
+.PHONY: all deps cosim test check signoff loop ring ring_startup band_hop plots clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+deps: build/.deps
+
+build/.deps: .ci/deps
+	bash .ci/deps
+	mkdir -p build && touch $@
+
+test: deps cosim
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) rtl-test
+
+# every configuration in signoff/, whole; OPEN is accepted, FAIL and ERROR are not
+signoff: deps cosim
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
+	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+loop: deps cosim
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+ring ring_startup band_hop: deps cosim
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+plots: deps cosim
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was simulated, and reviewed again later by reading the plan and the specification. Each finding below is a failing case worked by hand, with the fix that went into the design and the run or test that covers it now. "Not built yet" means that the part that would show the case does not exist yet, and the case stands on the pending list under that part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A loop designed for a 10 MHz crossover has a closed-loop bandwidth of 16.3 MHz at tt and up to 21.9 MHz over the passive spread, so the upper bandwidth limit fails everywhere.
+     - high
+     - The loop is designed for a 10 MHz closed-loop bandwidth (6.9 MHz crossover): R 7 kΩ, C1 9 pF, C2 0.23 pF and Icp·Kvco/N of 6.0 kA·Hz/V, with the loop-gain error held to ±15 %.
+     - Not built yet (model rows bandwidth_low, bandwidth_high and phase_margin).
+   * - 2
+     - A slew limiter on a unit's switch gate moves the current only while the gate crosses about 0.1 V of its swing, so a hop ramps in under 1 µs and the hop phase error reaches 76 to 270 ps.
+     - high
+     - The hop ramps the unit's current, with a 10–90 % time of at least 3 µs and a peak slope within 1.3 times that of a linear 4 µs ramp.
+     - band_hop bench on the band bias (make band_hop, results in the README). The model row ramp_phase_error is not built yet.
+   * - 3
+     - A J_ref that follows the beta multiplier makes the fine range per band step shrink when hot, leaving gaps between bands and hops that alternate.
+     - high
+     - J_ref is forced from a vdd ladder tap across a resistor matched to R_vi, so the fine range per step is a ratio of resistors and taps.
+     - ring bench rows band_overlap and band_step at both temperature ends of every corner. Crossing runs are not built yet.
+   * - 4
+     - The search decides on an unsettled vint at ss, stops on a wrong band and never locks.
+     - high
+     - Each trial band precharges vctrl and vint to mid-window, decides against an inner window W/8 inside each edge, and a closing stage waits 4·R·C1 before any ±1 step.
+     - The precharge switch and the inner window are in the loop filter and the window comparator. The closing stage runs in the loop bench. The successive-approximation search and the logic bench sweep are not built yet.
+   * - 5
+     - A loop bench that presets the band nearest below 3.2 GHz often locks without a hop, and a slewed hop in a transistor run would cost about 68 CPU-minutes a corner.
+     - medium
+     - The loop bench presets the highest band that misses 3.2 GHz at the top of the window by a quarter step, so the closing stage must make an unslewed hop. Slewed hops are judged on the band bias and in the model.
+     - loop bench rows band_hop_in_loop, lock_typical and lock_corners. The run's CPU time is in the loop bench log.
+   * - 6
+     - The J node carries the fine current and cannot be filtered, and its diode noise mirrored into the ring gives 4.8 to 5.5 ps of jitter, above the 4 ps limit.
+     - high
+     - Each unit has two mirror devices switched together, one on the filtered J_ref gate and one on the fast fine gate.
+     - dac_unit. The noise budget that names each source is not built yet.
+   * - 7
+     - Window codes that moved each edge inward narrowed the window below the vint step of a hop, so a hop near the upper edge bounced back every 5.1 µs.
+     - medium
+     - The window code moves the centre only. The width is a fixed fraction of vdd.
+     - window_comparator. The logic bench case at the extreme window codes is not built yet.
+   * - 8
+     - Transistor loop runs at three corners plus the doubled-load reruns add up to 150 CPU-minutes or more, so CI cannot stay near 30 minutes.
+     - medium
+     - Doubled-load reruns and crossing runs are make targets with recorded results. CI runs each bench once a corner.
+     - CI wall time in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An even loop of eight inverters has a static state with alternating levels. Weak cross-coupling may hold it after enable, so the ring never starts.
+     - high
+     - PENDING
+     - PENDING
+   * - 2
+     - The search decides its first trial before the heavily filtered J_ref has settled, so it keeps a wrong bit and ends two or more bands off.
+     - high
+     - PENDING
+     - PENDING
+   * - 3
+     - A lasting frequency error of about 1 % gives 63 or 64 counts in every window and never raises loss of lock.
+     - medium
+     - PENDING
+     - PENDING
+   * - 4
+     - After the reference stops, every status bit in the reference domain freezes and STATUS keeps reporting lock.
+     - medium
+     - The reference monitor in the pclk domain clears locked and search_done and sets the sticky loss_of_lock when the reference is missing.
+     - Not built yet (register block and the logic bench's missing-reference case, started from lock).
+   * - 5
+     - In lock the feedback edges coincide with the reference edges that close each count window, so jitter makes windows read 63, 64 or 65 and lock is declared late.
+     - medium
+     - PENDING
+     - PENDING
