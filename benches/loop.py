@@ -58,7 +58,7 @@ def loop_deck(run, code, delay, stop):
     phases = " ".join(f"ph{k}" for k in range(8))
     preset = [(code >> bit) & 1 for bit in range(5)]
     lines = decks.preamble(f"kimsett loop, {run['name']} at {run['temp']:g} C, preset band {code}", run,
-                           ["pfd", "band_bias", "window_comparator", "divider", "kimsett"])
+                           ["pfd", "charge_pump", "band_bias", "window_comparator", "divider", "kimsett"])
     lines += [decks.band_logic()]
     period = 1 / REFERENCE_HZ
     lines += [f"vreference refsource 0 pulse(0 {vdd} {delay:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
@@ -75,7 +75,7 @@ def loop_deck(run, code, delay, stop):
     lines += [decks.logic_instance(bits)]
     lines += decks.wires(["ref", "refclk", "fb", "comp_hi", "comp_lo", "slew_bypass", "precharge", "inner"]
                          + [f"th{k}" for k in range(decks.UNITS)])
-    lines += [f".ic v(xpll.vctrl)={vdd / 2} v(xpll.vint)={vdd / 2}",
+    lines += [f".ic v(xpll.vctrl)={vdd / 2} v(xpll.vint)={vdd / 2} v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0",
               f".tran 1p {stop:.4e} 0 5p",
               ".control",
               "set wr_singlescale", "set wr_vecnames",

@@ -1,0 +1,88 @@
+ring start-up from the latched state, en released at 1 ns
+.param wire_cap=0.15f
+
+* supply
+vsupply vdd 0 {vdd}
+
+* band current stand-in
+* A 23:1 pmos mirror from a 100 uA reference gives about 2 mA into vring at tt.
+ireference bias 0 100u
+Nsource_ref bias bias vdd vdd pmos_lvt l=42n nfin=8
+Nsource_out vring bias vdd vdd pmos_lvt l=42n nfin=184
+
+* enable edge
+* The 20 ps source edge drives the enable inverter through 100 ohm, so en rises at 1 ns.
+vdrive drive_src 0 pulse({vdd} 0 1n 20p 20p 10n 20n)
+rdrive drive_src drive 100
+Nen_n en drive 0 0 nmos_rvt l=21n nfin=4
+Nen_p en drive vdd vdd pmos_rvt l=21n nfin=4
+
+* ring and output buffers
+xring vring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+xbuffer0 ph0 out0 aux0 vdd 0 output_buffer
+xbuffer1 ph1 out1 aux1 vdd 0 output_buffer
+xbuffer2 ph2 out2 aux2 vdd 0 output_buffer
+xbuffer3 ph3 out3 aux3 vdd 0 output_buffer
+xbuffer4 ph4 out4 aux4 vdd 0 output_buffer
+xbuffer5 ph5 out5 aux5 vdd 0 output_buffer
+xbuffer6 ph6 out6 aux6 vdd 0 output_buffer
+xbuffer7 ph7 out7 aux7 vdd 0 output_buffer
+
+* divider clock gate on aux0
+Nclock_p clock_gate aux0 vdd vdd pmos_rvt l=21n nfin=3
+Nclock_n clock_gate aux0 clock_stack 0 nmos_rvt l=21n nfin=4
+Nclock_en clock_stack vdd 0 0 nmos_rvt l=21n nfin=4
+
+* loads
+cout0 out0 0 10f
+cout1 out1 0 10f
+cout2 out2 0 10f
+cout3 out3 0 10f
+cout4 out4 0 10f
+cout5 out5 0 10f
+cout6 out6 0 10f
+cout7 out7 0 10f
+
+* wire load
+cw_bias bias 0 {wire_cap}
+cw_vring vring 0 {wire_cap}
+cw_drive drive 0 {wire_cap}
+cw_en en 0 {wire_cap}
+cw_ph0 ph0 0 {wire_cap}
+cw_ph1 ph1 0 {wire_cap}
+cw_ph2 ph2 0 {wire_cap}
+cw_ph3 ph3 0 {wire_cap}
+cw_ph4 ph4 0 {wire_cap}
+cw_ph5 ph5 0 {wire_cap}
+cw_ph6 ph6 0 {wire_cap}
+cw_ph7 ph7 0 {wire_cap}
+cw_out0 out0 0 {wire_cap}
+cw_out1 out1 0 {wire_cap}
+cw_out2 out2 0 {wire_cap}
+cw_out3 out3 0 {wire_cap}
+cw_out4 out4 0 {wire_cap}
+cw_out5 out5 0 {wire_cap}
+cw_out6 out6 0 {wire_cap}
+cw_out7 out7 0 {wire_cap}
+cw_aux0 aux0 0 {wire_cap}
+cw_aux1 aux1 0 {wire_cap}
+cw_aux2 aux2 0 {wire_cap}
+cw_aux3 aux3 0 {wire_cap}
+cw_aux4 aux4 0 {wire_cap}
+cw_aux5 aux5 0 {wire_cap}
+cw_aux6 aux6 0 {wire_cap}
+cw_aux7 aux7 0 {wire_cap}
+cw_clock_gate clock_gate 0 {wire_cap}
+cw_clock_stack clock_stack 0 {wire_cap}
+
+* latched state: true and complement of each stage equal, stages alternating
+.ic v(ph0)=0.4 v(ph4)=0.4 v(ph5)=0 v(ph1)=0 v(ph2)=0.4 v(ph6)=0.4 v(ph7)=0 v(ph3)=0
+
+.options method=trap
+.tran 1p 6n
+
+* four ring periods after start-up; a ring that stays latched fails the measures
+.meas tran first_rise when v(out0)='vdd/2' rise=1 from=4n
+.meas tran fifth_rise when v(out0)='vdd/2' rise=5 from=4n
+.meas tran startup_f_ghz param='4/(fifth_rise-first_rise)/1e9'
+.end

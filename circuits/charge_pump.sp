@@ -1,0 +1,57 @@
+.subckt charge_pump up upb dn dnb ibias vctrl vdd vss
+
+* bias diode
+* 4 fins at 2.6 uA each, twice the minimum length like every source it feeds
+Nbias ibias ibias vss vss nmos_lvt l=42n nfin=4
+
+* dn source and steering
+* 16 fins give 4 x ibias
+Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=16
+* 4+4-fin gates keep the switch drop near 20 mV anywhere in the window
+Ndn_on_n dn_drain dn vctrl vss nmos_slvt l=21n nfin=4
+Ndn_on_p dn_drain dnb vctrl vdd pmos_slvt l=21n nfin=4
+Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=4
+Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=4
+
+* up source and steering
+* 48 slvt fins keep the source saturated with 0.2 V across it at ss
+Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=48
+Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=4
+Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=4
+Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=4
+Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=4
+
+* replica at quarter scale
+* the always-on gates are a quarter of the steering gates, so the replica sources see the same drain voltage
+Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=4
+Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=1
+Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=1
+Nup_replica up_replica vbp vdd vdd pmos_slvt l=42n nfin=12
+Nup_replica_p up_replica vss replica vdd pmos_slvt l=21n nfin=1
+Nup_replica_n up_replica vdd replica vss nmos_slvt l=21n nfin=1
+* dominant pole of the replica loop
+Creplica replica vss {100f*cap_scale}
+
+* replica loop
+* the pair splits its tail between two pmos diodes, and the diode on vbp sets the up current, so the replica node settles at vctrl and up matches dn across the window
+* 16 slvt fins per side keep the pair working down to vctrl of 0.24 V at ss
+Nloop_tail loop_tail ibias vss vss nmos_lvt l=42n nfin=2
+Nloop_sense loop_dummy replica loop_tail vss nmos_slvt l=42n nfin=16
+Nloop_ref vbp vctrl loop_tail vss nmos_slvt l=42n nfin=16
+* 3 fins carry half the tail at the up source's current density
+Nloop_dummy loop_dummy loop_dummy vdd vdd pmos_slvt l=42n nfin=3
+Nloop_diode vbp vbp vdd vdd pmos_slvt l=42n nfin=3
+
+* idle branch buffer
+Xidle_buffer vctrl idle ibias vdd vss cp_buffer
+
+Cw_dn_drain dn_drain vss {wire_cap}
+Cw_up_drain up_drain vss {wire_cap}
+Cw_idle idle vss {wire_cap}
+Cw_vbp vbp vss {wire_cap}
+Cw_dn_replica dn_replica vss {wire_cap}
+Cw_up_replica up_replica vss {wire_cap}
+Cw_replica replica vss {wire_cap}
+Cw_loop_tail loop_tail vss {wire_cap}
+Cw_loop_dummy loop_dummy vss {wire_cap}
+.ends charge_pump

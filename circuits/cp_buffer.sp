@@ -1,0 +1,31 @@
+.subckt cp_buffer inp out vbn vdd vss
+
+* tail
+* half the pump's bias diode, 5.25 uA
+Ntail tail vbn vss vss nmos_lvt l=42n nfin=2
+
+* input pair
+* 16 fins at 0.16 uA each keep vgs near 0.15 V, so the tail still works at an input of 0.19 V at ss
+Nin_p b inp tail vss nmos_slvt l=42n nfin=16
+Nin_n a out tail vss nmos_slvt l=42n nfin=16
+
+* mirror load
+* slvt loads hold a and b high enough for an input of 0.5 V
+Nload_a a a vdd vdd pmos_slvt l=42n nfin=2
+Nload_b b a vdd vdd pmos_slvt l=42n nfin=2
+
+* output stage
+* the 63 uA sink covers the 42 uA that the idle node must take while only dn is on
+Nout_n out vbn vss vss nmos_lvt l=42n nfin=24
+* 48 fins run at the load's current density, so a and b sit at one voltage and the systematic offset cancels
+Nout_p out b vdd vdd pmos_slvt l=42n nfin=48
+
+* compensation
+Rzero b comp {1.5k*res_scale}
+Ccomp comp out {25f*cap_scale}
+
+Cw_tail tail vss {wire_cap}
+Cw_a a vss {wire_cap}
+Cw_b b vss {wire_cap}
+Cw_comp comp vss {wire_cap}
+.ends cp_buffer

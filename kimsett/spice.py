@@ -1,0 +1,202 @@
+"""Running ngspice and reading what it writes.
+
+ngspice -b can exit with code 0 after an aborted transient or a failed
+.meas, and a failed .meas keeps its old value. Every run is therefore
+judged from its log as well as from its exit code.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = "set num_threads=1\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that did not complete, or output that cannot be read."""
+
+
+# log lines that mean the run is void
+_FAULTS = [
+    re.compile(r"\bError\b"),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"\bERROR\b"),
+    re.compile(r"Timestep too small"),
+    re.compile(r"simulation\(s\) aborted"),
+    re.compile(r"doAnalyses:"),
+    re.compile(r"instance line, ignored"),
+]
+
+# measure results have two or more spaces after "=", print output has one
+_MEASURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)\s*=\s{2,}(?P<value>\S+)(?:\s+\w+=\s*\S+)*\s*$")
+_FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(?P<name>\S+)\s.*\bfailed\b", re.IGNORECASE)
+_TRANSIENT = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
+
+
+def _deck_text(deck):
+    if isinstance(deck, os.PathLike) or "\n" not in deck:
+        path = Path(deck)
+        if not path.is_file():
+            raise SpiceError(f"deck file {path} does not exist")
+        return path.read_text()
+    return deck
+
+
+def _control_lines(text):
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            inside = True
+        elif word.startswith(".endc"):
+            inside = False
+        elif inside:
+            lines.append(word)
+    return lines
+
+
+def _check_control(text):
+    # ngspice -b runs the dot analyses again after the .control block
+    # unless that block quits, so a bench that calls run there and does
+    # not quit pays twice its simulation time.
+    commands = [line.split()[0] for line in _control_lines(text) if line.split()]
+    if "run" in commands and not {"quit", "exit"} & set(commands):
+        raise SpiceError("the .control block calls run but never quit, so ngspice -b "
+                         "would run every analysis a second time; end the block with quit")
+
+
+def check_log(log, transient=False):
+    """Raise SpiceError when the log shows a run that did not complete."""
+    faults = []
+    for line in log.splitlines():
+        if line.startswith("Circuit:"):
+            continue
+        if any(pattern.search(line) for pattern in _FAULTS) or _FAILED.match(line):
+            faults.append(line.strip())
+    if transient and "No. of Data Rows" not in log:
+        faults.append("no transient data rows were written")
+    if faults:
+        shown = "\n  ".join(faults[:12])
+        more = f"\n  ... and {len(faults) - 12} more" if len(faults) > 12 else ""
+        raise SpiceError(f"ngspice run failed:\n  {shown}{more}")
+
+
+def run(deck, folder, name):
+    """Run a deck with ngspice -b in folder and return (log, cpu_seconds).
+
+    deck is the deck text or the path of a deck file. The deck is written to
+    folder/name.sp beside a .spiceinit, and the log to folder/name.log.
+    cpu_seconds is the user plus system time of the ngspice process, taken
+    from the operating system because ngspice's own "Total analysis time"
+    and "Total elapsed time" follow the wall clock on these machines.
+    """
+    text = _deck_text(deck)
+    if not text.strip():
+        raise SpiceError("deck is empty")
+    _check_control(text)
+    if "PDK_ROOT" not in os.environ:
+        raise SpiceError("PDK_ROOT is not set, so .spiceinit cannot load the BSIM-CMG model")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = name[:-3] if name.endswith(".sp") else name
+    deck_path = folder / f"{stem}.sp"
+    log_path = folder / f"{stem}.log"
+    deck_path.write_text(text if text.endswith("\n") else text + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log_file:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=log_file,
+                                       stderr=subprocess.STDOUT, env=environment)
+        except OSError as error:
+            raise SpiceError(f"cannot start ngspice: {error}") from error
+        # wait4 gives this child's own CPU time, even with other runs in flight
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+
+    log = log_path.read_text(errors="replace")
+    cpu_seconds = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with code {process.returncode} "
+                         f"(log in {log_path}):\n{log[-2000:]}")
+    check_log(log, transient=bool(_TRANSIENT.search(text)))
+    return log, cpu_seconds
+
+
+def parse_measures(log, names=()):
+    """Return the .meas results of a log as {name: value}.
+
+    Every failed measure raises, and so does any of names that is missing.
+    A measure that appears more than once keeps its last value.
+    """
+    failed = [match.group("name") for match in map(_FAILED.match, log.splitlines()) if match]
+    if failed:
+        raise SpiceError(f"measure failed: {', '.join(failed)}")
+
+    values = {}
+    for line in log.splitlines():
+        match = _MEASURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group("value"))
+        except ValueError:
+            raise SpiceError(f"measure {match.group('name')} has no number: {line.strip()}")
+        if not math.isfinite(value):
+            raise SpiceError(f"measure {match.group('name')} is not finite: {line.strip()}")
+        values[match.group("name").lower()] = value
+
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise SpiceError(f"measure missing from the log: {', '.join(missing)}")
+    return values
+
+
+def read_wrdata(path, names=()):
+    """Read a wrdata file into {vector name: numpy array}.
+
+    The file must be written with wr_singlescale and wr_vecnames set, so it
+    holds one header line of names and one column for each name. Every
+    vector in names must be present.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"wrdata file {path} does not exist")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise SpiceError(f"wrdata file {path} is empty")
+
+    header = lines[0].split()
+    if len(set(header)) != len(header):
+        raise SpiceError(f"{path}: repeated column names {header}; "
+                         "write it with wr_singlescale set")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise SpiceError(f"{path} line {number}: {len(fields)} values "
+                             f"under {len(header)} names")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise SpiceError(f"{path} line {number} is not numeric: {line.strip()}")
+        if not all(map(math.isfinite, row)):
+            raise SpiceError(f"{path} line {number} is not finite: {line.strip()}")
+        rows.append(row)
+    if not rows:
+        raise SpiceError(f"wrdata file {path} has a header and no data")
+
+    table = np.array(rows)
+    data = {name: table[:, column] for column, name in enumerate(header)}
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise SpiceError(f"{path} lacks {', '.join(missing)} (it has {', '.join(header)})")
+    return data

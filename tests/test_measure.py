@@ -1,0 +1,290 @@
+import math
+
+import numpy as np
+import pytest
+
+from kimsett import measure
+
+F_RING = 2.5e9
+F_REF = 400e6
+PERIOD = 1 / F_REF
+
+
+def uneven_times(t_stop, points, seed=7):
+    generator = np.random.default_rng(seed)
+    inner = np.sort(generator.uniform(0, t_stop, points - 2))
+    return np.concatenate(([0.0], inner, [t_stop]))
+
+
+def square(t, delay, period=PERIOD, edge=20e-12, high=0.7):
+    # trapezoid with linear edges, rising at delay + k*period
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def band_table(ratios=None, half_width=0.04):
+    ratios = np.full(31, 1.045) if ratios is None else np.asarray(ratios)
+    mid = 1.2e9 * np.concatenate(([1.0], np.cumprod(ratios)))
+    return np.column_stack((mid * (1 - half_width), mid, mid * (1 + half_width)))
+
+
+def overlaps_pct(table):
+    return [(table[k][2] - table[k + 1][0]) / (table[k + 1][1] - table[k][1]) * 100
+            for k in range(len(table) - 1)]
+
+
+# crossings
+
+def test_crossings_of_uneven_sine():
+    t = uneven_times(4e-9, 4001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * F_RING * t)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    falls = measure.crossings(t, v, 0.35, "fall")
+    np.testing.assert_allclose(rises, np.arange(1, 10) / F_RING, atol=0.05e-12)
+    np.testing.assert_allclose(falls, (np.arange(10) + 0.5) / F_RING, atol=0.05e-12)
+
+
+def test_crossings_interpolate_linearly():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.2, 1.0, 0.0])
+    assert measure.crossings(t, v, 0.4, "rise") == pytest.approx([1.25])
+    assert measure.crossings(t, v, 0.4, "fall") == pytest.approx([2.6])
+
+
+def test_crossings_none_is_empty():
+    assert measure.crossings([0, 1, 2], [0, 0.1, 0.2], 0.5).size == 0
+
+
+@pytest.mark.parametrize("t, v, edge", [
+    ([], [], "rise"),
+    ([0.0], [0.0], "rise"),
+    ([0, 1, 2], [0, 1], "rise"),
+    ([0, 1, 2], [0, float("nan"), 1], "rise"),
+    ([0, 2, 1], [0, 1, 0], "rise"),
+    ([0, 1, 1], [0, 1, 0], "rise"),
+    ([0, 1, 2], [0, 1, 0], "rising"),
+])
+def test_crossings_reject_bad_input(t, v, edge):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5, edge)
+
+
+# frequency
+
+def test_frequency_of_uneven_sine():
+    t = uneven_times(10e-9, 8001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * F_RING * t + 0.4)
+    assert measure.frequency(t, v, 0.35, 1e-9, 9e-9) == pytest.approx(F_RING, rel=1e-6)
+
+
+def test_frequency_needs_two_crossings():
+    t = uneven_times(10e-9, 8001)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * F_RING * t)
+    with pytest.raises(ValueError, match="rising crossings"):
+        measure.frequency(t, v, 0.35, 1e-9, 1.3e-9)
+    with pytest.raises(ValueError, match="outside"):
+        measure.frequency(t, v, 0.35, 1e-9, 11e-9)
+    with pytest.raises(ValueError, match="before"):
+        measure.frequency(t, v, 0.35, 5e-9, 2e-9)
+
+
+# phase
+
+@pytest.mark.parametrize("lag", [37e-12, -37e-12])
+def test_edge_offsets_sign_follows_lag(lag):
+    t = np.arange(0, 40e-9, 1e-12)
+    ref = square(t, 0.5e-9)
+    fb = square(t, 0.5e-9 + lag)
+    offsets = measure.edge_offsets(t, ref, fb, 0.35, 5e-9)
+    assert offsets.size >= 12
+    np.testing.assert_allclose(offsets, lag, atol=0.01e-12)
+    assert measure.static_phase_error(t, ref, fb, 0.35, 5e-9, 30e-9) == pytest.approx(lag, abs=0.01e-12)
+
+
+def test_edge_offsets_skip_an_unpaired_last_edge():
+    # the record ends between the last ref edge and its fb edge, where the
+    # earlier fb edge would otherwise read as a 1.4 ns lead
+    t = np.arange(0, 8.5e-9, 1e-12)
+    ref = square(t, 0.1e-9)
+    fb = square(t, 0.1e-9 + 1.1e-9)
+    offsets = measure.edge_offsets(t, ref, fb, 0.35, 1e-9)
+    np.testing.assert_allclose(offsets, [1.1e-9, 1.1e-9], atol=0.01e-12)
+
+
+def test_edge_offsets_need_edges():
+    t = np.arange(0, 10e-9, 1e-12)
+    ref = square(t, 0.1e-9)
+    with pytest.raises(ValueError, match="too few"):
+        measure.edge_offsets(t, ref, np.zeros_like(t), 0.35, 1e-9)
+    with pytest.raises(ValueError):
+        measure.edge_offsets(t, ref, ref[:-1], 0.35, 1e-9)
+
+
+# supply
+
+def test_average_power_of_ramp_current():
+    # ngspice gives a delivering source a negative current
+    t = uneven_times(10e-9, 3001)
+    current = -(1e-3 + 2e5 * t)
+    power = measure.average_power(t, current, 0.7, 2.05e-9, 8.3e-9)
+    expected = 0.7 * (1e-3 + 2e5 * (2.05e-9 + 8.3e-9) / 2)
+    assert power == pytest.approx(expected, rel=1e-9)
+    assert measure.average_power(t, -current, 0.7, 2.05e-9, 8.3e-9) == pytest.approx(-expected)
+
+
+def test_average_power_rejects_bad_input():
+    t = uneven_times(10e-9, 301)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(300, -1e-3), 0.7, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(301, -1e-3), float("inf"), 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.average_power(t, np.full(301, -1e-3), 0.7, -1e-9, 9e-9)
+
+
+# reference spur
+
+def spur_dbc(ripple, kvco=1.15e9):
+    return 20 * math.log10(kvco * ripple / (2 * F_REF))
+
+
+@pytest.mark.parametrize("ripple", [1e-3, 2e-3])
+def test_ref_spur_of_known_ripple_with_drift(ripple):
+    t = uneven_times(52.7e-9, 9001, seed=3)
+    drift = 0.3 + 2e6 * t
+    vctrl = drift + ripple * np.sin(2 * np.pi * F_REF * t + 0.3) + 0.4e-3 * np.sin(4 * np.pi * F_REF * t)
+    spur = measure.ref_spur_dbc(t, vctrl, F_REF, 1.15e9, 2.1e-9, 52.6e-9)
+    assert spur == pytest.approx(spur_dbc(ripple), abs=0.05)
+
+
+def test_ref_spur_rejects_short_or_flat_input():
+    t = np.linspace(0, 20e-9, 4001)
+    with pytest.raises(ValueError, match="periods"):
+        measure.ref_spur_dbc(t, 0.35 + 1e-3 * np.sin(2 * np.pi * F_REF * t), F_REF, 1.15e9, 1e-9, 4e-9)
+    with pytest.raises(ValueError, match="no component"):
+        measure.ref_spur_dbc(t, np.full_like(t, 0.35), F_REF, 1.15e9, 1e-9, 19e-9)
+    with pytest.raises(ValueError):
+        measure.ref_spur_dbc(t, np.full_like(t, 0.35), F_REF, -1.15e9, 1e-9, 19e-9)
+
+
+# band control
+
+def test_count_changes():
+    assert measure.count_changes([12, 12, 13, 13, 12, 14]) == 3
+    assert measure.count_changes([5]) == 0
+    with pytest.raises(ValueError):
+        measure.count_changes([])
+    with pytest.raises(ValueError):
+        measure.count_changes([1, 1.5])
+
+
+def test_thermometer_code():
+    bits = [0.69] * 5 + [0.01] * 26
+    assert measure.thermometer_code(bits, 0.35) == 5
+    assert measure.thermometer_code([0.01] * 31, 0.35) == 0
+    with pytest.raises(ValueError, match="thermometer"):
+        measure.thermometer_code([0.69, 0.01, 0.69] + [0.01] * 28, 0.35)
+    with pytest.raises(ValueError):
+        measure.thermometer_code([], 0.35)
+
+
+def test_held_high_and_first_rise():
+    t = np.linspace(0, 10e-9, 1001)
+    locked = np.where(t > 3e-9, 0.7, 0.0)
+    assert measure.first_rise(t, locked, 0.35) == pytest.approx(3e-9, abs=10e-12)
+    assert measure.held_high(t, locked, 0.35, 4e-9)
+    assert not measure.held_high(t, locked, 0.35, 2e-9)
+    dropped = np.where((t > 3e-9) & (t < 9.95e-9), 0.7, 0.0)
+    assert not measure.held_high(t, dropped, 0.35, 4e-9)
+    assert measure.first_rise(t, np.zeros_like(t), 0.35) is None
+    assert measure.first_rise(t, np.full_like(t, 0.7), 0.35) is None
+    with pytest.raises(ValueError):
+        measure.first_rise(t[:1], locked[:1], 0.35)
+    with pytest.raises(ValueError):
+        measure.held_high(t, locked, 0.35, 11e-9)
+
+
+# ring bands
+
+def test_ring_figures_of_even_bands():
+    table = band_table()
+    figures = measure.ring_figures(table)
+    assert figures["f_low_ghz"] == pytest.approx(1.2 * 0.96)
+    assert figures["f_high_ghz"] == pytest.approx(1.2 * 1.045 ** 31 * 1.04)
+    assert figures["step_max_pct"] == pytest.approx(4.5)
+    assert figures["overlap_min_pct"] == pytest.approx((1.04 - 1.045 * 0.96) / 0.045 * 100)
+
+
+@pytest.mark.parametrize("pair", [0, 30])
+def test_ring_figures_find_largest_step(pair):
+    ratios = np.full(31, 1.045)
+    ratios[pair] = 1.07
+    ratios[15] = 1.06
+    figures = measure.ring_figures(band_table(ratios))
+    assert figures["step_max_pct"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("pair", [0, 30])
+def test_ring_figures_find_smallest_overlap(pair):
+    table = band_table()
+    table[pair][2] = table[pair][1] * 1.03
+    table[15][2] = table[15][1] * 1.035
+    expected = overlaps_pct(table)[pair]
+    assert expected == pytest.approx((1.03 - 1.045 * 0.96) / 0.045 * 100)
+    assert measure.ring_figures(table)["overlap_min_pct"] == pytest.approx(expected)
+
+
+def test_ring_figures_keep_negative_steps():
+    ratios = np.full(31, 1.045)
+    ratios[20] = 0.99
+    figures = measure.ring_figures(band_table(ratios))
+    assert figures["overlap_min_pct"] < 0
+    falling = measure.ring_figures(band_table(np.full(31, 1 / 1.045)))
+    assert falling["step_max_pct"] == pytest.approx((1 / 1.045 - 1) * 100)
+
+
+def test_ring_figures_reject_bad_tables():
+    table = band_table()
+    table[7][2] = table[7][1] * 0.99
+    with pytest.raises(ValueError, match=r"bands \[7\]"):
+        measure.ring_figures(table)
+    with pytest.raises(ValueError, match="32 bands"):
+        measure.ring_figures(band_table()[:31])
+    with pytest.raises(ValueError, match="in Hz"):
+        measure.ring_figures(band_table() / 1e9)
+    table = band_table()
+    table[3][1] = float("nan")
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.ring_figures(table)
+    with pytest.raises(ValueError):
+        measure.ring_figures([])
+
+
+# printing
+
+def test_print_figure(capsys):
+    measure.print_figure("f_low_ghz", 2.4567891234, "GHz")
+    measure.print_figure("static_phase_error_ps", -3.25, "ps")
+    measure.print_figure("step_max_pct", 4.5, "%")
+    measure.print_figure("locked", True)
+    assert capsys.readouterr().out.splitlines() == [
+        "f_low_ghz = 2.45679",
+        "static_phase_error_ps = -3.25",
+        "step_max_pct = 4.5",
+        "locked = 1",
+    ]
+
+
+@pytest.mark.parametrize("name, value, unit", [
+    ("power_mw", float("nan"), None),
+    ("power_mw", float("inf"), None),
+    ("power mw", 1.0, None),
+    ("power_mw", 1.0, "uW"),
+    ("power_mw", "abc", None),
+])
+def test_print_figure_rejects(name, value, unit, capsys):
+    with pytest.raises(ValueError):
+        measure.print_figure(name, value, unit)
+    assert capsys.readouterr().out == ""
