@@ -17,11 +17,11 @@ SETTLED = 150e-9
 HELD = 100e-9
 
 
-def frequency(run, code, vctrl):
-    folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}"
-    spice.run(decks.oscillator(run, code, vctrl), folder, "oscillator")
-    wave = spice.read_wrdata(folder / "oscillator.dat")
-    return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, 2.5e-9, 6e-9)
+def frequency(run, code, vctrl, measured={}):
+    """Oscillator frequency at one band and control voltage, measured once within this run."""
+    if (code, vctrl) not in measured:
+        measured[(code, vctrl)] = decks.oscillator_frequency(run, code, vctrl)
+    return measured[(code, vctrl)]
 
 
 def preset_band(run, edges):
@@ -52,7 +52,7 @@ def binary_code(bits, threshold):
     return list(code)
 
 
-def loop_deck(run, code, delay, stop):
+def loop_deck(run, code, delay, stop, start):
     vdd = run["vdd"]
     bits = " ".join(f"th{k}" for k in range(decks.UNITS))
     phases = " ".join(f"ph{k}" for k in range(8))
@@ -75,8 +75,9 @@ def loop_deck(run, code, delay, stop):
     lines += [decks.logic_instance(bits)]
     lines += decks.wires(["ref", "refclk", "fb", "comp_hi", "comp_lo", "slew_bypass", "precharge", "inner"]
                          + [f"th{k}" for k in range(decks.UNITS)])
-    lines += [f".ic v(xpll.vctrl)={vdd / 2} v(xpll.vint)={vdd / 2} v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0",
-              f".tran 1p {stop:.4e} 0 5p",
+    lines += [start,
+              f".ic v(xpll.vctrl)={vdd / 2} v(xpll.vint)={vdd / 2} v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0",
+              f".tran 1p {stop:.4e} 0 5p uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "save v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint) v(locked) v(band0) v(band1) v(band2) v(band3) "
@@ -96,9 +97,12 @@ def main():
     code, step = preset_band(run, edges)
     measure.print_figure("preset_band", code)
 
+    log = decks.bias_operating_point(run, code, edges["mid"], run["folder"] / "bias")
+    start = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"})
+
     # first feedback edge of the free-running start, so the reference can lead it by 100 ps
     probe = run["folder"] / "start"
-    spice.run(loop_deck(run, code, 10e-9, 4e-9), probe, "loop")
+    spice.run(loop_deck(run, code, 10e-9, 4e-9, start), probe, "loop")
     wave = spice.read_wrdata(probe / "loop.dat")
     first = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
     if len(first) < 2:
@@ -107,7 +111,7 @@ def main():
 
     folder = run["folder"] / "loop"
     started = time.process_time()
-    log, cpu_seconds = spice.run(loop_deck(run, code, delay, STOP), folder, "loop")
+    log, cpu_seconds = spice.run(loop_deck(run, code, delay, STOP, start), folder, "loop")
     wave = spice.read_wrdata(folder / "loop.dat")
     t = wave["time"]
     stop = t[-1]

@@ -5,24 +5,24 @@
 Nbias ibias ibias vss vss nmos_lvt l=42n nfin=4
 
 * dn source and steering
-* 16 fins give 4 x ibias
-Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=16
-* 4+4-fin gates keep the switch drop near 20 mV anywhere in the window
-Ndn_on_n dn_drain dn vctrl vss nmos_slvt l=21n nfin=4
-Ndn_on_p dn_drain dnb vctrl vdd pmos_slvt l=21n nfin=4
-Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=4
-Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=4
+* 24 fins give 6 x ibias, for Icp*Kvco/N of 6 kA*Hz/V at the ring's measured gain
+Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=24
+* 6+6-fin gates keep the switch drop near 20 mV anywhere in the window
+Ndn_on_n dn_drain dn vctrl vss nmos_slvt l=21n nfin=6
+Ndn_on_p dn_drain dnb vctrl vdd pmos_slvt l=21n nfin=6
+Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=6
+Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=6
 
 * up source and steering
-* 48 slvt fins keep the source saturated with 0.2 V across it at ss
-Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=48
-Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=4
-Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=4
-Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=4
-Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=4
+* 72 slvt fins keep the source saturated with 0.2 V across it at ss
+Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=72
+Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=6
+Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=6
+Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=6
+Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=6
 
-* replica at quarter scale
-* the always-on gates are a quarter of the steering gates, so the replica sources see the same drain voltage
+* replica at a sixth of the pump
+* the always-on gates are a sixth of the steering gates, so the replica sources see the same drain voltage
 Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=4
 Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=1
 Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=1

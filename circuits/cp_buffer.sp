@@ -15,8 +15,8 @@ Nload_a a a vdd vdd pmos_slvt l=42n nfin=2
 Nload_b b a vdd vdd pmos_slvt l=42n nfin=2
 
 * output stage
-* the 63 uA sink covers the 42 uA that the idle node must take while only dn is on
-Nout_n out vbn vss vss nmos_lvt l=42n nfin=24
+* the 94 uA sink covers the 62 uA that the idle node must take while only dn is on
+Nout_n out vbn vss vss nmos_lvt l=42n nfin=36
 * 48 fins run at the load's current density, so a and b sit at one voltage and the systematic offset cancels
 Nout_p out b vdd vdd pmos_slvt l=42n nfin=48
 

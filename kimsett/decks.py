@@ -3,9 +3,13 @@
 import os
 from pathlib import Path
 
+from kimsett import measure, spice
+
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 32
 UNITS = BANDS - 1
+SETTLE = 1.5e-9
+STOP = 3.5e-9
 
 
 def corner():
@@ -44,7 +48,7 @@ def preamble(title, run, parents):
              f".include {run['netlist']}"]
     lines += [f".include {ROOT / 'circuits' / name}.sp" for name in parents]
     lines += [f".param wire_cap={wire_cap()}",
-              ".options method=trap",
+              ".options method=gear rshunt=1e10 chgtol=1e-16 xtrtol=7",
               f"vsupply vdd 0 {run['vdd']}"]
     return lines
 
@@ -53,7 +57,55 @@ def wires(nets):
     return [f"cw_{net.replace('.', '_')} {net} 0 {{wire_cap}}" for net in nets]
 
 
-def oscillator(run, code, vctrl, stop_ns=6.0, step_ps=4.0):
+def bias_nodeset(instance, vdd):
+    """Start values for the band bias, so the operating point finds the running beta reference."""
+    scale = vdd / 0.7
+    nodes = {"nbias": 0.297, "pbias": 0.41, "gref": 0.348, "ref_drive": 0.348, "gfine": 0.45,
+             "fine_sense": 0.35, "ref_sense": 0.475, "rail": 0.572}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value * scale:.4f}" for node, value in nodes.items())
+
+
+def bias_alone(run, code, vctrl, nodeset=False):
+    """Band bias alone with vring held at a typical ring voltage, for its operating point."""
+    vdd = run["vdd"]
+    bits = " ".join(f"th{k}" for k in range(UNITS))
+    lines = preamble(f"kimsett band bias operating point, band {code}, vctrl {vctrl:.4f} V", run, ["band_bias"])
+    lines += [f"vctrl vctrl 0 {vctrl}", "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+              f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
+    lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
+              "nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
+    if nodeset:
+        lines += [bias_nodeset("xbias", vdd)]
+    lines += [".control", "op", "print all", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_start(log, instance="xbias", nets=None):
+    """Initial conditions for every node of the band bias and its supplies, from its own operating point.
+
+    The whole deck has no operating point that ngspice finds reliably, so it starts from these with uic.
+    instance is the band bias's path in the deck, and nets maps the operating-point deck's top-level nets
+    to the deck's own names (None keeps them as they are).
+    """
+    values = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("@"):
+            continue
+        node = parts[0]
+        if node.startswith("xbias."):
+            values[instance + node[len("xbias"):]] = float(parts[2])
+        elif nets is None:
+            values[node] = float(parts[2])
+        elif node in nets:
+            values[nets[node]] = float(parts[2])
+    if len(values) < 20:
+        raise ValueError("the band bias operating point printed too few nodes")
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))
+
+
+def oscillator(run, code, vctrl, start, step_ps=4.0):
     """Band bias, ring and the eight output buffers at one band and one control voltage."""
     vdd = run["vdd"]
     phases = " ".join(f"p{k}" for k in range(8))
@@ -67,10 +119,11 @@ def oscillator(run, code, vctrl, stop_ns=6.0, step_ps=4.0):
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
               "nicp icp icp 0 0 nmos_rvt l=42n nfin=8",
               f"xring vring release {phases} vdd 0 ring"]
+    lines += [start]
     for k in range(8):
         lines += [f"xbuffer{k} p{k} ph{k} aux{k} vdd 0 output_buffer", f"cload{k} ph{k} 0 10f"]
     lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)])
-    lines += [f".tran 1p {stop_ns}n 0 {step_ps}p",
+    lines += [f".tran 1p {STOP:.4e} 0 {step_ps}p uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
@@ -96,3 +149,28 @@ def logic_instance(bits):
     band = " ".join(f"band{bit}" for bit in range(5))
     return (f"xlogic refclk fb comp_hi comp_lo reset_n track_enable closing {preset} {bits} "
             f"slew_bypass precharge inner locked loss_of_lock search_done band_at_limit {band} vdd 0 band_logic")
+
+
+def bias_operating_point(run, code, vctrl, folder):
+    """The band bias's own operating point, tried plain first and then from typical start values.
+
+    Either can miss on these models, depending on the corner and temperature.
+    """
+    try:
+        log, _ = spice.run(bias_alone(run, code, vctrl), folder, "bias")
+    except spice.SpiceError:
+        log, _ = spice.run(bias_alone(run, code, vctrl, nodeset=True), folder, "bias_nodeset")
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[:2] == ["vring#branch", "="] and float(parts[2]) > 0.1e-3:
+            return log
+    raise spice.SpiceError(f"the band bias gives no ring current at band {code}, vctrl {vctrl:.4f} V")
+
+
+def oscillator_frequency(run, code, vctrl):
+    """Frequency of phase 0 at one band and one control voltage, after the ring has settled."""
+    folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}"
+    log = bias_operating_point(run, code, vctrl, folder / "bias")
+    spice.run(oscillator(run, code, vctrl, bias_start(log)), folder, "oscillator")
+    wave = spice.read_wrdata(folder / "oscillator.dat")
+    return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, STOP)

@@ -210,6 +210,52 @@ def ref_spur_dbc(t, vctrl, f_ref, kvco_hz_per_v, t_start, t_stop):
 
 # band control
 
+def hop_ramp(t, current, t_hop, t_end, bin_width=100e-9, linear_ramp=4e-6):
+    """10-90 % time and peak slope of a current step that starts at t_hop.
+
+    The current is averaged in bins of bin_width, so the ring's switching
+    ripple drops out. The start level is the mean of the two bins before
+    t_hop and the end level the mean of the last three bins. The peak slope
+    is taken over two bins and returned as a ratio to the slope of a linear
+    ramp of the same step lasting linear_ramp. Returns (rise_s, slope_ratio,
+    step) with the step signed.
+    """
+    t, current = _waveform(t, current, "current")
+    t_hop = _scalar("t_hop", t_hop)
+    t_end = _scalar("t_end", t_end)
+    bin_width = _scalar("bin_width", bin_width)
+    _interval(t, t_hop - 2 * bin_width, t_end)
+    count = int(round((t_end - t_hop) / bin_width))
+    if count < 6:
+        raise ValueError(f"{count} bins between t_hop and t_end, at least 6 are needed")
+
+    def mean(start, stop):
+        times, values = _window(t, current, start, stop)
+        return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+
+    before = mean(t_hop - 2 * bin_width, t_hop)
+    centres = t_hop + (np.arange(count) + 0.5) * bin_width
+    bins = np.array([mean(t_hop + k * bin_width, t_hop + (k + 1) * bin_width) for k in range(count)])
+    after = bins[-3:].mean()
+    step = after - before
+    if abs(step) <= 1e-6 * max(abs(before), abs(after), 1e-12):
+        raise ValueError("the current does not step")
+    share = (bins - before) / step
+    times = np.concatenate(([t_hop], centres))
+    share = np.concatenate(([0.0], share))
+
+    def reach(level):
+        above = np.nonzero(share >= level)[0]
+        if above.size == 0 or above[0] == 0:
+            raise ValueError(f"the step never crosses {level:.0%} of its size")
+        k = above[0]
+        return times[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (times[k] - times[k - 1])
+
+    rise = reach(0.9) - reach(0.1)
+    slope = np.max(np.abs(bins[2:] - bins[:-2])) / (2 * bin_width)
+    return rise, slope / (abs(step) / linear_ramp), step
+
+
 def count_changes(codes):
     """Number of times a sequence of band codes changes value."""
     codes = _samples("codes", codes, minimum=1)

@@ -288,3 +288,45 @@ def test_print_figure_rejects(name, value, unit, capsys):
     with pytest.raises(ValueError):
         measure.print_figure(name, value, unit)
     assert capsys.readouterr().out == ""
+
+
+# hop ramp
+
+def ring_ripple(t, amplitude=0.3e-3):
+    return amplitude * np.sin(2 * np.pi * 3.2e9 * t)
+
+
+def test_hop_ramp_linear_four_microseconds():
+    t = np.linspace(0, 8e-6, 400001)
+    current = 2e-3 + 0.09e-3 * np.clip((t - 1e-6) / 4e-6, 0, 1) + ring_ripple(t)
+    rise, ratio, step = measure.hop_ramp(t, current, 1e-6, 7.5e-6)
+    assert rise == pytest.approx(3.2e-6, rel=0.03)
+    assert ratio == pytest.approx(1.0, rel=0.05)
+    assert step == pytest.approx(0.09e-3, rel=0.02)
+
+
+def test_hop_ramp_fast_ramp_reads_steep():
+    t = np.linspace(0, 8e-6, 400001)
+    current = 2e-3 + 0.09e-3 * np.clip((t - 1e-6) / 1e-6, 0, 1)
+    rise, ratio, _ = measure.hop_ramp(t, current, 1e-6, 7.5e-6)
+    assert rise == pytest.approx(0.8e-6, rel=0.1)
+    assert ratio == pytest.approx(4.0, rel=0.1)
+
+
+def test_hop_ramp_falling_step_keeps_its_sign():
+    t = np.linspace(0, 8e-6, 400001)
+    current = 2.09e-3 - 0.09e-3 * np.clip((t - 1e-6) / 2e-6, 0, 1)
+    rise, ratio, step = measure.hop_ramp(t, current, 1e-6, 7.5e-6)
+    assert step == pytest.approx(-0.09e-3, rel=0.02)
+    assert rise == pytest.approx(1.6e-6, rel=0.05)
+    assert ratio == pytest.approx(2.0, rel=0.08)
+
+
+def test_hop_ramp_rejects_flat_and_short_records():
+    t = np.linspace(0, 8e-6, 4001)
+    with pytest.raises(ValueError):
+        measure.hop_ramp(t, np.full_like(t, 2e-3), 1e-6, 7.5e-6)
+    with pytest.raises(ValueError):
+        measure.hop_ramp(t, np.full_like(t, 2e-3), 1e-6, 9e-6)
+    with pytest.raises(ValueError):
+        measure.hop_ramp(t[:1], np.full(1, 2e-3), 1e-6, 7.5e-6)

@@ -1,0 +1,149 @@
+.subckt band_bias vctrl th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
++ th16 th17 th18 th19 th20 th21 th22 th23 th24 th25 th26 th27 th28 th29 th30 slew_bypass en vring icp vdd vss params: scale=0.9 rvi=136k
+
+* bias reference
+Xbeta en nbias pbias vdd vss beta_reference
+
+* bypass inverter
+Nbypass_n bypass_b slew_bypass vss vss nmos_rvt l=21n nfin=2
+Nbypass_p bypass_b slew_bypass vdd vdd pmos_rvt l=21n nfin=2
+
+* supply ladder, 28 segments
+Rladder_top vdd ladder_ref {9*5k*res_scale}
+Rladder_mid ladder_ref vfix {3*5k*res_scale}
+Rladder_low vfix cascode_bias {3*5k*res_scale}
+Rladder_bot cascode_bias ladder_foot {13*5k*res_scale}
+Nladder_en ladder_foot en vss vss nmos_rvt l=21n nfin=8 $ about 1 kohm, which lifts the taps by 0.3 %
+Cvfix vfix vss {0.5p*cap_scale}
+
+* ladder filter
+Rtap_filter ladder_ref ref_tap {5meg*res_scale}
+Ctap_filter ref_tap vss {0.2p*cap_scale}
+Ntap_bypass_n ladder_ref slew_bypass ref_tap vss nmos_slvt l=21n nfin=4
+Ntap_bypass_p ladder_ref bypass_b ref_tap vdd pmos_slvt l=21n nfin=4
+
+* reference amplifier
+* The amplifier forces the 19/28 tap across rref, so J_ref*rvi is a fixed fraction
+* of vdd. The master vsd (9/28 of vdd) matches the units at mid-range vring.
+Nref_tail ref_tail nbias vss vss nmos_rvt l=42n nfin=80 $ 20 uA slews the 4 pF filter in bypass
+Nref_in_fb ref_diode ref_sense ref_tail vss nmos_slvt l=42n nfin=4
+Nref_in ref_drive ref_tap ref_tail vss nmos_slvt l=42n nfin=4
+Nref_load_diode ref_diode ref_diode vdd vdd pmos_slvt l=42n nfin=4
+Nref_load ref_drive ref_diode vdd vdd pmos_slvt l=42n nfin=4
+Nref_master ref_sense ref_drive vdd vdd pmos_slvt l=42n nfin=4 $ 4 fins at 4.6 uA, the unit density
+Rref ref_sense vss {rvi*0.204*res_scale}
+Cref_comp ref_drive vdd {50f*cap_scale}
+Nref_off ref_drive en vdd vdd pmos_rvt l=21n nfin=1
+
+* reference gate filter
+Rgref_filter ref_drive gref {500k*res_scale}
+Cgref_filter gref vdd {4p*cap_scale}
+Ngref_bypass_n ref_drive slew_bypass gref vss nmos_slvt l=21n nfin=8
+Ngref_bypass_p ref_drive bypass_b gref vdd pmos_slvt l=21n nfin=8
+
+* fine v-to-i
+* The tail falls into triode at the bottom of the vctrl range (0.19 V) and
+* limits the pair current at the top. The pair only compares its two currents,
+* so the loop holds fine_sense at vctrl over the whole range.
+Nvi_in_fb vi_diode fine_sense vi_foot vss nmos_slvt l=42n nfin=2
+Nvi_in gfine vctrl vi_foot vss nmos_slvt l=42n nfin=2
+Nvi_tail vi_foot nbias vss vss nmos_rvt l=42n nfin=16 $ 4 uA limit
+Nvi_load_diode vi_diode vi_diode vdd vdd pmos_slvt l=42n nfin=2
+Nvi_load gfine vi_diode vdd vdd pmos_slvt l=42n nfin=2
+Nvi_master fine_top gfine vdd vdd pmos_slvt l=42n nfin=2 $ 1.3 uA a fin at mid-window
+Nvi_cascode fine_sense cascode_bias fine_top vdd pmos_slvt l=21n nfin=32 $ wide, so it stays near saturation up to vctrl = VH
+Rvi fine_sense vss {rvi*res_scale}
+Nvi_off gfine en vdd vdd pmos_rvt l=21n nfin=1
+
+* ramp clamp rail
+* The clamp sits one lvt vsg below vdd, above the off edge of the steering pair
+* at every corner, so a gate ramp ends just past the steering window.
+Nrail rail rail vdd vdd pmos_lvt l=21n nfin=64 $ wide: sources the gate charge of a bypass step
+Nrail_sink rail nbias vss vss nmos_rvt l=42n nfin=2
+Crail rail vss {0.2p*cap_scale}
+
+* ramp bias, about 10 nA a unit
+Npramp_sink pramp_bias nbias vss vss nmos_rvt l=42n nfin=1
+Npramp_diode pramp_bias pramp_bias rail vdd pmos_rvt l=21n nfin=50
+Nnramp_source nramp_bias pbias vdd vdd pmos_rvt l=42n nfin=1
+Nnramp_diode nramp_bias nramp_bias vss vss nmos_rvt l=21n nfin=25
+Npramp_pass pramp_bias bypass_b pramp vss nmos_lvt l=21n nfin=1
+Npramp_fast pramp slew_bypass vss vss nmos_rvt l=21n nfin=2
+Cpramp pramp rail {0.1p*cap_scale}
+Nnramp_pass nramp_bias bypass_b nramp vss nmos_lvt l=21n nfin=1
+Nnramp_fast nramp bypass_b vdd vdd pmos_rvt l=21n nfin=2
+Cnramp nramp vss {0.1p*cap_scale}
+
+* charge pump bias, J without band weight
+Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=2
+Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=1
+
+* base unit, always on
+* scale multiplies every unit fin count, so it re-centres the ring current
+* without moving icp. At 0.9 the lowest band reaches 2.4 GHz at ff -40 C and the
+* highest 3.6 GHz at ss 105 C with about the same margin.
+Nbase_ref base_mid gref vdd vdd pmos_slvt l=42n nfin={floor(226*scale+0.5)}
+Nbase_fine base_mid gfine vdd vdd pmos_slvt l=42n nfin={floor(113*scale+0.5)}
+Rbase base_mid base_src {5333/(226*scale)*res_scale}
+Nbase_on vring vss base_src vdd pmos_rvt l=21n nfin={floor(1.6*226*scale+0.5)}
+
+* thermometer units, each 4.5 % of the current below it
+Xunit0 th0 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(10.170*scale+0.5)} nfine={floor(5.085*scale+0.5)} npair={floor(16.272*scale+0.5)} rdeg={5333/(10.170*scale)}
+Xunit1 th1 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(10.628*scale+0.5)} nfine={floor(5.314*scale+0.5)} npair={floor(17.004*scale+0.5)} rdeg={5333/(10.628*scale)}
+Xunit2 th2 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(11.106*scale+0.5)} nfine={floor(5.553*scale+0.5)} npair={floor(17.769*scale+0.5)} rdeg={5333/(11.106*scale)}
+Xunit3 th3 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(11.606*scale+0.5)} nfine={floor(5.803*scale+0.5)} npair={floor(18.569*scale+0.5)} rdeg={5333/(11.606*scale)}
+Xunit4 th4 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(12.128*scale+0.5)} nfine={floor(6.064*scale+0.5)} npair={floor(19.405*scale+0.5)} rdeg={5333/(12.128*scale)}
+Xunit5 th5 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(12.674*scale+0.5)} nfine={floor(6.337*scale+0.5)} npair={floor(20.278*scale+0.5)} rdeg={5333/(12.674*scale)}
+Xunit6 th6 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(13.244*scale+0.5)} nfine={floor(6.622*scale+0.5)} npair={floor(21.190*scale+0.5)} rdeg={5333/(13.244*scale)}
+Xunit7 th7 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(13.840*scale+0.5)} nfine={floor(6.920*scale+0.5)} npair={floor(22.144*scale+0.5)} rdeg={5333/(13.840*scale)}
+Xunit8 th8 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(14.463*scale+0.5)} nfine={floor(7.231*scale+0.5)} npair={floor(23.140*scale+0.5)} rdeg={5333/(14.463*scale)}
+Xunit9 th9 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(15.114*scale+0.5)} nfine={floor(7.557*scale+0.5)} npair={floor(24.182*scale+0.5)} rdeg={5333/(15.114*scale)}
+Xunit10 th10 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(15.794*scale+0.5)} nfine={floor(7.897*scale+0.5)} npair={floor(25.270*scale+0.5)} rdeg={5333/(15.794*scale)}
+Xunit11 th11 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(16.504*scale+0.5)} nfine={floor(8.252*scale+0.5)} npair={floor(26.407*scale+0.5)} rdeg={5333/(16.504*scale)}
+Xunit12 th12 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(17.247*scale+0.5)} nfine={floor(8.624*scale+0.5)} npair={floor(27.595*scale+0.5)} rdeg={5333/(17.247*scale)}
+Xunit13 th13 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(18.023*scale+0.5)} nfine={floor(9.012*scale+0.5)} npair={floor(28.837*scale+0.5)} rdeg={5333/(18.023*scale)}
+Xunit14 th14 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(18.834*scale+0.5)} nfine={floor(9.417*scale+0.5)} npair={floor(30.135*scale+0.5)} rdeg={5333/(18.834*scale)}
+Xunit15 th15 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(19.682*scale+0.5)} nfine={floor(9.841*scale+0.5)} npair={floor(31.491*scale+0.5)} rdeg={5333/(19.682*scale)}
+Xunit16 th16 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(20.568*scale+0.5)} nfine={floor(10.284*scale+0.5)} npair={floor(32.908*scale+0.5)} rdeg={5333/(20.568*scale)}
+Xunit17 th17 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(21.493*scale+0.5)} nfine={floor(10.747*scale+0.5)} npair={floor(34.389*scale+0.5)} rdeg={5333/(21.493*scale)}
+Xunit18 th18 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(22.460*scale+0.5)} nfine={floor(11.230*scale+0.5)} npair={floor(35.936*scale+0.5)} rdeg={5333/(22.460*scale)}
+Xunit19 th19 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(23.471*scale+0.5)} nfine={floor(11.735*scale+0.5)} npair={floor(37.554*scale+0.5)} rdeg={5333/(23.471*scale)}
+Xunit20 th20 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(24.527*scale+0.5)} nfine={floor(12.264*scale+0.5)} npair={floor(39.243*scale+0.5)} rdeg={5333/(24.527*scale)}
+Xunit21 th21 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(25.631*scale+0.5)} nfine={floor(12.815*scale+0.5)} npair={floor(41.009*scale+0.5)} rdeg={5333/(25.631*scale)}
+Xunit22 th22 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(26.784*scale+0.5)} nfine={floor(13.392*scale+0.5)} npair={floor(42.855*scale+0.5)} rdeg={5333/(26.784*scale)}
+Xunit23 th23 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(27.990*scale+0.5)} nfine={floor(13.995*scale+0.5)} npair={floor(44.783*scale+0.5)} rdeg={5333/(27.990*scale)}
+Xunit24 th24 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(29.249*scale+0.5)} nfine={floor(14.625*scale+0.5)} npair={floor(46.798*scale+0.5)} rdeg={5333/(29.249*scale)}
+Xunit25 th25 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(30.565*scale+0.5)} nfine={floor(15.283*scale+0.5)} npair={floor(48.904*scale+0.5)} rdeg={5333/(30.565*scale)}
+Xunit26 th26 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(31.941*scale+0.5)} nfine={floor(15.970*scale+0.5)} npair={floor(51.105*scale+0.5)} rdeg={5333/(31.941*scale)}
+Xunit27 th27 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(33.378*scale+0.5)} nfine={floor(16.689*scale+0.5)} npair={floor(53.405*scale+0.5)} rdeg={5333/(33.378*scale)}
+Xunit28 th28 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(34.880*scale+0.5)} nfine={floor(17.440*scale+0.5)} npair={floor(55.808*scale+0.5)} rdeg={5333/(34.880*scale)}
+Xunit29 th29 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(36.450*scale+0.5)} nfine={floor(18.225*scale+0.5)} npair={floor(58.319*scale+0.5)} rdeg={5333/(36.450*scale)}
+Xunit30 th30 gref gfine pramp nramp rail vfix vring vdd vss dac_unit nref={floor(38.090*scale+0.5)} nfine={floor(19.045*scale+0.5)} npair={floor(60.944*scale+0.5)} rdeg={5333/(38.090*scale)}
+
+* wire load
+Cwire_nbias nbias vss {wire_cap}
+Cwire_pbias pbias vss {wire_cap}
+Cwire_bypass_b bypass_b vss {wire_cap}
+Cwire_ladder_ref ladder_ref vss {wire_cap}
+Cwire_ladder_foot ladder_foot vss {wire_cap}
+Cwire_ref_tap ref_tap vss {wire_cap}
+Cwire_ref_tail ref_tail vss {wire_cap}
+Cwire_ref_diode ref_diode vss {wire_cap}
+Cwire_ref_drive ref_drive vss {wire_cap}
+Cwire_ref_sense ref_sense vss {wire_cap}
+Cwire_gref gref vss {wire_cap}
+Cwire_vi_diode vi_diode vss {wire_cap}
+Cwire_vi_foot vi_foot vss {wire_cap}
+Cwire_gfine gfine vss {wire_cap}
+Cwire_fine_sense fine_sense vss {wire_cap}
+Cwire_fine_top fine_top vss {wire_cap}
+Cwire_cascode_bias cascode_bias vss {wire_cap}
+Cwire_rail rail vss {wire_cap}
+Cwire_pramp_bias pramp_bias vss {wire_cap}
+Cwire_nramp_bias nramp_bias vss {wire_cap}
+Cwire_pramp pramp vss {wire_cap}
+Cwire_nramp nramp vss {wire_cap}
+Cwire_vfix vfix vss {wire_cap}
+Cwire_base_mid base_mid vss {wire_cap}
+Cwire_base_src base_src vss {wire_cap}
+.ends band_bias

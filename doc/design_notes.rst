@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures are from schematic runs at the corner named.
+
+Ring
+----
+
+No oscillation at first
+   Stage 1 took the outputs of stage 4 uncrossed, which made two even loops that latched. Stage 1 now takes the complement of stage 4 into its true inverter and the true output into its complement.
+
+Latched state held with weak cross-coupling
+   With the cross-coupled inverters at a third of the main inverters the state with true equal to complement was stable at tt, and at 0.4 it was stable at ss 105 °C. The ratio is now 2/3, which leaves the latched state unstable at every corner (the ring_startup bench starts from it).
+
+Ring too fast on lvt devices
+   lvt inverters put the ring far above 3.2 GHz at the planned current, with vring near 0.37 V. rvt inverters of 728 fins at twice the minimum length give 3.2 GHz at 2.0 mA with vring at 0.41 V.
+
+Hold pull-up from vring could not win
+   A pmos with its source on vring would need more fins than the main nmos to hold ph4 high while disabled, so the hold pull-up is fed from vdd.
+
+Start-up decks aborted at t = 0
+   An .ic on vring gave "timestep too small" at ss −40 °C. The start-up bench sets initial conditions on the phases only.
+
+Phase detector and charge pump
+------------------------------
+
+UP and DN currents did not match with plain mirrors
+   UP and DN differed by 14 to 16 % across the window, and longer channels did not help on these models. A quarter-scale replica of both sources with a small loop now sets the UP gate so that UP matches DN at every vctrl (worst 2.1 % at ss).
+
+Idle buffer offset at high input
+   The lvt mirror load pushed the input pair into triode, giving 12 mV of offset at 0.5 V (tt) and 45 mV at 0.48 V (ss). slvt loads and an output device at the load's current density bring it under 1.5 mV.
+
+Reset pulse sensitive to wire load
+   A delay line of 1-fin inverters moved the reset pulse from 53 to 71 ps at ss with the doubled wire load. Eight 6-fin stages and flops of double size give 50.6 ps (57.8 ps doubled).
+
+Steering complements crossed too high
+   UP and its complement crossed at 0.45 to 0.52 V, so both steering paths were off at once. A 2-fin inverter against an 8-fin pass gate with a weak cross-coupled pair moves the crossing to 0.26 to 0.33 V.
+
+Operating point of the PFD at ff
+   With the final reset chain the operating point does not converge at ff. Benches set an initial condition of zero on both flop outputs.
+
+Comparators and loop filter
+---------------------------
+
+Hysteresis in the comparator latch
+   A NAND latch driven straight from the StrongARM nodes loaded them differently in its two states and gave ±5.4 mV of hysteresis. Inverters ahead of a NOR latch bring it under 0.5 mV.
+
+A wider input pair raised the offset
+   64-fin inputs gave 10.1 mV at 3σ at ff against 9.3 mV for 48 fins, because the latch sets the offset at high common mode. The pair stays at 48 fins.
+
+Mid-window tap too slow for precharge
+   The ladder alone has an 11 to 16 ns time constant on the 9.2 pF of the filter, so vmid is buffered.
+
+Operating point of the window comparator at ff
+   The operating point of the comparator with the loop filter does not converge at ff, and nodesets do not help. Benches of it start from zero and let the vmid buffer settle first.
+
+Divider
+-------
+
+Operating point of the divider
+   Some decks stopped with "timestep too small" at the first time point. The divider benches ramp the supply and select lines over 100 ps and start from zero.
+
+Inverted TSPC outputs
+   A TSPC output dips at an edge on which it stays high, and an inverted copy of that dip could discharge a first stage. Only outputs that never stay high across an edge of their own clock are inverted.
+
+Band logic
+----------
+
+Wide d_cosim ports hang ngspice
+   The Icarus bridge takes at most 32 bits a port, and a wider port hung ngspice with no message. The logic's outputs are split over two vectors.
+
+Bridge delays
+   d_cosim's default 1 ns output delay appeared in the loop. Every bridge and the d_cosim instance have their delays set.
+
+Sampling the feedback count
+   A testbench whose feedback edges fell on the falling reference edge hid the coincidence of edges in lock. The Gray-coded feedback counter is sampled on the falling reference edge, and the tests put feedback edges on the rising edge with ±15 ps of jitter.
+
+Tools
+-----
+
+Inline comments in netlists
+   A size note introduced by ``*`` after a device line is read as a parameter and aborts the deck. Size notes use ``$``.
+
+Silent aborts
+   With a control block, ngspice exits with code 0 after "timestep too small", and a control block that ends without ``quit`` runs the analyses twice. The bench runner fails on any error line and refuses decks without ``quit``.
