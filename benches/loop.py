@@ -16,6 +16,10 @@ STOP = 1.5e-6
 SETTLED = 150e-9
 HELD = 100e-9
 
+# Nodes inside the phase detector, comparators and divider carry so little charge that the
+# default charge tolerance lets trapezoidal steps ring on them until the device model returns NaN.
+LOOP_OPTIONS = "method=trap rshunt=1e10 chgtol=1e-16 xtrtol=7"
+
 
 def frequency(run, code, vctrl, measured={}):
     """Oscillator frequency at one band and control voltage, measured once within this run."""
@@ -58,11 +62,13 @@ def loop_deck(run, code, delay, stop, start):
     phases = " ".join(f"ph{k}" for k in range(8))
     preset = [(code >> bit) & 1 for bit in range(5)]
     lines = decks.preamble(f"kimsett loop, {run['name']} at {run['temp']:g} C, preset band {code}", run,
-                           ["pfd", "charge_pump", "band_bias", "window_comparator", "divider", "kimsett"])
+                           ["pfd", "charge_pump", "band_bias", "window_comparator", "divider", "kimsett"],
+                           LOOP_OPTIONS)
     lines += [decks.band_logic()]
     period = 1 / REFERENCE_HZ
     lines += [f"vreference refsource 0 pulse(0 {vdd} {delay:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
               "rreference refsource ref 100",
+              "creference ref 0 20f",
               f"venable enable 0 pwl(0 0 50p 0 70p {vdd})",
               f"vreset reset_n 0 pwl(0 0 150p 0 170p {vdd})",
               "vdivider0 div_sel0 0 0", f"vdivider1 div_sel1 0 {vdd}",
@@ -73,6 +79,9 @@ def loop_deck(run, code, delay, stop, start):
               f"div_sel0 div_sel1 win0 win1 enable vdd 0 kimsett"]
     lines += [f"cload{k} ph{k} 0 10f" for k in range(8)]
     lines += [decks.logic_instance(bits)]
+    for net in ("refclk", "fb", "comp_hi", "comp_lo"):
+        lines += [f"ngate_{net}_p vdd {net} vdd vdd pmos_rvt l=21n nfin=2",
+                  f"ngate_{net}_n 0 {net} 0 0 nmos_rvt l=21n nfin=2"]
     lines += decks.wires(["ref", "refclk", "fb", "comp_hi", "comp_lo", "slew_bypass", "precharge", "inner"]
                          + [f"th{k}" for k in range(decks.UNITS)])
     lines += [start,

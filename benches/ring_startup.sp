@@ -33,6 +33,22 @@ Nclock_p clock_gate aux0 vdd vdd pmos_rvt l=21n nfin=3
 Nclock_n clock_gate aux0 clock_stack 0 nmos_rvt l=21n nfin=4
 Nclock_en clock_stack vdd 0 0 nmos_rvt l=21n nfin=4
 
+* divider input copies on the other phases, as in the top level
+Nload1_p vdd aux1 vdd vdd pmos_rvt l=21n nfin=3
+Nload1_n 0 aux1 0 0 nmos_rvt l=21n nfin=4
+Nload2_p vdd aux2 vdd vdd pmos_rvt l=21n nfin=3
+Nload2_n 0 aux2 0 0 nmos_rvt l=21n nfin=4
+Nload3_p vdd aux3 vdd vdd pmos_rvt l=21n nfin=3
+Nload3_n 0 aux3 0 0 nmos_rvt l=21n nfin=4
+Nload4_p vdd aux4 vdd vdd pmos_rvt l=21n nfin=3
+Nload4_n 0 aux4 0 0 nmos_rvt l=21n nfin=4
+Nload5_p vdd aux5 vdd vdd pmos_rvt l=21n nfin=3
+Nload5_n 0 aux5 0 0 nmos_rvt l=21n nfin=4
+Nload6_p vdd aux6 vdd vdd pmos_rvt l=21n nfin=3
+Nload6_n 0 aux6 0 0 nmos_rvt l=21n nfin=4
+Nload7_p vdd aux7 vdd vdd pmos_rvt l=21n nfin=3
+Nload7_n 0 aux7 0 0 nmos_rvt l=21n nfin=4
+
 * loads
 cout0 out0 0 10f
 cout1 out1 0 10f

@@ -27,6 +27,24 @@ xbuffer7 p7 ph7 aux7 vdd vss output_buffer
 
 xdivider aux0 div_sel0 div_sel1 enable fb vdd vss divider
 
+* divider input copies on the other phases
+* Every aux branch then carries the divider's clock gate, so the phases are loaded
+* alike and no aux node is left with only its wire load.
+Nload1_p vdd aux1 vdd vdd pmos_rvt l=21n nfin=3
+Nload1_n vss aux1 vss vss nmos_rvt l=21n nfin=4
+Nload2_p vdd aux2 vdd vdd pmos_rvt l=21n nfin=3
+Nload2_n vss aux2 vss vss nmos_rvt l=21n nfin=4
+Nload3_p vdd aux3 vdd vdd pmos_rvt l=21n nfin=3
+Nload3_n vss aux3 vss vss nmos_rvt l=21n nfin=4
+Nload4_p vdd aux4 vdd vdd pmos_rvt l=21n nfin=3
+Nload4_n vss aux4 vss vss nmos_rvt l=21n nfin=4
+Nload5_p vdd aux5 vdd vdd pmos_rvt l=21n nfin=3
+Nload5_n vss aux5 vss vss nmos_rvt l=21n nfin=4
+Nload6_p vdd aux6 vdd vdd pmos_rvt l=21n nfin=3
+Nload6_n vss aux6 vss vss nmos_rvt l=21n nfin=4
+Nload7_p vdd aux7 vdd vdd pmos_rvt l=21n nfin=3
+Nload7_n vss aux7 vss vss nmos_rvt l=21n nfin=4
+
 * wire load of the nets between blocks
 cw_refclk refclk vss {wire_cap}
 cw_up up vss {wire_cap}

@@ -83,3 +83,24 @@ Inline comments in netlists
 
 Silent aborts
    With a control block, ngspice exits with code 0 after "timestep too small", and a control block that ends without ``quit`` runs the analyses twice. The bench runner fails on any error line and refuses decks without ``quit``.
+
+Loop integration
+----------------
+
+No operating point with the band bias attached
+   ngspice found no operating point for the band bias with the ring or the whole loop attached, and often none for the band bias alone. With 10 GΩ from every node to ground (``rshunt=1e10``, at most 50 pA a node) the band bias alone converges, with vring held at 0.41 V. The oscillator and loop decks start from that operating point as initial conditions with ``uic``. The supply node must be among them, or the 4 pF filter capacitors to vdd lift the mirror gates by a full supply at the first step.
+
+Newton failures blamed on the beta reference
+   Oscillator runs aborted with "timestep too small" and named the beta reference's nbias node, at a smooth point of every waveform. A charge tolerance of ``1e-16`` hid it at tt but not at ff −40 °C, and feeding the mirror tails from a second diode only made it rarer. The cause was elsewhere. The aux branches of phases 1 to 7 drove nothing but their 0.15 fF wire, trapezoidal steps rang on those nodes, and the BSIM-CMG gate-current model returned NaN at the overshoot. ngspice names the first NaN node in its node order, which was nbias. Each aux branch now carries a copy of the divider's clock gate, which also loads every phase alike, and the oscillator decks run with trapezoidal integration and the default charge tolerance.
+
+Stiff nodes in the loop
+   The loop deck still aborted at reference edges with the default charge tolerance, again on NaN, with the reference input node named first. The loop deck keeps ``chgtol=1e-16``, which makes the step control see nodes with little charge, and gives the reference a 20 fF trace and the logic's inputs a gate load each. Finding the remaining stiff nodes would let it drop that option.
+
+XSPICE cuts the time step
+   With the d_cosim logic present, ngspice reduces the truncation tolerance to 1 for the whole circuit, which doubled the loop's run time. ``xtrtol=7`` keeps the usual tolerance.
+
+Loop run far over budget
+   The plan budgeted 25 CPU-minutes a corner for about 600 devices at 6 ps steps. The deck holds about 830 devices, the steps average 2.6 ps, and a simulated nanosecond costs 6.7 CPU-seconds at tt, so the 1.2 µs needed for lock would take over two CPU-hours. The device count (31 units of 8 devices, 158 in the divider, 149 in the comparators) and the edge rates that set the step are the levers.
+
+Band scale and charge pump ratio
+   The ring's frequency grows as about the 0.68 power of its current, so a 4.5 % current step is about 3 % in frequency and Kvco is 0.78 GHz/V at 3.2 GHz rather than 1.15 GHz/V. The unit fins are scaled by 0.9 to centre the range between the lowest band at ff −40 °C and the highest at ss 105 °C, and the charge pump copies J six times instead of four (about 62 µA), which restores Icp·Kvco/N to about 6 kA·Hz/V.

@@ -24,7 +24,7 @@ First review
      - A slew limiter on a unit's switch gate moves the current only while the gate crosses about 0.1 V of its swing, so a hop ramps in under 1 µs and the hop phase error reaches 76 to 270 ps.
      - high
      - The hop ramps the unit's current, with a 10–90 % time of at least 3 µs and a peak slope within 1.3 times that of a linear 4 µs ramp.
-     - band_hop bench on the band bias (make band_hop, results in the README). The model row ramp_phase_error is not built yet.
+     - band_hop bench on the band bias with the real ring (make band_hop). Its run takes hours and has not been made; the README gives the ramp measured with a voltage source in place of the ring. The model row ramp_phase_error is not built yet.
    * - 3
      - A J_ref that follows the beta multiplier makes the fine range per band step shrink when hot, leaving gaps between bands and hops that alternate.
      - high
@@ -39,7 +39,7 @@ First review
      - A loop bench that presets the band nearest below 3.2 GHz often locks without a hop, and a slewed hop in a transistor run would cost about 68 CPU-minutes a corner.
      - medium
      - The loop bench presets the highest band that misses 3.2 GHz at the top of the window by a quarter step, so the closing stage must make an unslewed hop. Slewed hops are judged on the band bias and in the model.
-     - loop bench rows band_hop_in_loop, lock_typical and lock_corners. The run's CPU time is in the loop bench log.
+     - loop bench rows band_hop_in_loop, lock_typical and lock_corners. The transistor run does not yet finish within its 30-minute limit, so these rows stand on the pending list; the README gives its measured cost.
    * - 6
      - The J node carries the fine current and cannot be filtered, and its diode noise mirrored into the ring gives 4.8 to 5.5 ps of jitter, above the 4 ps limit.
      - high
@@ -71,18 +71,18 @@ Second review
    * - 1
      - An even loop of eight inverters has a static state with alternating levels. Weak cross-coupling may hold it after enable, so the ring never starts.
      - high
-     - PENDING
-     - PENDING
+     - While enable is low one stage is held with opposite outputs, and the cross-coupled inverters are two thirds of the main inverters. That leaves the latched state unstable at every corner (at ss 105 °C it held at 0.4 of the main size and escaped at 0.5).
+     - ring_startup bench and its project row, every corner at −40 and 105 °C, started from the latched state.
    * - 2
      - The search decides its first trial before the heavily filtered J_ref has settled, so it keeps a wrong bit and ends two or more bands off.
      - high
-     - PENDING
-     - PENDING
+     - While slew_bypass is high, switches bypass the J_ref gate filter and the ladder filter. The band bias then settles within 0.5 % in 105 ns at tt, 137 ns at ss and 87 ns at ff from enable, inside the sequencer's 0.25 µs wait.
+     - Settling measured on the band bias alone (schematic, not a committed bench). The sequencer, the full search and the lock-time model that should use this settling are not built yet.
    * - 3
      - A lasting frequency error of about 1 % gives 63 or 64 counts in every window and never raises loss of lock.
      - medium
-     - PENDING
-     - PENDING
+     - The lock detector keeps a running difference of feedback and reference cycles from the moment of lock and raises loss_of_lock when it reaches two. Single-count sampling errors do not accumulate.
+     - Logic testbench case with a feedback 1 % slow (make test).
    * - 4
      - After the reference stops, every status bit in the reference domain freezes and STATUS keeps reporting lock.
      - medium
@@ -91,5 +91,5 @@ Second review
    * - 5
      - In lock the feedback edges coincide with the reference edges that close each count window, so jitter makes windows read 63, 64 or 65 and lock is declared late.
      - medium
-     - PENDING
-     - PENDING
+     - The Gray-coded feedback counter is sampled on the falling reference edge, half a period from its changes in lock.
+     - Logic testbench case with the feedback edges on the rising reference edge and ±15 ps of jitter, every window counting exactly 64 over 100 windows (make test). Swept skew between the clocks is not covered yet.

@@ -42,13 +42,13 @@ def thermometer(code):
     return [1 if bit < code else 0 for bit in range(UNITS)]
 
 
-def preamble(title, run, parents):
+def preamble(title, run, parents, options="method=trap rshunt=1e10 xtrtol=7"):
     lines = [f"* {title}",
              f".include {run['header']}",
              f".include {run['netlist']}"]
     lines += [f".include {ROOT / 'circuits' / name}.sp" for name in parents]
     lines += [f".param wire_cap={wire_cap()}",
-              ".options method=gear rshunt=1e10 chgtol=1e-16 xtrtol=7",
+              f".options {options}",
               f"vsupply vdd 0 {run['vdd']}"]
     return lines
 
@@ -121,7 +121,9 @@ def oscillator(run, code, vctrl, start, step_ps=4.0):
               f"xring vring release {phases} vdd 0 ring"]
     lines += [start]
     for k in range(8):
-        lines += [f"xbuffer{k} p{k} ph{k} aux{k} vdd 0 output_buffer", f"cload{k} ph{k} 0 10f"]
+        lines += [f"xbuffer{k} p{k} ph{k} aux{k} vdd 0 output_buffer", f"cload{k} ph{k} 0 10f",
+                  f"nload{k}_p vdd aux{k} vdd vdd pmos_rvt l=21n nfin=3",
+                  f"nload{k}_n 0 aux{k} 0 0 nmos_rvt l=21n nfin=4"]
     lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)])
     lines += [f".tran 1p {STOP:.4e} 0 {step_ps}p uic",
               ".control",
