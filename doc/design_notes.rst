@@ -104,3 +104,6 @@ Loop run far over budget
 
 Band scale and charge pump ratio
    The ring's frequency grows as about the 0.68 power of its current, so a 4.5 % current step is about 3 % in frequency and Kvco is 0.78 GHz/V at 3.2 GHz rather than 1.15 GHz/V. The unit fins are scaled by 0.9 to centre the range between the lowest band at ff −40 °C and the highest at ss 105 °C, and the charge pump copies J six times instead of four (about 62 µA), which restores Icp·Kvco/N to about 6 kA·Hz/V.
+
+Fine path not linear when cold
+   At −40 °C the V-to-I moves the frequency by about 9 % from VL to the window centre and by about 3 % from the centre to VH (ss −40 °C, ring bench), against an even split at 105 °C. Its tail device runs in triode at the bottom of the window, which is the likely cause (not yet checked). The ring rows hold, but Kvco changes by about three times across the window, which the loop's bandwidth and phase margin must tolerate. Not fixed yet.

@@ -27,14 +27,18 @@ All figures are from schematic runs with the kit's BSIM-CMG models, every net lo
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | RING_LOW | ring bench, `signoff sim signoff/kimsett.toml ring`, every corner at −40 and 105 °C |
-| Highest frequency, highest band at VH | ≥ 3.6 GHz | RING_HIGH | ring bench, as above |
-| Largest band step | ≤ 8 % | RING_STEP | ring bench, as above |
-| Smallest band overlap | ≥ 30 % of a step | RING_OVERLAP | ring bench, as above |
-| Ring start-up from the latched state | oscillates (project row, ≥ 2 GHz) | STARTUP | ring_startup bench, every corner at −40 and 105 °C |
+| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.28 GHz worst (ff, 105 °C) | ring bench, `signoff sim signoff/kimsett.toml ring`, every corner at −40 and 105 °C |
+| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.88 GHz worst (ss, 105 °C) | ring bench, as above |
+| Largest band step | ≤ 8 % | 5.28 % worst (ss, −40 °C) | ring bench, as above |
+| Smallest band overlap | ≥ 30 % of a step | 60.1 % worst (tt, 105 °C) | ring bench, as above |
+| Ring start-up from the latched state | oscillates (project row, ≥ 2 GHz) | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, every corner at −40 and 105 °C |
 | Lock on transistors at tt | locked | not measured | loop bench; the run does not finish within its 30-minute limit (see below) |
-| Closing-stage hop on transistors at tt | ≥ 1 hop | PARTIAL_HOP | scratch run of the loop deck to 600 ns, described below |
+| Closing-stage hop on transistors at tt | ≥ 1 hop | not measured in a bench run | loop bench; see the scratch run below |
 | Hop ramp, 10–90 % and peak slope against a linear 4 µs ramp | ≥ 3 µs, ≤ 1.3 | 4.48 µs and 0.91 up, 4.20 µs and 0.93 down (tt) | band bias with a 0.41 V source in place of the ring, not the committed band_hop bench |
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). At −40 °C the fine path is not linear across the window. At ss −40 °C the lower half of the window moves the frequency by about 9 % and the upper half by about 3 %, so Kvco, and with it the loop gain, varies by about three times across the window when cold. The ring rows still hold, but the model's bandwidth and phase-margin rows will have to cover it.
 
 The first loop run on transistors is too slow for CI. The whole deck holds about 830 BSIM-CMG devices, ngspice needs time steps of about 2.6 ps on it, and a simulated nanosecond costs 6.7 CPU-seconds at tt (a 10 ns run of the loop deck). Lock needs at least 450 reference cycles (the closing stage waits 160 cycles before and after its step, then two lock windows of 64), so one run at tt would take over two CPU-hours. The loop rows therefore cannot stay one transistor run a corner (under 30 minutes), and the specification's two-run form will be needed at ss and ff. At tt the whole run must still be brought under CI's budget, by fewer devices and longer steps, before lock_typical can be met.
 
