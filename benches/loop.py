@@ -4,6 +4,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kimsett import decks, measure, spice
@@ -129,7 +131,13 @@ def main():
 
     locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
     locked = locked_at is not None and stop - locked_at >= HELD and measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at)
-    band = binary_code([wave[f"v(band{bit})"] for bit in range(5)], vdd / 2)
+    # the band is read half a reference period after the edges on which the logic moves it
+    samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
+    band = binary_code([np.interp(samples, t, wave[f"v(band{bit})"]) for bit in range(5)], vdd / 2)
+    if code not in band:
+        raise SystemExit(f"the logic never loaded the preset band {code}")
+    # the logic holds band 0 in reset and loads the preset after it, which is no hop
+    band = band[band.index(code):]
     offsets = measure.edge_offsets(t, wave["v(refclk)"], wave["v(fb)"], vdd / 2, stop - SETTLED)
     final_band = band[-1]
     kvco = (frequency(run, final_band, edges["high"]) - frequency(run, final_band, edges["low"])) / (edges["high"] - edges["low"])

@@ -51,7 +51,7 @@ make loop     # the main job: the whole transistor loop at the typical corner
 make check    # installs the Python packages, builds the logic, runs the tests and sign-off
 ```
 
-`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make check` is the command that CI runs (`.ci/run`). On a clean clone with eight cores it took 41 minutes and ended SIGNOFF OPEN: the ring, ring_startup and lock checks pass, and every other row is on the pending list. Most of that time is the loop bench running into its 30-minute limit at each corner. It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 ## Tools
 
