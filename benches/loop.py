@@ -23,28 +23,31 @@ HELD = 100e-9
 LOOP_OPTIONS = "method=trap rshunt=1e10 chgtol=1e-16 xtrtol=7"
 
 
-def frequency(run, code, vctrl, measured={}):
+def frequency(run, code, vctrl, bypass=False, measured={}):
     """Oscillator frequency at one band and control voltage, measured once within this run."""
-    if (code, vctrl) not in measured:
-        measured[(code, vctrl)] = decks.oscillator_frequency(run, code, vctrl)
-    return measured[(code, vctrl)]
+    if (code, vctrl, bypass) not in measured:
+        measured[(code, vctrl, bypass)] = decks.oscillator_frequency(run, code, vctrl, bypass)
+    return measured[(code, vctrl, bypass)]
 
 
 def preset_band(run, edges):
-    """Highest band that misses the target at the top of the window by at least a quarter step."""
+    """Highest band that misses the target at the top of the window by at least a quarter step.
+
+    The closing stage holds slew_bypass high, so the bands are measured that way.
+    """
     low, high = 0, decks.UNITS
-    if frequency(run, low, edges["high"]) >= TARGET_HZ:
+    if frequency(run, low, edges["high"], True) >= TARGET_HZ:
         raise SystemExit("the lowest band already reaches the target inside the window")
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(run, middle, edges["high"]) < TARGET_HZ:
+        if frequency(run, middle, edges["high"], True) < TARGET_HZ:
             low = middle
         else:
             high = middle
     code = low
     while code > 0:
-        step = frequency(run, code + 1, edges["mid"]) / frequency(run, code, edges["mid"]) - 1
-        if frequency(run, code, edges["high"]) * (1 + step / 4) <= TARGET_HZ:
+        step = frequency(run, code + 1, edges["mid"], True) / frequency(run, code, edges["mid"], True) - 1
+        if frequency(run, code, edges["high"], True) * (1 + step / 4) <= TARGET_HZ:
             return code, step
         code -= 1
     raise SystemExit("no band misses the target by a quarter step")
@@ -108,7 +111,7 @@ def main():
     code, step = preset_band(run, edges)
     measure.print_figure("preset_band", code)
 
-    log = decks.bias_operating_point(run, code, edges["mid"], run["folder"] / "bias")
+    log = decks.bias_operating_point(run, code, edges["mid"], run["folder"] / "bias", bypass=True)
     start = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"})
 
     # first feedback edge of the free-running start, so the reference can lead it by 100 ps

@@ -65,12 +65,12 @@ def bias_nodeset(instance, vdd):
     return ".nodeset " + " ".join(f"v({instance}.{node})={value * scale:.4f}" for node, value in nodes.items())
 
 
-def bias_alone(run, code, vctrl, nodeset=False):
+def bias_alone(run, code, vctrl, bypass=False, nodeset=False):
     """Band bias alone with vring held at a typical ring voltage, for its operating point."""
     vdd = run["vdd"]
     bits = " ".join(f"th{k}" for k in range(UNITS))
     lines = preamble(f"kimsett band bias operating point, band {code}, vctrl {vctrl:.4f} V", run, ["band_bias"])
-    lines += [f"vctrl vctrl 0 {vctrl}", "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+    lines += [f"vctrl vctrl 0 {vctrl}", f"vslew slew_bypass 0 {vdd if bypass else 0}", f"venable enable 0 {vdd}",
               f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
@@ -105,14 +105,14 @@ def bias_start(log, instance="xbias", nets=None):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))
 
 
-def oscillator(run, code, vctrl, start, step_ps=4.0):
+def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0):
     """Band bias, ring and the eight output buffers at one band and one control voltage."""
     vdd = run["vdd"]
     phases = " ".join(f"p{k}" for k in range(8))
     bits = " ".join(f"th{k}" for k in range(UNITS))
     lines = preamble(f"kimsett oscillator, band {code}, vctrl {vctrl:.4f} V", run, ["band_bias"])
     lines += [f"vctrl vctrl 0 {vctrl}",
-              "vslew slew_bypass 0 0",
+              f"vslew slew_bypass 0 {vdd if bypass else 0}",
               f"venable enable 0 {vdd}",
               f"vrelease release 0 pwl(0 0 100p 0 120p {vdd})"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
@@ -153,15 +153,15 @@ def logic_instance(bits):
             f"slew_bypass precharge inner locked loss_of_lock search_done band_at_limit {band} vdd 0 band_logic")
 
 
-def bias_operating_point(run, code, vctrl, folder):
+def bias_operating_point(run, code, vctrl, folder, bypass=False):
     """The band bias's own operating point, tried plain first and then from typical start values.
 
     Either can miss on these models, depending on the corner and temperature.
     """
     try:
-        log, _ = spice.run(bias_alone(run, code, vctrl), folder, "bias")
+        log, _ = spice.run(bias_alone(run, code, vctrl, bypass), folder, "bias")
     except spice.SpiceError:
-        log, _ = spice.run(bias_alone(run, code, vctrl, nodeset=True), folder, "bias_nodeset")
+        log, _ = spice.run(bias_alone(run, code, vctrl, bypass, nodeset=True), folder, "bias_nodeset")
     for line in log.splitlines():
         parts = line.split()
         if len(parts) == 3 and parts[:2] == ["vring#branch", "="] and float(parts[2]) > 0.1e-3:
@@ -169,10 +169,14 @@ def bias_operating_point(run, code, vctrl, folder):
     raise spice.SpiceError(f"the band bias gives no ring current at band {code}, vctrl {vctrl:.4f} V")
 
 
-def oscillator_frequency(run, code, vctrl):
-    """Frequency of phase 0 at one band and one control voltage, after the ring has settled."""
-    folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}"
-    log = bias_operating_point(run, code, vctrl, folder / "bias")
-    spice.run(oscillator(run, code, vctrl, bias_start(log)), folder, "oscillator")
+def oscillator_frequency(run, code, vctrl, bypass=False):
+    """Frequency of phase 0 at one band and one control voltage, after the ring has settled.
+
+    bypass sets slew_bypass as the search holds it. The band currents differ by about 1 % between
+    the two states, because gate leakage drops across the J_ref and ladder filter resistors.
+    """
+    folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}"
+    log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
+    spice.run(oscillator(run, code, vctrl, bias_start(log), bypass), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat")
     return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, STOP)

@@ -59,7 +59,7 @@ def transient(data):
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("code")
     bottom.legend()
-    top.set_title(f"Loop on transistors at tt, schematic ({data.parent.name})")
+    top.set_title(f"Loop on transistors at tt, schematic, {t[-1]:.0f} ns run")
     figure.tight_layout()
     figure.savefig(HERE / "loop_tt.png")
 

@@ -33,7 +33,10 @@ All figures are from schematic runs with the kit's BSIM-CMG models, every net lo
 | Smallest band overlap | ≥ 30 % of a step | 60.1 % worst (tt, 105 °C) | ring bench, as above |
 | Ring start-up from the latched state | oscillates (project row, ≥ 2 GHz) | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, every corner at −40 and 105 °C |
 | Lock on transistors at tt | locked | not measured | loop bench; the run does not finish within its 30-minute limit (see below) |
-| Closing-stage hop on transistors at tt | ≥ 1 hop | not measured in a bench run | loop bench; see the scratch run below |
+| Closing-stage hop on transistors at tt | ≥ 1 hop | not measured in a bench run | loop bench; the scratch run below made no hop |
+| Loop settling on transistors at tt | | settles in band 16 in about 250 ns, fb at 400.00 MHz | scratch run of the loop deck to 600 ns (below) |
+| Static phase offset at tt (fb after ref) | ≤ 15 ps | +1.9 to +2.2 ps over the last 100 ns, not in declared lock | scratch run to 600 ns |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.08 mW over the last 50 ns | scratch run to 600 ns |
 | Hop ramp, 10–90 % and peak slope against a linear 4 µs ramp | ≥ 3 µs, ≤ 1.3 | 4.48 µs and 0.91 up, 4.20 µs and 0.93 down (tt) | band bias with a 0.41 V source in place of the ring, not the committed band_hop bench |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -41,6 +44,10 @@ All figures are from schematic runs with the kit's BSIM-CMG models, every net lo
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). At −40 °C the fine path is not linear across the window. At ss −40 °C the lower half of the window moves the frequency by about 9 % and the upper half by about 3 %, so Kvco, and with it the loop gain, varies by about three times across the window when cold. The ring rows still hold, but the model's bandwidth and phase-margin rows will have to cover it.
 
 The first loop run on transistors is too slow for CI. The whole deck holds about 830 BSIM-CMG devices, ngspice needs time steps of about 2.6 ps on it, and a simulated nanosecond costs 6.7 CPU-seconds at tt (a 10 ns run of the loop deck). Lock needs at least 450 reference cycles (the closing stage waits 160 cycles before and after its step, then two lock windows of 64), so one run at tt would take over two CPU-hours. The loop rows therefore cannot stay one transistor run a corner (under 30 minutes), and the specification's two-run form will be needed at ss and ff. At tt the whole run must still be brought under CI's budget, by fewer devices and longer steps, before lock_typical can be met.
+
+![Loop transient at tt](doc/plots/loop_tt.png)
+
+The loop deck was run once outside sign-off at tt, with its stop time cut to 600 ns (72 CPU-minutes), to see the loop on transistors. The loop settled in its preset band 16 within about 250 ns, with vint at 0.384 V inside the window, so the comparators saw nothing to correct and the closing stage made no hop. Lock is not declared by 600 ns, because the closing stage waits 160 cycles and the lock detector needs two windows of 64 after it (about 0.72 µs at the earliest). The preset should have missed 3.2 GHz: it was chosen from runs with slew_bypass low, while the closing stage holds it high, and the bands run about 1 % faster that way (3.200 GHz against 3.169 GHz for band 16 at VH). The loop bench now measures the bands with slew_bypass high and presets band 15 at tt. That change has not yet had a loop run.
 
 ## Getting started
 
