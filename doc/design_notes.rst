@@ -109,4 +109,4 @@ Fine path not linear when cold
    At −40 °C the V-to-I moves the frequency by about 9 % from VL to the window centre and by about 3 % from the centre to VH (ss −40 °C, ring bench), against an even split at 105 °C. Its tail device runs in triode at the bottom of the window, which is the likely cause (not yet checked). The ring rows hold, but Kvco changes by about three times across the window, which the loop's bandwidth and phase margin must tolerate. Not fixed yet.
 
 Preset band chosen in the wrong state
-   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands run about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Gate leakage of the unit mirrors drops across the 500 kΩ J_ref filter and the 5 MΩ ladder filter, which the bypass shorts. The loop bench now measures the bands with slew_bypass high. The shift itself remains, so the frequency steps by about 1 % when the search ends and tracking starts.
+   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands run about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). The likely cause, not yet checked, is gate leakage of the unit mirrors dropping across the 500 kΩ J_ref filter and the 5 MΩ ladder filter, which the bypass shorts. The loop bench now measures the bands with slew_bypass high. The shift itself remains, so the frequency steps by about 1 % when the search ends and tracking starts.

@@ -172,8 +172,7 @@ def bias_operating_point(run, code, vctrl, folder, bypass=False):
 def oscillator_frequency(run, code, vctrl, bypass=False):
     """Frequency of phase 0 at one band and one control voltage, after the ring has settled.
 
-    bypass sets slew_bypass as the search holds it. The band currents differ by about 1 % between
-    the two states, because gate leakage drops across the J_ref and ladder filter resistors.
+    bypass sets slew_bypass as the search holds it. The bands run about 1 % faster that way.
     """
     folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}"
     log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
