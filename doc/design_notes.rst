@@ -94,7 +94,7 @@ Newton failures blamed on the beta reference
    Oscillator runs aborted with "timestep too small" and named the beta reference's nbias node, at a smooth point of every waveform. A charge tolerance of ``1e-16`` hid it at tt but not at ff −40 °C, and feeding the mirror tails from a second diode only made it rarer. The cause was elsewhere. The aux branches of phases 1 to 7 drove nothing but their 0.15 fF wire, trapezoidal steps rang on those nodes, and the BSIM-CMG gate-current model returned NaN at the overshoot. ngspice names the first NaN node in its node order, which was nbias. Each aux branch now carries a copy of the divider's clock gate, which also loads every phase alike, and the oscillator decks run with trapezoidal integration and the default charge tolerance.
 
 Stiff nodes in the loop
-   The loop deck still aborted at reference edges with the default charge tolerance, again on NaN, with the reference input node named first. The loop deck keeps ``chgtol=1e-16``, which makes the step control see nodes with little charge, and gives the reference a 20 fF trace and the logic's inputs a gate load each. Finding the remaining stiff nodes would let it drop that option.
+   The loop deck still aborted at reference edges with the default charge tolerance, again on NaN, with the reference input node named first. The loop deck keeps ``chgtol=1e-16``, which makes the step control see nodes with little charge, and gives the reference a 20 fF trace and the logic's inputs a gate load each. Finding the remaining stiff nodes would let it drop that option. They are not all covered yet: with preset band 15 at tt the loop run aborted at 65 ns with "timestep too small" even with ``chgtol=1e-16``.
 
 XSPICE cuts the time step
    With the d_cosim logic present, ngspice reduces the truncation tolerance to 1 for the whole circuit, which doubled the loop's run time. ``xtrtol=7`` keeps the usual tolerance.

@@ -32,7 +32,7 @@ All figures are from schematic runs with the kit's BSIM-CMG models, every net lo
 | Largest band step | ≤ 8 % | 5.28 % worst (ss, −40 °C) | ring bench, as above |
 | Smallest band overlap | ≥ 30 % of a step | 60.1 % worst (tt, 105 °C) | ring bench, as above |
 | Ring start-up from the latched state | oscillates (project row, ≥ 2 GHz) | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, every corner at −40 and 105 °C |
-| Lock on transistors at tt | locked | not measured | loop bench; the run does not finish within its 30-minute limit (see below) |
+| Lock on transistors at tt | locked | not measured | loop bench; the run does not finish within its 30-minute limit, and in the last clean-clone run it aborted at 65 ns (see below) |
 | Closing-stage hop on transistors at tt | ≥ 1 hop | not measured in a bench run | loop bench; the scratch run below made no hop |
 | Loop settling on transistors at tt | | settles in band 16 in about 250 ns, fb at 400.00 MHz | scratch run of the loop deck to 600 ns (below) |
 | Static phase offset at tt (fb after ref) | ≤ 15 ps | +1.9 to +2.2 ps over the last 100 ns, not in declared lock | scratch run to 600 ns |
@@ -47,7 +47,7 @@ The first loop run on transistors is too slow for CI. The whole deck holds about
 
 ![Loop transient at tt](doc/plots/loop_tt.png)
 
-The loop deck was run once outside sign-off at tt, with its stop time cut to 600 ns (72 CPU-minutes), to see the loop on transistors. The loop settled in its preset band 16 within about 250 ns, with vint at 0.384 V inside the window, so the comparators saw nothing to correct and the closing stage made no hop. Lock is not declared by 600 ns, because the closing stage waits 160 cycles and the lock detector needs two windows of 64 after it (about 0.72 µs at the earliest). The preset should have missed 3.2 GHz: it was chosen from runs with slew_bypass low, while the closing stage holds it high, and the bands run about 1 % faster that way (3.200 GHz against 3.169 GHz for band 16 at VH). The loop bench now measures the bands with slew_bypass high and presets band 15 at tt. That change has not yet had a loop run.
+The loop deck was run once outside sign-off at tt, with its stop time cut to 600 ns (72 CPU-minutes), to see the loop on transistors. The loop settled in its preset band 16 within about 250 ns, with vint at 0.384 V inside the window, so the comparators saw nothing to correct and the closing stage made no hop. Lock is not declared by 600 ns, because the closing stage waits 160 cycles and the lock detector needs two windows of 64 after it (about 0.72 µs at the earliest). The preset should have missed 3.2 GHz: it was chosen from runs with slew_bypass low, while the closing stage holds it high, and the bands run about 1 % faster that way (3.200 GHz against 3.169 GHz for band 16 at VH). The loop bench now measures the bands with slew_bypass high and presets band 15 at tt. In the last clean-clone CI run that loop run aborted at 65 ns with "timestep too small", on a NaN of the kind described in the design notes, so the loop deck still has a stiff node to find.
 
 ## Getting started
 
