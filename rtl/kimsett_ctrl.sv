@@ -85,11 +85,12 @@ module kimsett_ctrl (
   endfunction
 
   // each unit switch is driven from its own flop, so a band change never
-  // glitches through the decoder into the band bias.
+  // glitches through the decoder into the band bias. Reset loads the preset,
+  // so the band bias keeps the band it was started in while reset is held.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      band <= '0;
-      th   <= '0;
+      band <= preset_band;
+      th   <= thermometer(preset_band);
     end else begin
       band <= band_next;
       th   <= thermometer(band_next);

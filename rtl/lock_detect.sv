@@ -91,15 +91,18 @@ module lock_detect #(
       primed       <= 1'b0;
       good_before  <= 1'b0;
       locked       <= 1'b0;
+    end else if (!primed) begin
+      // the first window starts on the cycle that enable is seen
+      window_count <= '0;
+      window_start <= fb_now;
+      primed       <= 1'b1;
     end else begin
       window_count <= window_count + 1'b1;
 
-      if (window_end) begin
+      if (window_end)
         window_start <= fb_now;
-        primed       <= 1'b1;
-      end
 
-      if (window_end && primed) begin
+      if (window_end) begin
         if (locked) begin
           drift <= drift_next;
           if (gross || drifted) begin

@@ -151,10 +151,10 @@ module kimsett_ctrl_tb;
 
   task automatic restart(input logic [4:0] preset, input bit closing, input bit track);
     @(negedge ref_clk);
+    preset_band   = preset;
     rst_n         = 1'b0;
     fb_run        = 1'b0;
     fb_jitter     = 0;
-    preset_band   = preset;
     start_closing = closing;
     track_enable  = track;
     repeat (4) @(negedge ref_clk);
@@ -165,7 +165,7 @@ module kimsett_ctrl_tb;
 
   task automatic expect_reset_values(input string when);
     check(!$isunknown(outputs), {when, ": every output known"});
-    check(th == '0 && band == '0, {when, ": band 0"});
+    check(band == preset_band && thermometer_ok(), {when, ": preset band"});
     check(slew_bypass && !precharge && !inner, {when, ": bypass set, precharge and inner clear"});
     check(!locked && !loss_of_lock && !search_done && !band_at_limit, {when, ": status clear"});
   endtask
@@ -187,12 +187,12 @@ module kimsett_ctrl_tb;
     check(slew_bypass && !search_done, "closing up: bypass held while searching");
     wait_cycles(SETTLE - 100 + 20);
     check(band == 15 && thermometer_ok(), "closing up: one step up after the settling wait");
-    check(change_cycle[1] - release_cycle == SETTLE + 2, "closing up: step lands at cycle 162");
+    check(change_cycle[0] - release_cycle == SETTLE + 2, "closing up: step lands at cycle 162");
     wait_cycles(SETTLE - 40);
     check(!search_done, "closing up: not done before the second wait ends");
     wait_cycles(40);
     check(search_done && !slew_bypass, "closing up: done, ramp enabled");
-    check(band == 15 && changes == 2, "closing up: exactly one step");
+    check(band == 15 && changes == 1, "closing up: exactly one step");
   endtask
 
   task automatic test_closing_down();
@@ -212,7 +212,7 @@ module kimsett_ctrl_tb;
     check(band == 12, "two-step limit: band stops two codes up");
     check(search_done, "two-step limit: done after the third wait");
     wait_cycles(4 * SETTLE);
-    check(band == 12 && changes == 3, "two-step limit: no third step");
+    check(band == 12 && changes == 2, "two-step limit: no third step");
   endtask
 
   task automatic test_closing_no_start();
@@ -220,7 +220,7 @@ module kimsett_ctrl_tb;
     target = 25;
     plant  = 1'b1;
     wait_cycles(3 * SETTLE);
-    check(band == 0 && !search_done && slew_bypass, "no start: search idles at band 0");
+    check(band == 20 && !search_done && slew_bypass, "no start: search idles at the preset band");
   endtask
 
   // tracking
@@ -318,7 +318,7 @@ module kimsett_ctrl_tb;
     int lock_cycle;
 
     lock_at(5'd14, 0, 0, lock_cycle);
-    check(lock_cycle > SETTLE + 2 * WINDOW && lock_cycle <= SETTLE + 3 * WINDOW + 4,
+    check(lock_cycle > SETTLE + 2 * WINDOW && lock_cycle <= SETTLE + 2 * WINDOW + 8,
           "lock: declared after two exact windows");
     wait_cycles(40 * WINDOW);
     check(locked && !loss_of_lock, "lock: held for 40 windows with coincident edges");
@@ -337,7 +337,7 @@ module kimsett_ctrl_tb;
     int lock_cycle;
 
     lock_at(5'd14, 0, 15, lock_cycle);
-    check(lock_cycle > SETTLE + 2 * WINDOW && lock_cycle <= SETTLE + 3 * WINDOW + 4,
+    check(lock_cycle > SETTLE + 2 * WINDOW && lock_cycle <= SETTLE + 2 * WINDOW + 8,
           "jitter: lock declared after two windows with edges within 15 ps");
     inexact_windows = 0;
     wait_cycles(100 * WINDOW);
@@ -415,7 +415,8 @@ module kimsett_ctrl_tb;
     comp_lo       = 1'bx;
     track_enable  = 1'bx;
     start_closing = 1'bx;
-    preset_band   = 'x;
+    // the preset is a static strap, so it is known from power-up
+    preset_band   = 5'd9;
 
     #100;
     rst_n = 1'b0;
