@@ -97,6 +97,24 @@ def frequency(t, v, level, t_start, t_stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def cycles_per_period(t, fast, slow, level, t_start):
+    """Rising edges of fast strictly between each pair of consecutive rising
+    edges of slow at or after t_start, as an integer array.
+    """
+    t, fast = _waveform(t, fast, "fast")
+    t, slow = _waveform(t, slow, "slow")
+    t_start, _ = _interval(t, t_start, t[-1])
+    slow_edges = crossings(t, slow, level, "rise")
+    slow_edges = slow_edges[slow_edges >= t_start]
+    if slow_edges.size < 2:
+        raise ValueError(f"slow has {slow_edges.size} rising crossings of {level:g} "
+                         f"after {t_start:g} s, at least 2 are needed")
+    fast_edges = crossings(t, fast, level, "rise")
+    after_start = np.searchsorted(fast_edges, slow_edges[:-1], side="right")
+    before_stop = np.searchsorted(fast_edges, slow_edges[1:], side="left")
+    return (before_stop - after_start).astype(int)
+
+
 def first_rise(t, v, level):
     """Time of the first rising crossing of level, or None when there is none."""
     edges = crossings(t, v, level, "rise")
@@ -153,7 +171,75 @@ def static_phase_error(t, ref, fb, level, t_start, t_stop=None):
     return float(np.mean(edge_offsets(t, ref, fb, level, t_start, t_stop)))
 
 
-# supply
+def cycle_charges(t, ref, vint, vctrl, level, c_int, c_ctrl, t_start, t_stop=None):
+    """Net charge in coulombs into the loop filter in each reference cycle.
+
+    T is the mean period of the ref rising edges from t_start on (to t_stop
+    when given). The charge of the cycle at edge e is read from vint and
+    vctrl at e - T/2 and e + T/2, where the pump is idle, so an edge whose
+    quiet points fall outside the record is skipped. Returns (edges, charges).
+    """
+    t, ref = _waveform(t, ref, "ref")
+    t, vint = _waveform(t, vint, "vint")
+    t, vctrl = _waveform(t, vctrl, "vctrl")
+    c_int = _scalar("c_int", c_int)
+    c_ctrl = _scalar("c_ctrl", c_ctrl)
+    if c_int <= 0 or c_ctrl <= 0:
+        raise ValueError("c_int and c_ctrl must be positive")
+    t_stop = t[-1] if t_stop is None else t_stop
+    t_start, t_stop = _interval(t, t_start, t_stop)
+
+    edges = crossings(t, ref, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} ref edges between {t_start:g} and {t_stop:g} s, "
+                         "at least 2 are needed")
+    half = (edges[-1] - edges[0]) / (edges.size - 1) / 2
+    edges = edges[(edges - half >= t[0]) & (edges + half <= t[-1])]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} ref edges have both quiet points inside the record, "
+                         "at least 2 are needed")
+
+    def change(v):
+        return np.interp(edges + half, t, v) - np.interp(edges - half, t, v)
+
+    return edges, c_int * change(vint) + c_ctrl * change(vctrl)
+
+
+def offset_at_zero_charge(offsets, charges):
+    """Static phase offset in seconds at which the pump delivers no net charge.
+
+    A least-squares line charge = slope*offset + intercept is drawn through
+    the pairs, offsets positive when fb lags and charges positive into the
+    filter. Returns (offset0, slope). The zero must lie within the offsets
+    given, because an extrapolated zero is not a measurement.
+    """
+    offsets = _samples("offsets", offsets, minimum=4)
+    charges = _samples("charges", charges, minimum=4)
+    if offsets.size != charges.size:
+        raise ValueError(f"{offsets.size} offsets and {charges.size} charges")
+    if not offsets.min() < 0 < offsets.max():
+        raise ValueError("offsets must include both leads and lags")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise ValueError(f"charge falls as the lag grows (slope {slope:g} C/s), "
+                         "so the pump corrects the wrong way")
+    offset0 = -intercept / slope
+    if not offsets.min() <= offset0 <= offsets.max():
+        raise ValueError(f"zero charge at {offset0:g} s lies outside the offsets measured, "
+                         f"{offsets.min():g} to {offsets.max():g} s")
+    return float(offset0), float(slope)
+
+
+# supply and averages
+
+def average(t, y, t_start, t_stop):
+    """Time-weighted mean of y between t_start and t_stop, trapezoidal."""
+    t, y = _waveform(t, y, "y")
+    t_start, t_stop = _interval(t, t_start, t_stop)
+    times, values = _window(t, y, t_start, t_stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t_stop - t_start))
+
 
 def average_power(t, i_supply, vdd, t_start, t_stop):
     """Time-weighted mean power in watts drawn from a supply source.
@@ -162,12 +248,8 @@ def average_power(t, i_supply, vdd, t_start, t_stop):
     terminal, so a source that delivers power reads negative and the power
     is -i*vdd.
     """
-    t, current = _waveform(t, i_supply, "i_supply")
     vdd = _scalar("vdd", vdd)
-    t_start, t_stop = _interval(t, t_start, t_stop)
-    times, values = _window(t, current, t_start, t_stop)
-    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return -charge * vdd / (t_stop - t_start)
+    return -average(t, i_supply, t_start, t_stop) * vdd
 
 
 def ref_spur_dbc(t, vctrl, f_ref, kvco_hz_per_v, t_start, t_stop):
@@ -308,6 +390,64 @@ def ring_figures(table):
         "f_high_ghz": f[-1, VH] / 1e9,
         "step_max_pct": float(np.max(step / f[:-1, MID] * 100)),
         "overlap_min_pct": float(np.min((f[:-1, VH] - f[1:, VL]) / step * 100)),
+    }
+
+
+# behavioural ring
+
+def fit_ring(currents, frequencies, vrings):
+    """Behavioural oscillator parameters from transistor ring runs, one entry a run.
+
+    Each run gives the ring's average supply current, its frequency and its
+    average virtual supply vring. The current follows the line
+    conductance*(vring - knee), and ln(f/GHz) = c0 + c1*x + c2*x*x with
+    x = ln(I/mA). capacitance is the mean of I/(vring*f), the charge drawn
+    from vring per cycle and volt. The fit is refused when it misses any
+    run's frequency by more than 0.3 % or does not rise with current.
+    """
+    current = _samples("currents", currents, minimum=4)
+    frequency = _samples("frequencies", frequencies, minimum=4)
+    vring = _samples("vrings", vrings, minimum=4)
+    if not current.size == frequency.size == vring.size:
+        raise ValueError(f"{current.size} currents, {frequency.size} frequencies "
+                         f"and {vring.size} vrings")
+    for name, values in (("currents", current), ("frequencies", frequency), ("vrings", vring)):
+        if np.any(values <= 0):
+            raise ValueError(f"{name} must be positive")
+    # reject frequencies in GHz or MHz, whose fit would be off by 1e9 or 1e6
+    if np.any(frequency < 1e6):
+        raise ValueError("frequencies must be in Hz, and some are under 1 MHz")
+    if current.max() - current.min() < 0.03 * current.max():
+        raise ValueError("the currents span less than 3 % of the largest, too little to fit")
+    if np.ptp(vring) == 0:
+        raise ValueError("vring is the same in every run, so the current line cannot be fitted")
+
+    conductance, intercept = np.polyfit(vring, current, 1)
+    if not conductance > 0:
+        raise ValueError(f"current falls as vring rises (conductance {conductance:g} S)")
+
+    x = np.log(current / 1e-3)
+    c2, c1, c0 = np.polyfit(x, np.log(frequency / 1e9), 2)
+    # two runs of nearly equal current may swap order by their measurement error,
+    # so the fitted law, not the raw runs, must rise with current
+    if np.any(c1 + 2 * c2 * np.array([x.min(), x.max()]) <= 0):
+        raise ValueError("the fitted frequency does not rise with current over the runs")
+    fitted = 1e9 * np.exp(c0 + c1 * x + c2 * x * x)
+    residual_pct = float(np.max(np.abs(fitted / frequency - 1)) * 100)
+    if residual_pct > 0.3:
+        raise ValueError(f"the frequency fit misses a run by {residual_pct:.3g} %, "
+                         "more than the 0.3 % allowed")
+
+    return {
+        "conductance": float(conductance),
+        "knee": float(-intercept / conductance),
+        "freq_c0": float(c0),
+        "freq_c1": float(c1),
+        "freq_c2": float(c2),
+        "capacitance": float(np.mean(current / (vring * frequency))),
+        "residual_pct": residual_pct,
+        "current_min": float(current.min()),
+        "current_max": float(current.max()),
     }
 
 

@@ -70,15 +70,29 @@ def _check_control(text):
                          "would run every analysis a second time; end the block with quit")
 
 
-def check_log(log, transient=False):
-    """Raise SpiceError when the log shows a run that did not complete."""
+# a deck that pauses its transient with "stop" and then resumes it logs these,
+# and ngspice then prints no row count
+_PAUSES = [
+    re.compile(r"^\s*doAnalyses: pause requested\s*$"),
+    re.compile(r"^\s*(run )?simulation interrupted\s*$"),
+]
+
+
+def check_log(log, transient=False, paused=False):
+    """Raise SpiceError when the log shows a run that did not complete.
+
+    paused accepts the messages of a transient that the deck's own stop
+    conditions paused. The caller must then check how far the data reach.
+    """
     faults = []
     for line in log.splitlines():
         if line.startswith("Circuit:"):
             continue
+        if paused and any(pattern.match(line) for pattern in _PAUSES):
+            continue
         if any(pattern.search(line) for pattern in _FAULTS) or _FAILED.match(line):
             faults.append(line.strip())
-    if transient and "No. of Data Rows" not in log:
+    if transient and not paused and "No. of Data Rows" not in log:
         faults.append("no transient data rows were written")
     if faults:
         shown = "\n  ".join(faults[:12])
@@ -127,7 +141,8 @@ def run(deck, folder, name):
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with code {process.returncode} "
                          f"(log in {log_path}):\n{log[-2000:]}")
-    check_log(log, transient=bool(_TRANSIENT.search(text)))
+    paused = any(line.split()[0] == "stop" for line in _control_lines(text) if line.split())
+    check_log(log, transient=bool(_TRANSIENT.search(text)), paused=paused)
     return log, cpu_seconds
 
 

@@ -90,6 +90,32 @@ def test_frequency_needs_two_crossings():
         measure.frequency(t, v, 0.35, 5e-9, 2e-9)
 
 
+def test_cycles_per_period_of_divided_ring():
+    t = np.arange(0, 20e-9, 1e-12)
+    fast = square(t, 0.1e-9, period=1 / 3.2e9, edge=10e-12)
+    slow = square(t, 0.5e-9)
+    counts = measure.cycles_per_period(t, fast, slow, 0.35, 0.0)
+    np.testing.assert_array_equal(counts, np.full(7, 8))
+    assert counts.dtype.kind == "i"
+    # drop the fast pulse that rises at 5.1 ns, inside the second slow period
+    fast[(t > 5.0e-9) & (t < 5.3e-9)] = 0
+    np.testing.assert_array_equal(measure.cycles_per_period(t, fast, slow, 0.35, 0.0),
+                                  [8, 7, 8, 8, 8, 8, 8])
+
+
+def test_cycles_per_period_rejects_bad_input():
+    t = np.arange(0, 20e-9, 1e-12)
+    fast = square(t, 0.1e-9, period=1 / 3.2e9, edge=10e-12)
+    slow = square(t, 0.5e-9)
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.cycles_per_period(t, fast, slow, 0.35, 16e-9)
+    with pytest.raises(ValueError):
+        measure.cycles_per_period(t, fast[:-1], slow, 0.35, 0.0)
+    slow[100] = float("nan")
+    with pytest.raises(ValueError):
+        measure.cycles_per_period(t, fast, slow, 0.35, 0.0)
+
+
 # phase
 
 @pytest.mark.parametrize("lag", [37e-12, -37e-12])
@@ -122,7 +148,93 @@ def test_edge_offsets_need_edges():
         measure.edge_offsets(t, ref, ref[:-1], 0.35, 1e-9)
 
 
-# supply
+# loop filter charge
+
+def staircase(t, step, delay=0.5e-9, ramp=100e-12):
+    # moves by step over ramp after each ref edge and holds until the next
+    cycle = np.floor((t - delay) / PERIOD)
+    return step * (cycle + np.clip(np.mod(t - delay, PERIOD) / ramp, 0, 1))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cycle_charges_of_known_steps(sign):
+    t = np.arange(0, 20e-9, 1e-12)
+    vint = 0.3 + staircase(t, sign * 1e-3)
+    vctrl = 0.3 + staircase(t, -sign * 3e-3)
+    edges, charges = measure.cycle_charges(t, square(t, 0.5e-9), vint, vctrl, 0.35, 2e-12, 0.2e-12, 0.0)
+    np.testing.assert_allclose(edges, 0.51e-9 + PERIOD * np.arange(1, 8), atol=0.01e-12)
+    np.testing.assert_allclose(charges, sign * 1.4e-15, rtol=1e-6)
+
+
+def test_cycle_charges_reject_bad_input():
+    t = np.arange(0, 20e-9, 1e-12)
+    ref = square(t, 0.5e-9)
+    flat = np.full_like(t, 0.3)
+    with pytest.raises(ValueError, match="positive"):
+        measure.cycle_charges(t, ref, flat, flat, 0.35, -2e-12, 0.2e-12, 0.0)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, ref, flat, flat, 0.35, 2e-12, float("nan"), 0.0)
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.cycle_charges(t, ref, flat, flat, 0.35, 2e-12, 0.2e-12, 16e-9)
+    with pytest.raises(ValueError, match="quiet"):
+        measure.cycle_charges(t[:4000], ref[:4000], flat[:4000], flat[:4000], 0.35, 2e-12, 0.2e-12, 0.0)
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, ref, flat[:-1], flat, 0.35, 2e-12, 0.2e-12, 0.0)
+    flat[50] = float("nan")
+    with pytest.raises(ValueError):
+        measure.cycle_charges(t, ref, flat, np.full_like(t, 0.3), 0.35, 2e-12, 0.2e-12, 0.0)
+
+
+def pump_pairs(zero=3e-12, slope=20e-6):
+    offsets = np.array([-21e-12, -8e-12, 2e-12, 5e-12, 17e-12, 30e-12])
+    return offsets, slope * (offsets - zero)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_offset_at_zero_charge_of_known_line(flip):
+    offsets, charges = pump_pairs()
+    if flip:
+        offsets, charges = offsets[::-1], charges[::-1]
+    offset0, slope = measure.offset_at_zero_charge(offsets, charges)
+    assert offset0 == pytest.approx(3e-12, rel=1e-9)
+    assert slope == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_offset_at_zero_charge_rejects_bad_pairs():
+    offsets, charges = pump_pairs()
+    with pytest.raises(ValueError, match="wrong way"):
+        measure.offset_at_zero_charge(offsets, -charges)
+    with pytest.raises(ValueError, match="both"):
+        measure.offset_at_zero_charge(offsets + 25e-12, charges)
+    with pytest.raises(ValueError, match="outside"):
+        measure.offset_at_zero_charge(*pump_pairs(zero=40e-12))
+    with pytest.raises(ValueError):
+        measure.offset_at_zero_charge(offsets[:3], charges[:3])
+    with pytest.raises(ValueError):
+        measure.offset_at_zero_charge(offsets, charges[:-1])
+    charges[2] = float("nan")
+    with pytest.raises(ValueError):
+        measure.offset_at_zero_charge(offsets, charges)
+
+
+# supply and averages
+
+def test_average_of_ramp_and_square():
+    t = uneven_times(10e-9, 3001)
+    assert measure.average(t, 0.4 + 1e7 * t, 2e-9, 6e-9) == pytest.approx(0.4 + 1e7 * 4e-9, rel=1e-9)
+    square = np.where(t % 2e-9 < 0.5e-9, 1.0, 0.0)
+    assert measure.average(t, square, 0.0, 8e-9) == pytest.approx(0.25, abs=0.01)
+
+
+def test_average_rejects_bad_input():
+    t = uneven_times(10e-9, 301)
+    with pytest.raises(ValueError):
+        measure.average(t, np.ones(300), 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        measure.average(t, np.ones(301), 9e-9, 1e-9)
+    with pytest.raises(ValueError):
+        measure.average(t, np.full(301, np.nan), 1e-9, 9e-9)
+
 
 def test_average_power_of_ramp_current():
     # ngspice gives a delivering source a negative current
@@ -260,6 +372,76 @@ def test_ring_figures_reject_bad_tables():
         measure.ring_figures(table)
     with pytest.raises(ValueError):
         measure.ring_figures([])
+
+
+# behavioural ring
+
+def ring_runs(points=7):
+    current = np.linspace(1.0e-3, 2.2e-3, points)
+    frequency = 2.5e9 * (current / 1.5e-3) ** 0.68
+    vring = 0.34 + current / 0.03
+    return current, frequency, vring
+
+
+def test_fit_ring_returns_the_law():
+    current, frequency, vring = ring_runs()
+    fit = measure.fit_ring(current, frequency, vring)
+    assert fit["conductance"] == pytest.approx(0.03, rel=1e-9)
+    assert fit["knee"] == pytest.approx(0.34, rel=1e-9)
+    assert fit["freq_c0"] == pytest.approx(math.log(2.5) - 0.68 * math.log(1.5), abs=1e-9)
+    assert fit["freq_c1"] == pytest.approx(0.68, abs=1e-9)
+    assert fit["freq_c2"] == pytest.approx(0.0, abs=1e-9)
+    # I/(vring*f) runs from 1.4116 pF at 1 mA to 1.6409 pF at 2.2 mA
+    assert fit["capacitance"] == pytest.approx(1.54364e-12, rel=1e-5)
+    assert fit["residual_pct"] < 1e-6
+    assert (fit["current_min"], fit["current_max"]) == pytest.approx((1.0e-3, 2.2e-3))
+
+
+def test_fit_ring_ignores_run_order():
+    current, frequency, vring = ring_runs()
+    frequency[2] *= 1.001
+    forward = measure.fit_ring(current, frequency, vring)
+    backward = measure.fit_ring(current[::-1], frequency[::-1], vring[::-1])
+    assert forward["residual_pct"] > 0.01
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_fit_ring_rejects_a_kink():
+    current, frequency, vring = ring_runs()
+    frequency[3] *= 1.01
+    with pytest.raises(ValueError, match="misses a run"):
+        measure.fit_ring(current, frequency, vring)
+
+
+def test_fit_ring_takes_close_runs_in_either_order():
+    # two runs 0.1 % apart in current whose frequencies swap by 0.05 %
+    current, frequency, vring = ring_runs()
+    current = np.append(current, current[3] * 1.001)
+    frequency = np.append(frequency, frequency[3] * 0.9995)
+    vring = np.append(vring, vring[3])
+    fit = measure.fit_ring(current, frequency, vring)
+    assert fit["freq_c1"] == pytest.approx(0.68, abs=0.02)
+
+
+def test_fit_ring_rejects_bad_runs():
+    current, frequency, vring = ring_runs()
+    with pytest.raises(ValueError, match="in Hz"):
+        measure.fit_ring(current, frequency / 1e9, vring)
+    with pytest.raises(ValueError, match="rise"):
+        measure.fit_ring(current, frequency[::-1], vring)
+    with pytest.raises(ValueError, match="conductance"):
+        measure.fit_ring(current, frequency, vring[::-1])
+    with pytest.raises(ValueError, match="3 %"):
+        measure.fit_ring(1e-3 * np.array([1.0, 1.005, 1.01, 1.02]), frequency[:4], vring[:4])
+    with pytest.raises(ValueError, match="positive"):
+        measure.fit_ring(-current, frequency, vring)
+    with pytest.raises(ValueError):
+        measure.fit_ring(current[:3], frequency[:3], vring[:3])
+    with pytest.raises(ValueError):
+        measure.fit_ring(current, frequency[:-1], vring)
+    vring[1] = float("nan")
+    with pytest.raises(ValueError):
+        measure.fit_ring(current, frequency, vring)
 
 
 # printing

@@ -126,6 +126,25 @@ def test_control_run_without_quit_is_refused(tmp_path):
     assert not (tmp_path / "twice.log").exists()
 
 
+def test_paused_transient_runs_to_its_stop(tmp_path):
+    control = WRDATA_CONTROL.replace("run\n", "stop when v(out) > 0.35\nrun\ndelete all\n"
+                                     "stop when time > 2n\nresume\n")
+    deck = "\n".join(line for line in RC_DECK.format(extra=control).splitlines() if not line.startswith(".meas"))
+    spice.run(deck, tmp_path, "paused")
+    wave = spice.read_wrdata(tmp_path / "rc.dat")
+    assert 2e-9 <= wave["time"][-1] < 2.1e-9
+
+
+def test_check_log_takes_pauses_only_when_asked():
+    log = "Circuit: rc step\ndoAnalyses: pause requested\nsimulation interrupted\n"
+    spice.check_log(log, transient=True, paused=True)
+    with pytest.raises(spice.SpiceError, match="pause requested"):
+        spice.check_log(log, transient=True)
+    aborted = log + "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-23: cause unrecorded.\n"
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.check_log(aborted, transient=True, paused=True)
+
+
 def test_check_log_needs_transient_rows():
     log = "Circuit: rc step\n\nTotal analysis time (seconds) = 0.01\n"
     spice.check_log(log)
