@@ -38,8 +38,10 @@ loop: deps cosim
 ring ring_startup band_hop: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
-plots: deps cosim
-	$(PYTHON) doc/plots/make_plots.py
+# plots from the last ring and loop bench runs at tt
+plots: deps
+	$(PYTHON) doc/plots/make_plots.py tuning
+	$(PYTHON) doc/plots/make_plots.py settling build/signoff/kimsett.sim.loop/spec/loop/tt/settling/settling.dat
 
 clean:
 	rm -rf build

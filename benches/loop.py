@@ -1,7 +1,8 @@
-"""Loop bench: the whole Kimsett loop on transistors, logic through d_cosim, from a preset band to lock."""
+"""Loop bench in the two-run form: a settling run with a fitted oscillator and divider, then the loop in lock on transistors."""
 
+import re
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -11,23 +12,47 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kimsett import decks, measure, spice
 
 REFERENCE_HZ = 400e6
+PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 8
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 REFERENCE_LEAD = 100e-12
-STOP = 1.5e-6
-SETTLED = 150e-9
+FIRST_FB = 1e-9
+SETTLING_STOP = 1.6e-6
 HELD = 100e-9
+CYCLES = 10
+OFFSET = 30e-12
+PROBE_STOP = 5e-9
+FIRST_FB_EARLIEST = 0.2e-9
+FIT_MARGIN = 0.02
+C_INT = 9e-12
+C_CTRL = 0.23e-12
 
-# Nodes inside the phase detector, comparators and divider carry so little charge that the
-# default charge tolerance lets trapezoidal steps ring on them until the device model returns NaN.
-LOOP_OPTIONS = "method=trap rshunt=1e10 chgtol=1e-16 xtrtol=7"
+# With longer steps or without these options the solver stops with "timestep too small"
+# in the comparators and the phase detector flops. The settling run also needs 1 fF on
+# every node, which the transistor run, judged on its static phase error, does without.
+# When the settling run still stops, it is rerun with the next settings in this order.
+SETTLING_SETTINGS = [("cshunt=1e-15 chgtol=1e-16", "10p"),
+                     ("cshunt=2e-15 chgtol=1e-16", "10p"),
+                     ("cshunt=2e-15 chgtol=1e-16", "5p")]
+TRANSISTOR_OPTIONS = "chgtol=1e-16"
+TRANSISTOR_STEP = "5p"
 
 
-def frequency(run, code, vctrl, bypass=False, measured={}):
-    """Oscillator frequency at one band and control voltage, measured once within this run."""
-    if (code, vctrl, bypass) not in measured:
-        measured[(code, vctrl, bypass)] = decks.oscillator_frequency(run, code, vctrl, bypass)
-    return measured[(code, vctrl, bypass)]
+MEASURED = {}
+FINAL_VALUE = re.compile(r"^v\((?P<node>[^)]+)\)\[last\] = (?P<value>\S+)$")
+
+
+def children_cpu():
+    """CPU seconds of every ngspice run of this bench so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def point(run, code, vctrl, bypass=True):
+    """One oscillator point, measured once within this run."""
+    if (code, vctrl, bypass) not in MEASURED:
+        MEASURED[(code, vctrl, bypass)] = decks.oscillator_point(run, code, vctrl, bypass)
+    return MEASURED[(code, vctrl, bypass)]
 
 
 def preset_band(run, edges):
@@ -35,129 +60,268 @@ def preset_band(run, edges):
 
     The closing stage holds slew_bypass high, so the bands are measured that way.
     """
+    def frequency(code, where):
+        return point(run, code, edges[where])["frequency"]
+
     low, high = 0, decks.UNITS
-    if frequency(run, low, edges["high"], True) >= TARGET_HZ:
+    if frequency(low, "high") >= TARGET_HZ:
         raise SystemExit("the lowest band already reaches the target inside the window")
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(run, middle, edges["high"], True) < TARGET_HZ:
+        if frequency(middle, "high") < TARGET_HZ:
             low = middle
         else:
             high = middle
     code = low
     while code > 0:
-        step = frequency(run, code + 1, edges["mid"], True) / frequency(run, code, edges["mid"], True) - 1
-        if frequency(run, code, edges["high"], True) * (1 + step / 4) <= TARGET_HZ:
-            return code, step
+        step = frequency(code + 1, "mid") / frequency(code, "mid") - 1
+        if frequency(code, "high") * (1 + step / 4) <= TARGET_HZ:
+            return code
         code -= 1
     raise SystemExit("no band misses the target by a quarter step")
 
 
+def fill(template, fields):
+    """A bench deck with every field between at signs filled in."""
+    text = (decks.ROOT / "benches" / template).read_text()
+    for name, value in fields.items():
+        if f"@{name}@" not in text:
+            raise SystemExit(f"benches/{template} has no field {name}")
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
+    if left:
+        raise SystemExit(f"benches/{template} has fields left unfilled: {', '.join(left)}")
+    return text
+
+
 def binary_code(bits, threshold):
-    """Band code at every time point from the logic's binary band outputs, bit 0 first."""
+    """Band code at every sample from the logic's binary band outputs, bit 0 first."""
     code = 0
     for weight, bit in enumerate(bits):
         code = code + (bit > threshold).astype(int) * (1 << weight)
     return list(code)
 
 
-def loop_deck(run, code, delay, stop, start):
+def settling_run(run, code, fit, divider, edges):
     vdd = run["vdd"]
-    bits = " ".join(f"th{k}" for k in range(decks.UNITS))
-    phases = " ".join(f"ph{k}" for k in range(8))
-    preset = [(code >> bit) & 1 for bit in range(5)]
-    lines = decks.preamble(f"kimsett loop, {run['name']} at {run['temp']:g} C, preset band {code}", run,
-                           ["pfd", "charge_pump", "band_bias", "window_comparator", "divider", "kimsett"],
-                           LOOP_OPTIONS)
-    lines += [decks.band_logic()]
-    period = 1 / REFERENCE_HZ
-    lines += [f"vreference refsource 0 pulse(0 {vdd} {delay:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
-              "rreference refsource ref 100",
-              "creference ref 0 20f",
-              f"venable enable 0 pwl(0 0 50p 0 70p {vdd})",
-              f"vreset reset_n 0 pwl(0 0 150p 0 170p {vdd})",
-              "vdivider0 div_sel0 0 0", f"vdivider1 div_sel1 0 {vdd}",
-              "vwindow0 win0 0 0", "vwindow1 win1 0 0",
-              f"vtrack track_enable 0 {vdd}", f"vclosing closing 0 {vdd}"]
-    lines += [f"vpreset{bit} preset{bit} 0 {vdd * level}" for bit, level in enumerate(preset)]
-    lines += [f"xpll ref refclk {phases} fb comp_hi comp_lo {bits} slew_bypass precharge inner "
-              f"div_sel0 div_sel1 win0 win1 enable vdd 0 kimsett"]
-    lines += [f"cload{k} ph{k} 0 10f" for k in range(8)]
-    lines += [decks.logic_instance(bits)]
-    for net in ("refclk", "fb", "comp_hi", "comp_lo"):
-        lines += [f"ngate_{net}_p vdd {net} vdd vdd pmos_rvt l=21n nfin=2",
-                  f"ngate_{net}_n 0 {net} 0 0 nmos_rvt l=21n nfin=2"]
-    lines += decks.wires(["ref", "refclk", "fb", "comp_hi", "comp_lo", "slew_bypass", "precharge", "inner"]
-                         + [f"th{k}" for k in range(decks.UNITS)])
-    lines += [start,
-              f".ic v(xpll.vctrl)={vdd / 2} v(xpll.vint)={vdd / 2} v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0",
-              f".tran 1p {stop:.4e} 0 5p uic",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              "save v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint) v(locked) v(band0) v(band1) v(band2) v(band3) "
-              "v(band4) i(vsupply)",
-              "run",
-              "wrdata loop.dat v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint) v(locked) v(band0) v(band1) v(band2) "
-              "v(band3) v(band4) i(vsupply)",
-              "quit",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    folder = run["folder"] / "settling"
+    log = decks.bias_operating_point(run, code, edges["mid"], folder / "bias", bypass=True)
+    (folder / "band_logic.inc").write_text(decks.band_logic())
+
+    # the phase at time zero puts the first fb rising edge at FIRST_FB
+    frequency_ghz = point(run, code, edges["mid"])["frequency"] / 1e9
+    phase = DIVIDE + frequency_ghz * divider["delay"] * 1e9 - frequency_ghz * FIRST_FB * 1e9
+
+    fields = {
+        "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT,
+        "BAND_LOGIC": folder / "band_logic.inc", "WIRE_CAP": decks.wire_cap(),
+        "RING_CONDUCTANCE": f"{fit['conductance']:.6g}", "RING_KNEE": f"{fit['knee']:.6g}",
+        "RING_CAPACITANCE": f"{fit['capacitance']:.6g}",
+        "FREQ_C0": f"{fit['freq_c0']:.8g}", "FREQ_C1": f"{fit['freq_c1']:.8g}", "FREQ_C2": f"{fit['freq_c2']:.8g}",
+        "DIVIDE": DIVIDE, "DIVIDER_DELAY": f"{divider['delay'] * 1e9:.6g}",
+        "FB_SHARPNESS": f"{1.386 / (2 * np.pi * REFERENCE_HZ * 15e-12):.4g}",
+        "REFERENCE_DELAY": f"{FIRST_FB - REFERENCE_LEAD - 10e-12:.6e}",
+        "PRESET_SOURCES": "\n".join(f"vpreset{bit} preset{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)),
+        "THERMOMETER_WIRES": "\n".join(f"cw_th{k} th{k} 0 {{wire_cap}}" for k in range(decks.UNITS)),
+        "BIAS_START": decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
+        "MID": f"{edges['mid']:.4f}", "PHASE_START": f"{phase:.6f}",
+        "STOP": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HELD + 5 * PERIOD:.4e}"}
+    bias_nodes = [node for node in decks.operating_point(log) if node.startswith("xbias.") or node in ("vring", "icp")]
+    fields["BIAS_SAVES"] = " ".join(f"v({node})" for node in bias_nodes)
+    fields["BIAS_PRINTS"] = "\n".join(f"print v({node})[last]" for node in bias_nodes)
+    started = children_cpu()
+    for number, (options, step) in enumerate(SETTLING_SETTINGS):
+        deck = fill("loop_settling.sp", dict(fields, EXTRA_OPTIONS=options, MAX_STEP=step))
+        try:
+            settling_log, _ = spice.run(deck, folder, "settling")
+            break
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or number == len(SETTLING_SETTINGS) - 1:
+                raise
+            print(f"settling run with {options} and a {step} step limit stopped: {str(error).splitlines()[1].strip()}")
+    cpu = children_cpu() - started
+    print(f"settling run settings: {options}, step limit {step}")
+    wave = spice.read_wrdata(folder / "settling.dat")
+    t = wave["time"]
+    locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
+    if locked_at is None and t[-1] < SETTLING_STOP * 0.999:
+        raise SystemExit(f"the settling run ended at {t[-1]:.3e} s without lock, before {SETTLING_STOP:.3e} s")
+
+    # the fitted ring must stay inside the currents that its runs measured
+    current = wave["v(iring)"] * 1e-3
+    inside = (t > 20e-9)
+    lowest, highest = current[inside].min(), current[inside].max()
+    if lowest < fit["current_min"] * (1 - FIT_MARGIN) or highest > fit["current_max"] * (1 + FIT_MARGIN):
+        raise SystemExit(f"the settling run drew {lowest * 1e3:.3f} to {highest * 1e3:.3f} mA from the fitted ring, "
+                         f"outside the {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA measured")
+
+    # the buffers settle from zero in the first picoseconds, which is no edge
+    started = FIRST_FB - REFERENCE_LEAD - 50e-12
+    ref_edges = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > started]
+    fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > started]
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise SystemExit("the settling run has no reference or feedback edge")
+    print(f"settling run: first reference edge {ref_edges[0] * 1e9:.4f} ns, first fb edge {fb_edges[0] * 1e9:.4f} ns, "
+          f"lead {(fb_edges[0] - ref_edges[0]) * 1e12:.1f} ps")
+
+    # the band is read half a reference period after the edges on which the logic moves it
+    samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
+    samples = samples[samples > started]
+    band = binary_code([np.interp(samples, t, wave[f"v(band{bit})"]) for bit in range(5)], vdd / 2)
+    if band[0] != code:
+        raise SystemExit(f"the logic came out of reset in band {band[0]}, not the preset {code}")
+
+    # locked crosses the level exactly at locked_at, so holding is judged from a picosecond later
+    held = (locked_at is not None and t[-1] - locked_at >= HELD
+            and measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at + 1e-12))
+    final = {}
+    for line in settling_log.splitlines():
+        match = FINAL_VALUE.match(line)
+        if match:
+            final[match.group("node")] = float(match.group("value"))
+    missing = [node for node in bias_nodes if node not in final]
+    if missing:
+        raise SystemExit(f"the settling run printed no final value for {', '.join(missing[:5])}")
+    last = t[-1] - 2 * PERIOD
+    return {"locked": held, "lock_time": locked_at, "hops": measure.count_changes(band), "band": band[-1],
+            "vctrl": measure.average(t, wave["v(vctrl)"], last, t[-1]),
+            "vint": measure.average(t, wave["v(vint)"], last, t[-1]), "bias": final, "cpu": cpu}
+
+
+def reference_edges(vdd, rises):
+    """A PWL reference with 20 ps edges rising at the given times, high for 1.23 ns each."""
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {vdd}", f"{rise + 1.25e-9:.6e} {vdd}",
+                   f"{rise + 1.27e-9:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def transistor_deck(run, settled, start, reference, stop):
+    vdd = run["vdd"]
+    select = DIVIDE - 6
+    return fill("loop_transistor.sp", {
+        "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT, "WIRE_CAP": decks.wire_cap(),
+        "EXTRA_OPTIONS": TRANSISTOR_OPTIONS, "REFERENCE": reference,
+        "DIVIDE_SELECT0": vdd * (select & 1), "DIVIDE_SELECT1": vdd * (select >> 1),
+        "THERMOMETER_SOURCES": "\n".join(f"vth{k} th{k} 0 {vdd * level}"
+                                         for k, level in enumerate(decks.thermometer(settled["band"]))),
+        "BIAS_START": start, "VCTRL": f"{settled['vctrl']:.6f}", "VINT": f"{settled['vint']:.6f}", "VDD": vdd,
+        "STOP": f"{stop:.4e}", "MAX_STEP": TRANSISTOR_STEP})
+
+
+def transistor_run(run, settled):
+    """Ten reference cycles on transistors from the settled state, the reference early and then late."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "transistor"
+    log = decks.bias_operating_point(run, settled["band"], settled["vctrl"], folder / "bias", bypass=False)
+    # The band bias starts as the settling run left it. Its own operating point is not the state
+    # that it settles to in a transient, and its filters take microseconds with slew_bypass low.
+    start = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"},
+                             {"xpll." + node: value for node, value in settled["bias"].items()})
+
+    # first fb edge, with no reference edge before it
+    _, cpu = spice.run(transistor_deck(run, settled, start, "0", PROBE_STOP), folder / "probe", "transistor")
+    wave = spice.read_wrdata(folder / "probe" / "transistor.dat")
+    rises = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    rises = rises[rises > FIRST_FB_EARLIEST]
+    if rises.size == 0:
+        raise SystemExit(f"the divider gave no fb edge within {PROBE_STOP:g} s of the transistor run's start")
+    first = rises[0]
+
+    # the reference leads each expected fb edge by OFFSET, then lags it by OFFSET
+    half = CYCLES // 2
+    edges = [first + k * PERIOD + (-OFFSET if k < half else OFFSET) - 10e-12 for k in range(CYCLES)]
+    stop = first + (CYCLES - 0.5) * PERIOD + 2 * OFFSET
+    _, used = spice.run(transistor_deck(run, settled, start, reference_edges(vdd, edges), stop), folder / "lock",
+                        "transistor")
+    cpu += used
+    wave = spice.read_wrdata(folder / "lock" / "transistor.dat")
+    t = wave["time"]
+    if t[-1] < stop * 0.999:
+        raise SystemExit(f"the transistor run ended at {t[-1]:.3e} s, before {stop:.3e} s")
+    counts = measure.cycles_per_period(t, wave["v(ph0)"], wave["v(fb)"], vdd / 2, first - PERIOD / 4)
+
+    # offset and filter charge of every cycle after the first
+    # The cycle in which the reference steps is left out: the residue on vctrl at its quiet
+    # points differs, and the charge there depends on the shunt capacitance estimate.
+    ref_edges, charges = measure.cycle_charges(t, wave["v(refclk)"], wave["v(xpll.vint)"], wave["v(xpll.vctrl)"],
+                                               vdd / 2, C_INT * run["cap_scale"], C_CTRL * run["cap_scale"],
+                                               first + PERIOD / 2)
+    fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    offsets = fb_edges[np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)] - ref_edges
+    print("transistor run, fb minus reference and filter charge in each cycle: " + ", ".join(
+        f"{offset * 1e12:+.1f} ps {charge * 1e15:+.3f} fC" for offset, charge in zip(offsets, charges)))
+    steady = np.abs(ref_edges - edges[half]) > PERIOD / 4
+    offsets, charges = offsets[steady], charges[steady]
+    # a run whose offsets stay on one side gives no zero crossing to report
+    try:
+        offset0, slope = measure.offset_at_zero_charge(offsets, charges)
+    except ValueError as error:
+        print(f"transistor run gives no static phase error: {error}")
+        offset0, slope = None, None
+    corrects = False
+    if offset0 is not None:
+        judged = np.abs(offsets - offset0) > 5e-12
+        corrects = bool(np.any(judged)) and bool(np.all(np.sign(charges[judged]) == np.sign(offsets[judged] - offset0)))
+    power = measure.average_power(t, wave["i(vsupply)"], vdd, t[-1] - 4 * PERIOD, t[-1])
+    return {"counts": [int(count) for count in counts], "offset": offset0, "slope": slope, "corrects": corrects,
+            "power": power, "wave": (t, wave["v(xpll.vctrl)"]), "cpu": cpu}
 
 
 def main():
     run = decks.corner()
-    vdd = run["vdd"]
-    edges = decks.window(vdd)
-    code, step = preset_band(run, edges)
+    edges = decks.window(run["vdd"])
+
+    # oscillator and divider runs for the fit
+    code = preset_band(run, edges)
     measure.print_figure("preset_band", code)
+    for band, where in ((code, "low"), (code, "mid"), (code, "high"), (code + 1, "low"), (code + 1, "high"),
+                        (code + 2, "high")):
+        point(run, band, edges[where])
+    points = [value for key, value in MEASURED.items() if key[2]]
+    fit = measure.fit_ring([p["current"] for p in points], [p["frequency"] for p in points],
+                           [p["vring"] for p in points])
+    divider = decks.oscillator_point(run, code + 1, edges["mid"], divider=True)
+    if np.any(divider["counts"] != DIVIDE):
+        raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not {DIVIDE}")
+    print(f"fit over {len(points)} oscillator runs: {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA, "
+          f"worst frequency error {fit['residual_pct']:.3f} %, divider delay {divider['delay'] * 1e12:.1f} ps, "
+          f"fb rise {divider['rise'] * 1e12:.1f} ps")
 
-    log = decks.bias_operating_point(run, code, edges["mid"], run["folder"] / "bias", bypass=True)
-    start = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"})
+    settled = settling_run(run, code, fit, divider, edges)
+    print(f"settling run: {settled['cpu'] / 60:.1f} CPU minutes, band {settled['band']}, vctrl {settled['vctrl']:.4f} V, "
+          f"vint {settled['vint']:.4f} V")
+    measure.print_figure("settling_locked", settled["locked"])
+    if settled["lock_time"] is not None:
+        measure.print_figure("lock_time_ns", settled["lock_time"] * 1e9)
+    measure.print_figure("band_hops", settled["hops"])
+    measure.print_figure("final_band", settled["band"])
+    measure.print_figure("settling_cpu_minutes", settled["cpu"] / 60)
 
-    # first feedback edge of the free-running start, so the reference can lead it by 100 ps
-    probe = run["folder"] / "start"
-    spice.run(loop_deck(run, code, 10e-9, 4e-9, start), probe, "loop")
-    wave = spice.read_wrdata(probe / "loop.dat")
-    first = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    if len(first) < 2:
-        raise SystemExit("the divider gave fewer than two feedback edges in the start-up probe")
-    delay = (first[1] - REFERENCE_LEAD) % (1 / REFERENCE_HZ)
+    inlock = transistor_run(run, settled)
+    counted = bool(inlock["counts"]) and all(count == DIVIDE for count in inlock["counts"])
+    print(f"transistor run: {inlock['cpu'] / 60:.1f} CPU minutes, ring cycles per fb period {inlock['counts']}")
+    if inlock["slope"] is not None:
+        print(f"charge per cycle against offset: {inlock['slope'] * 1e6:.1f} uA")
+    measure.print_figure("transistor_counts_ok", counted)
+    measure.print_figure("transistor_corrects", inlock["corrects"])
+    measure.print_figure("locked", settled["locked"] and counted and inlock["corrects"])
+    if inlock["offset"] is not None:
+        measure.print_figure("static_phase_offset_ps", inlock["offset"] * 1e12)
+        measure.print_figure("static_phase_error_ps", abs(inlock["offset"]) * 1e12)
+    measure.print_figure("power_mw", inlock["power"] * 1e3)
 
-    folder = run["folder"] / "loop"
-    started = time.process_time()
-    log, cpu_seconds = spice.run(loop_deck(run, code, delay, STOP, start), folder, "loop")
-    wave = spice.read_wrdata(folder / "loop.dat")
-    t = wave["time"]
-    stop = t[-1]
-    if stop < STOP * 0.999:
-        raise SystemExit(f"the loop run ended at {stop:.3e} s, before {STOP:.3e} s")
-
-    locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
-    locked = locked_at is not None and stop - locked_at >= HELD and measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at)
-    # the band is read half a reference period after the edges on which the logic moves it
-    samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
-    band = binary_code([np.interp(samples, t, wave[f"v(band{bit})"]) for bit in range(5)], vdd / 2)
-    if code not in band:
-        raise SystemExit(f"the logic never loaded the preset band {code}")
-    # the logic holds band 0 in reset and loads the preset after it, which is no hop
-    band = band[band.index(code):]
-    offsets = measure.edge_offsets(t, wave["v(refclk)"], wave["v(fb)"], vdd / 2, stop - SETTLED)
-    final_band = band[-1]
-    kvco = (frequency(run, final_band, edges["high"]) - frequency(run, final_band, edges["low"])) / (edges["high"] - edges["low"])
-
-    measure.print_figure("locked", 1 if locked else 0)
-    if locked_at is not None:
-        measure.print_figure("lock_time_ns", locked_at * 1e9)
-    measure.print_figure("band_hops", measure.count_changes(band))
-    measure.print_figure("final_band", final_band)
-    offset = sum(offsets) / len(offsets)
-    measure.print_figure("static_phase_offset_ps", offset * 1e12)
-    measure.print_figure("static_phase_error_ps", abs(offset) * 1e12)
-    measure.print_figure("power_mw", measure.average_power(t, wave["i(vsupply)"], vdd, stop - SETTLED, stop) * 1e3)
-    measure.print_figure("ref_spur_dbc", measure.ref_spur_dbc(t, wave["v(xpll.vctrl)"], REFERENCE_HZ, kvco, stop - SETTLED, stop))
+    final = settled["band"]
+    kvco = ((point(run, final, edges["high"], False)["frequency"] - point(run, final, edges["low"], False)["frequency"])
+            / (edges["high"] - edges["low"]))
+    t, vctrl = inlock["wave"]
+    measure.print_figure("ref_spur_dbc", measure.ref_spur_dbc(t, vctrl, REFERENCE_HZ, kvco, t[-1] - 4 * PERIOD, t[-1]))
     measure.print_figure("kvco_ghz_per_v", kvco / 1e9)
-    measure.print_figure("cpu_minutes", cpu_seconds / 60)
-    print(f"loop run CPU time: {cpu_seconds / 60:.1f} min (ngspice), bench script {time.process_time() - started:.0f} s")
+    measure.print_figure("transistor_cpu_minutes", inlock["cpu"] / 60)
+    measure.print_figure("cpu_minutes", children_cpu() / 60)
 
 
 if __name__ == "__main__":

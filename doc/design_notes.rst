@@ -75,6 +75,12 @@ Bridge delays
 Sampling the feedback count
    A testbench whose feedback edges fell on the falling reference edge hid the coincidence of edges in lock. The Gray-coded feedback counter is sampled on the falling reference edge, and the tests put feedback edges on the rising edge with ±15 ps of jitter.
 
+Logic left reset in band 0
+   The logic held band 0 for two reference edges after reset while the band bias started at the preset band. Reset now loads the preset band into the band register and the thermometer flops. d_cosim hands the pins to the logic one bridge delay after time zero, after a reset asserted at time zero has taken effect, so the decks hold reset high for the first 10 ps and assert it once the preset pins are valid.
+
+Lock declared a window late
+   The lock detector spent its first window after search_done taking a start count, so lock came three windows (0.48 µs) after the search, against two in the lock-time budget. The settling run at tt showed it: search done at 0.80 µs, lock at 1.28 µs. The first window now starts on the cycle on which enable is seen.
+
 Tools
 -----
 
@@ -94,7 +100,22 @@ Newton failures blamed on the beta reference
    Oscillator runs aborted with "timestep too small" and named the beta reference's nbias node, at a smooth point of every waveform. A charge tolerance of ``1e-16`` hid it at tt but not at ff −40 °C, and feeding the mirror tails from a second diode only made it rarer. The cause was elsewhere. The aux branches of phases 1 to 7 drove nothing but their 0.15 fF wire, trapezoidal steps rang on those nodes, and the BSIM-CMG gate-current model returned NaN at the overshoot. ngspice names the first NaN node in its node order, which was nbias. Each aux branch now carries a copy of the divider's clock gate, which also loads every phase alike, and the oscillator decks run with trapezoidal integration and the default charge tolerance.
 
 Stiff nodes in the loop
-   The loop deck still aborted at reference edges with the default charge tolerance, again on NaN, with the reference input node named first. The loop deck keeps ``chgtol=1e-16``, which makes the step control see nodes with little charge, and gives the reference a 20 fF trace and the logic's inputs a gate load each. Finding the remaining stiff nodes would let it drop that option. They are not all covered yet: with preset band 15 at tt the loop run aborted at 65 ns with "timestep too small" even with ``chgtol=1e-16``.
+   The loop deck still aborted at reference edges with the default charge tolerance, again on NaN, with the reference input node named first. The loop deck keeps ``chgtol=1e-16``, which makes the step control see nodes with little charge, and gives the reference a 20 fF trace and the logic's inputs a gate load each. Finding the remaining stiff nodes would let it drop that option.
+
+Stiff nodes in the phase detector flops
+   With preset band 15 at tt the loop run aborted at 65.4 ns with "timestep too small", even with ``chgtol=1e-16``, just after a falling edge of fb. With ``ngdebug`` set, ngspice reports the reference input node as NaN, which is again only the first node in its order. The stiff nodes are in the phase detector's TSPC flop: the precharge node x and the evaluate stack node mid are driven by 4- and 6-fin slvt devices, carry nothing but their 0.15 fF wire, and switch within a few picoseconds at every fb edge. The divider and phase detector alone, clocked through an output buffer, abort in the same way within 100 ns at 6 to 8 of 8 clock periods between 298 and 319 ps, and at none without the phase detector. A 2 fF load on x removes every abort in that deck and one on mid leaves one. This locates the nodes but is no fix, because a drawn flop has nothing like that capacitance there. A 1-fin precharge device, which still has half a reference period to precharge x, leaves one abort at a rising fb edge while mid discharges. Not fixed yet.
+
+Settling run needs shunt capacitance
+   The settling run (fitted ring and divider, every other block as transistors) stopped with "timestep too small" at the first reference or fb edge with a 10 ps step limit, with and without ``chgtol=1e-16``, with trapezoidal and with Gear integration, and with the 1-fin precharge device in the flops. A lone StrongARM comparator started from rest stops in the same way at 57 ps with its tail node named, and runs to the end with a 1 ps step limit. The settling run runs with ``cshunt=1e-15`` (1 fF from every node to ground), ``chgtol=1e-16`` and a 10 ps step limit. It stopped within 40 ns with 0.1 fF or 0.5 fF, or with a 15 or 20 ps limit. The extra 1 fF is several times the wire load, so the phase detector and comparators of the settling run are slower than on the chip. That run is judged only on the hop, the band and lock, and the static phase error and power come from the transistor run, which carries no shunt capacitance. Not fixed at its cause yet.
+
+Logic input loads with shorted drains
+   The logic's input loads, single transistors with drain and source on a rail, gave "singular matrix" at their internal nodes in the settling deck (``ngate_fb_p#di``). The loop decks load each logic input with an inverter.
+
+Start-up edge on fb in the transistor run
+   With every node at zero, the divider's output stage made an fb edge within 3 ps. The phase detector took it as a feedback edge, held DN with no reference edge to clear it, and vctrl fell by 0.3 V in the probe run. The transistor deck starts fb low and the inner node of the output stage high, so the first fb edge is the divider's own.
+
+Short oscillator runs read the bypassed bands low
+   Oscillator decks start from the band bias's operating point, which is found with vring held at 0.41 V. With slew_bypass high the ring current then rises by about 2 % between 2 and 11 ns (band 16, vctrl 0.40 V, tt), because the beta reference and the ladder tap move by about 1 % with a time constant near 7 ns. Frequencies read from 1.5 to 3.5 ns are therefore low by 1 to 2 % with slew_bypass high. With slew_bypass low the J_ref filter holds the ring current within 0.06 % over the same time. The cause of the start-up step is not checked yet (the models' internal nodes are not among the initial conditions). The fit of the settling run pairs current and frequency from the same cycles, so it is not affected, but the preset choice reads the bypassed bands low.
 
 XSPICE cuts the time step
    With the d_cosim logic present, ngspice reduces the truncation tolerance to 1 for the whole circuit, which doubled the loop's run time. ``xtrtol=7`` keeps the usual tolerance.

@@ -93,3 +93,66 @@ Second review
      - medium
      - The Gray-coded feedback counter is sampled on the falling reference edge, half a period from its changes in lock.
      - Logic testbench case with the feedback edges on the rising reference edge and ±15 ps of jitter, every window counting exactly 64 over 100 windows (make test). Swept skew between the clocks is not covered yet.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The whole loop on transistors costs 6.7 CPU-seconds a simulated ns at tt and needs at least 1.2 µs to declare lock, so no loop row gets a figure within a bench's 30 minutes.
+     - high
+     - The loop bench uses the two-run form at every corner. The settling run replaces the ring, its output buffers and the divider by a model fitted to the bench's own oscillator and divider runs at the corner, and the transistor run starts the whole loop on transistors in the settled state for ten reference cycles.
+     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power. The whole run to lock (make loop_full) is not built yet.
+   * - L2
+     - The loop deck stops at 65 ns at tt with "timestep too small".
+     - high
+     - Logic input loads are inverters, not transistors with shorted drains. The cause of the remaining step failures is recorded in the design notes.
+     - loop bench settling and transistor runs at every corner.
+   * - L3
+     - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
+     - high
+     - Not fixed yet.
+     - Not built yet (band_hop rows, RTL test of the hold-off).
+   * - L4
+     - The band_hop bench hops while the J_ref filter still settles, and its run with the real ring takes hours.
+     - medium
+     - Not fixed yet.
+     - Not built yet.
+   * - L5
+     - ring_startup cannot fail on a latched ring, and the chip's own enable sequence is not benched.
+     - high
+     - Not fixed yet.
+     - Not built yet.
+   * - L6
+     - Window codes move the window outside the measured range of the pump, the V-to-I and its cascode.
+     - medium
+     - Not fixed yet.
+     - Not built yet.
+   * - L7
+     - The loop bench's start is not the state that it claims. The logic holds band 0 for two reference edges after reset, and the probe that places the reference has no reference edge.
+     - medium
+     - Reset loads the preset band into the band register. Enable is high from time zero. The settling run places its first fb edge by the model's phase, with the reference 100 ps ahead. The transistor run takes the reference from the first fb edge of a probe run that has no reference edge before it, with the divider's output stage starting low so that no start-up edge reaches the phase detector.
+     - Logic testbench reset cases (make test). The loop bench log prints the lead of the first reference edge and fails when the logic leaves reset in another band than the preset.
+   * - L8
+     - The fine path is not linear when cold, so Kvco varies about 3× across the window at ss −40 °C.
+     - high
+     - Not fixed yet.
+     - Not built yet (ring row kvco_ratio).
+   * - L9
+     - The bands run faster with slew_bypass high, so the frequency steps when the search ends.
+     - medium
+     - Not fixed yet.
+     - Not built yet (ring row bypass_shift_pct).
+   * - L10
+     - The divider has no bench of its own at 3.6 GHz, ratios 6 to 9, at the slow corner.
+     - medium
+     - Not fixed yet. The loop bench counts ring cycles in every feedback period of its divider run (ratio 8) and of its transistor run.
+     - Not built yet (divider bench rows).

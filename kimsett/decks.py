@@ -3,6 +3,8 @@
 import os
 from pathlib import Path
 
+import numpy as np
+
 from kimsett import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +24,7 @@ def corner():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
         }
     except KeyError as missing:
         raise SystemExit(f"not run by signoff: {missing} is not set")
@@ -81,36 +84,55 @@ def bias_alone(run, code, vctrl, bypass=False, nodeset=False):
     return "\n".join(lines) + "\n"
 
 
-def bias_start(log, instance="xbias", nets=None):
-    """Initial conditions for every node of the band bias and its supplies, from its own operating point.
-
-    The whole deck has no operating point that ngspice finds reliably, so it starts from these with uic.
-    instance is the band bias's path in the deck, and nets maps the operating-point deck's top-level nets
-    to the deck's own names (None keeps them as they are).
-    """
+def operating_point(log):
+    """Node voltages that an op with "print all" wrote to its log, internal device nodes left out."""
     values = {}
     for line in log.splitlines():
         parts = line.split()
         if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("@"):
             continue
-        node = parts[0]
+        values[parts[0]] = float(parts[2])
+    return values
+
+
+def bias_start(log, instance="xbias", nets=None, overrides=None):
+    """Initial conditions for every node of the band bias and its supplies, from its own operating point.
+
+    The whole deck has no operating point that ngspice finds reliably, so it starts from these with uic.
+    instance is the band bias's path in the deck, and nets maps the operating-point deck's top-level nets
+    to the deck's own names (None keeps them as they are). overrides gives nodes, by their path in the
+    deck, whose start values come from elsewhere.
+    """
+    values = {}
+    for node, value in operating_point(log).items():
         if node.startswith("xbias."):
-            values[instance + node[len("xbias"):]] = float(parts[2])
+            values[instance + node[len("xbias"):]] = value
         elif nets is None:
-            values[node] = float(parts[2])
+            values[node] = value
         elif node in nets:
-            values[nets[node]] = float(parts[2])
+            values[nets[node]] = value
     if len(values) < 20:
         raise ValueError("the band bias operating point printed too few nodes")
+    for node, value in (overrides or {}).items():
+        if node not in values:
+            raise ValueError(f"{node} is not a node of the band bias operating point")
+        values[node] = value
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))
 
 
-def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0):
-    """Band bias, ring and the eight output buffers at one band and one control voltage."""
+def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
+               options="method=trap rshunt=1e10 xtrtol=7"):
+    """Band bias, ring and the eight output buffers at one band and one control voltage.
+
+    probe reads the ring's supply current through a zero-volt source, and divider clocks
+    the transistor divider (ratio 8) from phase 0 in place of its gate copy.
+    """
     vdd = run["vdd"]
     phases = " ".join(f"p{k}" for k in range(8))
     bits = " ".join(f"th{k}" for k in range(UNITS))
-    lines = preamble(f"kimsett oscillator, band {code}, vctrl {vctrl:.4f} V", run, ["band_bias"])
+    supply = "ring_supply" if probe else "vring"
+    parents = ["band_bias", "divider"] if divider else ["band_bias"]
+    lines = preamble(f"kimsett oscillator, band {code}, vctrl {vctrl:.4f} V", run, parents, options)
     lines += [f"vctrl vctrl 0 {vctrl}",
               f"vslew slew_bypass 0 {vdd if bypass else 0}",
               f"venable enable 0 {vdd}",
@@ -118,18 +140,31 @@ def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0):
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
               "nicp icp icp 0 0 nmos_rvt l=42n nfin=8",
-              f"xring vring release {phases} vdd 0 ring"]
+              f"xring {supply} release {phases} vdd 0 ring"]
+    if probe:
+        lines += ["vring_probe vring ring_supply 0"]
     lines += [start]
     for k in range(8):
-        lines += [f"xbuffer{k} p{k} ph{k} aux{k} vdd 0 output_buffer", f"cload{k} ph{k} 0 10f",
-                  f"nload{k}_p vdd aux{k} vdd vdd pmos_rvt l=21n nfin=3",
-                  f"nload{k}_n 0 aux{k} 0 0 nmos_rvt l=21n nfin=4"]
-    lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)])
-    lines += [f".tran 1p {STOP:.4e} 0 {step_ps}p uic",
+        lines += [f"xbuffer{k} p{k} ph{k} aux{k} vdd 0 output_buffer", f"cload{k} ph{k} 0 10f"]
+        if not (divider and k == 0):
+            lines += [f"nload{k}_p vdd aux{k} vdd vdd pmos_rvt l=21n nfin=3",
+                      f"nload{k}_n 0 aux{k} 0 0 nmos_rvt l=21n nfin=4"]
+    saved = "v(ph0)"
+    if probe:
+        saved += " v(vring) i(vring_probe)"
+    if divider:
+        lines += ["vdivider0 div_sel0 0 0", f"vdivider1 div_sel1 0 {vdd}",
+                  "xdivider aux0 div_sel0 div_sel1 enable fb vdd 0 divider",
+                  "nfb_p vdd fb vdd vdd pmos_slvt l=21n nfin=6",
+                  "nfb_n 0 fb 0 0 nmos_slvt l=21n nfin=6"]
+        saved += " v(fb)"
+    lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)]
+                   + (["fb"] if divider else []))
+    lines += [f".tran 1p {stop:.4e} 0 {step_ps}p uic",
               ".control",
               "set wr_singlescale", "set wr_vecnames",
               "run",
-              "wrdata oscillator.dat v(ph0)",
+              f"wrdata oscillator.dat {saved}",
               "quit",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -179,3 +214,48 @@ def oscillator_frequency(run, code, vctrl, bypass=False):
     spice.run(oscillator(run, code, vctrl, bias_start(log), bypass), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat")
     return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, STOP)
+
+
+def oscillator_point(run, code, vctrl, bypass=True, divider=False):
+    """Frequency, mean vring and mean ring current at one band and control voltage.
+
+    The means are taken over whole ring cycles after the ring has settled. With divider,
+    the point also holds the ring cycles in each feedback period, the delay from a phase 0
+    edge to the fb edge that follows it, and the 20 to 80 % rise time of fb.
+    """
+    vdd = run["vdd"]
+    stop = 9e-9 if divider else STOP
+    name = f"fit{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}{'_divider' if divider else ''}"
+    folder = run["folder"] / name
+    log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
+    # the divider's flops need the loop decks' charge tolerance to run through at every corner
+    options = "method=trap rshunt=1e10 xtrtol=7" + (" chgtol=1e-16" if divider else "")
+    spice.run(oscillator(run, code, vctrl, bias_start(log), bypass, probe=True, divider=divider, stop=stop,
+                         options=options), folder, "oscillator")
+    wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+    edges = edges[edges >= SETTLE]
+    if edges.size < 3:
+        raise SystemExit(f"band {code} at {vctrl:.4f} V: the ring made {edges.size} cycles after {SETTLE:g} s")
+    point = {"frequency": measure.frequency(t, wave["v(ph0)"], vdd / 2, SETTLE, stop),
+             "vring": measure.average(t, wave["v(vring)"], edges[0], edges[-1]),
+             "current": measure.average(t, wave["i(vring_probe)"], edges[0], edges[-1])}
+    if divider:
+        fb = wave["v(fb)"]
+        point["counts"] = measure.cycles_per_period(t, wave["v(ph0)"], fb, vdd / 2, SETTLE)
+        rises = measure.crossings(t, fb, vdd / 2, "rise")
+        rises = rises[rises >= SETTLE]
+        phase_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+        before = np.searchsorted(phase_edges, rises) - 1
+        if rises.size == 0 or np.any(before < 0):
+            raise SystemExit("the divider gave no fb edge after a phase 0 edge")
+        point["delay"] = float(np.mean(rises - phase_edges[before]))
+        low = measure.crossings(t, fb, 0.2 * vdd, "rise")
+        high = measure.crossings(t, fb, 0.8 * vdd, "rise")
+        if high.size:
+            low = low[(low >= SETTLE) & (low < high[-1])]
+        if high.size == 0 or low.size == 0:
+            raise SystemExit("the fb edges cannot be timed from 20 to 80 %")
+        point["rise"] = float(np.median(high[np.searchsorted(high, low)] - low))
+    return point

@@ -1,7 +1,8 @@
-"""Plots for the README: tuning curves at tt and the transient of a loop run.
+"""Plots for the README: tuning curves at tt and the loop's settling run at tt.
 
-Usage: make_plots.py [RING_RUNS] [LOOP_DATA]
-RING_RUNS is a folder holding the ring bench's tt_temp_* run folders, LOOP_DATA a loop.dat written by the loop bench.
+Usage: make_plots.py tuning [RING_RUNS] | make_plots.py settling SETTLING_DATA
+RING_RUNS is a folder holding the ring bench's tt_temp_* run folders, SETTLING_DATA the settling.dat
+that the loop bench writes at tt.
 """
 
 import csv
@@ -45,30 +46,36 @@ def tuning(runs):
     figure.savefig(HERE / "tuning_tt.png")
 
 
-def transient(data):
+def settling(data):
     wave = spice.read_wrdata(data)
-    t = wave["time"] * 1e9
+    t = wave["time"] * 1e6
     code = sum((wave[f"v(band{bit})"] > 0.35).astype(int) << bit for bit in range(5))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(t, wave["v(xpll.vctrl)"], lw=0.4, label="vctrl")
-    top.plot(t, wave["v(xpll.vint)"], lw=1.2, label="vint")
+    top.plot(t, wave["v(vctrl)"], lw=0.4, label="vctrl")
+    top.plot(t, wave["v(vint)"], lw=1.2, label="vint")
     top.set_ylabel("V")
     top.legend()
     bottom.step(t, code, where="post", label="band")
-    bottom.plot(t, 10 * wave["v(locked)"] / 0.7, lw=1, label="locked (x10)")
-    bottom.set_xlabel("time (ns)")
+    bottom.plot(t, code.min() - 1 + 2 * wave["v(locked)"] / 0.7, lw=1, label="locked")
+    bottom.plot(t, code.min() - 1 + 2 * wave["v(slew_bypass)"] / 0.7, lw=1, ls="--", label="slew_bypass")
+    bottom.set_xlabel("time (µs)")
     bottom.set_ylabel("code")
     bottom.legend()
-    top.set_title(f"Loop on transistors at tt, schematic, {t[-1]:.0f} ns run")
+    top.set_title("Settling run at tt: fitted ring and divider, other blocks schematic")
     figure.tight_layout()
     figure.savefig(HERE / "loop_tt.png")
 
 
 def main():
-    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "kimsett.sim.ring" / "spec" / "ring"
-    tuning(runs)
-    if len(sys.argv) > 2:
-        transient(Path(sys.argv[2]))
+    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "settling"):
+        raise SystemExit(__doc__)
+    if sys.argv[1] == "tuning":
+        default = ROOT / "build" / "signoff" / "kimsett.sim.ring" / "spec" / "ring"
+        tuning(Path(sys.argv[2]) if len(sys.argv) > 2 else default)
+    elif len(sys.argv) > 2:
+        settling(Path(sys.argv[2]))
+    else:
+        raise SystemExit("settling needs the path of a settling.dat")
 
 
 if __name__ == "__main__":
