@@ -191,7 +191,7 @@ def settling_run(run, code, fit, divider, edges):
 
 
 def reference_edges(vdd, rises):
-    """A PWL reference with 20 ps edges rising at the given times, high for 1.23 ns each."""
+    """A PWL reference with 20 ps edges rising at the given times and high for 1.25 ns each."""
     points = ["0 0"]
     for rise in rises:
         points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {vdd}", f"{rise + 1.25e-9:.6e} {vdd}",

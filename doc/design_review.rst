@@ -110,12 +110,12 @@ Review of the first landing
      - The whole loop on transistors costs 6.7 CPU-seconds a simulated ns at tt and needs at least 1.2 µs to declare lock, so no loop row gets a figure within a bench's 30 minutes.
      - high
      - The loop bench uses the two-run form at every corner. The settling run replaces the ring, its output buffers and the divider by a model fitted to the bench's own oscillator and divider runs at the corner, and the transistor run starts the whole loop on transistors in the settled state for ten reference cycles.
-     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power. The whole run to lock (make loop_full) is not built yet.
+     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power. power is met at tt. The settling runs lock at every corner, but the transistor run gives no zero-charge offset yet, so the lock and static phase error rows stay pending. The whole run to lock (make loop_full) is not built yet.
    * - L2
      - The loop deck stops at 65 ns at tt with "timestep too small".
      - high
-     - Logic input loads are inverters, not transistors with shorted drains. The cause of the remaining step failures is recorded in the design notes.
-     - loop bench settling and transistor runs at every corner.
+     - The stiff nodes are the phase detector flops' precharge and stack nodes. Logic input loads are inverters, not transistors with shorted drains. The settling run runs with 1 fF of shunt capacitance on every node (2 fF on a second attempt), chgtol=1e-16 and a 10 ps step limit. No circuit fix has been found yet.
+     - loop bench settling and transistor runs at every corner, which ran through in the clean-clone CI run.
    * - L3
      - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
      - high

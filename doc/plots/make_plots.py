@@ -61,7 +61,7 @@ def settling(data):
     bottom.set_xlabel("time (µs)")
     bottom.set_ylabel("code")
     bottom.legend()
-    top.set_title("Settling run at tt: fitted ring and divider, other blocks schematic")
+    top.set_title("Settling run at tt, ring and divider fitted")
     figure.tight_layout()
     figure.savefig(HERE / "loop_tt.png")
 

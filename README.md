@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are from schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire. Each names the run that made it. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are from schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except that the loop's settling run replaces the ring, its output buffers and the divider by a model fitted at the corner. Each figure names the run that made it, and the loop figures are from the clean-clone CI run. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -32,11 +32,12 @@ All figures are from schematic runs with the kit's BSIM-CMG models, every net lo
 | Largest band step | ≤ 8 % | 5.28 % worst (ss, −40 °C) | ring bench, as above |
 | Smallest band overlap | ≥ 30 % of a step | 60.1 % worst (tt, 105 °C) | ring bench, as above |
 | Ring start-up from the latched state | oscillates (project row, ≥ 2 GHz) | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, every corner at −40 and 105 °C |
-| Lock at tt, two-run form | locked | settling run locked at 1.12 µs and held; transistor run not yet judged in a sign-off run | loop bench: settling run (fitted ring and divider) and transistor run |
-| Lock at ss and ff, two-run form | locked | settling run locked at ss (1.12 µs) and ff (0.72 µs); transistor runs not yet judged | loop bench, as above |
+| Lock at tt, two-run form | locked | not met: the settling run locks at 1.12 µs and holds, but the transistor run's offsets never change sign (+67 to +277 ps) | loop bench: settling run (fitted ring and divider) and transistor run |
+| Lock at ss and ff, two-run form | locked | not met: the settling runs lock at ss (1.12 µs) and ff (0.72 µs), the transistor run's offsets stay positive (+34 to +110 ps at ss, +126 to +485 ps at ff) | loop bench, as above |
 | Closing-stage hop in the settling run | ≥ 1 hop | 1 at tt (band 15 to 16) and ss (22 to 23), 0 at ff | loop bench, settling run |
-| Static phase error, transistor run | ≤ 15 ps | not yet measured in a sign-off run | loop bench, transistor run |
-| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | not yet measured in a sign-off run | loop bench, transistor run at tt |
+| Static phase error, transistor run | ≤ 15 ps | no figure, the offsets give no zero crossing; the settling run's mean offset at tt is about +2 ps (fitted ring) | loop bench, transistor run |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.04 mW over the last four cycles | loop bench, transistor run at tt |
+| Reference spur (stretch) | ≤ −35 dBc | −31.8 dBc at tt, −46.2 dBc at ss, from the vctrl ripple over four cycles and Kvco | loop bench, transistor run |
 | Hop ramp, 10–90 % and peak slope against a linear 4 µs ramp | ≥ 3 µs, ≤ 1.3 | 4.48 µs and 0.91 up, 4.20 µs and 0.93 down (tt) | band bias with a 0.41 V source in place of the ring, not the committed band_hop bench |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -49,7 +50,9 @@ The whole loop on transistors is too slow for one run a corner: about 830 BSIM-C
 
 The settling run at tt starts in band 15 with vctrl at mid-window. vctrl climbs above VH to about 0.50 V, the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. ss behaves the same way from band 22 to 23. At ff the preset band 10 already reaches 3.2 GHz inside the window, so the closing stage makes no hop. The preset is chosen from short oscillator runs that read the bands 1 to 2 % low with slew_bypass high (design notes), which at ff is more than the quarter-step margin.
 
-The settling run is the costly part of the bench, about 23 CPU-minutes at tt for 1.24 µs. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 1 fF from every node to ground (`cshunt`) for it to run through, and at ff a second attempt with 2 fF (design notes). The transistor run carries no shunt capacitance. With the oscillator fits and the transistor run the bench comes to about 30 CPU-minutes a corner, at the 30-minute aim, so its time-out is 50 minutes.
+In the transistor run at tt every feedback period holds eight ring cycles, and the charge into the filter in each cycle follows the offset at about 62 µA, the pump current, with the sign that would reduce it. But fb falls behind the reference by 45 ps in the first cycle and by 20 ps in the last (+67 to +277 ps over the run), and at ss by about 18 ps a cycle (+34 to +110 ps). With the reference only 30 ps early and then 30 ps late, the offsets never change sign, so the run gives no zero-charge offset, and `locked` reads 0. The ring on transistors runs about 1 to 2 % slower in its first 30 ns than the fitted ring at the same band-bias state. The cause is not found yet.
+
+The settling run is the costly part of the bench, about 26 CPU-minutes at tt and ss for 1.24 µs in the clean-clone CI run. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 1 fF from every node to ground (`cshunt`) for it to run through, and at ff a second attempt with 2 fF (design notes). The transistor run carries no shunt capacitance. With the oscillator fits and the transistor run the bench came to 33 CPU-minutes at tt and 32 at ss in that run, over the 30-minute aim, so its time-out is 50 minutes.
 
 ## Getting started
 
@@ -60,7 +63,7 @@ make loop     # the main job: the loop bench at the typical corner (settling run
 make check    # installs the Python packages, builds the logic, runs the tests and sign-off
 ```
 
-`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On a clean clone with eight cores it took 41 minutes and ended SIGNOFF OPEN. The ring and ring_startup rows and the power row are met, and every other row is on the pending list. signoff voids the loop run at ff, because the bench prints the first settling attempt's "timestep too small" before its second attempt runs through.
 
 ## Tools
 
