@@ -12,6 +12,7 @@ BANDS = 32
 UNITS = BANDS - 1
 SETTLE = 1.5e-9
 STOP = 3.5e-9
+OPTIONS = "method=trap rshunt=1e10 xtrtol=7"
 
 
 def corner():
@@ -45,7 +46,7 @@ def thermometer(code):
     return [1 if bit < code else 0 for bit in range(UNITS)]
 
 
-def preamble(title, run, parents, options="method=trap rshunt=1e10 xtrtol=7"):
+def preamble(title, run, parents, options=OPTIONS):
     lines = [f"* {title}",
              f".include {run['header']}",
              f".include {run['netlist']}"]
@@ -121,7 +122,7 @@ def bias_start(log, instance="xbias", nets=None, overrides=None):
 
 
 def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
-               options="method=trap rshunt=1e10 xtrtol=7"):
+               options=OPTIONS):
     """Band bias, ring and the eight output buffers at one band and one control voltage.
 
     probe reads the ring's supply current through a zero-volt source, and divider clocks
@@ -229,7 +230,7 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
     folder = run["folder"] / name
     log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
     # the divider's flops need the loop decks' charge tolerance to run through at every corner
-    options = "method=trap rshunt=1e10 xtrtol=7" + (" chgtol=1e-16" if divider else "")
+    options = OPTIONS + (" chgtol=1e-16" if divider else "")
     spice.run(oscillator(run, code, vctrl, bias_start(log), bypass, probe=True, divider=divider, stop=stop,
                          options=options), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
