@@ -124,7 +124,7 @@ Loop run far over budget
    The plan budgeted 25 CPU-minutes a corner for about 600 devices at 6 ps steps. The deck holds about 830 devices, the steps average 2.6 ps, and a simulated nanosecond costs 6.7 CPU-seconds at tt, so the 1.2 µs needed for lock would take over two CPU-hours. The device count (31 units of 8 devices, 158 in the divider, 149 in the comparators) and the edge rates that set the step are the levers. The loop rows now use the two-run form instead (next entry).
 
 Settling run with a fitted ring and divider
-   The settling run replaces the ring, its output buffers and the divider by a model fitted at the corner, and keeps every other block as transistors. The model draws a current that is a straight line in vring, runs at a frequency that is a quadratic in log-log of that current, and divides its phase by 8 after the divider's measured delay. At tt the fit over 11 oscillator runs from 1.0 to 2.7 mA misses none by more than 0.07 %, and the run reaches lock in 1.24 µs of simulated time for about 23 CPU-minutes. The transistor run at first started its band bias from its own operating point, and the ring then ran about 2 % slower than in the settling run at the same band and vctrl, so fb fell behind by 25 to 45 ps a cycle and the offsets never changed sign. The band bias now starts from its state at the end of the settling run. Even so, in the clean-clone CI run fb fell behind by 45 ps in the first cycle and 20 ps in the last at tt (+67 to +277 ps), and by about 18 ps a cycle at ss, so the ring on transistors runs 1 to 2 % slower than the fitted ring in its first 30 ns, and the offsets of 30 ps each way never change sign. Not fixed yet. A longer lead-in before the judged cycles, or larger reference offsets, are the next things to try.
+   The settling run replaces the ring, its output buffers and the divider by a model fitted at the corner, and keeps every other block as transistors. The model draws a current that is a straight line in vring, runs at a frequency that is a quadratic in log-log of that current, and divides its phase by 8 after the divider's measured delay. At tt the fit over 11 oscillator runs from 1.0 to 2.7 mA misses none by more than 0.07 %, and the run reaches lock in 1.24 µs of simulated time for about 23 CPU-minutes. The transistor run at first started its band bias from its own operating point, and the ring then ran about 2 % slower than in the settling run at the same band and vctrl, so fb fell behind by 25 to 45 ps a cycle and the offsets never changed sign. The band bias now starts from its state at the end of the settling run. Even so, in the clean-clone CI run fb fell behind by 45 ps in the first cycle and 20 ps in the last at tt (+67 to +277 ps), and by about 18 ps a cycle at ss, so the ring on transistors runs 1 to 2 % slower than the fitted ring in its first 30 ns, and the offsets of 30 ps each way never change sign. A scratch run of twenty cycles from the same tt state shows no start-up transient. The offset settles near +325 ps while the filter takes about +20 fC every cycle, so the loop on transistors is ramping vctrl up. The ring on transistors therefore needs a higher vctrl than the settling run to reach 3.2 GHz from the state that is handed over. The cause of that frequency error is not found yet.
 
 Band scale and charge pump ratio
    The ring's frequency grows as about the 0.68 power of its current, so a 4.5 % current step is about 3 % in frequency and Kvco is 0.78 GHz/V at 3.2 GHz rather than 1.15 GHz/V. The unit fins are scaled by 0.9 to centre the range between the lowest band at ff −40 °C and the highest at ss 105 °C, and the charge pump copies J six times instead of four (about 62 µA), which restores Icp·Kvco/N to about 6 kA·Hz/V.
