@@ -156,11 +156,11 @@ def settling_run(run, code, fit, divider, edges):
                          f"outside the {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA measured")
 
     # the buffers settle from zero in the first picoseconds, which is no edge
-    started = FIRST_FB - REFERENCE_LEAD - 50e-12
+    reference_start = FIRST_FB - REFERENCE_LEAD - 50e-12
     ref_edges = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > started]
+    ref_edges = ref_edges[ref_edges > reference_start]
     fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > started]
+    fb_edges = fb_edges[fb_edges > reference_start]
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise SystemExit("the settling run has no reference or feedback edge")
     print(f"settling run: first reference edge {ref_edges[0] * 1e9:.4f} ns, first fb edge {fb_edges[0] * 1e9:.4f} ns, "
@@ -168,7 +168,7 @@ def settling_run(run, code, fit, divider, edges):
 
     # the band is read half a reference period after the edges on which the logic moves it
     samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
-    samples = samples[samples > started]
+    samples = samples[samples > reference_start]
     band = binary_code([np.interp(samples, t, wave[f"v(band{bit})"]) for bit in range(5)], vdd / 2)
     if band[0] != code:
         raise SystemExit(f"the logic came out of reset in band {band[0]}, not the preset {code}")
@@ -288,8 +288,7 @@ def main():
     if np.any(divider["counts"] != DIVIDE):
         raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not {DIVIDE}")
     print(f"fit over {len(points)} oscillator runs: {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA, "
-          f"worst frequency error {fit['residual_pct']:.3f} %, divider delay {divider['delay'] * 1e12:.1f} ps, "
-          f"fb rise {divider['rise'] * 1e12:.1f} ps")
+          f"worst frequency error {fit['residual_pct']:.3f} %, divider delay {divider['delay'] * 1e12:.1f} ps")
 
     settled = settling_run(run, code, fit, divider, edges)
     print(f"settling run: {settled['cpu'] / 60:.1f} CPU minutes, band {settled['band']}, vctrl {settled['vctrl']:.4f} V, "

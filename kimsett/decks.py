@@ -221,8 +221,8 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
     """Frequency, mean vring and mean ring current at one band and control voltage.
 
     The means are taken over whole ring cycles after the ring has settled. With divider,
-    the point also holds the ring cycles in each feedback period, the delay from a phase 0
-    edge to the fb edge that follows it, and the 20 to 80 % rise time of fb.
+    the point also holds the ring cycles in each feedback period and the delay from a phase 0
+    edge to the fb edge that follows it.
     """
     vdd = run["vdd"]
     stop = 9e-9 if divider else STOP
@@ -235,8 +235,8 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
                          options=options), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
     t = wave["time"]
-    edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
-    edges = edges[edges >= SETTLE]
+    phase_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+    edges = phase_edges[phase_edges >= SETTLE]
     if edges.size < 3:
         raise SystemExit(f"band {code} at {vctrl:.4f} V: the ring made {edges.size} cycles after {SETTLE:g} s")
     point = {"frequency": measure.frequency(t, wave["v(ph0)"], vdd / 2, SETTLE, stop),
@@ -247,16 +247,8 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
         point["counts"] = measure.cycles_per_period(t, wave["v(ph0)"], fb, vdd / 2, SETTLE)
         rises = measure.crossings(t, fb, vdd / 2, "rise")
         rises = rises[rises >= SETTLE]
-        phase_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
         before = np.searchsorted(phase_edges, rises) - 1
         if rises.size == 0 or np.any(before < 0):
             raise SystemExit("the divider gave no fb edge after a phase 0 edge")
         point["delay"] = float(np.mean(rises - phase_edges[before]))
-        low = measure.crossings(t, fb, 0.2 * vdd, "rise")
-        high = measure.crossings(t, fb, 0.8 * vdd, "rise")
-        if high.size:
-            low = low[(low >= SETTLE) & (low < high[-1])]
-        if high.size == 0 or low.size == 0:
-            raise SystemExit("the fb edges cannot be timed from 20 to 80 %")
-        point["rise"] = float(np.median(high[np.searchsorted(high, low)] - low))
     return point
