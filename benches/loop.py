@@ -17,25 +17,34 @@ DIVIDE = 8
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 REFERENCE_LEAD = 100e-12
 FIRST_FB = 1e-9
+# the settling run's probe: one reference edge, crossing half the supply after the first fb edge
+SETTLING_PROBE_REFERENCE = 2e-9
+SETTLING_PROBE_STOP = 2.5e-9
+LEAD_TOLERANCE = 20e-12
 SETTLING_STOP = 1.6e-6
 HELD = 100e-9
 CYCLES = 10
 OFFSET = 30e-12
-PROBE_STOP = 5e-9
-FIRST_FB_EARLIEST = 0.2e-9
+START_STOP = 5.5e-9
+RING_SETTLE = 1e-9
+SNAPSHOT_LEAD = 1.5e-9
+PROBE_STOP = 2.5e-9
 FIT_MARGIN = 0.02
 C_INT = 9e-12
 C_CTRL = 0.23e-12
 
 # With longer steps or without these options the solver stops with "timestep too small"
-# in the comparators and the phase detector flops. The settling run also needs 1 fF on
-# every node, which the transistor run, judged on its static phase error, does without.
-# When the settling run still stops, it is rerun with the next settings in this order.
-SETTLING_SETTINGS = [("cshunt=1e-15 chgtol=1e-16", "10p"),
-                     ("cshunt=2e-15 chgtol=1e-16", "10p"),
-                     ("cshunt=2e-15 chgtol=1e-16", "5p")]
+# in the comparators and the phase detector flops. The settling run also needs shunt
+# capacitance on every node, which the transistor run, judged on its static phase error,
+# does without: 1 fF ran through at tt and ss and stopped at ff, 2 fF ran at ff.
+SETTLING_OPTIONS = "cshunt=2e-15 chgtol=1e-16"
+SETTLING_STEP = "10p"
 TRANSISTOR_OPTIONS = "chgtol=1e-16"
 TRANSISTOR_STEP = "5p"
+TRANSISTOR_SAVES = "v(refclk) v(fb) v(ph0) v(xpll.vctrl) v(xpll.vint) i(vsupply)"
+# top-level nets that the deck's devices drive, and so take their start values from the start run
+DRIVEN = ["refclk", "fb", "comp_hi", "comp_lo"] + [f"ph{k}" for k in range(8)] + [
+    f"gate_{net}" for net in ("refclk", "fb", "comp_hi", "comp_lo")]
 
 
 MEASURED = {}
@@ -120,27 +129,42 @@ def settling_run(run, code, fit, divider, edges):
         "FREQ_C0": f"{fit['freq_c0']:.8g}", "FREQ_C1": f"{fit['freq_c1']:.8g}", "FREQ_C2": f"{fit['freq_c2']:.8g}",
         "DIVIDE": DIVIDE, "DIVIDER_DELAY": f"{divider['delay'] * 1e9:.6g}",
         "FB_SHARPNESS": f"{1.386 / (2 * np.pi * REFERENCE_HZ * 15e-12):.4g}",
-        "REFERENCE_DELAY": f"{FIRST_FB - REFERENCE_LEAD - 10e-12:.6e}",
         "PRESET_SOURCES": "\n".join(f"vpreset{bit} preset{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)),
         "THERMOMETER_WIRES": "\n".join(f"cw_th{k} th{k} 0 {{wire_cap}}" for k in range(decks.UNITS)),
         "BIAS_START": decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
         "MID": f"{edges['mid']:.4f}", "PHASE_START": f"{phase:.6f}",
-        "STOP": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HELD + 5 * PERIOD:.4e}"}
+        "STOP": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HELD + PERIOD:.4e}"}
     bias_nodes = [node for node in decks.operating_point(log) if node.startswith("xbias.") or node in ("vring", "icp")]
     fields["BIAS_SAVES"] = " ".join(f"v({node})" for node in bias_nodes)
     fields["BIAS_PRINTS"] = "\n".join(f"print v({node})[last]" for node in bias_nodes)
+    fields.update(EXTRA_OPTIONS=SETTLING_OPTIONS, MAX_STEP=SETTLING_STEP)
     started = children_cpu()
-    for number, (options, step) in enumerate(SETTLING_SETTINGS):
-        deck = fill("loop_settling.sp", dict(fields, EXTRA_OPTIONS=options, MAX_STEP=step))
-        try:
-            settling_log, _ = spice.run(deck, folder, "settling")
-            break
-        except spice.SpiceError as error:
-            if "Timestep too small" not in str(error) or number == len(SETTLING_SETTINGS) - 1:
-                raise
-            print(f"settling run with {options} and a {step} step limit stopped: {str(error).splitlines()[1].strip()}")
+
+    # A probe of the same deck gives the first fb edge, which the model's phase places only
+    # roughly, and the reference buffer's delay from one reference edge after it. The settling
+    # run's reference is placed by them. The source's edge crosses half the supply 10 ps after
+    # it starts.
+    probe = dict(fields, STOP=f"{SETTLING_PROBE_STOP:.4e}", REFERENCE_DELAY=f"{SETTLING_PROBE_REFERENCE - 10e-12:.6e}")
+    spice.run(fill("loop_settling.sp", probe), folder / "probe", "settling")
+    wave = spice.read_wrdata(folder / "probe" / "settling.dat", ["v(fb)", "v(refclk)"])
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[(fb_edges > FIRST_FB / 2) & (fb_edges < SETTLING_PROBE_REFERENCE)]
+    ref_edges = measure.crossings(wave["time"], wave["v(refclk)"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > SETTLING_PROBE_REFERENCE - 50e-12]
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise SystemExit(f"the settling probe has no fb edge between {FIRST_FB / 2:g} and "
+                         f"{SETTLING_PROBE_REFERENCE:g} s, or no reference edge after it")
+    buffer_delay = ref_edges[0] - SETTLING_PROBE_REFERENCE
+    if not 0 < buffer_delay < PERIOD / 4:
+        raise SystemExit(f"the reference buffer's delay reads {buffer_delay * 1e12:.1f} ps in the settling probe")
+    reference_at = fb_edges[0] - REFERENCE_LEAD - buffer_delay
+    print(f"settling probe: first fb edge {fb_edges[0] * 1e9:.4f} ns, reference buffer delay "
+          f"{buffer_delay * 1e12:.1f} ps, reference source at {reference_at * 1e9:.4f} ns")
+
+    deck = fill("loop_settling.sp", dict(fields, REFERENCE_DELAY=f"{reference_at - 10e-12:.6e}"))
+    settling_log, _ = spice.run(deck, folder, "settling")
     cpu = children_cpu() - started
-    print(f"settling run settings: {options}, step limit {step}")
+    print(f"settling run settings: {SETTLING_OPTIONS}, step limit {SETTLING_STEP}")
     wave = spice.read_wrdata(folder / "settling.dat")
     t = wave["time"]
     locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
@@ -156,15 +180,19 @@ def settling_run(run, code, fit, divider, edges):
                          f"outside the {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA measured")
 
     # the buffers settle from zero in the first picoseconds, which is no edge
-    reference_start = FIRST_FB - REFERENCE_LEAD - 50e-12
+    reference_start = reference_at - 50e-12
     ref_edges = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > reference_start]
     fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > reference_start]
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise SystemExit("the settling run has no reference or feedback edge")
+    lead = fb_edges[0] - ref_edges[0]
     print(f"settling run: first reference edge {ref_edges[0] * 1e9:.4f} ns, first fb edge {fb_edges[0] * 1e9:.4f} ns, "
-          f"lead {(fb_edges[0] - ref_edges[0]) * 1e12:.1f} ps")
+          f"lead {lead * 1e12:.1f} ps")
+    if abs(lead - REFERENCE_LEAD) > LEAD_TOLERANCE:
+        raise SystemExit(f"the settling run's reference leads fb by {lead * 1e12:.1f} ps, not "
+                         f"{REFERENCE_LEAD * 1e12:.0f} ps within {LEAD_TOLERANCE * 1e12:.0f} ps")
 
     # the band is read half a reference period after the edges on which the logic moves it
     samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
@@ -187,7 +215,9 @@ def settling_run(run, code, fit, divider, edges):
     last = t[-1] - 2 * PERIOD
     return {"locked": held, "lock_time": locked_at, "hops": measure.count_changes(band), "band": band[-1],
             "vctrl": measure.average(t, wave["v(vctrl)"], last, t[-1]),
-            "vint": measure.average(t, wave["v(vint)"], last, t[-1]), "bias": final, "cpu": cpu}
+            "vint": measure.average(t, wave["v(vint)"], last, t[-1]),
+            "frequency": 1e9 * measure.average(t, wave["v(fring)"], last, t[-1]), "buffer_delay": buffer_delay,
+            "bias": final, "cpu": cpu}
 
 
 def reference_edges(vdd, rises):
@@ -199,7 +229,8 @@ def reference_edges(vdd, rises):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transistor_deck(run, settled, start, reference, stop):
+def transistor_deck(run, settled, start, reference, stop, uic=False, saves=TRANSISTOR_SAVES,
+                    write=f"wrdata transistor.dat {TRANSISTOR_SAVES}"):
     vdd = run["vdd"]
     select = DIVIDE - 6
     return fill("loop_transistor.sp", {
@@ -208,36 +239,81 @@ def transistor_deck(run, settled, start, reference, stop):
         "DIVIDE_SELECT0": vdd * (select & 1), "DIVIDE_SELECT1": vdd * (select >> 1),
         "THERMOMETER_SOURCES": "\n".join(f"vth{k} th{k} 0 {vdd * level}"
                                          for k, level in enumerate(decks.thermometer(settled["band"]))),
-        "BIAS_START": start, "VCTRL": f"{settled['vctrl']:.6f}", "VINT": f"{settled['vint']:.6f}", "VDD": vdd,
-        "STOP": f"{stop:.4e}", "MAX_STEP": TRANSISTOR_STEP})
+        "START": start, "STOP": f"{stop:.4e}", "MAX_STEP": TRANSISTOR_STEP,
+        "UIC": "uic" if uic else "", "SAVES": saves, "WRITE": write})
+
+
+def held_start(run, settled, folder):
+    """The transistor deck's start state: the running ring, divider and phase detector of a start
+    run, with the band bias, vint and vctrl as the settling run left them."""
+    vdd = run["vdd"]
+    log = decks.bias_operating_point(run, settled["band"], settled["vctrl"], folder / "bias", bypass=False)
+    # The band bias starts as the settling run left it. Its own operating point is not the state
+    # that it settles to in a transient, and its filters take microseconds with slew_bypass low.
+    settled_nodes = {"xpll." + node: value for node, value in settled["bias"].items()}
+    settled_nodes.update({"xpll.vctrl": settled["vctrl"], "xpll.vint": settled["vint"]})
+    rest = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"},
+                            {node: value for node, value in settled_nodes.items() if node.startswith("xpll.xbias.")
+                             or node in ("xpll.vring", "xpll.icp")})
+    rest += (f"\n.ic v(xpll.vctrl)={settled['vctrl']:.6f} v(xpll.vint)={settled['vint']:.6f}"
+             f" v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0\n.ic v(fb)=0 v(xpll.xdivider.fb_b)={vdd}")
+    deck = transistor_deck(run, settled, rest, "0", START_STOP, uic=True, saves="all", write="write start.raw")
+    spice.run(deck, folder / "start", "transistor")
+    wave = spice.read_raw(folder / "start" / "start.raw", ["v(fb)", "v(xpll.xpfd.qup)", "v(xpll.xpfd.qdn)"])
+    t = wave["time"]
+    # The reference is held low, so the first fb edge sets the phase detector's down output.
+    # The state is taken before it, once the ring has run from rest for RING_SETTLE.
+    rises = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    if rises.size == 0 or rises[0] < RING_SETTLE + SNAPSHOT_LEAD:
+        raise SystemExit(f"the start run's first fb edge is at {rises[0] if rises.size else None} s, "
+                         f"not after {RING_SETTLE + SNAPSHOT_LEAD:g} s")
+    index = int(np.argmin(np.abs(t - (rises[0] - SNAPSHOT_LEAD))))
+    for flop in ("qup", "qdn"):
+        if wave[f"v(xpll.xpfd.{flop})"][index] > vdd / 4:
+            raise SystemExit(f"the phase detector's {flop} is not low at {t[index]:.4e} s in the start run")
+    held = {name[2:-1]: values[index] for name, values in wave.items()
+            if name.startswith("v(") and (name.startswith("v(xpll.") or name[2:-1] in DRIVEN)}
+    missing = [node for node in settled_nodes if node not in held]
+    if missing:
+        raise SystemExit(f"the start run wrote no value for {', '.join(missing[:5])}")
+    held.update(settled_nodes)
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))
 
 
 def transistor_run(run, settled):
     """Ten reference cycles on transistors from the settled state, the reference early and then late."""
     vdd = run["vdd"]
     folder = run["folder"] / "transistor"
-    log = decks.bias_operating_point(run, settled["band"], settled["vctrl"], folder / "bias", bypass=False)
-    # The band bias starts as the settling run left it. Its own operating point is not the state
-    # that it settles to in a transient, and its filters take microseconds with slew_bypass low.
-    start = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"},
-                             {"xpll." + node: value for node, value in settled["bias"].items()})
+    started = children_cpu()
+    start = held_start(run, settled, folder)
 
     # first fb edge, with no reference edge before it
-    _, cpu = spice.run(transistor_deck(run, settled, start, "0", PROBE_STOP), folder / "probe", "transistor")
+    spice.run(transistor_deck(run, settled, start, "0", PROBE_STOP), folder / "probe", "transistor")
     wave = spice.read_wrdata(folder / "probe" / "transistor.dat")
     rises = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    rises = rises[rises > FIRST_FB_EARLIEST]
-    if rises.size == 0:
-        raise SystemExit(f"the divider gave no fb edge within {PROBE_STOP:g} s of the transistor run's start")
+    if rises.size == 0 or rises[0] < SNAPSHOT_LEAD / 2:
+        raise SystemExit(f"the probe run's first fb edge is at {rises[0] if rises.size else None} s, "
+                         f"not after {SNAPSHOT_LEAD / 2:g} s")
     first = rises[0]
+    # The handover: the ring on transistors against the fitted ring at the end of the settling run,
+    # before the first fb edge, after which the pump pulls vctrl down until a reference edge.
+    ring_edges = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
+    ring_edges = ring_edges[(ring_edges > 0.1e-9) & (ring_edges < first)]
+    if ring_edges.size < 2:
+        raise SystemExit("the probe run has fewer than two ring edges before its first fb edge")
+    frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    print(f"transistor probe run: ring at {frequency / 1e9:.4f} GHz before the first fb edge, "
+          f"fitted ring at {settled['frequency'] / 1e9:.4f} GHz at the end of the settling run "
+          f"({(frequency / settled['frequency'] - 1) * 100:+.2f} %)")
 
-    # the reference leads each expected fb edge by OFFSET, then lags it by OFFSET
+    # refclk leads each expected fb edge by OFFSET, then lags it by OFFSET; the source's PWL edge
+    # reaches half the supply 10 ps after it starts, and the reference buffer adds its delay
     half = CYCLES // 2
-    edges = [first + k * PERIOD + (-OFFSET if k < half else OFFSET) - 10e-12 for k in range(CYCLES)]
+    edges = [first + k * PERIOD + (-OFFSET if k < half else OFFSET) - 10e-12 - settled["buffer_delay"]
+             for k in range(CYCLES)]
     stop = first + (CYCLES - 0.5) * PERIOD + 2 * OFFSET
-    _, used = spice.run(transistor_deck(run, settled, start, reference_edges(vdd, edges), stop), folder / "lock",
-                        "transistor")
-    cpu += used
+    spice.run(transistor_deck(run, settled, start, reference_edges(vdd, edges), stop), folder / "lock", "transistor")
+    cpu = children_cpu() - started
     wave = spice.read_wrdata(folder / "lock" / "transistor.dat")
     t = wave["time"]
     if t[-1] < stop * 0.999:

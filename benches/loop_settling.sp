@@ -1,5 +1,7 @@
 * kimsett loop settling run, behavioural oscillator and divider fitted at the corner
-* benches/loop.py fills in the fields between at signs and runs the deck in its own folder.
+* benches/loop.py fills in the fields between at signs and runs the deck in its own folder,
+* first as a 2.5 ns probe whose one reference edge comes after the first fb edge, then as the
+* settling run, whose reference the script places 100 ps ahead of the fb edge that the probe showed.
 
 .include @HEADER@
 .include @NETLIST@
@@ -112,8 +114,7 @@ cw_inner inner 0 {wire_cap}
 
 * start state
 * The band bias starts from its own operating point at the preset band. vctrl and vint
-* start at mid-window, and the phase places the first fb edge where the reference
-* leads it by the stated amount.
+* start at mid-window, and the phase places the first fb edge near 1 ns.
 @BIAS_START@
 .ic v(vctrl)=@MID@ v(vint)=@MID@ v(xpfd.qup)=0 v(xpfd.qdn)=0 v(phase)=@PHASE_START@
 

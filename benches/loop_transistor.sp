@@ -1,5 +1,6 @@
-* kimsett loop in lock, every block as transistors, ten reference cycles
-* The reference leads fb for the first half of the run and lags it for the second.
+* kimsett loop in lock, every block as transistors
+* The lock run has ten reference cycles, leading fb for the first half and lagging it for the
+* second. The start and probe runs hold the reference low.
 * benches/loop.py fills in the fields between at signs and runs the deck in its own folder.
 
 .include @HEADER@
@@ -71,22 +72,24 @@ cw_precharge precharge 0 {wire_cap}
 cw_inner inner 0 {wire_cap}
 
 * start state
-* The band bias starts from its own operating point at the settled band and vctrl, with
-* its two slow filter nodes, the filter and vctrl as the settling run left them. The ring and divider start from rest,
-* with the divider's output stage set low so that the phase detector sees no edge until
-* the divider makes its first.
-@BIAS_START@
-.ic v(xpll.vctrl)=@VCTRL@ v(xpll.vint)=@VINT@ v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
-.ic v(xpll.fb)=0 v(xpll.xdivider.fb_b)=@VDD@
+* The start run goes from rest with uic: the band bias as the settling run left it, the ring,
+* buffers and divider from zero, and the divider's output stage low. Under uic the model's
+* internal drain and source nodes also start at zero, and their first step pulls every mirror
+* drain down and kicks the band bias's 2 us reference filter by about 4.5 mV, 3 % of the ring
+* current. The start run therefore gives only the running state of the ring, buffers, divider,
+* phase detector and pump. The probe and lock runs hold that state, with the band bias, vint
+* and vctrl of the settling run, through an operating point, and release it at time zero.
+@START@
 
-.tran 1p @STOP@ 0 @MAX_STEP@ uic
+.tran 1p @STOP@ 0 @MAX_STEP@ @UIC@
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(refclk) v(fb) v(ph0) v(xpll.vctrl) v(xpll.vint) i(vsupply)
+set filetype=ascii
+save @SAVES@
 run
-wrdata transistor.dat v(refclk) v(fb) v(ph0) v(xpll.vctrl) v(xpll.vint) i(vsupply)
+@WRITE@
 quit
 .endc
 .end

@@ -106,7 +106,7 @@ Stiff nodes in the phase detector flops
    With preset band 15 at tt the loop run aborted at 65.4 ns with "timestep too small", even with ``chgtol=1e-16``, just after a falling edge of fb. With ``ngdebug`` set, ngspice reports the reference input node as NaN, which is again only the first node in its order. The stiff nodes are in the phase detector's TSPC flop: the precharge node x and the evaluate stack node mid are driven by 4- and 6-fin slvt devices, carry nothing but their 0.15 fF wire, and switch within a few picoseconds at every fb edge. The divider and phase detector alone, clocked through an output buffer, abort in the same way within 100 ns at 6 to 8 of 8 clock periods between 298 and 319 ps, and at none without the phase detector. A 2 fF load on x removes every abort in that deck and one on mid leaves one. This locates the nodes but is no fix, because a drawn flop has nothing like that capacitance there. A 1-fin precharge device, which still has half a reference period to precharge x, leaves one abort at a rising fb edge while mid discharges. Not fixed yet.
 
 Settling run needs shunt capacitance
-   The settling run (fitted ring and divider, every other block as transistors) stopped with "timestep too small" at the first reference or fb edge with a 10 ps step limit, with and without ``chgtol=1e-16``, with trapezoidal and with Gear integration, and with the 1-fin precharge device in the flops. A lone StrongARM comparator started from rest stops in the same way at 57 ps with its tail node named, and runs to the end with a 1 ps step limit. The settling run runs with ``cshunt=1e-15`` (1 fF from every node to ground), ``chgtol=1e-16`` and a 10 ps step limit. It stopped within 40 ns with 0.1 fF or 0.5 fF, or with a 15 or 20 ps limit. The extra 1 fF is several times the wire load, so the phase detector and comparators of the settling run are slower than on the chip. That run is judged only on the hop, the band and lock, and the static phase error and power come from the transistor run, which carries no shunt capacitance. Not fixed at its cause yet.
+   The settling run (fitted ring and divider, every other block as transistors) stopped with "timestep too small" at the first reference or fb edge with a 10 ps step limit, with and without ``chgtol=1e-16``, with trapezoidal and with Gear integration, and with the 1-fin precharge device in the flops. A lone StrongARM comparator started from rest stops in the same way at 57 ps with its tail node named, and runs to the end with a 1 ps step limit. The settling run ran with ``cshunt=1e-15`` (1 fF from every node to ground), ``chgtol=1e-16`` and a 10 ps step limit at tt and ss. It stopped within 40 ns with 0.1 fF or 0.5 fF, or with a 15 or 20 ps limit, and at ff it stopped with 1 fF too. The bench first retried with 2 fF, but the retry's log still held the first attempt's "timestep too small", and signoff voided the run. The settling run now has one setting at every corner: 2 fF, ``chgtol=1e-16`` and a 10 ps limit. The extra 2 fF is many times the wire load, so the phase detector and comparators of the settling run are slower than on the chip. That run is judged only on the hop, the band and lock, and the static phase error and power come from the transistor run, which carries no shunt capacitance. Not fixed at its cause yet.
 
 Logic input loads with shorted drains
    The logic's input loads, single transistors with drain and source on a rail, gave "singular matrix" at their internal nodes in the settling deck (``ngate_fb_p#di``). The loop decks load each logic input with an inverter.
@@ -114,8 +114,14 @@ Logic input loads with shorted drains
 Start-up edge on fb in the transistor run
    With every node at zero, the divider's output stage made an fb edge within 3 ps. The phase detector took it as a feedback edge, held DN with no reference edge to clear it, and vctrl fell by 0.3 V in the probe run. The transistor deck starts fb low and the inner node of the output stage high, so the first fb edge is the divider's own.
 
-Short oscillator runs read the bypassed bands low
-   Oscillator decks start from the band bias's operating point, which is found with vring held at 0.41 V. With slew_bypass high the ring current then rises by about 2 % between 2 and 11 ns (band 16, vctrl 0.40 V, tt), because the beta reference and the ladder tap move by about 1 % with a time constant near 7 ns. Frequencies read from 1.5 to 3.5 ns are therefore low by 1 to 2 % with slew_bypass high. With slew_bypass low the J_ref filter holds the ring current within 0.06 % over the same time. The cause of the start-up step is not checked yet (the models' internal nodes are not among the initial conditions). The fit of the settling run pairs current and frequency from the same cycles, so it is not affected, but the preset choice reads the bypassed bands low.
+Short oscillator runs read the bands low
+   Oscillator decks started from the band bias's operating point, found with vring held at 0.41 V, with ``uic``. Frequencies read from 1.5 to 3.5 ns came out 1 to 2 % low with slew_bypass high and 2 to 3 % low with it low (band 16, tt). The cause is the kick at the start of ``uic`` runs (next entry). Each oscillator run now starts from a held state, as the next entry describes, and is read from 0.5 to 2.5 ns. At band 16, vctrl 0.3889 V, tt, it reads 3.2010 GHz with slew_bypass high, against 3.2015 GHz for the whole transistor loop from the settled state at that vctrl (scratch runs), and 0.5 to 2.5 ns agrees with 4 to 8 ns within 0.02 %. The ring bench's band step fell from 5.28 % to 3.43 % worst and the lowest band at VL rose from 2.28 to 2.36 GHz worst (ff, 105 °C), because the kick differed from band to band.
+
+Kick at the start of uic runs
+   Under ``uic`` the BSIM-CMG models' internal drain and source nodes start at zero, whatever the initial conditions of the nodes around them. Their first 10 fs step pulls every mirror drain down (the unit's mid node and vring fell to 0.018 V) and couples into the band bias's reference gate filter (500 kΩ and 4 pF, 2 µs), which moved by about 4.5 mV. The ring current was then 1.942 mA instead of 2.003 mA at tt, about 3 % low, for microseconds. This was the frequency error that the transistor run inherited: its ring ran about 2 % slower than the fitted ring, so fb fell behind by 15 to 45 ps a cycle and the offsets never changed sign. The fitted ring itself matches the transistors within 0.1 % in frequency against current. Fix: a start run with ``uic`` gives only the running state of the ring, buffers, divider and phase detector. The band bias's nodes, vctrl and vint are replaced by a settled state (the settling run's last values in the loop, the band bias's operating point in the oscillator runs), and the run that is measured starts from all of them as ``.ic`` without ``uic``. Its operating point holds every node and solves the internal nodes with them, so no step is kicked. The transistor run's ring then runs within 0.1 % of the fitted ring at the handover at every corner (loop bench, schematic). The settling run still starts with ``uic`` from the band bias's operating point, so its band bias carries the decaying kick: vctrl at lock is a few millivolts away from where a settled band bias would put it, and the transistor run inherits that state consistently.
+
+Reference placed by the buffer's delay
+   The transistor run placed the reference source 10 ps ahead of the offset that refclk was to have, allowing for half its 20 ps edge only. The reference buffer adds 21 ps at tt (26 ps at ss, 18 ps at ff), and in a scratch run at tt fb trailed refclk by 12 ps in the first cycle instead of 30 ps. The settling run had the same fault in a larger form: the model's phase put the first fb edge 107 to 142 ps after 1 ns, and the reference led it by 181 ps at ss, 199 ps at tt and 224 ps at ff instead of 100 ps. A 2.5 ns probe of the settling deck, with one reference edge after the first fb edge, now gives that edge and the buffer's delay. The settling run places its reference source by them and fails if the lead is more than 20 ps from 100 ps, and the transistor run places its reference by the same delay. The settling runs' leads are now 100.1 to 100.2 ps (loop bench at tt, ss and ff).
 
 XSPICE cuts the time step
    With the d_cosim logic present, ngspice reduces the truncation tolerance to 1 for the whole circuit, which doubled the loop's run time. ``xtrtol=7`` keeps the usual tolerance.
@@ -124,13 +130,13 @@ Loop run far over budget
    The plan budgeted 25 CPU-minutes a corner for about 600 devices at 6 ps steps. The deck holds about 830 devices, the steps average 2.6 ps, and a simulated nanosecond costs 6.7 CPU-seconds at tt, so the 1.2 µs needed for lock would take over two CPU-hours. The device count (31 units of 8 devices, 158 in the divider, 149 in the comparators) and the edge rates that set the step are the levers. The loop rows now use the two-run form instead (next entry).
 
 Settling run with a fitted ring and divider
-   The settling run replaces the ring, its output buffers and the divider by a model fitted at the corner, and keeps every other block as transistors. The model draws a current that is a straight line in vring, runs at a frequency that is a quadratic in log-log of that current, and divides its phase by 8 after the divider's measured delay. At tt the fit over 11 oscillator runs from 1.0 to 2.7 mA misses none by more than 0.07 %, and the run reaches lock in 1.24 µs of simulated time for about 23 CPU-minutes. The transistor run at first started its band bias from its own operating point, and the ring then ran about 2 % slower than in the settling run at the same band and vctrl, so fb fell behind by 25 to 45 ps a cycle and the offsets never changed sign. The band bias now starts from its state at the end of the settling run. Even so, in the clean-clone CI run fb fell behind by 45 ps in the first cycle and 20 ps in the last at tt (+67 to +277 ps), and by about 18 ps a cycle at ss, so the ring on transistors runs 1 to 2 % slower than the fitted ring in its first 30 ns, and the offsets of 30 ps each way never change sign. A scratch run of twenty cycles from the same tt state shows no start-up transient. The offset settles near +325 ps while the filter takes about +20 fC every cycle, so the loop on transistors is ramping vctrl up. The ring on transistors therefore needs a higher vctrl than the settling run to reach 3.2 GHz from the state that is handed over. The cause of that frequency error is not found yet.
+   The settling run replaces the ring, its output buffers and the divider by a model fitted at the corner, and keeps every other block as transistors. The model draws a current that is a straight line in vring, runs at a frequency that is a quadratic in log-log of that current, and divides its phase by 8 after the divider's measured delay. At tt the fit over 11 oscillator runs from 1.0 to 2.7 mA misses none by more than 0.07 %, and the run reaches lock in 1.24 µs of simulated time for about 23 CPU-minutes. The transistor run at first started its band bias from its own operating point, and the ring then ran about 2 % slower than in the settling run at the same band and vctrl, so fb fell behind by 25 to 45 ps a cycle and the offsets never changed sign. The band bias now starts from its state at the end of the settling run. Even so, in the clean-clone CI run fb fell behind by 45 ps in the first cycle and 20 ps in the last at tt (+67 to +277 ps), and by about 18 ps a cycle at ss, so the ring on transistors runs 1 to 2 % slower than the fitted ring in its first 30 ns, and the offsets of 30 ps each way never change sign. A scratch run of twenty cycles from the same tt state shows no start-up transient. The offset settles near +325 ps while the filter takes about +20 fC every cycle, so the loop on transistors is ramping vctrl up. The ring on transistors therefore needs a higher vctrl than the settling run to reach 3.2 GHz from the state that is handed over. The cause was the kick at the start of ``uic`` runs (entry above), which the transistor run now avoids.
 
 Band scale and charge pump ratio
    The ring's frequency grows as about the 0.68 power of its current, so a 4.5 % current step is about 3 % in frequency and Kvco is 0.78 GHz/V at 3.2 GHz rather than 1.15 GHz/V. The unit fins are scaled by 0.9 to centre the range between the lowest band at ff −40 °C and the highest at ss 105 °C, and the charge pump copies J six times instead of four (about 62 µA), which restores Icp·Kvco/N to about 6 kA·Hz/V.
 
-Fine path not linear when cold
-   At −40 °C the V-to-I moves the frequency by about 9 % from VL to the window centre and by about 3 % from the centre to VH (ss −40 °C, ring bench), against an even split at 105 °C. Its tail device runs in triode at the bottom of the window, which is the likely cause (not yet checked). The ring rows hold, but Kvco changes by about three times across the window, which the loop's bandwidth and phase margin must tolerate. Not fixed yet.
+Fine path read as not linear when cold
+   The ring bench, started with ``uic``, read the V-to-I as moving the frequency by about 9 % from VL to the window centre and by about 3 % from the centre to VH at ss −40 °C, against an even split at 105 °C, so Kvco looked to change by about three times across the window. From held starts (the kick at the start of ``uic`` runs, above) the median band moves by 2.6 % over the lower half and 2.5 % over the upper half at −40 °C, and by 2.1 % and 2.2 % at 105 °C, at every corner (ring bench, schematic). The nonlinearity was the kick, which depended on vctrl. No circuit change was made. The ring row that would hold the ratio of Kvco across the window is not built yet.
 
 Preset band chosen in the wrong state
-   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands run about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). The likely cause, not yet checked, is gate leakage of the unit mirrors dropping across the 500 kΩ J_ref filter and the 5 MΩ ladder filter, which the bypass shorts. The loop bench now measures the bands with slew_bypass high. The shift itself remains, so the frequency steps by about 1 % when the search ends and tracking starts.
+   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs); its cause is not checked yet. The loop bench measures the bands with slew_bypass high, as the closing stage holds it.

@@ -39,7 +39,7 @@ First review
      - A loop bench that presets the band nearest below 3.2 GHz often locks without a hop, and a slewed hop in a transistor run would cost about 68 CPU-minutes a corner.
      - medium
      - The loop bench presets the highest band that misses 3.2 GHz at the top of the window by a quarter step, so the closing stage must make an unslewed hop. Slewed hops are judged on the band bias and in the model.
-     - loop bench rows band_hop_in_loop, lock_typical and lock_corners. The transistor run does not yet finish within its 30-minute limit, so these rows stand on the pending list; the README gives its measured cost.
+     - loop bench rows band_hop_in_loop, lock_typical and lock_corners: the settling run hops once at tt, ss and ff, and the two-run form locks at each.
    * - 6
      - The J node carries the fine current and cannot be filtered, and its diode noise mirrored into the ring gives 4.8 to 5.5 ps of jitter, above the 4 ps limit.
      - high
@@ -110,12 +110,12 @@ Review of the first landing
      - The whole loop on transistors costs 6.7 CPU-seconds a simulated ns at tt and needs at least 1.2 µs to declare lock, so no loop row gets a figure within a bench's 30 minutes.
      - high
      - The loop bench uses the two-run form at every corner. The settling run replaces the ring, its output buffers and the divider by a model fitted to the bench's own oscillator and divider runs at the corner, and the transistor run starts the whole loop on transistors in the settled state for ten reference cycles.
-     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power. power is met at tt. The settling runs lock at every corner, but the transistor run gives no zero-charge offset yet, so the lock and static phase error rows stay pending. The whole run to lock (make loop_full) is not built yet.
+     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power, met at tt, ss and ff in the runs that the README names. The whole run to lock (make loop_full) is not built yet.
    * - L2
      - The loop deck stops at 65 ns at tt with "timestep too small".
      - high
-     - The stiff nodes are the phase detector flops' precharge and stack nodes. Logic input loads are inverters, not transistors with shorted drains. The settling run runs with 1 fF of shunt capacitance on every node (2 fF on a second attempt), chgtol=1e-16 and a 10 ps step limit. No circuit fix has been found yet.
-     - loop bench settling and transistor runs at every corner, which ran through in the clean-clone CI run.
+     - The stiff nodes are the phase detector flops' precharge and stack nodes. Logic input loads are inverters, not transistors with shorted drains. The settling run runs with 2 fF of shunt capacitance on every node at every corner, chgtol=1e-16 and a 10 ps step limit. No circuit fix has been found yet.
+     - loop bench settling and transistor runs at every corner, which ran through in the runs that the README names.
    * - L3
      - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
      - high
@@ -139,17 +139,17 @@ Review of the first landing
    * - L7
      - The loop bench's start is not the state that it claims. The logic holds band 0 for two reference edges after reset, and the probe that places the reference has no reference edge.
      - medium
-     - Reset loads the preset band into the band register. Enable is high from time zero. The settling run places its first fb edge by the model's phase, with the reference 100 ps ahead. The transistor run takes the reference from the first fb edge of a probe run that has no reference edge before it, with the divider's output stage starting low so that no start-up edge reaches the phase detector.
+     - Reset loads the preset band into the band register. Enable is high from time zero. The settling run places its first fb edge by the model's phase, with the reference 100 ps ahead. The transistor run starts from a state taken 1.5 ns before the first fb edge of a start run whose reference is held low, with both phase detector outputs checked low there. It takes the reference from the first fb edge of a probe run from that state, which has no reference edge before it, and places the source by the reference buffer's delay measured in the settling run.
      - Logic testbench reset cases (make test). The loop bench log prints the lead of the first reference edge and fails when the logic leaves reset in another band than the preset.
    * - L8
      - The fine path is not linear when cold, so Kvco varies about 3× across the window at ss −40 °C.
      - high
-     - Not fixed yet.
-     - Not built yet (ring row kvco_ratio).
+     - No circuit change. The 3× reading came from ring runs started with uic, whose first step kicks the band bias's reference filter by an amount that depends on vctrl (design notes). From held starts the median band moves by 2.6 % over the lower half of the window and 2.5 % over the upper half at −40 °C, at every corner.
+     - ring bench at every corner, both temperature ends (tuning.csv of each run). The ring row kvco_ratio that would hold it is not built yet.
    * - L9
      - The bands run faster with slew_bypass high, so the frequency steps when the search ends.
      - medium
-     - Not fixed yet.
+     - Not fixed yet. From held starts the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (scratch oscillator runs), against about 1 % read from runs started with uic.
      - Not built yet (ring row bypass_shift_pct).
    * - L10
      - The divider has no bench of its own at 3.6 GHz, ratios 6 to 9, at the slow corner.

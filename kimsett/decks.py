@@ -10,8 +10,15 @@ from kimsett import measure, spice
 ROOT = Path(__file__).resolve().parent.parent
 BANDS = 32
 UNITS = BANDS - 1
-SETTLE = 1.5e-9
-STOP = 3.5e-9
+# The held oscillator runs start with the ring running and the band bias at its operating point,
+# so they are read from 0.5 ns: at band 16, vctrl 0.3889 V, tt, 0.5 to 2.5 ns and 4 to 8 ns
+# agree within 0.02 %.
+SETTLE = 0.5e-9
+STOP = 2.5e-9
+START_STOP = 0.5e-9
+# nets that the oscillator decks drive from sources, which an initial condition must not hold
+SOURCE_NETS = {"vdd", "vctrl", "slew_bypass", "enable", "release", "ring_supply", "div_sel0", "div_sel1"} | {
+    f"th{k}" for k in range(UNITS)}
 OPTIONS = "method=trap rshunt=1e10 xtrtol=7"
 
 
@@ -122,11 +129,14 @@ def bias_start(log, instance="xbias", nets=None, overrides=None):
 
 
 def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
-               options=OPTIONS):
+               options=OPTIONS, held=False):
     """Band bias, ring and the eight output buffers at one band and one control voltage.
 
     probe reads the ring's supply current through a zero-volt source, and divider clocks
-    the transistor divider (ratio 8) from phase 0 in place of its gate copy.
+    the transistor divider (ratio 8) from phase 0 in place of its gate copy. Without held the
+    deck is a start run: it starts from start with uic, releases the ring at 0.1 ns and writes
+    every node to start.raw. With held, start holds a running state (see held_start), from
+    which the deck's operating point starts with the ring released.
     """
     vdd = run["vdd"]
     phases = " ".join(f"p{k}" for k in range(8))
@@ -137,7 +147,7 @@ def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, 
     lines += [f"vctrl vctrl 0 {vctrl}",
               f"vslew slew_bypass 0 {vdd if bypass else 0}",
               f"venable enable 0 {vdd}",
-              f"vrelease release 0 pwl(0 0 100p 0 120p {vdd})"]
+              f"vrelease release 0 {vdd}" if held else f"vrelease release 0 pwl(0 0 100p 0 120p {vdd})"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
               "nicp icp icp 0 0 nmos_rvt l=42n nfin=8",
@@ -161,14 +171,41 @@ def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, 
         saved += " v(fb)"
     lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)]
                    + (["fb"] if divider else []))
-    lines += [f".tran 1p {stop:.4e} 0 {step_ps}p uic",
-              ".control",
-              "set wr_singlescale", "set wr_vecnames",
-              "run",
-              f"wrdata oscillator.dat {saved}",
-              "quit",
-              ".endc", ".end"]
+    if held:
+        lines += [f".tran 1p {stop:.4e} 0 {step_ps}p", ".control", "set wr_singlescale", "set wr_vecnames",
+                  f"save {saved}", "run", f"wrdata oscillator.dat {saved}"]
+    else:
+        lines += [f".tran 1p {START_STOP:.4e} 0 {step_ps}p uic", ".control", "set filetype=ascii",
+                  "save all", "run", "write start.raw"]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def held_start(run, code, vctrl, folder, bypass=False, probe=False, divider=False, options=OPTIONS):
+    """Initial conditions for an oscillator deck: the running ring of a start run, and the band
+    bias's own operating point.
+
+    A start run goes from the band bias's operating point with uic. Under uic the model's
+    internal drain and source nodes start at zero, and their first step kicks the band bias's
+    microsecond filters by a few millivolts, which moves the ring current by about 3 %. The
+    start run therefore gives only the ring, buffers and divider, running at its last point;
+    the band bias's nodes come from its operating point, and the deck's own operating point,
+    without uic, holds them all.
+    """
+    log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
+    spice.run(oscillator(run, code, vctrl, bias_start(log), bypass, probe=probe, divider=divider, options=options),
+              folder / "start", "start")
+    wave = spice.read_raw(folder / "start" / "start.raw", ["time", "v(ph0)"])
+    if wave["time"][-1] < START_STOP * 0.999:
+        raise spice.SpiceError(f"the start run in {folder} ended at {wave['time'][-1]:.3e} s")
+    held = {name[2:-1]: values[-1] for name, values in wave.items()
+            if name.startswith("v(") and name[2:-1] not in SOURCE_NETS}
+    bias = {node: value for node, value in operating_point(log).items() if node.startswith("xbias.")}
+    missing = [node for node in bias if node not in held]
+    if missing:
+        raise spice.SpiceError(f"the start run in {folder} wrote no value for {', '.join(missing[:5])}")
+    held.update(bias)
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))
 
 
 def band_logic():
@@ -211,8 +248,8 @@ def oscillator_frequency(run, code, vctrl, bypass=False):
     bypass sets slew_bypass as the search holds it. The bands run about 1 % faster that way.
     """
     folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}"
-    log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
-    spice.run(oscillator(run, code, vctrl, bias_start(log), bypass), folder, "oscillator")
+    start = held_start(run, code, vctrl, folder, bypass)
+    spice.run(oscillator(run, code, vctrl, start, bypass, held=True), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat")
     return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, STOP)
 
@@ -228,11 +265,11 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
     stop = 9e-9 if divider else STOP
     name = f"fit{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}{'_divider' if divider else ''}"
     folder = run["folder"] / name
-    log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
     # the divider's flops need the loop decks' charge tolerance to run through at every corner
     options = OPTIONS + (" chgtol=1e-16" if divider else "")
-    spice.run(oscillator(run, code, vctrl, bias_start(log), bypass, probe=True, divider=divider, stop=stop,
-                         options=options), folder, "oscillator")
+    start = held_start(run, code, vctrl, folder, bypass, probe=True, divider=divider, options=options)
+    spice.run(oscillator(run, code, vctrl, start, bypass, probe=True, divider=divider, stop=stop,
+                         options=options, held=True), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
     t = wave["time"]
     phase_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")

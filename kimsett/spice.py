@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-SPICEINIT = "set num_threads=1\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
+# numdgt=14: wrdata prints 9 digits by default, and two time points closer than that at a
+# breakpoint then read as the same time (settling run at ff, 709.66 ns)
+SPICEINIT = "set num_threads=1\nset numdgt=14\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
 
 
 class SpiceError(RuntimeError):
@@ -214,4 +216,63 @@ def read_wrdata(path, names=()):
     missing = [name for name in names if name not in data]
     if missing:
         raise SpiceError(f"{path} lacks {', '.join(missing)} (it has {', '.join(header)})")
+    return data
+
+
+def read_raw(path, wanted=()):
+    """An ASCII raw file written by ngspice's write, as {vector name: numpy array}.
+
+    The file must be written with filetype=ascii and hold real vectors only. Its header must
+    give the vector count and point count, the values must fill every point, and every vector
+    in wanted must be present.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file {path} does not exist")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    start = None
+    for number, line in enumerate(lines):
+        if line.strip() in ("Variables:", "Values:", "Binary:"):
+            start = number
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    if start is None or lines[start].strip() == "Binary:":
+        raise SpiceError(f"{path} is not an ASCII raw file; write it with filetype=ascii set")
+    if header.get("Flags") != "real":
+        raise SpiceError(f"{path} holds flags {header.get('Flags')!r}, not real vectors")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path} gives no vector count and point count in its header")
+    names = []
+    for line in lines[start + 1:start + 1 + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise SpiceError(f"{path}: vector line {line.strip()!r} is not numbered {len(names)}")
+        names.append(fields[1])
+    after = lines[start + 1 + count].strip() if start + 1 + count < len(lines) else ""
+    if after == "Binary:":
+        raise SpiceError(f"{path} is not an ASCII raw file; write it with filetype=ascii set")
+    if len(names) != count or after != "Values:":
+        raise SpiceError(f"{path} lists {len(names)} vectors before its values, not {count}")
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{path} repeats a vector name")
+    values = " ".join(lines[start + 2 + count:]).split()
+    if points < 1 or len(values) != points * (count + 1):
+        raise SpiceError(f"{path} holds {len(values)} fields, not {points} points of {count} vectors")
+    table = np.array(values, dtype=object).reshape(points, count + 1)
+    if table[:, 0].tolist() != [str(point) for point in range(points)]:
+        raise SpiceError(f"{path}: the points are not numbered 0 to {points - 1}")
+    try:
+        numbers = table[:, 1:].astype(float)
+    except ValueError:
+        raise SpiceError(f"{path}: a value is not numeric")
+    if not np.all(np.isfinite(numbers)):
+        raise SpiceError(f"{path}: a value is not finite")
+    data = {name: numbers[:, column] for column, name in enumerate(names)}
+    missing = [name for name in wanted if name not in data]
+    if missing:
+        raise SpiceError(f"{path} lacks {', '.join(missing)}")
     return data

@@ -40,7 +40,7 @@ def test_rc_measures(tmp_path):
     assert 0 < cpu_seconds < 30
     assert (tmp_path / "rc.sp").is_file() and (tmp_path / "rc.log").read_text() == log
     assert (tmp_path / ".spiceinit").read_text().splitlines() == [
-        "set num_threads=1", "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"]
+        "set num_threads=1", "set numdgt=14", "osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"]
 
 
 def test_failed_measure_raises(tmp_path):
@@ -195,3 +195,50 @@ def test_read_wrdata_rejects_bad_files(tmp_path):
     assert spice.read_wrdata(good)["v(out)"].tolist() == [0, 1e-3]
     with pytest.raises(spice.SpiceError, match="lacks v\\(vctrl\\)"):
         spice.read_wrdata(good, ["time", "v(vctrl)"])
+
+
+RAW_CONTROL = """.control
+set filetype=ascii
+save all
+run
+write rc.raw
+quit
+.endc"""
+
+
+def test_raw_last_point_of_an_rc_step(tmp_path):
+    # the RC step (1 kohm, 1 pF, 7 kohm across the supply only) is 0.7*(1 - exp(-3)) at 3 ns
+    spice.run(RC_DECK.format(extra=RAW_CONTROL), tmp_path, "rc")
+    wave = spice.read_raw(tmp_path / "rc.raw", ["v(out)"])
+    last = {name: values[-1] for name, values in wave.items()}
+    assert wave["time"][0] == 0
+    assert last["time"] == pytest.approx(3e-9, rel=1e-6)
+    assert last["v(out)"] == pytest.approx(0.7 * (1 - math.exp(-3)), rel=2e-3)
+    assert last["v(in)"] == pytest.approx(0.7, rel=1e-6)
+    # the supply feeds 0.1 mA into the 7 kohm load, so its branch current is negative
+    assert last["i(vdd)"] == pytest.approx(-0.1e-3, rel=1e-3)
+
+
+def test_raw_reader_rejects_bad_files(tmp_path):
+    with pytest.raises(spice.SpiceError, match="does not exist"):
+        spice.read_raw(tmp_path / "absent.raw")
+    good = ("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+            "Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t0.1\n 1\t1e-12\n\t0.2\n")
+    path = tmp_path / "good.raw"
+    path.write_text(good)
+    wave = spice.read_raw(path)
+    assert wave["time"].tolist() == [0, 1e-12] and wave["v(a)"].tolist() == [0.1, 0.2]
+    with pytest.raises(spice.SpiceError, match="lacks v\\(b\\)"):
+        spice.read_raw(path, ["v(a)", "v(b)"])
+    cases = {"short.raw": (good.replace("\t0.2\n", ""), "holds 5 fields"),
+             "binary.raw": (good.replace("Values:", "Binary:"), "not an ASCII raw file"),
+             "complex.raw": (good.replace("Flags: real", "Flags: complex"), "not real vectors"),
+             "garbled.raw": (good.replace("\t0.2\n", "\tabc\n"), "not numeric"),
+             "numbering.raw": (good.replace(" 1\t1e-12", " 2\t1e-12"), "not numbered 0 to 1"),
+             "count.raw": (good.replace("No. Points: 2", "No. Points: two"), "no vector count"),
+             "repeated.raw": (good.replace("v(a)", "time"), "repeats a vector name")}
+    for name, (text, message) in cases.items():
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(spice.SpiceError, match=message):
+            spice.read_raw(path)
