@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are from schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except that the loop's settling run replaces the ring, its output buffers and the divider by a model fitted at the corner. Each figure names the run that made it. The ring and loop figures are from `signoff sim` runs of the committed benches at each corner, made one bench and corner to a process on an eight-core machine. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are from schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except that the loop's settling run replaces the ring, its output buffers and the divider by a model fitted at the corner. Each figure names the run that made it. The ring and loop figures are from the clean-clone CI run of the committed benches, and `signoff sim` runs of the same benches at each corner printed the same figures. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -52,7 +52,7 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 In the transistor run at tt the ring on transistors runs at 3.2007 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run (+0.02 %; +0.09 % at ss, +0.06 % at ff). Every feedback period holds eight ring cycles. With refclk early, fb trails it by 31.6 ps in the first cycle and 20.5 ps in the fourth, as the loop pulls fb in; with refclk late, fb leads by 41.7 ps and then 31.5 ps. The charge into the filter in each cycle follows the offset at 58.4 µA (47.4 µA at ss, 82.6 µA at ff), near the pump current, with the sign that reduces it, and crosses zero at +1.36 ps, the static phase error. Runs that started with `uic` had handed over a ring about 2 % slow, and their offsets never changed sign; the design notes give the cause.
 
-The settling run is the costly part of the bench: 23.7 CPU-minutes at tt, 22.3 at ss and 23.6 at ff for 1.23 µs, with its 2.5 ns probe. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for it to run through at every corner (design notes). The transistor run carries no shunt capacitance and took 4.6 CPU-minutes at tt. With the oscillator runs the bench came to 30.5 CPU-minutes at tt, 27.9 at ss and 32.2 at ff, with four such runs sharing the machine, at and just over the 30-minute aim, so its time-out is 50 minutes. The whole loop on transistors in one run would take over two CPU-hours a corner, so the loop rows stay in the two-run form at every corner.
+The settling run is the costly part of the bench: 24.0 CPU-minutes at tt, 23.1 at ss and 27.2 at ff for 1.23 µs, with its 2.5 ns probe, in the clean-clone CI run. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for it to run through at every corner (design notes). The transistor run carries no shunt capacitance and took 6.3 CPU-minutes at tt. With the oscillator runs the bench came to 32.6 CPU-minutes at tt, 29.7 at ss and 36.0 at ff in that run, with eight benches sharing the machine (30.5, 27.9 and 32.2 with four), over the 30-minute aim at tt and ff, so its time-out is 50 minutes. The whole loop on transistors in one run would take over two CPU-hours a corner, so the loop rows stay in the two-run form at every corner.
 
 ## Getting started
 
@@ -63,7 +63,7 @@ make loop     # the main job: the loop bench at the typical corner (settling run
 make check    # installs the Python packages, builds the logic, runs the tests and sign-off
 ```
 
-`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On a clean clone with eight cores it took 41 minutes and ended SIGNOFF OPEN. The ring and ring_startup rows and the power row are met, and every other row is on the pending list. signoff voids the loop run at ff, because the bench prints the first settling attempt's "timestep too small" before its second attempt runs through.
+`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. On a clean clone with eight cores it took 49 minutes and ended SIGNOFF OPEN. The ring, ring_startup, lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power rows are met, the stretch reference_spur row too, and every other row is on the pending list.
 
 ## Tools
 
