@@ -118,7 +118,7 @@ Short oscillator runs read the bands low
    Oscillator decks started from the band bias's operating point, found with vring held at 0.41 V, with ``uic``. Frequencies read from 1.5 to 3.5 ns came out 1 to 2 % low with slew_bypass high and 2 to 3 % low with it low (band 16, tt). The cause is the kick at the start of ``uic`` runs (next entry). Each oscillator run now starts from a held state, as the next entry describes, and is read from 0.5 to 2.5 ns. At band 16, vctrl 0.3889 V, tt, it reads 3.2010 GHz with slew_bypass high, against 3.2015 GHz for the whole transistor loop from the settled state at that vctrl (scratch runs), and 0.5 to 2.5 ns agrees with 4 to 8 ns within 0.02 %. The ring bench's band step fell from 5.28 % to 3.43 % worst and the lowest band at VL rose from 2.28 to 2.36 GHz worst (ff, 105 °C), because the kick differed from band to band.
 
 Kick at the start of uic runs
-   Under ``uic`` the BSIM-CMG models' internal drain and source nodes start at zero, whatever the initial conditions of the nodes around them. Their first 10 fs step pulls every mirror drain down (the unit's mid node and vring fell to 0.018 V) and couples into the band bias's reference gate filter (500 kΩ and 4 pF, 2 µs), which moved by about 4.5 mV. The ring current was then 1.942 mA instead of 2.003 mA at tt, about 3 % low, for microseconds. This was the frequency error that the transistor run inherited: its ring ran about 2 % slower than the fitted ring, so fb fell behind by 15 to 45 ps a cycle and the offsets never changed sign. The fitted ring itself matches the transistors within 0.1 % in frequency against current. Fix: a start run with ``uic`` gives only the running state of the ring, buffers, divider and phase detector. The band bias's nodes, vctrl and vint are replaced by a settled state (the settling run's last values in the loop, the band bias's operating point in the oscillator runs), and the run that is measured starts from all of them as ``.ic`` without ``uic``. Its operating point holds every node and solves the internal nodes with them, so no step is kicked. The transistor run's ring then runs within 0.1 % of the fitted ring at the handover at every corner (loop bench, schematic). The settling run still starts with ``uic`` from the band bias's operating point, so its band bias carries the decaying kick: vctrl at lock is a few millivolts away from where a settled band bias would put it, and the transistor run inherits that state consistently.
+   Under ``uic`` the BSIM-CMG models' internal drain and source nodes start at zero, whatever the initial conditions of the nodes around them. Their first 10 fs step pulls every mirror drain down (the unit's mid node and vring fell to 0.018 V) and couples into the band bias's reference gate filter (500 kΩ and 4 pF, 2 µs), which moved by about 4.5 mV. The ring current was then 1.942 mA instead of 2.003 mA at tt, about 3 % low, for microseconds. This was the frequency error that the transistor run inherited: its ring ran about 2 % slower than the fitted ring, so fb fell behind by 15 to 45 ps a cycle and the offsets never changed sign. The fitted ring itself matches the transistors within 0.1 % in frequency against current. Fix: a start run with ``uic`` gives only the running state of the ring, buffers, divider and phase detector. The band bias's nodes, vctrl and vint are replaced by a settled state (the settling run's last values in the loop, the band bias's operating point in the oscillator runs), and the run that is measured starts from all of them as ``.ic`` without ``uic``. Its operating point holds every node and solves the internal nodes with them, so no step is kicked. The transistor run's ring then runs within 0.1 % of the fitted ring at the handover at every corner (loop bench, schematic). The settling run still starts with ``uic`` from the band bias's operating point, so its band bias carries the decaying kick, and vctrl at lock may sit a few millivolts away from where a settled band bias would put it (not measured). The transistor run takes over that state as it is.
 
 Reference placed by the buffer's delay
    The transistor run placed the reference source 10 ps ahead of the offset that refclk was to have, allowing for half its 20 ps edge only. The reference buffer adds 21 ps at tt (26 ps at ss, 18 ps at ff), and in a scratch run at tt fb trailed refclk by 12 ps in the first cycle instead of 30 ps. The settling run had the same fault in a larger form: the model's phase put the first fb edge 107 to 142 ps after 1 ns, and the reference led it by 181 ps at ss, 199 ps at tt and 224 ps at ff instead of 100 ps. A 2.5 ns probe of the settling deck, with one reference edge after the first fb edge, now gives that edge and the buffer's delay. The settling run places its reference source by them and fails if the lead is more than 20 ps from 100 ps, and the transistor run places its reference by the same delay. The settling runs' leads are now 100.1 to 100.2 ps (loop bench at tt, ss and ff).
