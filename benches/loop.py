@@ -277,7 +277,7 @@ def held_start(run, settled, folder):
     if missing:
         raise SystemExit(f"the start run wrote no value for {', '.join(missing[:5])}")
     held.update(settled_nodes)
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))
+    return decks.initial_conditions(held)
 
 
 def transistor_run(run, settled):

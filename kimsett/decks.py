@@ -103,6 +103,11 @@ def operating_point(log):
     return values
 
 
+def initial_conditions(values):
+    """An .ic line holding each node of {node path: volts}, in sorted order."""
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))
+
+
 def bias_start(log, instance="xbias", nets=None, overrides=None):
     """Initial conditions for every node of the band bias and its supplies, from its own operating point.
 
@@ -125,7 +130,7 @@ def bias_start(log, instance="xbias", nets=None, overrides=None):
         if node not in values:
             raise ValueError(f"{node} is not a node of the band bias operating point")
         values[node] = value
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(values.items()))
+    return initial_conditions(values)
 
 
 def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
@@ -205,7 +210,7 @@ def held_start(run, code, vctrl, folder, bypass=False, probe=False, divider=Fals
     if missing:
         raise spice.SpiceError(f"the start run in {folder} wrote no value for {', '.join(missing[:5])}")
     held.update(bias)
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(held.items()))
+    return initial_conditions(held)
 
 
 def band_logic():
@@ -245,7 +250,7 @@ def bias_operating_point(run, code, vctrl, folder, bypass=False):
 def oscillator_frequency(run, code, vctrl, bypass=False):
     """Frequency of phase 0 at one band and one control voltage, after the ring has settled.
 
-    bypass sets slew_bypass as the search holds it. The bands run about 1 % faster that way.
+    bypass sets slew_bypass as the search holds it. Band 16 at tt runs 0.29 % faster that way.
     """
     folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}"
     start = held_start(run, code, vctrl, folder, bypass)
