@@ -259,7 +259,10 @@ def held_start(run, settled, folder):
              f" v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0\n.ic v(fb)=0 v(xpll.xdivider.fb_b)={vdd}")
     deck = transistor_deck(run, settled, rest, "0", START_STOP, uic=True, saves="all", write="write start.raw")
     spice.run(deck, folder / "start", "transistor")
-    wave = spice.read_raw(folder / "start" / "start.raw", ["v(fb)", "v(xpll.xpfd.qup)", "v(xpll.xpfd.qdn)"])
+    raw = folder / "start" / "start.raw"
+    wave = spice.read_raw(raw, ["v(fb)", "v(xpll.xpfd.qup)", "v(xpll.xpfd.qdn)"])
+    # One point is used, and the raw file of every node holds about 100 megabytes.
+    raw.unlink()
     t = wave["time"]
     # The reference is held low, so the first fb edge sets the phase detector's down output.
     # The state is taken before it, once the ring has run from rest for RING_SETTLE.
@@ -272,7 +275,8 @@ def held_start(run, settled, folder):
         if wave[f"v(xpll.xpfd.{flop})"][index] > vdd / 4:
             raise SystemExit(f"the phase detector's {flop} is not low at {t[index]:.4e} s in the start run")
     held = {name[2:-1]: values[index] for name, values in wave.items()
-            if name.startswith("v(") and (name.startswith("v(xpll.") or name[2:-1] in DRIVEN)}
+            if name.startswith("v(") and (name.startswith("v(xpll.") or name[2:-1] in DRIVEN)
+            and not decks.internal(name[2:-1])}
     missing = [node for node in settled_nodes if node not in held]
     if missing:
         raise SystemExit(f"the start run wrote no value for {', '.join(missing[:5])}")

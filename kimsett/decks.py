@@ -92,12 +92,17 @@ def bias_alone(run, code, vctrl, bypass=False, nodeset=False):
     return "\n".join(lines) + "\n"
 
 
+def internal(node):
+    """True for a device's internal node (the model's drain or source prime), which .ic cannot set."""
+    return "#" in node
+
+
 def operating_point(log):
     """Node voltages that an op with "print all" wrote to its log, internal device nodes left out."""
     values = {}
     for line in log.splitlines():
         parts = line.split()
-        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("@"):
+        if len(parts) != 3 or parts[1] != "=" or internal(parts[0]) or parts[0].startswith("@"):
             continue
         values[parts[0]] = float(parts[2])
     return values
@@ -200,11 +205,14 @@ def held_start(run, code, vctrl, folder, bypass=False, probe=False, divider=Fals
     log = bias_operating_point(run, code, vctrl, folder / "bias", bypass)
     spice.run(oscillator(run, code, vctrl, bias_start(log), bypass, probe=probe, divider=divider, options=options),
               folder / "start", "start")
-    wave = spice.read_raw(folder / "start" / "start.raw", ["time", "v(ph0)"])
+    raw = folder / "start" / "start.raw"
+    wave = spice.read_raw(raw, ["time", "v(ph0)"])
     if wave["time"][-1] < START_STOP * 0.999:
         raise spice.SpiceError(f"the start run in {folder} ended at {wave['time'][-1]:.3e} s")
+    # Only the last point is used, and a run's raw file holds a few megabytes.
+    raw.unlink()
     held = {name[2:-1]: values[-1] for name, values in wave.items()
-            if name.startswith("v(") and name[2:-1] not in SOURCE_NETS}
+            if name.startswith("v(") and name[2:-1] not in SOURCE_NETS and not internal(name[2:-1])}
     bias = {node: value for node, value in operating_point(log).items() if node.startswith("xbias.")}
     missing = [node for node in bias if node not in held]
     if missing:

@@ -31,6 +31,8 @@ _FAULTS = [
     re.compile(r"simulation\(s\) aborted"),
     re.compile(r"doAnalyses:"),
     re.compile(r"instance line, ignored"),
+    # an initial condition the deck meant to hold, on a node the circuit does not have
+    re.compile(r"IC on non-existent node"),
 ]
 
 # measure results have two or more spaces after "=", print output has one

@@ -242,3 +242,11 @@ def test_raw_reader_rejects_bad_files(tmp_path):
         path.write_text(text)
         with pytest.raises(spice.SpiceError, match=message):
             spice.read_raw(path)
+
+
+def test_check_log_fails_an_initial_condition_on_a_missing_node():
+    log = ("Circuit: held start\nWarning : IC on non-existent node - n.x1.mn1#di, ignored\n"
+           "No. of Data Rows : 10\n")
+    with pytest.raises(spice.SpiceError, match="non-existent node"):
+        spice.check_log(log, transient=True)
+    spice.check_log(log.replace("Warning : IC on non-existent node - n.x1.mn1#di, ignored\n", ""), transient=True)
