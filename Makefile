@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim test check signoff loop ring ring_startup band_hop plots clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup band_hop plots clean
 
 all: cosim
 
@@ -34,6 +34,10 @@ check: test signoff
 
 loop: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# the whole transistor loop from the preset band to lock, one run at tt, outside CI (hours)
+loop_full: deps cosim
+	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
 ring ring_startup band_hop: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

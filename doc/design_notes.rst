@@ -90,6 +90,9 @@ Inline comments in netlists
 Silent aborts
    With a control block, ngspice exits with code 0 after "timestep too small", and a control block that ends without ``quit`` runs the analyses twice. The bench runner fails on any error line and refuses decks without ``quit``.
 
+Logs that filled the disk
+   A CI run stopped after 27 minutes with an exception inside signoff, because the disk had filled. The held oscillator starts wrote an ``.ic`` for every node of the start run, the models' internal drain and source nodes (``n.xbias.nbase_fine#di``) among them. ngspice ignores those, but prints the whole ``.ic`` line once for each, so every oscillator log grew to 30 MB and one CI run wrote 21 GB. The held starts now leave internal nodes out, the runner fails a run whose log shows an initial condition on a missing node, and each start run's raw file is deleted once its last point is read. A ring bench run at tt now leaves 28 MB.
+
 Loop integration
 ----------------
 
