@@ -17,7 +17,7 @@ module kimsett_ctrl_cosim (
   logic       search_done;
   logic       band_at_limit;
 
-  kimsett_ctrl ctrl (
+  band_control core (
     .ref_clk       (pins[11]),
     .fb            (pins[10]),
     .comp_hi       (pins[9]),
@@ -26,6 +26,10 @@ module kimsett_ctrl_cosim (
     .track_enable  (pins[6]),
     .start_closing (pins[5]),
     .preset_band   (pins[4:0]),
+    .clear         (1'b0),
+    .start_search  (1'b0),
+    .force_enable  (1'b0),
+    .force_band    (5'd0),
     .th            (th),
     .band          (band),
     .slew_bypass   (slew_bypass),
@@ -33,8 +37,12 @@ module kimsett_ctrl_cosim (
     .inner         (inner),
     .locked        (locked),
     .loss_of_lock  (loss_of_lock),
+    .lock_lost     (),
     .search_done   (search_done),
-    .band_at_limit (band_at_limit)
+    .search_failed (),
+    .band_at_limit (band_at_limit),
+    .hop_up        (),
+    .hop_down      ()
   );
 
   assign status = {slew_bypass, precharge, inner, locked, loss_of_lock,

@@ -9,7 +9,8 @@ module lock_detect #(
   input  logic in_window,
   input  logic at_limit,
   output logic locked,
-  output logic loss_of_lock
+  output logic loss_of_lock,
+  output logic lock_lost
 );
 
   localparam int WINDOW_WIDTH = $clog2(WINDOW_CYCLES);
@@ -86,43 +87,50 @@ module lock_detect #(
       drift        <= '0;
       locked       <= 1'b0;
       loss_of_lock <= 1'b0;
-    end else if (!enable) begin
-      window_count <= '0;
-      primed       <= 1'b0;
-      good_before  <= 1'b0;
-      locked       <= 1'b0;
-    end else if (!primed) begin
-      // the first window starts on the cycle that enable is seen
-      window_count <= '0;
-      window_start <= fb_now;
-      primed       <= 1'b1;
+      lock_lost    <= 1'b0;
     end else begin
-      window_count <= window_count + 1'b1;
+      lock_lost <= 1'b0;
 
-      if (window_end)
+      if (!enable) begin
+        window_count <= '0;
+        primed       <= 1'b0;
+        good_before  <= 1'b0;
+        locked       <= 1'b0;
+      end else if (!primed) begin
+        // the first window starts on the cycle that enable is seen
+        window_count <= '0;
         window_start <= fb_now;
+        primed       <= 1'b1;
+      end else begin
+        window_count <= window_count + 1'b1;
 
-      if (window_end) begin
-        if (locked) begin
-          drift <= drift_next;
-          if (gross || drifted) begin
-            locked       <= 1'b0;
-            loss_of_lock <= 1'b1;
-            good_before  <= 1'b0;
-          end
-        end else begin
-          good_before <= exact;
-          if (exact && good_before && in_window) begin
-            locked <= 1'b1;
-            drift  <= '0;
+        if (window_end)
+          window_start <= fb_now;
+
+        if (window_end) begin
+          if (locked) begin
+            drift <= drift_next;
+            if (gross || drifted) begin
+              locked       <= 1'b0;
+              loss_of_lock <= 1'b1;
+              lock_lost    <= 1'b1;
+              good_before  <= 1'b0;
+            end
+          end else begin
+            good_before <= exact;
+            if (exact && good_before && in_window) begin
+              locked <= 1'b1;
+              drift  <= '0;
+            end
           end
         end
-      end
 
-      if (locked && at_limit) begin
-        locked       <= 1'b0;
-        loss_of_lock <= 1'b1;
-        good_before  <= 1'b0;
+        if (locked && at_limit) begin
+          locked       <= 1'b0;
+          loss_of_lock <= 1'b1;
+          lock_lost    <= 1'b1;
+          good_before  <= 1'b0;
+        end
       end
     end
   end
