@@ -302,3 +302,196 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
             raise SystemExit("the divider gave no fb edge after a phase 0 edge")
         point["delay"] = float(np.mean(rises - phase_edges[before]))
     return point
+
+
+# window codes: the centre moves in steps of vdd/28, the width stays 8 steps
+WINDOW_CODES = range(-2, 2)
+# the decoded span, which the logic's WINDOW_MIN and WINDOW_MAX must match
+WINDOW_MIN = 0
+WINDOW_MAX = 0
+TOLERANCE = 0.05
+BUFFER_OFFSET = 5e-3
+SWEEP = (0.1, 0.6, 0.002)
+
+
+def code_window(vdd, code):
+    """Window edges and centre on vctrl for one window code."""
+    if code not in WINDOW_CODES:
+        raise ValueError(f"window code {code} outside {WINDOW_CODES[0]}..{WINDOW_CODES[-1]}")
+    return {"low": (10 + code) * vdd / 28, "mid": (14 + code) * vdd / 28, "high": (18 + code) * vdd / 28}
+
+
+def leaf_cells(run, names):
+    """The cells among names that the bench's netlist lacks, which the deck then includes from circuits/."""
+    text = Path(run["netlist"]).read_text().lower()
+    return [name for name in names if f".subckt {name} " not in text]
+
+
+def band_bias_lines(run, vctrl_net, code=16):
+    vdd = run["vdd"]
+    bits = " ".join(f"th{k}" for k in range(UNITS))
+    lines = ["vslew slew_bypass 0 0", f"venable enable 0 {vdd}", f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
+    lines += [f"xbias {vctrl_net} {bits} slew_bypass enable vring icp vdd 0 band_bias"]
+    return lines
+
+
+def pump_sweep(run, nodeset=False):
+    """Charge pump and idle buffer with vctrl swept by a dc source, in three states: up alone,
+    dn alone and both idle. The pump's bias comes from the band bias held at mid-window."""
+    vdd = run["vdd"]
+    parents = ["band_bias", "charge_pump"] + leaf_cells(run, ["cp_buffer"])
+    lines = preamble("kimsett charge pump against vctrl", run, parents)
+    lines += [f"vbias_ctrl bias_ctrl 0 {0.5 * vdd:.4f}"] + band_bias_lines(run, "bias_ctrl")
+    lines += [f"vctrl vctrl 0 {0.5 * vdd:.4f}",
+              f"vup up 0 {vdd}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump"]
+    lines += wires(["icp", "up", "upb", "dn", "dnb"])
+    if nodeset:
+        lines += [bias_nodeset("xbias", vdd)]
+    start, stop, step = SWEEP
+    sweep = f"dc vctrl {start} {stop} {step}"
+    saved = "i(vctrl) v(xcp.idle)"
+    states = [("up", vdd, 0, 0, vdd), ("dn", 0, vdd, vdd, 0), ("idle", 0, vdd, 0, vdd)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+    for name, up, upb, dn, dnb in states:
+        lines += [f"alter vup = {up}", f"alter vupb = {upb}", f"alter vdn = {dn}", f"alter vdnb = {dnb}",
+                  sweep, f"wrdata pump_{name}.dat {saved}"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+FINE_GAIN_TOLERANCE = 0.2
+
+
+def fine_sweep(run, nodeset=False):
+    """Band bias alone at band 16 with vctrl swept by a dc source: the band current, and the
+    V-to-I tail's drain and saturation voltages."""
+    vdd = run["vdd"]
+    lines = preamble("kimsett V-to-I against vctrl", run, ["band_bias"])
+    lines += [f"vctrl vctrl 0 {0.5 * vdd:.4f}"] + band_bias_lines(run, "vctrl")
+    lines += ["nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
+    if nodeset:
+        lines += [bias_nodeset("xbias", vdd)]
+    saved = ["i(vring)", "v(xbias.vi_foot)", "@n.xbias.nvi_tail[vdssat]"]
+    start, stop, step = SWEEP
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
+              f"dc vctrl {start} {stop} {step}", f"wrdata fine.dat {' '.join(saved)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+COMPARATOR_TAPS = range(6, 23)
+COMPARATOR_OVERDRIVE = 5e-3
+REFERENCE_PERIOD = 2.5e-9
+
+
+def comparator_sweep(run):
+    """Both window comparators clocked at the reference rate through the clock buffer, with
+    their inputs stepped through common modes of vdd/28 steps, each level once with either sign.
+
+    The inputs change while the clock is low, through 1 kohm and 0.2 pF like the window edges.
+    Returns the deck text and the list of (common mode, sign) of each cycle.
+    """
+    vdd = run["vdd"]
+    period = REFERENCE_PERIOD
+    cycles = [(tap * vdd / 28, sign) for tap in COMPARATOR_TAPS for sign in (1, -1)]
+    plus, minus = ["0 0"], ["0 0"]
+    for index, (level, sign) in enumerate(cycles):
+        start = index * period + 10e-12
+        for points, value in ((plus, level + sign * COMPARATOR_OVERDRIVE / 2),
+                              (minus, level - sign * COMPARATOR_OVERDRIVE / 2)):
+            previous = points[-1].split()[1]
+            points += [f"{start:.4e} {previous}", f"{start + 20e-12:.4e} {value:.5f}"]
+    stop = (len(cycles) + 0.5) * period
+    parents = leaf_cells(run, ["strongarm"])
+    lines = preamble("kimsett window comparators against common mode", run, parents,
+                     "method=trap rshunt=1e10")
+    lines += [f"vclock clock_source 0 pulse(0 {vdd} {period / 2:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
+              "rclock clock_source clk 100",
+              f"vplus plus_source 0 pwl({' '.join(plus)})", f"vminus minus_source 0 pwl({' '.join(minus)})",
+              "rplus plus_source plus 1k", "rminus minus_source minus 1k",
+              "cplus plus 0 {0.2p*cap_scale}", "cminus minus 0 {0.2p*cap_scale}",
+              "nclkbp clkb clk vdd vdd pmos_rvt l=21n nfin=4", "nclkbn clkb clk 0 0 nmos_rvt l=21n nfin=4",
+              "nclkp clkd clkb vdd vdd pmos_rvt l=21n nfin=12", "nclkn clkd clkb 0 0 nmos_rvt l=21n nfin=12",
+              "xhigh clkd plus minus high high_n vdd 0 strongarm",
+              "xlow clkd minus plus low low_n vdd 0 strongarm"]
+    for net in ("high", "high_n", "low", "low_n"):
+        lines += [f"n{net}_p {net}_load {net} vdd vdd pmos_rvt l=21n nfin=2",
+                  f"n{net}_n {net}_load {net} 0 0 nmos_rvt l=21n nfin=2"]
+    lines += wires(["clk", "clkb", "clkd", "plus", "minus", "high", "high_n", "low", "low_n"]
+                   + [f"{net}_load" for net in ("high", "high_n", "low", "low_n")])
+    saved = "v(clkd) v(high) v(high_n) v(low) v(low_n)"
+    # a lone StrongARM started from rest stops with "timestep too small" at a 10 ps limit and runs at 1 ps
+    lines += [f".tran 1p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save {saved}", "run", f"wrdata comparator.dat {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", cycles
+
+
+def dc_run(deck, folder, name):
+    """A dc sweep deck with the band bias, tried plain first and then from typical start values."""
+    try:
+        spice.run(deck(nodeset=False), folder, name)
+    except spice.SpiceError:
+        spice.run(deck(nodeset=True), folder, name + "_nodeset")
+
+
+def swept(path, names):
+    """A dc sweep's record, which must hold every point of SWEEP."""
+    wave = spice.read_wrdata(path, ["v-sweep"] + names)
+    start, stop, step = SWEEP
+    expected = np.linspace(start, stop, int(round((stop - start) / step)) + 1)
+    if wave["v-sweep"].size != expected.size or not np.allclose(wave["v-sweep"], expected, atol=step / 100):
+        raise spice.SpiceError(f"{path} holds {wave['v-sweep'].size} points, not the {expected.size} of the sweep")
+    return wave
+
+
+def block_ranges(run):
+    """The range of vctrl over which each block works, as {block: (low, high)} in volts.
+
+    pump: up and dn currents within TOLERANCE of their mid-window values. buffer: the idle
+    node within BUFFER_OFFSET of vctrl in every state. fine: the band current's gain from
+    vctrl within FINE_GAIN_TOLERANCE of its mid-window value, so the two halves of the window
+    can differ in gain by at most 1.2/0.8 = 1.5. tail: the V-to-I's tail above its saturation
+    voltage. comparator: both comparators decide a COMPARATOR_OVERDRIVE input correctly
+    within half a reference period.
+    """
+    vdd = run["vdd"]
+    centre = 0.5 * vdd
+    folder = run["folder"] / "ranges"
+    ranges = {}
+
+    dc_run(lambda nodeset: pump_sweep(run, nodeset), folder, "pump")
+    states = {name: swept(folder / f"pump_{name}.dat", ["i(vctrl)", "v(xcp.idle)"]) for name in ("up", "dn", "idle")}
+    vctrl = states["up"]["v-sweep"]
+    # ngspice gives a source's current into its positive node, so the up current reads positive
+    up = measure.tolerance_range(vctrl, states["up"]["i(vctrl)"], centre, TOLERANCE)
+    down = measure.tolerance_range(vctrl, -states["dn"]["i(vctrl)"], centre, TOLERANCE)
+    ranges["pump"] = (max(up[0], down[0]), min(up[1], down[1]))
+    offset = np.max([np.abs(wave["v(xcp.idle)"] - vctrl) for wave in states.values()], axis=0)
+    ranges["buffer"] = measure.supported_range(vctrl, offset <= BUFFER_OFFSET, centre)
+
+    dc_run(lambda nodeset: fine_sweep(run, nodeset), folder, "fine")
+    wave = swept(folder / "fine.dat", ["i(vring)", "v(xbias.vi_foot)", "@n.xbias.nvi_tail[vdssat]"])
+    vctrl = wave["v-sweep"]
+    gain = np.gradient(wave["i(vring)"], vctrl)
+    ranges["fine"] = measure.tolerance_range(vctrl, gain, centre, FINE_GAIN_TOLERANCE)
+    saturated = wave["v(xbias.vi_foot)"] >= np.abs(wave["@n.xbias.nvi_tail[vdssat]"])
+    ranges["tail"] = measure.supported_range(vctrl, saturated, centre)
+
+    deck, cycles = comparator_sweep(run)
+    spice.run(deck, folder, "comparator")
+    record = folder / "comparator.dat"
+    wave = spice.read_wrdata(record, ["v(clkd)", "v(high)", "v(high_n)", "v(low)", "v(low_n)"])
+    # the record at a 1 ps step holds about 10 MB, and nothing reads it again
+    record.unlink()
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(clkd)"], vdd / 2, "rise")
+    if edges.size != len(cycles):
+        raise spice.SpiceError(f"the comparator run made {edges.size} clock edges, not {len(cycles)}")
+    signs = np.array([sign > 0 for _, sign in cycles])
+    within = REFERENCE_PERIOD / 2
+    right = (measure.resolved(edges, t, wave["v(high)"], wave["v(high_n)"], signs, vdd / 2, within)
+             & measure.resolved(edges, t, wave["v(low)"], wave["v(low_n)"], ~signs, vdd / 2, within))
+    levels = np.array([level for level, _ in cycles[::2]])
+    ranges["comparator"] = measure.supported_range(levels, right[0::2] & right[1::2], centre)
+    return ranges

@@ -471,3 +471,120 @@ def print_figure(name, value, unit=None):
             raise ValueError(f"figure {name} is given in {unit} but its name does not say so")
     print(f"{name} = {number:.6g}")
     sys.stdout.flush()
+
+
+# window linearity and supported range
+
+def kvco_ratio(table):
+    """Largest ratio, over the bands, of the frequency change across one half of the window
+    to that across the other half, so that 1.5 either way reads 1.5.
+
+    table is f[band][point] in Hz, points (VL, mid, VH), the halves equal in vctrl. A half in
+    which the frequency does not rise is an error.
+    """
+    f = np.asarray(table, dtype=float)
+    if f.ndim != 2 or f.shape[0] < 1 or f.shape[1] != 3:
+        raise ValueError(f"table must be bands by (VL, mid, VH), not of shape {f.shape}")
+    if not np.all(np.isfinite(f)):
+        raise ValueError("table holds non-finite frequencies")
+    if np.any(f < 1e6):
+        raise ValueError("table frequencies must be in Hz, and some are under 1 MHz")
+    lower = f[:, MID] - f[:, VL]
+    upper = f[:, VH] - f[:, MID]
+    flat = np.flatnonzero((lower <= 0) | (upper <= 0))
+    if flat.size:
+        raise ValueError(f"rows {flat.tolist()} do not rise over both halves of the window")
+    return float(np.max(np.maximum(lower / upper, upper / lower)))
+
+
+def bypass_shift_pct(normal, bypassed):
+    """Largest relative frequency shift with slew_bypass high, in percent of the frequency
+    with it low, as an absolute value. The two sequences pair band by band."""
+    normal = _samples("normal", normal, minimum=1)
+    bypassed = _samples("bypassed", bypassed, minimum=1)
+    if normal.size != bypassed.size:
+        raise ValueError(f"{normal.size} frequencies with bypass low and {bypassed.size} with it high")
+    if np.any(normal < 1e6) or np.any(bypassed < 1e6):
+        raise ValueError("frequencies must be in Hz, and some are under 1 MHz")
+    return float(np.max(np.abs(bypassed / normal - 1)) * 100)
+
+
+def supported_range(x, passing, centre):
+    """Lowest and highest x of the unbroken run of passing points around centre.
+
+    x must rise strictly, and the points on both sides of centre must pass. The range ends
+    at the last passing point, so it is short by up to one step of x.
+    """
+    x = _samples("x", x)
+    passing = np.asarray(passing, dtype=bool)
+    centre = _scalar("centre", centre)
+    if passing.shape != x.shape:
+        raise ValueError(f"{passing.size} pass flags for {x.size} points")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must rise strictly")
+    if not x[0] <= centre <= x[-1]:
+        raise ValueError(f"centre {centre:g} lies outside the points, {x[0]:g} to {x[-1]:g}")
+    below = int(np.searchsorted(x, centre, side="right")) - 1
+    above = int(np.searchsorted(x, centre, side="left"))
+    if not (passing[below] and passing[above]):
+        raise ValueError(f"the points next to centre {centre:g} do not pass")
+    low, high = below, above
+    while low > 0 and passing[low - 1]:
+        low -= 1
+    while high < x.size - 1 and passing[high + 1]:
+        high += 1
+    return float(x[low]), float(x[high])
+
+
+def tolerance_range(x, y, centre, tolerance):
+    """Range of x around centre over which y stays within tolerance, a fraction, of its
+    value at centre (interpolated)."""
+    x = _samples("x", x)
+    y = _samples("y", y)
+    tolerance = _scalar("tolerance", tolerance)
+    if x.size != y.size:
+        raise ValueError(f"{x.size} points of x and {y.size} of y")
+    if not 0 < tolerance < 1:
+        raise ValueError(f"tolerance {tolerance:g} must be a fraction between 0 and 1")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x must rise strictly")
+    reference = float(np.interp(_scalar("centre", centre), x, y))
+    if reference == 0:
+        raise ValueError("y is zero at centre, so a relative tolerance means nothing")
+    return supported_range(x, np.abs(y / reference - 1) <= tolerance, centre)
+
+
+def window_margin(windows, floor, ceiling):
+    """Smallest distance of any window's edges inside floor..ceiling, negative when an edge
+    lies outside. windows holds (low, high) pairs in volts."""
+    edges = np.asarray(windows, dtype=float)
+    if edges.ndim != 2 or edges.shape[0] < 1 or edges.shape[1] != 2:
+        raise ValueError(f"windows must be (low, high) pairs, not of shape {edges.shape}")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("windows hold non-finite edges")
+    if np.any(edges[:, 1] <= edges[:, 0]):
+        raise ValueError("a window's upper edge does not lie above its lower edge")
+    floor = _scalar("floor", floor)
+    ceiling = _scalar("ceiling", ceiling)
+    if not floor < ceiling:
+        raise ValueError(f"floor {floor:g} must lie below ceiling {ceiling:g}")
+    return float(min(np.min(edges[:, 0] - floor), np.min(ceiling - edges[:, 1])))
+
+
+def resolved(clock_edges, t, outp, outn, expected, level, within):
+    """True where a comparator's outputs hold the expected decision (True for outp high)
+    at each clock edge plus within, with outp and outn on opposite sides of level."""
+    t, outp = _waveform(t, outp, "outp")
+    t, outn = _waveform(t, outn, "outn")
+    clock_edges = _samples("clock_edges", clock_edges, minimum=1)
+    expected = np.asarray(expected, dtype=bool)
+    if expected.shape != clock_edges.shape:
+        raise ValueError(f"{expected.size} expected decisions for {clock_edges.size} clock edges")
+    within = _scalar("within", within)
+    level = _scalar("level", level)
+    samples = clock_edges + within
+    if samples[0] < t[0] or samples[-1] > t[-1]:
+        raise ValueError("a sample time lies outside the record")
+    high = np.interp(samples, t, outp) > level
+    low = np.interp(samples, t, outn) < level
+    return (high == low) & (high == expected)

@@ -1,6 +1,6 @@
 module apb_registers #(
-  parameter int WINDOW_MIN = -1,
-  parameter int WINDOW_MAX = 1
+  parameter int WINDOW_MIN = 0,
+  parameter int WINDOW_MAX = 0
 ) (
   input  logic        pclk,
   input  logic        presetn,

@@ -1,7 +1,9 @@
+// Only window code 0 keeps the window inside the pump's and the V-to-I's measured ranges at every
+// corner, so the decoded span is that code alone.
 module kimsett_ctrl #(
   parameter int HOLDOFF_CYCLES = 6144,
-  parameter int WINDOW_MIN     = -1,
-  parameter int WINDOW_MAX     = 1
+  parameter int WINDOW_MIN     = 0,
+  parameter int WINDOW_MAX     = 0
 ) (
   input  logic        ref_clk,
   input  logic        ref_rst_n,

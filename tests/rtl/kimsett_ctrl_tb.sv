@@ -415,6 +415,7 @@ module kimsett_ctrl_tb;
   task automatic test_registers();
     logic [31:0] value;
     logic        error;
+    logic [31:0] outside[3] = '{32'h1, 32'h2, 32'h3};
 
     for (int ratio = 6; ratio <= 9; ratio++) begin
       write_reg(DIVIDE_ADDR, ratio);
@@ -441,20 +442,18 @@ module kimsett_ctrl_tb;
     read_reg(STATUS_ADDR, value);
     check(value == 32'h0, "sticky: write_refused cleared by writing 1");
 
-    write_reg(WINDOW_ADDR, 32'h1);
-    check(win_code == 2'b01, "window: +1 accepted");
-    write_reg(WINDOW_ADDR, 32'h3);
-    check(win_code == 2'b11, "window: -1 accepted");
     write_reg(WINDOW_ADDR, 32'h0);
     check(win_code == 2'b00, "window: 0 accepted");
     read_reg(STATUS_ADDR, value);
-    check(value == 32'h0, "window: accepted codes leave write_refused clear");
-    write_reg(WINDOW_ADDR, 32'h2);
-    read_reg(WINDOW_ADDR, value);
-    check(value == 32'h0 && win_code == 2'b00, "window: -2 refused below WINDOW_MIN");
-    read_reg(STATUS_ADDR, value);
-    check(value == REFUSED, "window: -2 sets write_refused");
-    write_reg(STATUS_ADDR, REFUSED);
+    check(value == 32'h0, "window: the decoded code leaves write_refused clear");
+    foreach (outside[i]) begin
+      write_reg(WINDOW_ADDR, outside[i]);
+      read_reg(WINDOW_ADDR, value);
+      check(value == 32'h0 && win_code == 2'b00, $sformatf("window: code %0d refused outside the decoded span", outside[i]));
+      read_reg(STATUS_ADDR, value);
+      check(value == REFUSED, $sformatf("window: code %0d sets write_refused", outside[i]));
+      write_reg(STATUS_ADDR, REFUSED);
+    end
 
     to_narrow = 1'b1;
     write_reg(WINDOW_ADDR, 32'h2);
