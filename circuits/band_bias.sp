@@ -62,11 +62,17 @@ Nrail rail rail vdd vdd pmos_lvt l=21n nfin=64 $ wide: sources the gate charge o
 Nrail_sink rail nbias vss vss nmos_rvt l=42n nfin=2
 Crail rail vss {0.2p*cap_scale}
 
-* ramp bias, about 10 nA a unit
-Npramp_sink pramp_bias nbias vss vss nmos_rvt l=42n nfin=1
-Npramp_diode pramp_bias pramp_bias rail vdd pmos_rvt l=21n nfin=50
-Nnramp_source nramp_bias pbias vdd vdd pmos_rvt l=42n nfin=1
-Nnramp_diode nramp_bias nramp_bias vss vss nmos_rvt l=21n nfin=25
+* ramp bias from J_ref
+* The ramp current is a copy of J_ref divided down to nanoamps, so the ramp time
+* follows R*C like the filters here and stays flat over temperature.
+Nramp_copy ramp_copy gref vdd vdd pmos_slvt l=42n nfin=1 $ one reference fin, 4.6 uA at tt
+Nramp_split ramp_copy ramp_copy vss vss nmos_rvt l=42n nfin=24 $ 1/24 of the copy in each fin below
+Npramp_sink pramp_bias ramp_copy vss vss nmos_rvt l=42n nfin=1 $ 0.19 uA
+Npramp_diode pramp_bias pramp_bias rail vdd pmos_rvt l=21n nfin=62 $ 2/62 into the 2-fin up source, which has no kick_up load to charge
+Nnramp_sink nramp_mirror ramp_copy vss vss nmos_rvt l=42n nfin=1 $ 0.19 uA, turned to a pmos source below
+Nnramp_mirror nramp_mirror nramp_mirror vdd vdd pmos_rvt l=42n nfin=1 $ 1:1
+Nnramp_source nramp_bias nramp_mirror vdd vdd pmos_rvt l=42n nfin=1 $ 1:1
+Nnramp_diode nramp_bias nramp_bias vss vss nmos_rvt l=21n nfin=25 $ 1/25 into the 1-fin down source
 Npramp_pass pramp_bias bypass_b pramp vss nmos_lvt l=21n nfin=1
 Npramp_fast pramp slew_bypass vss vss nmos_rvt l=21n nfin=2
 Cpramp pramp rail {0.1p*cap_scale}
@@ -141,6 +147,8 @@ Cwire_cascode_bias cascode_bias vss {wire_cap}
 Cwire_rail rail vss {wire_cap}
 Cwire_pramp_bias pramp_bias vss {wire_cap}
 Cwire_nramp_bias nramp_bias vss {wire_cap}
+Cwire_ramp_copy ramp_copy vss {wire_cap}
+Cwire_nramp_mirror nramp_mirror vss {wire_cap}
 Cwire_pramp pramp vss {wire_cap}
 Cwire_nramp nramp vss {wire_cap}
 Cwire_vfix vfix vss {wire_cap}

@@ -588,3 +588,177 @@ def resolved(clock_edges, t, outp, outn, expected, level, within):
     high = np.interp(samples, t, outp) > level
     low = np.interp(samples, t, outn) < level
     return (high == low) & (high == expected)
+
+
+# tracking hop
+
+def hop_figures(t, current, t_change, t_end, bin_width=100e-9, linear_ramp=4e-6, quiet_bins=10):
+    """Delay, 10-90 % time and peak slope of the current step that follows a code change.
+
+    The current is averaged in bins of bin_width, from two bins before t_change to t_end,
+    so ring ripple and solver noise drop out. The start level is the mean of the two bins
+    before t_change and the end level the mean of the last two bins. The delay runs from
+    t_change until the current has moved by 2 % of its step, and full from t_change to 90 %.
+    The peak slope is the largest change over two bins, the two bins before t_change
+    included, so a jump at the change counts, and it is returned as a ratio to the slope
+    of a linear ramp of the same step lasting linear_ramp. Before t_change and at the end,
+    the level must hold within 2 % of the step over quiet_bins bins, or the step is not
+    the ramp's own. Returns a dict of delay, rise, full and slope_ratio in seconds, and
+    step in amperes with its sign.
+    """
+    t, current = _waveform(t, current, "current")
+    t_change = _scalar("t_change", t_change)
+    t_end = _scalar("t_end", t_end)
+    bin_width = _scalar("bin_width", bin_width)
+    linear_ramp = _scalar("linear_ramp", linear_ramp)
+    if bin_width <= 0 or linear_ramp <= 0:
+        raise ValueError("bin_width and linear_ramp must be positive")
+    if quiet_bins < 2:
+        raise ValueError("quiet_bins must be at least 2")
+    lead = quiet_bins + 2
+    _interval(t, t_change - lead * bin_width, t_end)
+    count = int(round((t_end - t_change) / bin_width))
+    if count < quiet_bins + 2:
+        raise ValueError(f"{count} bins between t_change and t_end, at least {quiet_bins + 2} are needed")
+
+    def mean(start, stop):
+        times, values = _window(t, current, start, stop)
+        return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start)
+
+    edges = t_change + bin_width * np.arange(-lead, count + 1)
+    bins = np.array([mean(edges[k], edges[k + 1]) for k in range(edges.size - 1)])
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    before = bins[lead - 2:lead].mean()
+    after = bins[-2:].mean()
+    step = after - before
+    if abs(step) <= 1e-6 * max(abs(before), abs(after), 1e-12):
+        raise ValueError("the current does not step")
+    if abs(bins[:2].mean() - before) > 0.02 * abs(step):
+        raise ValueError("the current was still moving before the change")
+    if abs(bins[-quiet_bins - 2:-quiet_bins].mean() - after) > 0.02 * abs(step):
+        raise ValueError("the current has not settled by the end of the record")
+
+    # the share of the step, from the change on
+    share = np.concatenate(([0.0], (bins[lead:] - before) / step))
+    times = np.concatenate(([t_change], centres[lead:]))
+
+    def reach(level):
+        above = np.flatnonzero(share >= level)
+        if above.size == 0:
+            raise ValueError(f"the step never reaches {level:.0%} of its size")
+        k = above[0]
+        return times[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (times[k] - times[k - 1])
+
+    slope = np.max(np.abs(bins[lead:] - bins[lead - 2:-2])) / (2 * bin_width)
+    return {"delay": reach(0.02) - t_change, "rise": reach(0.9) - reach(0.1), "full": reach(0.9) - t_change,
+            "slope_ratio": slope / (abs(step) / linear_ramp), "step": step}
+
+
+def load_line(vrings, currents):
+    """Straight line through a ring's average current against its average vring, one entry a run.
+
+    Returns (conductance, knee) for current = conductance*(vring - knee), and the largest
+    miss of a run as a fraction of its current.
+    """
+    vring = _samples("vrings", vrings)
+    current = _samples("currents", currents)
+    if vring.size != current.size:
+        raise ValueError(f"{vring.size} vrings and {current.size} currents")
+    if np.any(current <= 0) or np.any(vring <= 0):
+        raise ValueError("vrings and currents must be positive")
+    if np.ptp(vring) < 1e-4:
+        raise ValueError("vring is the same in every run, so no line can be fitted")
+    conductance, intercept = np.polyfit(vring, current, 1)
+    if not conductance > 0:
+        raise ValueError(f"current falls as vring rises (conductance {conductance:g} S)")
+    miss = float(np.max(np.abs(conductance * vring + intercept - current) / current))
+    return float(conductance), float(-intercept / conductance), miss
+
+
+# start-up and divider
+
+def full_swing_start(t, v, supply, t_from, fraction=0.1, cycles=3, ratio=2.0):
+    """Start of the first steady full-swing cycle of v after t_from, or None.
+
+    A cycle runs from one rising crossing of supply/2 to the next. It is full swing
+    when v falls below fraction*supply and rises above (1 - fraction)*supply within
+    it, both read against the supply at the same sample, so a ring phase is judged
+    while its supply still rises. The cycle returned starts a run of cycles full-swing
+    cycles in a row, each within ratio of the length of the one before, so a lone
+    pulse followed by a long wait is not taken for the start of an oscillation.
+    """
+    t, v = _waveform(t, v)
+    t, supply = _waveform(t, supply, "supply")
+    t_from = _scalar("t_from", t_from)
+    fraction = _scalar("fraction", fraction)
+    ratio = _scalar("ratio", ratio)
+    if not 0 < fraction < 0.5:
+        raise ValueError(f"fraction must lie between 0 and 0.5, not {fraction:g}")
+    if cycles < 1 or cycles != int(cycles) or not ratio > 1:
+        raise ValueError(f"cycles {cycles} must be a positive whole number and ratio {ratio:g} above 1")
+    if not t[0] <= t_from < t[-1]:
+        raise ValueError(f"t_from {t_from:g} s lies outside the simulated {t[0]:g} to {t[-1]:g} s")
+    if np.any(supply <= 0):
+        raise ValueError("supply must stay positive")
+
+    rises = crossings(t, v - supply / 2, 0.0, "rise")
+    rises = rises[rises >= t_from]
+    low = v < fraction * supply
+    high = v > (1 - fraction) * supply
+    full = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = (t > start) & (t < stop)
+        full.append(bool(np.any(low & inside) and np.any(high & inside)))
+    lengths = np.diff(rises)
+    for first in range(len(full) - int(cycles) + 1):
+        run = slice(first, first + int(cycles))
+        steps = lengths[run][1:] / lengths[run][:-1]
+        if all(full[run]) and np.all((steps <= ratio) & (steps >= 1 / ratio)):
+            return float(rises[first])
+    return None
+
+
+def counts_hold(counts, ratio, minimum):
+    """True when there are at least minimum counts and every one equals ratio."""
+    counts = _samples("counts", counts, minimum=1)
+    if np.any(counts != np.round(counts)) or np.any(counts < 0):
+        raise ValueError("counts must be whole numbers")
+    if ratio != int(ratio) or ratio < 1 or minimum < 1:
+        raise ValueError(f"ratio {ratio} and minimum {minimum} must be positive whole numbers")
+    return bool(counts.size >= minimum and np.all(counts == ratio))
+
+
+def highest_passing(passes, low, high, steps):
+    """Highest value between low and high for which passes(value) is true, by bisection.
+
+    passes(low) must be true. When passes(high) is true too, high is returned after one
+    trial. Otherwise steps more trials halve the interval between the last pass and
+    the first fail, and the last pass is returned, so the answer lies within
+    (high - low)/2**steps below the true edge when there is a single edge.
+    """
+    low = _scalar("low", low)
+    high = _scalar("high", high)
+    if not low < high:
+        raise ValueError(f"low {low:g} must be below high {high:g}")
+    if steps < 1 or steps != int(steps):
+        raise ValueError(f"steps must be a positive whole number, not {steps}")
+    if not passes(low):
+        raise ValueError(f"the trial fails at the low end, {low:g}")
+    if passes(high):
+        return high
+    for _ in range(int(steps)):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def worst_entry(values):
+    """(key, value) of the smallest value in {key: value}, the first key on a tie."""
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    checked = {key: _scalar(f"value of {key}", value) for key, value in values.items()}
+    key = min(checked, key=checked.get)
+    return key, checked[key]

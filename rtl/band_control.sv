@@ -1,5 +1,5 @@
 module band_control #(
-  parameter int HOLDOFF_CYCLES = 6144
+  parameter int HOLDOFF_CYCLES = 5400
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

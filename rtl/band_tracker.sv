@@ -1,6 +1,6 @@
 module band_tracker #(
   parameter int RUN_CYCLES     = 16,
-  parameter int HOLDOFF_CYCLES = 6144
+  parameter int HOLDOFF_CYCLES = 5400
 ) (
   input  logic       clk,
   input  logic       rst_n,

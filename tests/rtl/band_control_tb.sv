@@ -5,7 +5,7 @@ module band_control_tb;
   localparam int REF_PERIOD = 2500;
   localparam int SETTLE     = 160;
   localparam int WINDOW     = 64;
-  localparam int HOLDOFF    = 6144;
+  localparam int HOLDOFF    = 5400;
 
   logic        ref_clk = 1'b0;
   logic        rst_n;
