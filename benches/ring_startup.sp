@@ -1,4 +1,4 @@
-ring start-up from the latched state, en released at 1 ns
+ring start-up from the latched state with enable high
 .param wire_cap=0.15f
 
 * supply
@@ -10,15 +10,8 @@ ireference bias 0 100u
 Nsource_ref bias bias vdd vdd pmos_lvt l=42n nfin=8
 Nsource_out vring bias vdd vdd pmos_lvt l=42n nfin=184
 
-* enable edge
-* The 20 ps source edge drives the enable inverter through 100 ohm, so en rises at 1 ns.
-vdrive drive_src 0 pulse({vdd} 0 1n 20p 20p 10n 20n)
-rdrive drive_src drive 100
-Nen_n en drive 0 0 nmos_rvt l=21n nfin=4
-Nen_p en drive vdd vdd pmos_rvt l=21n nfin=4
-
 * ring and output buffers
-xring vring en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
+xring vring vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 ring
 xbuffer0 ph0 out0 aux0 vdd 0 output_buffer
 xbuffer1 ph1 out1 aux1 vdd 0 output_buffer
 xbuffer2 ph2 out2 aux2 vdd 0 output_buffer
@@ -62,8 +55,6 @@ cout7 out7 0 10f
 * wire load
 cw_bias bias 0 {wire_cap}
 cw_vring vring 0 {wire_cap}
-cw_drive drive 0 {wire_cap}
-cw_en en 0 {wire_cap}
 cw_ph0 ph0 0 {wire_cap}
 cw_ph1 ph1 0 {wire_cap}
 cw_ph2 ph2 0 {wire_cap}
@@ -91,13 +82,19 @@ cw_aux7 aux7 0 {wire_cap}
 cw_clock_gate clock_gate 0 {wire_cap}
 cw_clock_stack clock_stack 0 {wire_cap}
 
-* latched state: true and complement of each stage equal, stages alternating
+* latched state
+* Every stage starts with true equal to complement and the stages alternate. Enable is
+* high from the start, so the hold devices are off and only the ring's own dynamics can
+* leave the state. The .ic holds the phases for the operating point and lets go at time zero.
+* The only difference between the two sides is the hold devices, which part them by about
+* 1.5 mV in 0.3 ns at ss 105 C. That is enough to leave an unstable state within 0.5 ns,
+* while a stable one stays put.
 .ic v(ph0)=0.4 v(ph4)=0.4 v(ph5)=0 v(ph1)=0 v(ph2)=0.4 v(ph6)=0.4 v(ph7)=0 v(ph3)=0
 
 .options method=trap
 .tran 1p 6n
 
-* four ring periods after start-up; a ring that stays latched fails the measures
+* four periods from 4 ns; a ring that stays latched fails the measures
 .meas tran first_rise when v(out0)='vdd/2' rise=1 from=4n
 .meas tran fifth_rise when v(out0)='vdd/2' rise=5 from=4n
 .meas tran startup_f_ghz param='4/(fifth_rise-first_rise)/1e9'
