@@ -5,11 +5,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup band_hop plots clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider logic plots clean
 
 all: cosim
 
 include rtl/rtl.mk
+include model/model.mk
 
 deps: build/.deps
 
@@ -20,6 +21,7 @@ build/.deps: .ci/deps
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
+	$(MAKE) model-test
 
 # every configuration in signoff/, whole; OPEN is accepted, FAIL and ERROR are not
 signoff: deps cosim
@@ -39,7 +41,7 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup band_hop: deps cosim
+ring ring_startup ring_enable band_hop divider logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # plots from the last ring and loop bench runs at tt

@@ -1,0 +1,444 @@
+"""Model bench: block runs on transistors at the corner, the real-number model's parameters from
+them, the loop's bandwidth and phase margin, and the model with the logic in Verilator."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kimsett import decks, loop_response, measure, model_params, spice
+
+REFERENCE_HZ = 400e6
+PERIOD = 1 / REFERENCE_HZ
+RATIOS = (6, 7, 8, 9)
+TEMP_COLD = -40.0
+TEMP_HOT = 105.0
+SHAPE_BAND = 16
+# vctrl span of the pump and oscillator tables, past both rails
+RAIL_MARGIN = 0.03
+SHAPE_FRACTIONS = (0.15, 0.28, 0.3571, 0.43, 0.5, 0.57, 0.6429, 0.75, 0.88)
+PUMP_STEP = 0.01
+OFFSETS = (-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12)
+CYCLES_PER_OFFSET = 3
+STAIR_STEP = 4e-3
+STAIR_REACH = 20e-3
+HOP_AT = 0.3e-6
+HOP_STOP = 12e-6
+HOP_BAND = 14
+PASSIVE_SCALES = (0.8, 1.2)
+TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
+PARALLEL = 2
+R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 9e-12, 0.23e-12
+
+ROOT = decks.ROOT
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def at_temperature(run, temperature, name):
+    """A copy of the run whose header sets another temperature."""
+    header = Path(run["header"]).read_text()
+    if not re.search(r"^\.temp\s", header, re.M):
+        raise SystemExit(f"{run['header']} sets no temperature")
+    path = run["folder"] / f"header_{name}.spice"
+    path.write_text(re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", header, flags=re.M))
+    folder = run["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dict(run, header=str(path), folder=folder, temp=temperature)
+
+
+def checked_temperature(log, temperature):
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if found and found != {temperature}:
+        raise SystemExit(f"a run meant for {temperature:g} C ran at {sorted(found)} C")
+
+
+# oscillator
+
+def oscillator_tables(run, edges):
+    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
+    vdd = run["vdd"]
+    shape_vctrl = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
+    if edges["mid"] not in shape_vctrl:
+        raise SystemExit("the shape grid must hold the window centre")
+    # each point runs once, because two runs of one point would share a folder
+    points = {}
+    for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
+        copy = at_temperature(run, temperature, name)
+        for band in range(decks.BANDS):
+            points[(name, band, edges["mid"])] = copy
+        for vctrl in shape_vctrl:
+            points[(name, SHAPE_BAND, vctrl)] = copy
+
+    def one(key):
+        _, band, vctrl = key
+        return key, decks.oscillator_point(points[key], band, vctrl, bypass=False)["frequency"]
+
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        table = dict(pool.map(one, points))
+    values = {"shape_vctrl_v": shape_vctrl}
+    for name in ("cold", "hot"):
+        centre = table[(name, SHAPE_BAND, edges["mid"])]
+        shape = [table[(name, SHAPE_BAND, vctrl)] / centre for vctrl in shape_vctrl]
+        if np.any(np.diff(shape) <= 0):
+            raise SystemExit(f"band {SHAPE_BAND} does not rise with vctrl at the {name} end: {np.round(shape, 4)}")
+        values[f"band_{name}_hz"] = [table[(name, band, edges["mid"])] for band in range(decks.BANDS)]
+        values[f"shape_{name}"] = shape
+    return values
+
+
+# charge pump
+
+def pump_deck(run, state, edges, folder_name):
+    """Band bias, charge pump and loop filter, with vctrl swept by a source; state is up, down or off."""
+    vdd = run["vdd"]
+    bits = " ".join(f"th{k}" for k in range(decks.UNITS))
+    up, down = {"up": (1, 0), "down": (0, 1), "off": (0, 0)}[state]
+    lines = decks.preamble(f"kimsett charge pump current, {state}", run, ["band_bias", "charge_pump", "loop_filter"])
+    lines += [f"vctrl vctrl 0 {edges['mid']}", "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+              f"vring vring 0 {0.41 * vdd / 0.7:.4f}", f"vmid vmid 0 {edges['mid']}", "vprecharge precharge 0 0",
+              f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (1 - up)}",
+              f"vdn dn 0 {vdd * down}", f"vdnb dnb 0 {vdd * (1 - down)}"]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(SHAPE_BAND))]
+    lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
+              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump",
+              "xfilter vctrl vint vmid precharge vdd 0 loop_filter",
+              decks.bias_nodeset("xbias", vdd)]
+    lines += decks.wires(["icp", "vint"])
+    low, high = -RAIL_MARGIN, vdd + RAIL_MARGIN
+    lines += [f".dc vctrl {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata pump.dat i(vctrl)", "quit", ".endc", ".end"]
+    folder = run["folder"] / folder_name
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "pump")
+    checked_temperature(log, run["temp"])
+    wave = spice.read_wrdata(folder / "pump.dat", ["i(vctrl)"])
+    # the sweep is the first column, and current into vctrl enters the source at its positive node
+    return wave[next(iter(wave))], wave["i(vctrl)"]
+
+
+def pump_tables(run, edges):
+    vctrl, off = pump_deck(run, "off", edges, "pump_off")
+    _, up = pump_deck(run, "up", edges, "pump_up")
+    _, down = pump_deck(run, "down", edges, "pump_down")
+    leakage = {}
+    for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
+        copy = at_temperature(run, temperature, name)
+        grid, current = pump_deck(copy, "off", edges, "pump_off")
+        leakage[name] = float(np.interp(edges["mid"], grid, current))
+    return {"pump_vctrl_v": vctrl, "pump_up_a": up - off, "pump_down_a": -(down - off),
+            "vctrl_leakage_cold_a": leakage["cold"], "vctrl_leakage_hot_a": leakage["hot"]}
+
+
+def clock_source(name, node, rises, vdd):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + 20e-12:.6e} {vdd}", f"{rise + 1.25e-9:.6e} {vdd}",
+                   f"{rise + 1.27e-9:.6e} 0"]
+    return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def charge_per_cycle(run, edges):
+    """Pump charge into a held vctrl in each reference cycle, the fb edge placed at each offset."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "charge"
+    log = decks.bias_operating_point(run, SHAPE_BAND, edges["mid"], folder / "bias")
+    bits = " ".join(f"th{k}" for k in range(decks.UNITS))
+    first = 2e-9
+    cycles = len(OFFSETS) * CYCLES_PER_OFFSET
+    ref_rises = [first + k * PERIOD for k in range(cycles)]
+    fb_rises = [first + k * PERIOD + OFFSETS[k // CYCLES_PER_OFFSET] for k in range(cycles)]
+    stop = first + cycles * PERIOD
+    lines = decks.preamble("kimsett phase detector and pump charge per cycle", run,
+                           ["band_bias", "charge_pump", "pfd", "loop_filter"], decks.OPTIONS + " chgtol=1e-16")
+    lines += [f"vctrl vctrl_source 0 {edges['mid']}", "rctrl vctrl_source vctrl 1",
+              "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+              f"vring vring 0 {0.41 * vdd / 0.7:.4f}", f"vmid vmid 0 {edges['mid']}", "vprecharge precharge 0 0",
+              clock_source("vref", "ref_source", [r - 10e-12 for r in ref_rises], vdd),
+              clock_source("vfb", "fb_source", [r - 10e-12 for r in fb_rises], vdd),
+              "rref ref_source ref_in 100", "rfb fb_source fb_in 100",
+              "xref_buffer ref_in refclk vdd 0 ref_buffer", "xfb_buffer fb_in fb vdd 0 ref_buffer",
+              "xpfd refclk fb up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump",
+              "xfilter vctrl vint vmid precharge vdd 0 loop_filter"]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(SHAPE_BAND))]
+    lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias"]
+    # icp is left to the operating point, because the pump's bias diode differs from the op deck's load
+    lines += [decks.bias_start(log, "xbias", {"vdd": "vdd"}), ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"]
+    lines += decks.wires(["ref_in", "fb_in", "refclk", "fb", "up", "upb", "dn", "dnb", "icp", "vint"])
+    lines += [f".tran 1p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(refclk) i(vctrl)", "run", "wrdata charge.dat v(refclk) i(vctrl)", "quit", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "charge")
+    checked_temperature(log, run["temp"])
+    wave = spice.read_wrdata(folder / "charge.dat", ["v(refclk)", "i(vctrl)"])
+    t, current = wave["time"], wave["i(vctrl)"]
+    if t[-1] < stop * 0.999:
+        raise SystemExit(f"the charge run ended at {t[-1]:.3e} s")
+    charges = []
+    for index, offset in enumerate(OFFSETS):
+        k = (index + 1) * CYCLES_PER_OFFSET - 1
+        start = first + k * PERIOD - PERIOD / 2
+        inside = (t >= start) & (t <= start + PERIOD)
+        grid = np.concatenate(([start], t[inside], [start + PERIOD]))
+        values = np.interp(grid, t, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    print("charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for o, q in zip(OFFSETS, charges)))
+    return model_params.charge_figures(OFFSETS, charges)
+
+
+# comparators
+
+def comparator_edges(run, edges):
+    """Trip points of both comparators on the full and inner windows, from staircases of vint."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "comparators"
+    ideal = {("high", 0): 18 / 28 * vdd, ("low", 0): 10 / 28 * vdd, ("high", 1): 17 / 28 * vdd,
+             ("low", 1): 11 / 28 * vdd}
+    steps = np.arange(-STAIR_REACH, STAIR_REACH + STAIR_STEP / 2, STAIR_STEP)
+    settle = 20e-9
+    points, inner_points, stairs = ["0 0"], ["0 0"], []
+    t = settle
+    for (side, inner), level in ideal.items():
+        for step in steps:
+            # the level changes at the falling reference edge, half a period before the decision
+            stairs.append((side, inner, level + step, t + PERIOD))
+            points += [f"{t:.6e} {level + step:.6f}", f"{t + PERIOD - 20e-12:.6e} {level + step:.6f}"]
+            inner_points += [f"{t:.6e} {vdd * inner}", f"{t + PERIOD - 20e-12:.6e} {vdd * inner}"]
+            t += PERIOD
+    stop = t + PERIOD
+    first = PERIOD / 2
+    rises = [first + k * PERIOD for k in range(int(stop / PERIOD))]
+    lines = decks.preamble("kimsett window comparator trip points", run, ["window_comparator", "loop_filter"],
+                           decks.OPTIONS + " chgtol=1e-16")
+    lines[-1] = f"vsupply vdd 0 pwl(0 0 1n {vdd})"
+    lines += [clock_source("vref", "ref_source", [r - 10e-12 for r in rises], vdd), "rref ref_source ref_in 100",
+              "xref_buffer ref_in refclk vdd 0 ref_buffer",
+              f"vint vint_source 0 pwl({' '.join(points)})", "rint vint_source vint 1",
+              f"vinner inner_source 0 pwl({' '.join(inner_points)})", "rinner inner_source inner 100",
+              "vwin0 win0 0 0", "vwin1 win1 0 0", "vprecharge precharge 0 0",
+              f"vctrl vctrl 0 {edges['mid']}",
+              "xwindow vint refclk inner win0 win1 vmid comp_hi comp_lo vdd 0 window_comparator",
+              "xfilter vctrl vint vmid precharge vdd 0 loop_filter"]
+    for net in ("comp_hi", "comp_lo"):
+        lines += [f"n{net}_p {net}_load {net} vdd vdd pmos_rvt l=21n nfin=2",
+                  f"n{net}_n {net}_load {net} 0 0 nmos_rvt l=21n nfin=2"]
+    lines += decks.wires(["ref_in", "refclk", "inner", "comp_hi", "comp_lo", "comp_hi_load", "comp_lo_load"])
+    lines += [f".tran 1p {stop:.4e} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "run",
+              "wrdata comparators.dat v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "quit", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "comparators")
+    checked_temperature(log, run["temp"])
+    wave = spice.read_wrdata(folder / "comparators.dat", ["v(refclk)", "v(comp_hi)", "v(comp_lo)", "v(vmid)"])
+    time = wave["time"]
+    if time[-1] < stop * 0.999:
+        raise SystemExit(f"the comparator run ended at {time[-1]:.3e} s")
+    # decisions are read half a period after the deciding edge
+    trips = {}
+    for side, inner in ideal:
+        chosen = [(level, at) for s, i, level, at in stairs if s == side and i == inner]
+        levels = np.array([level for level, _ in chosen])
+        output = wave["v(comp_hi)"] if side == "high" else wave["v(comp_lo)"]
+        decided = np.interp([at + PERIOD / 2 for _, at in chosen], time, output) > vdd / 2
+        decisions = decided.astype(int) if side == "high" else (~decided).astype(int)
+        trips[(side, inner)] = model_params.trip_point(levels, decisions)
+    clock = measure.crossings(time, wave["v(refclk)"], vdd / 2, "rise")
+    changes = np.concatenate([measure.crossings(time, wave["v(comp_hi)"], vdd / 2, edge) for edge in ("rise", "fall")])
+    delays = [change - clock[np.searchsorted(clock, change) - 1] for change in changes if change > clock[0]]
+    if not delays:
+        raise SystemExit("comp_hi never changed in the comparator run")
+    precharge = measure.average(time, wave["v(vmid)"], settle, time[-1])
+    return {"window_high_v": trips[("high", 0)], "window_low_v": trips[("low", 0)],
+            "inner_high_v": trips[("high", 1)], "inner_low_v": trips[("low", 1)],
+            "comparator_delay_s": float(np.max(delays)), "precharge_v": precharge,
+            "offsets": {key: trips[key] - ideal[key] for key in ideal}}
+
+
+# band bias hop
+
+def hop_ramp(run, edges):
+    """Ring current of one tracking hop with slew_bypass low, vring held at a typical ring voltage."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "hop"
+    log = decks.bias_operating_point(run, HOP_BAND, edges["mid"], folder / "bias")
+    bits = " ".join(f"th{k}" for k in range(decks.UNITS))
+    lines = decks.preamble("kimsett band bias tracking hop", run, ["band_bias"])
+    lines += [f"vctrl vctrl 0 {edges['mid']}", "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+              f"vring vring_source 0 {0.41 * vdd / 0.7:.4f}", "vsense vring_source vring 0",
+              f"vhop hop_source 0 pwl(0 0 {HOP_AT:.4e} 0 {HOP_AT + 20e-12:.4e} {vdd})",
+              "rhop hop_source hop_in 100",
+              f"nhop1_p hop_mid hop_in vdd vdd pmos_rvt l=21n nfin=6", "nhop1_n hop_mid hop_in 0 0 nmos_rvt l=21n nfin=4",
+              f"nhop2_p th{HOP_BAND} hop_mid vdd vdd pmos_rvt l=21n nfin=6",
+              f"nhop2_n th{HOP_BAND} hop_mid 0 0 nmos_rvt l=21n nfin=4",
+              f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
+              "nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(HOP_BAND)) if k != HOP_BAND]
+    lines += [decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
+              f".ic v(hop_mid)={vdd} v(th{HOP_BAND})=0"]
+    lines += decks.wires(["hop_in", "hop_mid", f"th{HOP_BAND}", "icp"])
+    lines += [f".tran 1n {HOP_STOP:.4e} 0 2n", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save i(vsense)", "run", "wrdata hop.dat i(vsense)", "quit", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "hop")
+    checked_temperature(log, run["temp"])
+    wave = spice.read_wrdata(folder / "hop.dat", ["i(vsense)"])
+    if wave["time"][-1] < HOP_STOP * 0.999:
+        raise SystemExit(f"the hop run ended at {wave['time'][-1]:.3e} s")
+    times, shares, delay, rise = model_params.hop_table(wave["time"], wave["i(vsense)"], HOP_AT)
+    return {"hop_time_s": times, "hop_share": shares, "hop_delay_s": delay, "hop_rise_s": rise}
+
+
+# loop figures from the parameters
+
+def loop_cases(p, edges):
+    """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme."""
+    cases = []
+    used = {}
+    for ratio in RATIOS:
+        target = ratio * REFERENCE_HZ
+        for band in range(model_params.BANDS):
+            for temperature in TEMP_GRID:
+                vctrl = model_params.lock_vctrl(p, band, target, temperature, p["window_low_v"][0],
+                                                p["window_high_v"][0])
+                if vctrl is None:
+                    continue
+                used.setdefault(ratio, set()).add(band)
+                icp = model_params.pump_current(p, vctrl)
+                kvco = model_params.ring_gain(p, band, vctrl, temperature)
+                for r_scale in PASSIVE_SCALES:
+                    for c_scale in PASSIVE_SCALES:
+                        figures = loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale,
+                                                        C2_NOMINAL * c_scale, PERIOD / 2)
+                        label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale} "
+                                 f"C x{c_scale}")
+                        cases.append((label, figures))
+    missing = [ratio for ratio in RATIOS if ratio not in used]
+    if missing:
+        raise SystemExit(f"no band reaches N x 400 MHz inside the window for N = {missing}")
+    for ratio in RATIOS:
+        print(f"bands used for N={ratio}: {sorted(used[ratio])}")
+    return cases
+
+
+# the model with the logic
+
+def build_model(folder):
+    build = folder / "verilator"
+    result = subprocess.run(["make", "-s", "model", f"MODEL_BUILD={build}"], cwd=ROOT, capture_output=True, text=True)
+    (folder / "verilator.log").write_text(result.stdout + result.stderr)
+    binary = build / "top" / "kimsett_model"
+    if result.returncode != 0 or not binary.is_file():
+        raise SystemExit(f"the model did not build (log in {folder / 'verilator.log'}):\n{result.stderr[-2000:]}")
+    return binary
+
+
+def run_model(binary, params, scenario, folder, extra=(), name=None):
+    name = name or scenario
+    trace = folder / f"{name}.trace"
+    command = [str(binary), f"+params={params}", f"+scenario={scenario}", f"+trace={trace}", *extra]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group("name")] = float(match.group("value"))
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise SystemExit(f"the model's {name} run failed (log in {folder / (name + '.log')}):\n"
+                         f"{(result.stdout + result.stderr)[-1500:]}")
+    return figures
+
+
+def main():
+    run = decks.corner()
+    run["temp"] = float(os.environ["SIGNOFF_TEMP"])
+    run["res_scale"] = float(os.environ["SIGNOFF_RES_SCALE"])
+    vdd = run["vdd"]
+    edges = decks.window(vdd)
+
+    # block runs
+    values = {"vdd_v": vdd, "temp_cold_c": TEMP_COLD, "temp_hot_c": TEMP_HOT}
+    started = children_cpu()
+    values.update(oscillator_tables(run, edges))
+    print(f"oscillator runs: {(children_cpu() - started) / 60:.1f} CPU minutes")
+    values.update(pump_tables(run, edges))
+    charge = charge_per_cycle(run, edges)
+    values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"])
+    divider = decks.oscillator_point(run, SHAPE_BAND, edges["mid"], bypass=False, divider=True)
+    if np.any(divider["counts"] != 8):
+        raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not 8")
+    values["divider_delay_s"] = divider["delay"]
+    comparators = comparator_edges(run, edges)
+    values.update({name: value for name, value in comparators.items() if name != "offsets"})
+    values["window_step_v"] = vdd / 28
+    values.update(hop_ramp(run, edges))
+    values.update(loop_r_ohm=R_NOMINAL * run["res_scale"], loop_c1_f=C1_NOMINAL * run["cap_scale"],
+                  loop_c2_f=C2_NOMINAL * run["cap_scale"], vctrl_span_v=[-RAIL_MARGIN, vdd + RAIL_MARGIN])
+    measured_cpu = children_cpu() - started
+
+    params = run["folder"] / "model_params.txt"
+    title = (f"generated by benches/model.py from transistor block runs at corner {run['name']} "
+             f"({vdd:g} V, {run['temp']:g} C, R x{run['res_scale']:g}, C x{run['cap_scale']:g})")
+    model_params.write(params, values, title)
+    p = model_params.read(params)
+
+    print(f"pump at mid-window: up {np.interp(edges['mid'], p['pump_vctrl_v'], p['pump_up_a']) * 1e6:.2f} uA, "
+          f"down {np.interp(edges['mid'], p['pump_vctrl_v'], p['pump_down_a']) * 1e6:.2f} uA, "
+          f"zero-charge offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
+    print("comparator offsets: " + ", ".join(f"{side} {'inner' if inner else 'full'} {offset * 1e3:+.2f} mV"
+                                            for (side, inner), offset in comparators["offsets"].items()))
+    print(f"divider delay {values['divider_delay_s'] * 1e12:.1f} ps, hop delay {values['hop_delay_s'] * 1e6:.2f} us, "
+          f"hop 10-90 % {values['hop_rise_s'] * 1e6:.2f} us, leakage into vctrl "
+          f"{values['vctrl_leakage_cold_a'] * 1e9:+.2f} nA cold, {values['vctrl_leakage_hot_a'] * 1e9:+.2f} nA hot")
+    measure.print_figure("measure_cpu_minutes", measured_cpu / 60)
+
+    # bandwidth and phase margin
+    worst = loop_response.worst(loop_cases(p, edges))
+    for name, (label, figures) in worst.items():
+        print(f"{name}: {label}: bandwidth {figures['bandwidth'] / 1e6:.2f} MHz, crossover "
+              f"{figures['crossover'] / 1e6:.2f} MHz, phase margin {figures['margin']:.1f} deg")
+    measure.print_figure("bw_min_mhz", worst["bw_min"][1]["bandwidth"] / 1e6)
+    measure.print_figure("bw_max_mhz", worst["bw_max"][1]["bandwidth"] / 1e6)
+    measure.print_figure("pm_min_deg", worst["pm_min"][1]["margin"])
+
+    # lock from reset and the temperature ramp, the model with the logic
+    binary = build_model(run["folder"])
+    lock = run_model(binary, params, "lock", run["folder"], [f"+temp={run['temp']:g}"])
+    for name in ("lock_band", "settled_mean_error_ps", "settled_peak_error_ps"):
+        if name not in lock:
+            raise SystemExit(f"the model printed no {name}")
+        measure.print_figure(name, lock[name])
+
+    # the ramp at every ratio, the worst taken
+    ramps = {}
+    for ratio in RATIOS:
+        ramps[ratio] = run_model(binary, params, "ramp", run["folder"], ["+every=40", f"+divide={ratio}"],
+                                 name=f"ramp_{ratio}")
+        figures = ramps[ratio]
+        missing = [name for name in ("ramp_peak_error_ps", "ramp_lol_count", "ramp_band_changes", "ramp_end_band",
+                                     "ramp_locked_at_end") if name not in figures]
+        if missing:
+            raise SystemExit(f"the model's ramp at N={ratio} printed no {', '.join(missing)}")
+        print(f"ramp at N={ratio}: peak error {figures['ramp_peak_error_ps']:.2f} ps, "
+              f"{figures['ramp_band_changes']:g} band changes, end band {figures['ramp_end_band']:g}, "
+              f"loss of lock {figures['ramp_lol_count']:g}, locked at the end {figures['ramp_locked_at_end']:g}")
+    measure.print_figure("ramp_band_changes", sum(ramps[ratio]["ramp_band_changes"] for ratio in RATIOS))
+    measure.print_figure("ramp_unlocked_at_end", sum(1 - ramps[ratio]["ramp_locked_at_end"] for ratio in RATIOS))
+    measure.print_figure("ramp_peak_error_ps", max(ramps[ratio]["ramp_peak_error_ps"] for ratio in RATIOS))
+    measure.print_figure("ramp_lol_count", sum(ramps[ratio]["ramp_lol_count"] for ratio in RATIOS))
+    if "lock_time_us" not in lock:
+        raise SystemExit("the model printed no lock_time_us")
+    measure.print_figure("lock_time_us", lock["lock_time_us"])
+    measure.print_figure("cpu_minutes", children_cpu() / 60)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,242 @@
+"""The real-number model's parameter file, the lookups that the model makes in it, and the fits
+that turn block runs into its entries.
+
+A file holds one "name value..." line for each parameter, and "#" starts a comment line. Each
+table carries its own grid, whose first and last points are the span that its bench measured.
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 32
+MAX_POINTS = 256
+
+# name: number of values, or None for a table
+NAMES = {
+    "vdd_v": 1, "temp_cold_c": 1, "temp_hot_c": 1,
+    "pump_vctrl_v": None, "pump_up_a": None, "pump_down_a": None, "pump_offset_s": 1, "dead_zone_s": 1,
+    "vctrl_leakage_cold_a": 1, "vctrl_leakage_hot_a": 1,
+    "shape_vctrl_v": None, "shape_cold": None, "shape_hot": None, "band_cold_hz": BANDS, "band_hot_hz": BANDS,
+    "divider_delay_s": 1,
+    "window_high_v": 1, "window_low_v": 1, "inner_high_v": 1, "inner_low_v": 1, "window_step_v": 1,
+    "comparator_delay_s": 1, "precharge_v": 1,
+    "loop_r_ohm": 1, "loop_c1_f": 1, "loop_c2_f": 1,
+    "hop_delay_s": 1, "hop_rise_s": 1, "hop_time_s": None, "hop_share": None, "vctrl_span_v": 2,
+}
+GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "shape_vctrl_v": ("shape_cold", "shape_hot"),
+         "hop_time_s": ("hop_share",)}
+
+
+class ParameterError(ValueError):
+    """A parameter file that is missing, garbled or incomplete."""
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParameterError(f"{where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        raise ParameterError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def read(path):
+    """{name: numpy array} from a parameter file, every name present once and every table on its grid."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"parameter file {path} does not exist")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        name, where = words[0], f"{path} line {number}"
+        if name not in NAMES:
+            raise ParameterError(f"{where}: unknown parameter {name}")
+        if name in values:
+            raise ParameterError(f"{where}: parameter {name} is given twice")
+        if len(words) < 2:
+            raise ParameterError(f"{where}: parameter {name} has no value")
+        entries = np.array([_number(word, where) for word in words[1:]])
+        count = NAMES[name]
+        if count is None and not 2 <= entries.size <= MAX_POINTS:
+            raise ParameterError(f"{where}: {name} has {entries.size} values, 2 to {MAX_POINTS} expected")
+        if count is not None and entries.size != count:
+            raise ParameterError(f"{where}: {name} has {entries.size} values, {count} expected")
+        values[name] = entries
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: parameters missing: {', '.join(missing)}")
+    for grid, tables in GRIDS.items():
+        if values[grid].size < 2 or np.any(np.diff(values[grid]) <= 0):
+            raise ParameterError(f"{path}: the grid {grid} must hold two or more rising points")
+        for table in tables:
+            if values[table].size != values[grid].size:
+                raise ParameterError(f"{path}: {table} has {values[table].size} values on a grid of "
+                                     f"{values[grid].size}")
+    return values
+
+
+def write(path, values, title):
+    """Write every parameter, after a comment line that gives title."""
+    missing = [name for name in NAMES if name not in values]
+    unknown = [name for name in values if name not in NAMES]
+    if missing or unknown:
+        raise ParameterError(f"cannot write {path}: missing {missing}, unknown {unknown}")
+    lines = [f"# {title}"]
+    for name in NAMES:
+        entries = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if not np.all(np.isfinite(entries)):
+            raise ParameterError(f"cannot write {path}: {name} is not finite")
+        lines.append(name + " " + " ".join(f"{value:.9g}" for value in entries))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# lookups, as the model makes them
+
+def lookup(what, x, grid, table):
+    if not grid[0] <= x <= grid[-1]:
+        raise ValueError(f"{what} asked at {x:g}, outside the measured {grid[0]:g} to {grid[-1]:g}")
+    return float(np.interp(x, grid, table))
+
+
+def temperature_share(p, temperature):
+    cold, hot = p["temp_cold_c"][0], p["temp_hot_c"][0]
+    if not cold <= temperature <= hot:
+        raise ValueError(f"oscillator asked at {temperature:g} C, outside the measured {cold:g} to {hot:g} C")
+    return (temperature - cold) / (hot - cold)
+
+
+def ring_frequency(p, band, vctrl, temperature):
+    share = temperature_share(p, temperature)
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+    centre = math.exp((1 - share) * math.log(p["band_cold_hz"][band]) + share * math.log(p["band_hot_hz"][band]))
+    cold = lookup("oscillator vctrl shape", vctrl, p["shape_vctrl_v"], p["shape_cold"])
+    hot = lookup("oscillator vctrl shape", vctrl, p["shape_vctrl_v"], p["shape_hot"])
+    return centre * math.exp((1 - share) * math.log(cold) + share * math.log(hot))
+
+
+def ring_gain(p, band, vctrl, temperature, step=5e-3):
+    low, high = p["vctrl_span_v"]
+    below, above = max(vctrl - step, low), min(vctrl + step, high)
+    return (ring_frequency(p, band, above, temperature) - ring_frequency(p, band, below, temperature)) / (above - below)
+
+
+def pump_current(p, vctrl):
+    """Mean of the up and down currents at vctrl."""
+    up = lookup("pump up current", vctrl, p["pump_vctrl_v"], p["pump_up_a"])
+    down = lookup("pump down current", vctrl, p["pump_vctrl_v"], p["pump_down_a"])
+    return 0.5 * (up + down)
+
+
+def lock_vctrl(p, band, target, temperature, low, high):
+    """vctrl inside low to high at which the band runs at target, or None."""
+    grid = np.linspace(low, high, 201)
+    frequency = np.array([ring_frequency(p, band, v, temperature) for v in grid])
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"band {band} does not rise with vctrl across the window at {temperature:g} C")
+    if not frequency[0] <= target <= frequency[-1]:
+        return None
+    return float(np.interp(target, frequency, grid))
+
+
+# fits from block runs
+
+def charge_figures(offsets, charges):
+    """Zero-charge offset, dead zone and the slope on each side, from the pump's charge per cycle
+    at a set of reference-to-feedback offsets (fb minus reference, seconds) that includes the
+    three smallest magnitudes on both sides of zero.
+
+    The slopes are taken from the two outermost offsets on each side. The dead zone is the
+    largest shortfall, in seconds of offset, of an inner point against those slopes.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size != charges.size or offsets.size < 6:
+        raise ValueError("the charge fit needs at least six offsets, each with a charge")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets and charges must be finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if not (offsets[0] < 0 < offsets[-1]):
+        raise ValueError("the offsets must include leads and lags")
+    rising = np.flatnonzero(np.diff(np.sign(charges)) > 0)
+    if rising.size != 1 or np.any(np.diff(charges) < 0):
+        raise ValueError("the charge does not rise through zero exactly once as fb lags more")
+    k = rising[0]
+    zero = offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k])
+    up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    down = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    if up <= 0 or down <= 0:
+        raise ValueError("the charge slope is not positive on both sides")
+    shortfall = 0.0
+    for offset, charge in zip(offsets[1:-1], charges[1:-1]):
+        slope = up if offset > zero else down
+        shortfall = max(shortfall, abs(offset - zero) - abs(charge) / slope)
+    return {"offset": float(zero), "dead_zone": float(max(shortfall, 0.0)), "up_slope": float(up),
+            "down_slope": float(down)}
+
+
+def trip_point(levels, decisions):
+    """Input level at which a comparator's decision changes, from a rising staircase of levels
+    and the decision (0 or 1) taken at each, midway between the last 0 and the first 1."""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.size != decisions.size or levels.size < 2:
+        raise ValueError("one decision is needed for each level, at least two")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the staircase must rise")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise ValueError("decisions must be 0 or 1")
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    if changes.size != 1 or decisions[0] != 0:
+        raise ValueError(f"the decisions {decisions.tolist()} do not change once from 0 to 1")
+    k = changes[0]
+    return float(0.5 * (levels[k] + levels[k + 1]))
+
+
+def hop_table(t, current, t_hop, bin_width=100e-9):
+    """Share of a current step reached against time after t_hop, in bins of bin_width.
+
+    Returns (times, shares, delay, rise): the table starts at 0 and ends at 1, delay is the
+    time to 10 % of the step and rise the 10-90 % time. The last three bins must agree within
+    1 % of the step, or the step has not settled inside the record.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.size != current.size or t.size < 10 or np.any(np.diff(t) <= 0):
+        raise ValueError("the hop record needs rising times and one current each")
+    count = int((t[-1] - t_hop) / bin_width)
+    if count < 6 or t_hop - 2 * bin_width < t[0]:
+        raise ValueError("the record does not cover two bins before the hop and six after it")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        grid = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(grid, t, current)
+        return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start)
+
+    before = mean(t_hop - 2 * bin_width, t_hop)
+    bins = np.array([mean(t_hop + k * bin_width, t_hop + (k + 1) * bin_width) for k in range(count)])
+    after = bins[-3:].mean()
+    step = after - before
+    if abs(step) <= 1e-6 * max(abs(before), abs(after)):
+        raise ValueError("the current does not step")
+    share = (bins - before) / step
+    if np.ptp(share[-3:]) > 0.01:
+        raise ValueError("the current has not settled in the last three bins of the record")
+    times = np.concatenate(([0.0], (np.arange(count) + 0.5) * bin_width, [count * bin_width]))
+    share = np.concatenate(([0.0], np.clip(share, 0.0, 1.0), [1.0]))
+    # keep the table monotonic in time and ending exactly at the settled level
+    share = np.maximum.accumulate(share)
+
+    def reach(level):
+        k = int(np.flatnonzero(share >= level)[0])
+        return times[k - 1] + (level - share[k - 1]) / (share[k] - share[k - 1]) * (times[k] - times[k - 1])
+
+    delay = reach(0.1)
+    return times, share, float(delay), float(reach(0.9) - delay)

@@ -1,0 +1,256 @@
+module kimsett_model_tb;
+
+  import kimsett_model_pkg::*;
+
+  timeunit 1fs;
+  timeprecision 1fs;
+
+  localparam real REFERENCE_PERIOD = 2.5e-9;
+  localparam real PCLK_PERIOD      = 5e-9;
+  localparam real RELEASE_TIME     = 20e-9;
+  localparam real LOCK_TIMEOUT     = 40e-6;
+  localparam real RAMP_START_TEMP  = -40.0;
+  localparam real RAMP_END_TEMP    = 105.0;
+  localparam real TEMP_STEP_TIME   = 10e-9;
+
+  localparam logic [7:0] CTRL   = 8'h00;
+  localparam logic [7:0] DIVIDE = 8'h04;
+  localparam logic [7:0] STATUS = 8'h10;
+  localparam logic [7:0] HOPS   = 8'h14;
+
+  logic            ref_clk = 1'b0;
+  logic            pclk = 1'b0;
+  logic            ref_rst_n = 1'b0;
+  logic            presetn = 1'b0;
+  logic            psel = 1'b0;
+  logic            penable = 1'b0;
+  logic            pwrite = 1'b0;
+  logic [7:0]      paddr = '0;
+  logic [31:0]     pwdata = '0;
+  logic [31:0]     prdata;
+  logic            pready;
+  logic            pslverr;
+  real             temperature;
+  logic            fb;
+  logic [4:0]      band;
+  logic            locked;
+  logic            loss_of_lock;
+  logic            search_done;
+  logic            search_failed;
+  logic            band_at_limit;
+  logic            ref_missing;
+  filter_segment_t filter;
+  real             band_position;
+
+  kimsett_model_top dut (.*);
+
+  // clocks
+  always #(REFERENCE_PERIOD * 0.5e15) ref_clk = !ref_clk;
+  always #(PCLK_PERIOD * 0.5e15) pclk = !pclk;
+
+  function automatic real now();
+    return $realtime * 1e-15;
+  endfunction
+
+  // APB, as software drives it
+  // Signals change on the falling pclk edge, and read data is taken in the access
+  // phase before the rising edge that ends it, so the testbench never races the registers.
+  task automatic apb_transfer(logic write, logic [7:0] address, logic [31:0] data, output logic [31:0] read);
+    @(negedge pclk);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = write;
+    paddr   = address;
+    pwdata  = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    while (!pready)
+      @(negedge pclk);
+    read = prdata;
+    @(negedge pclk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  task automatic apb_write(logic [7:0] address, logic [31:0] data);
+    logic [31:0] ignored;
+    apb_transfer(1'b1, address, data, ignored);
+  endtask
+
+  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
+    apb_transfer(1'b0, address, '0, data);
+  endtask
+
+  // phase error at the phase detector, fb minus reference
+  real last_ref = -1.0;
+  real last_fb = -1.0;
+  bit  ref_paired = 1'b1;
+  bit  fb_paired = 1'b1;
+  real phase_error = 0.0;
+  bit  judging = 1'b0;
+  real peak_error = 0.0;
+  real error_sum = 0.0;
+  int  judged_count = 0;
+
+  function automatic void record(real error);
+    phase_error = error;
+    if (judging) begin
+      if ((error > 0 ? error : -error) > peak_error)
+        peak_error = (error > 0) ? error : -error;
+      error_sum = error_sum + error;
+      judged_count++;
+    end
+  endfunction
+
+  always @(posedge ref_clk) begin
+    if (!fb_paired && now() - last_fb < REFERENCE_PERIOD / 2) begin
+      record(last_fb - now());
+      fb_paired  = 1'b1;
+      ref_paired = 1'b1;
+    end else begin
+      ref_paired = 1'b0;
+    end
+    last_ref = now();
+  end
+
+  always @(posedge fb) begin
+    if (!ref_paired && now() - last_ref < REFERENCE_PERIOD / 2) begin
+      record(now() - last_ref);
+      ref_paired = 1'b1;
+      fb_paired  = 1'b1;
+    end else begin
+      fb_paired = 1'b0;
+    end
+    last_fb = now();
+  end
+
+  // loss-of-lock and band changes while judged
+  int lol_count = 0;
+  int hop_count = 0;
+
+  always @(posedge loss_of_lock)
+    if (judging)
+      lol_count++;
+
+  always @(band)
+    if (judging)
+      hop_count++;
+
+  // trace
+  int trace_file = 0;
+  int trace_every = 1;
+  int cycle = 0;
+
+  always @(posedge ref_clk) begin
+    cycle++;
+    if (trace_file != 0 && cycle % trace_every == 0) begin
+      automatic filter_segment_t state = filter_at(filter, now());
+      $fdisplay(trace_file, "%.6f %.6f %.6f %.5f %.3f %.3f %0d %0d %0d", now() * 1e6, state.vctrl, state.vint,
+                band_position, temperature, phase_error * 1e12, locked, loss_of_lock, band);
+    end
+  end
+
+  // start-up: reset release, divide ratio, enable, then poll STATUS
+  task automatic start(int ratio, bit track, output real lock_time);
+    logic [31:0] status;
+    #(RELEASE_TIME * 1e15);
+    ref_rst_n = 1'b1;
+    presetn   = 1'b1;
+    apb_write(DIVIDE, ratio);
+    apb_write(CTRL, {30'b0, track, 1'b1});
+    lock_time = -1.0;
+    fork
+      begin
+        @(posedge locked);
+        lock_time = now() - RELEASE_TIME;
+      end
+      begin
+        do apb_read(STATUS, status); while (!status[0] && now() < LOCK_TIMEOUT);
+      end
+    join
+    if (lock_time < 0) begin
+      $display("model_locked = 0");
+      $display("search_done = %0d", search_done);
+      $display("search_failed = %0d", search_failed);
+      $fatal(1, "no lock within %0.1f us of reset release (band %0d)", LOCK_TIMEOUT * 1e6, band);
+    end
+  endtask
+
+  initial begin
+    string path;
+    string scenario;
+    string trace;
+    automatic int    ratio = 8;
+    automatic real   start_temp = 25.0;
+    automatic real   ramp_time = 200e-6;
+    real   lock_time;
+    logic [31:0] status;
+    logic [31:0] hops;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "no +params=FILE given");
+    if (!$value$plusargs("scenario=%s", scenario))
+      $fatal(1, "no +scenario=lock or +scenario=ramp given");
+    void'($value$plusargs("divide=%d", ratio));
+    void'($value$plusargs("temp=%f", start_temp));
+    void'($value$plusargs("every=%d", trace_every));
+    load(path);
+    if ($value$plusargs("trace=%s", trace)) begin
+      trace_file = $fopen(trace, "w");
+      if (trace_file == 0)
+        $fatal(1, "cannot write the trace %s", trace);
+      $fdisplay(trace_file, "# time_us vctrl_v vint_v band_position temperature_c phase_error_ps locked loss_of_lock band");
+    end
+
+    if (scenario == "lock") begin
+      temperature = start_temp;
+      start(ratio, 1'b0, lock_time);
+      $display("lock_time_us = %.4f", lock_time * 1e6);
+      $display("lock_band = %0d", band);
+
+      // settled error over the 2 us after lock
+      judging = 1'b1;
+      #(2e-6 * 1e15);
+      judging = 1'b0;
+      $display("locked_after_2us = %0d", locked);
+      $display("settled_mean_error_ps = %.3f", error_sum / judged_count * 1e12);
+      $display("settled_peak_error_ps = %.3f", peak_error * 1e12);
+    end else if (scenario == "ramp") begin
+      real ramp_start;
+      temperature = RAMP_START_TEMP;
+      start(ratio, 1'b1, lock_time);
+      $display("ramp_lock_time_us = %.4f", lock_time * 1e6);
+      $display("ramp_start_band = %0d", band);
+      #(2e-6 * 1e15);
+      apb_write(HOPS, 0);
+      judging = 1'b1;
+      ramp_start = now();
+      while (now() - ramp_start < ramp_time) begin
+        #(TEMP_STEP_TIME * 1e15);
+        temperature = RAMP_START_TEMP + (RAMP_END_TEMP - RAMP_START_TEMP) * (now() - ramp_start) / ramp_time;
+        if (temperature > RAMP_END_TEMP)
+          temperature = RAMP_END_TEMP;
+      end
+      temperature = RAMP_END_TEMP;
+      // the last hop is followed to its end
+      #(20e-6 * 1e15);
+      judging = 1'b0;
+      apb_read(STATUS, status);
+      apb_read(HOPS, hops);
+      $display("ramp_peak_error_ps = %.3f", peak_error * 1e12);
+      $display("ramp_lol_count = %0d", lol_count + ((lol_count == 0 && status[1]) ? 1 : 0));
+      $display("ramp_band_changes = %0d", hop_count);
+      $display("ramp_hops_up = %0d", hops[15:0]);
+      $display("ramp_hops_down = %0d", hops[31:16]);
+      $display("ramp_end_band = %0d", band);
+      $display("ramp_locked_at_end = %0d", locked);
+    end else begin
+      $fatal(1, "unknown scenario %s", scenario);
+    end
+    if (trace_file != 0)
+      $fclose(trace_file);
+    $finish;
+  end
+
+endmodule

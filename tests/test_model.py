@@ -1,0 +1,188 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kimsett import loop_response, model_params
+
+CASES = Path(__file__).parent / "cases"
+
+
+# loop response
+
+def second_order(icp, kvco, divide, r, c1):
+    """Hand formulas of the type-2 second-order loop, in Hz and degrees."""
+    omega = math.sqrt(icp * kvco / (divide * c1))
+    natural = omega / (2 * math.pi)
+    damping = r * c1 * omega / 2
+    squared = 2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1)
+    crossover = natural * math.sqrt(squared)
+    margin = math.degrees(math.atan(2 * damping * math.sqrt(squared)))
+    term = 1 + 2 * damping ** 2
+    bandwidth = natural * math.sqrt(term + math.sqrt(term ** 2 + 1))
+    return crossover, margin, bandwidth
+
+
+def test_second_order_loop_matches_hand_formulas():
+    icp, kvco, divide, r, c1 = 60e-6, 0.8e9, 8, 7e3, 9e-12
+    crossover, margin, bandwidth = second_order(icp, kvco, divide, r, c1)
+    figures = loop_response.figures(icp, kvco, divide, r, c1, 1e-20)
+    assert figures["crossover"] == pytest.approx(crossover, rel=2e-3)
+    assert figures["margin"] == pytest.approx(margin, abs=0.2)
+    assert figures["bandwidth"] == pytest.approx(bandwidth, rel=2e-3)
+
+
+def test_plan_loop_gives_the_planned_figures():
+    # 6.0 kA*Hz/V, 7 kohm, 9 pF, 0.23 pF and half a reference period of delay
+    figures = loop_response.figures(60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
+    assert figures["bandwidth"] == pytest.approx(10.2e6, rel=0.03)
+    assert figures["crossover"] == pytest.approx(7.0e6, rel=0.03)
+    assert figures["margin"] == pytest.approx(63, abs=1.5)
+
+
+def test_delay_takes_its_phase_at_crossover():
+    plain = loop_response.figures(60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12)
+    delayed = loop_response.figures(60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
+    assert delayed["crossover"] == pytest.approx(plain["crossover"], rel=1e-3)
+    assert delayed["margin"] == pytest.approx(plain["margin"] - 360 * plain["crossover"] * 1.25e-9, abs=0.1)
+
+
+def test_bandwidth_follows_loop_gain():
+    low = loop_response.figures(30e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
+    high = loop_response.figures(120e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
+    assert low["bandwidth"] < high["bandwidth"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_each_extreme_in_either_order(order):
+    cases = [("a", {"bandwidth": 8e6, "margin": 61.0, "crossover": 5e6}),
+             ("b", {"bandwidth": 12e6, "margin": 55.0, "crossover": 8e6}),
+             ("c", {"bandwidth": 10e6, "margin": 58.0, "crossover": 7e6})][::order]
+    worst = loop_response.worst(cases)
+    assert worst["bw_min"][0] == "a"
+    assert worst["bw_max"][0] == "b"
+    assert worst["pm_min"][0] == "b"
+
+
+def test_worst_needs_cases():
+    with pytest.raises(ValueError):
+        loop_response.worst([])
+
+
+def test_bad_loop_values_fail():
+    with pytest.raises(ValueError):
+        loop_response.figures(-60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12)
+    with pytest.raises(ValueError):
+        loop_response.figures(60e-6, float("nan"), 8, 7e3, 9e-12, 0.23e-12)
+
+
+# parameter file
+
+def test_round_file_reads_and_writes_back(tmp_path):
+    values = model_params.read(CASES / "model_round.txt")
+    assert values["loop_r_ohm"][0] == 7e3
+    assert values["band_cold_hz"].size == 32
+    copy = tmp_path / "copy.txt"
+    model_params.write(copy, values, "copy for a test")
+    again = model_params.read(copy)
+    for name in model_params.NAMES:
+        assert np.allclose(again[name], values[name], rtol=1e-8)
+
+
+@pytest.mark.parametrize("name", ["model_missing", "model_repeated", "model_nan", "model_unknown", "model_short"])
+def test_bad_files_fail(name):
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(CASES / f"{name}.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(tmp_path / "none.txt")
+
+
+def test_lookup_outside_the_measured_span_fails():
+    values = model_params.read(CASES / "model_round.txt")
+    with pytest.raises(ValueError):
+        model_params.ring_frequency(values, 16, 0.8, 25)
+    with pytest.raises(ValueError):
+        model_params.ring_frequency(values, 16, 0.35, 120)
+    with pytest.raises(ValueError):
+        model_params.pump_current(values, -0.1)
+
+
+def test_ring_lookup_known_values():
+    values = model_params.read(CASES / "model_round.txt")
+    assert model_params.ring_frequency(values, 16, 0.35, 25) == pytest.approx(3.2e9, rel=1e-6)
+    # the round shape rises by 0.2 over 0.7 V
+    assert model_params.ring_gain(values, 16, 0.35, 25) == pytest.approx(3.2e9 * 0.2 / 0.7, rel=1e-3)
+    assert model_params.lock_vctrl(values, 16, 3.2e9 * 1.005, 25, 0.25, 0.45) == pytest.approx(0.3675, abs=1e-4)
+    assert model_params.lock_vctrl(values, 16, 3.5e9, 25, 0.25, 0.45) is None
+
+
+# fits
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_figures_known_line(order):
+    offsets = np.array([-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12])
+    # 60 uA up, 50 uA down beyond -3 ps, zero at +1 ps, no dead zone
+    charges = np.where(offsets >= -3e-12, 60e-6 * (offsets - 1e-12), 50e-6 * (offsets - 1e-12))
+    figures = model_params.charge_figures(offsets[::order], charges[::order])
+    assert figures["offset"] == pytest.approx(1e-12, abs=1e-15)
+    assert figures["up_slope"] == pytest.approx(60e-6)
+    assert figures["down_slope"] == pytest.approx(50e-6)
+    assert figures["dead_zone"] == pytest.approx(0, abs=1e-16)
+
+
+def test_charge_figures_find_a_dead_zone():
+    offsets = np.array([-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12])
+    charges = 60e-6 * np.sign(offsets) * np.maximum(np.abs(offsets) - 2e-12, 0)
+    charges[3] = -1e-18
+    figures = model_params.charge_figures(offsets, charges)
+    assert figures["dead_zone"] == pytest.approx(2e-12, rel=0.05)
+
+
+def test_charge_figures_wrong_sign_fails():
+    offsets = np.array([-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12])
+    with pytest.raises(ValueError):
+        model_params.charge_figures(offsets, -60e-6 * offsets)
+    with pytest.raises(ValueError):
+        model_params.charge_figures(offsets[:3], 60e-6 * offsets[:3])
+
+
+def test_trip_point_known_and_garbled():
+    levels = np.arange(0.40, 0.5001, 0.004)
+    decisions = (levels > 0.4515).astype(int)
+    assert model_params.trip_point(levels, decisions) == pytest.approx(0.45, abs=0.0021)
+    with pytest.raises(ValueError):
+        model_params.trip_point(levels, 1 - decisions)
+    flicker = decisions.copy()
+    flicker[2] = 1
+    with pytest.raises(ValueError):
+        model_params.trip_point(levels, flicker)
+
+
+def test_hop_table_of_a_linear_ramp():
+    t = np.linspace(0, 12e-6, 12001)
+    # 2 mA stepping up by 90 uA over 4 us, starting 1 us after the hop at 0.3 us
+    current = 2e-3 + 90e-6 * np.clip((t - 1.3e-6) / 4e-6, 0, 1)
+    times, shares, delay, rise = model_params.hop_table(t, current, 0.3e-6)
+    assert delay == pytest.approx(1.0e-6 + 0.4e-6, abs=0.06e-6)
+    assert rise == pytest.approx(3.2e-6, abs=0.1e-6)
+    assert shares[0] == 0 and shares[-1] == 1
+    assert np.all(np.diff(times) > 0)
+
+
+def test_hop_table_unsettled_fails():
+    t = np.linspace(0, 5e-6, 5001)
+    current = 2e-3 + 90e-6 * np.clip((t - 1.3e-6) / 4e-6, 0, 1)
+    with pytest.raises(ValueError):
+        model_params.hop_table(t, current, 0.3e-6)
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
+def test_model_reader_shares_the_names():
+    text = (Path(__file__).parent.parent / "model" / "kimsett_model_pkg.sv").read_text()
+    for name in model_params.NAMES:
+        assert f'"{name}"' in text

@@ -1,0 +1,46 @@
+# Real-number model
+
+The real-number model describes every analog block of Kimsett in SystemVerilog, and `kimsett_model_top` joins the blocks with the band logic (`kimsett_ctrl`). It is built with Verilator 5 (`--timing`) and runs event by event. Between reference edges, feedback edges and pump changes, the loop filter's two state equations are solved in closed form, and the oscillator phase is integrated in closed form with its frequency linearised around the vctrl of the last event. A 200 µs temperature ramp takes about one CPU-second.
+
+Every number comes from a parameter file that the model bench (`benches/model.py`) writes from its own transistor runs at the corner. The model reads the file at time zero. A missing, repeated, unknown or non-finite entry stops it with `$fatal`, and so does any lookup outside the span that its bench measured.
+
+## Blocks
+
+| Module | Equations |
+|---|---|
+| `kimsett_pfd_model` | UP rises on the reference edge and DN on the feedback edge. The second edge resets both at once. |
+| `kimsett_pump_model` | While one branch is on it drives Icp_up(vctrl) or −Icp_dn(vctrl), looked up again whenever vctrl may have moved 10 mV. At reset a charge kick brings the cycle's charge to Icp·(Δt − offset) outside the dead zone and to zero inside it. The vctrl leakage is added at every change. |
+| `kimsett_filter_model` | C2·dvctrl/dt = I − (vctrl − vint)/R and C1·dvint/dt = (vctrl − vint)/R, solved in closed form. Precharge holds both nodes at the measured mid-window level. |
+| `kimsett_oscillator_model` | Phase in ring cycles, integrating f(band, vctrl, T) = F(band, T)·S(vctrl, T). log F and log S are interpolated linearly in temperature between −40 and 105 °C. |
+| `kimsett_divider_model` | The feedback edge rises one divider delay after the phase reaches the next multiple of N (6 + div_sel) and stays high for 1 ns. |
+| `kimsett_comparator_model` | On each reference edge vint is compared with the measured trip points (full or inner window), moved by the window code in ladder taps. The outputs change one comparator delay later. |
+| `kimsett_band_bias_model` | Each thermometer unit follows the measured hop ramp from its code change, delay included. With slew_bypass high it switches at once. A fractional band position interpolates log F between codes. |
+
+## Parameters
+
+Each line holds a name and its values. A table carries its own grid, whose first and last points are the span that was measured.
+
+| Name | Values | Source in the model bench |
+|---|---|---|
+| vdd_v, temp_cold_c, temp_hot_c | one each | corner supply, ends of the temperature range |
+| pump_vctrl_v, pump_up_a, pump_down_a | table | DC sweep of the band bias, pump and loop filter, from 30 mV below ground to 30 mV above vdd |
+| pump_offset_s, dead_zone_s | one each | charge per cycle of the phase detector and pump at seven offsets, mid-window |
+| vctrl_leakage_cold_a, vctrl_leakage_hot_a | one each | the same sweep with both branches off, at −40 and 105 °C |
+| band_cold_hz, band_hot_hz | 32 each | held oscillator runs of every band at mid-window, slew_bypass low |
+| shape_vctrl_v, shape_cold, shape_hot | table | band 16 against vctrl, relative to its mid-window frequency |
+| divider_delay_s | one | phase 0 to fb in the transistor divider run at ratio 8 |
+| window_high_v, window_low_v, inner_high_v, inner_low_v | one each | comparator trip points from staircases of vint, 4 mV steps |
+| window_step_v, comparator_delay_s, precharge_v | one each | one ladder tap (vdd/28), clock to output, the buffered mid-window level |
+| loop_r_ohm, loop_c1_f, loop_c2_f | one each | 7 kΩ, 9 pF and 0.23 pF at the corner's res_scale and cap_scale |
+| hop_time_s, hop_share, hop_delay_s, hop_rise_s | table and one each | current of one tracking hop of the band bias, vring held at a typical ring voltage |
+| vctrl_span_v | two | the span in which both the pump and the oscillator were measured |
+
+## Benches
+
+The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. lock_time_us runs from reset release to the locked output, search included, at the corner's temperature. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
+
+`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. It checks the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
+
+## Limits
+
+The reset pulse of the phase detector is not modelled as a pulse. Its effect on the charge is carried by the measured offset. The pump tables and the hop ramp are measured at the corner's temperature only, and the bands are measured with slew_bypass low, so the search runs about 0.3 % slow (ring bench note on the bypass shift). Window codes other than 0 move the measured trip points by whole ideal ladder taps. The ring starts at zero phase when enable rises, and the band bias's settling after enable is not modelled.
