@@ -21,6 +21,16 @@ Hold pull-up from vring could not win
 Start-up decks aborted at t = 0
    An .ic on vring gave "timestep too small" at ss −40 °C. The start-up bench sets initial conditions on the phases only.
 
+Disabled ring draws current
+   With enable low the ring_enable deck draws 1.13 mA from vdd at tt (operating point at 25 °C), with vring at 0.34 V and ph4 at only 0.41 V. The hold pull-up on ph4 fights the complement nmos of stage 1, and the ring's pmos devices conduct backwards from ph4 into vring. On enable vring collapses and ph0 makes one lone pulse before the ring starts. The ring still starts at every corner (ring_enable bench), but the current while disabled is not fixed yet.
+
+Start-up counted on a lone pulse
+   At 105 °C the lone pulse at enable was first counted as the ring's first full-swing cycle, 0.07 to 0.11 ns after enable. The start-up measure now asks for three full-swing cycles in a row, each within twice the length of the one before.
+
+No disabled operating point when cold
+   The operating point with enable low does not converge at −40 °C at any corner, with node sets from the tt result or without the load copies. The ring_enable deck therefore starts from zero with ``uic`` and holds enable low for 3 ns. It also needs ``cshunt=2e-15``, because without it the run stopped near 50 ns at tt with "timestep too small".
+
+
 Phase detector and charge pump
 ------------------------------
 
@@ -38,6 +48,34 @@ Steering complements crossed too high
 
 Operating point of the PFD at ff
    With the final reset chain the operating point does not converge at ff. Benches set an initial condition of zero on both flop outputs.
+
+Idle buffer lost vctrl when hot
+   With 48 output fins the idle node trailed vctrl by more than 5 mV above 0.40 V at ss 105 °C while it sourced the dn current, because node b fell and squeezed the input device. The output device now has 72 fins and runs at the load's 1.3 µA a fin. That extends the buffer's range to 0.46 V at ss 105 °C and removes the idle-state systematic offset (−1.1 to +0.03 mV at tt 105 °C). The offset while dn is on rose from 1.8 to 3.1 mV at 105 °C.
+
+Pump current sets the low end of the window
+   The up and dn currents match, but both fall about 4.4 % per 100 mV below mid-window because of the dn source's output conductance, and reach −5 % at 0.244 to 0.262 V. That is why window codes below 0 are not decoded (the ring bench's block ranges). Doubling every ibias-fed length to 84 nm raised that edge by only about 10 mV, so it was reverted.
+
+
+Band bias
+---------
+
+Dead band before a hop's current moves
+   A parked steering gate must cross an exponential tail of about 0.1 V before the unit current moves by 2 %. At the ramp's rate that took 0.6 to 3 µs, and parking the gate closer would leak current from every unit that is off. Each unit now has an inverter supplied from rail that kicks the gate across the dead band at the code edge. Rail tracks the dead band within ±6 mV over every corner and temperature, and the ramp current is a copy of J_ref, so the delay is now 0.04 to 0.30 µs (band_hop bench, schematic, every corner at both temperature ends).
+
+Asymmetric kick
+   The turn-off side of the steering gate has a short, nearly quadratic start, so a kick sized for turning on jumped the current by 5 to 9 % of the step when turning off. The extra kick charge (27 fF through a pass device) is now coupled only while th is high, and that node rests at rail otherwise. The jump of a down hop is now 1.3 to 2.7 % of the step.
+
+Trapezoidal ringing in the hop bench
+   With a real edge driver on the code line, trapezoidal integration rang undamped at ±1.5 mV and pumped charge into the nanoampere ramp nodes. The ff down hop read 2.5 µs, or 3.0 µs with a 5 ns step limit, against 4.4 µs with an ideal source. Gear integration with ``chgtol=1e-16`` gives 4.23 µs with 20 ns and 5 ns step limits alike, so the band_hop deck uses it. The deck has no oscillator, because the ring there is its measured load line.
+
+Bands faster with the slew bypass on
+   The bands run 0.23 to 0.49 % faster with slew_bypass high (ring bench, schematic, worst at ss 105 °C in band 0), over the project's 0.3 % row at ss and at 105 °C. The reference amplifier's input draws its gate leakage through the 5 MΩ tap filter (0.6 to 0.8 mV drop), and the unit mirrors draw theirs through the 500 kΩ gate filter (0.16 to 0.87 mV), and the bypass shorts both. At ss 105 °C, band 16, the gate filter accounts for 0.48 points and the tap filter for 0.19 points of a 0.67 % shift in ring current. Cutting each filter resistor by five and raising its capacitor by five keeps both time constants and brought the shift to 0.06 to 0.09 % in scratch runs at ss 105 °C. It is not applied, because the gate filter capacitor would grow to 20 pF, which the 20 µA amplifier tail slews five times slower at enable, and the bias settling at ss −40 °C (next entry) has little room left. The row stays on the pending list.
+
+Slow settling at ss −40 °C
+   The J_ref amplifier slews ref_drive at about 2 mV/ns, so the band bias settles about 220 ns after enable at ss −40 °C (within 0.4 % at 240 ns, scratch run of the ring_enable deck). That is just inside the sequencer's 100-cycle wait of 250 ns.
+
+V-to-I tail in triode inside the window
+   The V-to-I tail's drain sits below the model's saturation voltage for vctrl under 0.28 to 0.31 V at every corner, and at 105 °C the cascode is below its own across the whole window. The loop still holds the sense node within 1.5 mV of vctrl, the band current's gain stays within 20 % of its mid-window value from 0.10 V up to 0.43 to 0.53 V, and the Kvco ratio across the window is at most 1.09 (ring bench). The upper limit comes from the cascode and master, which raise the gain when hot, and it is why window code +1 is not decoded.
 
 Comparators and loop filter
 ---------------------------
@@ -80,6 +118,30 @@ Logic left reset in band 0
 
 Lock declared a window late
    The lock detector spent its first window after search_done taking a start count, so lock came three windows (0.48 µs) after the search, against two in the lock-time budget. The settling run at tt showed it: search done at 0.80 µs, lock at 1.28 µs. The first window now starts on the cycle on which enable is seen.
+
+Search started for one cycle on a force release
+   The search start read the new band_force_enable in the same cycle in which the sequencer saw the change, so a one-cycle search began before the restart cleared it. The search start is now blocked, and the search held idle, in the cycle in which the change is seen.
+
+One CTRL write hopped before its restart
+   Enable and track_enable crossed through plain two-flop synchronizers and restart through a pulse synchronizer, so they arrived at different times, and a CTRL write with track_enable and restart allowed one tracking hop before the restart took effect. Every CTRL bit, the restart and the forced band now cross together through one handshake, and hops are blocked while the sequencer holds the search idle.
+
+Real-number model
+-----------------
+
+Loop gain spreads more than planned
+   The plan allowed ±15 % on Icp·Kvco/N around 6.0 kA·Hz/V. The model bench measures 4.87 to 6.87 kA·Hz/V over ratios, bands and temperatures at tt. The lowest value is at 105 °C with vctrl near VL, where Icp, a copy of J, is smallest. With R and C both at −20 % the phase margin falls to 49.0° at tt and 45.6° at ss, and at ss the bandwidth falls to 6.09 MHz. At ff the highest bandwidth is 15.7 MHz. Not fixed yet. The loop gain's spread over vctrl and temperature needs a circuit change, to the pump ratio or to Icp tracking the fine path.
+
+Tracking runs out of bands at ff
+   In the model's −40 to 105 °C ramp at ff with N = 6, tracking steps down to band 0 and the logic raises loss of lock at the band limit. The lowest band reaches 2.4 GHz only near VL when hot at ff (ring_low, 2.355 GHz at VL), so there is no band left below. Not fixed yet.
+
+Static variables in the model
+   In Verilator a declaration with an initializer inside an always block is static, so it was initialized only once and the model computed NaN. Those declarations are automatic.
+
+Delays rounded to picoseconds
+   With a 1 ps time unit Verilator rounded every delay to whole picoseconds, which quantized the phase error. The model runs with a 1 fs time unit.
+
+APB read one edge late
+   The register block puts read data out in the setup phase, and the model's testbench sampled it one edge late and read zero. The testbenches drive and sample APB on the falling pclk edge. A restart also takes several reference cycles to cross, so software must wait for search_done to clear before it polls for lock, or it reads the lock from before the restart.
 
 Tools
 -----
@@ -142,4 +204,4 @@ Fine path read as not linear when cold
    The ring bench, started with ``uic``, read the V-to-I as moving the frequency by about 9 % from VL to the window centre and by about 3 % from the centre to VH at ss −40 °C, against an even split at 105 °C, so Kvco looked to change by about three times across the window. From held starts (the kick at the start of ``uic`` runs, above) the median band moves by 2.6 % over the lower half and 2.5 % over the upper half at −40 °C, and by 2.1 % and 2.2 % at 105 °C, at every corner (ring bench, schematic). The nonlinearity was the kick, which depended on vctrl. No circuit change was made. The ring row that would hold the ratio of Kvco across the window is not built yet.
 
 Preset band chosen in the wrong state
-   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs); its cause is not checked yet. The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
+   The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.

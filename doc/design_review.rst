@@ -24,7 +24,7 @@ First review
      - A slew limiter on a unit's switch gate moves the current only while the gate crosses about 0.1 V of its swing, so a hop ramps in under 1 µs and the hop phase error reaches 76 to 270 ps.
      - high
      - The hop ramps the unit's current, with a 10–90 % time of at least 3 µs and a peak slope within 1.3 times that of a linear 4 µs ramp.
-     - band_hop bench on the band bias with the real ring (make band_hop). Its run takes hours and has not been made; the README gives the ramp measured with a voltage source in place of the ring. The model row ramp_phase_error is not built yet.
+     - band_hop bench rows hop_ramp_time and hop_slope at every corner, on the ring's measured load line. Model row ramp_phase_error.
    * - 3
      - A J_ref that follows the beta multiplier makes the fine range per band step shrink when hot, leaving gaps between bands and hops that alternate.
      - high
@@ -119,23 +119,23 @@ Review of the first landing
    * - L3
      - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
      - high
-     - Not fixed yet.
-     - Not built yet (band_hop rows, RTL test of the hold-off).
+     - The ramp current is a copy of J_ref, and an inverter supplied from rail kicks each unit's steering gate across its dead band at the code edge. The current moves 0.04 to 0.30 µs after the code changes and ramps from 10 to 90 % in 3.5 to 10.4 µs over every corner and temperature end. The hold-off is 5400 reference cycles (13.5 µs), 1.25 times the slowest case (ss, −40 °C, down hop: 0.05 µs, 10.4 µs and 4·R·C1 of 0.36 µs).
+     - band_hop bench rows hop_ramp_time, hop_slope and hop_delay at every corner. The RTL testbenches check the hold-off count (a hop one cycle early is refused, one on time is taken). The model row ramp_phase_error is in the model bench.
    * - L4
      - The band_hop bench hops while the J_ref filter still settles, and its run with the real ring takes hours.
      - medium
-     - Not fixed yet.
-     - Not built yet.
+     - The bench starts the band bias from its own operating point with slew_bypass low, hops once it has settled, and loads vring with the ring's load line, which it measures at the corner with three held oscillator runs. It takes about one CPU-minute a corner.
+     - band_hop bench rows at every corner. The other temperature end of each corner was run once by hand (README).
    * - L5
      - ring_startup cannot fail on a latched ring, and the chip's own enable sequence is not benched.
      - high
-     - Not fixed yet.
-     - Not built yet.
+     - ring_startup starts from the latched state with enable high from time zero. A second deck, ring_enable, enables the real band bias at band 0 together with the ring and reads band 0 when the sequencer's wait ends.
+     - ring_startup and ring_enable_startup rows at both temperature ends of every corner. With the cross-coupled inverters at 0.4 of the main ones (a scratch copy, not a committed fault), ring_startup gave no value at 105 °C at tt, ss and ff, so the row fails there.
    * - L6
      - Window codes move the window outside the measured range of the pump, the V-to-I and its cascode.
      - medium
-     - Not fixed yet.
-     - Not built yet.
+     - The ring bench measures the pump's, the idle buffer's, the V-to-I's and the comparators' ranges at every corner and temperature end. Codes −1 and −2 put the lower edge below the pump's range and code +1 puts the upper edge past the V-to-I's range at 105 °C, so only code 0 is decoded, and the register refuses the others. Code 0 itself lies up to 6.5 mV outside the pump's ±5 % range at ss (design notes).
+     - ring bench (block ranges and window margin, printed at every corner). RTL testbench cases for the refused codes. The logic bench runs the decoded code.
    * - L7
      - The loop bench's start is not the state that it claims. The logic holds band 0 for two reference edges after reset, and the probe that places the reference has no reference edge.
      - medium
@@ -144,15 +144,15 @@ Review of the first landing
    * - L8
      - The fine path is not linear when cold, so Kvco varies about 3× across the window at ss −40 °C.
      - high
-     - No circuit change. The 3× reading came from ring runs started with uic, whose first step kicks the band bias's reference filter by an amount that depends on vctrl (design notes). From held starts the median band moves by 2.6 % over the lower half of the window and 2.5 % over the upper half at −40 °C, at every corner.
-     - ring bench at every corner, both temperature ends (tuning.csv of each run). The ring row kvco_ratio that would hold it is not built yet.
+     - No circuit change. The 3× reading came from ring runs started with uic, whose first step kicks the band bias's reference filter by an amount that depends on vctrl (design notes). From held starts the ratio of the two halves of the window is 1.05 to 1.09.
+     - ring bench row kvco_ratio at both temperature ends of every corner.
    * - L9
      - The bands run faster with slew_bypass high, so the frequency steps when the search ends.
      - medium
-     - Not fixed yet. From held starts the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (scratch oscillator runs), against about 1 % read from runs started with uic.
-     - Not built yet (ring row bypass_shift_pct).
+     - The cause is gate leakage through the J_ref tap filter and the unit gate filter, which the bypass shorts (design notes). The shift is 0.23 to 0.49 %, over 0.3 % at ss and at 105 °C. A fix that keeps the filter time constants with a fifth of the resistance was measured in scratch runs but not applied, because of its 20 pF capacitor.
+     - ring bench row bypass_shift at both temperature ends of every corner, on the pending list while it fails.
    * - L10
      - The divider has no bench of its own at 3.6 GHz, ratios 6 to 9, at the slow corner.
      - medium
-     - Not fixed yet. The loop bench counts ring cycles in every feedback period of its divider run (ratio 8) and of its transistor run.
-     - Not built yet (divider bench rows).
+     - A divider bench drives every ratio from a buffered clock at the ring's top frequency at the corner, which it measures itself, and searches for the highest frequency at which every ratio still counts.
+     - divider bench rows divider_count and divider_margin at every corner. The search stops at three times the ring's top frequency, so the margin is a lower bound.
