@@ -19,7 +19,7 @@ First review
      - A loop designed for a 10 MHz crossover has a closed-loop bandwidth of 16.3 MHz at tt and up to 21.9 MHz over the passive spread, so the upper bandwidth limit fails everywhere.
      - high
      - The loop is designed for a 10 MHz closed-loop bandwidth (6.9 MHz crossover): R 7 kΩ, C1 9 pF, C2 0.23 pF and Icp·Kvco/N of 6.0 kA·Hz/V, with the loop-gain error held to ±15 %.
-     - Not built yet (model rows bandwidth_low, bandwidth_high and phase_margin).
+     - model bench rows bandwidth_low, bandwidth_high and phase_margin at every corner, with the passives at both extremes. They fail: the measured loop gain spreads from 4.9 to 6.9 kA·Hz/V, more than the ±15 % planned (pending list, design notes).
    * - 2
      - A slew limiter on a unit's switch gate moves the current only while the gate crosses about 0.1 V of its swing, so a hop ramps in under 1 µs and the hop phase error reaches 76 to 270 ps.
      - high
@@ -34,7 +34,7 @@ First review
      - The search decides on an unsettled vint at ss, stops on a wrong band and never locks.
      - high
      - Each trial band precharges vctrl and vint to mid-window, decides against an inner window W/8 inside each edge, and a closing stage waits 4·R·C1 before any ±1 step.
-     - The precharge switch and the inner window are in the loop filter and the window comparator. The closing stage runs in the loop bench. The successive-approximation search and the logic bench sweep are not built yet.
+     - The precharge switch and the inner window are in the loop filter and the window comparator. The closing stage runs in the loop bench. The logic bench sweeps the target over every band position in quarter steps with the models of all three corners, and the model bench gives the lock time at ss.
    * - 5
      - A loop bench that presets the band nearest below 3.2 GHz often locks without a hop, and a slewed hop in a transistor run would cost about 68 CPU-minutes a corner.
      - medium
@@ -49,7 +49,7 @@ First review
      - Window codes that moved each edge inward narrowed the window below the vint step of a hop, so a hop near the upper edge bounced back every 5.1 µs.
      - medium
      - The window code moves the centre only. The width is a fixed fraction of vdd.
-     - window_comparator. The logic bench case at the extreme window codes is not built yet.
+     - window_comparator. The logic bench runs the decoded window code (code 0 only, review finding L6).
    * - 8
      - Transistor loop runs at three corners plus the doubled-load reruns add up to 150 CPU-minutes or more, so CI cannot stay near 30 minutes.
      - medium
@@ -77,7 +77,7 @@ Second review
      - The search decides its first trial before the heavily filtered J_ref has settled, so it keeps a wrong bit and ends two or more bands off.
      - high
      - While slew_bypass is high, switches bypass the J_ref gate filter and the ladder filter. The band bias then settles within 0.5 % in 105 ns at tt, 137 ns at ss and 87 ns at ff from enable, inside the sequencer's 0.25 µs wait.
-     - Settling measured on the band bias alone (schematic, not a committed bench). The sequencer, the full search and the lock-time model that should use this settling are not built yet.
+     - Settling measured on the band bias alone (schematic, not a committed bench). The sequencer waits 100 reference cycles (250 ns). The ring_enable bench reads band 0 at the end of that wait at every corner and temperature end, and the band bias settles in about 220 ns at ss −40 °C (design notes). The model does not model this settling.
    * - 3
      - A lasting frequency error of about 1 % gives 63 or 64 counts in every window and never raises loss of lock.
      - medium
@@ -110,7 +110,7 @@ Review of the first landing
      - The whole loop on transistors costs 6.7 CPU-seconds a simulated ns at tt and needs at least 1.2 µs to declare lock, so no loop row gets a figure within a bench's 30 minutes.
      - high
      - The loop bench uses the two-run form at every corner. The settling run replaces the ring, its output buffers and the divider by a model fitted to the bench's own oscillator and divider runs at the corner, and the transistor run starts the whole loop on transistors in the settled state for ten reference cycles.
-     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power, met at tt, ss and ff in the runs that the README names. The whole run to lock (make loop_full) is not built yet.
+     - loop bench rows lock_typical, lock_corners, band_hop_in_loop, static_phase_error and power, met at tt, ss and ff in the runs that the README names. The whole run to lock on transistors (make loop_full) locked at tt at 1.124 µs after one hop (band 15 to 16) and held lock for 100 ns, in 185 CPU-minutes (9.0 CPU-seconds a simulated ns, against 6.7 at the first landing with no shunt capacitance and no logic). The goal of 3 CPU-seconds a simulated ns is not met.
    * - L2
      - The loop deck stops at 65 ns at tt with "timestep too small".
      - high
