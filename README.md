@@ -33,17 +33,17 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Smallest band overlap | ≥ 30 % of a step | 54.4 % worst (ss, 105 °C) | ring bench, CI run |
 | Kvco ratio across the window (project row) | ≤ 1.5 | 1.09 worst (ff, 105 °C) | ring bench, CI run |
 | Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.49 % worst (ss, 105 °C), over the limit at ss and at 105 °C (pending) | ring bench, CI run |
-| Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, `signoff sim` at every corner and temperature end |
-| Band 0 after the chip's enable sequence (project row) | ≥ 1.2 GHz | 1.48 GHz worst (ss, −40 °C) | ring_enable bench, `signoff sim` before the hop-ramp change to the band bias |
-| Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, `signoff sim` before the hop-ramp change to the band bias |
-| Hop ramp: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | 3.70 µs, 1.18 and 0.04 µs worst (ff); 9.38 µs, 0.44 and 0.26 µs at ss | band_hop bench, CI run |
-| Lock at tt, two-run form | locked | locked: the settling run locks at 1.12 µs and holds 100 ns, the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, `signoff sim` at tt on the committed circuits |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10) | loop bench, clean-clone CI run of commit 449d75c, before the hop-ramp and idle-buffer changes |
-| Static phase error, transistor run | ≤ 15 ps | 1.19 ps at tt; 0.95 ps at ss and 0.36 ps at ff before the hop-ramp and idle-buffer changes | loop bench, transistor run, as above |
-| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.08 mW | loop bench, transistor run at tt |
-| Reference spur (stretch) | ≤ −35 dBc | −50.5 dBc at tt | loop bench, transistor run at tt |
+| Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
+| Band 0 after the chip's enable sequence (project row) | ≥ 1.2 GHz | 1.48 GHz worst (ss, −40 °C) | ring_enable bench, CI run |
+| Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner (ring top 3.92 GHz at ss, 4.82 at tt, 5.89 at ff), margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
+| Hop ramp: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.70 µs and 1.18 (ff) and 0.26 µs (ss) | band_hop bench, CI run |
+| Lock at tt, two-run form | locked | locked: the settling run locks at 1.12 µs and holds 100 ns, the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10), each at 1.12 µs | loop bench, CI run |
+| Static phase error, transistor run | ≤ 15 ps | 1.19 ps at tt, 0.71 ps at ss, 0.25 ps at ff | loop bench, transistor run, CI run |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.08 mW (1.88 at ss, 2.36 at ff) | loop bench, transistor run, CI run |
+| Reference spur (stretch) | ≤ −35 dBc | −50.5 dBc at tt, −52.9 at ss, −44.9 at ff | loop bench, transistor run, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns) | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 7.05 MHz at tt, 6.09 MHz at ss (pending), 8.36 MHz at ff | model bench, `signoff sim` at each corner (the runs that wrote `model/params`) |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 7.05 MHz at tt, 6.09 MHz at ss (pending), 8.36 MHz at ff | model bench, CI run (the same figures as the `signoff sim` runs that wrote `model/params`) |
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 13.5 MHz at tt, 11.2 at ss, 15.7 at ff (pending) | model bench, as above |
 | Phase margin | ≥ 50° | 49.0° at tt and 45.6° at ss (pending), 52.5° at ff | model bench, as above |
 | Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.7 ps at tt, 6.4 at ss, 12.6 at ff | model bench, as above |
@@ -59,9 +59,9 @@ The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and de
 
 ![Settling run at tt](doc/plots/loop_tt.png)
 
-The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA, near the pump current, with the sign that reduces it.
+The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
 
-The loop bench's settling run took 36 to 38 CPU-minutes at tt and ff on a loaded machine once the hop kick was added to the units (23 to 27 before), and the whole bench 45 CPU-minutes at tt, over the 30-minute aim, so its time-out is 75 minutes. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for the settling run to run through at every corner (design notes).
+The loop bench's settling run took 32.5 to 34.0 CPU-minutes a corner in the CI run once the hop kick was added to the units (23 to 27 before), and the whole bench 41.3 to 42.4 CPU-minutes, over the 30-minute aim, so its time-out is 75 minutes. The spec stage of the CI run took 64 minutes of wall time on eight cores. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for the settling run to run through at every corner (design notes).
 
 ![Model at ss](doc/plots/model_ss.png)
 
