@@ -125,6 +125,9 @@ Search started for one cycle on a force release
 One CTRL write hopped before its restart
    Enable and track_enable crossed through plain two-flop synchronizers and restart through a pulse synchronizer, so they arrived at different times, and a CTRL write with track_enable and restart allowed one tracking hop before the restart took effect. Every CTRL bit, the restart and the forced band now cross together through one handshake, and hops are blocked while the sequencer holds the search idle.
 
+Whole transistor loop settles higher than the settling run
+   ``make loop_full`` at tt locked at 1.124 µs, as the settling run does, but vint settled at 0.44 V in band 16 against 0.387 V in the settling run, and it reached 0.54 V in band 15 before the hop against about 0.50 V. At Kvco of 0.72 GHz/V that is about 1.2 % of ring frequency, so the ring in the whole loop ran slower at a given vctrl than the fitted ring, although the held oscillator runs and the transistor run's handover agree with the fit within 0.1 %. The cause is not found yet. The run used the circuits before the hop kick and the wider idle buffer, and started its band bias from the operating point at the preset band with the slew bypass on.
+
 Real-number model
 -----------------
 

@@ -1,8 +1,8 @@
-"""Plots for the README: tuning curves at tt and the loop's settling run at tt.
+"""Plots for the README: tuning curves at tt, the loop's settling run at tt and the whole transistor loop.
 
-Usage: make_plots.py tuning [RING_RUNS] | make_plots.py settling SETTLING_DATA
+Usage: make_plots.py tuning [RING_RUNS] | make_plots.py settling SETTLING_DATA | make_plots.py whole LOOP_FULL_DATA
 RING_RUNS is a folder holding the ring bench's tt_temp_* run folders, SETTLING_DATA the settling.dat
-that the loop bench writes at tt.
+that the loop bench writes at tt, LOOP_FULL_DATA the loop_full.dat of make loop_full.
 """
 
 import csv
@@ -46,13 +46,14 @@ def tuning(runs):
     figure.savefig(HERE / "tuning_tt.png")
 
 
-def settling(data):
+def settling(data, vctrl="v(vctrl)", vint="v(vint)", title="Settling run at tt, ring and divider fitted",
+             name="loop_tt.png"):
     wave = spice.read_wrdata(data)
     t = wave["time"] * 1e6
     code = sum((wave[f"v(band{bit})"] > 0.35).astype(int) << bit for bit in range(5))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(t, wave["v(vctrl)"], lw=0.4, label="vctrl")
-    top.plot(t, wave["v(vint)"], lw=1.2, label="vint")
+    top.plot(t, wave[vctrl], lw=0.4, label="vctrl")
+    top.plot(t, wave[vint], lw=1.2, label="vint")
     top.set_ylabel("V")
     top.legend()
     bottom.step(t, code, where="post", label="band")
@@ -61,21 +62,24 @@ def settling(data):
     bottom.set_xlabel("time (µs)")
     bottom.set_ylabel("code")
     bottom.legend()
-    top.set_title("Settling run at tt, ring and divider fitted")
+    top.set_title(title)
     figure.tight_layout()
-    figure.savefig(HERE / "loop_tt.png")
+    figure.savefig(HERE / name)
 
 
 def main():
-    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "settling"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "settling", "whole"):
         raise SystemExit(__doc__)
     if sys.argv[1] == "tuning":
         default = ROOT / "build" / "signoff" / "kimsett.sim.ring" / "spec" / "ring"
         tuning(Path(sys.argv[2]) if len(sys.argv) > 2 else default)
-    elif len(sys.argv) > 2:
+    elif len(sys.argv) < 3:
+        raise SystemExit(f"{sys.argv[1]} needs the path of its data file")
+    elif sys.argv[1] == "settling":
         settling(Path(sys.argv[2]))
     else:
-        raise SystemExit("settling needs the path of a settling.dat")
+        settling(Path(sys.argv[2]), "v(xpll.vctrl)", "v(xpll.vint)", "Whole loop on transistors at tt (make loop_full)",
+                 "loop_full_tt.png")
 
 
 if __name__ == "__main__":

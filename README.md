@@ -55,7 +55,9 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and declared lock needs about 1.12 µs, so `make loop_full` takes about three CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt.
+The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and declared lock needs about 1.12 µs, so `make loop_full` takes about three CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
+
+![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
 ![Settling run at tt](doc/plots/loop_tt.png)
 
