@@ -49,5 +49,9 @@ plots: deps
 	$(PYTHON) doc/plots/make_plots.py tuning
 	$(PYTHON) doc/plots/make_plots.py settling build/signoff/kimsett.sim.loop/spec/loop/tt/settling/settling.dat
 
+# the whole transistor loop's plot, from the last make loop_full
+plot_loop_full: deps
+	$(PYTHON) doc/plots/make_plots.py whole build/signoff/kimsett.sim.loop_full/spec/loop_full/tt/run/loop_full.dat
+
 clean:
 	rm -rf build
