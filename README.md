@@ -63,7 +63,7 @@ The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and de
 
 The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
 
-The loop bench's settling run took 32.5 to 34.0 CPU-minutes a corner in the CI run once the hop kick was added to the units (23 to 27 before), and the whole bench 41.3 to 42.4 CPU-minutes, over the 30-minute aim, so its time-out is 75 minutes. The spec stage of the CI run took 64 minutes of wall time on eight cores. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for the settling run to run through at every corner (design notes).
+The loop bench's settling run took 32.5 to 34.0 CPU-minutes a corner in the CI run once the hop kick was added to the units (23 to 27 before), and the whole bench 41.3 to 42.4 CPU-minutes, over the 30-minute aim, so its time-out is 75 minutes. The spec stage of the CI run took 64 minutes of wall time on eight cores, and the whole `.ci/run` 80 minutes, ending SIGNOFF OPEN with exit code 0. For part of it the machine also ran `make loop_full`, and 15 minutes went to the pump fault, which has since left the fault list. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for the settling run to run through at every corner (design notes).
 
 ![Model at ss](doc/plots/model_ss.png)
 
