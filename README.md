@@ -120,6 +120,8 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 
 The loop bench finds the band for 3.2 GHz with short oscillator runs of its own, with slew_bypass high as the closing stage holds it, and presets the highest band that misses 3.2 GHz at the top of the window by a quarter step. The same runs, one more with the transistor divider on phase 0, fit the settling run's ring and divider. The ring draws a current that is a straight line in vring, and its frequency is a quadratic in log-log of that current. The divider divides the ring's phase by 8 after the measured delay and drives fb through its own output inverter. The fit must meet every oscillator run within 0.3 %, and the settling run fails if it draws a current outside the span that those runs measured. The settling run starts with vctrl and vint at mid-window and the first fb edge about 1.1 ns in, and the logic resets to the preset band and starts in the closing stage. A 2.5 ns probe of the same deck, whose one reference edge comes after that fb edge, gives the edge's time and the reference buffer's delay, and the settling run's reference is placed 100 ps ahead of the edge by them; the bench fails if the lead it then measures is more than 20 ps off. The reference enters through 100 Ω with 20 ps edges, every phase drives 10 fF, and each logic input is an inverter. The decks are `benches/loop_settling.sp` and `benches/loop_transistor.sp`, which the script fills with the corner's values and start state.
 
+The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, every band at both ends of the temperature range, the fine path's shape, the divider's delay, the comparators' trip points, the hop ramp) and writes them into a parameter file that the model reads (`model/README.md`). The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramp and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
+
 ### Agreement of the model with the transistors
 
 The loop bench compares the model with the whole transistor loop on two steps of the reference, each applied in lock at the bench's corner, band and divide ratio 8. Both runs start from the same state, with the reference at the loop's static phase offset, and the step comes at the same reference edge in both.
@@ -130,8 +132,6 @@ The loop bench compares the model with the whole transistor loop on two steps of
 | Frequency | reference period 0.25 % shorter (400 to 401 MHz) | largest fb-minus-reference offset | from the step edge until the frequency of every fb period stays within 10 % of the 1 MHz step from 401 MHz |
 
 Offsets are measured at each reference edge, from the crossings of half the supply, less the mean offset of the cycles before the step. A settling time is interpolated linearly between the last cycle outside the 10 % band and the first inside it. A run that ends before it settles gives its own length as the settling time, which is then a lower bound. Each agreement figure (phase_step_error_pct and freq_step_error_pct) is the larger of the two relative differences, |model − transistors| / transistors, of the peak phase error and of the settling time, in per cent.
-
-The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, every band at both ends of the temperature range, the fine path's shape, the divider's delay, the comparators' trip points, the hop ramp) and writes them into a parameter file that the model reads (`model/README.md`). The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramp and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
 
 ## Simulation set-up
 
