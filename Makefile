@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider logic plots clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider logic plots plot_loop_full clean
 
 all: cosim
 

@@ -36,37 +36,7 @@ module kimsett_ctrl_reset_tb;
   logic        band_at_limit;
   logic        ref_missing;
 
-  kimsett_ctrl dut (
-    .ref_clk       (ref_clk),
-    .ref_rst_n     (ref_rst_n),
-    .pclk          (pclk),
-    .presetn       (presetn),
-    .psel          (psel),
-    .penable       (penable),
-    .pwrite        (pwrite),
-    .paddr         (paddr),
-    .pwdata        (pwdata),
-    .prdata        (prdata),
-    .pready        (pready),
-    .pslverr       (pslverr),
-    .fb            (fb),
-    .comp_hi       (comp_hi),
-    .comp_lo       (comp_lo),
-    .enable        (enable),
-    .th            (th),
-    .band          (band),
-    .slew_bypass   (slew_bypass),
-    .precharge     (precharge),
-    .inner         (inner),
-    .div_sel       (div_sel),
-    .win_code      (win_code),
-    .locked        (locked),
-    .loss_of_lock  (loss_of_lock),
-    .search_done   (search_done),
-    .search_failed (search_failed),
-    .band_at_limit (band_at_limit),
-    .ref_missing   (ref_missing)
-  );
+  kimsett_ctrl dut (.*);
 
   localparam int OUTPUT_BITS = 81;
 
