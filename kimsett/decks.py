@@ -79,13 +79,9 @@ def bias_nodeset(instance, vdd):
 def bias_alone(run, code, vctrl, bypass=False, nodeset=False):
     """Band bias alone with vring held at a typical ring voltage, for its operating point."""
     vdd = run["vdd"]
-    bits = " ".join(f"th{k}" for k in range(UNITS))
     lines = preamble(f"kimsett band bias operating point, band {code}, vctrl {vctrl:.4f} V", run, ["band_bias"])
-    lines += [f"vctrl vctrl 0 {vctrl}", f"vslew slew_bypass 0 {vdd if bypass else 0}", f"venable enable 0 {vdd}",
-              f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
-    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
-    lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
-              "nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
+    lines += [f"vctrl vctrl 0 {vctrl}"] + band_bias_lines(run, "vctrl", code, bypass)
+    lines += ["nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
     if nodeset:
         lines += [bias_nodeset("xbias", vdd)]
     lines += [".control", "op", "print all", "quit", ".endc", ".end"]
@@ -327,10 +323,11 @@ def leaf_cells(run, names):
     return [name for name in names if f".subckt {name} " not in text]
 
 
-def band_bias_lines(run, vctrl_net, code=16):
+def band_bias_lines(run, vctrl_net, code=16, bypass=False):
     vdd = run["vdd"]
     bits = " ".join(f"th{k}" for k in range(UNITS))
-    lines = ["vslew slew_bypass 0 0", f"venable enable 0 {vdd}", f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
+    lines = [f"vslew slew_bypass 0 {vdd if bypass else 0}", f"venable enable 0 {vdd}",
+             f"vring vring 0 {0.41 * vdd / 0.7:.4f}"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(thermometer(code))]
     lines += [f"xbias {vctrl_net} {bits} slew_bypass enable vring icp vdd 0 band_bias"]
     return lines
