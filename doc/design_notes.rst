@@ -134,8 +134,8 @@ Real-number model
 Loop gain spreads more than planned
    The plan allowed ±15 % on Icp·Kvco/N around 6.0 kA·Hz/V. The model bench measures 4.87 to 6.87 kA·Hz/V over ratios, bands and temperatures at tt. The lowest value is at 105 °C with vctrl near VL, where Icp, a copy of J, is smallest. With R and C both at −20 % the phase margin falls to 49.0° at tt and 45.6° at ss, and at ss the bandwidth falls to 6.09 MHz. At ff the highest bandwidth is 15.7 MHz. Not fixed yet. The loop gain's spread over vctrl and temperature needs a circuit change, to the pump ratio or to Icp tracking the fine path.
 
-Tracking runs out of bands at ff
-   In the model's −40 to 105 °C ramp at ff with N = 6, tracking steps down to band 0 and the logic raises loss of lock at the band limit. The lowest band reaches 2.4 GHz only near VL when hot at ff (ring_low, 2.355 GHz at VL), so there is no band left below. Not fixed yet.
+Loss of lock on the hop into band 0
+   In the model's −40 to 105 °C ramp at ff with N = 6, tracking hopped from band 1 to band 0 at 75 °C and the logic raised loss of lock in the same cycles. The tracker's limit flag needed only the 16-cycle run outside the window at an end band, and vint stays below the window for the microseconds that the new band's current takes to slew in. The loop then settled in band 0 at vint 0.35 V, inside the window, so band 0 does reach 2.4 GHz there. The limit flag now also waits for the hop's hold-off to expire, as a hop does. The model's ramp at ff gives no loss of lock with the committed parameter files, and the RTL test of the hop into band 0 covers both sides of the hold-off.
 
 Static variables in the model
    In Verilator a declaration with an initializer inside an always block is static, so it was initialized only once and the model computed NaN. Those declarations are automatic.

@@ -50,9 +50,10 @@ module band_tracker #(
     end else begin
       hop_up   <= hop && run_high;
       hop_down <= hop && !run_high;
-      // the flag needs the same qualified run as a hop, so a comparator
-      // flicker at a limit never reaches the sticky loss_of_lock.
-      at_limit <= qualified && blocked;
+      // the flag needs the same qualified run and expired hold-off as a hop,
+      // so neither a comparator flicker nor the slewing ramp of the hop into
+      // the end band reaches the sticky loss_of_lock.
+      at_limit <= qualified && blocked && holdoff == '0;
       if (hop)
         holdoff <= HOLDOFF_WIDTH'(HOLDOFF_CYCLES - 1);
       else if (holdoff != '0)

@@ -379,6 +379,21 @@ module band_control_tb;
     check(loss_of_lock && !locked, "dead fb: missing feedback raises loss_of_lock");
   endtask
 
+  // a hop into an end band leaves vint outside while the band's current slews in
+  task automatic test_hop_into_limit();
+    int lock_cycle;
+
+    lock_at(5'd1, 0, 0, lock_cycle);
+    check(locked, "hop into limit: locked at code 1");
+    set_comparators(1'b0, 1'b1);
+    wait_cycles(30);
+    check(band == 0, "hop into limit: hop down to code 0");
+    wait_cycles(HOLDOFF - 200);
+    check(locked && !loss_of_lock && !band_at_limit, "hop into limit: no loss of lock within the hold-off");
+    wait_cycles(300);
+    check(loss_of_lock && !locked && band == 0, "hop into limit: vint still below after the hold-off");
+  endtask
+
   // reset
   task automatic test_reset();
     int lock_cycle;
@@ -428,6 +443,7 @@ module band_control_tb;
     test_lock_jitter();
     test_slow_fb();
     test_loss_other();
+    test_hop_into_limit();
     test_reset();
 
     check(unknown_seen == 0, "no unknown output after the first reset");

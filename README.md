@@ -47,7 +47,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 13.5 MHz at tt, 11.2 at ss, 15.7 at ff (pending) | model bench, as above |
 | Phase margin | ≥ 50° | 49.0° at tt and 45.6° at ss (pending), 52.5° at ff | model bench, as above |
 | Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.7 ps at tt, 6.4 at ss, 12.6 at ff | model bench, as above |
-| Loss-of-lock events in that ramp | 0 | 0 at tt and ss, 1 at ff (pending) | model bench, as above |
+| Loss-of-lock events in that ramp | 0 | 0 at every corner (1 at ff before the limit flag waited for the hold-off) | the model with the committed parameter files of `make model_params`, every ratio |
 | Lock time from reset release at ss, search included | ≤ 3 µs | 2.24 µs (1.28 µs at tt, 2.24 µs at ff) | model bench, as above |
 | Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
 
