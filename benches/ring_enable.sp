@@ -101,7 +101,7 @@ cw_icp icp 0 {wire_cap}
 * The operating point with enable low does not converge at -40 C, so the run starts from
 * zero with uic and enable stays low for 3 ns, by which the disabled state has settled.
 * The frequency is read from 240 to 250 ns after enable, as the sequencer's wait of 100
-* reference cycles ends. The band bias takes about 220 ns to settle at ss -40 C.
+* reference cycles ends. The band bias settles within 0.4 % in about 185 ns at ss -40 C.
 .tran 1p 254n 0 8p uic
 
 .control

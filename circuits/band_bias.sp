@@ -17,29 +17,40 @@ Nladder_en ladder_foot en vss vss nmos_rvt l=21n nfin=8 $ about 1 kohm, which li
 Cvfix vfix vss {0.5p*cap_scale}
 
 * ladder filter
-Rtap_filter ladder_ref ref_tap {5meg*res_scale}
-Ctap_filter ref_tap vss {0.2p*cap_scale}
+Rtap_filter ladder_ref ref_tap {1meg*res_scale} $ the tap moves by 0.17 mV at most when the bypass opens
+Ctap_filter ref_tap vss {0.2p*cap_scale} $ kept small, because the ladder charges it at enable
 Ntap_bypass_n ladder_ref slew_bypass ref_tap vss nmos_slvt l=21n nfin=4
 Ntap_bypass_p ladder_ref bypass_b ref_tap vdd pmos_slvt l=21n nfin=4
 
 * reference amplifier
 * The amplifier forces the 19/28 tap across rref, so J_ref*rvi is a fixed fraction
 * of vdd. The master vsd (9/28 of vdd) matches the units at mid-range vring.
-Nref_tail ref_tail nbias vss vss nmos_rvt l=42n nfin=80 $ 20 uA slews the 4 pF filter in bypass
-Nref_in_fb ref_diode ref_sense ref_tail vss nmos_slvt l=42n nfin=4
-Nref_in ref_drive ref_tap ref_tail vss nmos_slvt l=42n nfin=4
-Nref_load_diode ref_diode ref_diode vdd vdd pmos_slvt l=42n nfin=4
-Nref_load ref_drive ref_diode vdd vdd pmos_slvt l=42n nfin=4
+Nref_tail ref_tail nbias vss vss nmos_rvt l=42n nfin=400 $ 100 uA at tt, so the 20 pF gate filter settles in bypass within the enable wait
+Nref_in_fb ref_diode ref_sense ref_tail vss nmos_slvt l=42n nfin=20 $ 2.5 uA a fin: the offset, and with it J_ref, depends on this density
+Nref_in ref_drive ref_tap ref_tail vss nmos_slvt l=42n nfin=20 $ matches Nref_in_fb
+Nref_load_diode ref_diode ref_diode vdd vdd pmos_slvt l=42n nfin=20 $ 2.5 uA a fin, as the pair
+Nref_load ref_drive ref_diode vdd vdd pmos_slvt l=42n nfin=20 $ matches Nref_load_diode
 Nref_master ref_sense ref_drive vdd vdd pmos_slvt l=42n nfin=4 $ 4 fins at 4.6 uA, the unit density
 Rref ref_sense vss {rvi*0.204*res_scale}
-Cref_comp ref_drive vdd {50f*cap_scale}
-Nref_off ref_drive en vdd vdd pmos_rvt l=21n nfin=1
+Cref_comp ref_drive vdd {250f*cap_scale} $ scaled with the amplifier's gm to hold the loop bandwidth
+Nref_off ref_drive en vdd vdd pmos_rvt l=21n nfin=1 $ holds the mirrors off while disabled
+
+* slew boost
+* while ref_sense is below about half of vdd the master is nearly off and the amplifier
+* can only slew, so the inverter adds a second tail. it lets go at about three quarters of
+* J_ref, before the loop settles, and is off in operation, where ref_sense is 19/28 of vdd.
+Nboost_p boost ref_sense vdd vdd pmos_rvt l=21n nfin=1 $ equal fins put the threshold near vdd/2
+Nboost_n boost ref_sense vss vss nmos_rvt l=21n nfin=1 $ equal fins put the threshold near vdd/2
+Nboost_tail ref_tail boost boost_foot vss nmos_rvt l=21n nfin=8 $ adds up to 65 uA while slewing
+Nboost_en boost_foot en vss vss nmos_rvt l=21n nfin=8 $ no boost current while disabled, when ref_sense is low
 
 * reference gate filter
-Rgref_filter ref_drive gref {500k*res_scale}
-Cgref_filter gref vdd {4p*cap_scale}
-Ngref_bypass_n ref_drive slew_bypass gref vss nmos_slvt l=21n nfin=8
-Ngref_bypass_p ref_drive bypass_b gref vdd pmos_slvt l=21n nfin=8
+* the mirror gates leak up to about 1.5 nA at 105 C, so the 2 us time constant is built
+* from a low resistance and a large capacitor, so that gref moves little when the bypass opens.
+Rgref_filter ref_drive gref {100k*res_scale} $ the leakage drops 0.2 mV at most
+Cgref_filter gref vdd {20p*cap_scale} $ 2 us with Rgref_filter, an 80 kHz corner
+Ngref_bypass_n ref_drive slew_bypass gref vss nmos_slvt l=21n nfin=64 $ wide, so gref follows ref_drive as the 20 pF slews
+Ngref_bypass_p ref_drive bypass_b gref vdd pmos_slvt l=21n nfin=64 $ wide, so gref follows ref_drive as the 20 pF slews
 
 * fine v-to-i
 * The tail falls into triode at the bottom of the vctrl range (0.19 V) and
@@ -137,6 +148,8 @@ Cwire_ref_tail ref_tail vss {wire_cap}
 Cwire_ref_diode ref_diode vss {wire_cap}
 Cwire_ref_drive ref_drive vss {wire_cap}
 Cwire_ref_sense ref_sense vss {wire_cap}
+Cwire_boost boost vss {wire_cap}
+Cwire_boost_foot boost_foot vss {wire_cap}
 Cwire_gref gref vss {wire_cap}
 Cwire_vi_diode vi_diode vss {wire_cap}
 Cwire_vi_foot vi_foot vss {wire_cap}

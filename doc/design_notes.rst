@@ -69,10 +69,10 @@ Trapezoidal ringing in the hop bench
    With a real edge driver on the code line, trapezoidal integration rang undamped at ±1.5 mV and pumped charge into the nanoampere ramp nodes. The ff down hop read 2.5 µs, or 3.0 µs with a 5 ns step limit, against 4.4 µs with an ideal source. Gear integration with ``chgtol=1e-16`` gives 4.23 µs with 20 ns and 5 ns step limits alike, so the band_hop deck uses it. The deck has no oscillator, because the ring there is its measured load line.
 
 Bands faster with the slew bypass on
-   The bands run 0.23 to 0.49 % faster with slew_bypass high (ring bench, schematic, worst at ss 105 °C in band 0), over the project's 0.3 % row at ss and at 105 °C. The reference amplifier's input draws its gate leakage through the 5 MΩ tap filter (0.6 to 0.8 mV drop), and the unit mirrors draw theirs through the 500 kΩ gate filter (0.16 to 0.87 mV), and the bypass shorts both. At ss 105 °C, band 16, the gate filter accounts for 0.48 points and the tap filter for 0.19 points of a 0.67 % shift in ring current. Cutting each filter resistor by five and raising its capacitor by five keeps both time constants and brought the shift to 0.06 to 0.09 % in scratch runs at ss 105 °C. It is not applied, because the gate filter capacitor would grow to 20 pF, which the 20 µA amplifier tail slews five times slower at enable, and the bias settling at ss −40 °C (next entry) has little room left. The row stays on the pending list.
+   The bands ran 0.23 to 0.49 % faster with slew_bypass high (ring bench, schematic, worst at ss 105 °C in band 0), over the project's 0.3 % row at ss and at 105 °C. The unit mirrors draw their gate leakage, up to about 1.5 nA at 105 °C, through the J_ref gate filter (then 500 kΩ with 4 pF), and the bypass shorts it. The drop across the 5 MΩ tap filter came from the benches' ``rshunt=1e10``, not from a device, because without rshunt the tap moved by 0.02 mV. The gate filter is now 100 kΩ with 20 pF, which keeps its 2 µs time constant and 80 kHz corner, and the tap filter is 1 MΩ with 0.2 pF. The bands now run 0.057 to 0.090 % faster with the bypass on (ring bench, schematic, every corner at −40 and 105 °C, `signoff sim` runs of this commit). The gate filter's noise at 1 MHz fell from 7.2 to 3.8 nV/√Hz at tt (``.noise`` of the band bias alone at band 16).
 
-Slow settling at ss −40 °C
-   The J_ref amplifier slews ref_drive at about 2 mV/ns, so the band bias settles about 220 ns after enable at ss −40 °C (within 0.4 % at 240 ns, scratch run of the ring_enable deck). That is just inside the sequencer's 100-cycle wait of 250 ns.
+Settling at enable
+   The 20 µA tail of the J_ref amplifier slewed ref_drive at about 2 mV/ns, so the band bias settled within 0.4 % only 243 ns after enable at ss −40 °C, just inside the sequencer's 100-cycle wait of 250 ns, and a 20 pF gate filter would have slewed five times slower. The amplifier is now five times wider at the same current density (100 µA at tt), and an inverter on ref_sense adds a second tail of up to 65 µA while the master is nearly off. It is off in operation, where ref_sense sits at 19/28 of vdd. With the 8-fin bypass switches gref lagged ref_drive by up to 90 mV and settled in 275 ns, so the switches are 64 fins. Settling to 0.4 % now takes 184 ns at ss −40 °C, 197 ns at ss 105 °C, 124 ns at tt −40 °C and 78 ns at ff −40 °C (scratch deck of the band bias alone at band 0 with the ring_enable enable driver, ``uic`` start). The band bias draws about 68 µA more.
 
 V-to-I tail in triode inside the window
    The V-to-I tail's drain sits below the model's saturation voltage for vctrl under 0.28 to 0.31 V at every corner, and at 105 °C the cascode is below its own across the whole window. The loop still holds the sense node within 1.5 mV of vctrl, the band current's gain stays within 20 % of its mid-window value from 0.10 V up to 0.43 to 0.53 V, and the Kvco ratio across the window is at most 1.09 (ring bench). The upper limit comes from the cascode and master, which raise the gain when hot, and it is why window code +1 is not decoded.

@@ -149,8 +149,8 @@ Review of the first landing
    * - L9
      - The bands run faster with slew_bypass high, so the frequency steps when the search ends.
      - medium
-     - The cause is gate leakage through the J_ref tap filter and the unit gate filter, which the bypass shorts (design notes). The shift is 0.23 to 0.49 %, over 0.3 % at ss and at 105 °C. A fix that keeps the filter time constants with a fifth of the resistance was measured in scratch runs but not applied, because of its 20 pF capacitor.
-     - ring bench row bypass_shift at both temperature ends of every corner, on the pending list while it fails.
+     - The cause was the unit mirrors' gate leakage through the J_ref gate filter, which the bypass shorts (design notes). The gate filter is now 100 kΩ with 20 pF (the same 2 µs) and the tap filter 1 MΩ, and the J_ref amplifier is five times wider with a slew boost, so the bias still settles inside the sequencer's wait at enable. The shift fell from 0.23 to 0.49 % to 0.057 to 0.090 %.
+     - ring bench row bypass_shift at both temperature ends of every corner. ring_enable and band_hop rows at every corner.
    * - L10
      - The divider has no bench of its own at 3.6 GHz, ratios 6 to 9, at the slow corner.
      - medium
