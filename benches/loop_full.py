@@ -12,7 +12,7 @@ import loop
 from kimsett import decks, measure, spice
 
 STOP = 3e-6
-OPTIONS = loop.SETTLING_OPTIONS
+OPTIONS = loop.TRANSISTOR_OPTIONS
 STEP = loop.TRANSISTOR_STEP
 PROBE_STOP = 2.5e-9
 PROBE_REFERENCE = 2e-9

@@ -176,6 +176,12 @@ Stiff nodes in the phase detector flops
 Settling run needs shunt capacitance
    The settling run (fitted ring and divider, every other block as transistors) stopped with "timestep too small" at the first reference or fb edge with a 10 ps step limit, with and without ``chgtol=1e-16``, with trapezoidal and with Gear integration, and with the 1-fin precharge device in the flops. A lone StrongARM comparator started from rest stops in the same way at 57 ps with its tail node named, and runs to the end with a 1 ps step limit. The settling run ran with ``cshunt=1e-15`` (1 fF from every node to ground), ``chgtol=1e-16`` and a 10 ps step limit at tt and ss. It stopped within 40 ns with 0.1 fF or 0.5 fF, or with a 15 or 20 ps limit, and at ff it stopped with 1 fF too. The bench first retried with 2 fF, but the retry's log still held the first attempt's "timestep too small", and signoff voided the run. The settling run now has one setting at every corner: 2 fF, ``chgtol=1e-16`` and a 10 ps limit. The extra 2 fF is many times the wire load, so the phase detector and comparators of the settling run are slower than on the chip. That run is judged only on the hop, the band and lock, and the static phase error and power come from the transistor run, which carries no shunt capacitance. Not fixed at its cause yet.
 
+Newton iterates far outside the supplies at fast edges
+   The loop decks stopped with "timestep too small" whenever one step landed inside a fast logic edge (fb, refclk and the flops and comparators that they clock, 5 to 15 ps). In a deck with one 4-fin inverter driven by the fitted divider, fb moved 0.52 V in one 10 ps step, and in the next step Newton settled on a false solution with the pmos's internal source node at about −11 kV. The kit's card ties that node to its pin through a 1 mΩ minimum series resistance, and the relative convergence test accepts the point. The run then ended in NaN. No single node causes it, because 2 fF on any one of 38 nodes of the phase detector path left the abort in place, which is why the earlier entries found no circuit fix. The transistor decks now cap the step at 2 ps, under every such edge, with the default charge tolerance and KLU. That removed nearly every rejected step (0 against 454 in a 3 ns run) and cut the whole transistor deck's cost from 10.2 to 7.8 CPU-seconds a simulated ns at tt, and the transistor runs run through at every corner without shunt capacitance. The settling run keeps 2 fF on every node, because its fitted divider drives fb's output stage from an ideal edge that its 10 ps steps can straddle, and a 2 ps cap there would cost about 100 CPU-minutes at ff. Feeding the fitted divider through its own 2-fin stage with ``trtol=2`` ran 60 ns at ff without shunt capacitance at 1.4 times the cost, and is the lead for removing it.
+
+Shunt capacitance in ``make loop_full``
+   ``make loop_full`` took the settling run's options, so every node of the whole transistor loop carried 2 fF. Over 12 ns from the same start its ring ran 0.42 % slow against a run with tight tolerances, and its fb edge sat about 130 ps off its phase-0 edge. From Kvco that is about a third of the 50 mV by which its vint settled above the settling run's (an estimate, because loop_full has not been rerun). It now takes the transistor run's options.
+
 Logic input loads with shorted drains
    The logic's input loads, single transistors with drain and source on a rail, gave "singular matrix" at their internal nodes in the settling deck (``ngate_fb_p#di``). The loop decks load each logic input with an inverter.
 

@@ -114,7 +114,7 @@ Review of the first landing
    * - L2
      - The loop deck stops at 65 ns at tt with "timestep too small".
      - high
-     - The stiff nodes are the phase detector flops' precharge and stack nodes. Logic input loads are inverters, not transistors with shorted drains. The settling run runs with 2 fF of shunt capacitance on every node at every corner, chgtol=1e-16 and a 10 ps step limit. No circuit fix has been found yet.
+     - A step that lands inside a fast logic edge lets Newton settle on a false point with a device's internal node far outside the supplies, and no single node causes it (design notes). The transistor decks cap the step at 2 ps with KLU and the default charge tolerance, and run without shunt capacitance at every corner. The settling run, whose fitted divider drives fb from an ideal edge, still runs with 2 fF on every node, chgtol=1e-16 and a 10 ps step limit.
      - loop bench settling and transistor runs at every corner, which ran through in the runs that the README names.
    * - L3
      - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
