@@ -1,15 +1,18 @@
 """Loop bench in the two-run form: a settling run with a fitted oscillator and divider, then the loop in lock on transistors."""
 
+import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kimsett import decks, measure, spice
+from benches import model as model_bench
+from kimsett import decks, measure, model_params, spice
 
 REFERENCE_HZ = 400e6
 PERIOD = 1 / REFERENCE_HZ
@@ -33,14 +36,16 @@ FIT_MARGIN = 0.02
 C_INT = 9e-12
 C_CTRL = 0.23e-12
 
-# With longer steps or without these options the solver stops with "timestep too small"
-# in the comparators and the phase detector flops. The settling run also needs shunt
-# capacitance on every node, which the transistor run, judged on its static phase error,
-# does without: 1 fF ran through at tt and ss and stopped at ff, 2 fF ran at ff.
-SETTLING_OPTIONS = "cshunt=2e-15 chgtol=1e-16"
+# A step that lands inside a fast logic edge (fb, refclk and the flops and comparators they
+# clock, 5 to 15 ps) can send a Newton iterate of the kit's models thousands of volts outside
+# the supplies, and the run then stops with "timestep too small". The transistor decks cap the
+# step at 2 ps, under every such edge, which also removes nearly all rejected steps. The
+# settling run's fitted divider drives fb from an ideal edge that its 10 ps steps can straddle,
+# and it still needs 2 fF on every node (cshunt) to run through at ff.
+SETTLING_OPTIONS = "klu cshunt=2e-15 chgtol=1e-16"
 SETTLING_STEP = "10p"
-TRANSISTOR_OPTIONS = "chgtol=1e-16"
-TRANSISTOR_STEP = "5p"
+TRANSISTOR_OPTIONS = "klu"
+TRANSISTOR_STEP = "2p"
 TRANSISTOR_SAVES = "v(refclk) v(fb) v(ph0) v(xpll.vctrl) v(xpll.vint) i(vsupply)"
 # top-level nets that the deck's devices drive, and so take their start values from the start run
 DRIVEN = ["refclk", "fb", "comp_hi", "comp_lo"] + [f"ph{k}" for k in range(8)] + [
@@ -351,6 +356,226 @@ def transistor_run(run, settled):
             "power": power, "wave": (t, wave["v(xpll.vctrl)"]), "cpu": cpu}
 
 
+# steps in lock, model against transistors
+STEP_EDGE = 4
+PHASE_STEP = 50e-12
+FREQUENCY_RATIO = 1.0025
+STEPS = ("phase", "frequency")
+MODEL_STEP_CYCLES = 400
+# the transistor runs last 1.3 times the model's settling time and a few cycles, and never
+# longer than STEP_MAX_CYCLES, which costs about 40 CPU-minutes a run
+STEP_MARGIN = 1.3
+STEP_EXTRA_CYCLES = 4
+STEP_MAX_CYCLES = 100
+STEP_SAVES = "v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint)"
+# the locked band is measured at the window edges and this far either side of the settled vctrl
+LOCKED_BAND_SPREAD = 0.025
+LOCKED_BAND_CLEARANCE = 0.01
+LOCKED_BAND_SCALE_LIMIT = 0.01
+# the step probe's one reference edge, after its first fb edge, times the reference buffer in this deck
+STEP_PROBE_REFERENCE = 2e-9
+EDGE_LINE = re.compile(r"^(?P<kind>reference_edge|fb_edge) (?P<time>\S+)$")
+
+
+def locked_band_grid(edges, vctrl):
+    grid = [edges["low"], edges["high"]]
+    for value in (vctrl - LOCKED_BAND_SPREAD, vctrl + LOCKED_BAND_SPREAD):
+        if edges["low"] + LOCKED_BAND_CLEARANCE < value < edges["high"] - LOCKED_BAND_CLEARANCE:
+            grid.append(value)
+    return sorted(round(value, 4) for value in grid)
+
+
+def step_parameters(run, edges, settled, divider, start_frequency):
+    """The model's step set from block runs at this corner: the pump and its charge per cycle as
+    the model bench measures them, and the locked band against vctrl with slew_bypass low, scaled
+    to start_frequency at the settled vctrl."""
+    started = children_cpu()
+    values = {"vdd_v": run["vdd"], "temp_cold_c": model_bench.TEMP_COLD, "temp_hot_c": model_bench.TEMP_HOT}
+    pump, _ = model_bench.pump_tables(run, edges)
+    values.update(pump)
+    charge = model_bench.charge_per_cycle(run, edges)
+    grid = locked_band_grid(edges, settled["vctrl"])
+    frequencies = np.array([point(run, settled["band"], vctrl, False)["frequency"] for vctrl in grid])
+
+    # The held runs settle the band bias with slew_bypass low, but in the loop it keeps part of the
+    # faster bypassed state for microseconds after the search. The band is scaled to the ring's own
+    # frequency at the start of the step runs, taken before any reference edge, and keeps its slope.
+    scale = start_frequency / np.interp(settled["vctrl"], grid, frequencies)
+    if abs(scale - 1) > LOCKED_BAND_SCALE_LIMIT:
+        raise SystemExit(f"the ring starts the step runs at {start_frequency / 1e9:.4f} GHz, {(scale - 1) * 100:+.2f} % "
+                         f"from the held runs of band {settled['band']} at the same vctrl")
+    print("locked band held runs: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in zip(grid, frequencies))
+          + f", scaled by {(scale - 1) * 100:+.3f} % to the ring's {start_frequency / 1e9:.4f} GHz at the start")
+    frequencies = frequencies * scale
+    res_scale = float(os.environ["SIGNOFF_RES_SCALE"])
+    values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"], divider_delay_s=divider["delay"],
+                  loop_r_ohm=model_bench.R_NOMINAL * res_scale, loop_c1_f=model_bench.C1_NOMINAL * run["cap_scale"],
+                  loop_c2_f=model_bench.C2_NOMINAL * run["cap_scale"],
+                  vctrl_span_v=[values["pump_vctrl_v"][0], values["pump_vctrl_v"][-1]],
+                  step_band=settled["band"], step_temp_c=run["temp"], step_vctrl_v=grid, step_frequency_hz=frequencies)
+    path = run["folder"] / "step_params.txt"
+    model_params.write_step(path, values, f"generated by benches/loop.py from transistor block runs at corner "
+                                          f"{run['name']} ({run['vdd']:g} V, {run['temp']:g} C, R x{res_scale:g}, "
+                                          f"C x{run['cap_scale']:g}), band {settled['band']} only, scaled by "
+                                          f"{scale:.6f} to the ring at the start of the step runs")
+    model_params.read_step(path)
+    print(f"pump offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
+    return path, children_cpu() - started
+
+
+def step_edge_times(first_fb, offset, kind, cycles):
+    """Reference edges at the phase detector, fb lagging each by offset until the step edge."""
+    k = np.arange(cycles)
+    start = first_fb - offset
+    if kind == "phase":
+        return start + k * PERIOD - np.where(k >= STEP_EDGE, PHASE_STEP, 0.0)
+    return np.where(k < STEP_EDGE, start + k * PERIOD,
+                    start + (STEP_EDGE - 1) * PERIOD + (k - STEP_EDGE + 1) * PERIOD / FREQUENCY_RATIO)
+
+
+def step_figures(kind, ref_edges, fb_edges):
+    if kind == "phase":
+        return measure.phase_step_figures(ref_edges, fb_edges, STEP_EDGE, PHASE_STEP)
+    return measure.frequency_step_figures(ref_edges, fb_edges, STEP_EDGE, REFERENCE_HZ,
+                                          REFERENCE_HZ * FREQUENCY_RATIO)
+
+
+def model_step(binary, params, folder, settled, offset, kind):
+    """Reference and fb edges of the model with the logic, started in lock as the transistor runs are."""
+    name = f"step_{kind}"
+    model_bench.run_model(binary, params, "step", folder, [
+        f"+step={kind}", f"+divide={DIVIDE}", f"+band={settled['band']}", f"+vctrl={settled['vctrl']:.6f}",
+        f"+vint={settled['vint']:.6f}", f"+offset_ps={offset * 1e12:.4f}", f"+edge={STEP_EDGE}",
+        f"+cycles={STEP_EDGE + MODEL_STEP_CYCLES}", f"+phase_step_ps={PHASE_STEP * 1e12:g}",
+        f"+frequency_ratio={FREQUENCY_RATIO:.6f}"], name=name)
+    found = {"reference_edge": [], "fb_edge": []}
+    for line in (folder / f"{name}.log").read_text().splitlines():
+        match = EDGE_LINE.match(line.strip())
+        if match:
+            found[match.group("kind")].append(float(match.group("time")) * 1e-12)
+    if len(found["reference_edge"]) != STEP_EDGE + MODEL_STEP_CYCLES:
+        raise SystemExit(f"the model's {kind} step printed {len(found['reference_edge'])} reference edges, "
+                         f"not {STEP_EDGE + MODEL_STEP_CYCLES}")
+    return np.array(found["reference_edge"]), np.array(found["fb_edge"])
+
+
+def step_start(run, settled):
+    """The transistor run's held start, its first fb edge, the ring's frequency before that edge
+    and the reference buffer's delay."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "steps"
+    start = held_start(run, settled, folder)
+    probe = reference_edges(vdd, [STEP_PROBE_REFERENCE - 10e-12])
+    spice.run(transistor_deck(run, settled, start, probe, PROBE_STOP), folder / "probe", "transistor")
+    wave = spice.read_wrdata(folder / "probe" / "transistor.dat")
+    t = wave["time"]
+    rises = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    if rises.size == 0 or not SNAPSHOT_LEAD / 2 < rises[0] < STEP_PROBE_REFERENCE - PERIOD / 8:
+        raise SystemExit(f"the step probe's first fb edge is at {rises[0] if rises.size else None} s, "
+                         f"not between {SNAPSHOT_LEAD / 2:g} s and its reference edge")
+    references = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
+    references = references[references > STEP_PROBE_REFERENCE - PERIOD / 8]
+    if references.size != 1 or not 0 < references[0] - STEP_PROBE_REFERENCE < PERIOD / 4:
+        raise SystemExit(f"the step probe's reference edge is at {references} s, not just after "
+                         f"{STEP_PROBE_REFERENCE:g} s")
+    ring_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
+    ring_edges = ring_edges[(ring_edges > 0.1e-9) & (ring_edges < rises[0])]
+    if ring_edges.size < 2:
+        raise SystemExit("the step probe has fewer than two ring edges before its first fb edge")
+    frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
+    delay = references[0] - STEP_PROBE_REFERENCE
+    print(f"step probe: first fb edge {rises[0] * 1e9:.4f} ns, ring at {frequency / 1e9:.4f} GHz before it, "
+          f"reference buffer delay {delay * 1e12:.1f} ps ({settled['buffer_delay'] * 1e12:.1f} ps in the settling probe)")
+    return {"start": start, "first": rises[0], "frequency": frequency, "buffer_delay": delay}
+
+
+def transistor_steps(run, settled, begin, offset, cycles):
+    """Both steps on the whole transistor deck from the transistor run's held start, in parallel."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "steps"
+    first = begin["first"]
+
+    def one(kind):
+        # the source's PWL edge reaches half the supply 10 ps after it starts
+        at = step_edge_times(first, offset, kind, cycles[kind])
+        stop = at[-1] + PERIOD / 2
+        deck = transistor_deck(run, settled, begin["start"],
+                               reference_edges(vdd, at - 10e-12 - begin["buffer_delay"]), stop,
+                               saves=STEP_SAVES, write=f"wrdata step.dat {STEP_SAVES}")
+        cpu = spice.run(deck, folder / kind, "step")[1]
+        wave = spice.read_wrdata(folder / kind / "step.dat", ["v(refclk)", "v(fb)"])
+        t = wave["time"]
+        if t[-1] < stop * 0.999:
+            raise SystemExit(f"the transistor {kind} step ended at {t[-1]:.3e} s, before {stop:.3e} s")
+        ref_edges = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
+        fb_edges = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+        ref_edges = ref_edges[ref_edges > first - PERIOD / 2]
+        fb_edges = fb_edges[fb_edges > first - PERIOD / 2]
+        if ref_edges.size != cycles[kind]:
+            raise SystemExit(f"the transistor {kind} step has {ref_edges.size} reference edges, not {cycles[kind]}")
+        return kind, (ref_edges, fb_edges, stop, cpu)
+
+    with ThreadPoolExecutor(len(STEPS)) as pool:
+        return dict(pool.map(one, STEPS))
+
+
+def step_comparison(run, edges, settled, inlock, divider):
+    """The agreement of the model with the transistors on a reference phase step and frequency step."""
+    if inlock["offset"] is None:
+        raise SystemExit("the transistor run found no static phase offset, so the steps have no start")
+    offset = inlock["offset"]
+    started = children_cpu()
+    begin = step_start(run, settled)
+    start_cpu = children_cpu() - started
+    params, block_cpu = step_parameters(run, edges, settled, divider, begin["frequency"])
+    measure.print_figure("step_block_cpu_minutes", block_cpu / 60)
+
+    binary = model_bench.build_model(run["folder"])
+    model = {}
+    for kind in STEPS:
+        ref_edges, fb_edges = model_step(binary, params, run["folder"], settled, offset, kind)
+        model[kind] = step_figures(kind, ref_edges, fb_edges)
+        _, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
+        print(f"model {kind} step, offsets from the step edge: "
+              + ", ".join(f"{value * 1e12:+.1f}" for value in offsets[:STEP_MAX_CYCLES]) + " ps")
+    cycles = {}
+    for kind in STEPS:
+        wanted = STEP_EDGE + int(np.ceil(STEP_MARGIN * model[kind]["settling"] / PERIOD)) + STEP_EXTRA_CYCLES
+        cycles[kind] = min(wanted, STEP_MAX_CYCLES)
+        print(f"model {kind} step: peak {model[kind]['peak'] * 1e12:.2f} ps, settling "
+              f"{model[kind]['settling'] * 1e9:.2f} ns{'' if model[kind]['settled'] else ' (not settled, a lower bound)'}"
+              f", transistor run of {cycles[kind]} reference cycles{' (capped)' if wanted > cycles[kind] else ''}")
+
+    started = children_cpu()
+    runs = transistor_steps(run, settled, begin, offset, cycles)
+    step_cpu = children_cpu() - started + start_cpu
+    transistors = {}
+    for kind in STEPS:
+        ref_edges, fb_edges, stop, cpu = runs[kind]
+        transistors[kind] = step_figures(kind, ref_edges, fb_edges)
+        times, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
+        print(f"transistor {kind} step: {stop * 1e9:.1f} ns from the held start, "
+              f"{cpu / 60:.1f} CPU minutes ({cpu / (stop * 1e9):.1f} CPU-seconds a simulated ns); offsets from the "
+              "step edge: " + ", ".join(f"{value * 1e12:+.1f}" for value in offsets) + " ps")
+
+    names = {"phase": ("phase_step", "overshoot"), "frequency": ("freq_step", "peak")}
+    problems = []
+    for kind in STEPS:
+        prefix, peak = names[kind]
+        for source, figures in (("model", model[kind]), ("transistor", transistors[kind])):
+            measure.print_figure(f"{prefix}_{peak}_{source}_ps", figures["peak"] * 1e12)
+            measure.print_figure(f"{prefix}_settling_{source}_ns", figures["settling"] * 1e9)
+            if not figures["settled"]:
+                print(f"the {source} {kind} step did not settle in its run, so its settling time is a lower bound")
+        try:
+            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(model[kind], transistors[kind]))
+        except ValueError as problem:
+            problems.append(f"the {kind} step gives no agreement figure: {problem}")
+    measure.print_figure("step_cpu_minutes", step_cpu / 60)
+    if problems:
+        raise SystemExit("\n".join(problems))
+
+
 def main():
     run = decks.corner()
     edges = decks.window(run["vdd"])
@@ -400,6 +625,8 @@ def main():
     measure.print_figure("ref_spur_dbc", measure.ref_spur_dbc(t, vctrl, REFERENCE_HZ, kvco, t[-1] - 4 * PERIOD, t[-1]))
     measure.print_figure("kvco_ghz_per_v", kvco / 1e9)
     measure.print_figure("transistor_cpu_minutes", inlock["cpu"] / 60)
+
+    step_comparison(run, edges, settled, inlock, divider)
     measure.print_figure("cpu_minutes", children_cpu() / 60)
 
 

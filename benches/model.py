@@ -1,6 +1,7 @@
 """Model bench: block runs on transistors at the corner, the real-number model's parameters from
 them, the loop's bandwidth and phase margin, and the model with the logic in Verilator."""
 
+import json
 import os
 import re
 import resource
@@ -33,6 +34,8 @@ HOP_AT = 0.3e-6
 HOP_STOP = 12e-6
 HOP_BAND = 14
 PASSIVE_SCALES = (0.8, 1.2)
+# a band whose predicted span across the window misses every target by more than this is not run
+REACH_MARGIN = 0.02
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 2
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 9e-12, 0.23e-12
@@ -58,6 +61,19 @@ def at_temperature(run, temperature, name):
     return dict(run, header=str(path), folder=folder, temp=temperature)
 
 
+def at_resistance(run, res_scale, name):
+    """A copy of the run whose header scales every resistor by res_scale."""
+    header = Path(run["header"]).read_text()
+    setting = re.compile(r"^\.param res_scale=\S+$", re.M)
+    if len(setting.findall(header)) != 1:
+        raise SystemExit(f"{run['header']} does not set res_scale exactly once")
+    path = run["folder"] / f"header_{name}.spice"
+    path.write_text(setting.sub(f".param res_scale={res_scale:g}", header))
+    folder = run["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dict(run, header=str(path), folder=folder, res_scale=res_scale)
+
+
 def checked_temperature(log, temperature):
     found = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if found and found != {temperature}:
@@ -66,17 +82,14 @@ def checked_temperature(log, temperature):
 
 # oscillator
 
-def oscillator_tables(run, edges):
-    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
-    vdd = run["vdd"]
-    shape_vctrl = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
-    if edges["mid"] not in shape_vctrl:
-        raise SystemExit("the shape grid must hold the window centre")
+def oscillator_points(run, edges, bands, shape_vctrl):
+    """Frequencies of the bands at mid-window and of the shape band against vctrl, at both
+    temperature ends, as {(end, band, vctrl): hertz}."""
     # each point runs once, because two runs of one point would share a folder
     points = {}
     for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
         copy = at_temperature(run, temperature, name)
-        for band in range(decks.BANDS):
+        for band in bands:
             points[(name, band, edges["mid"])] = copy
         for vctrl in shape_vctrl:
             points[(name, SHAPE_BAND, vctrl)] = copy
@@ -86,15 +99,30 @@ def oscillator_tables(run, edges):
         return key, decks.oscillator_point(points[key], band, vctrl, bypass=False)["frequency"]
 
     with ThreadPoolExecutor(PARALLEL) as pool:
-        table = dict(pool.map(one, points))
-    values = {"shape_vctrl_v": shape_vctrl}
+        return dict(pool.map(one, points))
+
+
+def shape_tables(table, edges, shape_vctrl):
+    if edges["mid"] not in shape_vctrl:
+        raise SystemExit("the shape grid must hold the window centre")
+    values = {"shape_vctrl_v": list(shape_vctrl)}
     for name in ("cold", "hot"):
         centre = table[(name, SHAPE_BAND, edges["mid"])]
         shape = [table[(name, SHAPE_BAND, vctrl)] / centre for vctrl in shape_vctrl]
         if np.any(np.diff(shape) <= 0):
             raise SystemExit(f"band {SHAPE_BAND} does not rise with vctrl at the {name} end: {np.round(shape, 4)}")
-        values[f"band_{name}_hz"] = [table[(name, band, edges["mid"])] for band in range(decks.BANDS)]
         values[f"shape_{name}"] = shape
+    return values
+
+
+def oscillator_tables(run, edges):
+    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
+    vdd = run["vdd"]
+    shape_vctrl = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
+    table = oscillator_points(run, edges, range(decks.BANDS), shape_vctrl)
+    values = shape_tables(table, edges, shape_vctrl)
+    for name in ("cold", "hot"):
+        values[f"band_{name}_hz"] = [table[(name, band, edges["mid"])] for band in range(decks.BANDS)]
     return values
 
 
@@ -127,17 +155,31 @@ def pump_deck(run, state, edges, folder_name):
     return wave[next(iter(wave))], wave["i(vctrl)"]
 
 
+def pump_ends(run, edges):
+    """Up and down currents against vctrl, and the leakage into vctrl at mid-window, at both
+    temperature ends."""
+    values = {}
+    for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
+        copy = at_temperature(run, temperature, name)
+        vctrl, off = pump_deck(copy, "off", edges, "pump_off")
+        grid, up = pump_deck(copy, "up", edges, "pump_up")
+        _, down = pump_deck(copy, "down", edges, "pump_down")
+        shared = values.get("pump_vctrl_v", vctrl)
+        if not (np.array_equal(grid, vctrl) and np.array_equal(shared, vctrl)):
+            raise SystemExit("the pump sweeps do not share one vctrl grid")
+        values.update({"pump_vctrl_v": vctrl, f"pump_up_{name}_a": up - off, f"pump_down_{name}_a": -(down - off),
+                       f"vctrl_leakage_{name}_a": float(np.interp(edges["mid"], vctrl, off))})
+    return values
+
+
 def pump_tables(run, edges):
     vctrl, off = pump_deck(run, "off", edges, "pump_off")
     _, up = pump_deck(run, "up", edges, "pump_up")
     _, down = pump_deck(run, "down", edges, "pump_down")
-    leakage = {}
-    for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
-        copy = at_temperature(run, temperature, name)
-        grid, current = pump_deck(copy, "off", edges, "pump_off")
-        leakage[name] = float(np.interp(edges["mid"], grid, current))
-    return {"pump_vctrl_v": vctrl, "pump_up_a": up - off, "pump_down_a": -(down - off),
-            "vctrl_leakage_cold_a": leakage["cold"], "vctrl_leakage_hot_a": leakage["hot"]}
+    ends = pump_ends(run, edges)
+    values = {"pump_vctrl_v": vctrl, "pump_up_a": up - off, "pump_down_a": -(down - off),
+              "vctrl_leakage_cold_a": ends["vctrl_leakage_cold_a"], "vctrl_leakage_hot_a": ends["vctrl_leakage_hot_a"]}
+    return values, ends
 
 
 def clock_source(name, node, rises, vdd):
@@ -298,27 +340,81 @@ def hop_ramp(run, edges):
 
 # loop figures from the parameters
 
-def loop_cases(p, edges):
-    """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme."""
+def extreme_table(values, ends, measured):
+    """The loop cases' tables at one resistor extreme: bands, shape and pump at both temperature ends."""
+    table = {name: np.atleast_1d(np.asarray(value, dtype=float)) for name, value in values.items()}
+    table.update({name: np.asarray(value, dtype=float) for name, value in ends.items() if name.startswith("pump_")})
+    table.update(temp_cold_c=np.array([TEMP_COLD]), temp_hot_c=np.array([TEMP_HOT]),
+                 vctrl_span_v=np.array([values["shape_vctrl_v"][0], values["shape_vctrl_v"][-1]]))
+    table["measured_bands"] = set(measured)
+    return table
+
+
+def other_extreme(run, edges, res_scale, reference, window):
+    """Tables at a resistor extreme other than the corner's own, from the corner's transistors.
+
+    Only the shape grid around the window and the bands that the loop cases can reach are run.
+    The coarse pass is the shape band, which scales the reference bands into a prediction.
+    Bands are added until none outside the measured set is predicted within REACH_MARGIN of a
+    target, and loop_cases fails on any case that still lands in an unmeasured band.
+    """
+    copy = at_resistance(run, res_scale, f"res_{res_scale:g}")
+    vdd = run["vdd"]
+    full = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
+    low, high = window
+    below = max(k for k, vctrl in enumerate(full) if vctrl < low - 5e-3)
+    above = min(k for k, vctrl in enumerate(full) if vctrl > high + 5e-3)
+    shape_vctrl = full[below:above + 1]
+    table = oscillator_points(copy, edges, [SHAPE_BAND], shape_vctrl)
+    values = shape_tables(table, edges, shape_vctrl)
+    targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
+    measured = {SHAPE_BAND}
+    while True:
+        for name in ("cold", "hot"):
+            found = {band: table[(name, band, edges["mid"])] for band in measured}
+            values[f"band_{name}_hz"] = model_params.predicted_bands(reference[f"band_{name}_hz"], found)
+        guess = extreme_table(values, {}, measured)
+        wanted = model_params.bands_in_reach(guess, targets, TEMP_GRID, low, high, REACH_MARGIN) - measured
+        if not wanted:
+            break
+        print(f"R x{res_scale:g}: running bands {sorted(wanted)}")
+        table.update(oscillator_points(copy, edges, sorted(wanted), []))
+        measured |= wanted
+    ends = pump_ends(copy, edges)
+    return extreme_table(values, ends, measured)
+
+
+def loop_cases(tables, window):
+    """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme.
+
+    tables holds the block tables at each resistor extreme, which sets the filter's R there too.
+    No block table depends on cap_scale in steady state (the pump tables are dc sweeps, the ring
+    has no scaled capacitor, and the capacitors of the band bias and the pump's replica loop only
+    filter or compensate), so C takes both extremes here alone.
+    """
     cases = []
     used = {}
-    for ratio in RATIOS:
-        target = ratio * REFERENCE_HZ
-        for band in range(model_params.BANDS):
-            for temperature in TEMP_GRID:
-                vctrl = model_params.lock_vctrl(p, band, target, temperature, p["window_low_v"][0],
-                                                p["window_high_v"][0])
-                if vctrl is None:
-                    continue
-                used.setdefault(ratio, set()).add(band)
-                icp = model_params.pump_current(p, vctrl)
-                kvco = model_params.ring_gain(p, band, vctrl, temperature)
-                for r_scale in PASSIVE_SCALES:
+    low, high = window
+    for r_scale, p in tables.items():
+        for ratio in RATIOS:
+            target = ratio * REFERENCE_HZ
+            for band in range(model_params.BANDS):
+                for temperature in TEMP_GRID:
+                    vctrl = model_params.lock_vctrl(p, band, target, temperature, low, high)
+                    if vctrl is None:
+                        continue
+                    if band not in p["measured_bands"]:
+                        raise SystemExit(f"R x{r_scale:g}: N={ratio} locks in band {band} at {temperature:g} C, "
+                                         f"a band that was not run at that extreme")
+                    used.setdefault(ratio, set()).add(band)
+                    icp = model_params.pump_current_at(p, vctrl, temperature)
+                    kvco = model_params.ring_gain(p, band, vctrl, temperature)
                     for c_scale in PASSIVE_SCALES:
                         figures = loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale,
                                                         C2_NOMINAL * c_scale, PERIOD / 2)
-                        label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale} "
-                                 f"C x{c_scale}")
+                        figures["gain"] = icp * kvco / ratio
+                        label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale:g} "
+                                 f"C x{c_scale:g}, Icp {icp * 1e6:.1f} uA, Kvco {kvco / 1e9:.3f} GHz/V")
                         cases.append((label, figures))
     missing = [ratio for ratio in RATIOS if ratio not in used]
     if missing:
@@ -369,7 +465,8 @@ def main():
     started = children_cpu()
     values.update(oscillator_tables(run, edges))
     print(f"oscillator runs: {(children_cpu() - started) / 60:.1f} CPU minutes")
-    values.update(pump_tables(run, edges))
+    pump, own_ends = pump_tables(run, edges)
+    values.update(pump)
     charge = charge_per_cycle(run, edges)
     values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"])
     divider = decks.oscillator_point(run, SHAPE_BAND, edges["mid"], bypass=False, divider=True)
@@ -400,11 +497,38 @@ def main():
           f"{values['vctrl_leakage_cold_a'] * 1e9:+.2f} nA cold, {values['vctrl_leakage_hot_a'] * 1e9:+.2f} nA hot")
     measure.print_figure("measure_cpu_minutes", measured_cpu / 60)
 
+    # block tables at both resistor extremes
+    started = children_cpu()
+    window = (p["window_low_v"][0], p["window_high_v"][0])
+    tables = {}
+    for r_scale in PASSIVE_SCALES:
+        if abs(r_scale - run["res_scale"]) < 1e-9:
+            own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz",
+                                                   "band_hot_hz")}
+            tables[r_scale] = extreme_table(own, own_ends, range(decks.BANDS))
+        else:
+            tables[r_scale] = other_extreme(run, edges, r_scale, values, window)
+    extremes_cpu = children_cpu() - started
+    record = {f"{r_scale:g}": {name: (sorted(value) if isinstance(value, set) else np.asarray(value).tolist())
+                               for name, value in table.items()} for r_scale, table in tables.items()}
+    (run["folder"] / "loop_tables.json").write_text(json.dumps({"window_v": window, "extremes": record}))
+    for r_scale, table in tables.items():
+        icp = [model_params.pump_current_at(table, edges["mid"], temperature) for temperature in (TEMP_COLD, TEMP_HOT)]
+        print(f"R x{r_scale:g}: pump at mid-window {icp[0] * 1e6:.2f} uA cold, {icp[1] * 1e6:.2f} uA hot, "
+              f"band {SHAPE_BAND} {table['band_cold_hz'][SHAPE_BAND] / 1e9:.4f} GHz cold, "
+              f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot, {len(table['measured_bands'])} bands run")
+    measure.print_figure("extremes_cpu_minutes", extremes_cpu / 60)
+
     # bandwidth and phase margin
-    worst = loop_response.worst(loop_cases(p, edges))
+    cases = loop_cases(tables, window)
+    worst = loop_response.worst(cases)
     for name, (label, figures) in worst.items():
         print(f"{name}: {label}: bandwidth {figures['bandwidth'] / 1e6:.2f} MHz, crossover "
               f"{figures['crossover'] / 1e6:.2f} MHz, phase margin {figures['margin']:.1f} deg")
+    lowest = min(cases, key=lambda case: case[1]["gain"])
+    highest = max(cases, key=lambda case: case[1]["gain"])
+    print(f"lowest Icp*Kvco/N {lowest[1]['gain'] / 1e3:.2f} kA*Hz/V: {lowest[0]}")
+    print(f"highest Icp*Kvco/N {highest[1]['gain'] / 1e3:.2f} kA*Hz/V: {highest[0]}")
     measure.print_figure("bw_min_mhz", worst["bw_min"][1]["bandwidth"] / 1e6)
     measure.print_figure("bw_max_mhz", worst["bw_max"][1]["bandwidth"] / 1e6)
     measure.print_figure("pm_min_deg", worst["pm_min"][1]["margin"])

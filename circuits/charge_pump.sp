@@ -5,8 +5,9 @@
 Nbias ibias ibias vss vss nmos_lvt l=42n nfin=4
 
 * dn source and steering
-* 24 fins give 6 x ibias, for Icp*Kvco/N of 6 kA*Hz/V at the ring's measured gain
-Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=24
+* 26 fins give 6.5 x ibias, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %
+* 27 fins put the idle buffer 5.1 mV off vctrl at the top of the window there (ss 105 C, R -20 %)
+Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=26
 * 6+6-fin gates keep the switch drop near 20 mV anywhere in the window
 Ndn_on_n dn_drain dn vctrl vss nmos_slvt l=21n nfin=6
 Ndn_on_p dn_drain dnb vctrl vdd pmos_slvt l=21n nfin=6
@@ -14,15 +15,15 @@ Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=6
 Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=6
 
 * up source and steering
-* 72 slvt fins keep the source saturated with 0.2 V across it at ss
-Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=72
+* 78 slvt fins, 6.5 x the replica, keep the source saturated with 0.2 V across it at ss
+Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=78
 Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=6
 Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=6
 Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=6
 Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=6
 
-* replica at a sixth of the pump
-* the always-on gates are a sixth of the steering gates, so the replica sources see the same drain voltage
+* replica at 2/13 of the pump
+* the always-on gates are a sixth of the steering gates, so the replica drop is 6/6.5 of the switch drop, about 1.5 mV less
 Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=4
 Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=1
 Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=1

@@ -15,7 +15,7 @@ Nload_a a a vdd vdd pmos_slvt l=42n nfin=2
 Nload_b b a vdd vdd pmos_slvt l=42n nfin=2
 
 * output stage
-* the 94 uA sink covers the 62 uA that the idle node must take while only dn is on
+* the 94 uA sink covers the 67 uA that the idle node must take while only dn is on
 Nout_n out vbn vss vss nmos_lvt l=42n nfin=36
 * 72 fins run at the load's 1.3 uA a fin, so a and b sit at one voltage and the systematic offset cancels.
 * 48 fins let idle trail vctrl by over 5 mV above 0.40 V at ss 105 C while sourcing the dn current

@@ -131,8 +131,11 @@ Whole transistor loop settles higher than the settling run
 Real-number model
 -----------------
 
+Passive extremes paired with the wrong blocks
+   The model bench scaled only the filter's R at its resistor extremes, while the pump and ring tables came from block runs at the corner's own res_scale, so at ss R ×0.8 was paired with blocks measured at ×1.2. Every resistor of the design is scaled by the one res_scale, and Icp·Kvco/N goes as 1/R_vi, so such a pairing describes no die. The bandwidth spread about 2.6× over the corners (6.09 to 15.7 MHz). The bench now measures the pump, the bands and the fine path's shape at each resistor extreme at both temperature ends, and pairs them with the filter's R at the same extreme. Capacitors stay at both extremes in the loop cases only, because no block table depends on cap_scale in steady state. The highest bandwidth then fell to 11.0 to 11.7 MHz.
+
 Loop gain spreads more than planned
-   The plan allowed ±15 % on Icp·Kvco/N around 6.0 kA·Hz/V. The model bench measures 4.87 to 6.87 kA·Hz/V over ratios, bands and temperatures at tt. The lowest value is at 105 °C with vctrl near VL, where Icp, a copy of J, is smallest. With R and C both at −20 % the phase margin falls to 49.0° at tt and 45.6° at ss, and at ss the bandwidth falls to 6.09 MHz. At ff the highest bandwidth is 15.7 MHz. Not fixed yet. The loop gain's spread over vctrl and temperature needs a circuit change, to the pump ratio or to Icp tracking the fine path.
+   The plan allowed ±15 % on Icp·Kvco/N around 6.0 kA·Hz/V. Within one resistor extreme the model bench measures a spread of 1.7 to 1.9× (4.3 to 8.8 kA·Hz/V over both extremes). Temperature is the largest term, because the ring's log slope d ln f/dV is 17 to 25 % lower at 105 °C. Next is vctrl: Icp rises 15 to 20 % across the window, about 8 % of it from J and the rest from the dn source's output conductance at the low edge, and the log slope rises 20 to 28 % at the top of the window when hot. N and the band enter only through the vctrl at which the loop locks. With the extremes paired the phase margin was still 49.6° at ss (N = 6, 105 °C, vctrl 0.286 V, R and C ×0.8). The pump now copies J 6.5 times instead of 6 (26 and 78 fins), which gives 50.9° there and bandwidths of 7.7 to 12.5 MHz over the corners (model bench, schematic, before the J_ref filter change). 27 fins would give 51.4°, but they put the idle buffer 5.1 mV off vctrl at the top of the window at ss 105 °C with R ×0.8. A larger C1 raises the margin but drops the lowest bandwidth under 7 MHz at ss (scratch predictions from the measured tables). The margin at ss is under 1°.
 
 Loss of lock on the hop into band 0
    In the model's −40 to 105 °C ramp at ff with N = 6, tracking hopped from band 1 to band 0 at 75 °C and the logic raised loss of lock in the same cycles. The tracker's limit flag needed only the 16-cycle run outside the window at an end band, and vint stays below the window for the microseconds that the new band's current takes to slew in. The loop then settled in band 0 at vint 0.35 V, inside the window, so band 0 does reach 2.4 GHz there. The limit flag now also waits for the hop's hold-off to expire, as a hop does. The model's ramp at ff gives no loss of lock with the committed parameter files, and the RTL test of the hop into band 0 covers both sides of the hold-off.
@@ -181,6 +184,15 @@ Newton iterates far outside the supplies at fast edges
 
 Shunt capacitance in ``make loop_full``
    ``make loop_full`` took the settling run's options, so every node of the whole transistor loop carried 2 fF. Over 12 ns from the same start its ring ran 0.42 % slow against a run with tight tolerances, and its fb edge sat about 130 ps off its phase-0 edge. From Kvco that is about a third of the 50 mV by which its vint settled above the settling run's (an estimate, because loop_full has not been rerun). It now takes the transistor run's options.
+
+Model started off lock in the step runs
+   The held oscillator runs settle the band bias with slew_bypass low, but in the loop the bias keeps part of the faster bypassed state for microseconds after the search, so the step model started 0.08 to 0.3 % off lock and its phase step never settled within 5 ps. The locked band of the step set is now scaled to the ring's own frequency in the step probe, before any reference edge, keeping its slope, and a scale over 1 % stops the bench.
+
+Reference buffer delay differs between decks
+   The reference buffer's delay reads 12.1 ps in the whole transistor deck against 21.1 ps in the settling probe at tt, where every node carries 2 fF. The step probe times the buffer with one reference edge after its first fb edge, and the step runs place the reference by that delay. The transistor run still places its reference by the settling probe's value.
+
+Logic not loaded under a path with capitals
+   ngspice lowercases the path in the d_cosim ``sim_args``, so logic built under a folder with capitals was never loaded. The log said "mismatched XSPICE/co-simulator input counts: 12/0", and the settling run ran 40 CPU-minutes before the bench failed on the band after reset. The bench runner now fails a run at once on that line.
 
 Logic input loads with shorted drains
    The logic's input loads, single transistors with drain and source on a rail, gave "singular matrix" at their internal nodes in the settling deck (``ngate_fb_p#di``). The loop decks load each logic input with an inverter.

@@ -762,3 +762,118 @@ def worst_entry(values):
     checked = {key: _scalar(f"value of {key}", value) for key, value in values.items()}
     key = min(checked, key=checked.get)
     return key, checked[key]
+
+
+# step responses in lock
+
+def step_offsets(ref_edges, fb_edges, step_index):
+    """Offsets of a step response, fb minus ref, at each ref edge from step_index on.
+
+    Each ref edge is paired with the nearest fb edge, which must lie within a quarter of the
+    mean reference period. The offsets are less the mean offset of the edges before step_index.
+    Returns (times, offsets, fb_times), times and fb_times from the step edge, one entry an edge.
+    """
+    ref_edges = _samples("ref_edges", ref_edges, minimum=3)
+    fb_edges = _samples("fb_edges", fb_edges, minimum=3)
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must increase strictly")
+    if step_index != int(step_index) or not 1 <= step_index <= ref_edges.size - 2:
+        raise ValueError(f"step index {step_index} must leave edges before it and two after it "
+                         f"among {ref_edges.size}")
+    step_index = int(step_index)
+    quarter = np.mean(np.diff(ref_edges)) / 4
+    nearest = np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)
+    paired = fb_edges[nearest]
+    offsets = paired - ref_edges
+    far = np.flatnonzero(np.abs(offsets) > quarter)
+    if far.size:
+        raise ValueError(f"ref edge {far[0]} at {ref_edges[far[0]]:.4e} s has no fb edge within "
+                         f"{quarter * 1e12:.0f} ps")
+    if np.unique(nearest).size != nearest.size:
+        raise ValueError("two ref edges pair with the same fb edge")
+    offsets = offsets - np.mean(offsets[:step_index])
+    start = ref_edges[step_index]
+    return ref_edges[step_index:] - start, offsets[step_index:], paired[step_index:] - start
+
+
+def settling_time(times, values, target, tolerance):
+    """Time from which values stay within tolerance of target, and whether they got there.
+
+    The time is interpolated linearly between the last sample outside the band and the first
+    inside it, on the edge of the band that the outside sample lies beyond. When the last sample
+    is outside, the record ends unsettled and its last time is returned as a lower bound.
+    Returns (time, settled).
+    """
+    times = _samples("times", times, minimum=2)
+    values = _samples("values", values, minimum=2)
+    target = _scalar("target", target)
+    tolerance = _scalar("tolerance", tolerance)
+    if times.size != values.size:
+        raise ValueError(f"times has {times.size} samples and values has {values.size}")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times must increase strictly")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
+    if outside.size == 0:
+        return float(times[0]), True
+    last = outside[-1]
+    if last == values.size - 1:
+        return float(times[-1]), False
+    edge = target + np.sign(values[last] - target) * tolerance
+    fraction = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(times[last] + fraction * (times[last + 1] - times[last])), True
+
+
+def phase_step_figures(ref_edges, fb_edges, step_index, step):
+    """Overshoot and settling time of a reference phase step, every ref edge from step_index on
+    coming step seconds earlier (a negative step comes later).
+
+    The overshoot is the largest offset of the sign opposite to the step's first offset, as a
+    magnitude, and the settling time runs from the step edge until the offset stays within 10 %
+    of the step. Returns {"peak", "settling", "settled", "cycles"}.
+    """
+    step = _scalar("step", step)
+    if step == 0:
+        raise ValueError("the phase step must not be zero")
+    times, offsets, _ = step_offsets(ref_edges, fb_edges, step_index)
+    overshoot = max(0.0, float(np.max(-np.sign(step) * offsets)))
+    settling, settled = settling_time(times, offsets, 0.0, 0.1 * abs(step))
+    return {"peak": overshoot, "settling": settling, "settled": settled, "cycles": int(times.size)}
+
+
+def frequency_step_figures(ref_edges, fb_edges, step_index, frequency_before, frequency_after):
+    """Peak offset and settling time of a reference frequency step from the step edge on.
+
+    The peak is the largest offset in the direction in which fb falls behind (fb lags a faster
+    reference), as a magnitude. The settling time runs from the step edge until the frequency of
+    every fb period stays within 10 % of the step from frequency_after. Each fb period is timed
+    at the ref edge that ends it. Returns {"peak", "settling", "settled", "cycles"}.
+    """
+    before = _scalar("frequency_before", frequency_before)
+    after = _scalar("frequency_after", frequency_after)
+    if before <= 0 or after <= 0 or before == after:
+        raise ValueError("the frequencies before and after the step must be positive and differ")
+    times, offsets, fb_times = step_offsets(ref_edges, fb_edges, step_index)
+    peak = max(0.0, float(np.max(np.sign(after - before) * offsets)))
+    periods = np.diff(fb_times)
+    settling, settled = settling_time(times[1:], 1 / periods, after, 0.1 * abs(after - before))
+    return {"peak": peak, "settling": settling, "settled": settled, "cycles": int(times.size)}
+
+
+def agreement_pct(model, transistors):
+    """Larger of the relative differences of the peak and of the settling time, in per cent.
+
+    Each argument holds "peak" and "settling", and the differences are taken against the
+    transistors' values, which must be positive.
+    """
+    worst = 0.0
+    for name in ("peak", "settling"):
+        if name not in model or name not in transistors:
+            raise ValueError(f"both step results must hold {name}")
+        reference = _scalar(f"transistor {name}", transistors[name])
+        value = _scalar(f"model {name}", model[name])
+        if reference <= 0:
+            raise ValueError(f"the transistors' {name} is {reference:g}, so no relative difference can be taken")
+        worst = max(worst, abs(value - reference) / reference)
+    return 100 * worst

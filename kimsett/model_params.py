@@ -43,8 +43,8 @@ def _number(text, where):
     return value
 
 
-def read(path):
-    """{name: numpy array} from a parameter file, every name present once and every table on its grid."""
+def _read_set(path, names, grids, unknown):
+    """{name: numpy array} from a parameter file, every name of names present once and every table on its grid."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"parameter file {path} does not exist")
@@ -54,23 +54,23 @@ def read(path):
         if not words or words[0].startswith("#"):
             continue
         name, where = words[0], f"{path} line {number}"
-        if name not in NAMES:
-            raise ParameterError(f"{where}: unknown parameter {name}")
+        if name not in names:
+            raise ParameterError(f"{where}: {unknown.format(name=name)}")
         if name in values:
             raise ParameterError(f"{where}: parameter {name} is given twice")
         if len(words) < 2:
             raise ParameterError(f"{where}: parameter {name} has no value")
         entries = np.array([_number(word, where) for word in words[1:]])
-        count = NAMES[name]
+        count = names[name]
         if count is None and not 2 <= entries.size <= MAX_POINTS:
             raise ParameterError(f"{where}: {name} has {entries.size} values, 2 to {MAX_POINTS} expected")
         if count is not None and entries.size != count:
             raise ParameterError(f"{where}: {name} has {entries.size} values, {count} expected")
         values[name] = entries
-    missing = [name for name in NAMES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise ParameterError(f"{path}: parameters missing: {', '.join(missing)}")
-    for grid, tables in GRIDS.items():
+    for grid, tables in grids.items():
         if values[grid].size < 2 or np.any(np.diff(values[grid]) <= 0):
             raise ParameterError(f"{path}: the grid {grid} must hold two or more rising points")
         for table in tables:
@@ -78,6 +78,11 @@ def read(path):
                 raise ParameterError(f"{path}: {table} has {values[table].size} values on a grid of "
                                      f"{values[grid].size}")
     return values
+
+
+def read(path):
+    """{name: numpy array} from a parameter file, every name present once and every table on its grid."""
+    return _read_set(path, NAMES, GRIDS, "unknown parameter {name}")
 
 
 def write(path, values, title):
@@ -240,3 +245,95 @@ def hop_table(t, current, t_hop, bin_width=100e-9):
 
     delay = reach(0.1)
     return times, share, float(delay), float(reach(0.9) - delay)
+
+
+# the step set: what a step response in lock uses, the locked band measured on its own
+
+STEP_NAMES = {
+    "vdd_v": 1, "temp_cold_c": 1, "temp_hot_c": 1,
+    "pump_vctrl_v": None, "pump_up_a": None, "pump_down_a": None, "pump_offset_s": 1, "dead_zone_s": 1,
+    "vctrl_leakage_cold_a": 1, "vctrl_leakage_hot_a": 1, "divider_delay_s": 1,
+    "loop_r_ohm": 1, "loop_c1_f": 1, "loop_c2_f": 1, "vctrl_span_v": 2,
+    "step_band": 1, "step_temp_c": 1, "step_vctrl_v": None, "step_frequency_hz": None,
+}
+STEP_GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "step_vctrl_v": ("step_frequency_hz",)}
+
+
+def read_step(path):
+    """{name: numpy array} from a step parameter file, checked as read() checks a full one.
+
+    The locked band's frequency must rise with vctrl, and vctrl_span_v must lie inside the pump table.
+    """
+    path = Path(path)
+    values = _read_set(path, STEP_NAMES, STEP_GRIDS, "{name} is not a parameter of the step set")
+    band = values["step_band"][0]
+    if band != int(band) or not 0 <= band < BANDS:
+        raise ParameterError(f"{path}: step_band {band:g} is not a band code")
+    if np.any(values["step_frequency_hz"] <= 0) or np.any(np.diff(values["step_frequency_hz"]) <= 0):
+        raise ParameterError(f"{path}: step_frequency_hz must be positive and rise with vctrl")
+    low, high = values["vctrl_span_v"]
+    if low < values["pump_vctrl_v"][0] or high > values["pump_vctrl_v"][-1]:
+        raise ParameterError(f"{path}: vctrl_span_v reaches past the pump table")
+    return values
+
+
+def write_step(path, values, title):
+    """Write every parameter of the step set, after a comment line that gives title."""
+    missing = [name for name in STEP_NAMES if name not in values]
+    unknown = [name for name in values if name not in STEP_NAMES]
+    if missing or unknown:
+        raise ParameterError(f"cannot write {path}: missing {missing}, unknown {unknown}")
+    lines = [f"# {title}"]
+    for name in STEP_NAMES:
+        entries = np.atleast_1d(np.asarray(values[name], dtype=float))
+        if not np.all(np.isfinite(entries)):
+            raise ParameterError(f"cannot write {path}: {name} is not finite")
+        lines.append(name + " " + " ".join(f"{value:.9g}" for value in entries))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# loop cases at one resistor extreme
+
+def pump_current_at(p, vctrl, temperature):
+    """Mean of the up and down currents at vctrl, linear in temperature between the tables
+    pump_up_cold_a, pump_down_cold_a, pump_up_hot_a and pump_down_hot_a on pump_vctrl_v."""
+    cold, hot = p["temp_cold_c"][0], p["temp_hot_c"][0]
+    if not cold <= temperature <= hot:
+        raise ValueError(f"pump asked at {temperature:g} C, outside the measured {cold:g} to {hot:g} C")
+    share = (temperature - cold) / (hot - cold)
+    ends = []
+    for end in ("cold", "hot"):
+        up = lookup(f"pump up current ({end})", vctrl, p["pump_vctrl_v"], p[f"pump_up_{end}_a"])
+        down = lookup(f"pump down current ({end})", vctrl, p["pump_vctrl_v"], p[f"pump_down_{end}_a"])
+        ends.append(0.5 * (up + down))
+    return (1 - share) * ends[0] + share * ends[1]
+
+
+def predicted_bands(reference, measured):
+    """Band table from a reference table of every band, each band scaled by the ratio of
+    measured to reference at the nearest measured band ({band: frequency})."""
+    reference = np.asarray(reference, dtype=float)
+    if not measured:
+        raise ValueError("no measured band to scale from")
+    known = np.array(sorted(measured))
+    if known[0] < 0 or known[-1] >= reference.size:
+        raise ValueError(f"measured bands {known.tolist()} outside 0 to {reference.size - 1}")
+    table = np.empty_like(reference)
+    for band in range(reference.size):
+        nearest = int(known[np.argmin(np.abs(known - band))])
+        table[band] = reference[band] * measured[nearest] / reference[nearest]
+    return table
+
+
+def bands_in_reach(p, targets, temperatures, low, high, margin):
+    """Bands whose frequency from vctrl low to high comes within a fraction margin of a target
+    at one or more of the temperatures."""
+    reach = set()
+    for band in range(BANDS):
+        for temperature in temperatures:
+            bottom = ring_frequency(p, band, low, temperature) / (1 + margin)
+            top = ring_frequency(p, band, high, temperature) * (1 + margin)
+            if any(bottom <= target <= top for target in targets):
+                reach.add(band)
+                break
+    return reach

@@ -33,6 +33,8 @@ _FAULTS = [
     re.compile(r"instance line, ignored"),
     # an initial condition the deck meant to hold, on a node the circuit does not have
     re.compile(r"IC on non-existent node"),
+    # ngspice lowercases the d_cosim path, so logic under a folder with capitals never loads
+    re.compile(r"mismatched XSPICE/co-simulator"),
 ]
 
 # measure results have two or more spaces after "=", print output has one

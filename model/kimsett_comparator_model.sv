@@ -28,14 +28,16 @@ module kimsett_comparator_model
     comp_lo = low;
   endtask
 
-  // the measured edges hold each comparator's offset
-  always @(posedge ref_clk) begin
-    automatic filter_segment_t now = filter_at(filter, $realtime * 1e-15);
-    automatic real upper = (inner ? inner_high : window_high) + shift();
-    automatic real lower = (inner ? inner_low : window_low) + shift();
-    fork
-      decide(now.vint > upper, now.vint < lower);
-    join_none
-  end
+  // The measured edges hold each comparator's offset. A step set holds no edges, so both
+  // outputs stay low, which steers nothing with the band forced and tracking off.
+  always @(posedge ref_clk)
+    if (!step_set) begin
+      automatic filter_segment_t now = filter_at(filter, $realtime * 1e-15);
+      automatic real upper = (inner ? inner_high : window_high) + shift();
+      automatic real lower = (inner ? inner_low : window_low) + shift();
+      fork
+        decide(now.vint > upper, now.vint < lower);
+      join_none
+    end
 
 endmodule

@@ -41,4 +41,16 @@ module kimsett_filter_model
     end
   end
 
+  // a start state from a testbench, with the pump's present current
+  task automatic preset(real vctrl, real vint);
+    automatic real t = $realtime * 1e-15;
+    state.t0      = t;
+    state.vctrl   = vctrl;
+    state.vint    = vint;
+    state.current = current;
+    check_vctrl(vctrl, t);
+    segment = state;
+    segment_id++;
+  endtask
+
 endmodule

@@ -63,8 +63,16 @@ package kimsett_model_pkg;
   table_t hop_time;
   table_t hop_share;
 
+  // the step set: one locked band against vctrl at one temperature
+  bit     step_set = 1'b0;
+  int     step_band;
+  real    step_temp;
+  int     step_points;
+  table_t step_vctrl;
+  table_t step_frequency;
+
   // parameter file
-  localparam int NAMES = 31;
+  localparam int NAMES = 35;
 
   string names[NAMES] = '{
     "vdd_v", "temp_cold_c", "temp_hot_c",
@@ -75,7 +83,20 @@ package kimsett_model_pkg;
     "window_high_v", "window_low_v", "inner_high_v", "inner_low_v", "window_step_v",
     "comparator_delay_s", "precharge_v",
     "loop_r_ohm", "loop_c1_f", "loop_c2_f",
-    "hop_delay_s", "hop_rise_s", "hop_time_s", "hop_share", "vctrl_span_v"
+    "hop_delay_s", "hop_rise_s", "hop_time_s", "hop_share", "vctrl_span_v",
+    "step_band", "step_temp_c", "step_vctrl_v", "step_frequency_hz"
+  };
+
+  // A file that holds step_band is a step set. It carries only what a step response in lock
+  // uses, and every other lookup stops the model.
+  localparam int STEP_NAMES = 19;
+
+  string step_names[STEP_NAMES] = '{
+    "vdd_v", "temp_cold_c", "temp_hot_c",
+    "pump_vctrl_v", "pump_up_a", "pump_down_a", "pump_offset_s", "dead_zone_s",
+    "vctrl_leakage_cold_a", "vctrl_leakage_hot_a", "divider_delay_s",
+    "loop_r_ohm", "loop_c1_f", "loop_c2_f", "vctrl_span_v",
+    "step_band", "step_temp_c", "step_vctrl_v", "step_frequency_hz"
   };
 
   real vctrl_span_low;
@@ -91,6 +112,17 @@ package kimsett_model_pkg;
         return 0;
     end
     return digit;
+  endfunction
+
+  function automatic bit in_step_set(string name);
+    for (int i = 0; i < STEP_NAMES; i++)
+      if (step_names[i] == name)
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic bit step_only(string name);
+    return name.len() > 5 && name.substr(0, 4) == "step_";
   endfunction
 
   function automatic int name_index(string name);
@@ -161,6 +193,7 @@ package kimsett_model_pkg;
     pump_points  = 0;
     shape_points = 0;
     hop_points   = 0;
+    step_points  = 0;
     while ($fgets(text, file) > 0) begin
       real values[$];
       int  index;
@@ -193,6 +226,8 @@ package kimsett_model_pkg;
         "shape_hot":     store_table(path, line, tokens[0], values, shape_hot, shape_points);
         "hop_time_s":    store_table(path, line, tokens[0], values, hop_time, hop_points);
         "hop_share":     store_table(path, line, tokens[0], values, hop_share, hop_points);
+        "step_vctrl_v":      store_table(path, line, tokens[0], values, step_vctrl, step_points);
+        "step_frequency_hz": store_table(path, line, tokens[0], values, step_frequency, step_points);
         "band_cold_hz":  store_bands(path, line, tokens[0], values, band_cold);
         "band_hot_hz":   store_bands(path, line, tokens[0], values, band_hot);
         "vctrl_span_v": begin
@@ -223,6 +258,12 @@ package kimsett_model_pkg;
             "loop_c2_f":            loop_c2 = values[0];
             "hop_delay_s":          hop_delay = values[0];
             "hop_rise_s":           hop_rise = values[0];
+            "step_temp_c":          step_temp = values[0];
+            "step_band": begin
+              if (values[0] != $floor(values[0]) || values[0] < 0 || values[0] > UNITS)
+                $fatal(1, "%s line %0d: step_band %g is not a band code", path, line, values[0]);
+              step_band = int'(values[0]);
+            end
             default:                $fatal(1, "%s line %0d: parameter %s is not handled", path, line, tokens[0]);
           endcase
         end
@@ -230,25 +271,38 @@ package kimsett_model_pkg;
     end
     $fclose(file);
 
-    for (int i = 0; i < NAMES; i++)
-      if (!seen[i])
+    step_set = seen[name_index("step_band")];
+    for (int i = 0; i < NAMES; i++) begin
+      bit wanted = step_set ? in_step_set(names[i]) : !step_only(names[i]);
+      if (wanted && !seen[i])
         $fatal(1, "%s: parameter %s is missing", path, names[i]);
+      if (!wanted && seen[i])
+        $fatal(1, "%s: parameter %s does not belong in a %s set", path, names[i], step_set ? "step" : "full");
+    end
 
     // consistency
     rising(path, "pump_vctrl_v", pump_vctrl, pump_points);
-    rising(path, "shape_vctrl_v", shape_vctrl, shape_points);
-    rising(path, "hop_time_s", hop_time, hop_points);
     if (!(temp_hot > temp_cold))
       $fatal(1, "%s: temp_hot_c must lie above temp_cold_c", path);
     if (loop_r <= 0 || loop_c1 <= 0 || loop_c2 <= 0 || divider_delay < 0 || dead_zone < 0)
       $fatal(1, "%s: R, C1, C2 must be positive and the delays not negative", path);
-    if (!(window_low < inner_low && inner_low < inner_high && inner_high < window_high))
-      $fatal(1, "%s: the window edges are out of order", path);
-    if (vctrl_span_low < pump_vctrl[0] || vctrl_span_high > pump_vctrl[pump_points - 1]
-        || vctrl_span_low < shape_vctrl[0] || vctrl_span_high > shape_vctrl[shape_points - 1])
-      $fatal(1, "%s: vctrl_span_v reaches past the pump or oscillator tables", path);
-    if (hop_share[0] != 0.0 || hop_share[hop_points - 1] != 1.0)
-      $fatal(1, "%s: hop_share must run from 0 to 1", path);
+    if (vctrl_span_low < pump_vctrl[0] || vctrl_span_high > pump_vctrl[pump_points - 1])
+      $fatal(1, "%s: vctrl_span_v reaches past the pump table", path);
+    if (step_set) begin
+      rising(path, "step_vctrl_v", step_vctrl, step_points);
+      rising(path, "step_frequency_hz", step_frequency, step_points);
+      if (step_frequency[0] <= 0)
+        $fatal(1, "%s: step_frequency_hz holds a frequency that is not positive", path);
+    end else begin
+      rising(path, "shape_vctrl_v", shape_vctrl, shape_points);
+      rising(path, "hop_time_s", hop_time, hop_points);
+      if (!(window_low < inner_low && inner_low < inner_high && inner_high < window_high))
+        $fatal(1, "%s: the window edges are out of order", path);
+      if (vctrl_span_low < shape_vctrl[0] || vctrl_span_high > shape_vctrl[shape_points - 1])
+        $fatal(1, "%s: vctrl_span_v reaches past the oscillator tables", path);
+      if (hop_share[0] != 0.0 || hop_share[hop_points - 1] != 1.0)
+        $fatal(1, "%s: hop_share must run from 0 to 1", path);
+    end
     loaded = 1'b1;
   endtask
 
@@ -305,18 +359,29 @@ package kimsett_model_pkg;
   endfunction
 
   function automatic real ring_frequency(real position, real vctrl, real temperature);
+    if (step_set) begin
+      if (position != real'(step_band))
+        $fatal(1, "band position %g asked, but the step set holds band %0d only", position, step_band);
+      if (temperature != step_temp)
+        $fatal(1, "oscillator asked at %g C, but the step set holds %g C only", temperature, step_temp);
+      return lookup("locked band frequency", vctrl, step_vctrl, step_frequency, step_points);
+    end
     return band_frequency(position, temperature) * vctrl_shape(vctrl, temperature);
   endfunction
 
   // the shape is piecewise linear, so its slope is taken over 5 mV either side
   function automatic real ring_gain(real position, real vctrl, real temperature);
-    real step = 5e-3;
-    real low  = (vctrl - step < vctrl_span_low) ? vctrl_span_low : vctrl - step;
-    real high = (vctrl + step > vctrl_span_high) ? vctrl_span_high : vctrl + step;
+    real step  = 5e-3;
+    real first = step_set ? step_vctrl[0] : vctrl_span_low;
+    real last  = step_set ? step_vctrl[step_points - 1] : vctrl_span_high;
+    real low   = (vctrl - step < first) ? first : vctrl - step;
+    real high  = (vctrl + step > last) ? last : vctrl + step;
     return (ring_frequency(position, high, temperature) - ring_frequency(position, low, temperature)) / (high - low);
   endfunction
 
   function automatic real hop_progress(real elapsed);
+    if (step_set)
+      $fatal(1, "a slewed unit asked for the hop ramp, which the step set does not hold");
     if (elapsed <= hop_time[0])
       return 0.0;
     if (elapsed >= hop_time[hop_points - 1])

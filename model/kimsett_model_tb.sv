@@ -15,6 +15,7 @@ module kimsett_model_tb;
 
   localparam logic [7:0] CTRL   = 8'h00;
   localparam logic [7:0] DIVIDE = 8'h04;
+  localparam logic [7:0] BAND   = 8'h08;
   localparam logic [7:0] STATUS = 8'h10;
   localparam logic [7:0] HOPS   = 8'h14;
 
@@ -45,7 +46,13 @@ module kimsett_model_tb;
   kimsett_model_top dut (.*);
 
   // clocks
-  always #(REFERENCE_PERIOD * 0.5e15) ref_clk = !ref_clk;
+  // The step scenario stops the free-running reference and drives each edge itself.
+  bit reference_free = 1'b1;
+
+  always #(REFERENCE_PERIOD * 0.5e15)
+    if (reference_free)
+      ref_clk = !ref_clk;
+
   always #(PCLK_PERIOD * 0.5e15) pclk = !pclk;
 
   function automatic real now();
@@ -151,6 +158,81 @@ module kimsett_model_tb;
     end
   end
 
+  // step response from a start in lock
+  bit printing_edges = 1'b0;
+
+  always @(posedge fb)
+    if (printing_edges)
+      $display("fb_edge %.4f", now() * 1e12);
+
+  function automatic real step_edge_time(real first_fb, real offset, string kind, int step_edge, int k,
+                                         real phase_step, real frequency_ratio);
+    real start = first_fb - offset;
+    if (k < step_edge)
+      return start + k * REFERENCE_PERIOD;
+    if (kind == "phase")
+      return start + k * REFERENCE_PERIOD - phase_step;
+    return start + (step_edge - 1) * REFERENCE_PERIOD + (k - step_edge + 1) * REFERENCE_PERIOD / frequency_ratio;
+  endfunction
+
+  task automatic step_response(int ratio, int forced_band, real vctrl, real vint, real offset, string kind,
+                               int step_edge, int cycles, real phase_step, real frequency_ratio);
+    real first_fb;
+    if (!step_set)
+      $fatal(1, "the step scenario needs a step parameter set");
+    if (kind != "phase" && kind != "frequency")
+      $fatal(1, "unknown step %s", kind);
+    if (step_edge < 1 || cycles <= step_edge)
+      $fatal(1, "the step edge %0d must have cycles before it and after it in %0d", step_edge, cycles);
+    temperature = step_temp;
+
+    // band forced with the ring off
+    #(RELEASE_TIME * 1e15);
+    ref_rst_n = 1'b1;
+    presetn   = 1'b1;
+    apb_write(DIVIDE, ratio);
+    apb_write(BAND, forced_band);
+    apb_write(CTRL, 32'b100);
+    while (band != 5'(forced_band)) begin
+      @(posedge ref_clk);
+      if (now() > LOCK_TIMEOUT)
+        $fatal(1, "band %0d was not forced within %0.1f us", forced_band, LOCK_TIMEOUT * 1e6);
+    end
+
+    // Until now the phase detector has seen reference edges and no fb edge, so the pump has held
+    // vctrl near the rail. The reference stops low and the loop is given its start state.
+    @(negedge ref_clk);
+    reference_free = 1'b0;
+    dut.pfd.clear();
+    #(1e-12 * 1e15);
+    dut.loop_filter.preset(vctrl, vint);
+
+    // enable starts the ring at zero phase, and the state is given again at that instant
+    fork
+      apb_write(CTRL, 32'b101);
+    join_none
+    @(posedge dut.enable);
+    dut.loop_filter.preset(vctrl, vint);
+    #(1e-12 * 1e15);
+    first_fb = phase_crossing(dut.phase, dut.divider.boundary) + divider_delay;
+    $display("step_first_fb_ns = %.6f", first_fb * 1e9);
+
+    // reference edges, each placed from the first fb edge
+    printing_edges = 1'b1;
+    for (int k = 0; k < cycles; k++) begin
+      automatic real at = step_edge_time(first_fb, offset, kind, step_edge, k, phase_step, frequency_ratio);
+      if (at <= now())
+        $fatal(1, "reference edge %0d falls at %0.4f ns, before the model's %0.4f ns", k, at * 1e9, now() * 1e9);
+      #((at - now()) * 1e15);
+      ref_clk = 1'b1;
+      $display("reference_edge %.4f", now() * 1e12);
+      #(REFERENCE_PERIOD * 0.5e15);
+      ref_clk = 1'b0;
+    end
+    #(REFERENCE_PERIOD * 0.5e15);
+    printing_edges = 1'b0;
+  endtask
+
   // start-up: reset release, divide ratio, enable, then poll STATUS
   task automatic start(int ratio, bit track, output real lock_time);
     logic [31:0] status;
@@ -191,7 +273,7 @@ module kimsett_model_tb;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "no +params=FILE given");
     if (!$value$plusargs("scenario=%s", scenario))
-      $fatal(1, "no +scenario=lock or +scenario=ramp given");
+      $fatal(1, "no +scenario=lock, ramp or step given");
     void'($value$plusargs("divide=%d", ratio));
     void'($value$plusargs("temp=%f", start_temp));
     void'($value$plusargs("every=%d", trace_every));
@@ -245,6 +327,25 @@ module kimsett_model_tb;
       $display("ramp_hops_down = %0d", hops[31:16]);
       $display("ramp_end_band = %0d", band);
       $display("ramp_locked_at_end = %0d", locked);
+    end else if (scenario == "step") begin
+      string kind;
+      int    forced_band;
+      int    step_edge;
+      int    cycles;
+      real   vctrl;
+      real   vint;
+      real   offset_ps;
+      real   phase_step_ps = 50.0;
+      real   frequency_ratio = 1.0025;
+      if (!$value$plusargs("step=%s", kind) || !$value$plusargs("band=%d", forced_band)
+          || !$value$plusargs("vctrl=%f", vctrl) || !$value$plusargs("vint=%f", vint)
+          || !$value$plusargs("offset_ps=%f", offset_ps) || !$value$plusargs("edge=%d", step_edge)
+          || !$value$plusargs("cycles=%d", cycles))
+        $fatal(1, "the step scenario needs +step, +band, +vctrl, +vint, +offset_ps, +edge and +cycles");
+      void'($value$plusargs("phase_step_ps=%f", phase_step_ps));
+      void'($value$plusargs("frequency_ratio=%f", frequency_ratio));
+      step_response(ratio, forced_band, vctrl, vint, offset_ps * 1e-12, kind, step_edge, cycles,
+                    phase_step_ps * 1e-12, frequency_ratio);
     end else begin
       $fatal(1, "unknown scenario %s", scenario);
     end

@@ -27,4 +27,10 @@ module kimsett_pfd_model (
     else
       dn = 1'b1;
 
+  // a start in lock from a testbench
+  task automatic clear();
+    up = 1'b0;
+    dn = 1'b0;
+  endtask
+
 endmodule

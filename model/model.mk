@@ -7,7 +7,7 @@ MODEL_FLAGS   := --binary --timing --timescale-override 1fs/1fs -O2 -Wall -Wno-f
                  -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM
 MODEL_CORNERS := tt ss ff
 
-.PHONY: model model-test model_params model_plot
+.PHONY: model model-test model-step-test model_params model_plot
 
 # the model with the logic, as the model bench builds it for itself
 model:
@@ -15,7 +15,7 @@ model:
 	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(MODEL_BUILD)/top --top-module kimsett_model_tb -o kimsett_model \
 	  $(MODEL_SOURCES) model/kimsett_model_top.sv model/kimsett_model_tb.sv $(RTL_SOURCES)
 
-model-test:
+model-test: model-step-test
 	mkdir -p $(MODEL_BUILD)/test
 	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(MODEL_BUILD)/test --top-module kimsett_model_test -o kimsett_model_test \
 	  $(MODEL_SOURCES) model/kimsett_model_test.sv
@@ -28,6 +28,10 @@ model-test:
 	  fi; \
 	  grep -m1 -i fatal $(MODEL_BUILD)/model_$$bad.log || { echo "FAIL: no fatal message for model_$$bad.txt"; exit 1; }; \
 	done; echo "every bad parameter file stopped the model"
+
+# the step scenario of the model with the logic, on tests/cases/model_step_round.txt
+model-step-test: model
+	$(PYTHON) tests/model_step_check.py $(MODEL_BUILD)/top/kimsett_model
 
 # the model bench at every corner, its parameter files kept in model/params for the logic bench
 # signoff sim fails a corner whose rows are missed, so only a missing parameter file stops the target

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import shutil
 from pathlib import Path
@@ -186,3 +187,98 @@ def test_model_reader_shares_the_names():
     text = (Path(__file__).parent.parent / "model" / "kimsett_model_pkg.sv").read_text()
     for name in model_params.NAMES:
         assert f'"{name}"' in text
+
+
+# loop cases at the resistor extremes
+
+def pump_ends(cold, hot):
+    grid = np.array([0.0, 0.35, 0.7])
+    return {"temp_cold_c": np.array([-40.0]), "temp_hot_c": np.array([105.0]), "pump_vctrl_v": grid,
+            "pump_up_cold_a": np.full(3, cold[0]), "pump_down_cold_a": np.full(3, cold[1]),
+            "pump_up_hot_a": np.full(3, hot[0]), "pump_down_hot_a": np.full(3, hot[1])}
+
+
+def test_pump_current_follows_temperature_between_the_ends():
+    p = pump_ends((60e-6, 50e-6), (40e-6, 30e-6))
+    assert model_params.pump_current_at(p, 0.35, -40) == pytest.approx(55e-6)
+    assert model_params.pump_current_at(p, 0.35, 105) == pytest.approx(35e-6)
+    # 32.5 C is halfway
+    assert model_params.pump_current_at(p, 0.2, 32.5) == pytest.approx(45e-6)
+
+
+def test_pump_current_outside_its_tables_fails():
+    p = pump_ends((60e-6, 50e-6), (40e-6, 30e-6))
+    with pytest.raises(ValueError):
+        model_params.pump_current_at(p, 0.35, 125)
+    with pytest.raises(ValueError):
+        model_params.pump_current_at(p, 0.8, 25)
+    del p["pump_down_hot_a"]
+    with pytest.raises(KeyError):
+        model_params.pump_current_at(p, 0.35, 25)
+
+
+def test_predicted_bands_scale_from_the_nearest_measured_band():
+    reference = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    table = model_params.predicted_bands(reference, {1: 2.2, 4: 4.0})
+    assert np.allclose(table, [1.1, 2.2, 3.3, 3.2, 4.0])
+    with pytest.raises(ValueError):
+        model_params.predicted_bands(reference, {})
+    with pytest.raises(ValueError):
+        model_params.predicted_bands(reference, {5: 6.0})
+
+
+def test_bands_in_reach_of_a_target():
+    values = model_params.read(CASES / "model_round.txt")
+    # bands 15 and 17 miss 3.2 GHz across 0.25 to 0.45 V by 0.14 % and 0.06 %
+    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.0) == {16}
+    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.001) == {16, 17}
+    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.01) == {15, 16, 17}
+    assert model_params.bands_in_reach(values, [10e9], [25], 0.25, 0.45, 0.05) == set()
+
+
+spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
+model_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_bench)
+
+
+def extreme(values, bands, pump_scale=1.0):
+    own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz")}
+    ends = {"pump_vctrl_v": values["pump_vctrl_v"]}
+    ends.update({f"pump_{side}_{end}_a": values[f"pump_{side}_a"] * pump_scale
+                 for side in ("up", "down") for end in ("cold", "hot")})
+    return model_bench.extreme_table(own, ends, bands)
+
+
+@pytest.mark.parametrize("scales", [(0.8, 1.2), (1.2, 0.8)])
+def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
+    values = model_params.read(CASES / "model_round.txt")
+    # the round pump gives 50 uA in the window, and the extreme at R x0.8 gets twice that
+    tables = {scale: extreme(values, range(32), 2.0 if scale == 0.8 else 1.0) for scale in scales}
+    cases = model_bench.loop_cases(tables, (0.25, 0.45))
+    assert all(("Icp 100.0 uA" in label) == ("R x0.8" in label) for label, _ in cases)
+    worst = loop_response.worst(cases)
+    # Icp*R is 4/3 of its value at R x1.2 there, so R x0.8 is the faster loop
+    assert "R x1.2 C x1.2" in worst["bw_min"][0]
+    assert "R x0.8 C x0.8" in worst["bw_max"][0]
+    gains = [figures["gain"] for _, figures in cases]
+    assert min(gains) == pytest.approx(50e-6 * 0.2 / 0.7 * 2.4e9 / 6, rel=0.02)
+
+
+def test_loop_cases_fail_on_a_band_that_was_not_run():
+    values = model_params.read(CASES / "model_round.txt")
+    tables = {0.8: extreme(values, set(range(32)) - {16}), 1.2: extreme(values, range(32))}
+    with pytest.raises(SystemExit):
+        model_bench.loop_cases(tables, (0.25, 0.45))
+
+
+def test_resistance_copy_rewrites_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 105\n.param vdd=0.665\n.param res_scale=1.2\n.param cap_scale=1.2\n")
+    run = {"header": str(header), "folder": tmp_path}
+    copy = model_bench.at_resistance(run, 0.8, "res_0.8")
+    text = Path(copy["header"]).read_text()
+    assert ".param res_scale=0.8\n" in text and "res_scale=1.2" not in text and "cap_scale=1.2" in text
+    assert copy["res_scale"] == 0.8
+    header.write_text(".temp 105\n.param cap_scale=1.2\n")
+    with pytest.raises(SystemExit):
+        model_bench.at_resistance(run, 0.8, "res_0.8")

@@ -250,3 +250,11 @@ def test_check_log_fails_an_initial_condition_on_a_missing_node():
     with pytest.raises(spice.SpiceError, match="non-existent node"):
         spice.check_log(log, transient=True)
     spice.check_log(log.replace("Warning : IC on non-existent node - n.x1.mn1#di, ignored\n", ""), transient=True)
+
+
+def test_check_log_fails_logic_that_did_not_load():
+    line = "mismatched XSPICE/co-simulator input counts: 12/0\n"
+    log = "Circuit: settling run\n" + line + "No. of Data Rows : 10\n"
+    with pytest.raises(spice.SpiceError, match="co-simulator"):
+        spice.check_log(log, transient=True)
+    spice.check_log(log.replace(line, ""), transient=True)

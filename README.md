@@ -23,39 +23,41 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` started on commit b4aee49, whose bench logs were read as each bench finished. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` started on commit b4aee49, whose bench logs were read as each bench finished. "sim" names a `signoff sim` run of one bench at each corner on the commit given, which includes every circuit change up to it. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.355 GHz worst (ff, 105 °C) | ring bench, CI run, every corner at −40 and 105 °C |
-| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.913 GHz worst (ss, 105 °C) | ring bench, CI run |
-| Largest band step | ≤ 8 % | 3.44 % worst (ff, −40 °C) | ring bench, CI run |
-| Smallest band overlap | ≥ 30 % of a step | 54.4 % worst (ss, 105 °C) | ring bench, CI run |
-| Kvco ratio across the window (project row) | ≤ 1.5 | 1.09 worst (ff, 105 °C) | ring bench, CI run |
-| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.49 % worst (ss, 105 °C), over the limit at ss and at 105 °C (pending) | ring bench, CI run |
+| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.362 GHz worst (ff, 105 °C) | ring bench, sim on 207bd38, every corner at −40 and 105 °C |
+| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.923 GHz worst (ss, 105 °C) | ring bench, as above |
+| Largest band step | ≤ 8 % | 3.44 % worst (tt, −40 °C) | ring bench, as above |
+| Smallest band overlap | ≥ 30 % of a step | 53.3 % worst (ss, 105 °C) | ring bench, as above |
+| Kvco ratio across the window (project row) | ≤ 1.5 | 1.09 worst (ff, 105 °C) | ring bench, as above |
+| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.090 % worst (ss, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, as above |
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
-| Band 0 after the chip's enable sequence (project row) | ≥ 1.2 GHz | 1.48 GHz worst (ss, −40 °C) | ring_enable bench, CI run |
+| Band 0 after the chip's enable sequence (project row) | ≥ 1.2 GHz | 1.48 GHz worst (ss, −40 °C), first full swing 16 to 83 ns after enable | ring_enable bench, sim on 207bd38 |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner (ring top 3.92 GHz at ss, 4.82 at tt, 5.89 at ff), margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
-| Hop ramp: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.70 µs and 1.18 (ff) and 0.26 µs (ss) | band_hop bench, CI run |
-| Lock at tt, two-run form | locked | locked: the settling run locks at 1.12 µs and holds 100 ns, the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10), each at 1.12 µs | loop bench, CI run |
-| Static phase error, transistor run | ≤ 15 ps | 1.19 ps at tt, 0.71 ps at ss, 0.25 ps at ff | loop bench, transistor run, CI run |
-| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.08 mW (1.88 at ss, 2.36 at ff) | loop bench, transistor run, CI run |
-| Reference spur (stretch) | ≤ −35 dBc | −50.5 dBc at tt, −52.9 at ss, −44.9 at ff | loop bench, transistor run, CI run |
-| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns) | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 7.05 MHz at tt, 6.09 MHz at ss (pending), 8.36 MHz at ff | model bench, CI run (the same figures as the `signoff sim` runs that wrote `model/params`) |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.5 MHz at tt, 11.2 at ss, 15.7 at ff (pending) | model bench, as above |
-| Phase margin | ≥ 50° | 49.0° at tt and 45.6° at ss (pending), 52.5° at ff | model bench, as above |
-| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.7 ps at tt, 6.4 at ss, 12.6 at ff | model bench, as above |
-| Loss-of-lock events in that ramp | 0 | 0 at every corner (1 at ff before the limit flag waited for the hold-off) | the model with the committed parameter files of `make model_params`, every ratio |
-| Lock time from reset release at ss, search included | ≤ 3 µs | 2.24 µs (1.28 µs at tt, 2.24 µs at ff) | model bench, as above |
-| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
+| Hop ramp: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.70 µs and 1.18 (ff) and 0.26 µs (ss) | band_hop bench, sim on 207bd38 |
+| Lock at tt, two-run form | locked | locked: the settling run locks at 1.12 µs and holds 100 ns, the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, sim on a071a07 with the transistor runs' 2 ps step limit and KLU |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10), each at 1.12 µs | loop bench, as above |
+| Static phase error, transistor run | ≤ 15 ps | 1.45 ps at tt, 0.83 ps at ss, 0.49 ps at ff | loop bench, transistor run, as above |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.08 mW (1.88 at ss, 2.36 at ff), before the band bias's added 68 µA | loop bench, transistor run, as above |
+| Reference spur (stretch) | ≤ −35 dBc | −50.3 dBc at tt, −52.3 at ss, −44.9 at ff | loop bench, transistor run, as above |
+| Agreement with the model on a reference phase step | ≤ 20 % | 28.3 % at tt (pending), set by the overshoot: 11.6 ps in the model against 9.05 ps on transistors | loop bench, sim at tt on the step code with a 5 ps step limit, before the J_ref filter and pump changes |
+| Agreement with the model on a reference frequency step | ≤ 20 % | 20.8 % at tt (pending), set by the settling time: 135 ns in the model against 170 ns on transistors | loop bench, as above |
+| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns) | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.50 MHz at tt, 7.61 MHz at ss, 9.14 MHz at ff | model bench, sim at ss on this commit, and at tt and ff on the pump change before the J_ref filter change |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.5 MHz at tt, 11.9 at ss, 12.3 at ff | model bench, as above |
+| Phase margin | ≥ 50° | 52.9° at tt, 50.6° at ss, 54.2° at ff | model bench, as above |
+| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 5.3 ps at ss (10.7 ps at tt and 12.6 at ff before the pump change) | model bench, sim at ss on this commit, and the CI run |
+| Loss-of-lock events in that ramp | 0 | 0 at every corner (1 at ff before the limit flag waited for the hold-off) | model bench, sim at ss on this commit, and the model with the committed parameter files of `make model_params` at every corner and ratio |
+| Lock time from reset release at ss, search included | ≤ 3 µs | 2.24 µs (1.28 µs at tt, 2.24 µs at ff) | model bench, sim at ss on this commit, and the CI run |
+| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, sim on a071a07 |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and declared lock needs about 1.12 µs, so `make loop_full` takes about three CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU (10.2 with the 5 ps limit and `chgtol=1e-16` before), and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
@@ -63,11 +65,11 @@ The whole loop on transistors costs 9.0 CPU-seconds a simulated ns at tt, and de
 
 The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
 
-The loop bench's settling run took 32.5 to 34.0 CPU-minutes a corner in the CI run once the hop kick was added to the units (23 to 27 before), and the whole bench 41.3 to 42.4 CPU-minutes, over the 30-minute aim, so its time-out is 75 minutes. The spec stage of the CI run took 64 minutes of wall time on eight cores, and the whole `.ci/run` 80 minutes, ending SIGNOFF OPEN with exit code 0. For part of it the machine also ran `make loop_full`, and 15 minutes went to the pump fault, which has since left the fault list. The kit's models need a 10 ps step limit, `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`) for the settling run to run through at every corner (design notes).
+The loop bench's settling run took 26.5 to 29.7 CPU-minutes a corner, the transistor run 4.0 to 5.7 and the whole bench without the steps 33.5 to 38.6 (sim on a071a07 with KLU). The two step runs for the agreement rows last 1.3 times the model's settling time and eight cycles more (82 and 78 reference cycles at tt) and took 65 CPU-minutes together at tt with the 5 ps step limit, so the whole bench took 109 CPU-minutes and 79 minutes of wall time at tt. That is far over the 30-minute aim, and the bench's time-out is 150 minutes. The last CI run with a recorded end, on b4aee49 before the step runs, took 64 minutes of wall time for its spec stage on eight cores and 80 minutes for the whole `.ci/run`, ending SIGNOFF OPEN with exit code 0.
 
 ![Model at ss](doc/plots/model_ss.png)
 
-The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs) and the −40 to 105 °C ramp at N = 9 with its two tracking hops. The model's bandwidth and phase margin miss their limits at some corners because the measured loop gain spreads from 4.9 to 6.9 kA·Hz/V over bands, vctrl and temperature, more than the ±15 % planned (design notes).
+The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs) and the −40 to 105 °C ramp at N = 9 with its two tracking hops. The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. The loop gain still spreads 1.7 to 1.9× within one extreme, mostly with temperature, and the phase margin at ss is under 1° above its limit (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
 
 ## Getting started
 

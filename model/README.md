@@ -35,11 +35,21 @@ Each line holds a name and its values. A table carries its own grid, whose first
 | hop_time_s, hop_share, hop_delay_s, hop_rise_s | table and one each | current of one tracking hop of the band bias, vring held at a typical ring voltage |
 | vctrl_span_v | two | the span in which both the pump and the oscillator were measured |
 
+The loop bench writes a smaller step set for its step responses in lock. It holds the pump, leakage, divider and loop filter entries above, measured as the model bench measures them, and the locked band in place of the oscillator tables. A file that holds step_band is read as a step set, and an entry of the other set stops the model. In a step set vctrl_span_v is the pump table's span, and the ring's own table limits it further.
+
+| Name | Values | Source in the loop bench |
+|---|---|---|
+| step_band | one | the band that the settling run locked in |
+| step_temp_c | one | the corner's temperature, the only one at which the ring may be asked |
+| step_vctrl_v, step_frequency_hz | table | held oscillator runs of that band, slew_bypass low, at the window edges and 25 mV either side of the settled vctrl, scaled to the frequency at which the transistor ring starts the step runs (at most 1 %), because the loop's band bias keeps part of its bypassed state for microseconds after the search |
+
 ## Benches
 
 The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. lock_time_us runs from reset release to the locked output, search included, at the corner's temperature. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
 
-`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. It checks the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
+The step scenario (`+scenario=step`) needs a step set. It forces the band through BAND with the ring off, stops the free-running reference, gives the loop filter the vctrl and vint of `+vctrl` and `+vint`, and enables the ring. The reference is then driven edge by edge, each edge leading the fb edge by `+offset_ps` until edge `+edge`, from which it comes 50 ps earlier (`+step=phase`) or runs 0.25 % faster (`+step=frequency`). Every reference and fb edge is printed in picoseconds. The loop bench compares these edges with those of the whole transistor loop started in the same state.
+
+`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. It checks the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
 
 ## Limits
 
