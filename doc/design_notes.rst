@@ -182,6 +182,9 @@ Settling run needs shunt capacitance
 Newton iterates far outside the supplies at fast edges
    The loop decks stopped with "timestep too small" whenever one step landed inside a fast logic edge (fb, refclk and the flops and comparators that they clock, 5 to 15 ps). In a deck with one 4-fin inverter driven by the fitted divider, fb moved 0.52 V in one 10 ps step, and in the next step Newton settled on a false solution with the pmos's internal source node at about −11 kV. The kit's card ties that node to its pin through a 1 mΩ minimum series resistance, and the relative convergence test accepts the point. The run then ended in NaN. No single node causes it, because 2 fF on any one of 38 nodes of the phase detector path left the abort in place, which is why the earlier entries found no circuit fix. The transistor decks now cap the step at 2 ps, under every such edge, with the default charge tolerance and KLU. That removed nearly every rejected step (0 against 454 in a 3 ns run) and cut the whole transistor deck's cost from 10.2 to 7.8 CPU-seconds a simulated ns at tt, and the transistor runs run through at every corner without shunt capacitance. The settling run keeps 2 fF on every node, because its fitted divider drives fb's output stage from an ideal edge that its 10 ps steps can straddle, and a 2 ps cap there would cost about 100 CPU-minutes at ff. Feeding the fitted divider through its own 2-fin stage with ``trtol=2`` ran 60 ns at ff without shunt capacitance at 1.4 times the cost, and is the lead for removing it.
 
+Divider oscillator point stopped at ff
+   The clean-clone CI run of commit 59fa3f9 stopped the model bench at ff: the oscillator run with the transistor divider at band 16 and mid-window ended 8.1 ns in with "timestep too small", naming the band bias's ladder node. The deck reproduces it exactly, and KLU alone moves the stop to 8.9 ns. As in the loop decks, a 4 ps step had landed inside a divider edge. The measured run of every divider point now takes the transistor decks' 2 ps limit with KLU and the default charge tolerance, and that point then runs through (61 against 73 CPU-seconds) with 8 ring cycles in each fb period. The ring and model benches have not been rerun with it.
+
 Shunt capacitance in ``make loop_full``
    ``make loop_full`` took the settling run's options, so every node of the whole transistor loop carried 2 fF. Over 12 ns from the same start its ring ran 0.42 % slow against a run with tight tolerances, and its fb edge sat about 130 ps off its phase-0 edge. From Kvco that is about a third of the 50 mV by which its vint settled above the settling run's (an estimate, because loop_full has not been rerun). It now takes the transistor run's options.
 

@@ -277,8 +277,11 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
     # the divider's flops need the loop decks' charge tolerance to run through at every corner
     options = OPTIONS + (" chgtol=1e-16" if divider else "")
     start = held_start(run, code, vctrl, folder, bypass, probe=True, divider=divider, options=options)
-    spice.run(oscillator(run, code, vctrl, start, bypass, probe=True, divider=divider, stop=stop,
-                         options=options, held=True), folder, "oscillator")
+    # A 4 ps step that lands inside a divider edge stopped the run at ff 8 ns in, as in the loop
+    # decks, so the measured run takes their 2 ps limit and KLU.
+    measured = (OPTIONS + " klu", 2.0) if divider else (options, 4.0)
+    spice.run(oscillator(run, code, vctrl, start, bypass, step_ps=measured[1], probe=True, divider=divider, stop=stop,
+                         options=measured[0], held=True), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
     t = wave["time"]
     phase_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
