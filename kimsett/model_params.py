@@ -85,19 +85,24 @@ def read(path):
     return _read_set(path, NAMES, GRIDS, "unknown parameter {name}")
 
 
-def write(path, values, title):
-    """Write every parameter, after a comment line that gives title."""
-    missing = [name for name in NAMES if name not in values]
-    unknown = [name for name in values if name not in NAMES]
+def _write_set(path, values, title, names):
+    """Write every parameter of names, after a comment line that gives title."""
+    missing = [name for name in names if name not in values]
+    unknown = [name for name in values if name not in names]
     if missing or unknown:
         raise ParameterError(f"cannot write {path}: missing {missing}, unknown {unknown}")
     lines = [f"# {title}"]
-    for name in NAMES:
+    for name in names:
         entries = np.atleast_1d(np.asarray(values[name], dtype=float))
         if not np.all(np.isfinite(entries)):
             raise ParameterError(f"cannot write {path}: {name} is not finite")
         lines.append(name + " " + " ".join(f"{value:.9g}" for value in entries))
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write(path, values, title):
+    """Write every parameter, after a comment line that gives title."""
+    _write_set(path, values, title, NAMES)
 
 
 # lookups, as the model makes them
@@ -279,17 +284,7 @@ def read_step(path):
 
 def write_step(path, values, title):
     """Write every parameter of the step set, after a comment line that gives title."""
-    missing = [name for name in STEP_NAMES if name not in values]
-    unknown = [name for name in values if name not in STEP_NAMES]
-    if missing or unknown:
-        raise ParameterError(f"cannot write {path}: missing {missing}, unknown {unknown}")
-    lines = [f"# {title}"]
-    for name in STEP_NAMES:
-        entries = np.atleast_1d(np.asarray(values[name], dtype=float))
-        if not np.all(np.isfinite(entries)):
-            raise ParameterError(f"cannot write {path}: {name} is not finite")
-        lines.append(name + " " + " ".join(f"{value:.9g}" for value in entries))
-    Path(path).write_text("\n".join(lines) + "\n")
+    _write_set(path, values, title, STEP_NAMES)
 
 
 # loop cases at one resistor extreme
