@@ -13,37 +13,7 @@ module kimsett_model_tb;
   localparam real RAMP_END_TEMP    = 105.0;
   localparam real TEMP_STEP_TIME   = 10e-9;
 
-  localparam logic [7:0] CTRL   = 8'h00;
-  localparam logic [7:0] DIVIDE = 8'h04;
-  localparam logic [7:0] BAND   = 8'h08;
-  localparam logic [7:0] STATUS = 8'h10;
-  localparam logic [7:0] HOPS   = 8'h14;
-
-  logic            ref_clk = 1'b0;
-  logic            pclk = 1'b0;
-  logic            ref_rst_n = 1'b0;
-  logic            presetn = 1'b0;
-  logic            psel = 1'b0;
-  logic            penable = 1'b0;
-  logic            pwrite = 1'b0;
-  logic [7:0]      paddr = '0;
-  logic [31:0]     pwdata = '0;
-  logic [31:0]     prdata;
-  logic            pready;
-  logic            pslverr;
-  real             temperature;
-  logic            fb;
-  logic [4:0]      band;
-  logic            locked;
-  logic            loss_of_lock;
-  logic            search_done;
-  logic            search_failed;
-  logic            band_at_limit;
-  logic            ref_missing;
-  filter_segment_t filter;
-  real             band_position;
-
-  kimsett_model_top dut (.*);
+  `include "kimsett_model_harness.svh"
 
   // clocks
   // The step scenario stops the free-running reference and drives each edge itself.
@@ -55,39 +25,11 @@ module kimsett_model_tb;
 
   always #(PCLK_PERIOD * 0.5e15) pclk = !pclk;
 
-  function automatic real now();
-    return $realtime * 1e-15;
+  // every register the testbench touches is mapped, so an error response is a fault
+  function automatic void apb_response(logic [7:0] address, logic error);
+    if (error)
+      $fatal(1, "APB error response from 0x%02h", address);
   endfunction
-
-  // APB, as software drives it
-  // Signals change on the falling pclk edge, and read data is taken in the access
-  // phase before the rising edge that ends it, so the testbench never races the registers.
-  task automatic apb_transfer(logic write, logic [7:0] address, logic [31:0] data, output logic [31:0] read);
-    @(negedge pclk);
-    psel    = 1'b1;
-    penable = 1'b0;
-    pwrite  = write;
-    paddr   = address;
-    pwdata  = data;
-    @(negedge pclk);
-    penable = 1'b1;
-    while (!pready)
-      @(negedge pclk);
-    read = prdata;
-    @(negedge pclk);
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-  endtask
-
-  task automatic apb_write(logic [7:0] address, logic [31:0] data);
-    logic [31:0] ignored;
-    apb_transfer(1'b1, address, data, ignored);
-  endtask
-
-  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
-    apb_transfer(1'b0, address, '0, data);
-  endtask
 
   // phase error at the phase detector, fb minus reference
   real last_ref = -1.0;

@@ -14,12 +14,6 @@ module kimsett_logic_tb;
   localparam int  MISSING_BOUND    = 48;
   localparam int  RETURN_BOUND     = 48;
 
-  localparam logic [7:0] CTRL   = 8'h00;
-  localparam logic [7:0] DIVIDE = 8'h04;
-  localparam logic [7:0] BAND   = 8'h08;
-  localparam logic [7:0] WINDOW = 8'h0C;
-  localparam logic [7:0] STATUS = 8'h10;
-
   localparam logic [31:0] ENABLE  = 32'h1;
   localparam logic [31:0] TRACK   = 32'h2;
   localparam logic [31:0] RESTART = 32'h8;
@@ -31,31 +25,7 @@ module kimsett_logic_tb;
   localparam int MISSING = 5;
   localparam int REFUSED = 6;
 
-  logic            ref_clk = 1'b0;
-  logic            pclk = 1'b0;
-  logic            ref_rst_n = 1'b0;
-  logic            presetn = 1'b0;
-  logic            psel = 1'b0;
-  logic            penable = 1'b0;
-  logic            pwrite = 1'b0;
-  logic [7:0]      paddr = '0;
-  logic [31:0]     pwdata = '0;
-  logic [31:0]     prdata;
-  logic            pready;
-  logic            pslverr;
-  real             temperature;
-  logic            fb;
-  logic [4:0]      band;
-  logic            locked;
-  logic            loss_of_lock;
-  logic            search_done;
-  logic            search_failed;
-  logic            band_at_limit;
-  logic            ref_missing;
-  filter_segment_t filter;
-  real             band_position;
-
-  kimsett_model_top dut (.*);
+  `include "kimsett_model_harness.svh"
 
   // clocks; the reference can be stopped and then stays low
   bit     ref_running = 1'b1;
@@ -68,10 +38,6 @@ module kimsett_logic_tb;
   always @(posedge ref_clk) ref_cycle++;
   always @(posedge pclk) pclk_cycle++;
 
-  function automatic real now();
-    return $realtime * 1e-15;
-  endfunction
-
   // checks
   int failures = 0;
 
@@ -82,32 +48,9 @@ module kimsett_logic_tb;
     end
   endfunction
 
-  // APB, as software drives it; inputs change on the falling pclk edge
-  task automatic apb_transfer(logic write, logic [7:0] address, logic [31:0] data, output logic [31:0] read);
-    @(negedge pclk);
-    psel    = 1'b1;
-    penable = 1'b0;
-    pwrite  = write;
-    paddr   = address;
-    pwdata  = data;
-    @(negedge pclk);
-    penable = 1'b1;
-    read    = prdata;
-    check(pready && !pslverr, $sformatf("APB access to 0x%02h without an error", address));
-    @(negedge pclk);
-    psel    = 1'b0;
-    penable = 1'b0;
-    pwrite  = 1'b0;
-  endtask
-
-  task automatic apb_write(logic [7:0] address, logic [31:0] data);
-    logic [31:0] ignored;
-    apb_transfer(1'b1, address, data, ignored);
-  endtask
-
-  task automatic apb_read(logic [7:0] address, output logic [31:0] data);
-    apb_transfer(1'b0, address, '0, data);
-  endtask
+  function automatic void apb_response(logic [7:0] address, logic error);
+    check(!error, $sformatf("APB access to 0x%02h without an error", address));
+  endfunction
 
   // target and windows
   real target;
