@@ -116,6 +116,15 @@ def binary_code(bits, threshold):
     return list(code)
 
 
+def probe_placement(wave, vdd, probe_edge, earliest_fb, name):
+    """(first fb edge after earliest_fb, reference buffer delay, source time) of the reference, from a probe run."""
+    try:
+        return measure.reference_placement(wave["time"], wave["v(fb)"], wave["v(refclk)"], vdd / 2, probe_edge,
+                                           REFERENCE_LEAD, earliest_fb, PERIOD / 4)
+    except ValueError as error:
+        raise SystemExit(f"the {name} probe cannot place the reference: {error}")
+
+
 def settling_run(run, code, fit, divider, edges):
     vdd = run["vdd"]
     folder = run["folder"] / "settling"
@@ -152,18 +161,8 @@ def settling_run(run, code, fit, divider, edges):
     probe = dict(fields, STOP=f"{SETTLING_PROBE_STOP:.4e}", REFERENCE_DELAY=f"{SETTLING_PROBE_REFERENCE - 10e-12:.6e}")
     spice.run(fill("loop_settling.sp", probe), folder / "probe", "settling")
     wave = spice.read_wrdata(folder / "probe" / "settling.dat", ["v(fb)", "v(refclk)"])
-    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    fb_edges = fb_edges[(fb_edges > FIRST_FB / 2) & (fb_edges < SETTLING_PROBE_REFERENCE)]
-    ref_edges = measure.crossings(wave["time"], wave["v(refclk)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > SETTLING_PROBE_REFERENCE - 50e-12]
-    if fb_edges.size == 0 or ref_edges.size == 0:
-        raise SystemExit(f"the settling probe has no fb edge between {FIRST_FB / 2:g} and "
-                         f"{SETTLING_PROBE_REFERENCE:g} s, or no reference edge after it")
-    buffer_delay = ref_edges[0] - SETTLING_PROBE_REFERENCE
-    if not 0 < buffer_delay < PERIOD / 4:
-        raise SystemExit(f"the reference buffer's delay reads {buffer_delay * 1e12:.1f} ps in the settling probe")
-    reference_at = fb_edges[0] - REFERENCE_LEAD - buffer_delay
-    print(f"settling probe: first fb edge {fb_edges[0] * 1e9:.4f} ns, reference buffer delay "
+    first_fb, buffer_delay, reference_at = probe_placement(wave, vdd, SETTLING_PROBE_REFERENCE, FIRST_FB / 2, "settling")
+    print(f"settling probe: first fb edge {first_fb * 1e9:.4f} ns, reference buffer delay "
           f"{buffer_delay * 1e12:.1f} ps, reference source at {reference_at * 1e9:.4f} ns")
 
     deck = fill("loop_settling.sp", dict(fields, REFERENCE_DELAY=f"{reference_at - 10e-12:.6e}"))

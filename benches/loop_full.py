@@ -60,15 +60,8 @@ def main():
     started = loop.children_cpu()
     spice.run(deck(run, code, start, PROBE_REFERENCE - 10e-12, PROBE_STOP), run["folder"] / "probe", "loop_full")
     wave = spice.read_wrdata(run["folder"] / "probe" / "loop_full.dat", ["v(fb)", "v(refclk)"])
-    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges < PROBE_REFERENCE]
-    ref_edges = measure.crossings(wave["time"], wave["v(refclk)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > PROBE_REFERENCE - 50e-12]
-    if fb_edges.size == 0 or ref_edges.size == 0:
-        raise SystemExit("the probe run has no fb edge before its reference edge, or no reference edge")
-    buffer_delay = ref_edges[0] - PROBE_REFERENCE
-    reference_at = fb_edges[0] - loop.REFERENCE_LEAD - buffer_delay
-    print(f"probe: first fb edge {fb_edges[0] * 1e9:.4f} ns, reference buffer delay {buffer_delay * 1e12:.1f} ps, "
+    first_fb, buffer_delay, reference_at = loop.probe_placement(wave, vdd, PROBE_REFERENCE, 0.0, "loop_full")
+    print(f"probe: first fb edge {first_fb * 1e9:.4f} ns, reference buffer delay {buffer_delay * 1e12:.1f} ps, "
           f"reference source at {reference_at * 1e9:.4f} ns")
 
     # the run to lock; an abort is reported with the time it reached

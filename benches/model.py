@@ -509,6 +509,8 @@ def main():
         else:
             tables[r_scale] = other_extreme(run, edges, r_scale, values, window)
     extremes_cpu = children_cpu() - started
+    # the tables stay in the run folder as the record behind the bandwidth and margin figures;
+    # no bench reads them back
     record = {f"{r_scale:g}": {name: (sorted(value) if isinstance(value, set) else np.asarray(value).tolist())
                                for name, value in table.items()} for r_scale, table in tables.items()}
     (run["folder"] / "loop_tables.json").write_text(json.dumps({"window_v": window, "extremes": record}))

@@ -133,6 +133,32 @@ def held_high(t, v, level, t_from):
     return bool(np.all(values > level))
 
 
+def reference_placement(t, fb, ref, level, probe_edge, lead, earliest_fb, longest_delay):
+    """(first fb edge, reference buffer delay, source time) from a probe run.
+
+    The probe's reference source starts one edge so that it crosses level at probe_edge; the
+    buffered reference's first rise after that gives the buffer's delay. The source time puts
+    the buffered reference edge lead before the first fb rise between earliest_fb and probe_edge.
+    """
+    for name, value in (("lead", lead), ("longest_delay", longest_delay)):
+        if _scalar(name, value) <= 0:
+            raise ValueError(f"{name} must be positive, not {value:g}")
+    probe_edge = _scalar("probe_edge", probe_edge)
+    fb_edges = crossings(t, fb, level, "rise")
+    fb_edges = fb_edges[(fb_edges > earliest_fb) & (fb_edges < probe_edge)]
+    if fb_edges.size == 0:
+        raise ValueError(f"no fb rise between {earliest_fb:g} and {probe_edge:g} s")
+    ref_edges = crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges > probe_edge]
+    if ref_edges.size == 0:
+        raise ValueError(f"no reference rise after {probe_edge:g} s")
+    delay = float(ref_edges[0] - probe_edge)
+    if delay >= longest_delay:
+        raise ValueError(f"the reference buffer's delay reads {delay:g} s, at least {longest_delay:g} s")
+    first_fb = float(fb_edges[0])
+    return first_fb, delay, first_fb - lead - delay
+
+
 # phase
 
 def edge_offsets(t, ref, fb, level, t_start, t_stop=None):

@@ -512,3 +512,51 @@ def test_hop_ramp_rejects_flat_and_short_records():
         measure.hop_ramp(t, np.full_like(t, 2e-3), 1e-6, 9e-6)
     with pytest.raises(ValueError):
         measure.hop_ramp(t[:1], np.full(1, 2e-3), 1e-6, 7.5e-6)
+
+
+# placement of the reference from a probe run
+
+PROBE_EDGE = 3.2e-9
+
+
+def probe_waves(fb_rise=1.0e-9, buffer_delay=15e-12, points=40001):
+    t = np.linspace(0, 4e-9, points)
+    fb = square(t, fb_rise - 10e-12)
+    # the buffered reference rises once, buffer_delay after the source crosses half the supply
+    ref = np.where(t < PROBE_EDGE - 0.5e-9, 0.0, square(t, PROBE_EDGE + buffer_delay - 10e-12))
+    return t, fb, ref
+
+
+def test_reference_placement_known_answer():
+    t, fb, ref = probe_waves()
+    first_fb, delay, source = measure.reference_placement(t, fb, ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
+    assert first_fb == pytest.approx(1.0e-9, abs=0.2e-12)
+    assert delay == pytest.approx(15e-12, abs=0.2e-12)
+    assert source == pytest.approx(1.0e-9 - 100e-12 - 15e-12, abs=0.4e-12)
+
+
+def test_reference_placement_later_fb_moves_the_source_later():
+    t, fb, ref = probe_waves(fb_rise=1.3e-9, buffer_delay=40e-12)
+    first_fb, delay, source = measure.reference_placement(t, fb, ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
+    assert (first_fb, delay) == (pytest.approx(1.3e-9, abs=0.2e-12), pytest.approx(40e-12, abs=0.2e-12))
+    assert source == pytest.approx(1.3e-9 - 140e-12, abs=0.4e-12)
+
+
+def test_reference_placement_skips_fb_rises_before_the_earliest():
+    t, fb, ref = probe_waves(fb_rise=0.2e-9)
+    first_fb, _, _ = measure.reference_placement(t, fb, ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
+    assert first_fb == pytest.approx(0.2e-9 + PERIOD, abs=0.2e-12)
+
+
+def test_reference_placement_refuses_a_probe_it_cannot_judge():
+    t, fb, ref = probe_waves()
+    with pytest.raises(ValueError, match="no fb rise"):
+        measure.reference_placement(t, np.zeros_like(t), ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
+    with pytest.raises(ValueError, match="no reference rise"):
+        measure.reference_placement(t, fb, np.zeros_like(t), 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
+    with pytest.raises(ValueError, match="buffer's delay"):
+        measure.reference_placement(t, fb, ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 10e-12)
+    garbled = fb.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.reference_placement(t, garbled, ref, 0.35, PROBE_EDGE, 100e-12, 0.5e-9, 625e-12)
