@@ -140,6 +140,9 @@ Loop gain spreads more than planned
 Loss of lock on the hop into band 0
    In the model's −40 to 105 °C ramp at ff with N = 6, tracking hopped from band 1 to band 0 at 75 °C and the logic raised loss of lock in the same cycles. The tracker's limit flag needed only the 16-cycle run outside the window at an end band, and vint stays below the window for the microseconds that the new band's current takes to slew in. The loop then settled in band 0 at vint 0.35 V, inside the window, so band 0 does reach 2.4 GHz there. The limit flag now also waits for the hop's hold-off to expire, as a hop does. The model's ramp at ff gives no loss of lock with the committed parameter files, and the RTL test of the hop into band 0 covers both sides of the hold-off.
 
+Model overshot the transistors on a phase step
+   The first comparison at tt, with a 5 ps step limit on the step runs and before the J_ref filter and pump changes, missed both agreement rows. On the 50 ps phase step the model overshot by 11.6 ps against 9.05 ps on transistors (28.3 %), and on the frequency step it settled in 135 ns against 170 ns (20.8 %). The step runs now use the loop decks' 2 ps limit, the pump copies J 6.5 times, and the J_ref filter is 100 kΩ with 20 pF. Each of these moves the model's parameters and the transistors together, because the loop bench measures the model's blocks on the same deck. In the CI run on f4a2604 the phase step gives 10.6 % at tt (overshoot 12.5 ps against 11.3 ps), 3.0 % at ss and 4.9 % at ff, and the frequency step 8.3 %, 9.2 % and 13.0 %. Which change closed the gap was not isolated, because each step run costs about 25 CPU-minutes.
+
 Static variables in the model
    In Verilator a declaration with an initializer inside an always block is static, so it was initialized only once and the model computed NaN. Those declarations are automatic.
 
