@@ -1,17 +1,18 @@
-ring start-up in the enable sequence, band 0
-.include $ROOT/circuits/band_bias.sp
-.param wire_cap=0.15f
+* kimsett ring start-up in the enable sequence, band 0
+* benches/ring_enable.py fills in the fields between at signs and runs the deck in its own folder.
 
-* The solver stops with "timestep too small" near 50 ns without cshunt, as in the loop's
-* settling run, so every node gets 2 fF.
-.options rshunt=1e10 chgtol=1e-16 cshunt=2e-15
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/band_bias.sp
+.param wire_cap=@WIRE_CAP@
+.options @OPTIONS@
 
 * supply
-vsupply vdd 0 {vdd}
+vsupply vdd 0 @VDD@
 
 * enable edge
 * The 20 ps source edge drives an inverter through 100 ohm, so enable rises at 3 ns.
-vdrive drive_src 0 pulse({vdd} 0 3n 20p 20p 1u 2u)
+vdrive drive_src 0 pulse(@VDD@ 0 3n 20p 20p 1u 2u)
 rdrive drive_src drive 100
 Nen_n enable drive 0 0 nmos_rvt l=21n nfin=4
 Nen_p enable drive vdd vdd pmos_rvt l=21n nfin=4
@@ -101,8 +102,8 @@ cw_icp icp 0 {wire_cap}
 * The operating point with enable low does not converge at -40 C, so the run starts from
 * zero with uic and enable stays low for 3 ns, by which the disabled state has settled.
 * The frequency is read from 240 to 250 ns after enable, as the sequencer's wait of 100
-* reference cycles ends. The band bias settles within 0.4 % in about 185 ns at ss -40 C.
-.tran 1p 254n 0 8p uic
+* reference cycles ends.
+.tran 1p 254n 0 @MAX_STEP@ uic
 
 .control
 set wr_singlescale

@@ -535,6 +535,16 @@ def bypass_shift_pct(normal, bypassed):
     return float(np.max(np.abs(bypassed / normal - 1)) * 100)
 
 
+def frequency_error_pct(frequency, reference):
+    """Size of the difference of frequency from reference, in per cent of reference. Both in Hz."""
+    if frequency is None or reference is None:
+        raise ValueError("a frequency is missing")
+    frequency = _scalar("frequency", frequency)
+    reference = _scalar("reference", reference)
+    if frequency < 1e6 or reference < 1e6:
+        raise ValueError("frequencies must be in Hz, and one is under 1 MHz")
+    return abs(frequency / reference - 1) * 100
+
 def supported_range(x, passing, centre):
     """Lowest and highest x of the unbroken run of passing points around centre.
 

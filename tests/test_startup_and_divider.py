@@ -66,6 +66,35 @@ def test_full_swing_start_rejects_bad_input():
         measure.full_swing_start(t, v, supply, 0.0)
 
 
+# frequency error after enable
+
+def test_frequency_error_known_answer():
+    assert measure.frequency_error_pct(1.47e9, 1.5e9) == pytest.approx(2.0)
+    assert measure.frequency_error_pct(1.5e9, 1.5e9) == 0.0
+
+
+def test_frequency_error_either_sign_reads_the_same():
+    assert measure.frequency_error_pct(1.53e9, 1.5e9) == pytest.approx(2.0)
+    assert measure.frequency_error_pct(1.5e9 * 0.995, 1.5e9) == pytest.approx(0.5)
+
+
+def test_frequency_error_is_relative_to_the_reference():
+    assert measure.frequency_error_pct(1.5e9, 1.47e9) == pytest.approx(100 * 0.03 / 1.47)
+    assert measure.frequency_error_pct(3.0e9, 1.5e9) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("frequency, reference", [
+    (None, 1.5e9),
+    (1.5e9, None),
+    (float("nan"), 1.5e9),
+    (1.5e9, 0.0),
+    (1.47, 1.5),
+])
+def test_frequency_error_refuses_missing_or_bad_input(frequency, reference):
+    with pytest.raises(ValueError):
+        measure.frequency_error_pct(frequency, reference)
+
+
 # counts
 
 @pytest.mark.parametrize("ratio", [6, 7, 8, 9])
