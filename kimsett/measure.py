@@ -545,6 +545,7 @@ def frequency_error_pct(frequency, reference):
         raise ValueError("frequencies must be in Hz, and one is under 1 MHz")
     return abs(frequency / reference - 1) * 100
 
+
 def supported_range(x, passing, centre):
     """Lowest and highest x of the unbroken run of passing points around centre.
 
