@@ -169,7 +169,7 @@ def lock_hold(t, wave, vdd, locked_at, ref_edges, fb_edges, samples, band):
         except ValueError as error:
             print(f"lock window from {start * 1e9:.1f} ns: {error}")
             spreads.append(float("inf"))
-    held_band = [code for at, code in zip(samples, band) if at > locked_at]
+    held_band = [int(code) for at, code in zip(samples, band) if at > locked_at]
     ends = [band[np.searchsorted(samples, at) - 1] for at in bounds[1:]]
     high = measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at + 1e-12)
     for k, (error, spread, code) in enumerate(zip(errors, spreads, ends)):
