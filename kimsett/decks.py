@@ -12,14 +12,20 @@ BANDS = 32
 UNITS = BANDS - 1
 # The held oscillator runs start with the ring running and the band bias at its operating point,
 # so they are read from 0.5 ns: at band 16, vctrl 0.3889 V, tt, 0.5 to 2.5 ns and 4 to 8 ns
-# agree within 0.02 %.
+# agree within 0.02 %. The ring's period wanders by about 0.1 % over about 2 ns with vring, so
+# a frequency alone is read over no less than 1.5 ns, which stays within 0.04 % of the 2 ns
+# window at bands 0, 16 and 31 at tt, ss and ff where a 1 ns window does not. The points that
+# also average vring and the ring current keep 2 ns, so that band 0 at ss still gives two whole
+# cycles.
 SETTLE = 0.5e-9
 STOP = 2.5e-9
+FREQUENCY_STOP = 2.0e-9
 START_STOP = 0.5e-9
 # nets that the oscillator decks drive from sources, which an initial condition must not hold
 SOURCE_NETS = {"vdd", "vctrl", "slew_bypass", "enable", "release", "ring_supply", "div_sel0", "div_sel1"} | {
     f"th{k}" for k in range(UNITS)}
 OPTIONS = "method=trap rshunt=1e10 xtrtol=7"
+RUN_OPTIONS = OPTIONS + " klu"
 
 
 def corner():
@@ -135,7 +141,7 @@ def bias_start(log, instance="xbias", nets=None, overrides=None):
 
 
 def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
-               options=OPTIONS, held=False):
+               options=RUN_OPTIONS, held=False):
     """Band bias, ring and the eight output buffers at one band and one control voltage.
 
     probe reads the ring's supply current through a zero-volt source, and divider clocks
@@ -187,7 +193,7 @@ def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, 
     return "\n".join(lines) + "\n"
 
 
-def held_start(run, code, vctrl, folder, bypass=False, probe=False, divider=False, options=OPTIONS):
+def held_start(run, code, vctrl, folder, bypass=False, probe=False, divider=False, options=RUN_OPTIONS):
     """Initial conditions for an oscillator deck: the running ring of a start run, and the band
     bias's own operating point.
 
@@ -258,9 +264,9 @@ def oscillator_frequency(run, code, vctrl, bypass=False):
     """
     folder = run["folder"] / f"band{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}"
     start = held_start(run, code, vctrl, folder, bypass)
-    spice.run(oscillator(run, code, vctrl, start, bypass, held=True), folder, "oscillator")
+    spice.run(oscillator(run, code, vctrl, start, bypass, stop=FREQUENCY_STOP, held=True), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat")
-    return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, STOP)
+    return measure.frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, SETTLE, FREQUENCY_STOP)
 
 
 def oscillator_point(run, code, vctrl, bypass=True, divider=False):
@@ -275,11 +281,11 @@ def oscillator_point(run, code, vctrl, bypass=True, divider=False):
     name = f"fit{code:02d}_{vctrl:.4f}{'_bypass' if bypass else ''}{'_divider' if divider else ''}"
     folder = run["folder"] / name
     # the divider's flops need the loop decks' charge tolerance to run through at every corner
-    options = OPTIONS + (" chgtol=1e-16" if divider else "")
+    options = RUN_OPTIONS + (" chgtol=1e-16" if divider else "")
     start = held_start(run, code, vctrl, folder, bypass, probe=True, divider=divider, options=options)
     # A 4 ps step that lands inside a divider edge stopped the run at ff 8 ns in, as in the loop
-    # decks, so the measured run takes their 2 ps limit and KLU.
-    measured = (OPTIONS + " klu", 2.0) if divider else (options, 4.0)
+    # decks, so the measured run takes their 2 ps limit.
+    measured = (RUN_OPTIONS, 2.0) if divider else (options, 4.0)
     spice.run(oscillator(run, code, vctrl, start, bypass, step_ps=measured[1], probe=True, divider=divider, stop=stop,
                          options=measured[0], held=True), folder, "oscillator")
     wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)", "v(vring)", "i(vring_probe)"])
