@@ -39,9 +39,12 @@ C_CTRL = 0.23e-12
 # A step that lands inside a fast logic edge (fb, refclk and the flops and comparators they
 # clock, 5 to 15 ps) can send a Newton iterate of the kit's models thousands of volts outside
 # the supplies, and the run then stops with "timestep too small". The transistor decks cap the
-# step at 2 ps, under every such edge, which also removes nearly all rejected steps. The
-# settling run's fitted divider drives fb from an ideal edge that its 10 ps steps can straddle,
-# and it still needs 2 fF on every node (cshunt) to run through at ff.
+# step at 2 ps, under every such edge, which also removes nearly all rejected steps. A 3 ps cap
+# stopped at ff and 4 to 6 ps caps at tt, and the 2 ps run is already 0.01 % off a 1 ps run in
+# ring frequency. The settling run's fitted divider drives fb from an ideal edge that its 10 ps
+# steps can straddle, and it still needs 2 fF on every node (cshunt) to run through at ff. It
+# also stopped at tt within 75 ns with the default charge tolerance or a 20 ps cap, and at ff
+# after 58 ns with a 15 ps cap.
 SETTLING_OPTIONS = "klu cshunt=2e-15 chgtol=1e-16"
 SETTLING_STEP = "10p"
 TRANSISTOR_OPTIONS = "klu"
