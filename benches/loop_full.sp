@@ -88,10 +88,13 @@ set wr_singlescale
 set wr_vecnames
 save v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint) v(locked) v(slew_bypass) v(band0) v(band1) v(band2) v(band3) v(band4) i(vsupply)
 * run until lock is declared, then for the hold time after it
+* A resume after a run that stopped on an error starts it again from zero with the logic
+* already spent, so it is given only when the last point shows lock.
 stop when v(locked) > @LOCK_LEVEL@
 run
 let locked_at = time[length(time) - 1]
-if locked_at < @STOP@ - 1e-12
+let locked_last = v(locked)[length(time) - 1]
+if locked_last > @LOCK_LEVEL@
   delete all
   let stop_at = locked_at + @HOLD@
   stop when time > $&stop_at

@@ -125,13 +125,14 @@ set wr_singlescale
 set wr_vecnames
 save v(refclk) v(fb) v(vctrl) v(vint) v(vring) v(iring) v(fring) v(locked) v(slew_bypass) v(comp_hi) v(comp_lo) v(band0) v(band1) v(band2) v(band3) v(band4) i(vsupply)
 * run until lock is declared, then for the hold time after it
-* A resume after the run has reached its stop time would start it again, with the logic
-* already spent, so it is given only when lock stopped the run early. A lock declared too late
-* to hold for the hold time before the stop time ends the run there.
+* A resume after a run that reached its stop time, or stopped on an error, starts it again
+* from zero with the logic already spent, and ngspice then hangs. It is given only when the
+* last point shows lock. A lock declared too late to hold for the hold time ends the run there.
 stop when v(locked) > @LOCK_LEVEL@
 run
 let locked_at = time[length(time) - 1]
-if locked_at < @STOP@ - 1e-12
+let locked_last = v(locked)[length(time) - 1]
+if locked_last > @LOCK_LEVEL@
   if locked_at < @LOCK_BY@
     delete all
     let stop_at = locked_at + @HOLD@
