@@ -257,6 +257,81 @@ def offset_at_zero_charge(offsets, charges):
     return float(offset0), float(slope)
 
 
+def interval_charges(t, current, starts, length):
+    """Charge in coulombs of current over each interval from a start for length seconds, trapezoidal."""
+    t, current = _waveform(t, current, "current")
+    starts = _samples("starts", starts, minimum=1)
+    length = _scalar("length", length)
+    if length <= 0:
+        raise ValueError(f"length must be positive, not {length:g}")
+    charges = []
+    for start in starts:
+        _interval(t, start, start + length)
+        times, values = _window(t, current, start, start + length)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
+    return np.array(charges)
+
+
+def paired_offsets(t, ref, fb, level, near, within):
+    """fb rising edge minus ref rising edge, for the ref rise nearest each time in near.
+
+    That ref rise must lie within within of its time, and the fb rise nearest it within within
+    of it, or the pair cannot be told.
+    """
+    near = _samples("near", near, minimum=1)
+    within = _scalar("within", within)
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError(f"{ref_edges.size} ref and {fb_edges.size} fb rises, too few to pair")
+    offsets = []
+    for time in near:
+        ref_edge = ref_edges[np.argmin(np.abs(ref_edges - time))]
+        fb_edge = fb_edges[np.argmin(np.abs(fb_edges - ref_edge))]
+        if abs(ref_edge - time) > within or abs(fb_edge - ref_edge) > within:
+            raise ValueError(f"no ref and fb rises within {within:g} s of {time:g} s")
+        offsets.append(fb_edge - ref_edge)
+    return np.array(offsets)
+
+
+def zero_charge_crossing(offsets, charges):
+    """Offset in seconds at which the charge per cycle crosses zero, between the two offsets
+    that bracket it.
+
+    The charge is linear in the offset on either side of zero, with the up and down currents
+    as its slopes, so the offsets should hold zero among them and the crossing is read by
+    straight lines between neighbours. Offsets are positive when fb lags and must increase,
+    and the charge must rise with them.
+    """
+    offsets = _samples("offsets", offsets, minimum=2)
+    charges = _samples("charges", charges, minimum=2)
+    if offsets.size != charges.size:
+        raise ValueError(f"{offsets.size} offsets and {charges.size} charges")
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must increase")
+    if np.any(np.diff(charges) <= 0):
+        raise ValueError("the charge does not rise with the lag, so the pump corrects the wrong way")
+    if not charges[0] <= 0 <= charges[-1]:
+        raise ValueError(f"the charge runs from {charges[0]:g} to {charges[-1]:g} C and does not cross "
+                         f"zero between {offsets[0]:g} and {offsets[-1]:g} s")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def mean_plus_three_sigma(values):
+    """Magnitude of the mean plus three sample standard deviations."""
+    values = _samples("values", values, minimum=3)
+    return float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
+
+
+def largest_magnitude(values):
+    """(key, value) of the value of largest magnitude in {key: value}, the first key on a tie."""
+    if not values:
+        raise ValueError("no values to pick the largest from")
+    checked = {key: _scalar(f"value of {key}", value) for key, value in values.items()}
+    key = max(checked, key=lambda name: abs(checked[name]))
+    return key, checked[key]
+
+
 # supply and averages
 
 def average(t, y, t_start, t_stop):
