@@ -146,7 +146,7 @@ def pump_deck(run, state, edges, folder_name):
     lines += decks.wires(["icp", "vint"])
     low, high = -RAIL_MARGIN, vdd + RAIL_MARGIN
     lines += [f".dc vctrl {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", "wrdata pump.dat i(vctrl)", "quit", ".endc", ".end"]
+              "set wr_vecnames", "run", "wrdata pump.dat i(vctrl) v(vint)", "quit", ".endc", ".end"]
     folder = run["folder"] / folder_name
     log, _ = spice.run("\n".join(lines) + "\n", folder, "pump")
     checked_temperature(log, run["temp"])
@@ -156,19 +156,29 @@ def pump_deck(run, state, edges, folder_name):
 
 
 def pump_ends(run, edges):
-    """Up and down currents against vctrl, and the leakage into vctrl at mid-window, at both
-    temperature ends."""
+    """Up and down currents against vctrl, and the leakage into the filter at VL, mid-window and
+    VH, at both temperature ends.
+
+    The leakage into vctrl is the held source's current with the pump idle, which takes the
+    leakage onto vint too, through the filter's resistor. The share onto vint is read from the
+    drop across that resistor.
+    """
     values = {}
+    resistance = R_NOMINAL * run["res_scale"]
     for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
         copy = at_temperature(run, temperature, name)
         vctrl, off = pump_deck(copy, "off", edges, "pump_off")
+        vint = spice.read_wrdata(copy["folder"] / "pump_off" / "pump.dat", ["v(vint)"])["v(vint)"]
         grid, up = pump_deck(copy, "up", edges, "pump_up")
         _, down = pump_deck(copy, "down", edges, "pump_down")
         shared = values.get("pump_vctrl_v", vctrl)
-        if not (np.array_equal(grid, vctrl) and np.array_equal(shared, vctrl)):
+        if not (np.array_equal(grid, vctrl) and np.array_equal(shared, vctrl) and vint.size == vctrl.size):
             raise SystemExit("the pump sweeps do not share one vctrl grid")
         values.update({"pump_vctrl_v": vctrl, f"pump_up_{name}_a": up - off, f"pump_down_{name}_a": -(down - off),
                        f"vctrl_leakage_{name}_a": float(np.interp(edges["mid"], vctrl, off))})
+        for point in ("low", "mid", "high"):
+            values[f"vctrl_leakage_{name}_{point}_a"] = float(np.interp(edges[point], vctrl, off))
+            values[f"vint_leakage_{name}_{point}_a"] = float(np.interp(edges[point], vctrl, vint - vctrl)) / resistance
     return values
 
 
@@ -493,8 +503,12 @@ def main():
     print("comparator offsets: " + ", ".join(f"{side} {'inner' if inner else 'full'} {offset * 1e3:+.2f} mV"
                                             for (side, inner), offset in comparators["offsets"].items()))
     print(f"divider delay {values['divider_delay_s'] * 1e12:.1f} ps, hop delay {values['hop_delay_s'] * 1e6:.2f} us, "
-          f"hop 10-90 % {values['hop_rise_s'] * 1e6:.2f} us, leakage into vctrl "
-          f"{values['vctrl_leakage_cold_a'] * 1e9:+.2f} nA cold, {values['vctrl_leakage_hot_a'] * 1e9:+.2f} nA hot")
+          f"hop 10-90 % {values['hop_rise_s'] * 1e6:.2f} us")
+    for end in ("cold", "hot"):
+        print(f"leakage into vctrl, {end}: " + ", ".join(
+            f"{label} {own_ends[f'vctrl_leakage_{end}_{point}_a'] * 1e9:+.2f} nA, "
+            f"{own_ends[f'vint_leakage_{end}_{point}_a'] * 1e9:+.2f} nA of it onto vint"
+            for point, label in (("low", "VL"), ("mid", "mid"), ("high", "VH"))))
     measure.print_figure("measure_cpu_minutes", measured_cpu / 60)
 
     # block tables at both resistor extremes
