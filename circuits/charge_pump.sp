@@ -15,23 +15,25 @@ Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=6
 Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=6
 
 * up source and steering
-* 78 slvt fins, 6.5 x the replica, keep the source saturated with 0.2 V across it at ss
+* 78 slvt fins keep the source saturated with 0.2 V across it at ss
 Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=78
 Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=6
 Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=6
 Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=6
 Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=6
 
-* replica at 2/13 of the pump
-* the always-on gates are a sixth of the steering gates, so the replica drop is 6/6.5 of the switch drop, about 1.5 mV less
-Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=4
-Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=1
-Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=1
-Nup_replica up_replica vbp vdd vdd pmos_slvt l=42n nfin=12
-Nup_replica_p up_replica vss replica vdd pmos_slvt l=21n nfin=1
-Nup_replica_n up_replica vdd replica vss nmos_slvt l=21n nfin=1
+* replica at the pump's size
+* Each replica copies its source and switches in full, because the replica pairs set the match of up
+* to dn, and at 4:26 and 12:78 fins they left 6.4 ps sigma of static offset at tt. It draws 68 uA at tt.
+Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=26
+Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=6
+Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=6
+Nup_replica up_replica vbp vdd vdd pmos_slvt l=42n nfin=78
+Nup_replica_p up_replica vss replica vdd pmos_slvt l=21n nfin=6
+Nup_replica_n up_replica vdd replica vss nmos_slvt l=21n nfin=6
 * dominant pole of the replica loop
-Creplica replica vss {100f*cap_scale}
+* scaled with the up replica's gm, which grew 6.5 times with its size
+Creplica replica vss {650f*cap_scale}
 
 * replica loop
 * the pair splits its tail between two pmos diodes, and the diode on vbp sets the up current, so the replica node settles at vctrl and up matches dn across the window
