@@ -21,8 +21,8 @@ UNCHANGED = ("ref_buffer",)
 REFERENCE_HZ = 400e6
 PERIOD = 1 / REFERENCE_HZ
 OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
-# Each cycle runs at the next offset. At tt a cycle's charge repeats within 0.001 fC (0.02 ps) in
-# the cycles after it, so one cycle an offset is enough, and the first starts from the idle state.
+# Each cycle runs at the next offset. Held for three cycles, an offset's charge moves by at most
+# 0.002 fC (0.05 ps) after its first cycle (ss, VL, seed 4), so one cycle an offset is enough.
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 MAX_STEP = "2p"
@@ -47,7 +47,7 @@ def bias_deck(run, edges, nodeset=False):
                            ["band_bias", "charge_pump", "loop_filter"] + decks.leaf_cells(run, ["cp_buffer"]))
     lines += [f"vctrl vctrl 0 {edges['mid']:.5f}", f"vmid vmid 0 {edges['mid']:.5f}", "vprecharge precharge 0 0",
               "vslew slew_bypass 0 0", f"venable enable 0 {vdd}", f"vring vring 0 {0.41 * vdd / 0.7:.4f}",
-              f"vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
+              "vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(16))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp_bias vdd 0 band_bias",
               "vicp_probe icp_bias icp 0",
