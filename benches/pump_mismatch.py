@@ -17,6 +17,7 @@ SEEDS = range(20)
 # seed index k draws its offsets from numpy's default generator seeded with SEED_BASE + k
 SEED_BASE = 4000
 MISMATCHED = ("pfd", "charge_pump", "loop_filter")
+# the clock buffers come before the phase detector's inputs, where the offset is read, so they stay matched
 UNCHANGED = ("ref_buffer",)
 REFERENCE_HZ = 400e6
 PERIOD = 1 / REFERENCE_HZ
