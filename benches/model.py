@@ -37,7 +37,7 @@ PASSIVE_SCALES = (0.8, 1.2)
 # a band whose predicted span across the window misses every target by more than this is not run
 REACH_MARGIN = 0.02
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
-PARALLEL = 2
+PARALLEL = 4
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 9e-12, 0.23e-12
 
 ROOT = decks.ROOT
