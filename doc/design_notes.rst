@@ -55,6 +55,11 @@ Idle buffer lost vctrl when hot
 Pump current sets the low end of the window
    The up and dn currents match, but both fall about 4.4 % per 100 mV below mid-window because of the dn source's output conductance, and reach −5 % at 0.244 to 0.262 V. That is why window codes below 0 are not decoded (the ring bench's block ranges). Doubling every ibias-fed length to 84 nm raised that edge by only about 10 mV, so it was reverted.
 
+Pump replicas under mismatch
+   The replicas that match UP to DN were 4 and 12 fins against sources of 26 and 78. With 10 mV/√nfin on every device of the phase detector, pump, idle buffer and filter, 20 seeds gave a static offset of 20.2 ps at tt as mean plus 3σ, against 15 ps. Offsetting one device at a time by 1σ at mid-window moved the offset by 3.3 ps for the dn replica, 2.4 ps for the up replica, 1.4 and 0.9 ps for the two sources and 0.8 ps for the idle buffer, and the whole phase detector moved it by only 0.23 ps. Each replica is now a full copy of its source and switches (26 and 78 fins, 6-fin always-on gates), and the replica loop's capacitor grows from 100 fF to 650 fF with the replica's gm. The figure is now 11.7 ps at tt, 12.8 ps at ss and 11.2 ps at ff (pump_mismatch bench, sim on 2cd52c2), for 58 µA more supply current at tt. The model bench gave the same bandwidth and phase margin as before at tt and ss within 0.1 MHz and 0.1° (sim on 2cd52c2).
+
+Leakage across the window
+   The model bench reads the leakage into vctrl at VL and VH as well as at mid-window, and the share of it onto vint. At tt it is under 0.6 nA everywhere, about 0.02 ps of offset against the 68 µA pump (model bench, sim on 2cd52c2). The vint share rests on a drop of about 1 µV across the filter resistor, so it is a rough value.
 
 Band bias
 ---------
@@ -76,6 +81,9 @@ Settling at enable
 
 V-to-I tail in triode inside the window
    The V-to-I tail's drain sits below the model's saturation voltage for vctrl under 0.28 to 0.31 V at every corner, and at 105 °C the cascode is below its own across the whole window. The loop still holds the sense node within 1.5 mV of vctrl, the band current's gain stays within 20 % of its mid-window value from 0.10 V up to 0.43 to 0.53 V, and the Kvco ratio across the window is at most 1.09 (ring bench). The upper limit comes from the cascode and master, which raise the gain when hot, and it is why window code +1 is not decoded.
+
+Enable row too loose
+   The ring_enable row asked only for 1.2 GHz, 80 % of the slowest band 0 (1.48 GHz at ss −40 °C). A band bias still 5 % low at the end of the sequencer's 250 ns wait, about 1.5 band steps, would have passed it while the search's first trial decided wrong. The bench now also runs band 0 held at its operating point, at the same vctrl and with slew_bypass high as the sequencer holds it, with the enable run's options and 8 ps step, and a row holds the difference to 0.5 %. The held run must use the same options because the enable deck's 2 fF cshunt alone reads band 0 1.7 % slow at ss −40 °C (1.479 GHz against 1.505 GHz without it). From 240 to 250 ns after enable band 0 is within 0.116 % of the held run at every corner and temperature end, worst at ss −40 °C, where it is fast (ring_enable bench, sim on cc85b77).
 
 Comparators and loop filter
 ---------------------------
@@ -195,7 +203,7 @@ Model started off lock in the step runs
    The held oscillator runs settle the band bias with slew_bypass low, but in the loop the bias keeps part of the faster bypassed state for microseconds after the search, so the step model started 0.08 to 0.3 % off lock and its phase step never settled within 5 ps. The locked band of the step set is now scaled to the ring's own frequency in the step probe, before any reference edge, keeping its slope, and a scale over 1 % stops the bench.
 
 Reference buffer delay differs between decks
-   The reference buffer's delay reads 12.1 ps in the whole transistor deck against 21.1 ps in the settling probe at tt, where every node carries 2 fF. The step probe times the buffer with one reference edge after its first fb edge, and the step runs place the reference by that delay. The transistor run still places its reference by the settling probe's value.
+   The reference buffer's delay reads 12.1 ps in the whole transistor deck against 21.1 ps in the settling probe at tt, where every node carries 2 fF. The step probe times the buffer with one reference edge after its first fb edge, and the step runs place the reference by that delay. The transistor run and the step runs place their reference by the step probe's delay (12.2 ps at tt).
 
 Logic not loaded under a path with capitals
    ngspice lowercases the path in the d_cosim ``sim_args``, so logic built under a folder with capitals was never loaded. The log said "mismatched XSPICE/co-simulator input counts: 12/0", and the settling run ran 40 CPU-minutes before the bench failed on the band after reset. The bench runner now fails a run at once on that line.
@@ -232,3 +240,19 @@ Fine path read as not linear when cold
 
 Preset band chosen in the wrong state
    The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
+
+Loop bench over its CI budget
+   The step runs waited for the settling run and started from its handover, so the bench took 87 to 99 CPU-minutes a corner in one chain. The step runs now start beside the settling run, from a lock state that the bench finds itself: band 16 at tt, with vctrl iterated on the held probe to 0.386511 V (0.0006 % from 3.2 GHz) in two probes, and the pump's zero-charge offset (+1.06 ps) as the start offset. The ten-cycle transistor run moved to the same start, because the settling run with its longer hold costs 47 CPU-minutes at tt. At tt the step chain takes 44.9 CPU-minutes and the settling chain 50.6, which is still over the 45-minute aim (sim on d8b8bb2, loaded machine).
+
+Lock hold could not fail
+   The settling run stopped 102.5 ns after lock was declared, but the lock detector closes a window only every 160 ns, so no window was judged after lock. The run now goes on for three windows after lock. Each must count 64 fb edges against 64 reference edges, with no band change and at most 2 ps offset spread in the last window. At tt the count errors are 0, 0 and 0, and the spreads are 0.15, 0.16 and 0.13 ps in band 16 (sim on d8b8bb2).
+
+Start run's first fb edge before the snapshot
+   At ss −40 °C with R and C +20 % the start run's first fb edge came at 0.53 ns, before the snapshot point, and the bench stopped. The snapshot now goes before the first fb edge after 2.5 ns. An earlier edge has set the phase detector's down output, so the start run is repeated with a 200 ps reference pulse 100 ps after it, and the snapshot checks qup, qdn and refclk low. Unit tests cover an early and a late first edge. The repeat has not run in a bench yet, and that crossing has not been rerun.
+
+Settling run that hangs after an error
+   When a settling run with a 15 ps step limit stopped at ff after 58 ns, the deck's control block read the early end as lock and resumed. The resume restarted the run from time zero with the logic's simulation already spent, and ngspice sat at 1e-14 s for over 15 minutes, so the bench would have waited for its time-out. The settling and whole-loop decks now resume only when the last point shows lock, and otherwise write what they have, which the bench fails.
+
+Cost of the loop and oscillator decks
+   The whole transistor deck spends 92 % of its time evaluating its 958 BSIM-CMG instances (band bias 424, of which 372 in the 31 units, divider 158, comparators 149, phase detector 66), about 6 µs each with 3.4 to 3.8 Newton iterations at each 2 ps point. It rejects no steps, and KLU's factor and solve take 4 %. ngspice evaluates every OSDI instance on every iteration, so device bypass has no effect. A 3 ps limit is 29 % cheaper, but it moved the ring by 0.026 % and fb by 4 ps over 15 ns at tt and stopped at ff, and limits of 4 to 6 ps stopped at tt within 1.5 ns. The 2 ps run is itself 0.011 % off a 1 ps run in ring frequency. Looser Newton tolerances saved 3 to 6 % of iterations, but at ff they moved fb by 0.55 ps and one cycle's charge by 10 %. The settling run at tt takes 169,200 points and rejects 12 % more, many of them short steps at the reference and fb edges. A 15 ps limit there locked 0.5 ps later with vctrl and vint within 0.002 mV at 14 % less cost, but stopped at ff after 58 ns, and a 20 ps limit and the default charge tolerance stopped at tt within 75 ns. The ring's period wanders by about 0.1 % over about 2 ns, so a frequency-only oscillator point reads 0.5 to 2 ns (within 0.036 % of the 2.5 ns run at bands 0, 16 and 31 at every corner), while a 1 ns window missed by 0.067 %. Points that also average vring and the ring current keep 2.5 ns. All of these runs were made on a machine loaded with about ten other runs, so they are compared by iteration counts.
+

@@ -156,3 +156,56 @@ Review of the first landing
      - medium
      - A divider bench drives every ratio from a buffered clock at the ring's top frequency at the corner, which it measures itself, and searches for the highest frequency at which every ratio still counts.
      - divider bench rows divider_count and divider_margin at every corner. The search stops at three times the ring's top frequency, so the margin is a lower bound.
+
+Review of the model landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
+     - high
+     - The step runs start beside the settling run, from a lock state that the bench finds with its own runs: vctrl iterated to 0.01 % of 3.2 GHz, the start offset from the bench's charge-per-cycle run, and eight cycles before each step with the offset's drift held to 0.5 ps a cycle. The ten-cycle transistor run starts from the same state. The model bench runs four oscillator points at a time, and frequency-only oscillator points read 0.5 to 2 ns. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures.
+     - Loop bench CPU figures of each run and chain. At tt the settling chain takes 50.6 CPU-minutes and the step chain 44.9, so the settling chain is over the 45-minute aim, and CI is over 75 minutes (pending list, row ci_time).
+   * - M2
+     - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
+     - high
+     - Not built yet. A model bench run with each band's own shape, interpolated from bands 0, 16 and 31 and checked against bands 8 and 24 within 0.063 % of frequency, gave a phase margin of 49.8° at ss (N = 9, band 21, 95 °C, R and C ×0.8) and 7.33 to 12.11 MHz. A trim of the pump current by band alone trades that margin against the highest bandwidth at tt, so the loop gain must be held over temperature as well.
+     - Pending list, row model_band_shape.
+   * - M3
+     - The settling run stops 102.5 ns after lock is declared, before the lock detector judges another window, so holding lock cannot fail.
+     - medium
+     - The run holds for three lock-detector windows after lock, with every window counting 64 fb edges, no band change and at most 2 ps of offset spread over the last window.
+     - Loop bench rows lock_typical and lock_corners. Unit tests of the window count errors, the offset spread and the drift (tests/test_lock_hold.py).
+   * - M4
+     - The static phase error has no mismatch run, and the 4:26 and 12:78 replica pairs alone give about 9 % σ of current mismatch, about 14 ps at 3σ on the reset pulse at ss.
+     - medium
+     - The pump mismatch bench runs 20 fixed seeds with delvtrand of 10 mV/√nfin on every device of the phase detector, pump, idle buffer and filter. It found 20.2 ps at tt as mean plus 3σ, set by the replicas. Each replica is now a full copy of its source and switches. Leakage is read at VL and VH as well as mid-window.
+     - pump_mismatch bench row pump_offset_mismatch at every corner (11.7, 12.8 and 11.2 ps at tt, ss and ff, sim on 2cd52c2). Model bench leakage prints.
+   * - M5
+     - The ring_enable row (1.2 GHz) passes a band bias still 5 % low when the sequencer's wait ends.
+     - medium
+     - The bench compares band 0 read 240 to 250 ns after enable with a held run of band 0 at the same vctrl, slew_bypass high, with the same simulator options and step.
+     - ring_enable bench row ring_enable_settled (at most 0.5 %, either sign) at both temperature ends of every corner, beside ring_enable_startup.
+   * - M6
+     - The model's temperature ramp only warms, and a down hop plays the up hop's table backwards, so a cooling die and the measured down hop are never run.
+     - medium
+     - Not built yet. A model bench run that took both hops from one slewed run on the ring's load line and cooled the model from 105 to −40 °C at every ratio met the ramp limits at every corner (15.0 ps worst, at ss), and the down hop at ss −40 °C is the slower of the two, which the hold-off of 5400 cycles already covers.
+     - Pending list, row model_cooling.
+   * - M7
+     - The phase margin is taken with a wrapped phase, and the README's whole-loop run to lock predates four circuit changes.
+     - low
+     - The unwrapped phase is not built yet. `make loop_full` was rerun on 478bb52 (README).
+     - Pending list, row model_band_shape. README results table.
+   * - M8
+     - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
+     - medium
+     - The snapshot is taken before the first fb edge after 2.5 ns. An earlier edge has set the phase detector, so the start run is repeated with a 200 ps reference pulse that clears it, and the snapshot checks both phase detector outputs and refclk low.
+     - Unit tests of an early and a late first edge (tests/test_lock_hold.py). The crossing itself has not been rerun.
