@@ -30,18 +30,6 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def fill(fields):
-    text = (decks.ROOT / "benches" / "band_hop.sp").read_text()
-    for name, value in fields.items():
-        if f"@{name}@" not in text:
-            raise SystemExit(f"benches/band_hop.sp has no field {name}")
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
-    if left:
-        raise SystemExit(f"benches/band_hop.sp has fields left unfilled: {', '.join(left)}")
-    return text
-
-
 def edges(vdd, changes, start_high=False):
     """A PWL source with 20 ps edges at the given times, starting low or high."""
     level = vdd if start_high else 0.0
@@ -73,7 +61,7 @@ def hop_run(run, name, load, vctrl, bypass, changes, stop, step):
     folder = run["folder"] / name
     log = decks.bias_operating_point(run, CODE, vctrl, folder / "bias", bypass=bypass)
     conductance, knee, capacitance = load
-    deck = fill({
+    deck = decks.fill("band_hop.sp", {
         "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT, "WIRE_CAP": decks.wire_cap(),
         "BYPASS": vdd if bypass else 0, "HOP": edges(vdd, changes), "UNIT": CODE, "VCTRL": f"{vctrl:.4f}",
         "THERMOMETER": "\n".join(f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(CODE))

@@ -22,18 +22,6 @@ OPTIONS = decks.OPTIONS + " chgtol=1e-16"
 TRIALS = {}
 
 
-def fill(fields):
-    text = (decks.ROOT / "benches" / "divider.sp").read_text()
-    for name, value in fields.items():
-        if f"@{name}@" not in text:
-            raise SystemExit(f"benches/divider.sp has no field {name}")
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
-    if left:
-        raise SystemExit(f"benches/divider.sp has fields left unfilled: {', '.join(left)}")
-    return text
-
-
 def trial(run, frequency, swing):
     """Ring cycles in each judged fb period of every ratio, with the clock at frequency."""
     key = round(frequency / 1e6)
@@ -43,7 +31,7 @@ def trial(run, frequency, swing):
     judged_from = ENABLE_AT + SKIPPED * max(RATIOS) * period
     stop = judged_from + (PERIODS + 1.5) * max(RATIOS) * period
     folder = run["folder"] / f"clock_{key}mhz"
-    spice.run(fill({
+    spice.run(decks.fill("divider.sp", {
         "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT, "WIRE_CAP": decks.wire_cap(),
         "OPTIONS": OPTIONS, "VDD": run["vdd"], "SWING": f"{swing:.4f}", "CLOCK_DELAY": f"{period / 2:.6e}",
         "EDGE": f"{period / 5:.6e}", "WIDTH": f"{period * 3 / 10:.6e}", "PERIOD": f"{period:.6e}",

@@ -120,19 +120,6 @@ def preset_band(run, edges):
     raise SystemExit("no band misses the target by a quarter step")
 
 
-def fill(template, fields):
-    """A bench deck with every field between at signs filled in."""
-    text = (decks.ROOT / "benches" / template).read_text()
-    for name, value in fields.items():
-        if f"@{name}@" not in text:
-            raise SystemExit(f"benches/{template} has no field {name}")
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
-    if left:
-        raise SystemExit(f"benches/{template} has fields left unfilled: {', '.join(left)}")
-    return text
-
-
 def binary_code(bits, threshold):
     """Band code at every sample from the logic's binary band outputs, bit 0 first."""
     code = 0
@@ -216,13 +203,13 @@ def settling_run(run, code, fit, divider, edges):
     # run's reference is placed by them. The source's edge crosses half the supply 10 ps after
     # it starts.
     probe = dict(fields, STOP=f"{SETTLING_PROBE_STOP:.4e}", REFERENCE_DELAY=f"{SETTLING_PROBE_REFERENCE - 10e-12:.6e}")
-    _, probe_cpu = spice.run(fill("loop_settling.sp", probe), folder / "probe", "settling")
+    _, probe_cpu = spice.run(decks.fill("loop_settling.sp", probe), folder / "probe", "settling")
     wave = spice.read_wrdata(folder / "probe" / "settling.dat", ["v(fb)", "v(refclk)"])
     first_fb, buffer_delay, reference_at = probe_placement(wave, vdd, SETTLING_PROBE_REFERENCE, FIRST_FB / 2, "settling")
     print(f"settling probe: first fb edge {first_fb * 1e9:.4f} ns, reference buffer delay "
           f"{buffer_delay * 1e12:.1f} ps, reference source at {reference_at * 1e9:.4f} ns")
 
-    deck = fill("loop_settling.sp", dict(fields, REFERENCE_DELAY=f"{reference_at - 10e-12:.6e}"))
+    deck = decks.fill("loop_settling.sp", dict(fields, REFERENCE_DELAY=f"{reference_at - 10e-12:.6e}"))
     _, run_cpu = spice.run(deck, folder, "settling")
     print(f"settling run settings: {SETTLING_OPTIONS}, step limit {SETTLING_STEP}")
     wave = spice.read_wrdata(folder / "settling.dat")
@@ -318,7 +305,7 @@ def transistor_deck(run, band, start, reference, stop, uic=False, saves=TRANSIST
                     write=f"wrdata transistor.dat {TRANSISTOR_SAVES}"):
     vdd = run["vdd"]
     select = DIVIDE - 6
-    return fill("loop_transistor.sp", {
+    return decks.fill("loop_transistor.sp", {
         "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT, "WIRE_CAP": decks.wire_cap(),
         "EXTRA_OPTIONS": TRANSISTOR_OPTIONS, "REFERENCE": reference,
         "DIVIDE_SELECT0": vdd * (select & 1), "DIVIDE_SELECT1": vdd * (select >> 1),

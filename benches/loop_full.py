@@ -23,7 +23,7 @@ HELD = 100e-9
 def deck(run, code, start, reference_delay, stop):
     vdd = run["vdd"]
     select = loop.DIVIDE - 6
-    return loop.fill("loop_full.sp", {
+    return decks.fill("loop_full.sp", {
         "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT,
         "BAND_LOGIC": run["folder"] / "band_logic.inc", "WIRE_CAP": decks.wire_cap(),
         "EXTRA_OPTIONS": OPTIONS, "REFERENCE_DELAY": f"{reference_delay:.6e}",

@@ -118,18 +118,6 @@ def clock_points(rises, vdd):
     return " ".join(points)
 
 
-def fill(fields):
-    text = (decks.ROOT / "benches" / "pump_mismatch.sp").read_text()
-    for name, value in fields.items():
-        if f"@{name}@" not in text:
-            raise SystemExit(f"benches/pump_mismatch.sp has no field {name}")
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
-    if left:
-        raise SystemExit(f"benches/pump_mismatch.sp has fields left unfilled: {', '.join(left)}")
-    return text
-
-
 def offset_run(run, edges, bias, cells_path, name, point):
     """Zero-charge offset at the phase detector's inputs for one case at one point, in seconds."""
     vdd = run["vdd"]
@@ -137,11 +125,12 @@ def offset_run(run, edges, bias, cells_path, name, point):
     fb_rises = [rise + offset for rise, offset in zip(ref_rises, OFFSETS)]
     stop = ref_rises[-1] + PERIOD * 0.75
     folder = run["folder"] / name / point
-    deck = fill({"CASE": name, "HEADER": run["header"], "CELLS": cells_path, "WIRE_CAP": decks.wire_cap(),
-                 "OPTIONS": OPTIONS, "VDD": vdd, "VCTRL": f"{edges[point]:.5f}", "VMID": f"{edges['mid']:.5f}",
-                 "GREF": f"{bias['gref']:.6f}", "GFINE": f"{bias['gfine']:.6f}", "VI_FOOT": f"{bias['vi_foot']:.6f}",
-                 "REF_POINTS": clock_points(ref_rises, vdd), "FB_POINTS": clock_points(fb_rises, vdd),
-                 "STOP": f"{stop:.6e}", "STEP": MAX_STEP})
+    deck = decks.fill("pump_mismatch.sp", {
+        "CASE": name, "HEADER": run["header"], "CELLS": cells_path, "WIRE_CAP": decks.wire_cap(),
+        "OPTIONS": OPTIONS, "VDD": vdd, "VCTRL": f"{edges[point]:.5f}", "VMID": f"{edges['mid']:.5f}",
+        "GREF": f"{bias['gref']:.6f}", "GFINE": f"{bias['gfine']:.6f}", "VI_FOOT": f"{bias['vi_foot']:.6f}",
+        "REF_POINTS": clock_points(ref_rises, vdd), "FB_POINTS": clock_points(fb_rises, vdd),
+        "STOP": f"{stop:.6e}", "STEP": MAX_STEP})
     spice.run(deck, folder, "offset")
     path = folder / "offset.dat"
     wave = spice.read_wrdata(path, ["v(refclk)", "v(fb)", "i(vctrl)"])

@@ -23,25 +23,17 @@ HELD_STOP = HELD_READ_TO + 0.2e-9
 OPTIONS = "method=trap rshunt=1e10 chgtol=1e-16 cshunt=2e-15"
 
 
-def fill(run):
-    text = (decks.ROOT / "benches" / "ring_enable.sp").read_text()
-    fields = {"HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT, "WIRE_CAP": decks.wire_cap(),
-              "OPTIONS": OPTIONS, "VDD": run["vdd"], "MAX_STEP": f"{MAX_STEP_PS:g}p"}
-    for name, value in fields.items():
-        if f"@{name}@" not in text:
-            raise SystemExit(f"benches/ring_enable.sp has no field {name}")
-        text = text.replace(f"@{name}@", str(value))
-    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
-    if left:
-        raise SystemExit(f"benches/ring_enable.sp has fields left unfilled: {', '.join(left)}")
-    return text
+def enable_deck(run):
+    return decks.fill("ring_enable.sp", {"HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT,
+                                          "WIRE_CAP": decks.wire_cap(), "OPTIONS": OPTIONS, "VDD": run["vdd"],
+                                          "MAX_STEP": f"{MAX_STEP_PS:g}p"})
 
 
 def enable_figures(run):
     """Swing time, first frequency and band 0 frequency at the end of the sequencer's wait."""
     vdd = run["vdd"]
     folder = run["folder"] / "enable"
-    _, cpu = spice.run(fill(run), folder, "ring_enable")
+    _, cpu = spice.run(enable_deck(run), folder, "ring_enable")
     print(f"enable run: {cpu / 60:.2f} CPU minutes")
     path = folder / "ring_enable.dat"
     wave = spice.read_wrdata(path, ["v(enable)", "v(vring)", "v(ph0)", "v(out0)"])

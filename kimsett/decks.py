@@ -44,6 +44,21 @@ def corner():
         raise SystemExit(f"not run by signoff: {missing} is not set")
 
 
+
+def fill(template, fields, folder=None):
+    """A bench deck with every field between at signs filled in."""
+    path = (folder or ROOT / "benches") / template
+    text = path.read_text()
+    for name, value in fields.items():
+        if f"@{name}@" not in text:
+            raise SystemExit(f"{path.name} has no field {name}")
+        text = text.replace(f"@{name}@", str(value))
+    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
+    if left:
+        raise SystemExit(f"{path.name} has fields left unfilled: {', '.join(left)}")
+    return text
+
+
 def wire_cap():
     return os.environ.get("KIMSETT_WIRE_CAP", "0.15f")
 
