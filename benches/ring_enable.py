@@ -1,5 +1,6 @@
 """Ring enable bench: band 0 after the band bias and ring are enabled together, against a held run."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -73,6 +74,8 @@ def held_frequency(run):
 
 
 def main():
+    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
+    os.nice(10)
     run = decks.corner()
     held = held_frequency(run)
     figures = enable_figures(run)
