@@ -244,9 +244,6 @@ Preset band chosen in the wrong state
 Loop bench over its CI budget
    The step runs waited for the settling run and started from its handover, so the bench took 87 to 99 CPU-minutes a corner in one chain. The step runs now start beside the settling run, from a lock state that the bench finds itself: band 16 at tt, with vctrl iterated on the held probe to 0.386511 V (0.0006 % from 3.2 GHz) in two probes, and the pump's zero-charge offset (+1.06 ps) as the start offset. The ten-cycle transistor run moved to the same start, because the settling run with its longer hold costs 47 CPU-minutes at tt. At tt the step chain takes 44.9 CPU-minutes and the settling chain 50.6, which is still over the 45-minute aim (sim on d8b8bb2, loaded machine).
 
-Loop chains started last in CI
-   A clean-clone CI run on f22a535 started the six ring runs and the loop bench at tt and ss first, because signoff starts benches in the order of the configuration, about eight at a time. The loop bench at ff and the model bench then waited for a ring run to finish, and every run shared the cores with about eighteen ngspice processes, so the settling chain, which sets CI's time, got about half a core. The run was stopped after 19 minutes. The loop and model benches now come first in the configuration, and the ring, ring_enable, pump_mismatch, divider and band_hop benches lower their priority by 10 (the model bench by 5), so the loop bench's chains keep most of a core each.
-
 Lock hold could not fail
    The settling run stopped 102.5 ns after lock was declared, but the lock detector closes a window only every 160 ns, so no window was judged after lock. The run now goes on for three windows after lock. Each must count 64 fb edges against 64 reference edges, with no band change and at most 2 ps offset spread in the last window. At tt the count errors are 0, 0 and 0, and the spreads are 0.15, 0.16 and 0.13 ps in band 16 (sim on d8b8bb2).
 
