@@ -1,6 +1,5 @@
 """Band hop bench: one slewed tracking hop up and one down on the ring's measured load, and a hop in bypass."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -87,8 +86,6 @@ def hop_run(run, name, load, vctrl, bypass, changes, stop, step):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
-    os.nice(10)
     run = decks.corner()
     vctrl = decks.window(run["vdd"])["mid"]
     started = children_cpu()

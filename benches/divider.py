@@ -1,6 +1,5 @@
 """Divider bench: every ratio at the ring's top frequency at the corner, and the highest clock that still counts."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -64,8 +63,6 @@ def counts_right(counts, ratio):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
-    os.nice(10)
     run = decks.corner()
     edges = decks.window(run["vdd"])
 

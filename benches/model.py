@@ -464,8 +464,6 @@ def run_model(binary, params, scenario, folder, extra=(), name=None):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield part of the CPU to them
-    os.nice(5)
     run = decks.corner()
     run["temp"] = float(os.environ["SIGNOFF_TEMP"])
     run["res_scale"] = float(os.environ["SIGNOFF_RES_SCALE"])

@@ -1,7 +1,6 @@
 """Pump mismatch bench: the static offset of the phase detector, pump and loop filter over fixed
 mismatch seeds, at VL, mid-window and VH."""
 
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -146,8 +145,6 @@ def offset_run(run, edges, bias, cells_path, name, point):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
-    os.nice(10)
     run = decks.corner()
     vdd = run["vdd"]
     edges = decks.window(vdd)

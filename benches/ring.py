@@ -1,7 +1,6 @@
 """Ring bench: every band at the window edges and centre, on transistors."""
 
 import csv
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,8 +29,6 @@ def write_csv(path, header, rows):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
-    os.nice(10)
     run = decks.corner()
     vdd = run["vdd"]
     edges = decks.window(vdd)

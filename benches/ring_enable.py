@@ -1,6 +1,5 @@
 """Ring enable bench: band 0 after the band bias and ring are enabled together, against a held run."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -74,8 +73,6 @@ def held_frequency(run):
 
 
 def main():
-    # the loop bench's two chains set CI's time, so this bench's runs yield the CPU to them
-    os.nice(10)
     run = decks.corner()
     held = held_frequency(run)
     figures = enable_figures(run)
