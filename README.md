@@ -44,7 +44,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Reference spur (stretch) | ≤ −35 dBc | −49.5 dBc at tt, −51.5 at ss, −44.1 at ff | loop bench, transistor run, CI run |
 | Agreement with the model on a reference phase step | ≤ 20 % | 10.6 % at tt, 3.0 % at ss, 4.9 % at ff, set at tt by the overshoot (12.5 ps in the model against 11.3 ps on transistors) | loop bench, step runs against the model, CI run |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 8.3 % at tt, 9.2 % at ss, 13.0 % at ff, set at ff by the settling time (96.4 ns in the model against 110.8 ns on transistors) | loop bench, as above |
-| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns) | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
+| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 478bb52, before the pump replica change, was stopped at 803 ns after 135 CPU-minutes (10.1 CPU-seconds a simulated ns on a machine shared with about ten other runs), before lock, so it gave no figure | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
 | Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.41 MHz at tt, 7.61 MHz at ss, 8.87 MHz at ff | model bench, CI run |
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 12.6 MHz at tt, 11.9 at ss, 12.4 at ff | model bench, CI run |
 | Phase margin | ≥ 50° | 52.6° at tt, 50.6° at ss, 53.7° at ff | model bench, CI run |
