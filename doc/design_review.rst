@@ -202,7 +202,7 @@ Review of the model landing
    * - M7
      - The phase margin is taken with a wrapped phase, and the README's whole-loop run to lock predates four circuit changes.
      - low
-     - The unwrapped phase is not built yet. `make loop_full` was rerun on 478bb52 (README).
+     - The unwrapped phase is not built yet. A rerun of `make loop_full` on 478bb52 was stopped at 803 ns, before lock, when the machine was needed for CI, so the README's whole-loop figure still predates those changes.
      - Pending list, row model_band_shape. README results table.
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
