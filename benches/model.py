@@ -466,7 +466,6 @@ def run_model(binary, params, scenario, folder, extra=(), name=None):
 def main():
     run = decks.corner()
     run["temp"] = float(os.environ["SIGNOFF_TEMP"])
-    run["res_scale"] = float(os.environ["SIGNOFF_RES_SCALE"])
     vdd = run["vdd"]
     edges = decks.window(vdd)
 

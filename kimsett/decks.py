@@ -38,11 +38,11 @@ def corner():
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
             "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
         }
     except KeyError as missing:
         raise SystemExit(f"not run by signoff: {missing} is not set")
-
 
 
 def fill(template, fields, folder=None):
