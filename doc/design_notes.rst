@@ -242,13 +242,10 @@ Preset band chosen in the wrong state
    The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
 
 Loop bench over its CI budget
-   The step runs waited for the settling run and started from its handover, so the bench took 87 to 99 CPU-minutes a corner in one chain. The step runs now start beside the settling run, from a lock state that the bench finds itself: band 16 at tt, with vctrl iterated on the held probe to 0.386511 V (0.0006 % from 3.2 GHz) in two probes, and the pump's zero-charge offset (+1.06 ps) as the start offset. The ten-cycle transistor run moved to the same start, because the settling run with its longer hold costs 47 CPU-minutes at tt. At tt the step chain takes 44.9 CPU-minutes and the settling chain 50.6, which is still over the 45-minute aim (sim on d8b8bb2, loaded machine).
+   The step runs wait for the settling run and start from its handover, so the bench takes 87 to 99 CPU-minutes a corner in one chain. A version that ran the step runs beside the settling run, from a lock state that the bench found itself (band 16 at tt, vctrl iterated on a held probe to 0.0006 % from 3.2 GHz in two probes, the pump's zero-charge offset as the start), and held lock for three lock-detector windows, shortened the chains to 50.6 and 44.9 CPU-minutes at tt but took 133 CPU-minutes in all (signoff sim at tt on a loaded machine). In a clean-clone CI run the ring runs took six of the eight benches that signoff starts at once, the loop bench at ff started 19 minutes late, and each settling run got about half a core, so by the settling runs' progress the whole run would have taken about 130 minutes. It was stopped after about 40 minutes, because its step chains had already failed (next entry). CI's total CPU on eight cores, not the chain, sets its time, so the bench keeps its sequential form until the CPU is cut. The largest lever is the device count of the whole transistor deck, where the band bias's 31 units hold 372 of 958 devices.
 
-Lock hold could not fail
-   The settling run stopped 102.5 ns after lock was declared, but the lock detector closes a window only every 160 ns, so no window was judged after lock. The run now goes on for three windows after lock. Each must count 64 fb edges against 64 reference edges, with no band change and at most 2 ps offset spread in the last window. At tt the count errors are 0, 0 and 0, and the spreads are 0.15, 0.16 and 0.13 ps in band 16 (sim on d8b8bb2).
-
-Start run's first fb edge before the snapshot
-   At ss −40 °C with R and C +20 % the start run's first fb edge came at 0.53 ns, before the snapshot point, and the bench stopped. The snapshot now goes before the first fb edge after 2.5 ns. An earlier edge has set the phase detector's down output, so the start run is repeated with a 200 ps reference pulse 100 ps after it, and the snapshot checks qup, qdn and refclk low. Unit tests cover an early and a late first edge. The repeat has not run in a bench yet, and that crossing has not been rerun.
+Resistor scale missing from the corner
+   The same CI run stopped the loop bench's step parameters at once with a missing ``res_scale``, because the model bench's pump runs, which the loop bench calls, now read the leakage onto vint through the filter resistor, and only the model bench set the corner's resistor scale. The corner now carries ``res_scale`` for every bench. The pump runs and the charge-per-cycle run were rerun from the loop bench's corner at tt after the fix.
 
 Settling run that hangs after an error
    When a settling run with a 15 ps step limit stopped at ff after 58 ns, the deck's control block read the early end as lock and resumed. The resume restarted the run from time zero with the logic's simulation already spent, and ngspice sat at 1e-14 s for over 15 minutes, so the bench would have waited for its time-out. The settling and whole-loop decks now resume only when the last point shows lock, and otherwise write what they have, which the bench fails.

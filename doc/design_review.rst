@@ -172,8 +172,8 @@ Review of the model landing
    * - M1
      - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
      - high
-     - The step runs start beside the settling run, from a lock state that the bench finds with its own runs: vctrl iterated to 0.01 % of 3.2 GHz, the start offset from the bench's charge-per-cycle run, and eight cycles before each step with the offset's drift held to 0.5 ps a cycle. The ten-cycle transistor run starts from the same state. The model bench runs four oscillator points at a time, and frequency-only oscillator points read 0.5 to 2 ns. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures.
-     - Loop bench CPU figures of each run and chain. At tt the settling chain takes 50.6 CPU-minutes and the step chain 44.9, so the settling chain is over the 45-minute aim, and CI is over 75 minutes (pending list, row ci_time).
+     - Partly built. The model bench runs four oscillator points at a time, frequency-only oscillator points read 0.5 to 2 ns, and no simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures (design notes). Step runs beside the settling run shortened the longest chain to 50.6 CPU-minutes at tt but added about 40 CPU-minutes a corner, which CI has no room for, so the bench keeps its sequential form until the device count of the whole transistor deck comes down.
+     - Pending list, row ci_time. Design notes, entries on the loop bench's CI budget and the cost of the loop decks.
    * - M2
      - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
      - high
@@ -182,8 +182,8 @@ Review of the model landing
    * - M3
      - The settling run stops 102.5 ns after lock is declared, before the lock detector judges another window, so holding lock cannot fail.
      - medium
-     - The run holds for three lock-detector windows after lock, with every window counting 64 fb edges, no band change and at most 2 ps of offset spread over the last window.
-     - Loop bench rows lock_typical and lock_corners. Unit tests of the window count errors, the offset spread and the drift (tests/test_lock_hold.py).
+     - Not built yet. A settling run held for three lock-detector windows after lock at tt gave count errors of 0, 0 and 0 and offset spreads of 0.15, 0.16 and 0.13 ps in band 16, for about 14 CPU-minutes more a corner.
+     - Pending list, row lock_hold.
    * - M4
      - The static phase error has no mismatch run, and the 4:26 and 12:78 replica pairs alone give about 9 % σ of current mismatch, about 14 ps at 3σ on the reset pulse at ss.
      - medium
@@ -207,5 +207,5 @@ Review of the model landing
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
      - medium
-     - The snapshot is taken before the first fb edge after 2.5 ns. An earlier edge has set the phase detector, so the start run is repeated with a 200 ps reference pulse that clears it, and the snapshot checks both phase detector outputs and refclk low.
-     - Unit tests of an early and a late first edge (tests/test_lock_hold.py). The crossing itself has not been rerun.
+     - Not built yet. The fix is to take the snapshot before the first fb edge after the ring has settled, and to clear a phase detector set by an earlier edge with one reference pulse.
+     - Pending list, row loop_snapshot.

@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit f4a2604, which ended SIGNOFF OPEN. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit f4a2604, which ended SIGNOFF OPEN. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints. The pump's replicas were enlarged after the CI run (design notes), and the loop, ring and model figures of that run have not been rerun since, except where a row names a later run.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -34,7 +34,8 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Kvco ratio across the window (project row) | ≤ 1.5 | 1.09 worst (ff, 105 °C) | ring bench, CI run |
 | Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.090 % worst (ss, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, CI run |
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
-| Band 0 after the chip's enable sequence (project row) | ≥ 1.2 GHz | 1.48 GHz worst (ss, −40 °C), first full swing 16 to 83 ns after enable | ring_enable bench, CI run (swing times from sim on 207bd38) |
+| Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.116 % worst (ss, −40 °C), first full swing 16 to 83 ns after enable | ring_enable bench, sim on cc85b77 at every corner at −40 and 105 °C |
+| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.66 ps at tt, 12.75 ps at ss, 11.20 ps at ff, worst seed 7.65 ps (ss) | pump_mismatch bench, sim on 2cd52c2 |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
 | Hop ramp: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.70 µs and 1.18 (ff) and 0.26 µs (ss) | band_hop bench, CI run |
 | Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.12 µs and holds 100 ns, and the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
@@ -57,15 +58,15 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU, and declared lock needs about 1.12 µs, so `make loop_full` takes about three CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, and runs two chains of runs side by side. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The run then goes on for three of the lock detector's 64-cycle windows (480 ns). It holds lock only when `locked` stays high, every window counts exactly 64 fb edges against 64 reference edges, the band does not change, and the fb-to-reference offset spreads by at most 2 ps over the last window. Beside it, the bench finds a lock state on transistors. This is the band that the closing stage locks in (the lowest band that reaches 3.2 GHz inside the window with slew_bypass low), with the band bias at its own operating point and vint equal to vctrl. vctrl is iterated until a held probe of the whole transistor deck runs within 0.01 % of 3.2 GHz before its first fb edge. The transistor run starts from that state and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the step probe (12.2 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the settling run's start without the fitted parts (results table).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU (10.2 with the 5 ps limit and `chgtol=1e-16` before), and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
 ![Settling run at tt](doc/plots/loop_tt.png)
 
-The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. In the three windows after lock (`signoff sim` at tt on d8b8bb2) every count error is 0, the band stays 16, and the offset spreads by 0.15, 0.16 and 0.13 ps. The lock state for the transistor and step runs is band 16 with vctrl at 0.386511 V, found in two probes and 0.0006 % from 3.2 GHz. The pump's zero-charge offset, from the bench's own charge-per-cycle run, is +1.06 ps, and over the eight cycles before each step the offset drifts by 0.13 ps a cycle.
+The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
 
-At tt (`signoff sim` on d8b8bb2, on a machine loaded with about ten other runs) the settling chain took 50.6 CPU-minutes: preset search 1.8, fit and divider runs 1.6, and the settling probe and run 47.1. The step chain took 44.9 CPU-minutes: the lock state 3.2 (with block runs of 4.3 beside it), the transistor run 4.0, and the longer of the two step runs 34.8. The step runs ran side by side, 83 and 81 reference cycles at 10 CPU-seconds a simulated ns. The bench took 133 CPU-minutes in all and 80 minutes of wall time. The settling chain is still over the 45-minute aim, and the three-window hold adds about 14 CPU-minutes to it. The whole transistor deck spends 92 % of its time evaluating its 958 BSIM-CMG instances, at every 2 ps point with 3.4 to 3.8 Newton iterations and no rejected step. No simulator setting that kept the runs completing and accurate made it cheaper (design notes), so shorter CI needs fewer devices or shorter runs.
+In the CI run the loop bench's settling run took 30.6 to 32.8 CPU-minutes a corner, the transistor run 3.9 to 4.6, and the two step runs for the agreement rows 43 to 55. The step runs last 1.3 times the model's settling time and eight cycles more (81 and 75 reference cycles at tt) and cost about 8 CPU-seconds a simulated ns, so the whole bench took 87 to 99 CPU-minutes a corner. That is far over the 30-minute aim, and the bench's time-out is 150 minutes. The CI run's spec stage took 98 minutes of wall time on eight cores, which it shared with `make loop_full` and short block runs. The run was stopped in its fault stage, which reruns the model bench at every corner, so that the next commit's run could start. The last CI run with a recorded end, on b4aee49 before the step runs, took 80 minutes for the whole `.ci/run` and ended SIGNOFF OPEN with exit code 0.
 
 ![Model at ss](doc/plots/model_ss.png)
 
@@ -115,7 +116,7 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | ring_enable | `make ring_enable` | band0_f_ghz, band0_held_f_ghz, band0_error_pct, enable_to_swing_ns and first_f_ghz, with the band bias and ring enabled together at band 0 and compared with a held run of band 0 at the same vctrl with slew_bypass high |
 | divider | `make divider` | divider_count_ok and divider_margin_pct for ratios 6 to 9 at the ring's top frequency |
 | band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up and one down, on the ring's measured load |
-| loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, the hold's window count errors and offset spread, the lock state's band, vctrl and frequency error, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, the step and agreement figures, and the CPU minutes of each run and of each chain |
+| loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, and the CPU minutes of each run |
 | model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count and lock_time_us from the model fitted to the bench's own block runs |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | logic | `make logic` | failures, unreachable_flagged and reset_unknowns from the logic around the model of every corner |
@@ -140,4 +141,4 @@ Offsets are measured at each reference edge, from the crossings of half the supp
 
 ## Simulation set-up
 
-The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. The loop's start run holds the reference low and is taken 1.5 ns before the first fb edge after 2.5 ns. If an fb edge comes earlier, wherever the divider's start state puts it, it has set the phase detector, and the start run is repeated with one 200 ps reference pulse 100 ps after that edge. Both phase detector outputs and refclk must be low at the snapshot. One start run serves every vctrl trial of the lock state, each with the band bias's operating point at its vctrl. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, or the end of the settling run), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`: its band bias carries the decaying kick, and the transistor run takes over that state. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
