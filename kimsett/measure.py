@@ -264,12 +264,7 @@ def interval_charges(t, current, starts, length):
     length = _scalar("length", length)
     if length <= 0:
         raise ValueError(f"length must be positive, not {length:g}")
-    charges = []
-    for start in starts:
-        _interval(t, start, start + length)
-        times, values = _window(t, current, start, start + length)
-        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))))
-    return np.array(charges)
+    return np.array([average(t, current, start, start + length) * length for start in starts])
 
 
 def paired_offsets(t, ref, fb, level, near, within):
