@@ -22,6 +22,10 @@ RATIOS = (6, 7, 8, 9)
 TEMP_COLD = -40.0
 TEMP_HOT = 105.0
 SHAPE_BAND = 16
+# bands run at mid-window; the others come from a cubic in log frequency against log fins,
+# checked at SHAPE_BAND, which the fit leaves out
+FIT_BANDS = (0, 6, 12, 18, 24, 31)
+INTERPOLATION_LIMIT = 0.1e-2
 # vctrl span of the pump and oscillator tables, past both rails
 RAIL_MARGIN = 0.03
 SHAPE_FRACTIONS = (0.15, 0.28, 0.3571, 0.43, 0.5, 0.57, 0.6429, 0.75, 0.88)
@@ -34,8 +38,6 @@ HOP_AT = 0.3e-6
 HOP_STOP = 12e-6
 HOP_BAND = 14
 PASSIVE_SCALES = (0.8, 1.2)
-# a band whose predicted span across the window misses every target by more than this is not run
-REACH_MARGIN = 0.02
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 9e-12, 0.23e-12
@@ -49,13 +51,21 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def settled(path, text):
+    # runs on other threads may be reading a header already written, so it is never rewritten
+    if not path.is_file():
+        path.write_text(text)
+    elif path.read_text() != text:
+        raise SystemExit(f"{path} is asked for with other text")
+
+
 def at_temperature(run, temperature, name):
     """A copy of the run whose header sets another temperature."""
     header = Path(run["header"]).read_text()
     if not re.search(r"^\.temp\s", header, re.M):
         raise SystemExit(f"{run['header']} sets no temperature")
     path = run["folder"] / f"header_{name}.spice"
-    path.write_text(re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", header, flags=re.M))
+    settled(path, re.sub(r"^\.temp\s.*$", f".temp {temperature:g}", header, flags=re.M))
     folder = run["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     return dict(run, header=str(path), folder=folder, temp=temperature)
@@ -68,7 +78,7 @@ def at_resistance(run, res_scale, name):
     if len(setting.findall(header)) != 1:
         raise SystemExit(f"{run['header']} does not set res_scale exactly once")
     path = run["folder"] / f"header_{name}.spice"
-    path.write_text(setting.sub(f".param res_scale={res_scale:g}", header))
+    settled(path, setting.sub(f".param res_scale={res_scale:g}", header))
     folder = run["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     return dict(run, header=str(path), folder=folder, res_scale=res_scale)
@@ -82,24 +92,25 @@ def checked_temperature(log, temperature):
 
 # oscillator
 
-def oscillator_points(run, edges, bands, shape_vctrl):
-    """Frequencies of the bands at mid-window and of the shape band against vctrl, at both
-    temperature ends, as {(end, band, vctrl): hertz}."""
+def in_parallel(tasks, workers=PARALLEL):
+    """Results of {key: (function, *arguments)}, at most workers at a time, in the order given."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(function, *arguments) for key, (function, *arguments) in tasks.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def point_tasks(run, edges, bands, shape_vctrl):
+    """Oscillator runs of the bands at mid-window and of the shape band against vctrl, at both
+    temperature ends, keyed (end, band, vctrl)."""
     # each point runs once, because two runs of one point would share a folder
-    points = {}
+    tasks = {}
     for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
         copy = at_temperature(run, temperature, name)
         for band in bands:
-            points[(name, band, edges["mid"])] = copy
+            tasks[(name, band, edges["mid"])] = (decks.oscillator_frequency, copy, band, edges["mid"])
         for vctrl in shape_vctrl:
-            points[(name, SHAPE_BAND, vctrl)] = copy
-
-    def one(key):
-        _, band, vctrl = key
-        return key, decks.oscillator_point(points[key], band, vctrl, bypass=False)["frequency"]
-
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        return dict(pool.map(one, points))
+            tasks[(name, SHAPE_BAND, vctrl)] = (decks.oscillator_frequency, copy, SHAPE_BAND, vctrl)
+    return tasks
 
 
 def shape_tables(table, edges, shape_vctrl):
@@ -115,14 +126,31 @@ def shape_tables(table, edges, shape_vctrl):
     return values
 
 
-def oscillator_tables(run, edges):
-    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
-    vdd = run["vdd"]
-    shape_vctrl = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
-    table = oscillator_points(run, edges, range(decks.BANDS), shape_vctrl)
-    values = shape_tables(table, edges, shape_vctrl)
+def band_tables(table, edges, label):
+    """Every band at mid-window at both temperature ends, from FIT_BANDS and SHAPE_BAND."""
+    fins = model_params.band_fins((ROOT / "circuits" / "band_bias.sp").read_text())
+    values = {}
     for name in ("cold", "hot"):
-        values[f"band_{name}_hz"] = [table[(name, band, edges["mid"])] for band in range(decks.BANDS)]
+        found = {band: table[(name, band, edges["mid"])] for band in FIT_BANDS}
+        check = table[(name, SHAPE_BAND, edges["mid"])]
+        error = model_params.interpolated_bands(fins, found)[SHAPE_BAND] / check - 1
+        print(f"{label}, {name}: band {SHAPE_BAND} interpolated from bands {', '.join(map(str, FIT_BANDS))} "
+              f"is {error * 100:+.3f} % off its run")
+        if abs(error) > INTERPOLATION_LIMIT:
+            raise SystemExit(f"{label}: the band interpolation misses band {SHAPE_BAND} at the {name} end "
+                             f"by {error * 100:+.3f} %")
+        values[f"band_{name}_hz"] = model_params.interpolated_bands(fins, {**found, SHAPE_BAND: check})
+    return values
+
+
+def shape_grid(vdd):
+    return [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
+
+
+def oscillator_tables(table, edges, shape_vctrl, label):
+    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
+    values = shape_tables(table, edges, shape_vctrl)
+    values.update(band_tables(table, edges, label))
     return values
 
 
@@ -350,48 +378,34 @@ def hop_ramp(run, edges):
 
 # loop figures from the parameters
 
-def extreme_table(values, ends, measured):
+def extreme_table(values, ends):
     """The loop cases' tables at one resistor extreme: bands, shape and pump at both temperature ends."""
     table = {name: np.atleast_1d(np.asarray(value, dtype=float)) for name, value in values.items()}
     table.update({name: np.asarray(value, dtype=float) for name, value in ends.items() if name.startswith("pump_")})
     table.update(temp_cold_c=np.array([TEMP_COLD]), temp_hot_c=np.array([TEMP_HOT]),
                  vctrl_span_v=np.array([values["shape_vctrl_v"][0], values["shape_vctrl_v"][-1]]))
-    table["measured_bands"] = set(measured)
     return table
 
 
-def other_extreme(run, edges, res_scale, reference, window):
-    """Tables at a resistor extreme other than the corner's own, from the corner's transistors.
-
-    Only the shape grid around the window and the bands that the loop cases can reach are run.
-    The coarse pass is the shape band, which scales the reference bands into a prediction.
-    Bands are added until none outside the measured set is predicted within REACH_MARGIN of a
-    target, and loop_cases fails on any case that still lands in an unmeasured band.
-    """
+def extreme_tasks(run, edges, res_scale, window):
+    """Runs at a resistor extreme other than the corner's own, from the corner's transistors:
+    the pump at both temperature ends, and the shape grid around the window with the bands that
+    the interpolation needs."""
     copy = at_resistance(run, res_scale, f"res_{res_scale:g}")
-    vdd = run["vdd"]
-    full = [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
+    full = shape_grid(run["vdd"])
     low, high = window
     below = max(k for k, vctrl in enumerate(full) if vctrl < low - 5e-3)
     above = min(k for k, vctrl in enumerate(full) if vctrl > high + 5e-3)
     shape_vctrl = full[below:above + 1]
-    table = oscillator_points(copy, edges, [SHAPE_BAND], shape_vctrl)
-    values = shape_tables(table, edges, shape_vctrl)
-    targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
-    measured = {SHAPE_BAND}
-    while True:
-        for name in ("cold", "hot"):
-            found = {band: table[(name, band, edges["mid"])] for band in measured}
-            values[f"band_{name}_hz"] = model_params.predicted_bands(reference[f"band_{name}_hz"], found)
-        guess = extreme_table(values, {}, measured)
-        wanted = model_params.bands_in_reach(guess, targets, TEMP_GRID, low, high, REACH_MARGIN) - measured
-        if not wanted:
-            break
-        print(f"R x{res_scale:g}: running bands {sorted(wanted)}")
-        table.update(oscillator_points(copy, edges, sorted(wanted), []))
-        measured |= wanted
-    ends = pump_ends(copy, edges)
-    return extreme_table(values, ends, measured)
+    tasks = {(res_scale, "pump"): (pump_ends, copy, edges)}
+    tasks.update({(res_scale, key): task for key, task in point_tasks(copy, edges, FIT_BANDS, shape_vctrl).items()})
+    return tasks, shape_vctrl
+
+
+def extreme_result(results, edges, res_scale, shape_vctrl):
+    table = {key: value for (scale, key), value in results.items() if scale == res_scale and key != "pump"}
+    values = oscillator_tables(table, edges, shape_vctrl, f"R x{res_scale:g}")
+    return extreme_table(values, results[(res_scale, "pump")])
 
 
 def loop_cases(tables, window):
@@ -413,9 +427,6 @@ def loop_cases(tables, window):
                     vctrl = model_params.lock_vctrl(p, band, target, temperature, low, high)
                     if vctrl is None:
                         continue
-                    if band not in p["measured_bands"]:
-                        raise SystemExit(f"R x{r_scale:g}: N={ratio} locks in band {band} at {temperature:g} C, "
-                                         f"a band that was not run at that extreme")
                     used.setdefault(ratio, set()).add(band)
                     icp = model_params.pump_current_at(p, vctrl, temperature)
                     kvco = model_params.ring_gain(p, band, vctrl, temperature)
@@ -469,23 +480,30 @@ def main():
     vdd = run["vdd"]
     edges = decks.window(vdd)
 
-    # block runs
+    # block runs, the longest first
     values = {"vdd_v": vdd, "temp_cold_c": TEMP_COLD, "temp_hot_c": TEMP_HOT}
     started = children_cpu()
-    values.update(oscillator_tables(run, edges))
-    print(f"oscillator runs: {(children_cpu() - started) / 60:.1f} CPU minutes")
-    pump, own_ends = pump_tables(run, edges)
+    shape_vctrl = shape_grid(vdd)
+    tasks = {"charge": (charge_per_cycle, run, edges), "comparators": (comparator_edges, run, edges),
+             "divider": (decks.oscillator_point, run, SHAPE_BAND, edges["mid"], False, True),
+             "hop": (hop_ramp, run, edges), "pump": (pump_tables, run, edges)}
+    tasks.update(point_tasks(run, edges, FIT_BANDS, shape_vctrl))
+    results = in_parallel(tasks)
+    table = {key: value for key, value in results.items() if key not in ("charge", "comparators", "divider", "hop",
+                                                                           "pump")}
+    values.update(oscillator_tables(table, edges, shape_vctrl, f"R x{run['res_scale']:g}"))
+    pump, own_ends = results["pump"]
     values.update(pump)
-    charge = charge_per_cycle(run, edges)
+    charge = results["charge"]
     values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"])
-    divider = decks.oscillator_point(run, SHAPE_BAND, edges["mid"], bypass=False, divider=True)
+    divider = results["divider"]
     if np.any(divider["counts"] != 8):
         raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not 8")
     values["divider_delay_s"] = divider["delay"]
-    comparators = comparator_edges(run, edges)
+    comparators = results["comparators"]
     values.update({name: value for name, value in comparators.items() if name != "offsets"})
     values["window_step_v"] = vdd / 28
-    values.update(hop_ramp(run, edges))
+    values.update(results["hop"])
     values.update(loop_r_ohm=R_NOMINAL * run["res_scale"], loop_c1_f=C1_NOMINAL * run["cap_scale"],
                   loop_c2_f=C2_NOMINAL * run["cap_scale"], vctrl_span_v=[-RAIL_MARGIN, vdd + RAIL_MARGIN])
     measured_cpu = children_cpu() - started
@@ -513,25 +531,29 @@ def main():
     # block tables at both resistor extremes
     started = children_cpu()
     window = (p["window_low_v"][0], p["window_high_v"][0])
-    tables = {}
+    tables, tasks, grids = {}, {}, {}
     for r_scale in PASSIVE_SCALES:
         if abs(r_scale - run["res_scale"]) < 1e-9:
             own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz",
                                                    "band_hot_hz")}
-            tables[r_scale] = extreme_table(own, own_ends, range(decks.BANDS))
+            tables[r_scale] = extreme_table(own, own_ends)
         else:
-            tables[r_scale] = other_extreme(run, edges, r_scale, values, window)
+            extra, grids[r_scale] = extreme_tasks(run, edges, r_scale, window)
+            tasks.update(extra)
+    results = in_parallel(tasks)
+    for r_scale, grid in grids.items():
+        tables[r_scale] = extreme_result(results, edges, r_scale, grid)
     extremes_cpu = children_cpu() - started
     # the tables stay in the run folder as the record behind the bandwidth and margin figures;
     # no bench reads them back
-    record = {f"{r_scale:g}": {name: (sorted(value) if isinstance(value, set) else np.asarray(value).tolist())
-                               for name, value in table.items()} for r_scale, table in tables.items()}
+    record = {f"{r_scale:g}": {name: np.asarray(value).tolist() for name, value in table.items()}
+              for r_scale, table in tables.items()}
     (run["folder"] / "loop_tables.json").write_text(json.dumps({"window_v": window, "extremes": record}))
     for r_scale, table in tables.items():
         icp = [model_params.pump_current_at(table, edges["mid"], temperature) for temperature in (TEMP_COLD, TEMP_HOT)]
         print(f"R x{r_scale:g}: pump at mid-window {icp[0] * 1e6:.2f} uA cold, {icp[1] * 1e6:.2f} uA hot, "
               f"band {SHAPE_BAND} {table['band_cold_hz'][SHAPE_BAND] / 1e9:.4f} GHz cold, "
-              f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot, {len(table['measured_bands'])} bands run")
+              f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot")
     measure.print_figure("extremes_cpu_minutes", extremes_cpu / 60)
 
     # bandwidth and phase margin

@@ -6,6 +6,7 @@ table carries its own grid, whose first and last points are the span that its be
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -304,31 +305,33 @@ def pump_current_at(p, vctrl, temperature):
     return (1 - share) * ends[0] + share * ends[1]
 
 
-def predicted_bands(reference, measured):
-    """Band table from a reference table of every band, each band scaled by the ratio of
-    measured to reference at the nearest measured band ({band: frequency})."""
-    reference = np.asarray(reference, dtype=float)
-    if not measured:
-        raise ValueError("no measured band to scale from")
-    known = np.array(sorted(measured))
-    if known[0] < 0 or known[-1] >= reference.size:
-        raise ValueError(f"measured bands {known.tolist()} outside 0 to {reference.size - 1}")
-    table = np.empty_like(reference)
-    for band in range(reference.size):
-        nearest = int(known[np.argmin(np.abs(known - band))])
-        table[band] = reference[band] * measured[nearest] / reference[nearest]
+def band_fins(netlist):
+    """Reference fins that feed the ring at each band, from the band bias's netlist text: the
+    base, and every unit that the thermometer code turns on, at the subcircuit's own scale."""
+    header = re.search(r"^\.subckt band_bias\b.*?params:(?P<params>[^\n]*)", netlist, re.M | re.S)
+    scale = re.search(r"\bscale=(?P<value>[0-9.]+)", header.group("params")) if header else None
+    if scale is None:
+        raise ValueError("the band bias netlist gives no scale")
+    scale = float(scale.group("value"))
+    sized = r"nfin=\{floor\((?P<fins>[0-9.]+)\*scale\+0\.5\)\}"
+    base = re.findall(r"^Nbase_ref\s.*?" + sized, netlist, re.M)
+    units = {int(index): float(fins) for index, fins in
+             re.findall(r"^Xunit(\d+)\s.*?\bnref=\{floor\(([0-9.]+)\*scale\+0\.5\)\}", netlist, re.M)}
+    if len(base) != 1 or sorted(units) != list(range(BANDS - 1)):
+        raise ValueError(f"the band bias netlist has {len(base)} base mirrors and units {sorted(units)}")
+    steps = [math.floor(units[index] * scale + 0.5) for index in range(BANDS - 1)]
+    return math.floor(float(base[0]) * scale + 0.5) + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def interpolated_bands(fins, measured, degree=3):
+    """Every band's frequency from the measured bands ({band: hertz}), by a polynomial in the
+    logarithms of frequency and fins; measured bands keep their own values."""
+    fins = np.asarray(fins, dtype=float)
+    known = sorted(measured)
+    if len(known) <= degree or known[0] < 0 or known[-1] >= fins.size:
+        raise ValueError(f"bands {known} cannot set a degree {degree} fit over {fins.size} bands")
+    coefficients = np.polyfit(np.log(fins[known]), np.log([measured[band] for band in known]), degree)
+    table = np.exp(np.polyval(coefficients, np.log(fins)))
+    for band in known:
+        table[band] = measured[band]
     return table
-
-
-def bands_in_reach(p, targets, temperatures, low, high, margin):
-    """Bands whose frequency from vctrl low to high comes within a fraction margin of a target
-    at one or more of the temperatures."""
-    reach = set()
-    for band in range(BANDS):
-        for temperature in temperatures:
-            bottom = ring_frequency(p, band, low, temperature) / (1 + margin)
-            top = ring_frequency(p, band, high, temperature) * (1 + margin)
-            if any(bottom <= target <= top for target in targets):
-                reach.add(band)
-                break
-    return reach

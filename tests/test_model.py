@@ -217,23 +217,37 @@ def test_pump_current_outside_its_tables_fails():
         model_params.pump_current_at(p, 0.35, 25)
 
 
-def test_predicted_bands_scale_from_the_nearest_measured_band():
-    reference = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
-    table = model_params.predicted_bands(reference, {1: 2.2, 4: 4.0})
-    assert np.allclose(table, [1.1, 2.2, 3.3, 3.2, 4.0])
-    with pytest.raises(ValueError):
-        model_params.predicted_bands(reference, {})
-    with pytest.raises(ValueError):
-        model_params.predicted_bands(reference, {5: 6.0})
+def test_band_fins_sum_the_base_and_the_units_turned_on():
+    fins = model_params.band_fins((CASES / "band_fins.sp").read_text())
+    # scale 0.5: base 200 fins, units of 10, 11 and 20 fins after rounding, 28 more left at 0
+    assert fins.size == 32
+    assert fins[:4].tolist() == [200, 210, 221, 241]
+    assert fins[-1] == 241
 
 
-def test_bands_in_reach_of_a_target():
-    values = model_params.read(CASES / "model_round.txt")
-    # bands 15 and 17 miss 3.2 GHz across 0.25 to 0.45 V by 0.14 % and 0.06 %
-    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.0) == {16}
-    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.001) == {16, 17}
-    assert model_params.bands_in_reach(values, [3.2e9], [25], 0.25, 0.45, 0.01) == {15, 16, 17}
-    assert model_params.bands_in_reach(values, [10e9], [25], 0.25, 0.45, 0.05) == set()
+def test_band_fins_fail_on_a_missing_unit_or_scale():
+    text = (CASES / "band_fins.sp").read_text()
+    with pytest.raises(ValueError):
+        model_params.band_fins(text.replace("Xunit2 ", "Xspare2 "))
+    with pytest.raises(ValueError):
+        model_params.band_fins(text.replace("scale=0.5", "gain=0.5"))
+    with pytest.raises(ValueError):
+        model_params.band_fins(text.replace("Nbase_ref ", "Nbase_spare "))
+
+
+def test_interpolated_bands_follow_a_power_law_in_fins():
+    fins = 200 + 20 * np.arange(32)
+    frequency = 1e9 * (fins / 200) ** 0.8
+    found = {band: frequency[band] for band in (0, 6, 12, 18, 24, 31)}
+    table = model_params.interpolated_bands(fins, found)
+    assert np.allclose(table, frequency, rtol=1e-9)
+    # a measured band keeps its own value
+    table = model_params.interpolated_bands(fins, {**found, 16: 2e9})
+    assert table[16] == 2e9
+    with pytest.raises(ValueError):
+        model_params.interpolated_bands(fins, {0: 1e9, 6: 1.1e9, 12: 1.2e9})
+    with pytest.raises(ValueError):
+        model_params.interpolated_bands(fins, {**found, 32: 3e9})
 
 
 spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
@@ -241,19 +255,19 @@ model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 
 
-def extreme(values, bands, pump_scale=1.0):
+def extreme(values, pump_scale=1.0):
     own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz")}
     ends = {"pump_vctrl_v": values["pump_vctrl_v"]}
     ends.update({f"pump_{side}_{end}_a": values[f"pump_{side}_a"] * pump_scale
                  for side in ("up", "down") for end in ("cold", "hot")})
-    return model_bench.extreme_table(own, ends, bands)
+    return model_bench.extreme_table(own, ends)
 
 
 @pytest.mark.parametrize("scales", [(0.8, 1.2), (1.2, 0.8)])
 def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
     values = model_params.read(CASES / "model_round.txt")
     # the round pump gives 50 uA in the window, and the extreme at R x0.8 gets twice that
-    tables = {scale: extreme(values, range(32), 2.0 if scale == 0.8 else 1.0) for scale in scales}
+    tables = {scale: extreme(values, 2.0 if scale == 0.8 else 1.0) for scale in scales}
     cases = model_bench.loop_cases(tables, (0.25, 0.45))
     assert all(("Icp 100.0 uA" in label) == ("R x0.8" in label) for label, _ in cases)
     worst = loop_response.worst(cases)
@@ -262,13 +276,6 @@ def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
     assert "R x0.8 C x0.8" in worst["bw_max"][0]
     gains = [figures["gain"] for _, figures in cases]
     assert min(gains) == pytest.approx(50e-6 * 0.2 / 0.7 * 2.4e9 / 6, rel=0.02)
-
-
-def test_loop_cases_fail_on_a_band_that_was_not_run():
-    values = model_params.read(CASES / "model_round.txt")
-    tables = {0.8: extreme(values, set(range(32)) - {16}), 1.2: extreme(values, range(32))}
-    with pytest.raises(SystemExit):
-        model_bench.loop_cases(tables, (0.25, 0.45))
 
 
 def test_resistance_copy_rewrites_the_header(tmp_path):
