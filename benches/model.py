@@ -2,6 +2,7 @@
 them, the loop's bandwidth and phase margin, and the model with the logic in Verilator."""
 
 import json
+import math
 import os
 import re
 import resource
@@ -23,12 +24,19 @@ TEMP_COLD = -40.0
 TEMP_HOT = 105.0
 SHAPE_BAND = 16
 # bands run at mid-window; the others come from a cubic in log frequency against log fins,
-# checked at SHAPE_BAND, which the fit leaves out
+# checked at SHAPE_BAND and CHECK_BANDS, which the fit leaves out
 FIT_BANDS = (0, 6, 12, 18, 24, 31)
 INTERPOLATION_LIMIT = 0.1e-2
 # vctrl span of the pump and oscillator tables, past both rails
 RAIL_MARGIN = 0.03
 SHAPE_FRACTIONS = (0.15, 0.28, 0.3571, 0.43, 0.5, 0.57, 0.6429, 0.75, 0.88)
+# The other shape bands run from 0.28 to 0.75 of vdd only, and beyond that follow the log slope
+# of SHAPE_BAND. The loop locks inside the window, and only transients leave that span.
+SHAPE_BANDS = (0, SHAPE_BAND, 31)
+INNER_FRACTIONS = (0.28, 0.3571, 0.43, 0.5, 0.57, 0.6429, 0.75)
+# bands between the shape bands, run across the window to check the interpolation
+CHECK_BANDS = (8, 24)
+CHECK_FRACTIONS = (0.3571, 0.43, 0.57, 0.6429)
 PUMP_STEP = 0.01
 OFFSETS = (-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12)
 CYCLES_PER_OFFSET = 3
@@ -99,47 +107,73 @@ def in_parallel(tasks, workers=PARALLEL):
         return {key: future.result() for key, future in futures.items()}
 
 
-def point_tasks(run, edges, bands, shape_vctrl):
-    """Oscillator runs of the bands at mid-window and of the shape band against vctrl, at both
-    temperature ends, keyed (end, band, vctrl)."""
+def point_tasks(run, edges, bands, shapes):
+    """Oscillator runs of the bands at mid-window and of the bands of shapes ({band: vctrl list})
+    against vctrl, at both temperature ends, keyed (end, band, vctrl)."""
     # each point runs once, because two runs of one point would share a folder
     tasks = {}
     for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
         copy = at_temperature(run, temperature, name)
         for band in bands:
             tasks[(name, band, edges["mid"])] = (decks.oscillator_frequency, copy, band, edges["mid"])
-        for vctrl in shape_vctrl:
-            tasks[(name, SHAPE_BAND, vctrl)] = (decks.oscillator_frequency, copy, SHAPE_BAND, vctrl)
+        for band, shape_vctrl in shapes.items():
+            for vctrl in shape_vctrl:
+                tasks[(name, band, vctrl)] = (decks.oscillator_frequency, copy, band, vctrl)
     return tasks
 
 
 def shape_tables(table, edges, shape_vctrl):
+    """Shape of each band of SHAPE_BANDS against vctrl, relative to its mid-window frequency.
+
+    SHAPE_BAND must be in the table at every point of shape_vctrl. Where another shape band was
+    not run, its shape goes on from its nearest run point with the log slope of SHAPE_BAND.
+    """
     if edges["mid"] not in shape_vctrl:
         raise SystemExit("the shape grid must hold the window centre")
-    values = {"shape_vctrl_v": list(shape_vctrl)}
+    values = {"shape_band": list(SHAPE_BANDS), "shape_vctrl_v": list(shape_vctrl)}
     for name in ("cold", "hot"):
-        centre = table[(name, SHAPE_BAND, edges["mid"])]
-        shape = [table[(name, SHAPE_BAND, vctrl)] / centre for vctrl in shape_vctrl]
-        if np.any(np.diff(shape) <= 0):
-            raise SystemExit(f"band {SHAPE_BAND} does not rise with vctrl at the {name} end: {np.round(shape, 4)}")
-        values[f"shape_{name}"] = shape
+        reference = np.array([table[(name, SHAPE_BAND, vctrl)] for vctrl in shape_vctrl])
+        rows = []
+        for band in SHAPE_BANDS:
+            run = [k for k, vctrl in enumerate(shape_vctrl) if (name, band, vctrl) in table]
+            if len(run) < 2 or edges["mid"] not in [shape_vctrl[k] for k in run]:
+                raise SystemExit(f"band {band} was run at {len(run)} points of the shape grid at the {name} end")
+            if run != list(range(run[0], run[-1] + 1)):
+                raise SystemExit(f"band {band} was not run on one stretch of the shape grid at the {name} end")
+            frequency = np.empty(len(shape_vctrl))
+            frequency[run] = [table[(name, band, shape_vctrl[k])] for k in run]
+            for k in range(run[0]):
+                frequency[k] = frequency[run[0]] * reference[k] / reference[run[0]]
+            for k in range(run[-1] + 1, len(shape_vctrl)):
+                frequency[k] = frequency[run[-1]] * reference[k] / reference[run[-1]]
+            shape = frequency / table[(name, band, edges["mid"])]
+            if np.any(np.diff(shape) <= 0):
+                raise SystemExit(f"band {band} does not rise with vctrl at the {name} end: {np.round(shape, 4)}")
+            rows.append(shape)
+        values[f"shape_{name}"] = np.concatenate(rows)
     return values
 
 
 def band_tables(table, edges, label):
-    """Every band at mid-window at both temperature ends, from FIT_BANDS and SHAPE_BAND."""
+    """Every band at mid-window at both temperature ends, from FIT_BANDS, checked at the other
+    bands run at mid-window."""
     fins = model_params.band_fins((ROOT / "circuits" / "band_bias.sp").read_text())
     values = {}
     for name in ("cold", "hot"):
         found = {band: table[(name, band, edges["mid"])] for band in FIT_BANDS}
-        check = table[(name, SHAPE_BAND, edges["mid"])]
-        error = model_params.interpolated_bands(fins, found)[SHAPE_BAND] / check - 1
-        print(f"{label}, {name}: band {SHAPE_BAND} interpolated from bands {', '.join(map(str, FIT_BANDS))} "
-              f"is {error * 100:+.3f} % off its run")
-        if abs(error) > INTERPOLATION_LIMIT:
-            raise SystemExit(f"{label}: the band interpolation misses band {SHAPE_BAND} at the {name} end "
-                             f"by {error * 100:+.3f} %")
-        values[f"band_{name}_hz"] = model_params.interpolated_bands(fins, {**found, SHAPE_BAND: check})
+        checks = {band: frequency for (end, band, vctrl), frequency in table.items()
+                  if end == name and vctrl == edges["mid"] and band not in FIT_BANDS}
+        if SHAPE_BAND not in checks:
+            raise SystemExit(f"{label}: band {SHAPE_BAND} was not run at mid-window at the {name} end")
+        fitted = model_params.interpolated_bands(fins, found)
+        errors = {band: fitted[band] / frequency - 1 for band, frequency in checks.items()}
+        print(f"{label}, {name}: bands interpolated from {', '.join(map(str, FIT_BANDS))} against their runs: "
+              + ", ".join(f"band {band} {error * 100:+.3f} %" for band, error in sorted(errors.items())))
+        worst = max(errors, key=lambda band: abs(errors[band]))
+        if abs(errors[worst]) > INTERPOLATION_LIMIT:
+            raise SystemExit(f"{label}: the band interpolation misses band {worst} at the {name} end "
+                             f"by {errors[worst] * 100:+.3f} %")
+        values[f"band_{name}_hz"] = model_params.interpolated_bands(fins, {**found, **checks})
     return values
 
 
@@ -147,8 +181,39 @@ def shape_grid(vdd):
     return [-RAIL_MARGIN] + [fraction * vdd for fraction in SHAPE_FRACTIONS] + [vdd + RAIL_MARGIN]
 
 
+def shape_check(table, values, edges, bands, check_vctrl):
+    """Worst error of the interpolated shape against bands that were run across the window but
+    not used for it: of the frequency, and of the tuning from mid-window, each as a fraction."""
+    p = {name: np.atleast_1d(np.asarray(value, dtype=float)) for name, value in values.items()}
+    p.update(temp_cold_c=np.array([TEMP_COLD]), temp_hot_c=np.array([TEMP_HOT]))
+    frequency_error, tuning_error, worst = 0.0, 0.0, None
+    for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
+        for band in bands:
+            centre = table[(name, band, edges["mid"])]
+            for vctrl in check_vctrl:
+                measured = table[(name, band, vctrl)] / centre
+                model = float(model_params.band_shape(p, band, vctrl, temperature))
+                frequency_error = max(frequency_error, abs(math.log(model / measured)))
+                error = abs((model - measured) / (measured - 1))
+                if error >= tuning_error:
+                    tuning_error = error
+                    worst = (f"band {band} at the {name} end, vctrl {vctrl:.4f} V: tuning from mid-window "
+                             f"{(measured - 1) * 100:+.3f} % run, {(model - 1) * 100:+.3f} % interpolated")
+    return frequency_error, tuning_error, worst
+
+
+def own_shapes(vdd):
+    """Shape grid of each band run at the corner's own resistance: SHAPE_BAND across the whole
+    span, the other shape bands across INNER_FRACTIONS and the check bands across the window."""
+    shapes = {band: [fraction * vdd for fraction in INNER_FRACTIONS] for band in SHAPE_BANDS}
+    shapes[SHAPE_BAND] = shape_grid(vdd)
+    shapes.update({band: [fraction * vdd for fraction in CHECK_FRACTIONS] for band in CHECK_BANDS})
+    return shapes
+
+
 def oscillator_tables(table, edges, shape_vctrl, label):
-    """Every band at mid-window, and the shape against vctrl of one band, at both temperature ends."""
+    """Every band at mid-window, and the shape against vctrl of the shape bands, at both
+    temperature ends."""
     values = shape_tables(table, edges, shape_vctrl)
     values.update(band_tables(table, edges, label))
     return values
@@ -398,7 +463,8 @@ def extreme_tasks(run, edges, res_scale, window):
     above = min(k for k, vctrl in enumerate(full) if vctrl > high + 5e-3)
     shape_vctrl = full[below:above + 1]
     tasks = {(res_scale, "pump"): (pump_ends, copy, edges)}
-    tasks.update({(res_scale, key): task for key, task in point_tasks(copy, edges, FIT_BANDS, shape_vctrl).items()})
+    tasks.update({(res_scale, key): task for key, task in point_tasks(copy, edges, FIT_BANDS,
+                                                                   {band: shape_vctrl for band in SHAPE_BANDS}).items()})
     return tasks, shape_vctrl
 
 
@@ -484,14 +550,27 @@ def main():
     values = {"vdd_v": vdd, "temp_cold_c": TEMP_COLD, "temp_hot_c": TEMP_HOT}
     started = children_cpu()
     shape_vctrl = shape_grid(vdd)
+    shapes = own_shapes(vdd)
     tasks = {"charge": (charge_per_cycle, run, edges), "comparators": (comparator_edges, run, edges),
              "divider": (decks.oscillator_point, run, SHAPE_BAND, edges["mid"], False, True),
              "hop": (hop_ramp, run, edges), "pump": (pump_tables, run, edges)}
-    tasks.update(point_tasks(run, edges, FIT_BANDS, shape_vctrl))
+    tasks.update(point_tasks(run, edges, FIT_BANDS + CHECK_BANDS, shapes))
     results = in_parallel(tasks)
     table = {key: value for key, value in results.items() if key not in ("charge", "comparators", "divider", "hop",
                                                                            "pump")}
     values.update(oscillator_tables(table, edges, shape_vctrl, f"R x{run['res_scale']:g}"))
+    for name in ("cold", "hot"):
+        tuning = []
+        for band in SHAPE_BANDS + CHECK_BANDS:
+            centre = table[(name, band, edges["mid"])]
+            tuning.append(f"band {band} {(table[(name, band, edges['low'])] / centre - 1) * 100:+.2f}/"
+                          f"{(table[(name, band, edges['high'])] / centre - 1) * 100:+.2f} %")
+        print(f"tuning from mid-window to VL/VH at the {name} end: " + ", ".join(tuning))
+    frequency_error, tuning_error, worst = shape_check(table, values, edges, CHECK_BANDS,
+                                                       [fraction * vdd for fraction in CHECK_FRACTIONS])
+    print(f"shape interpolation, worst tuning error: {worst}")
+    measure.print_figure("shape_error_pct", frequency_error * 100)
+    measure.print_figure("shape_tuning_error_pct", tuning_error * 100)
     pump, own_ends = results["pump"]
     values.update(pump)
     charge = results["charge"]
@@ -534,8 +613,8 @@ def main():
     tables, tasks, grids = {}, {}, {}
     for r_scale in PASSIVE_SCALES:
         if abs(r_scale - run["res_scale"]) < 1e-9:
-            own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz",
-                                                   "band_hot_hz")}
+            own = {name: values[name] for name in ("shape_band", "shape_vctrl_v", "shape_cold", "shape_hot",
+                                                   "band_cold_hz", "band_hot_hz")}
             tables[r_scale] = extreme_table(own, own_ends)
         else:
             extra, grids[r_scale] = extreme_tasks(run, edges, r_scale, window)
@@ -566,6 +645,7 @@ def main():
     highest = max(cases, key=lambda case: case[1]["gain"])
     print(f"lowest Icp*Kvco/N {lowest[1]['gain'] / 1e3:.2f} kA*Hz/V: {lowest[0]}")
     print(f"highest Icp*Kvco/N {highest[1]['gain'] / 1e3:.2f} kA*Hz/V: {highest[0]}")
+    print(f"Icp*Kvco/N spread over band, ratio, temperature, R and C: {highest[1]['gain'] / lowest[1]['gain']:.3f}")
     measure.print_figure("bw_min_mhz", worst["bw_min"][1]["bandwidth"] / 1e6)
     measure.print_figure("bw_max_mhz", worst["bw_max"][1]["bandwidth"] / 1e6)
     measure.print_figure("pm_min_deg", worst["pm_min"][1]["margin"])

@@ -44,8 +44,14 @@ def figures(icp, kvco, divide, r, c1, c2, delay=0.0):
     k = below[0]
     share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
     crossover = math.exp(math.log(FREQUENCIES[k - 1]) + share * (math.log(FREQUENCIES[k]) - math.log(FREQUENCIES[k - 1])))
-    at_crossover = open_loop(crossover, icp, kvco, divide, r, c1, c2, delay)
-    margin = 180.0 + math.degrees(np.angle(at_crossover))
+    # The phase is unwrapped from the type-2 loop's -180 deg at low frequency, so that a delay
+    # that takes it past -180 deg at crossover gives a negative margin rather than a wrapped one.
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * math.pi * round((phase[0] + math.pi) / (2 * math.pi))
+    near = float(np.interp(math.log(crossover), np.log(FREQUENCIES), phase))
+    exact = float(np.angle(open_loop(crossover, icp, kvco, divide, r, c1, c2, delay)))
+    exact += 2 * math.pi * round((near - exact) / (2 * math.pi))
+    margin = 180.0 + math.degrees(exact)
 
     closed = np.abs(gain / (1 + gain))
     level = 1 / math.sqrt(2)

@@ -19,15 +19,17 @@ NAMES = {
     "vdd_v": 1, "temp_cold_c": 1, "temp_hot_c": 1,
     "pump_vctrl_v": None, "pump_up_a": None, "pump_down_a": None, "pump_offset_s": 1, "dead_zone_s": 1,
     "vctrl_leakage_cold_a": 1, "vctrl_leakage_hot_a": 1,
-    "shape_vctrl_v": None, "shape_cold": None, "shape_hot": None, "band_cold_hz": BANDS, "band_hot_hz": BANDS,
+    "shape_band": None, "shape_vctrl_v": None, "shape_cold": None, "shape_hot": None,
+    "band_cold_hz": BANDS, "band_hot_hz": BANDS,
     "divider_delay_s": 1,
     "window_high_v": 1, "window_low_v": 1, "inner_high_v": 1, "inner_low_v": 1, "window_step_v": 1,
     "comparator_delay_s": 1, "precharge_v": 1,
     "loop_r_ohm": 1, "loop_c1_f": 1, "loop_c2_f": 1,
     "hop_delay_s": 1, "hop_rise_s": 1, "hop_time_s": None, "hop_share": None, "vctrl_span_v": 2,
 }
-GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "shape_vctrl_v": ("shape_cold", "shape_hot"),
-         "hop_time_s": ("hop_share",)}
+GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "hop_time_s": ("hop_share",)}
+# the shape tables hold one row on shape_vctrl_v for each band of shape_band, band after band
+SHAPES = ("shape_cold", "shape_hot")
 
 
 class ParameterError(ValueError):
@@ -82,8 +84,28 @@ def _read_set(path, names, grids, unknown):
 
 
 def read(path):
-    """{name: numpy array} from a parameter file, every name present once and every table on its grid."""
-    return _read_set(path, NAMES, GRIDS, "unknown parameter {name}")
+    """{name: numpy array} from a parameter file, every name present once and every table on its grid.
+
+    shape_band must run from band 0 to the last band, and each shape table holds one row on
+    shape_vctrl_v for each of its bands.
+    """
+    values = _read_set(path, NAMES, GRIDS, "unknown parameter {name}")
+    check_shapes(values, path)
+    return values
+
+
+def check_shapes(values, path):
+    bands, grid = values["shape_band"], values["shape_vctrl_v"]
+    if np.any(bands != np.round(bands)) or bands[0] != 0 or bands[-1] != BANDS - 1 or np.any(np.diff(bands) <= 0):
+        raise ParameterError(f"{path}: shape_band must rise in whole band codes from 0 to {BANDS - 1}")
+    if np.any(np.diff(grid) <= 0):
+        raise ParameterError(f"{path}: the grid shape_vctrl_v must hold two or more rising points")
+    for name in SHAPES:
+        if values[name].size != bands.size * grid.size:
+            raise ParameterError(f"{path}: {name} has {values[name].size} values, {bands.size} bands of "
+                                 f"{grid.size} expected")
+        if np.any(values[name] <= 0):
+            raise ParameterError(f"{path}: {name} holds a shape that is not positive")
 
 
 def _write_set(path, values, title, names):
@@ -121,20 +143,44 @@ def temperature_share(p, temperature):
     return (temperature - cold) / (hot - cold)
 
 
+def band_shape(p, band, vctrl, temperature):
+    """Frequency of a band against vctrl relative to mid-window, at one or more vctrl.
+
+    log S is linear in temperature between the two ends and linear in band code between the
+    measured shape bands on either side.
+    """
+    share = temperature_share(p, temperature)
+    if not 0 <= band <= BANDS - 1:
+        raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+    grid, bands = p["shape_vctrl_v"], p["shape_band"]
+    vctrl = np.asarray(vctrl, dtype=float)
+    if np.any(vctrl < grid[0]) or np.any(vctrl > grid[-1]):
+        raise ValueError(f"oscillator vctrl shape asked at {np.min(vctrl):g} to {np.max(vctrl):g}, outside the "
+                         f"measured {grid[0]:g} to {grid[-1]:g}")
+    k = min(int(np.searchsorted(bands, band, side="right")) - 1, bands.size - 2)
+    weight = (band - bands[k]) / (bands[k + 1] - bands[k])
+    logs = 0.0
+    for end, end_weight in (("cold", 1 - share), ("hot", share)):
+        rows = p[f"shape_{end}"].reshape(bands.size, grid.size)
+        for row, row_weight in ((k, 1 - weight), (k + 1, weight)):
+            logs = logs + end_weight * row_weight * np.log(np.interp(vctrl, grid, rows[row]))
+    return np.exp(logs)
+
+
 def ring_frequency(p, band, vctrl, temperature):
     share = temperature_share(p, temperature)
-    if not 0 <= band < BANDS:
-        raise ValueError(f"band {band} outside 0 to {BANDS - 1}")
+    if not 0 <= band < BANDS or band != int(band):
+        raise ValueError(f"band {band} is not a band code from 0 to {BANDS - 1}")
+    band = int(band)
     centre = math.exp((1 - share) * math.log(p["band_cold_hz"][band]) + share * math.log(p["band_hot_hz"][band]))
-    cold = lookup("oscillator vctrl shape", vctrl, p["shape_vctrl_v"], p["shape_cold"])
-    hot = lookup("oscillator vctrl shape", vctrl, p["shape_vctrl_v"], p["shape_hot"])
-    return centre * math.exp((1 - share) * math.log(cold) + share * math.log(hot))
+    return centre * band_shape(p, band, vctrl, temperature)
 
 
 def ring_gain(p, band, vctrl, temperature, step=5e-3):
     low, high = p["vctrl_span_v"]
     below, above = max(vctrl - step, low), min(vctrl + step, high)
-    return (ring_frequency(p, band, above, temperature) - ring_frequency(p, band, below, temperature)) / (above - below)
+    return float((ring_frequency(p, band, above, temperature) - ring_frequency(p, band, below, temperature))
+                 / (above - below))
 
 
 def pump_current(p, vctrl):
@@ -147,7 +193,7 @@ def pump_current(p, vctrl):
 def lock_vctrl(p, band, target, temperature, low, high):
     """vctrl inside low to high at which the band runs at target, or None."""
     grid = np.linspace(low, high, 201)
-    frequency = np.array([ring_frequency(p, band, v, temperature) for v in grid])
+    frequency = ring_frequency(p, band, grid, temperature)
     if np.any(np.diff(frequency) <= 0):
         raise ValueError(f"band {band} does not rise with vctrl across the window at {temperature:g} C")
     if not frequency[0] <= target <= frequency[-1]:

@@ -40,8 +40,11 @@ package kimsett_model_pkg;
   real    dead_zone;
   real    leakage_cold;
   real    leakage_hot;
+  int     shape_bands;
+  table_t shape_band;
   int     shape_points;
   table_t shape_vctrl;
+  int     shape_values;
   table_t shape_cold;
   table_t shape_hot;
   table_t band_cold;
@@ -72,13 +75,13 @@ package kimsett_model_pkg;
   table_t step_frequency;
 
   // parameter file
-  localparam int NAMES = 35;
+  localparam int NAMES = 36;
 
   string names[NAMES] = '{
     "vdd_v", "temp_cold_c", "temp_hot_c",
     "pump_vctrl_v", "pump_up_a", "pump_down_a", "pump_offset_s", "dead_zone_s",
     "vctrl_leakage_cold_a", "vctrl_leakage_hot_a",
-    "shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz",
+    "shape_band", "shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz",
     "divider_delay_s",
     "window_high_v", "window_low_v", "inner_high_v", "inner_low_v", "window_step_v",
     "comparator_delay_s", "precharge_v",
@@ -191,7 +194,9 @@ package kimsett_model_pkg;
     if (file == 0)
       $fatal(1, "cannot open the model parameter file %s", path);
     pump_points  = 0;
+    shape_bands  = 0;
     shape_points = 0;
+    shape_values = 0;
     hop_points   = 0;
     step_points  = 0;
     while ($fgets(text, file) > 0) begin
@@ -221,9 +226,10 @@ package kimsett_model_pkg;
         "pump_vctrl_v":  store_table(path, line, tokens[0], values, pump_vctrl, pump_points);
         "pump_up_a":     store_table(path, line, tokens[0], values, pump_up, pump_points);
         "pump_down_a":   store_table(path, line, tokens[0], values, pump_down, pump_points);
+        "shape_band":    store_table(path, line, tokens[0], values, shape_band, shape_bands);
         "shape_vctrl_v": store_table(path, line, tokens[0], values, shape_vctrl, shape_points);
-        "shape_cold":    store_table(path, line, tokens[0], values, shape_cold, shape_points);
-        "shape_hot":     store_table(path, line, tokens[0], values, shape_hot, shape_points);
+        "shape_cold":    store_table(path, line, tokens[0], values, shape_cold, shape_values);
+        "shape_hot":     store_table(path, line, tokens[0], values, shape_hot, shape_values);
         "hop_time_s":    store_table(path, line, tokens[0], values, hop_time, hop_points);
         "hop_share":     store_table(path, line, tokens[0], values, hop_share, hop_points);
         "step_vctrl_v":      store_table(path, line, tokens[0], values, step_vctrl, step_points);
@@ -295,6 +301,18 @@ package kimsett_model_pkg;
         $fatal(1, "%s: step_frequency_hz holds a frequency that is not positive", path);
     end else begin
       rising(path, "shape_vctrl_v", shape_vctrl, shape_points);
+      rising(path, "shape_band", shape_band, shape_bands);
+      if (shape_band[0] != 0.0 || shape_band[shape_bands - 1] != real'(UNITS))
+        $fatal(1, "%s: shape_band must run from band 0 to band %0d", path, UNITS);
+      for (int i = 0; i < shape_bands; i++)
+        if (shape_band[i] != $floor(shape_band[i]))
+          $fatal(1, "%s: shape_band %g is not a band code", path, shape_band[i]);
+      if (shape_values != shape_bands * shape_points)
+        $fatal(1, "%s: the shape tables hold %0d values, %0d bands of %0d expected", path, shape_values,
+               shape_bands, shape_points);
+      for (int i = 0; i < shape_values; i++)
+        if (shape_cold[i] <= 0 || shape_hot[i] <= 0)
+          $fatal(1, "%s: a shape table holds a value that is not positive", path);
       rising(path, "hop_time_s", hop_time, hop_points);
       if (!(window_low < inner_low && inner_low < inner_high && inner_high < window_high))
         $fatal(1, "%s: the window edges are out of order", path);
@@ -306,15 +324,15 @@ package kimsett_model_pkg;
     loaded = 1'b1;
   endtask
 
-  // lookups
-  function automatic real lookup(string what, real x, table_t grid, table_t values, int count);
+  // lookups, a table of several rows read from row's first value on
+  function automatic real lookup(string what, real x, table_t grid, table_t values, int count, int row = 0);
     int k;
     if (!(x >= grid[0] && x <= grid[count - 1]))
       $fatal(1, "%s asked at %g, outside the measured %g to %g", what, x, grid[0], grid[count - 1]);
     k = 0;
     while (k < count - 2 && x > grid[k + 1])
       k++;
-    return values[k] + (values[k + 1] - values[k]) * (x - grid[k]) / (grid[k + 1] - grid[k]);
+    return values[row + k] + (values[row + k + 1] - values[row + k]) * (x - grid[k]) / (grid[k + 1] - grid[k]);
   endfunction
 
   function automatic real temperature_share(real temperature);
@@ -351,11 +369,24 @@ package kimsett_model_pkg;
     return $exp(low + (position - code) * (high - low));
   endfunction
 
-  function automatic real vctrl_shape(real vctrl, real temperature);
+  // log S is linear in band position between the measured shape bands on either side
+  function automatic real vctrl_shape(real position, real vctrl, real temperature);
     real share = temperature_share(temperature);
-    real cold  = lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_cold, shape_points);
-    real hot   = lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_hot, shape_points);
-    return $exp($ln(cold) + share * ($ln(hot) - $ln(cold)));
+    real weight;
+    real below, above;
+    int  k = 0;
+    while (k < shape_bands - 2 && position > shape_band[k + 1])
+      k++;
+    weight = (position - shape_band[k]) / (shape_band[k + 1] - shape_band[k]);
+    below  = (1.0 - share) * $ln(lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_cold, shape_points,
+                                        k * shape_points))
+             + share * $ln(lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_hot, shape_points,
+                                  k * shape_points));
+    above  = (1.0 - share) * $ln(lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_cold, shape_points,
+                                        (k + 1) * shape_points))
+             + share * $ln(lookup("oscillator vctrl shape", vctrl, shape_vctrl, shape_hot, shape_points,
+                                  (k + 1) * shape_points));
+    return $exp(below + weight * (above - below));
   endfunction
 
   function automatic real ring_frequency(real position, real vctrl, real temperature);
@@ -366,7 +397,7 @@ package kimsett_model_pkg;
         $fatal(1, "oscillator asked at %g C, but the step set holds %g C only", temperature, step_temp);
       return lookup("locked band frequency", vctrl, step_vctrl, step_frequency, step_points);
     end
-    return band_frequency(position, temperature) * vctrl_shape(vctrl, temperature);
+    return band_frequency(position, temperature) * vctrl_shape(position, vctrl, temperature);
   endfunction
 
   // the shape is piecewise linear, so its slope is taken over 5 mV either side

@@ -134,6 +134,18 @@ module kimsett_model_test;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "no +params=FILE given");
     load(path);
+
+    // each band's own shape: the round file's rise over 0.7 V is 0.24, 0.2 and 0.16 in bands 0,
+    // 16 and 31, and log S is linear in band between them
+    check("ring gain of band 0, GHz/V", ring_gain(0.0, 0.35, 25.0) * 1e-9, band_cold[0] * 0.24 / 0.7 * 1e-9, 2e-3);
+    check("ring gain of band 8, GHz/V", ring_gain(8.0, 0.35, 25.0) * 1e-9, band_cold[8] * 0.22 / 0.7 * 1e-9, 2e-3);
+    check("ring gain of band 24, GHz/V", ring_gain(24.0, 0.35, 25.0) * 1e-9,
+          band_cold[24] * (0.2 - 0.04 * 8.0 / 15.0) / 0.7 * 1e-9, 2e-3);
+    check("ring gain of band 31, GHz/V", ring_gain(31.0, 0.35, 25.0) * 1e-9, band_cold[31] * 0.16 / 0.7 * 1e-9,
+          2e-3);
+    check("band 31 at 0.45 V against 0.25 V", ring_frequency(31.0, 0.45, 25.0) / ring_frequency(31.0, 0.25, 25.0),
+          (1.0 + 0.016 / 0.7) / (1.0 - 0.016 / 0.7), 1e-6);
+
     #(20e-9 * 1e15);
     precharge = 1'b0;
 

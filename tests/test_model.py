@@ -50,6 +50,15 @@ def test_delay_takes_its_phase_at_crossover():
     assert delayed["margin"] == pytest.approx(plain["margin"] - 360 * plain["crossover"] * 1.25e-9, abs=0.1)
 
 
+@pytest.mark.parametrize("delay", [40e-9, 100e-9])
+def test_margin_below_minus_180_is_not_wrapped(delay):
+    # the delay takes the crossover phase to about -214 deg and -365 deg
+    plain = loop_response.figures(60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12)
+    delayed = loop_response.figures(60e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, delay)
+    assert delayed["margin"] == pytest.approx(plain["margin"] - 360 * plain["crossover"] * delay, abs=0.1)
+    assert delayed["margin"] < 0
+
+
 def test_bandwidth_follows_loop_gain():
     low = loop_response.figures(30e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
     high = loop_response.figures(120e-6, 0.8e9, 8, 7e3, 9e-12, 0.23e-12, 1.25e-9)
@@ -92,7 +101,8 @@ def test_round_file_reads_and_writes_back(tmp_path):
         assert np.allclose(again[name], values[name], rtol=1e-8)
 
 
-@pytest.mark.parametrize("name", ["model_missing", "model_repeated", "model_nan", "model_unknown", "model_short"])
+@pytest.mark.parametrize("name", ["model_missing", "model_repeated", "model_nan", "model_unknown", "model_short",
+                                  "model_shape"])
 def test_bad_files_fail(name):
     with pytest.raises(model_params.ParameterError):
         model_params.read(CASES / f"{name}.txt")
@@ -120,6 +130,36 @@ def test_ring_lookup_known_values():
     assert model_params.ring_gain(values, 16, 0.35, 25) == pytest.approx(3.2e9 * 0.2 / 0.7, rel=1e-3)
     assert model_params.lock_vctrl(values, 16, 3.2e9 * 1.005, 25, 0.25, 0.45) == pytest.approx(0.3675, abs=1e-4)
     assert model_params.lock_vctrl(values, 16, 3.5e9, 25, 0.25, 0.45) is None
+
+
+@pytest.mark.parametrize("band, rise", [(0, 0.24), (8, 0.22), (16, 0.2), (24, 0.2 - 0.04 * 8 / 15), (31, 0.16)])
+def test_each_band_takes_its_own_shape(band, rise):
+    # the round shapes rise by 0.24, 0.2 and 0.16 over 0.7 V in bands 0, 16 and 31, and log S
+    # is linear in band between them, so one shape for every band misses by 10 % or more
+    values = model_params.read(CASES / "model_round.txt")
+    centre = values["band_cold_hz"][band]
+    assert model_params.ring_gain(values, band, 0.35, 25) == pytest.approx(centre * rise / 0.7, rel=1e-3)
+    assert model_params.ring_frequency(values, band, 0.35, 25) == pytest.approx(centre, rel=1e-8)
+
+
+def shape_file(tmp_path, change):
+    lines = (CASES / "model_round.txt").read_text().splitlines()
+    path = tmp_path / "shape.txt"
+    path.write_text("\n".join(change(line) for line in lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: "shape_band 0 16 30" if line.startswith("shape_band") else line,
+    lambda line: "shape_band 1 16 31" if line.startswith("shape_band") else line,
+    lambda line: "shape_band 0 16.5 31" if line.startswith("shape_band") else line,
+    lambda line: "shape_band 0 31 16" if line.startswith("shape_band") else line,
+    lambda line: " ".join(line.split()[:-20]) if line.startswith("shape_hot") else line,
+    lambda line: line.replace("shape_cold 0.", "shape_cold -0.") if line.startswith("shape_cold") else line,
+])
+def test_bad_shape_tables_fail(tmp_path, change):
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(shape_file(tmp_path, change))
 
 
 # fits
@@ -256,7 +296,8 @@ spec.loader.exec_module(model_bench)
 
 
 def extreme(values, pump_scale=1.0):
-    own = {name: values[name] for name in ("shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz")}
+    own = {name: values[name] for name in ("shape_band", "shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz",
+                                           "band_hot_hz")}
     ends = {"pump_vctrl_v": values["pump_vctrl_v"]}
     ends.update({f"pump_{side}_{end}_a": values[f"pump_{side}_a"] * pump_scale
                  for side in ("up", "down") for end in ("cold", "hot")})
@@ -275,7 +316,8 @@ def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
     assert "R x1.2 C x1.2" in worst["bw_min"][0]
     assert "R x0.8 C x0.8" in worst["bw_max"][0]
     gains = [figures["gain"] for _, figures in cases]
-    assert min(gains) == pytest.approx(50e-6 * 0.2 / 0.7 * 2.4e9 / 6, rel=0.02)
+    # N = 9 locks in band 20 near 3.6 GHz, whose round shape rises by 0.2 - 0.04 * 4/15 over 0.7 V
+    assert min(gains) == pytest.approx(50e-6 * (0.2 - 0.04 * 4 / 15) / 0.7 * 3.6e9 / 9, rel=0.01)
 
 
 def test_resistance_copy_rewrites_the_header(tmp_path):
@@ -289,3 +331,53 @@ def test_resistance_copy_rewrites_the_header(tmp_path):
     header.write_text(".temp 105\n.param cap_scale=1.2\n")
     with pytest.raises(SystemExit):
         model_bench.at_resistance(run, 0.8, "res_0.8")
+
+
+def shape_run(vdd=0.7):
+    """A bench table whose bands follow 1 + rise * (v - mid) / vdd, rise falling from 0.24 at
+    band 0 to 0.16 at band 31, with band 16 on the whole grid and the others on the inner one."""
+    edges = {"low": 0.3571 * vdd, "mid": 0.5 * vdd, "high": 0.6429 * vdd}
+    grid = [-0.03] + [f * vdd for f in model_bench.SHAPE_FRACTIONS] + [vdd + 0.03]
+    inner = [f * vdd for f in model_bench.INNER_FRACTIONS]
+    table = {}
+    for end, scale in (("cold", 1.0), ("hot", 0.9)):
+        for band in range(32):
+            rise = 0.24 - 0.08 * band / 31
+            points = grid if band == 16 else inner
+            for v in points:
+                table[(end, band, v)] = 2e9 * 1.03 ** band * (1 + scale * rise * (v - edges["mid"]) / vdd)
+    return table, edges, grid
+
+
+def test_shape_tables_follow_band_16_beyond_the_inner_grid():
+    table, edges, grid = shape_run()
+    values = model_bench.shape_tables(table, edges, grid)
+    assert values["shape_band"] == [0, 16, 31]
+    rows = np.asarray(values["shape_hot"]).reshape(3, len(grid))
+    # band 0 is run from 0.28 to 0.75 of vdd, and its last run point is 0.525 V
+    last = grid.index(0.75 * 0.7)
+    assert rows[0][last] == pytest.approx(1 + 0.9 * 0.24 * 0.175 / 0.7)
+    assert rows[0][-1] / rows[0][last] == pytest.approx(rows[1][-1] / rows[1][last])
+    assert rows[2][0] / rows[2][1] == pytest.approx(rows[1][0] / rows[1][1])
+    assert rows[1][-1] == pytest.approx(1 + 0.9 * (0.24 - 0.08 * 16 / 31) * 0.38 / 0.7)
+    del table[("cold", 31, 0.5 * 0.7)]
+    with pytest.raises(SystemExit):
+        model_bench.shape_tables(table, edges, grid)
+
+
+@pytest.mark.parametrize("band", [8, 24])
+def test_shape_check_finds_a_band_off_the_interpolation(band):
+    table, edges, grid = shape_run()
+    values = model_bench.shape_tables(table, edges, grid)
+    check = [f * 0.7 for f in model_bench.CHECK_FRACTIONS]
+    frequency_error, tuning_error, _ = model_bench.shape_check(table, values, edges, [8, 24], check)
+    # the round bands are linear in v, so log interpolation misses by well under 0.01 %
+    assert frequency_error < 1e-4 and tuning_error < 5e-3
+    # one band runs 10 % steeper at the top of the window when hot
+    top = ("hot", band, 0.6429 * 0.7)
+    centre = table[("hot", band, 0.35)]
+    table[top] = centre * (1 + 1.1 * (table[top] / centre - 1))
+    frequency_error, tuning_error, worst = model_bench.shape_check(table, values, edges, [8, 24], check)
+    assert tuning_error == pytest.approx(0.1 / 1.1, rel=0.05)
+    assert frequency_error == pytest.approx(0.1 * (table[top] / centre - 1) / 1.1, rel=0.05)
+    assert f"band {band} at the hot end" in worst
