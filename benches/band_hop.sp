@@ -1,6 +1,7 @@
 * kimsett band bias tracking hop on the ring's measured load
-* benches/band_hop.py fills in the fields between at signs for the corner and runs the deck
-* in its own folder, once with slew_bypass low for the slewed hops and once with it high.
+* kimsett/hop.py fills in the fields between at signs for the corner and runs the deck in its
+* own folder, once with slew_bypass low for the slewed hops and once with it high. The model
+* bench runs the slewed hops too, for the model's hop tables.
 
 .include @HEADER@
 .include @NETLIST@

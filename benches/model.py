@@ -6,6 +6,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kimsett import decks, loop_response, measure, model_params, spice
+from kimsett import decks, hop, loop_response, measure, model_params, spice
 
 REFERENCE_HZ = 400e6
 PERIOD = 1 / REFERENCE_HZ
@@ -42,9 +43,6 @@ OFFSETS = (-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12)
 CYCLES_PER_OFFSET = 3
 STAIR_STEP = 4e-3
 STAIR_REACH = 20e-3
-HOP_AT = 0.3e-6
-HOP_STOP = 12e-6
-HOP_BAND = 14
 PASSIVE_SCALES = (0.8, 1.2)
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
@@ -411,34 +409,12 @@ def comparator_edges(run, edges):
 # band bias hop
 
 def hop_ramp(run, edges):
-    """Ring current of one tracking hop with slew_bypass low, vring held at a typical ring voltage."""
-    vdd = run["vdd"]
-    folder = run["folder"] / "hop"
-    log = decks.bias_operating_point(run, HOP_BAND, edges["mid"], folder / "bias")
-    bits = " ".join(f"th{k}" for k in range(decks.UNITS))
-    lines = decks.preamble("kimsett band bias tracking hop", run, ["band_bias"])
-    lines += [f"vctrl vctrl 0 {edges['mid']}", "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
-              f"vring vring_source 0 {0.41 * vdd / 0.7:.4f}", "vsense vring_source vring 0",
-              f"vhop hop_source 0 pwl(0 0 {HOP_AT:.4e} 0 {HOP_AT + 20e-12:.4e} {vdd})",
-              "rhop hop_source hop_in 100",
-              f"nhop1_p hop_mid hop_in vdd vdd pmos_rvt l=21n nfin=6", "nhop1_n hop_mid hop_in 0 0 nmos_rvt l=21n nfin=4",
-              f"nhop2_p th{HOP_BAND} hop_mid vdd vdd pmos_rvt l=21n nfin=6",
-              f"nhop2_n th{HOP_BAND} hop_mid 0 0 nmos_rvt l=21n nfin=4",
-              f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
-              "nicp icp icp 0 0 nmos_rvt l=42n nfin=8"]
-    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(HOP_BAND)) if k != HOP_BAND]
-    lines += [decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
-              f".ic v(hop_mid)={vdd} v(th{HOP_BAND})=0"]
-    lines += decks.wires(["hop_in", "hop_mid", f"th{HOP_BAND}", "icp"])
-    lines += [f".tran 1n {HOP_STOP:.4e} 0 2n", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save i(vsense)", "run", "wrdata hop.dat i(vsense)", "quit", ".endc", ".end"]
-    log, _ = spice.run("\n".join(lines) + "\n", folder, "hop")
-    checked_temperature(log, run["temp"])
-    wave = spice.read_wrdata(folder / "hop.dat", ["i(vsense)"])
-    if wave["time"][-1] < HOP_STOP * 0.999:
-        raise SystemExit(f"the hop run ended at {wave['time'][-1]:.3e} s")
-    times, shares, delay, rise = model_params.hop_table(wave["time"], wave["i(vsense)"], HOP_AT)
-    return {"hop_time_s": times, "hop_share": shares, "hop_delay_s": delay, "hop_rise_s": rise}
+    """Ring current of one slewed hop up and one down, run on the band_hop bench's deck with the ring's
+    measured load."""
+    copy = dict(run, folder=run["folder"] / "hop")
+    load = hop.ring_load(copy, edges["mid"])
+    t, current, up, down = hop.slewed(copy, edges["mid"], load)
+    return model_params.hop_tables(t, current, up, down)
 
 
 # loop figures from the parameters
@@ -540,6 +516,21 @@ def run_model(binary, params, scenario, folder, extra=(), name=None):
     return figures
 
 
+LOCK_FIGURES = ("lock_time_us", "lock_band", "settled_mean_error_ps", "settled_peak_error_ps")
+RAMP_FIGURES = ("ramp_peak_error_ps", "ramp_lol_count", "ramp_band_changes", "ramp_end_band", "ramp_locked_at_end")
+
+
+def worst_case(runs, figure, magnitude=False):
+    """(case, value) of the run in {case: figures} whose figure is largest, in magnitude if asked."""
+    if not runs:
+        raise SystemExit(f"no model run gave {figure}")
+    missing = [str(case) for case, figures in runs.items() if figure not in figures]
+    if missing:
+        raise SystemExit(f"the model printed no {figure} in {', '.join(missing)}")
+    case = max(runs, key=lambda key: abs(runs[key][figure]) if magnitude else runs[key][figure])
+    return case, runs[case][figure]
+
+
 def main():
     run = decks.corner()
     run["temp"] = float(os.environ["SIGNOFF_TEMP"])
@@ -598,8 +589,10 @@ def main():
           f"zero-charge offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
     print("comparator offsets: " + ", ".join(f"{side} {'inner' if inner else 'full'} {offset * 1e3:+.2f} mV"
                                             for (side, inner), offset in comparators["offsets"].items()))
-    print(f"divider delay {values['divider_delay_s'] * 1e12:.1f} ps, hop delay {values['hop_delay_s'] * 1e6:.2f} us, "
-          f"hop 10-90 % {values['hop_rise_s'] * 1e6:.2f} us")
+    print(f"divider delay {values['divider_delay_s'] * 1e12:.1f} ps")
+    for direction in ("up", "down"):
+        print(f"hop {direction}: 10 % at {values[f'hop_{direction}_delay_s'] * 1e6:.2f} us, "
+              f"10-90 % {values[f'hop_{direction}_rise_s'] * 1e6:.2f} us")
     for end in ("cold", "hot"):
         print(f"leakage into vctrl, {end}: " + ", ".join(
             f"{label} {own_ends[f'vctrl_leakage_{end}_{point}_a'] * 1e9:+.2f} nA, "
@@ -650,34 +643,48 @@ def main():
     measure.print_figure("bw_max_mhz", worst["bw_max"][1]["bandwidth"] / 1e6)
     measure.print_figure("pm_min_deg", worst["pm_min"][1]["margin"])
 
-    # lock from reset and the temperature ramp, the model with the logic
+    # lock from reset at every ratio and both temperature ends, the slowest taken
     binary = build_model(run["folder"])
-    lock = run_model(binary, params, "lock", run["folder"], [f"+temp={run['temp']:g}"])
-    for name in ("lock_band", "settled_mean_error_ps", "settled_peak_error_ps"):
-        if name not in lock:
-            raise SystemExit(f"the model printed no {name}")
-        measure.print_figure(name, lock[name])
-
-    # the ramp at every ratio, the worst taken
-    ramps = {}
+    locks, traces = {}, {}
     for ratio in RATIOS:
-        ramps[ratio] = run_model(binary, params, "ramp", run["folder"], ["+every=40", f"+divide={ratio}"],
-                                 name=f"ramp_{ratio}")
-        figures = ramps[ratio]
-        missing = [name for name in ("ramp_peak_error_ps", "ramp_lol_count", "ramp_band_changes", "ramp_end_band",
-                                     "ramp_locked_at_end") if name not in figures]
-        if missing:
-            raise SystemExit(f"the model's ramp at N={ratio} printed no {', '.join(missing)}")
-        print(f"ramp at N={ratio}: peak error {figures['ramp_peak_error_ps']:.2f} ps, "
-              f"{figures['ramp_band_changes']:g} band changes, end band {figures['ramp_end_band']:g}, "
-              f"loss of lock {figures['ramp_lol_count']:g}, locked at the end {figures['ramp_locked_at_end']:g}")
-    measure.print_figure("ramp_band_changes", sum(ramps[ratio]["ramp_band_changes"] for ratio in RATIOS))
-    measure.print_figure("ramp_unlocked_at_end", sum(1 - ramps[ratio]["ramp_locked_at_end"] for ratio in RATIOS))
-    measure.print_figure("ramp_peak_error_ps", max(ramps[ratio]["ramp_peak_error_ps"] for ratio in RATIOS))
-    measure.print_figure("ramp_lol_count", sum(ramps[ratio]["ramp_lol_count"] for ratio in RATIOS))
-    if "lock_time_us" not in lock:
-        raise SystemExit("the model printed no lock_time_us")
-    measure.print_figure("lock_time_us", lock["lock_time_us"])
+        for end, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
+            case = f"N={ratio} at {temperature:g} C"
+            traces[case] = f"lock_{end}_{ratio}"
+            figures = run_model(binary, params, "lock", run["folder"], [f"+temp={temperature:g}", f"+divide={ratio}"],
+                                name=traces[case])
+            missing = [name for name in LOCK_FIGURES if name not in figures]
+            if missing:
+                raise SystemExit(f"the model's lock at {case} printed no {', '.join(missing)}")
+            locks[case] = figures
+            print(f"lock at {case}: {figures['lock_time_us']:.3f} us in band {figures['lock_band']:g}, settled error "
+                  f"mean {figures['settled_mean_error_ps']:+.2f} ps, peak {figures['settled_peak_error_ps']:.2f} ps")
+    slowest, lock_time = worst_case(locks, "lock_time_us")
+    print(f"slowest lock: {slowest}, {lock_time:.3f} us")
+    # the model plot shows the slowest lock
+    shutil.copyfile(run["folder"] / f"{traces[slowest]}.trace", run["folder"] / "lock.trace")
+    measure.print_figure("lock_band", locks[slowest]["lock_band"])
+    measure.print_figure("settled_mean_error_ps", worst_case(locks, "settled_mean_error_ps", magnitude=True)[1])
+    measure.print_figure("settled_peak_error_ps", worst_case(locks, "settled_peak_error_ps")[1])
+
+    # the warming and the cooling ramp at every ratio, the worst taken
+    for label, start, end in (("ramp", TEMP_COLD, TEMP_HOT), ("cooling", TEMP_HOT, TEMP_COLD)):
+        ramps = {}
+        for ratio in RATIOS:
+            figures = run_model(binary, params, "ramp", run["folder"],
+                                ["+every=40", f"+divide={ratio}", f"+ramp_from={start:g}", f"+ramp_to={end:g}"],
+                                name=f"{label}_{ratio}")
+            missing = [name for name in RAMP_FIGURES if name not in figures]
+            if missing:
+                raise SystemExit(f"the model's {label} ramp at N={ratio} printed no {', '.join(missing)}")
+            ramps[ratio] = figures
+            print(f"{label} at N={ratio}, {start:g} to {end:g} C: peak error {figures['ramp_peak_error_ps']:.2f} ps, "
+                  f"{figures['ramp_band_changes']:g} band changes, end band {figures['ramp_end_band']:g}, "
+                  f"loss of lock {figures['ramp_lol_count']:g}, locked at the end {figures['ramp_locked_at_end']:g}")
+        measure.print_figure(f"{label}_band_changes", sum(ramps[ratio]["ramp_band_changes"] for ratio in RATIOS))
+        measure.print_figure(f"{label}_unlocked_at_end", sum(1 - ramps[ratio]["ramp_locked_at_end"] for ratio in RATIOS))
+        measure.print_figure(f"{label}_peak_error_ps", worst_case(ramps, "ramp_peak_error_ps")[1])
+        measure.print_figure(f"{label}_lol_count", sum(ramps[ratio]["ramp_lol_count"] for ratio in RATIOS))
+    measure.print_figure("lock_time_us", lock_time)
     measure.print_figure("cpu_minutes", children_cpu() / 60)
 
 

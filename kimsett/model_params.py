@@ -25,9 +25,12 @@ NAMES = {
     "window_high_v": 1, "window_low_v": 1, "inner_high_v": 1, "inner_low_v": 1, "window_step_v": 1,
     "comparator_delay_s": 1, "precharge_v": 1,
     "loop_r_ohm": 1, "loop_c1_f": 1, "loop_c2_f": 1,
-    "hop_delay_s": 1, "hop_rise_s": 1, "hop_time_s": None, "hop_share": None, "vctrl_span_v": 2,
+    "hop_up_delay_s": 1, "hop_up_rise_s": 1, "hop_up_time_s": None, "hop_up_share": None,
+    "hop_down_delay_s": 1, "hop_down_rise_s": 1, "hop_down_time_s": None, "hop_down_share": None,
+    "vctrl_span_v": 2,
 }
-GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "hop_time_s": ("hop_share",)}
+GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "hop_up_time_s": ("hop_up_share",),
+         "hop_down_time_s": ("hop_down_share",)}
 # the shape tables hold one row on shape_vctrl_v for each band of shape_band, band after band
 SHAPES = ("shape_cold", "shape_hot")
 
@@ -256,20 +259,23 @@ def trip_point(levels, decisions):
     return float(0.5 * (levels[k] + levels[k + 1]))
 
 
-def hop_table(t, current, t_hop, bin_width=100e-9):
+def hop_table(t, current, t_hop, rising, bin_width=100e-9):
     """Share of a current step reached against time after t_hop, in bins of bin_width.
 
     Returns (times, shares, delay, rise): the table starts at 0 and ends at 1, delay is the
-    time to 10 % of the step and rise the 10-90 % time. The last three bins must agree within
-    1 % of the step, or the step has not settled inside the record.
+    time to 10 % of the step and rise the 10-90 % time. The step must rise if rising is true
+    and fall otherwise. The last three bins must agree within 1 % of the step and the last
+    ten within 2 %, or the step has not settled inside the record.
     """
     t = np.asarray(t, dtype=float)
     current = np.asarray(current, dtype=float)
     if t.size != current.size or t.size < 10 or np.any(np.diff(t) <= 0):
         raise ValueError("the hop record needs rising times and one current each")
     count = int((t[-1] - t_hop) / bin_width)
-    if count < 6 or t_hop - 2 * bin_width < t[0]:
-        raise ValueError("the record does not cover two bins before the hop and six after it")
+    if count < 12 or t_hop - 2 * bin_width < t[0]:
+        raise ValueError("the record does not cover two bins before the hop and twelve after it")
+    if count + 2 > MAX_POINTS:
+        raise ValueError(f"the record after the hop holds {count} bins, more than a table of {MAX_POINTS} points")
 
     def mean(start, stop):
         inside = (t >= start) & (t <= stop)
@@ -283,9 +289,11 @@ def hop_table(t, current, t_hop, bin_width=100e-9):
     step = after - before
     if abs(step) <= 1e-6 * max(abs(before), abs(after)):
         raise ValueError("the current does not step")
+    if (step > 0) != bool(rising):
+        raise ValueError(f"the current steps {'down' if step < 0 else 'up'} in a hop {'up' if rising else 'down'}")
     share = (bins - before) / step
-    if np.ptp(share[-3:]) > 0.01:
-        raise ValueError("the current has not settled in the last three bins of the record")
+    if np.ptp(share[-3:]) > 0.01 or np.ptp(share[-10:]) > 0.02:
+        raise ValueError("the current has not settled by the end of the record")
     times = np.concatenate(([0.0], (np.arange(count) + 0.5) * bin_width, [count * bin_width]))
     share = np.concatenate(([0.0], np.clip(share, 0.0, 1.0), [1.0]))
     # keep the table monotonic in time and ending exactly at the settled level
@@ -297,6 +305,23 @@ def hop_table(t, current, t_hop, bin_width=100e-9):
 
     delay = reach(0.1)
     return times, share, float(delay), float(reach(0.9) - delay)
+
+
+def hop_tables(t, current, up, down, lead=1e-6):
+    """The hop_up_* and hop_down_* entries from one record that hops up at up and back down at down.
+
+    The up hop is read until the down hop's code change, and the down hop from lead before its change.
+    """
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] < up < down < t[-1]:
+        raise ValueError(f"the hops at {up:g} and {down:g} s do not lie in order inside the record")
+    values = {}
+    for name, rising, inside in (("up", True, t < down), ("down", False, t >= down - lead)):
+        times, shares, delay, rise = hop_table(t[inside], current[inside], up if rising else down, rising)
+        values.update({f"hop_{name}_time_s": times, f"hop_{name}_share": shares, f"hop_{name}_delay_s": delay,
+                       f"hop_{name}_rise_s": rise})
+    return values
 
 
 # the step set: what a step response in lock uses, the locked band measured on its own

@@ -35,12 +35,12 @@ module kimsett_band_bias_model
     return $realtime * 1e-15;
   endfunction
 
-  // A tracking hop follows the measured ramp from the code change, delay included.
-  // With slew_bypass high a unit switches at once.
+  // A tracking hop follows the ramp measured in its own direction from the code change, delay
+  // included. With slew_bypass high a unit switches at once.
   function automatic real level(int u, real t);
     if (switched[u])
       return real'(target[u]);
-    return start_level[u] + (real'(target[u]) - start_level[u]) * hop_progress(t - change_time[u]);
+    return start_level[u] + (real'(target[u]) - start_level[u]) * hop_progress(t - change_time[u], target[u]);
   endfunction
 
   function automatic void publish();
@@ -48,7 +48,7 @@ module kimsett_band_bias_model
     real sum = 0.0;
     ramping = 1'b0;
     for (int u = 0; u < UNITS; u++) begin
-      if (!switched[u] && hop_progress(t - change_time[u]) >= 1.0)
+      if (!switched[u] && hop_progress(t - change_time[u], target[u]) >= 1.0)
         switched[u] = 1'b1;
       ramping = ramping || !switched[u];
       sum = sum + level(u, t);

@@ -60,11 +60,16 @@ package kimsett_model_pkg;
   real    loop_r;
   real    loop_c1;
   real    loop_c2;
-  real    hop_delay;
-  real    hop_rise;
-  int     hop_points;
-  table_t hop_time;
-  table_t hop_share;
+  real    hop_up_delay;
+  real    hop_up_rise;
+  int     hop_up_points;
+  table_t hop_up_time;
+  table_t hop_up_share;
+  real    hop_down_delay;
+  real    hop_down_rise;
+  int     hop_down_points;
+  table_t hop_down_time;
+  table_t hop_down_share;
 
   // the step set: one locked band against vctrl at one temperature
   bit     step_set = 1'b0;
@@ -75,7 +80,7 @@ package kimsett_model_pkg;
   table_t step_frequency;
 
   // parameter file
-  localparam int NAMES = 36;
+  localparam int NAMES = 40;
 
   string names[NAMES] = '{
     "vdd_v", "temp_cold_c", "temp_hot_c",
@@ -86,7 +91,8 @@ package kimsett_model_pkg;
     "window_high_v", "window_low_v", "inner_high_v", "inner_low_v", "window_step_v",
     "comparator_delay_s", "precharge_v",
     "loop_r_ohm", "loop_c1_f", "loop_c2_f",
-    "hop_delay_s", "hop_rise_s", "hop_time_s", "hop_share", "vctrl_span_v",
+    "hop_up_delay_s", "hop_up_rise_s", "hop_up_time_s", "hop_up_share",
+    "hop_down_delay_s", "hop_down_rise_s", "hop_down_time_s", "hop_down_share", "vctrl_span_v",
     "step_band", "step_temp_c", "step_vctrl_v", "step_frequency_hz"
   };
 
@@ -196,8 +202,9 @@ package kimsett_model_pkg;
     pump_points  = 0;
     shape_bands  = 0;
     shape_points = 0;
-    shape_values = 0;
-    hop_points   = 0;
+    shape_values    = 0;
+    hop_up_points   = 0;
+    hop_down_points = 0;
     step_points  = 0;
     while ($fgets(text, file) > 0) begin
       real values[$];
@@ -228,10 +235,12 @@ package kimsett_model_pkg;
         "pump_down_a":   store_table(path, line, tokens[0], values, pump_down, pump_points);
         "shape_band":    store_table(path, line, tokens[0], values, shape_band, shape_bands);
         "shape_vctrl_v": store_table(path, line, tokens[0], values, shape_vctrl, shape_points);
-        "shape_cold":    store_table(path, line, tokens[0], values, shape_cold, shape_values);
-        "shape_hot":     store_table(path, line, tokens[0], values, shape_hot, shape_values);
-        "hop_time_s":    store_table(path, line, tokens[0], values, hop_time, hop_points);
-        "hop_share":     store_table(path, line, tokens[0], values, hop_share, hop_points);
+        "shape_cold":      store_table(path, line, tokens[0], values, shape_cold, shape_values);
+        "shape_hot":       store_table(path, line, tokens[0], values, shape_hot, shape_values);
+        "hop_up_time_s":   store_table(path, line, tokens[0], values, hop_up_time, hop_up_points);
+        "hop_up_share":    store_table(path, line, tokens[0], values, hop_up_share, hop_up_points);
+        "hop_down_time_s": store_table(path, line, tokens[0], values, hop_down_time, hop_down_points);
+        "hop_down_share":  store_table(path, line, tokens[0], values, hop_down_share, hop_down_points);
         "step_vctrl_v":      store_table(path, line, tokens[0], values, step_vctrl, step_points);
         "step_frequency_hz": store_table(path, line, tokens[0], values, step_frequency, step_points);
         "band_cold_hz":  store_bands(path, line, tokens[0], values, band_cold);
@@ -262,8 +271,10 @@ package kimsett_model_pkg;
             "loop_r_ohm":           loop_r = values[0];
             "loop_c1_f":            loop_c1 = values[0];
             "loop_c2_f":            loop_c2 = values[0];
-            "hop_delay_s":          hop_delay = values[0];
-            "hop_rise_s":           hop_rise = values[0];
+            "hop_up_delay_s":       hop_up_delay = values[0];
+            "hop_up_rise_s":        hop_up_rise = values[0];
+            "hop_down_delay_s":     hop_down_delay = values[0];
+            "hop_down_rise_s":      hop_down_rise = values[0];
             "step_temp_c":          step_temp = values[0];
             "step_band": begin
               if (values[0] != $floor(values[0]) || values[0] < 0 || values[0] > UNITS)
@@ -313,13 +324,16 @@ package kimsett_model_pkg;
       for (int i = 0; i < shape_values; i++)
         if (shape_cold[i] <= 0 || shape_hot[i] <= 0)
           $fatal(1, "%s: a shape table holds a value that is not positive", path);
-      rising(path, "hop_time_s", hop_time, hop_points);
+      rising(path, "hop_up_time_s", hop_up_time, hop_up_points);
+      rising(path, "hop_down_time_s", hop_down_time, hop_down_points);
       if (!(window_low < inner_low && inner_low < inner_high && inner_high < window_high))
         $fatal(1, "%s: the window edges are out of order", path);
       if (vctrl_span_low < shape_vctrl[0] || vctrl_span_high > shape_vctrl[shape_points - 1])
         $fatal(1, "%s: vctrl_span_v reaches past the oscillator tables", path);
-      if (hop_share[0] != 0.0 || hop_share[hop_points - 1] != 1.0)
-        $fatal(1, "%s: hop_share must run from 0 to 1", path);
+      if (hop_up_share[0] != 0.0 || hop_up_share[hop_up_points - 1] != 1.0)
+        $fatal(1, "%s: hop_up_share must run from 0 to 1", path);
+      if (hop_down_share[0] != 0.0 || hop_down_share[hop_down_points - 1] != 1.0)
+        $fatal(1, "%s: hop_down_share must run from 0 to 1", path);
     end
     loaded = 1'b1;
   endtask
@@ -410,14 +424,22 @@ package kimsett_model_pkg;
     return (ring_frequency(position, high, temperature) - ring_frequency(position, low, temperature)) / (high - low);
   endfunction
 
-  function automatic real hop_progress(real elapsed);
+  // share of a unit's step reached after its code change, from the measured hop of that direction
+  function automatic real hop_progress(real elapsed, bit up);
     if (step_set)
       $fatal(1, "a slewed unit asked for the hop ramp, which the step set does not hold");
-    if (elapsed <= hop_time[0])
+    if (up) begin
+      if (elapsed <= hop_up_time[0])
+        return 0.0;
+      if (elapsed >= hop_up_time[hop_up_points - 1])
+        return 1.0;
+      return lookup("hop up ramp", elapsed, hop_up_time, hop_up_share, hop_up_points);
+    end
+    if (elapsed <= hop_down_time[0])
       return 0.0;
-    if (elapsed >= hop_time[hop_points - 1])
+    if (elapsed >= hop_down_time[hop_down_points - 1])
       return 1.0;
-    return lookup("hop ramp", elapsed, hop_time, hop_share, hop_points);
+    return lookup("hop down ramp", elapsed, hop_down_time, hop_down_share, hop_down_points);
   endfunction
 
   function automatic void check_vctrl(real vctrl, real t);

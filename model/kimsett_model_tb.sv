@@ -9,8 +9,6 @@ module kimsett_model_tb;
   localparam real PCLK_PERIOD      = 5e-9;
   localparam real RELEASE_TIME     = 20e-9;
   localparam real LOCK_TIMEOUT     = 40e-6;
-  localparam real RAMP_START_TEMP  = -40.0;
-  localparam real RAMP_END_TEMP    = 105.0;
   localparam real TEMP_STEP_TIME   = 10e-9;
 
   `include "kimsett_model_harness.svh"
@@ -208,6 +206,8 @@ module kimsett_model_tb;
     automatic int    ratio = 8;
     automatic real   start_temp = 25.0;
     automatic real   ramp_time = 200e-6;
+    automatic real   ramp_from = -40.0;
+    automatic real   ramp_to = 105.0;
     real   lock_time;
     logic [31:0] status;
     logic [31:0] hops;
@@ -219,6 +219,8 @@ module kimsett_model_tb;
     void'($value$plusargs("divide=%d", ratio));
     void'($value$plusargs("temp=%f", start_temp));
     void'($value$plusargs("every=%d", trace_every));
+    void'($value$plusargs("ramp_from=%f", ramp_from));
+    void'($value$plusargs("ramp_to=%f", ramp_to));
     load(path);
     if ($value$plusargs("trace=%s", trace)) begin
       trace_file = $fopen(trace, "w");
@@ -242,7 +244,9 @@ module kimsett_model_tb;
       $display("settled_peak_error_ps = %.3f", peak_error * 1e12);
     end else if (scenario == "ramp") begin
       real ramp_start;
-      temperature = RAMP_START_TEMP;
+      if (ramp_from == ramp_to)
+        $fatal(1, "the ramp runs from %g to %g C, not across a range", ramp_from, ramp_to);
+      temperature = ramp_from;
       start(ratio, 1'b1, lock_time);
       $display("ramp_lock_time_us = %.4f", lock_time * 1e6);
       $display("ramp_start_band = %0d", band);
@@ -252,11 +256,11 @@ module kimsett_model_tb;
       ramp_start = now();
       while (now() - ramp_start < ramp_time) begin
         #(TEMP_STEP_TIME * 1e15);
-        temperature = RAMP_START_TEMP + (RAMP_END_TEMP - RAMP_START_TEMP) * (now() - ramp_start) / ramp_time;
-        if (temperature > RAMP_END_TEMP)
-          temperature = RAMP_END_TEMP;
+        temperature = ramp_from + (ramp_to - ramp_from) * (now() - ramp_start) / ramp_time;
+        if ((temperature - ramp_to) * (ramp_to - ramp_from) > 0)
+          temperature = ramp_to;
       end
-      temperature = RAMP_END_TEMP;
+      temperature = ramp_to;
       // the last hop is followed to its end
       #(20e-6 * 1e15);
       judging = 1'b0;

@@ -208,7 +208,7 @@ def test_hop_table_of_a_linear_ramp():
     t = np.linspace(0, 12e-6, 12001)
     # 2 mA stepping up by 90 uA over 4 us, starting 1 us after the hop at 0.3 us
     current = 2e-3 + 90e-6 * np.clip((t - 1.3e-6) / 4e-6, 0, 1)
-    times, shares, delay, rise = model_params.hop_table(t, current, 0.3e-6)
+    times, shares, delay, rise = model_params.hop_table(t, current, 0.3e-6, True)
     assert delay == pytest.approx(1.0e-6 + 0.4e-6, abs=0.06e-6)
     assert rise == pytest.approx(3.2e-6, abs=0.1e-6)
     assert shares[0] == 0 and shares[-1] == 1
@@ -219,7 +219,61 @@ def test_hop_table_unsettled_fails():
     t = np.linspace(0, 5e-6, 5001)
     current = 2e-3 + 90e-6 * np.clip((t - 1.3e-6) / 4e-6, 0, 1)
     with pytest.raises(ValueError):
-        model_params.hop_table(t, current, 0.3e-6)
+        model_params.hop_table(t, current, 0.3e-6, True)
+
+
+def test_hop_table_refuses_a_step_of_the_wrong_sign():
+    t = np.linspace(0, 12e-6, 12001)
+    current = 2e-3 + 90e-6 * np.clip((t - 1.3e-6) / 4e-6, 0, 1)
+    with pytest.raises(ValueError):
+        model_params.hop_table(t, current, 0.3e-6, False)
+    with pytest.raises(ValueError):
+        model_params.hop_table(t, 4e-3 - current, 0.3e-6, True)
+
+
+def hop_record(up_delay, up_ramp, down_delay, down_ramp):
+    """A ring current that hops up by 80 uA at 3 us and back down at 27 us, each a linear ramp after its delay."""
+    t = np.linspace(0, 51e-6, 51001)
+    rise = np.clip((t - 3e-6 - up_delay) / up_ramp, 0, 1)
+    fall = np.clip((t - 27e-6 - down_delay) / down_ramp, 0, 1)
+    return t, 2e-3 + 80e-6 * (rise - fall)
+
+
+def test_hop_tables_keep_each_direction_apart():
+    t, current = hop_record(0.2e-6, 4e-6, 0.05e-6, 10e-6)
+    values = model_params.hop_tables(t, current, 3e-6, 27e-6)
+    # 10 % of a linear ramp is a tenth of it after the delay, and 10-90 % is 0.8 of it
+    assert values["hop_up_delay_s"] == pytest.approx(0.2e-6 + 0.4e-6, abs=0.06e-6)
+    assert values["hop_up_rise_s"] == pytest.approx(3.2e-6, abs=0.1e-6)
+    assert values["hop_down_delay_s"] == pytest.approx(0.05e-6 + 1.0e-6, abs=0.06e-6)
+    assert values["hop_down_rise_s"] == pytest.approx(8.0e-6, abs=0.1e-6)
+    for direction in ("up", "down"):
+        shares = values[f"hop_{direction}_share"]
+        assert shares[0] == 0 and shares[-1] == 1 and np.all(np.diff(shares) >= 0)
+        assert values[f"hop_{direction}_time_s"].size == shares.size <= model_params.MAX_POINTS
+    # halfway through the down ramp, at 0.05 + 5 us
+    halfway = np.interp(5.05e-6, values["hop_down_time_s"], values["hop_down_share"])
+    assert halfway == pytest.approx(0.5, abs=0.02)
+
+
+def test_hop_tables_refuse_swapped_or_unsettled_hops():
+    t, current = hop_record(0.2e-6, 4e-6, 0.05e-6, 10e-6)
+    with pytest.raises(ValueError):
+        model_params.hop_tables(t, 4e-3 - current, 3e-6, 27e-6)
+    with pytest.raises(ValueError):
+        model_params.hop_tables(t, current, 27e-6, 3e-6)
+    # a down ramp of 30 us has not settled by the end of the record
+    t, current = hop_record(0.2e-6, 4e-6, 0.05e-6, 30e-6)
+    with pytest.raises(ValueError):
+        model_params.hop_tables(t, current, 3e-6, 27e-6)
+
+
+def test_parameter_file_without_the_down_hop_fails(tmp_path):
+    lines = (CASES / "model_round.txt").read_text().splitlines()
+    path = tmp_path / "up_only.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("hop_down_")) + "\n")
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(path)
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
@@ -381,3 +435,23 @@ def test_shape_check_finds_a_band_off_the_interpolation(band):
     assert tuning_error == pytest.approx(0.1 / 1.1, rel=0.05)
     assert frequency_error == pytest.approx(0.1 * (table[top] / centre - 1) / 1.1, rel=0.05)
     assert f"band {band} at the hot end" in worst
+
+
+# worst of the model runs
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_picks_the_slowest_lock_in_either_order(order):
+    runs = [("N=6 at -40 C", {"lock_time_us": 1.8, "settled_mean_error_ps": 0.4}),
+            ("N=9 at -40 C", {"lock_time_us": 2.6, "settled_mean_error_ps": -1.5}),
+            ("N=9 at 105 C", {"lock_time_us": 2.2, "settled_mean_error_ps": 0.9})][::order]
+    runs = dict(runs)
+    assert model_bench.worst_case(runs, "lock_time_us") == ("N=9 at -40 C", 2.6)
+    assert model_bench.worst_case(runs, "settled_mean_error_ps") == ("N=9 at 105 C", 0.9)
+    assert model_bench.worst_case(runs, "settled_mean_error_ps", magnitude=True) == ("N=9 at -40 C", -1.5)
+
+
+def test_worst_case_of_a_missing_figure_fails():
+    with pytest.raises(SystemExit):
+        model_bench.worst_case({"N=6 at -40 C": {"lock_time_us": 1.8}, "N=7 at -40 C": {}}, "lock_time_us")
+    with pytest.raises(SystemExit):
+        model_bench.worst_case({}, "lock_time_us")
