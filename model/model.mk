@@ -7,7 +7,7 @@ MODEL_FLAGS   := --binary --timing -Imodel --timescale-override 1fs/1fs -O2 -Wal
                  -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM
 MODEL_CORNERS := tt ss ff
 
-.PHONY: model model-test model-step-test model_params model_plot
+.PHONY: model model-test model-step-test model-hop-test model_params model_plot
 
 # the model with the logic, as the model bench builds it for itself
 model:
@@ -15,7 +15,7 @@ model:
 	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(MODEL_BUILD)/top --top-module kimsett_model_tb -o kimsett_model \
 	  $(MODEL_SOURCES) model/kimsett_model_top.sv model/kimsett_model_tb.sv $(RTL_SOURCES)
 
-model-test: model-step-test
+model-test: model-step-test model-hop-test
 	mkdir -p $(MODEL_BUILD)/test
 	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(MODEL_BUILD)/test --top-module kimsett_model_test -o kimsett_model_test \
 	  $(MODEL_SOURCES) model/kimsett_model_test.sv
@@ -28,6 +28,15 @@ model-test: model-step-test
 	  fi; \
 	  grep -m1 -i fatal $(MODEL_BUILD)/model_$$bad.log || { echo "FAIL: no fatal message for model_$$bad.txt"; exit 1; }; \
 	done; echo "every bad parameter file stopped the model"
+
+# the band bias model's hops in both directions, on tests/cases/model_round.txt
+model-hop-test:
+	mkdir -p $(MODEL_BUILD)/hop
+	$(VERILATOR) $(MODEL_FLAGS) -Mdir $(MODEL_BUILD)/hop --top-module kimsett_band_bias_test -o kimsett_band_bias_test \
+	  $(MODEL_SOURCES) model/kimsett_band_bias_test.sv
+	$(MODEL_BUILD)/hop/kimsett_band_bias_test +params=tests/cases/model_round.txt > $(MODEL_BUILD)/hop_test.log; \
+	  status=$$?; cat $(MODEL_BUILD)/hop_test.log; \
+	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(MODEL_BUILD)/hop_test.log
 
 # the step scenario of the model with the logic, on tests/cases/model_step_round.txt
 model-step-test: model
