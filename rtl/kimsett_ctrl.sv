@@ -1,7 +1,8 @@
 // Only window code 0 keeps the window inside the pump's and the V-to-I's measured ranges at every
 // corner, so the decoded span is that code alone.
 // The hold-off covers a tracking hop at its slowest (ss, -40 C, down): 0.05 us before the unit
-// current moves, 10.4 us from 10 to 90 % and 4 R C1 of 0.36 us, with 25 % margin, 13.5 us.
+// current moves, 10.35 us from 10 to 90 % and 4 R C1 of 0.36 us, with 25 % margin 13.45 us,
+// rounded up to 5400 cycles. The slowest up hop (ss, -40 C) takes 0.31 and 9.36 us.
 module kimsett_ctrl #(
   parameter int HOLDOFF_CYCLES = 5400,
   parameter int WINDOW_MIN     = 0,

@@ -14,7 +14,7 @@ Every number comes from a parameter file that the model bench (`benches/model.py
 | `kimsett_oscillator_model` | Phase in ring cycles, integrating f(band, vctrl, T) = F(band, T)·S(band, vctrl, T). log F and log S are interpolated linearly in temperature between −40 and 105 °C, and log S linearly in band position between the two nearest shape bands. |
 | `kimsett_divider_model` | The feedback edge rises one divider delay after the phase reaches the next multiple of N (6 + div_sel) and stays high for 1 ns. |
 | `kimsett_comparator_model` | On each reference edge vint is compared with the measured trip points (full or inner window), moved by the window code in ladder taps. The outputs change one comparator delay later. |
-| `kimsett_band_bias_model` | Each thermometer unit follows the measured hop ramp from its code change, delay included. With slew_bypass high it switches at once. A fractional band position interpolates log F between codes. |
+| `kimsett_band_bias_model` | Each thermometer unit follows the hop ramp measured in its own direction from its code change, delay included. A unit that turns back before its ramp ends starts the other direction's ramp from where it stands. With slew_bypass high it switches at once. A fractional band position interpolates log F between codes. |
 
 ## Parameters
 
@@ -33,7 +33,8 @@ Each line holds a name and its values. A table carries its own grid, whose first
 | window_high_v, window_low_v, inner_high_v, inner_low_v | one each | comparator trip points from staircases of vint, 4 mV steps |
 | window_step_v, comparator_delay_s, precharge_v | one each | one ladder tap (vdd/28), clock to output, the buffered mid-window level |
 | loop_r_ohm, loop_c1_f, loop_c2_f | one each | 7 kΩ, 9 pF and 0.23 pF at the corner's res_scale and cap_scale |
-| hop_time_s, hop_share, hop_delay_s, hop_rise_s | table and one each | current of one tracking hop of the band bias, vring held at a typical ring voltage |
+| hop_up_time_s, hop_up_share, hop_up_delay_s, hop_up_rise_s | table and one each | ring current of a slewed hop from band 14 to 15 on the band_hop bench's deck, with the ring's measured load line at the corner, as the share of the step against time from the code change, with the 10 % time and the 10–90 % time |
+| hop_down_time_s, hop_down_share, hop_down_delay_s, hop_down_rise_s | table and one each | the hop back down from band 15 to 14 in the same run |
 | vctrl_span_v | two | the span in which both the pump and the oscillator were measured |
 
 The loop bench writes a smaller step set for its step responses in lock. It holds the pump, leakage, divider and loop filter entries above, measured as the model bench measures them, and the locked band in place of the oscillator tables. A file that holds step_band is read as a step set, and an entry of the other set stops the model. In a step set vctrl_span_v is the pump table's span, and the ring's own table limits it further.
@@ -46,12 +47,12 @@ The loop bench writes a smaller step set for its step responses in lock. It hold
 
 ## Benches
 
-The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. The phase margin is read from the phase unwrapped from −180° at low frequency. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal, and it prints the case behind each figure and the spread of Icp·Kvco/N over all cases. The shape bands are run at each resistor extreme. Bands 8 and 24 are run across the window at the corner's own resistance and compared with the interpolated shape. shape_error_pct is the worst error of the frequency and shape_tuning_error_pct the worst error of the tuning from mid-window, as a share of that tuning. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. lock_time_us runs from reset release to the locked output, search included, at the corner's temperature. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
+The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. The phase margin is read from the phase unwrapped from −180° at low frequency. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal, and it prints the case behind each figure and the spread of Icp·Kvco/N over all cases. Bands 0, 6, 12, 18, 24 and 31 are run at mid-window at each temperature end and resistor extreme, and the other bands come from a cubic in log frequency against the log of the reference fins that feed the ring at that band. The bench prints the fit's error at the bands that it leaves out (16 at every extreme, 8 and 24 at the corner's own resistance) and stops above 0.1 %. The shape bands are run at each resistor extreme. Bands 8 and 24 are run across the window at the corner's own resistance and compared with the interpolated shape. shape_error_pct is the worst error of the frequency and shape_tuning_error_pct the worst error of the tuning from mid-window, as a share of that tuning. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. cooling_peak_error_ps and cooling_lol_count come from the same runs locked at 105 °C and cooled to −40 °C, where the hops go down. The ramp scenario takes its ends from `+ramp_from` and `+ramp_to`, −40 and 105 °C unless given. lock_time_us runs from reset release to the locked output, search included. It is the slowest of the locks at every divide ratio and at both ends of the temperature range, and the bench prints that case. settled_peak_error_ps and settled_mean_error_ps are the worst of the same runs over the 2 µs after lock. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
 
 The step scenario (`+scenario=step`) needs a step set. It forces the band through BAND with the ring off, stops the free-running reference, gives the loop filter the vctrl and vint of `+vctrl` and `+vint`, and enables the ring. The reference is then driven edge by edge, each edge leading the fb edge by `+offset_ps` until edge `+edge`, from which it comes 50 ps earlier (`+step=phase`) or runs 0.25 % faster (`+step=frequency`). Every reference and fb edge is printed in picoseconds. The loop bench compares these edges with those of the whole transistor loop started in the same state.
 
-`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. It checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
+`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. `make model-hop-test`, which it runs first, checks that the band bias model follows the up table on a hop up, the down table on a hop down, turns a hop back from where it stands and switches at once in bypass. The model test then checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
 
 ## Limits
 
-The reset pulse of the phase detector is not modelled as a pulse. Its effect on the charge is carried by the measured offset. The pump tables and the hop ramp are measured at the corner's temperature only, and the bands are measured with slew_bypass low, so the search runs about 0.3 % slow (ring bench note on the bypass shift). Window codes other than 0 move the measured trip points by whole ideal ladder taps. Below 0.28 and above 0.75 of vdd, at least 50 mV outside the window, the shapes of bands 0 and 31 follow band 16's slope in log f, so only transients that leave the window see a shape that was not run there. The ring starts at zero phase when enable rises, and the band bias's settling after enable is not modelled.
+The reset pulse of the phase detector is not modelled as a pulse. Its effect on the charge is carried by the measured offset. The pump tables and the hop ramps are measured at the corner's temperature only, and the bands are measured with slew_bypass low, so the search runs about 0.3 % slow (ring bench note on the bypass shift). Window codes other than 0 move the measured trip points by whole ideal ladder taps. Below 0.28 and above 0.75 of vdd, at least 50 mV outside the window, the shapes of bands 0 and 31 follow band 16's slope in log f, so only transients that leave the window see a shape that was not run there. The ring starts at zero phase when enable rises, and the band bias's settling after enable is not modelled.
