@@ -659,7 +659,9 @@ def main():
             print(f"lock at {case}: {figures['lock_time_us']:.3f} us in band {figures['lock_band']:g}, settled error "
                   f"mean {figures['settled_mean_error_ps']:+.2f} ps, peak {figures['settled_peak_error_ps']:.2f} ps")
     slowest, lock_time = worst_case(locks, "lock_time_us")
-    print(f"slowest lock: {slowest}, {lock_time:.3f} us")
+    # the search moves in whole steps, so several cases can tie
+    tied = [case for case, figures in locks.items() if figures["lock_time_us"] == lock_time]
+    print(f"slowest lock: {lock_time:.3f} us at {', '.join(tied)}")
     # the model plot shows the slowest lock
     shutil.copyfile(run["folder"] / f"{traces[slowest]}.trace", run["folder"] / "lock.trace")
     measure.print_figure("lock_band", locks[slowest]["lock_band"])

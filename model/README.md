@@ -51,7 +51,7 @@ The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's tra
 
 The step scenario (`+scenario=step`) needs a step set. It forces the band through BAND with the ring off, stops the free-running reference, gives the loop filter the vctrl and vint of `+vctrl` and `+vint`, and enables the ring. The reference is then driven edge by edge, each edge leading the fb edge by `+offset_ps` until edge `+edge`, from which it comes 50 ps earlier (`+step=phase`) or runs 0.25 % faster (`+step=frequency`). Every reference and fb edge is printed in picoseconds. The loop bench compares these edges with those of the whole transistor loop started in the same state.
 
-`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. `make model-hop-test`, which it runs first, checks that the band bias model follows the up table on a hop up, the down table on a hop down, turns a hop back from where it stands and switches at once in bypass. The model test then checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss.
+`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. `make model-hop-test`, which it runs first, checks that the band bias model follows the up table on a hop up, the down table on a hop down, turns a hop back from where it stands and switches at once in bypass. The model test then checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss. The lock it draws is the slowest of that run's locks.
 
 ## Limits
 
