@@ -525,9 +525,9 @@ PHASE_STEP = 50e-12
 FREQUENCY_RATIO = 1.0025
 STEPS = ("phase", "frequency")
 MODEL_STEP_CYCLES = 400
-# the transistor runs last 1.3 times the model's settling time and a few cycles, and never
-# longer than STEP_MAX_CYCLES, 250 ns or about 33 CPU-minutes at 8 CPU-seconds a simulated ns
-STEP_MARGIN = 1.3
+# The transistor runs last 1.2 times the model's settling time and a few cycles, which decides
+# the 20 % agreement rows, and never longer than STEP_MAX_CYCLES, 250 ns or about 40 CPU-minutes.
+STEP_MARGIN = 1.2
 STEP_EXTRA_CYCLES = 4
 STEP_MAX_CYCLES = 100
 STEP_SAVES = "v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint)"
