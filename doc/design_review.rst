@@ -172,18 +172,18 @@ Review of the model landing
    * - M1
      - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
      - high
-     - Partly built. The model bench runs four oscillator points at a time, frequency-only oscillator points read 0.5 to 2 ns, and no simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures (design notes). Step runs beside the settling run shortened the longest chain to 50.6 CPU-minutes at tt but added about 40 CPU-minutes a corner, which CI has no room for, so the bench keeps its sequential form until the device count of the whole transistor deck comes down.
-     - Pending list, row ci_time. Design notes, entries on the loop bench's CI budget and the cost of the loop decks.
+     - Partly built. The step runs go beside the settling run from a lock state that the bench finds itself, so neither chain takes more than 51 CPU-minutes, but the bench takes 125 to 140 CPU-minutes a corner. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures, and CI stays over its aim.
+     - Pending list, row ci_time. Loop bench prints settling_chain_cpu_minutes and step_chain_cpu_minutes. Design notes, entries on the loop bench's CI budget, the model bench's cost and the cost of the loop decks.
    * - M2
      - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
      - high
-     - Not built yet. A model bench run with each band's own shape, interpolated from bands 0, 16 and 31 and checked against bands 8 and 24 within 0.063 % of frequency, gave a phase margin of 49.8° at ss (N = 9, band 21, 95 °C, R and C ×0.8) and 7.33 to 12.11 MHz. A trim of the pump current by band alone trades that margin against the highest bandwidth at tt, so the loop gain must be held over temperature as well.
-     - Pending list, row model_band_shape.
+     - Each band takes its own shape, interpolated from bands 0, 16 and 31 at both temperature ends and checked against bands 8 and 24. The phase margin at ss then falls to 49.65°, under its row, and the pump trim that would hold the loop gain over band and temperature is not designed yet.
+     - Model bench prints shape_error_pct, shape_tuning_error_pct and the spread of Icp·Kvco/N. Tests test_each_band_takes_its_own_shape, test_shape_check_finds_a_band_off_the_interpolation and the model test's ring gain of bands 0, 8, 24 and 31. Pending list, row phase_margin.
    * - M3
      - The settling run stops 102.5 ns after lock is declared, before the lock detector judges another window, so holding lock cannot fail.
      - medium
-     - Not built yet. A settling run held for three lock-detector windows after lock at tt gave count errors of 0, 0 and 0 and offset spreads of 0.15, 0.16 and 0.13 ps in band 16, for about 14 CPU-minutes more a corner.
-     - Pending list, row lock_hold.
+     - The settling run holds lock for three lock-detector windows after lock is declared, and `locked` is 1 only with no band change, no count error and an offset spread of at most 2 ps over the last window. Count errors 0, 0 and 0 with spreads of 0.13 to 0.20 ps at tt, ss and ff (signoff sims).
+     - Loop bench prints hold_windows, hold_count_error_max and hold_offset_spread_ps at every corner. Tests in tests/test_lock_hold.py.
    * - M4
      - The static phase error has no mismatch run, and the 4:26 and 12:78 replica pairs alone give about 9 % σ of current mismatch, about 14 ps at 3σ on the reset pulse at ss.
      - medium
@@ -197,15 +197,15 @@ Review of the model landing
    * - M6
      - The model's temperature ramp only warms, and a down hop plays the up hop's table backwards, so a cooling die and the measured down hop are never run.
      - medium
-     - Not built yet. A model bench run that took both hops from one slewed run on the ring's load line and cooled the model from 105 to −40 °C at every ratio met the ramp limits at every corner (15.0 ps worst, at ss), and the down hop at ss −40 °C is the slower of the two, which the hold-off of 5400 cycles already covers.
-     - Pending list, row model_cooling.
+     - The model takes both hops from one slewed run of the band_hop deck on the ring's load line, and cools from 105 to −40 °C at every ratio. The down hop has its own rows, and the hold-off of 5400 cycles covers the slower of the two (ss, −40 °C, down). lock_time is the slowest lock over every ratio and both temperature ends.
+     - band_hop bench rows hop_down_ramp_time, hop_down_slope and hop_down_delay. Model bench rows cooling_phase_error and cooling_loss_of_lock (14.6 ps worst, at ss, model bench sim on 60191e3). Tests test_hop_tables_keep_each_direction_apart, test_worst_case_picks_the_slowest_lock_in_either_order and `make model-hop-test`.
    * - M7
      - The phase margin is taken with a wrapped phase, and the README's whole-loop run to lock predates four circuit changes.
      - low
-     - The unwrapped phase is not built yet. A rerun of `make loop_full` on 478bb52 was stopped at 803 ns, before lock, when the machine was needed for CI, so the README's whole-loop figure still predates those changes.
-     - Pending list, row model_band_shape. README results table.
+     - The phase margin is read from the phase unwrapped from −180° at low frequency. `make loop_full` has not been rerun on the current design, so the README's whole-loop figure still predates those changes.
+     - Test test_margin_below_minus_180_is_not_wrapped. README results table.
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
      - medium
-     - Not built yet. The fix is to take the snapshot before the first fb edge after the ring has settled, and to clear a phase detector set by an earlier edge with one reference pulse.
-     - Pending list, row loop_snapshot.
+     - The start run's snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. It has not been run at that crossing yet.
+     - Tests test_snapshot_edge_after_a_late_first_edge and test_snapshot_edge_after_an_early_first_edge. Pending list, row loop_snapshot.

@@ -58,19 +58,21 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU (10.2 with the 5 ps limit and `chgtol=1e-16` before), and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU (10.2 with the 5 ps limit and `chgtol=1e-16` before), and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows of 64 reference cycles, with no band change, no count error and a spread of the fb-to-reference offset of at most 2 ps over the last window.
+
+Beside the settling run, the bench finds a lock state of its own: the band and vctrl at which held oscillator runs give 3.2 GHz with slew_bypass low, with vctrl iterated on the whole transistor deck until its ring runs within 0.01 % of 3.2 GHz, the band bias at its operating point and vint equal to vctrl. The transistor run starts the whole loop on transistors from that state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the lock state's probe. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs for the agreement rows start from the same state, with the start offset from the bench's own charge-per-cycle run, and run eight cycles before the step. A run whose offset drifts by more than 0.5 ps a cycle there fails the bench. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
 ![Settling run at tt](doc/plots/loop_tt.png)
 
-The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
+The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for three windows (480 ns). The plot shows the run before the hold was added.
 
 In the CI run the loop bench's settling run took 30.6 to 32.8 CPU-minutes a corner, the transistor run 3.9 to 4.6, and the two step runs for the agreement rows 43 to 55. The step runs last 1.3 times the model's settling time and eight cycles more (81 and 75 reference cycles at tt) and cost about 8 CPU-seconds a simulated ns, so the whole bench took 87 to 99 CPU-minutes a corner. That is far over the 30-minute aim, and the bench's time-out is 150 minutes. The CI run's spec stage took 98 minutes of wall time on eight cores, which it shared with `make loop_full` and short block runs. The run was stopped in its fault stage, which reruns the model bench at every corner, so that the next commit's run could start. The last CI run with a recorded end, on b4aee49 before the step runs, took 80 minutes for the whole `.ci/run` and ended SIGNOFF OPEN with exit code 0.
 
 ![Model at ss](doc/plots/model_ss.png)
 
-The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs) and the −40 to 105 °C ramp at N = 9 with its two tracking hops. The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. The loop gain still spreads 1.7 to 1.9× within one extreme, mostly with temperature, and the phase margin at ss is under 1° above its limit (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
+The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs) and the −40 to 105 °C ramp at N = 9 with its two tracking hops. The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 2.0 to 2.2× over band, ratio, temperature and the passive extremes, and the phase margin at ss falls under its limit (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
 
 ## Getting started
 
@@ -115,9 +117,9 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | ring_startup | `make ring_startup` | startup_f_ghz, from the latched state with alternating levels and enable high |
 | ring_enable | `make ring_enable` | band0_f_ghz, band0_held_f_ghz, band0_error_pct, enable_to_swing_ns and first_f_ghz, with the band bias and ring enabled together at band 0 and compared with a held run of band 0 at the same vctrl with slew_bypass high |
 | divider | `make divider` | divider_count_ok and divider_margin_pct for ratios 6 to 9 at the ring's top frequency |
-| band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up and one down, on the ring's measured load |
-| loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, and the CPU minutes of each run |
-| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count and lock_time_us from the model fitted to the bench's own block runs |
+| band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up, and hop_fall_us, hop_fall_slope_ratio and hop_fall_delay_us of one down, on the ring's measured load |
+| loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, hold_windows, hold_count_error_max, hold_offset_spread_ps, lock_state_error_pct, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, phase_step_error_pct, freq_step_error_pct, and the CPU minutes of each run and chain |
+| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | logic | `make logic` | failures, unreachable_flagged and reset_unknowns from the logic around the model of every corner |
 | loop_full | `make loop_full` | the whole loop on transistors from the preset band to lock at tt, with its CPU time (outside CI) |
@@ -126,11 +128,11 @@ The loop bench finds the band for 3.2 GHz with short oscillator runs of its own,
 
 The pump mismatch bench gives every device of the phase detector, charge pump, idle buffer and loop filter a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, drawn for seed indices 0 to 19 from numpy's default generator seeded with 4000 plus the index. Each instance has its own copy, so the two flops differ. The pump takes its bias from the band bias's output devices, with their gates held at the operating point at each vctrl. The clocks enter through 100 Ω with 20 ps edges and the clock buffers. vctrl is held through 1 Ω, and the next stages' input devices load vctrl and vint. Five reference cycles, with fb offset by −30 to +30 ps, give the charge into the filter in each cycle, leakage included, and its zero crossing is the static offset at the phase detector's inputs. Twenty seeds reach only about 2σ, so the row takes the mean plus three standard deviations at VL, mid-window and VH, worst of the three. The bench takes about 9.5 CPU-minutes a corner.
 
-The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, every band at both ends of the temperature range, the fine path's shape, the divider's delay, the comparators' trip points, the hop ramp) and writes them into a parameter file that the model reads (`model/README.md`). The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramp and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
+The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, the bands at both ends of the temperature range, the fine path's shape of bands 0, 16 and 31, the divider's delay, the comparators' trip points, the hop ramps up and down) and writes them into a parameter file that the model reads (`model/README.md`). It runs bands 0, 6, 12, 18, 24 and 31 at mid-window, and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band, which misses bands 8 and 16 by 0.06 % at most. The other bands take their shape by interpolation between bands 0, 16 and 31, and bands 8 and 24 are run across the window to check it. The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramps, warming and cooling, and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
 
 ### Agreement of the model with the transistors
 
-The loop bench compares the model with the whole transistor loop on two steps of the reference, each applied in lock at the bench's corner, band and divide ratio 8. Both runs start from the same state, with the reference at the loop's static phase offset, and the step comes at the same reference edge in both.
+The loop bench compares the model with the whole transistor loop on two steps of the reference, each applied in lock at the bench's corner, band and divide ratio 8. Both runs start from the bench's lock state, with the reference at the zero-charge offset of the bench's own charge-per-cycle run, and the step comes at the eighth reference edge in both. The transistor runs last 1.2 times the model's settling time and four cycles more, which decides each row at its 20 % limit.
 
 | Step | Applied from the step edge on | Peak phase error | Settling time |
 |---|---|---|---|
@@ -141,4 +143,4 @@ Offsets are measured at each reference edge, from the crossings of half the supp
 
 ## Simulation set-up
 
-The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, or the end of the settling run), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`: its band bias carries the decaying kick, and the transistor run takes over that state. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, and the loop bench's lock state), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
