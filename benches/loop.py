@@ -315,17 +315,42 @@ def transistor_deck(run, band, start, reference, stop, uic=False, saves=TRANSIST
         "UIC": "uic" if uic else "", "SAVES": saves, "WRITE": write})
 
 
+def pump_operating_point(run, band, vctrl, folder):
+    """The charge pump idle at vctrl, with the band bias at its operating point: the pump's nodes
+    and the bias line icp between them."""
+    vdd = run["vdd"]
+    lines = decks.preamble(f"kimsett charge pump operating point, band {band}, vctrl {vctrl:.4f} V", run,
+                           ["band_bias", "charge_pump"])
+    lines += [f"vctrl vctrl 0 {vctrl}"] + decks.band_bias_lines(run, "vctrl", band, False)
+    lines += ["vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump", decks.bias_nodeset("xbias", vdd),
+              ".control", "op", "print all", "quit", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "pump")
+    values = decks.operating_point(log)
+    pump = {node: value for node, value in values.items() if node.startswith("xcp.")}
+    if len(pump) < 10 or "icp" not in values:
+        raise SystemExit(f"the charge pump operating point in {folder} printed {len(pump)} pump nodes")
+    return pump, values["icp"]
+
+
 def bias_state(run, band, vctrl, folder):
     """A start state at band and vctrl: the band bias from its own operating point with slew_bypass low,
-    and vint equal to vctrl."""
+    the charge pump idle from its operating point with the band bias, and vint equal to vctrl."""
     log = decks.bias_operating_point(run, band, vctrl, folder, bypass=False)
     bias = {node: value for node, value in decks.operating_point(log).items()
             if node.startswith("xbias.") or node in ("vring", "icp")}
-    return {"band": band, "vctrl": vctrl, "vint": vctrl, "bias": bias}
+    # The pump's replica loop settles over several reference cycles, and a start run from rest
+    # leaves it unsettled at the snapshot, which gave the step runs a phase jump of 2 to 3 ps in
+    # their first cycles. The pump therefore starts from its own operating point, and icp from
+    # the pump's bias diode rather than the band bias deck's stand-in.
+    pump, icp = pump_operating_point(run, band, vctrl, folder / "pump")
+    bias["icp"] = icp
+    return {"band": band, "vctrl": vctrl, "vint": vctrl, "bias": bias, "pump": pump}
 
 
 def state_nodes(state):
     nodes = {"xpll." + node: value for node, value in state["bias"].items()}
+    nodes.update({"xpll." + node: value for node, value in state["pump"].items()})
     nodes.update({"xpll.vctrl": state["vctrl"], "xpll.vint": state["vint"]})
     return nodes
 
@@ -339,6 +364,7 @@ def start_snapshot(run, state, folder):
     rest = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"},
                             {node: value for node, value in nodes.items()
                              if node.startswith("xpll.xbias.") or node in ("xpll.vring", "xpll.icp")})
+    rest += "\n" + decks.initial_conditions({node: value for node, value in nodes.items() if node.startswith("xpll.xcp.")})
     rest += (f"\n.ic v(xpll.vctrl)={state['vctrl']:.6f} v(xpll.vint)={state['vint']:.6f}"
              f" v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0\n.ic v(fb)=0 v(xpll.xdivider.fb_b)={vdd}")
 

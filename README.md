@@ -143,4 +143,4 @@ Offsets are measured at each reference edge, from the crossings of half the supp
 
 ## Simulation set-up
 
-The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, and the loop bench's lock state), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, and the loop bench's lock state), as `.ic` without `uic`. In the loop's transistor decks the charge pump's nodes also come from its own operating point, idle at the lock state's vctrl, because its replica loop is still settling when the start run is held and then put a phase jump of 2 to 3 ps into the first cycles, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
