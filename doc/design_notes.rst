@@ -242,19 +242,22 @@ Preset band chosen in the wrong state
    The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
 
 Loop bench over its CI budget
-   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry), so the bench is back in its two chains and CI is over its aim by that difference. The largest lever left is the device count of the whole transistor deck, where the band bias's 31 units hold 372 of 958 devices.
+   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry). A clean-clone run with the two chains, the pump's start from its operating point aside, took 166 minutes on cb11326, about 900 CPU-minutes of its own benches with about 250 CPU-minutes of other runs beside it, so the bench keeps its one chain until the CPU comes down, and its two chains stay in the history at 1b9875e. The largest lever left is the device count of the whole transistor deck, where the band bias's 31 units hold 372 of 958 devices.
 
 Phase step agreement from the settling run's handover
-   The CI run on 4e98b28, whose step runs started from the settling run's handover, read 366 % on the phase step at ss and failed. CI keeps no run folders, and the run was not repeated in that form, so its cause is not traced. The step runs now start from the bench's own lock state, with vctrl iterated until the ring runs within 0.01 % of 3.2 GHz and eight cycles before each step.
+   The CI run on 4e98b28, whose step runs started from the settling run's handover, read 366 % on the phase step at ss and failed. CI keeps no run folders, and the run was not repeated in that form, so its cause is not traced. The two-chain form starts the step runs from the bench's own lock state instead, with vctrl iterated until the ring runs within 0.01 % of 3.2 GHz and eight cycles before each step (next entry).
 
 Phase step agreement at ss from the lock state
-   From the lock state the phase step at ss reads 25.7 %: overshoot 6.96 ps on transistors against 8.75 ps in the model, settling 146 against 167 ns (signoff sim on 299e467). The frequency step reads 12.6 %, and ff reads 6.9 % and 6.8 %. The offsets before the step are +0.65, −1.58, −2.65, −2.89, −2.88, −2.82, −2.74 and −2.65 ps, so the transistor loop takes a phase jump of about 3 ps in its first two cycles and then corrects it. The step figures are taken from the mean of those eight offsets, 2.2 ps under the loop's own offset, and as the jump decays the later offsets rise by up to that much, which takes about 1.8 ps off the overshoot. The first cycle of the ten-cycle transistor run carries about 0.5 fC more charge than the next one at nearly the same offset, which fits a pump that starts away from its periodic state. The fix, which is not built yet, is to let the start run cycle the phase detector and pump at the start offset before the snapshot.
+   From the lock state the phase step at ss first read 25.7 %: overshoot 6.96 ps on transistors against 8.75 ps in the model, settling 146 against 167 ns (signoff sim on 299e467). The offsets before the step were +0.65, −1.58, −2.65, −2.89, −2.88, −2.82, −2.74 and −2.65 ps, so the transistor loop took a phase jump of about 3 ps in its first two cycles and then corrected it. The step figures are taken from the mean of those eight offsets, 2.2 ps under the loop's own offset, and as the jump decayed the later offsets rose by up to that much, which took about 1.8 ps off the overshoot. The start run had left the charge pump's replica loop unsettled (its replica node at 0.144 V against a vctrl of 0.343 V at the snapshot), so the up current was off in the first cycles. In the two-chain form the pump now starts from its own operating point, idle at the lock state's vctrl with the band bias (1b9875e, not in the one-chain bench). Twelve cycles from that start, without a step, drift by −0.1 ps a cycle with no jump at tt, ss and ff, and the step runs at ss read 9.08 % on the phase step and 9.18 % on the frequency step (signoff sim on 1b9875e).
 
 Phase margin with each band's own shape
    The fractional tuning across the window falls with band at every corner (ss 105 °C: band 0 −2.29/+2.47 % from mid-window to VL/VH, band 16 −2.00/+2.13 %, band 31 −1.70/+1.77 %). With each band's shape interpolated from bands 0, 16 and 31 (worst frequency error 0.08 % and worst tuning error 6.6 % of the tuning at bands 8 and 24, at ff), the spread of Icp·Kvco/N over band, ratio, temperature and the passive extremes is 2.08 at tt, 2.16 at ss and 1.98 at ff, against 1.7 to 1.9 with band 16's shape for all. The phase margin at ss falls to 49.65° (N = 9, band 21, 95 °C, R and C ×0.8), under its 50° row, and the bandwidths stay inside their rows (7.28 to 12.32 MHz at ss, 8.65 to 13.40 MHz at tt, 9.10 to 13.31 MHz at ff, model bench sims on 60191e3). The pump trim by upper thermometer bits in the band bias's icp mirror is not designed yet.
 
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.
+
+Logic bench timed out in CI
+   In the CI run on cb11326 the logic bench, about 7 CPU-minutes on its own, started beside the loop and model benches on a machine running about 20 runs, and signoff stopped it at its 10-minute time-out, so its three rows had no figure. Its time-out is now 30 minutes, and the Verilator builds of the model, its tests and the logic bench compile with four jobs.
 
 Resistor scale missing from the corner
    The same CI run stopped the loop bench's step parameters at once with a missing ``res_scale``, because the model bench's pump runs, which the loop bench calls, now read the leakage onto vint through the filter resistor, and only the model bench set the corner's resistor scale. The corner now carries ``res_scale`` for every bench. The pump runs and the charge-per-cycle run were rerun from the loop bench's corner at tt after the fix.

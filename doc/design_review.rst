@@ -172,8 +172,8 @@ Review of the model landing
    * - M1
      - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
      - high
-     - Partly built. The step runs go beside the settling run from a lock state that the bench finds itself, so neither chain takes more than 51 CPU-minutes, but the bench takes 125 to 140 CPU-minutes a corner. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures, and CI stays over its aim.
-     - Pending list, row ci_time. Loop bench prints settling_chain_cpu_minutes and step_chain_cpu_minutes. Design notes, entries on the loop bench's CI budget, the model bench's cost and the cost of the loop decks.
+     - Partly built. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. Step runs beside the settling run, from a lock state that the bench finds itself, kept each chain under 60 CPU-minutes in CI but took 138 to 153 CPU-minutes a corner, and that CI run took 166 minutes, so the loop bench keeps its one chain. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures.
+     - Pending list, row ci_time. README, CI time. Design notes, entries on the loop bench's CI budget, the model bench's cost and the cost of the loop decks.
    * - M2
      - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
      - high
@@ -182,8 +182,8 @@ Review of the model landing
    * - M3
      - The settling run stops 102.5 ns after lock is declared, before the lock detector judges another window, so holding lock cannot fail.
      - medium
-     - The settling run holds lock for three lock-detector windows after lock is declared, and `locked` is 1 only with no band change, no count error and an offset spread of at most 2 ps over the last window. Count errors 0, 0 and 0 with spreads of 0.13 to 0.20 ps at tt, ss and ff (signoff sims).
-     - Loop bench prints hold_windows, hold_count_error_max and hold_offset_spread_ps at every corner. Tests in tests/test_lock_hold.py.
+     - Built at 1b9875e, and taken out of the bench that CI runs with the two chains. The settling run held lock for three lock-detector windows with count errors of 0 and offset spreads of 0.15 to 0.20 ps at tt, ss and ff in the CI run on cb11326, for about 14 CPU-minutes more a corner.
+     - Pending list, row lock_hold.
    * - M4
      - The static phase error has no mismatch run, and the 4:26 and 12:78 replica pairs alone give about 9 % σ of current mismatch, about 14 ps at 3σ on the reset pulse at ss.
      - medium
@@ -207,5 +207,5 @@ Review of the model landing
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
      - medium
-     - The start run's snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. It has not been run at that crossing yet.
-     - Tests test_snapshot_edge_after_a_late_first_edge and test_snapshot_edge_after_an_early_first_edge. Pending list, row loop_snapshot.
+     - Built at 1b9875e, and taken out of the bench that CI runs with the two chains: the snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. It has not been run at that crossing.
+     - Pending list, row loop_snapshot.

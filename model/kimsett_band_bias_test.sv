@@ -17,18 +17,7 @@ module kimsett_band_bias_test;
   kimsett_band_bias_model band_bias (.th(th), .slew_bypass(slew_bypass), .position(position),
                                      .position_id(position_id));
 
-  int passed = 0;
-  int failed = 0;
-
-  function automatic void check(string what, real value, real expected, real tolerance);
-    if (value - expected <= tolerance && expected - value <= tolerance) begin
-      passed++;
-      $display("pass: %s = %g (expected %g)", what, value, expected);
-    end else begin
-      failed++;
-      $display("FAIL: %s = %g, expected %g within %g", what, value, expected, tolerance);
-    end
-  endfunction
+  `include "kimsett_check.svh"
 
   // the position is published every 5 ns while a unit ramps, so it is read just after an update
   task automatic after(real elapsed, string what, real expected);

@@ -3,7 +3,7 @@ MODEL_SOURCES := model/kimsett_model_pkg.sv model/kimsett_pfd_model.sv model/kim
                  model/kimsett_comparator_model.sv model/kimsett_band_bias_model.sv
 MODEL_BUILD   := build/model
 VERILATOR     ?= verilator
-MODEL_FLAGS   := --binary --timing -Imodel --timescale-override 1fs/1fs -O2 -Wall -Wno-fatal -Wno-TIMESCALEMOD \
+MODEL_FLAGS   := --binary --build-jobs 4 --timing -Imodel --timescale-override 1fs/1fs -O2 -Wall -Wno-fatal -Wno-TIMESCALEMOD \
                  -Wno-INITIALDLY -Wno-ZERODLY -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL -Wno-UNUSEDPARAM
 MODEL_CORNERS := tt ss ff
 
