@@ -455,3 +455,36 @@ def test_worst_case_of_a_missing_figure_fails():
         model_bench.worst_case({"N=6 at -40 C": {"lock_time_us": 1.8}, "N=7 at -40 C": {}}, "lock_time_us")
     with pytest.raises(SystemExit):
         model_bench.worst_case({}, "lock_time_us")
+
+
+# band interpolation in the model bench
+
+def band_run(errors):
+    fins = model_params.band_fins((Path(__file__).parent.parent / "circuits" / "band_bias.sp").read_text())
+    edges = {"low": 0.25, "mid": 0.35, "high": 0.45}
+    table = {}
+    for end, scale in (("cold", 1.0), ("hot", 0.9)):
+        for band in model_bench.FIT_BANDS + (8, 16):
+            table[(end, band, edges["mid"])] = scale * 1e9 * (fins[band] / fins[0]) ** 0.7 * (1 + errors.get(band, 0))
+    return table, edges, fins
+
+
+def test_band_tables_keep_run_bands_and_fill_the_rest():
+    table, edges, fins = band_run({})
+    values = model_bench.band_tables(table, edges, "R x1")
+    assert np.allclose(values["band_hot_hz"], 0.9e9 * (fins / fins[0]) ** 0.7, rtol=1e-6)
+    assert values["band_cold_hz"][16] == table[("cold", 16, 0.35)]
+
+
+@pytest.mark.parametrize("errors, worst", [({8: 2e-3, 16: 5e-4}, "band 8"), ({8: 5e-4, 16: 2e-3}, "band 16")])
+def test_band_tables_stop_on_the_worst_missed_band(errors, worst):
+    table, edges, _ = band_run(errors)
+    with pytest.raises(SystemExit, match=worst):
+        model_bench.band_tables(table, edges, "R x1")
+
+
+def test_band_tables_need_band_16():
+    table, edges, _ = band_run({})
+    del table[("hot", 16, 0.35)]
+    with pytest.raises(SystemExit):
+        model_bench.band_tables(table, edges, "R x1")
