@@ -248,7 +248,7 @@ Phase step agreement from the settling run's handover
    The CI run on 4e98b28, whose step runs started from the settling run's handover, read 366 % on the phase step at ss and failed. CI keeps no run folders, and the run was not repeated in that form, so its cause is not traced. The two-chain form starts the step runs from the bench's own lock state instead, with vctrl iterated until the ring runs within 0.01 % of 3.2 GHz and eight cycles before each step (next entry).
 
 Phase step agreement at ss from the lock state
-   From the lock state the phase step at ss first read 25.7 %: overshoot 6.96 ps on transistors against 8.75 ps in the model, settling 146 against 167 ns (signoff sim on 299e467). The offsets before the step were +0.65, −1.58, −2.65, −2.89, −2.88, −2.82, −2.74 and −2.65 ps, so the transistor loop took a phase jump of about 3 ps in its first two cycles and then corrected it. The step figures are taken from the mean of those eight offsets, 2.2 ps under the loop's own offset, and as the jump decayed the later offsets rose by up to that much, which took about 1.8 ps off the overshoot. The start run had left the charge pump's replica loop unsettled (its replica node at 0.144 V against a vctrl of 0.343 V at the snapshot), so the up current was off in the first cycles. In the two-chain form the pump now starts from its own operating point, idle at the lock state's vctrl with the band bias (1b9875e, not in the one-chain bench). Twelve cycles from that start, without a step, drift by −0.1 ps a cycle with no jump at tt, ss and ff, and the step runs at ss read 9.08 % on the phase step and 9.18 % on the frequency step (signoff sim on 1b9875e).
+   From the lock state the phase step at ss first read 25.7 %: overshoot 6.96 ps on transistors against 8.75 ps in the model, settling 146 against 167 ns (signoff sim on 299e467). The offsets before the step were +0.65, −1.58, −2.65, −2.89, −2.88, −2.82, −2.74 and −2.65 ps, so the transistor loop took a phase jump of about 3 ps in its first two cycles and then corrected it. The step figures are taken from the mean of those eight offsets, 2.2 ps under the loop's own offset, and as the jump decayed the later offsets rose by up to that much, which took about 1.8 ps off the overshoot. The start run had left the charge pump's replica loop unsettled (its replica node at 0.144 V against a vctrl of 0.343 V at the snapshot), so the up current was off in the first cycles. In the two-chain form the pump now starts from its own operating point, idle at the lock state's vctrl with the band bias (1b9875e, not in the one-chain bench). Twelve cycles from that start, without a step, drift by −0.1 ps a cycle with no jump at tt, ss and ff, and the step runs at ss read 9.08 % on the phase step and 9.18 % on the frequency step (signoff sim on 1b9875e). At tt the same start gave a phase step overshoot of 10.2 ps against 9.72 ps in the model and a frequency step peak of 44.6 ps against 42.5 ps, read from the offsets that the bench printed before it was stopped, against 16.9 % on the phase step in the CI run on cb11326.
 
 Phase margin with each band's own shape
    The fractional tuning across the window falls with band at every corner (ss 105 °C: band 0 −2.29/+2.47 % from mid-window to VL/VH, band 16 −2.00/+2.13 %, band 31 −1.70/+1.77 %). With each band's shape interpolated from bands 0, 16 and 31 (worst frequency error 0.08 % and worst tuning error 6.6 % of the tuning at bands 8 and 24, at ff), the spread of Icp·Kvco/N over band, ratio, temperature and the passive extremes is 2.08 at tt, 2.16 at ss and 1.98 at ff, against 1.7 to 1.9 with band 16's shape for all. The phase margin at ss falls to 49.65° (N = 9, band 21, 95 °C, R and C ×0.8), under its 50° row, and the bandwidths stay inside their rows (7.28 to 12.32 MHz at ss, 8.65 to 13.40 MHz at tt, 9.10 to 13.31 MHz at ff, model bench sims on 60191e3). The pump trim by upper thermometer bits in the band bias's icp mirror is not designed yet.
