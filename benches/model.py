@@ -540,8 +540,8 @@ def main():
     # block runs, the longest first
     values = {"vdd_v": vdd, "temp_cold_c": TEMP_COLD, "temp_hot_c": TEMP_HOT}
     started = children_cpu()
-    shape_vctrl = shape_grid(vdd)
     shapes = own_shapes(vdd)
+    shape_vctrl = shapes[SHAPE_BAND]
     tasks = {"charge": (charge_per_cycle, run, edges), "comparators": (comparator_edges, run, edges),
              "divider": (decks.oscillator_point, run, SHAPE_BAND, edges["mid"], False, True),
              "hop": (hop_ramp, run, edges), "pump": (pump_tables, run, edges)}
@@ -557,8 +557,7 @@ def main():
             tuning.append(f"band {band} {(table[(name, band, edges['low'])] / centre - 1) * 100:+.2f}/"
                           f"{(table[(name, band, edges['high'])] / centre - 1) * 100:+.2f} %")
         print(f"tuning from mid-window to VL/VH at the {name} end: " + ", ".join(tuning))
-    frequency_error, tuning_error, worst = shape_check(table, values, edges, CHECK_BANDS,
-                                                       [fraction * vdd for fraction in CHECK_FRACTIONS])
+    frequency_error, tuning_error, worst = shape_check(table, values, edges, CHECK_BANDS, shapes[CHECK_BANDS[0]])
     print(f"shape interpolation, worst tuning error: {worst}")
     measure.print_figure("shape_error_pct", frequency_error * 100)
     measure.print_figure("shape_tuning_error_pct", tuning_error * 100)
