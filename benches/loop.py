@@ -1,9 +1,13 @@
-"""Loop bench in the two-run form: a settling run with a fitted oscillator and divider, then the loop in lock on transistors."""
+"""Loop bench in the two-run form: a settling run with a fitted oscillator and divider, and beside it
+the loop in lock on transistors, from a lock state that the bench finds, with the model's steps."""
 
+import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
+import traceback
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,17 +27,29 @@ FIRST_FB = 1e-9
 SETTLING_PROBE_REFERENCE = 2e-9
 SETTLING_PROBE_STOP = 2.5e-9
 LEAD_TOLERANCE = 20e-12
+# lock must be declared by SETTLING_STOP and then hold for LOCK_WINDOWS of the lock detector's windows
 SETTLING_STOP = 1.6e-6
-HELD = 100e-9
+LOCK_WINDOW_CYCLES = 64
+LOCK_WINDOWS = 3
+HOLD = LOCK_WINDOWS * LOCK_WINDOW_CYCLES * PERIOD + PERIOD
+SPREAD_LIMIT = 2e-12
 CYCLES = 10
 OFFSET = 30e-12
 START_STOP = 5.5e-9
 RING_SETTLE = 1e-9
 SNAPSHOT_LEAD = 1.5e-9
+# a reference pulse just after an early fb edge clears the phase detector in a repeated start run
+CLEAR_DELAY = 100e-12
+CLEAR_WIDTH = 200e-12
 PROBE_STOP = 2.5e-9
+PROBE_REFERENCE = 2e-9
 FIT_MARGIN = 0.02
 C_INT = 9e-12
 C_CTRL = 0.23e-12
+# the lock state of the step runs: vctrl within FREQUENCY_TOLERANCE of the target, and the offset steady
+FREQUENCY_TOLERANCE = 1e-4
+VCTRL_ITERATIONS = 6
+DRIFT_LIMIT = 0.5e-12
 
 # A step that lands inside a fast logic edge (fb, refclk and the flops and comparators they
 # clock, 5 to 15 ps) can send a Newton iterate of the kit's models thousands of volts outside
@@ -55,7 +71,8 @@ DRIVEN = ["refclk", "fb", "comp_hi", "comp_lo"] + [f"ph{k}" for k in range(8)] +
 
 
 MEASURED = {}
-FINAL_VALUE = re.compile(r"^v\((?P<node>[^)]+)\)\[last\] = (?P<value>\S+)$")
+MEASURING = {}
+GUARD = threading.Lock()
 
 
 def children_cpu():
@@ -65,10 +82,16 @@ def children_cpu():
 
 
 def point(run, code, vctrl, bypass=True):
-    """One oscillator point, measured once within this run."""
-    if (code, vctrl, bypass) not in MEASURED:
-        MEASURED[(code, vctrl, bypass)] = decks.oscillator_point(run, code, vctrl, bypass)
-    return MEASURED[(code, vctrl, bypass)]
+    """One oscillator point, measured once within this run, whichever thread asks first."""
+    key = (code, f"{vctrl:.4f}", bypass)
+    with GUARD:
+        busy = MEASURING.setdefault(key, threading.Lock())
+    with busy:
+        if key not in MEASURED:
+            value = decks.oscillator_point(run, code, vctrl, bypass)
+            with GUARD:
+                MEASURED[key] = value
+    return MEASURED[key]
 
 
 def preset_band(run, edges):
@@ -105,13 +128,48 @@ def binary_code(bits, threshold):
     return list(code)
 
 
-def probe_placement(wave, vdd, probe_edge, earliest_fb, name):
+def probe_placement(wave, vdd, probe_edge, earliest_fb, name, **options):
     """(first fb edge after earliest_fb, reference buffer delay, source time) of the reference, from a probe run."""
     try:
         return measure.reference_placement(wave["time"], wave["v(fb)"], wave["v(refclk)"], vdd / 2, probe_edge,
-                                           REFERENCE_LEAD, earliest_fb, PERIOD / 4)
+                                           REFERENCE_LEAD, earliest_fb, PERIOD / 4, **options)
     except ValueError as error:
         raise SystemExit(f"the {name} probe cannot place the reference: {error}")
+
+
+def lock_hold(t, wave, vdd, locked_at, ref_edges, fb_edges, samples, band):
+    """Whether lock holds for LOCK_WINDOWS windows after it is declared, with what the log shows of it."""
+    if t[-1] < locked_at + HOLD * 0.999:
+        print(f"settling run: ends {(t[-1] - locked_at) * 1e9:.1f} ns after lock, short of "
+              f"{LOCK_WINDOWS} lock windows")
+        return {"held": False, "errors": [], "spreads": [], "bands": []}
+    # lock is declared on the reference edge that closes a window, and the next window opens there
+    try:
+        errors = measure.window_count_errors(ref_edges, fb_edges, locked_at - PERIOD / 2, LOCK_WINDOW_CYCLES,
+                                             LOCK_WINDOWS)
+        opening = ref_edges[np.searchsorted(ref_edges, locked_at - PERIOD / 2):]
+        bounds = opening[LOCK_WINDOW_CYCLES * np.arange(LOCK_WINDOWS + 1)] - PERIOD / 2
+    except ValueError as error:
+        raise SystemExit(f"the settling run's hold cannot be judged: {error}")
+    # a window in which fb slips has no spread, and fails the hold
+    spreads = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        try:
+            spreads.append(measure.offset_spread(ref_edges, fb_edges, start, stop))
+        except ValueError as error:
+            print(f"lock window from {start * 1e9:.1f} ns: {error}")
+            spreads.append(float("inf"))
+    held_band = [int(code) for at, code in zip(samples, band) if at > locked_at]
+    ends = [band[np.searchsorted(samples, at) - 1] for at in bounds[1:]]
+    high = measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at + 1e-12)
+    for k, (error, spread, code) in enumerate(zip(errors, spreads, ends)):
+        print(f"lock window {k + 1} after lock: fb count error {error:+d}, offset spread {spread * 1e12:.2f} ps, "
+              f"band {code} at its end")
+    print(f"settling run hold: locked {'stays high' if high else 'drops'}, bands {sorted(set(held_band))} "
+          f"across the hold")
+    held = (high and all(error == 0 for error in errors) and measure.count_changes(held_band) == 0
+            and spreads[-1] <= SPREAD_LIMIT)
+    return {"held": held, "errors": errors, "spreads": spreads, "bands": sorted(set(held_band))}
 
 
 def settling_run(run, code, fit, divider, edges):
@@ -124,6 +182,7 @@ def settling_run(run, code, fit, divider, edges):
     frequency_ghz = point(run, code, edges["mid"])["frequency"] / 1e9
     phase = DIVIDE + frequency_ghz * divider["delay"] * 1e9 - frequency_ghz * FIRST_FB * 1e9
 
+    stop = SETTLING_STOP + HOLD
     fields = {
         "HEADER": run["header"], "NETLIST": run["netlist"], "ROOT": decks.ROOT,
         "BAND_LOGIC": folder / "band_logic.inc", "WIRE_CAP": decks.wire_cap(),
@@ -136,33 +195,28 @@ def settling_run(run, code, fit, divider, edges):
         "THERMOMETER_WIRES": "\n".join(f"cw_th{k} th{k} 0 {{wire_cap}}" for k in range(decks.UNITS)),
         "BIAS_START": decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
         "MID": f"{edges['mid']:.4f}", "PHASE_START": f"{phase:.6f}",
-        "STOP": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HELD + PERIOD:.4e}"}
-    bias_nodes = [node for node in decks.operating_point(log) if node.startswith("xbias.") or node in ("vring", "icp")]
-    fields["BIAS_SAVES"] = " ".join(f"v({node})" for node in bias_nodes)
-    fields["BIAS_PRINTS"] = "\n".join(f"print v({node})[last]" for node in bias_nodes)
-    fields.update(EXTRA_OPTIONS=SETTLING_OPTIONS, MAX_STEP=SETTLING_STEP)
-    started = children_cpu()
+        "STOP": f"{stop:.4e}", "LOCK_BY": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HOLD:.4e}",
+        "EXTRA_OPTIONS": SETTLING_OPTIONS, "MAX_STEP": SETTLING_STEP}
 
     # A probe of the same deck gives the first fb edge, which the model's phase places only
     # roughly, and the reference buffer's delay from one reference edge after it. The settling
     # run's reference is placed by them. The source's edge crosses half the supply 10 ps after
     # it starts.
     probe = dict(fields, STOP=f"{SETTLING_PROBE_STOP:.4e}", REFERENCE_DELAY=f"{SETTLING_PROBE_REFERENCE - 10e-12:.6e}")
-    spice.run(decks.fill("loop_settling.sp", probe), folder / "probe", "settling")
+    _, probe_cpu = spice.run(decks.fill("loop_settling.sp", probe), folder / "probe", "settling")
     wave = spice.read_wrdata(folder / "probe" / "settling.dat", ["v(fb)", "v(refclk)"])
     first_fb, buffer_delay, reference_at = probe_placement(wave, vdd, SETTLING_PROBE_REFERENCE, FIRST_FB / 2, "settling")
     print(f"settling probe: first fb edge {first_fb * 1e9:.4f} ns, reference buffer delay "
           f"{buffer_delay * 1e12:.1f} ps, reference source at {reference_at * 1e9:.4f} ns")
 
     deck = decks.fill("loop_settling.sp", dict(fields, REFERENCE_DELAY=f"{reference_at - 10e-12:.6e}"))
-    settling_log, _ = spice.run(deck, folder, "settling")
-    cpu = children_cpu() - started
+    _, run_cpu = spice.run(deck, folder, "settling")
     print(f"settling run settings: {SETTLING_OPTIONS}, step limit {SETTLING_STEP}")
     wave = spice.read_wrdata(folder / "settling.dat")
     t = wave["time"]
     locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
-    if locked_at is None and t[-1] < SETTLING_STOP * 0.999:
-        raise SystemExit(f"the settling run ended at {t[-1]:.3e} s without lock, before {SETTLING_STOP:.3e} s")
+    if locked_at is None and t[-1] < stop * 0.999:
+        raise SystemExit(f"the settling run ended at {t[-1]:.3e} s without lock, before {stop:.3e} s")
 
     # the fitted ring must stay inside the currents that its runs measured
     current = wave["v(iring)"] * 1e-3
@@ -194,23 +248,42 @@ def settling_run(run, code, fit, divider, edges):
     if band[0] != code:
         raise SystemExit(f"the logic came out of reset in band {band[0]}, not the preset {code}")
 
-    # locked crosses the level exactly at locked_at, so holding is judged from a picosecond later
-    held = (locked_at is not None and t[-1] - locked_at >= HELD
-            and measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at + 1e-12))
-    final = {}
-    for line in settling_log.splitlines():
-        match = FINAL_VALUE.match(line)
-        if match:
-            final[match.group("node")] = float(match.group("value"))
-    missing = [node for node in bias_nodes if node not in final]
-    if missing:
-        raise SystemExit(f"the settling run printed no final value for {', '.join(missing[:5])}")
+    hold = {"held": False, "errors": [], "spreads": [], "bands": []}
+    if locked_at is not None:
+        hold = lock_hold(t, wave, vdd, locked_at, ref_edges, fb_edges, samples, band)
     last = t[-1] - 2 * PERIOD
-    return {"locked": held, "lock_time": locked_at, "hops": measure.count_changes(band), "band": band[-1],
-            "vctrl": measure.average(t, wave["v(vctrl)"], last, t[-1]),
+    return {"locked": hold["held"], "hold": hold, "lock_time": locked_at, "hops": measure.count_changes(band),
+            "band": band[-1], "vctrl": measure.average(t, wave["v(vctrl)"], last, t[-1]),
             "vint": measure.average(t, wave["v(vint)"], last, t[-1]),
-            "frequency": 1e9 * measure.average(t, wave["v(fring)"], last, t[-1]), "buffer_delay": buffer_delay,
-            "bias": final, "cpu": cpu}
+            "frequency": 1e9 * measure.average(t, wave["v(fring)"], last, t[-1]), "cpu": probe_cpu + run_cpu}
+
+
+def settling_chain(run, code, edges, divider_ready):
+    """Oscillator and divider runs for the fit, then the settling run."""
+    try:
+        started = spice.cpu_spent()
+        for band, where in ((code, "low"), (code, "mid"), (code, "high"), (code + 1, "low"), (code + 1, "high"),
+                            (code + 2, "high")):
+            point(run, band, edges[where])
+        with GUARD:
+            points = [value for key, value in MEASURED.items() if key[2]]
+        fit = measure.fit_ring([p["current"] for p in points], [p["frequency"] for p in points],
+                               [p["vring"] for p in points])
+        divider = decks.oscillator_point(run, code + 1, edges["mid"], divider=True)
+        if np.any(divider["counts"] != DIVIDE):
+            raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not {DIVIDE}")
+        divider_ready.set_result(divider)
+    except BaseException as error:
+        divider_ready.set_exception(error)
+        raise
+    fit_cpu = spice.cpu_spent() - started
+    print(f"fit over {len(points)} oscillator runs: {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} "
+          f"mA, worst frequency error {fit['residual_pct']:.3f} %, divider delay {divider['delay'] * 1e12:.1f} ps")
+    settled = settling_run(run, code, fit, divider, edges)
+    print(f"settling run: {settled['cpu'] / 60:.1f} CPU minutes, band {settled['band']}, vctrl "
+          f"{settled['vctrl']:.4f} V, vint {settled['vint']:.4f} V, fitted ring at {settled['frequency'] / 1e9:.4f} GHz")
+    settled["fit_cpu"] = fit_cpu
+    return settled
 
 
 def reference_edges(vdd, rises):
@@ -222,7 +295,13 @@ def reference_edges(vdd, rises):
     return "pwl(" + " ".join(points) + ")"
 
 
-def transistor_deck(run, settled, start, reference, stop, uic=False, saves=TRANSISTOR_SAVES,
+def reference_pulse(vdd, rise):
+    """One short reference pulse with 20 ps edges, rising at rise."""
+    fall = rise + 20e-12 + CLEAR_WIDTH
+    return f"pwl(0 0 {rise:.6e} 0 {rise + 20e-12:.6e} {vdd} {fall:.6e} {vdd} {fall + 20e-12:.6e} 0)"
+
+
+def transistor_deck(run, band, start, reference, stop, uic=False, saves=TRANSISTOR_SAVES,
                     write=f"wrdata transistor.dat {TRANSISTOR_SAVES}"):
     vdd = run["vdd"]
     select = DIVIDE - 6
@@ -231,87 +310,209 @@ def transistor_deck(run, settled, start, reference, stop, uic=False, saves=TRANS
         "EXTRA_OPTIONS": TRANSISTOR_OPTIONS, "REFERENCE": reference,
         "DIVIDE_SELECT0": vdd * (select & 1), "DIVIDE_SELECT1": vdd * (select >> 1),
         "THERMOMETER_SOURCES": "\n".join(f"vth{k} th{k} 0 {vdd * level}"
-                                         for k, level in enumerate(decks.thermometer(settled["band"]))),
+                                         for k, level in enumerate(decks.thermometer(band))),
         "START": start, "STOP": f"{stop:.4e}", "MAX_STEP": TRANSISTOR_STEP,
         "UIC": "uic" if uic else "", "SAVES": saves, "WRITE": write})
 
 
-def held_start(run, settled, folder):
-    """The transistor deck's start state: the running ring, divider and phase detector of a start
-    run, with the band bias, vint and vctrl as the settling run left them."""
+def pump_operating_point(run, band, vctrl, folder):
+    """The charge pump idle at vctrl, with the band bias at its operating point: the pump's nodes
+    and the bias line icp between them."""
     vdd = run["vdd"]
-    log = decks.bias_operating_point(run, settled["band"], settled["vctrl"], folder / "bias", bypass=False)
-    # The band bias starts as the settling run left it. Its own operating point is not the state
-    # that it settles to in a transient, and its filters take microseconds with slew_bypass low.
-    settled_nodes = {"xpll." + node: value for node, value in settled["bias"].items()}
-    settled_nodes.update({"xpll.vctrl": settled["vctrl"], "xpll.vint": settled["vint"]})
+    lines = decks.preamble(f"kimsett charge pump operating point, band {band}, vctrl {vctrl:.4f} V", run,
+                           ["band_bias", "charge_pump"])
+    lines += [f"vctrl vctrl 0 {vctrl}"] + decks.band_bias_lines(run, "vctrl", band, False)
+    lines += ["vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}",
+              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump", decks.bias_nodeset("xbias", vdd),
+              ".control", "op", "print all", "quit", ".endc", ".end"]
+    log, _ = spice.run("\n".join(lines) + "\n", folder, "pump")
+    values = decks.operating_point(log)
+    pump = {node: value for node, value in values.items() if node.startswith("xcp.")}
+    if len(pump) < 10 or "icp" not in values:
+        raise SystemExit(f"the charge pump operating point in {folder} printed {len(pump)} pump nodes")
+    return pump, values["icp"]
+
+
+def bias_state(run, band, vctrl, folder):
+    """A start state at band and vctrl: the band bias from its own operating point with slew_bypass low,
+    the charge pump idle from its operating point with the band bias, and vint equal to vctrl."""
+    log = decks.bias_operating_point(run, band, vctrl, folder, bypass=False)
+    bias = {node: value for node, value in decks.operating_point(log).items()
+            if node.startswith("xbias.") or node in ("vring", "icp")}
+    # The pump's replica loop settles over several reference cycles, and a start run from rest
+    # leaves it unsettled at the snapshot, which gave the step runs a phase jump of 2 to 3 ps in
+    # their first cycles. The pump therefore starts from its own operating point, and icp from
+    # the pump's bias diode rather than the band bias deck's stand-in.
+    pump, icp = pump_operating_point(run, band, vctrl, folder / "pump")
+    bias["icp"] = icp
+    return {"band": band, "vctrl": vctrl, "vint": vctrl, "bias": bias, "pump": pump}
+
+
+def state_nodes(state):
+    nodes = {"xpll." + node: value for node, value in state["bias"].items()}
+    nodes.update({"xpll." + node: value for node, value in state["pump"].items()})
+    nodes.update({"xpll.vctrl": state["vctrl"], "xpll.vint": state["vint"]})
+    return nodes
+
+
+def start_snapshot(run, state, folder):
+    """The running ring, divider and phase detector of a start run from rest, taken SNAPSHOT_LEAD before
+    the first fb edge after RING_SETTLE + SNAPSHOT_LEAD, as {node: volts}."""
+    vdd = run["vdd"]
+    log = decks.bias_operating_point(run, state["band"], state["vctrl"], folder / "bias", bypass=False)
+    nodes = state_nodes(state)
     rest = decks.bias_start(log, "xpll.xbias", {"vdd": "vdd", "vring": "xpll.vring", "icp": "xpll.icp"},
-                            {node: value for node, value in settled_nodes.items() if node.startswith("xpll.xbias.")
-                             or node in ("xpll.vring", "xpll.icp")})
-    rest += (f"\n.ic v(xpll.vctrl)={settled['vctrl']:.6f} v(xpll.vint)={settled['vint']:.6f}"
+                            {node: value for node, value in nodes.items()
+                             if node.startswith("xpll.xbias.") or node in ("xpll.vring", "xpll.icp")})
+    rest += "\n" + decks.initial_conditions({node: value for node, value in nodes.items() if node.startswith("xpll.xcp.")})
+    rest += (f"\n.ic v(xpll.vctrl)={state['vctrl']:.6f} v(xpll.vint)={state['vint']:.6f}"
              f" v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0\n.ic v(fb)=0 v(xpll.xdivider.fb_b)={vdd}")
-    deck = transistor_deck(run, settled, rest, "0", START_STOP, uic=True, saves="all", write="write start.raw")
-    spice.run(deck, folder / "start", "transistor")
-    raw = folder / "start" / "start.raw"
-    wave = spice.read_raw(raw, ["v(fb)", "v(xpll.xpfd.qup)", "v(xpll.xpfd.qdn)"])
-    # One point is used, and the raw file of every node holds about 100 megabytes.
-    raw.unlink()
-    t = wave["time"]
-    # The reference is held low, so the first fb edge sets the phase detector's down output.
-    # The state is taken before it, once the ring has run from rest for RING_SETTLE.
-    rises = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    if rises.size == 0 or rises[0] < RING_SETTLE + SNAPSHOT_LEAD:
-        raise SystemExit(f"the start run's first fb edge is at {rises[0] if rises.size else None} s, "
-                         f"not after {RING_SETTLE + SNAPSHOT_LEAD:g} s")
-    index = int(np.argmin(np.abs(t - (rises[0] - SNAPSHOT_LEAD))))
-    for flop in ("qup", "qdn"):
-        if wave[f"v(xpll.xpfd.{flop})"][index] > vdd / 4:
-            raise SystemExit(f"the phase detector's {flop} is not low at {t[index]:.4e} s in the start run")
+
+    # The reference is held low, so an fb edge sets the phase detector's down output for good. The
+    # divider's start state can put the first fb edge anywhere in the first feedback period. When
+    # one comes before the snapshot, the run is repeated with one short reference pulse just after
+    # it, which clears the phase detector before the snapshot.
+    reference = "0"
+    for attempt in ("start", "cleared"):
+        deck = transistor_deck(run, state["band"], rest, reference, START_STOP, uic=True, saves="all",
+                               write="write start.raw")
+        spice.run(deck, folder / attempt, "transistor")
+        raw = folder / attempt / "start.raw"
+        wave = spice.read_raw(raw, ["v(fb)", "v(refclk)", "v(xpll.xpfd.qup)", "v(xpll.xpfd.qdn)"])
+        # One point is used, and the raw file of every node holds about 100 megabytes.
+        raw.unlink()
+        t = wave["time"]
+        try:
+            edge, before = measure.snapshot_edge(t, wave["v(fb)"], vdd / 2, RING_SETTLE + SNAPSHOT_LEAD)
+        except ValueError as error:
+            raise SystemExit(f"the {attempt} run in {folder} cannot be held: {error}")
+        if before is None or attempt == "cleared":
+            break
+        print(f"the start run in {folder} has an fb edge at {before * 1e9:.4f} ns, before the snapshot for the "
+              f"edge at {edge * 1e9:.4f} ns, so it runs again with a reference pulse after it")
+        reference = reference_pulse(vdd, before + CLEAR_DELAY - 10e-12)
+
+    index = int(np.argmin(np.abs(t - (edge - SNAPSHOT_LEAD))))
+    for node in ("xpll.xpfd.qup", "xpll.xpfd.qdn", "refclk"):
+        if wave[f"v({node})"][index] > vdd / 4:
+            raise SystemExit(f"{node} is not low at {t[index]:.4e} s in the {attempt} run in {folder}")
     held = {name[2:-1]: values[index] for name, values in wave.items()
             if name.startswith("v(") and (name.startswith("v(xpll.") or name[2:-1] in DRIVEN)
             and not decks.internal(name[2:-1])}
-    missing = [node for node in settled_nodes if node not in held]
+    missing = [node for node in nodes if node not in held]
     if missing:
-        raise SystemExit(f"the start run wrote no value for {', '.join(missing[:5])}")
-    held.update(settled_nodes)
+        raise SystemExit(f"the start run in {folder} wrote no value for {', '.join(missing[:5])}")
+    return held
+
+
+def held_ic(state, snapshot):
+    """The transistor deck's start: a start run's snapshot with the band bias, vctrl and vint of state."""
+    held = dict(snapshot)
+    held.update(state_nodes(state))
     return decks.initial_conditions(held)
 
 
-def transistor_run(run, settled):
-    """Ten reference cycles on transistors from the settled state, the reference early and then late."""
-    vdd = run["vdd"]
-    folder = run["folder"] / "transistor"
-    started = children_cpu()
-    start = held_start(run, settled, folder)
+def held_start(run, state, folder):
+    """The transistor deck's start state: the running ring, divider and phase detector of a start
+    run, with the band bias, vint and vctrl of state."""
+    return held_ic(state, start_snapshot(run, state, folder))
 
-    # first fb edge, with no reference edge before it
-    spice.run(transistor_deck(run, settled, start, "0", PROBE_STOP), folder / "probe", "transistor")
-    wave = spice.read_wrdata(folder / "probe" / "transistor.dat")
-    rises = measure.crossings(wave["time"], wave["v(fb)"], vdd / 2, "rise")
-    if rises.size == 0 or rises[0] < SNAPSHOT_LEAD / 2:
-        raise SystemExit(f"the probe run's first fb edge is at {rises[0] if rises.size else None} s, "
-                         f"not after {SNAPSHOT_LEAD / 2:g} s")
-    first = rises[0]
-    # The handover: the ring on transistors against the fitted ring at the end of the settling run,
-    # before the first fb edge, after which the pump pulls vctrl down until a reference edge.
+
+def step_probe(run, band, start, folder):
+    """First fb edge, ring frequency before it and reference buffer delay of a held probe run."""
+    vdd = run["vdd"]
+    reference = reference_edges(vdd, [PROBE_REFERENCE - 10e-12])
+    _, cpu = spice.run(transistor_deck(run, band, start, reference, PROBE_STOP), folder, "transistor")
+    wave = spice.read_wrdata(folder / "transistor.dat")
+    first, delay, _ = probe_placement(wave, vdd, PROBE_REFERENCE, SNAPSHOT_LEAD / 2, "step",
+                                      clearance=PERIOD / 8, single=True)
     ring_edges = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
     ring_edges = ring_edges[(ring_edges > 0.1e-9) & (ring_edges < first)]
     if ring_edges.size < 2:
-        raise SystemExit("the probe run has fewer than two ring edges before its first fb edge")
+        raise SystemExit(f"the probe in {folder} has fewer than two ring edges before its first fb edge")
     frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
-    print(f"transistor probe run: ring at {frequency / 1e9:.4f} GHz before the first fb edge, "
-          f"fitted ring at {settled['frequency'] / 1e9:.4f} GHz at the end of the settling run "
-          f"({(frequency / settled['frequency'] - 1) * 100:+.2f} %)")
+    return {"first": first, "frequency": frequency, "buffer_delay": delay, "cpu": cpu}
+
+
+def step_band(run, code, edges):
+    """Lowest band that reaches the target inside the window with slew_bypass low, as the settling run's
+    closing stage finds it, searched from the preset band."""
+    def reaches(band):
+        return point(run, band, edges["high"], False)["frequency"] >= TARGET_HZ
+
+    band = code
+    while band > 0 and reaches(band - 1):
+        band -= 1
+    while not reaches(band):
+        band += 1
+        if band > decks.UNITS:
+            raise SystemExit("no band reaches the target inside the window with slew_bypass low")
+    if point(run, band, edges["low"], False)["frequency"] > TARGET_HZ:
+        raise SystemExit(f"band {band} runs above the target at the bottom of the window with slew_bypass low")
+    return band
+
+
+def lock_state(run, code, edges):
+    """The step runs' start: the band and vctrl that give the target with slew_bypass low, vctrl iterated
+    on the held probe's ring frequency, and that probe's first fb edge and reference buffer delay."""
+    folder = run["folder"] / "lock_state"
+    started = spice.cpu_spent()
+    band = step_band(run, code, edges)
+    grid = [edges["low"], edges["mid"], edges["high"]]
+    frequencies = [point(run, band, vctrl, False)["frequency"] for vctrl in grid]
+    if np.any(np.diff(frequencies) <= 0):
+        raise SystemExit(f"band {band} does not rise with vctrl: {np.round(np.array(frequencies) / 1e9, 4)} GHz")
+    vctrl = float(np.interp(TARGET_HZ, frequencies, grid))
+    above = min(max(int(np.searchsorted(frequencies, TARGET_HZ)), 1), len(grid) - 1)
+    slope = (frequencies[above] - frequencies[above - 1]) / (grid[above] - grid[above - 1])
+    print(f"lock state: band {band}, oscillator runs give {TARGET_HZ / 1e9:.1f} GHz at {vctrl:.4f} V with "
+          f"slew_bypass low")
+
+    # The ring, divider and phase detector come from one start run. Each trial holds them with
+    # the band bias's own operating point at its vctrl.
+    state = bias_state(run, band, vctrl, folder / "trial0" / "bias")
+    snapshot = start_snapshot(run, state, folder)
+    tried = []
+    for trial in range(VCTRL_ITERATIONS):
+        if trial:
+            state = bias_state(run, band, vctrl, folder / f"trial{trial}" / "bias")
+        start = held_ic(state, snapshot)
+        probe = step_probe(run, band, start, folder / f"trial{trial}")
+        error = probe["frequency"] / TARGET_HZ - 1
+        print(f"lock state trial {trial}: vctrl {vctrl:.6f} V, probe ring at {probe['frequency'] / 1e9:.6f} GHz "
+              f"({error * 100:+.4f} %), first fb edge {probe['first'] * 1e9:.4f} ns")
+        tried.append((vctrl, probe["frequency"]))
+        if abs(error) <= FREQUENCY_TOLERANCE:
+            break
+        if len(tried) > 1 and tried[-1][1] != tried[-2][1] and tried[-1][0] != tried[-2][0]:
+            slope = (tried[-1][1] - tried[-2][1]) / (tried[-1][0] - tried[-2][0])
+        vctrl = vctrl + (TARGET_HZ - probe["frequency"]) / slope
+        if not edges["low"] < vctrl < edges["high"]:
+            raise SystemExit(f"the lock state's vctrl left the window at {vctrl:.4f} V")
+    else:
+        raise SystemExit(f"the held probe did not come within {FREQUENCY_TOLERANCE * 100:g} % of "
+                         f"{TARGET_HZ / 1e9:.1f} GHz in {VCTRL_ITERATIONS} trials")
+    print(f"lock state: band {band}, vctrl {vctrl:.6f} V after {len(tried)} trials, reference buffer delay "
+          f"{probe['buffer_delay'] * 1e12:.1f} ps")
+    return dict(state, start=start, first=probe["first"], frequency=probe["frequency"],
+                buffer_delay=probe["buffer_delay"], trials=len(tried), cpu=spice.cpu_spent() - started)
+
+
+def transistor_run(run, state):
+    """Ten reference cycles on transistors from the lock state, the reference early and then late."""
+    vdd = run["vdd"]
+    folder = run["folder"] / "transistor"
+    first = state["first"]
 
     # refclk leads each expected fb edge by OFFSET, then lags it by OFFSET; the source's PWL edge
     # reaches half the supply 10 ps after it starts, and the reference buffer adds its delay
     half = CYCLES // 2
-    edges = [first + k * PERIOD + (-OFFSET if k < half else OFFSET) - 10e-12 - settled["buffer_delay"]
+    edges = [first + k * PERIOD + (-OFFSET if k < half else OFFSET) - 10e-12 - state["buffer_delay"]
              for k in range(CYCLES)]
     stop = first + (CYCLES - 0.5) * PERIOD + 2 * OFFSET
-    spice.run(transistor_deck(run, settled, start, reference_edges(vdd, edges), stop), folder / "lock", "transistor")
-    cpu = children_cpu() - started
-    wave = spice.read_wrdata(folder / "lock" / "transistor.dat")
+    _, cpu = spice.run(transistor_deck(run, state["band"], state["start"], reference_edges(vdd, edges), stop),
+                       folder, "transistor")
+    wave = spice.read_wrdata(folder / "transistor.dat")
     t = wave["time"]
     if t[-1] < stop * 0.999:
         raise SystemExit(f"the transistor run ended at {t[-1]:.3e} s, before {stop:.3e} s")
@@ -345,23 +546,21 @@ def transistor_run(run, settled):
 
 
 # steps in lock, model against transistors
-STEP_EDGE = 4
+STEP_EDGE = 8
 PHASE_STEP = 50e-12
 FREQUENCY_RATIO = 1.0025
 STEPS = ("phase", "frequency")
 MODEL_STEP_CYCLES = 400
-# the transistor runs last 1.3 times the model's settling time and a few cycles, and never
-# longer than STEP_MAX_CYCLES, which costs about 40 CPU-minutes a run
-STEP_MARGIN = 1.3
+# The transistor runs last 1.2 times the model's settling time and a few cycles, which decides
+# the 20 % agreement rows, and never longer than STEP_MAX_CYCLES, 250 ns or about 40 CPU-minutes.
+STEP_MARGIN = 1.2
 STEP_EXTRA_CYCLES = 4
 STEP_MAX_CYCLES = 100
 STEP_SAVES = "v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint)"
-# the locked band is measured at the window edges and this far either side of the settled vctrl
+# the locked band is measured at the window edges and this far either side of the lock state's vctrl
 LOCKED_BAND_SPREAD = 0.025
 LOCKED_BAND_CLEARANCE = 0.01
 LOCKED_BAND_SCALE_LIMIT = 0.01
-# the step probe's one reference edge, after its first fb edge, times the reference buffer in this deck
-STEP_PROBE_REFERENCE = 2e-9
 EDGE_LINE = re.compile(r"^(?P<kind>reference_edge|fb_edge) (?P<time>\S+)$")
 
 
@@ -373,42 +572,48 @@ def locked_band_grid(edges, vctrl):
     return sorted(round(value, 4) for value in grid)
 
 
-def step_parameters(run, edges, settled, divider, start_frequency):
-    """The model's step set from block runs at this corner: the pump and its charge per cycle as
-    the model bench measures them, and the locked band against vctrl with slew_bypass low, scaled
-    to start_frequency at the settled vctrl."""
-    started = children_cpu()
-    values = {"vdd_v": run["vdd"], "temp_cold_c": model_bench.TEMP_COLD, "temp_hot_c": model_bench.TEMP_HOT}
+def step_blocks(run, edges):
+    """The pump and its charge per cycle as the model bench measures them, and the model's build."""
+    started = spice.cpu_spent()
     pump, _ = model_bench.pump_tables(run, edges)
-    values.update(pump)
     charge = model_bench.charge_per_cycle(run, edges)
-    grid = locked_band_grid(edges, settled["vctrl"])
-    frequencies = np.array([point(run, settled["band"], vctrl, False)["frequency"] for vctrl in grid])
+    print(f"pump offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
+    binary = model_bench.build_model(run["folder"])
+    return {"pump": pump, "charge": charge, "binary": binary, "cpu": spice.cpu_spent() - started}
 
-    # The held runs settle the band bias with slew_bypass low, but in the loop it keeps part of the
-    # faster bypassed state for microseconds after the search. The band is scaled to the ring's own
-    # frequency at the start of the step runs, taken before any reference edge, and keeps its slope.
-    scale = start_frequency / np.interp(settled["vctrl"], grid, frequencies)
+
+def step_parameters(run, edges, state, divider, blocks):
+    """The model's step set from block runs at this corner, with the locked band against vctrl with
+    slew_bypass low, scaled to the probe's ring frequency at the lock state's vctrl."""
+    started = spice.cpu_spent()
+    values = {"vdd_v": run["vdd"], "temp_cold_c": model_bench.TEMP_COLD, "temp_hot_c": model_bench.TEMP_HOT}
+    values.update(blocks["pump"])
+    charge = blocks["charge"]
+    grid = locked_band_grid(edges, state["vctrl"])
+    frequencies = np.array([point(run, state["band"], vctrl, False)["frequency"] for vctrl in grid])
+
+    # The probe's ring runs from the band bias's operating point, which the oscillator runs share,
+    # but on the whole deck. The band is scaled to the probe's frequency and keeps its slope.
+    scale = state["frequency"] / np.interp(state["vctrl"], grid, frequencies)
     if abs(scale - 1) > LOCKED_BAND_SCALE_LIMIT:
-        raise SystemExit(f"the ring starts the step runs at {start_frequency / 1e9:.4f} GHz, {(scale - 1) * 100:+.2f} % "
-                         f"from the held runs of band {settled['band']} at the same vctrl")
+        raise SystemExit(f"the probe's ring runs at {state['frequency'] / 1e9:.4f} GHz, {(scale - 1) * 100:+.2f} % "
+                         f"from the held runs of band {state['band']} at the same vctrl")
     print("locked band held runs: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.4f} V" for v, f in zip(grid, frequencies))
-          + f", scaled by {(scale - 1) * 100:+.3f} % to the ring's {start_frequency / 1e9:.4f} GHz at the start")
+          + f", scaled by {(scale - 1) * 100:+.3f} % to the probe's {state['frequency'] / 1e9:.4f} GHz")
     frequencies = frequencies * scale
-    res_scale = run["res_scale"]
+    res_scale = float(os.environ["SIGNOFF_RES_SCALE"])
     values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"], divider_delay_s=divider["delay"],
                   loop_r_ohm=model_bench.R_NOMINAL * res_scale, loop_c1_f=model_bench.C1_NOMINAL * run["cap_scale"],
                   loop_c2_f=model_bench.C2_NOMINAL * run["cap_scale"],
                   vctrl_span_v=[values["pump_vctrl_v"][0], values["pump_vctrl_v"][-1]],
-                  step_band=settled["band"], step_temp_c=run["temp"], step_vctrl_v=grid, step_frequency_hz=frequencies)
+                  step_band=state["band"], step_temp_c=run["temp"], step_vctrl_v=grid, step_frequency_hz=frequencies)
     path = run["folder"] / "step_params.txt"
     model_params.write_step(path, values, f"generated by benches/loop.py from transistor block runs at corner "
                                           f"{run['name']} ({run['vdd']:g} V, {run['temp']:g} C, R x{res_scale:g}, "
-                                          f"C x{run['cap_scale']:g}), band {settled['band']} only, scaled by "
+                                          f"C x{run['cap_scale']:g}), band {state['band']} only, scaled by "
                                           f"{scale:.6f} to the ring at the start of the step runs")
     model_params.read_step(path)
-    print(f"pump offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
-    return path, children_cpu() - started
+    return path, spice.cpu_spent() - started
 
 
 def step_edge_times(first_fb, offset, kind, cycles):
@@ -428,12 +633,12 @@ def step_figures(kind, ref_edges, fb_edges):
                                           REFERENCE_HZ * FREQUENCY_RATIO)
 
 
-def model_step(binary, params, folder, settled, offset, kind):
+def model_step(binary, params, folder, state, offset, kind):
     """Reference and fb edges of the model with the logic, started in lock as the transistor runs are."""
     name = f"step_{kind}"
     model_bench.run_model(binary, params, "step", folder, [
-        f"+step={kind}", f"+divide={DIVIDE}", f"+band={settled['band']}", f"+vctrl={settled['vctrl']:.6f}",
-        f"+vint={settled['vint']:.6f}", f"+offset_ps={offset * 1e12:.4f}", f"+edge={STEP_EDGE}",
+        f"+step={kind}", f"+divide={DIVIDE}", f"+band={state['band']}", f"+vctrl={state['vctrl']:.6f}",
+        f"+vint={state['vint']:.6f}", f"+offset_ps={offset * 1e12:.4f}", f"+edge={STEP_EDGE}",
         f"+cycles={STEP_EDGE + MODEL_STEP_CYCLES}", f"+phase_step_ps={PHASE_STEP * 1e12:g}",
         f"+frequency_ratio={FREQUENCY_RATIO:.6f}"], name=name)
     found = {"reference_edge": [], "fb_edge": []}
@@ -447,48 +652,18 @@ def model_step(binary, params, folder, settled, offset, kind):
     return np.array(found["reference_edge"]), np.array(found["fb_edge"])
 
 
-def step_start(run, settled):
-    """The transistor run's held start, its first fb edge, the ring's frequency before that edge
-    and the reference buffer's delay."""
+def transistor_steps(run, state, offset, cycles):
+    """Both steps on the whole transistor deck from the lock state, in parallel."""
     vdd = run["vdd"]
     folder = run["folder"] / "steps"
-    start = held_start(run, settled, folder)
-    probe = reference_edges(vdd, [STEP_PROBE_REFERENCE - 10e-12])
-    spice.run(transistor_deck(run, settled, start, probe, PROBE_STOP), folder / "probe", "transistor")
-    wave = spice.read_wrdata(folder / "probe" / "transistor.dat")
-    t = wave["time"]
-    rises = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    if rises.size == 0 or not SNAPSHOT_LEAD / 2 < rises[0] < STEP_PROBE_REFERENCE - PERIOD / 8:
-        raise SystemExit(f"the step probe's first fb edge is at {rises[0] if rises.size else None} s, "
-                         f"not between {SNAPSHOT_LEAD / 2:g} s and its reference edge")
-    references = measure.crossings(t, wave["v(refclk)"], vdd / 2, "rise")
-    references = references[references > STEP_PROBE_REFERENCE - PERIOD / 8]
-    if references.size != 1 or not 0 < references[0] - STEP_PROBE_REFERENCE < PERIOD / 4:
-        raise SystemExit(f"the step probe's reference edge is at {references} s, not just after "
-                         f"{STEP_PROBE_REFERENCE:g} s")
-    ring_edges = measure.crossings(t, wave["v(ph0)"], vdd / 2, "rise")
-    ring_edges = ring_edges[(ring_edges > 0.1e-9) & (ring_edges < rises[0])]
-    if ring_edges.size < 2:
-        raise SystemExit("the step probe has fewer than two ring edges before its first fb edge")
-    frequency = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
-    delay = references[0] - STEP_PROBE_REFERENCE
-    print(f"step probe: first fb edge {rises[0] * 1e9:.4f} ns, ring at {frequency / 1e9:.4f} GHz before it, "
-          f"reference buffer delay {delay * 1e12:.1f} ps ({settled['buffer_delay'] * 1e12:.1f} ps in the settling probe)")
-    return {"start": start, "first": rises[0], "frequency": frequency, "buffer_delay": delay}
-
-
-def transistor_steps(run, settled, begin, offset, cycles):
-    """Both steps on the whole transistor deck from the transistor run's held start, in parallel."""
-    vdd = run["vdd"]
-    folder = run["folder"] / "steps"
-    first = begin["first"]
+    first = state["first"]
 
     def one(kind):
         # the source's PWL edge reaches half the supply 10 ps after it starts
         at = step_edge_times(first, offset, kind, cycles[kind])
         stop = at[-1] + PERIOD / 2
-        deck = transistor_deck(run, settled, begin["start"],
-                               reference_edges(vdd, at - 10e-12 - begin["buffer_delay"]), stop,
+        deck = transistor_deck(run, state["band"], state["start"],
+                               reference_edges(vdd, at - 10e-12 - state["buffer_delay"]), stop,
                                saves=STEP_SAVES, write=f"wrdata step.dat {STEP_SAVES}")
         cpu = spice.run(deck, folder / kind, "step")[1]
         wave = spice.read_wrdata(folder / kind / "step.dat", ["v(refclk)", "v(fb)"])
@@ -507,115 +682,170 @@ def transistor_steps(run, settled, begin, offset, cycles):
         return dict(pool.map(one, STEPS))
 
 
-def step_comparison(run, edges, settled, inlock, divider):
-    """The agreement of the model with the transistors on a reference phase step and frequency step."""
-    if inlock["offset"] is None:
-        raise SystemExit("the transistor run found no static phase offset, so the steps have no start")
-    offset = inlock["offset"]
-    started = children_cpu()
-    begin = step_start(run, settled)
-    start_cpu = children_cpu() - started
-    params, block_cpu = step_parameters(run, edges, settled, divider, begin["frequency"])
-    measure.print_figure("step_block_cpu_minutes", block_cpu / 60)
+def step_chain(run, code, edges, divider_ready):
+    """The lock state, the ten-cycle transistor run from it, and the steps on the model and on transistors.
 
-    binary = model_bench.build_model(run["folder"])
-    model = {}
-    for kind in STEPS:
-        ref_edges, fb_edges = model_step(binary, params, run["folder"], settled, offset, kind)
-        model[kind] = step_figures(kind, ref_edges, fb_edges)
-        _, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
-        print(f"model {kind} step, offsets from the step edge: "
-              + ", ".join(f"{value * 1e12:+.1f}" for value in offsets[:STEP_MAX_CYCLES]) + " ps")
-    cycles = {}
-    for kind in STEPS:
-        wanted = STEP_EDGE + int(np.ceil(STEP_MARGIN * model[kind]["settling"] / PERIOD)) + STEP_EXTRA_CYCLES
-        cycles[kind] = min(wanted, STEP_MAX_CYCLES)
-        print(f"model {kind} step: peak {model[kind]['peak'] * 1e12:.2f} ps, settling "
-              f"{model[kind]['settling'] * 1e9:.2f} ns{'' if model[kind]['settled'] else ' (not settled, a lower bound)'}"
-              f", transistor run of {cycles[kind]} reference cycles{' (capped)' if wanted > cycles[kind] else ''}")
+    The block runs go beside the lock state's runs, and the transistor run beside the model's
+    parameters and runs, so the chain holds at most two ngspice runs at a time.
+    """
+    with ThreadPoolExecutor(2) as helper:
+        blocks = helper.submit(step_blocks, run, edges)
+        state = lock_state(run, code, edges)
+        inlock = helper.submit(transistor_run, run, state)
+        blocks = blocks.result()
+        params, grid_cpu = step_parameters(run, edges, state, divider_ready.result(), blocks)
+        offset = blocks["charge"]["offset"]
+        model = {}
+        for kind in STEPS:
+            ref_edges, fb_edges = model_step(blocks["binary"], params, run["folder"], state, offset, kind)
+            model[kind] = step_figures(kind, ref_edges, fb_edges)
+            _, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
+            print(f"model {kind} step, offsets from the step edge: "
+                  + ", ".join(f"{value * 1e12:+.1f}" for value in offsets[:STEP_MAX_CYCLES]) + " ps")
+        cycles = {}
+        for kind in STEPS:
+            wanted = STEP_EDGE + int(np.ceil(STEP_MARGIN * model[kind]["settling"] / PERIOD)) + STEP_EXTRA_CYCLES
+            cycles[kind] = min(wanted, STEP_MAX_CYCLES)
+            print(f"model {kind} step: peak {model[kind]['peak'] * 1e12:.2f} ps, settling "
+                  f"{model[kind]['settling'] * 1e9:.2f} ns{'' if model[kind]['settled'] else ' (not settled, a lower bound)'}"
+                  f", transistor run of {cycles[kind]} reference cycles{' (capped)' if wanted > cycles[kind] else ''}")
+        inlock = inlock.result()
 
-    started = children_cpu()
-    runs = transistor_steps(run, settled, begin, offset, cycles)
-    step_cpu = children_cpu() - started + start_cpu
-    transistors = {}
+    runs = transistor_steps(run, state, offset, cycles)
+    transistors, drifts, step_cpu = {}, {}, {}
     for kind in STEPS:
         ref_edges, fb_edges, stop, cpu = runs[kind]
+        step_cpu[kind] = cpu
         transistors[kind] = step_figures(kind, ref_edges, fb_edges)
+        drifts[kind] = measure.offset_drift(ref_edges, fb_edges, STEP_EDGE)
         times, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
+        before = ", ".join(f"{value * 1e12:+.2f}" for value in fb_edges[np.argmin(np.abs(
+            fb_edges[None, :] - ref_edges[:STEP_EDGE, None]), axis=1)] - ref_edges[:STEP_EDGE])
+        print(f"transistor {kind} step: fb minus reference before the step {before} ps, drift "
+              f"{drifts[kind] * 1e12:+.3f} ps a cycle")
         print(f"transistor {kind} step: {stop * 1e9:.1f} ns from the held start, "
               f"{cpu / 60:.1f} CPU minutes ({cpu / (stop * 1e9):.1f} CPU-seconds a simulated ns); offsets from the "
               "step edge: " + ", ".join(f"{value * 1e12:+.1f}" for value in offsets) + " ps")
-
-    names = {"phase": ("phase_step", "overshoot"), "frequency": ("freq_step", "peak")}
-    problems = []
-    for kind in STEPS:
-        prefix, peak = names[kind]
-        for source, figures in (("model", model[kind]), ("transistor", transistors[kind])):
-            measure.print_figure(f"{prefix}_{peak}_{source}_ps", figures["peak"] * 1e12)
-            measure.print_figure(f"{prefix}_settling_{source}_ns", figures["settling"] * 1e9)
-            if not figures["settled"]:
-                print(f"the {source} {kind} step did not settle in its run, so its settling time is a lower bound")
-        try:
-            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(model[kind], transistors[kind]))
-        except ValueError as problem:
-            problems.append(f"the {kind} step gives no agreement figure: {problem}")
-    measure.print_figure("step_cpu_minutes", step_cpu / 60)
-    if problems:
-        raise SystemExit("\n".join(problems))
+    return {"state": state, "inlock": inlock, "model": model, "transistors": transistors, "drifts": drifts,
+            "offset": offset, "block_cpu": blocks["cpu"], "grid_cpu": grid_cpu, "step_cpu": step_cpu}
 
 
-def main():
-    run = decks.corner()
-    edges = decks.window(run["vdd"])
-
-    # oscillator and divider runs for the fit
-    code = preset_band(run, edges)
-    measure.print_figure("preset_band", code)
-    for band, where in ((code, "low"), (code, "mid"), (code, "high"), (code + 1, "low"), (code + 1, "high"),
-                        (code + 2, "high")):
-        point(run, band, edges[where])
-    points = [value for key, value in MEASURED.items() if key[2]]
-    fit = measure.fit_ring([p["current"] for p in points], [p["frequency"] for p in points],
-                           [p["vring"] for p in points])
-    divider = decks.oscillator_point(run, code + 1, edges["mid"], divider=True)
-    if np.any(divider["counts"] != DIVIDE):
-        raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not {DIVIDE}")
-    print(f"fit over {len(points)} oscillator runs: {fit['current_min'] * 1e3:.3f} to {fit['current_max'] * 1e3:.3f} mA, "
-          f"worst frequency error {fit['residual_pct']:.3f} %, divider delay {divider['delay'] * 1e12:.1f} ps")
-
-    settled = settling_run(run, code, fit, divider, edges)
-    print(f"settling run: {settled['cpu'] / 60:.1f} CPU minutes, band {settled['band']}, vctrl {settled['vctrl']:.4f} V, "
-          f"vint {settled['vint']:.4f} V")
+def settling_figures(settled, preset_cpu):
     measure.print_figure("settling_locked", settled["locked"])
     if settled["lock_time"] is not None:
         measure.print_figure("lock_time_ns", settled["lock_time"] * 1e9)
     measure.print_figure("band_hops", settled["hops"])
     measure.print_figure("final_band", settled["band"])
+    hold = settled["hold"]
+    if hold["errors"]:
+        measure.print_figure("hold_windows", len(hold["errors"]))
+        measure.print_figure("hold_count_error_max", max(abs(error) for error in hold["errors"]))
+        if np.isfinite(hold["spreads"][-1]):
+            measure.print_figure("hold_offset_spread_ps", hold["spreads"][-1] * 1e12)
+    measure.print_figure("fit_cpu_minutes", settled["fit_cpu"] / 60)
     measure.print_figure("settling_cpu_minutes", settled["cpu"] / 60)
+    measure.print_figure("settling_chain_cpu_minutes", (preset_cpu + settled["fit_cpu"] + settled["cpu"]) / 60)
 
-    inlock = transistor_run(run, settled)
+
+def step_chain_figures(run, edges, stepped, preset_cpu):
+    """Figures of the lock state, the transistor run and the steps, and the problems that fail the bench."""
+    state, inlock = stepped["state"], stepped["inlock"]
+    measure.print_figure("lock_state_band", state["band"])
+    measure.print_figure("lock_state_vctrl_v", state["vctrl"])
+    measure.print_figure("lock_state_error_pct", (state["frequency"] / TARGET_HZ - 1) * 100)
+    measure.print_figure("lock_state_trials", state["trials"])
+    measure.print_figure("pump_offset_ps", stepped["offset"] * 1e12)
+
     counted = bool(inlock["counts"]) and all(count == DIVIDE for count in inlock["counts"])
     print(f"transistor run: {inlock['cpu'] / 60:.1f} CPU minutes, ring cycles per fb period {inlock['counts']}")
     if inlock["slope"] is not None:
         print(f"charge per cycle against offset: {inlock['slope'] * 1e6:.1f} uA")
     measure.print_figure("transistor_counts_ok", counted)
     measure.print_figure("transistor_corrects", inlock["corrects"])
-    measure.print_figure("locked", settled["locked"] and counted and inlock["corrects"])
     if inlock["offset"] is not None:
         measure.print_figure("static_phase_offset_ps", inlock["offset"] * 1e12)
         measure.print_figure("static_phase_error_ps", abs(inlock["offset"]) * 1e12)
     measure.print_figure("power_mw", inlock["power"] * 1e3)
-
-    final = settled["band"]
-    kvco = ((point(run, final, edges["high"], False)["frequency"] - point(run, final, edges["low"], False)["frequency"])
+    band = state["band"]
+    kvco = ((point(run, band, edges["high"], False)["frequency"] - point(run, band, edges["low"], False)["frequency"])
             / (edges["high"] - edges["low"]))
     t, vctrl = inlock["wave"]
     measure.print_figure("ref_spur_dbc", measure.ref_spur_dbc(t, vctrl, REFERENCE_HZ, kvco, t[-1] - 4 * PERIOD, t[-1]))
     measure.print_figure("kvco_ghz_per_v", kvco / 1e9)
-    measure.print_figure("transistor_cpu_minutes", inlock["cpu"] / 60)
 
-    step_comparison(run, edges, settled, inlock, divider)
+    names = {"phase": ("phase_step", "overshoot"), "frequency": ("freq_step", "peak")}
+    problems = []
+    for kind in STEPS:
+        prefix, peak = names[kind]
+        for source, figures in (("model", stepped["model"][kind]), ("transistor", stepped["transistors"][kind])):
+            measure.print_figure(f"{prefix}_{peak}_{source}_ps", figures["peak"] * 1e12)
+            measure.print_figure(f"{prefix}_settling_{source}_ns", figures["settling"] * 1e9)
+            if not figures["settled"]:
+                print(f"the {source} {kind} step did not settle in its run, so its settling time is a lower bound")
+        drift = stepped["drifts"][kind]
+        measure.print_figure(f"{prefix}_start_drift_ps", drift * 1e12)
+        if abs(drift) > DRIFT_LIMIT:
+            problems.append(f"the transistor {kind} step's offset drifts {drift * 1e12:+.3f} ps a cycle before the "
+                            f"step, more than {DRIFT_LIMIT * 1e12:g} ps")
+        try:
+            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(stepped["model"][kind],
+                                                                             stepped["transistors"][kind]))
+        except ValueError as problem:
+            problems.append(f"the {kind} step gives no agreement figure: {problem}")
+
+    step_cpu = stepped["step_cpu"]
+    measure.print_figure("lock_state_cpu_minutes", state["cpu"] / 60)
+    measure.print_figure("step_block_cpu_minutes", stepped["block_cpu"] / 60)
+    measure.print_figure("step_grid_cpu_minutes", stepped["grid_cpu"] / 60)
+    measure.print_figure("transistor_cpu_minutes", inlock["cpu"] / 60)
+    measure.print_figure("phase_step_cpu_minutes", step_cpu["phase"] / 60)
+    measure.print_figure("freq_step_cpu_minutes", step_cpu["frequency"] / 60)
+    measure.print_figure("step_cpu_minutes", sum(step_cpu.values()) / 60)
+    # the runs that follow one another: the block runs go beside the lock state, the transistor
+    # run beside the locked band's runs, and the two steps beside each other
+    chain = (preset_cpu + max(state["cpu"], stepped["block_cpu"]) + max(inlock["cpu"], stepped["grid_cpu"])
+             + max(step_cpu.values()))
+    measure.print_figure("step_chain_cpu_minutes", chain / 60)
+    return counted and inlock["corrects"], problems
+
+
+def main():
+    run = decks.corner()
+    edges = decks.window(run["vdd"])
+
+    code = preset_band(run, edges)
+    preset_cpu = spice.cpu_spent()
+    measure.print_figure("preset_band", code)
+    measure.print_figure("preset_cpu_minutes", preset_cpu / 60)
+
+    # the settling chain and the step chain run side by side, one thread each
+    divider_ready = Future()
+    with ThreadPoolExecutor(2) as chains:
+        settling = chains.submit(settling_chain, run, code, edges, divider_ready)
+        steps = chains.submit(step_chain, run, code, edges, divider_ready)
+        failures = [future.exception() for future in (settling, steps)]
+
+    problems = []
+    for failure in failures:
+        if isinstance(failure, SystemExit):
+            problems.append(str(failure))
+        elif failure is not None:
+            traceback.print_exception(failure)
+            problems.append(f"{type(failure).__name__}: {failure}")
+    if failures[0] is None:
+        settled = settling.result()
+        settling_figures(settled, preset_cpu)
+    if failures[1] is None:
+        locked_in_run, step_problems = step_chain_figures(run, edges, steps.result(), preset_cpu)
+        problems += step_problems
+    if not any(failures):
+        state = steps.result()["state"]
+        print(f"the settling run ended in band {settled['band']}, the lock state is in band {state['band']}"
+              f"{'' if settled['band'] == state['band'] else ', not the same'}")
+        measure.print_figure("locked", settled["locked"] and locked_in_run)
     measure.print_figure("cpu_minutes", children_cpu() / 60)
+    if problems:
+        raise SystemExit("\n".join(problems))
 
 
 if __name__ == "__main__":

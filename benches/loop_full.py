@@ -16,6 +16,8 @@ OPTIONS = loop.TRANSISTOR_OPTIONS
 STEP = loop.TRANSISTOR_STEP
 PROBE_STOP = 2.5e-9
 PROBE_REFERENCE = 2e-9
+# held 100 ns after lock, short of a lock-detector window
+HELD = 100e-9
 
 
 def deck(run, code, start, reference_delay, stop):
@@ -29,7 +31,7 @@ def deck(run, code, start, reference_delay, stop):
         "PRESET_SOURCES": "\n".join(f"vpreset{bit} preset{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)),
         "THERMOMETER_WIRES": "\n".join(f"cw_th{k} th{k} 0 {{wire_cap}}" for k in range(decks.UNITS)),
         "START": start, "STOP": f"{stop:.4e}", "MAX_STEP": STEP,
-        "LOCK_LEVEL": vdd / 2, "HOLD": f"{loop.HELD + loop.PERIOD:.4e}"})
+        "LOCK_LEVEL": vdd / 2, "HOLD": f"{HELD + loop.PERIOD:.4e}"})
 
 
 def start_state(run, code, edges):
@@ -76,7 +78,7 @@ def main():
     wave = spice.read_wrdata(folder / "loop_full.dat")
     t = wave["time"]
     locked_at = measure.first_rise(t, wave["v(locked)"], vdd / 2)
-    held = (locked_at is not None and t[-1] - locked_at >= loop.HELD
+    held = (locked_at is not None and t[-1] - locked_at >= HELD
             and measure.held_high(t, wave["v(locked)"], vdd / 2, locked_at + 1e-12))
     samples = measure.crossings(t, wave["v(refclk)"], vdd / 2, "fall")
     band = loop.binary_code([np.interp(samples, t, wave[f"v(band{bit})"]) for bit in range(5)], vdd / 2)

@@ -123,25 +123,24 @@ cw_inner inner 0 {wire_cap}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(refclk) v(fb) v(vctrl) v(vint) v(vring) v(iring) v(fring) v(locked) v(slew_bypass) v(comp_hi) v(comp_lo) v(band0) v(band1) v(band2) v(band3) v(band4) i(vsupply) @BIAS_SAVES@
+save v(refclk) v(fb) v(vctrl) v(vint) v(vring) v(iring) v(fring) v(locked) v(slew_bypass) v(comp_hi) v(comp_lo) v(band0) v(band1) v(band2) v(band3) v(band4) i(vsupply)
 * run until lock is declared, then for the hold time after it
 * A resume after a run that reached its stop time, or stopped on an error, starts it again
 * from zero with the logic already spent, and ngspice then hangs. It is given only when the
-* last point shows lock.
+* last point shows lock. A lock declared too late to hold for the hold time ends the run there.
 stop when v(locked) > @LOCK_LEVEL@
 run
 let locked_at = time[length(time) - 1]
 let locked_last = v(locked)[length(time) - 1]
 if locked_last > @LOCK_LEVEL@
-  delete all
-  let stop_at = locked_at + @HOLD@
-  stop when time > $&stop_at
-  resume
+  if locked_at < @LOCK_BY@
+    delete all
+    let stop_at = locked_at + @HOLD@
+    stop when time > $&stop_at
+    resume
+  end
 end
 wrdata settling.dat v(refclk) v(fb) v(vctrl) v(vint) v(vring) v(iring) v(fring) v(locked) v(slew_bypass) v(comp_hi) v(comp_lo) v(band0) v(band1) v(band2) v(band3) v(band4) i(vsupply)
-* the band bias's state at the end starts the transistor run
-let last = length(time) - 1
-@BIAS_PRINTS@
 quit
 .endc
 .end

@@ -133,30 +133,57 @@ def held_high(t, v, level, t_from):
     return bool(np.all(values > level))
 
 
-def reference_placement(t, fb, ref, level, probe_edge, lead, earliest_fb, longest_delay):
+def reference_placement(t, fb, ref, level, probe_edge, lead, earliest_fb, longest_delay, clearance=0.0,
+                        single=False):
     """(first fb edge, reference buffer delay, source time) from a probe run.
 
     The probe's reference source starts one edge so that it crosses level at probe_edge; the
     buffered reference's first rise after that gives the buffer's delay. The source time puts
-    the buffered reference edge lead before the first fb rise between earliest_fb and probe_edge.
+    the buffered reference edge lead before the first fb rise after earliest_fb, which must come
+    clearance or more before probe_edge. With single, the buffered reference must rise exactly
+    once after probe_edge - clearance.
     """
     for name, value in (("lead", lead), ("longest_delay", longest_delay)):
         if _scalar(name, value) <= 0:
             raise ValueError(f"{name} must be positive, not {value:g}")
     probe_edge = _scalar("probe_edge", probe_edge)
+    clearance = _scalar("clearance", clearance)
+    if clearance < 0:
+        raise ValueError(f"clearance must not be negative, not {clearance:g}")
+    latest_fb = probe_edge - clearance
     fb_edges = crossings(t, fb, level, "rise")
-    fb_edges = fb_edges[(fb_edges > earliest_fb) & (fb_edges < probe_edge)]
-    if fb_edges.size == 0:
-        raise ValueError(f"no fb rise between {earliest_fb:g} and {probe_edge:g} s")
+    fb_edges = fb_edges[fb_edges > earliest_fb]
+    if fb_edges.size == 0 or fb_edges[0] >= latest_fb:
+        raise ValueError(f"no fb rise between {earliest_fb:g} and {latest_fb:g} s")
     ref_edges = crossings(t, ref, level, "rise")
-    ref_edges = ref_edges[ref_edges > probe_edge]
+    ref_edges = ref_edges[ref_edges > latest_fb]
     if ref_edges.size == 0:
         raise ValueError(f"no reference rise after {probe_edge:g} s")
+    if single and ref_edges.size != 1:
+        raise ValueError(f"{ref_edges.size} reference rises after {latest_fb:g} s, not one")
     delay = float(ref_edges[0] - probe_edge)
+    if delay <= 0:
+        raise ValueError(f"the reference rises {-delay:g} s before its source, at {ref_edges[0]:g} s")
     if delay >= longest_delay:
         raise ValueError(f"the reference buffer's delay reads {delay:g} s, at least {longest_delay:g} s")
     first_fb = float(fb_edges[0])
     return first_fb, delay, first_fb - lead - delay
+
+
+def snapshot_edge(t, fb, level, earliest):
+    """(first fb rise after earliest, last fb rise before it or None).
+
+    A start run's state is taken ahead of the first fb rise after the ring has settled. An
+    earlier rise, wherever the divider's start state puts it, has set the phase detector, so
+    the caller must clear it before that state can be used.
+    """
+    earliest = _scalar("earliest", earliest)
+    rises = crossings(t, fb, level, "rise")
+    later = rises[rises > earliest]
+    if later.size == 0:
+        raise ValueError(f"no fb rise after {earliest:g} s")
+    before = rises[rises < later[0]]
+    return float(later[0]), (float(before[-1]) if before.size else None)
 
 
 # phase
@@ -984,3 +1011,72 @@ def agreement_pct(model, transistors):
             raise ValueError(f"the transistors' {name} is {reference:g}, so no relative difference can be taken")
         worst = max(worst, abs(value - reference) / reference)
     return 100 * worst
+
+
+# lock that holds
+
+def _paired_offsets(ref_edges, fb_edges):
+    """fb minus ref at each ref edge, each paired with the nearest fb edge within a quarter period."""
+    ref_edges = _samples("ref_edges", ref_edges, minimum=2)
+    fb_edges = _samples("fb_edges", fb_edges, minimum=1)
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must increase strictly")
+    quarter = np.mean(np.diff(ref_edges)) / 4
+    nearest = np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)
+    offsets = fb_edges[nearest] - ref_edges
+    far = np.flatnonzero(np.abs(offsets) > quarter)
+    if far.size:
+        raise ValueError(f"ref edge at {ref_edges[far[0]]:.4e} s has no fb edge within {quarter * 1e12:.0f} ps")
+    return offsets
+
+
+def window_count_errors(ref_edges, fb_edges, t_start, cycles, windows):
+    """fb rises counted in each of windows windows of cycles reference cycles, less cycles.
+
+    The first window starts at the first ref edge at or after t_start. Each window's bounds lie
+    half a reference period before its first and after its last ref edge, so an fb edge that
+    lands next to a ref edge is counted in the window of that edge. Returns a list of integers.
+    """
+    ref_edges = _samples("ref_edges", ref_edges, minimum=2)
+    fb_edges = _samples("fb_edges", fb_edges, minimum=1)
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise ValueError("edge times must increase strictly")
+    if cycles != int(cycles) or cycles < 1 or windows != int(windows) or windows < 1:
+        raise ValueError(f"cycles {cycles} and windows {windows} must be positive whole numbers")
+    cycles, windows = int(cycles), int(windows)
+    first = int(np.searchsorted(ref_edges, _scalar("t_start", t_start), side="left"))
+    if first + cycles * windows >= ref_edges.size:
+        raise ValueError(f"{ref_edges.size - first} ref edges from {t_start:g} s, "
+                         f"{cycles * windows + 1} are needed for {windows} windows")
+    half = np.mean(np.diff(ref_edges)) / 2
+    bounds = ref_edges[first + cycles * np.arange(windows + 1)] - half
+    if fb_edges[-1] < bounds[-1]:
+        raise ValueError(f"the fb edges end at {fb_edges[-1]:g} s, before the last window closes")
+    counted = np.diff(np.searchsorted(fb_edges, bounds, side="left"))
+    return [int(count) - cycles for count in counted]
+
+
+def offset_spread(ref_edges, fb_edges, t_start, t_stop):
+    """Largest minus smallest fb-minus-ref offset over the ref edges from t_start to t_stop."""
+    ref_edges = _samples("ref_edges", ref_edges, minimum=2)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    inside = (ref_edges >= t_start) & (ref_edges <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"{np.count_nonzero(inside)} ref edges between {t_start:g} and {t_stop:g} s, "
+                         "at least 2 are needed")
+    offsets = _paired_offsets(ref_edges[inside], fb_edges)
+    return float(offsets.max() - offsets.min())
+
+
+def offset_drift(ref_edges, fb_edges, cycles):
+    """Drift of the fb-minus-ref offset in seconds a cycle over the first cycles ref edges.
+
+    The drift is the slope of the least-squares line through the offsets against the cycle
+    number, positive when fb falls further behind.
+    """
+    if cycles != int(cycles) or cycles < 3:
+        raise ValueError(f"cycles must be a whole number of at least 3, not {cycles}")
+    ref_edges = _samples("ref_edges", ref_edges, minimum=int(cycles))
+    offsets = _paired_offsets(ref_edges[:int(cycles)], fb_edges)
+    return float(np.polyfit(np.arange(int(cycles)), offsets, 1)[0])

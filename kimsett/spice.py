@@ -9,6 +9,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,9 @@ import numpy as np
 # numdgt=14: wrdata prints 9 digits by default, and two time points closer than that at a
 # breakpoint then read as the same time (settling run at ff, 709.66 ns)
 SPICEINIT = "set num_threads=1\nset numdgt=14\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+_SPENT = threading.local()
 
 
 class SpiceError(RuntimeError):
@@ -144,12 +148,18 @@ def run(deck, folder, name):
 
     log = log_path.read_text(errors="replace")
     cpu_seconds = usage.ru_utime + usage.ru_stime
+    _SPENT.seconds = cpu_spent() + cpu_seconds
     if process.returncode != 0:
         raise SpiceError(f"ngspice exited with code {process.returncode} "
                          f"(log in {log_path}):\n{log[-2000:]}")
     paused = any(line.split()[0] == "stop" for line in _control_lines(text) if line.split())
     check_log(log, transient=bool(_TRANSIENT.search(text)), paused=paused)
     return log, cpu_seconds
+
+
+def cpu_spent():
+    """CPU seconds of the ngspice runs that the calling thread has made so far."""
+    return getattr(_SPENT, "seconds", 0.0)
 
 
 def parse_measures(log, names=()):
