@@ -5,8 +5,12 @@ ngspice -b can exit with code 0 after an aborted transient or a failed
 judged from its log as well as from its exit code.
 """
 
+import contextlib
+import fcntl
 import math
 import os
+import random
+import time
 import re
 import subprocess
 from pathlib import Path
@@ -15,6 +19,14 @@ import numpy as np
 
 # numdgt=14: wrdata prints 9 digits by default, and two time points closer than that at a
 # breakpoint then read as the same time (settling run at ff, 709.66 ns)
+# Every bench of a sign-off run starts its own ngspice runs, and together they can hold two or
+# three runs for each core. The runs then share the caches and each costs about 15 % more CPU
+# time, so every run first takes one of a fixed number of slots, shared through lock files in
+# the project's build folder.
+SLOTS = os.cpu_count() or 1
+SLOT_FOLDER = Path(__file__).resolve().parent.parent / "build" / "slots"
+SLOT_POLL = 0.2
+
 SPICEINIT = "set num_threads=1\nset numdgt=14\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
 
 
@@ -106,6 +118,35 @@ def check_log(log, transient=False, paused=False):
         raise SpiceError(f"ngspice run failed:\n  {shown}{more}")
 
 
+def try_slot(folder, count):
+    """An open, locked slot file among count in folder, or None when every slot is held."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in random.sample(range(count), count):
+        stream = open(folder / f"slot{index}", "a")
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            stream.close()
+            continue
+        return stream
+    return None
+
+
+@contextlib.contextmanager
+def slot(folder=None, count=None):
+    """Hold one of count slots in folder while the block runs, waiting until one is free."""
+    folder = Path(folder or SLOT_FOLDER)
+    count = SLOTS if count is None else count
+    if count < 1:
+        raise ValueError(f"a slot pool needs at least one slot, not {count}")
+    while (stream := try_slot(folder, count)) is None:
+        time.sleep(SLOT_POLL)
+    try:
+        yield stream
+    finally:
+        stream.close()
+
+
 def run(deck, folder, name):
     """Run a deck with ngspice -b in folder and return (log, cpu_seconds).
 
@@ -131,7 +172,7 @@ def run(deck, folder, name):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log_file:
+    with slot(), open(log_path, "w") as log_file:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
                                        stdin=subprocess.DEVNULL, stdout=log_file,
