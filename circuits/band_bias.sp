@@ -79,7 +79,7 @@ Crail rail vss {0.2p*cap_scale}
 Nramp_copy ramp_copy gref vdd vdd pmos_slvt l=42n nfin=1 $ one reference fin, 4.6 uA at tt
 Nramp_split ramp_copy ramp_copy vss vss nmos_rvt l=42n nfin=24 $ 1/24 of the copy in each fin below
 Npramp_sink pramp_bias ramp_copy vss vss nmos_rvt l=42n nfin=1 $ 0.19 uA
-Npramp_diode pramp_bias pramp_bias rail vdd pmos_rvt l=21n nfin=62 $ 2/62 into the 2-fin up source, which has no kick_up load to charge
+Npramp_diode pramp_bias pramp_bias rail vdd pmos_rvt l=21n nfin=62 $ 2/62 into the 2-fin up source, whose share capacitor is the smaller
 Nnramp_sink nramp_mirror ramp_copy vss vss nmos_rvt l=42n nfin=1 $ 0.19 uA, turned to a pmos source below
 Nnramp_mirror nramp_mirror nramp_mirror vdd vdd pmos_rvt l=42n nfin=1 $ 1:1
 Nnramp_source nramp_bias nramp_mirror vdd vdd pmos_rvt l=42n nfin=1 $ 1:1
