@@ -1,4 +1,4 @@
-.subckt dac_unit th gref gfine pramp nramp rail vfix out vdd vss params: nref=10 nfine=5 npair=16 rdeg=533 cramp=170f cshare_down=40f cshare_up=15f
+.subckt dac_unit th gref gfine pramp nramp rail vfix out vdd vss params: nref=10 nfine=5 npair=16 rdeg=533 cramp=170f cshare_down=40f cshare_up=20f
 
 * current mirrors
 Nref mid gref vdd vdd pmos_slvt l=42n nfin={nref} $ 4.6 uA a fin at tt mid-window
@@ -25,7 +25,7 @@ Nup_switch ramp th up_mid vdd pmos_rvt l=21n nfin=2
 Ndown_switch ramp th down_mid vss nmos_rvt l=21n nfin=1
 Ndown_source down_mid nramp vss vss nmos_rvt l=21n nfin=1
 Cramp ramp vss {cramp*cap_scale}
-Cshare_up up_mid vss {cshare_up*cap_scale} $ 8 % of rail, the turn-off dead band
+Cshare_up up_mid vss {cshare_up*cap_scale} $ 10 % of rail, the turn-off dead band
 Cshare_down down_mid vss {cshare_down*cap_scale} $ 19 % of rail, the turn-on dead band, a longer tail
 
 * wire load
