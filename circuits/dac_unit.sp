@@ -1,16 +1,17 @@
-.subckt dac_unit th gref gfine pramp nramp rail vfix out vdd vss params: nref=10 nfine=5 npair=16 rdeg=533 cramp=170f cshare_down=40f cshare_up=20f
+.subckt dac_unit th gref gfine pramp nramp rail out vdd vss params: nref=10 nfine=5 npair=16 rdeg=533 cramp=170f cshare_down=40f cshare_up=20f
 
 * current mirrors
 Nref mid gref vdd vdd pmos_slvt l=42n nfin={nref} $ 4.6 uA a fin at tt mid-window
 Nfine mid gfine vdd vdd pmos_slvt l=42n nfin={nfine} $ one fine fin for every two reference fins
 
-* steering pair
+* steering switch
+* A second device on a fixed gate would take current only once mid had risen near vdd,
+* past the end of the ramp, so the switch alone steers. An off unit's mirrors rest in
+* triode with mid near vdd and draw nothing.
 * The degeneration is scaled inversely to the unit current, so every unit steers
 * over the same gate range and ramps in the same time.
-Rdeg_on mid src_on {rdeg*res_scale}
-Rdeg_off mid src_off {rdeg*res_scale}
-Non out ramp src_on vdd pmos_rvt l=21n nfin={npair} $ about 3 uA a fin at full steer
-Noff vss vfix src_off vdd pmos_rvt l=21n nfin={npair}
+Rdeg mid src {rdeg*res_scale}
+Non out ramp src vdd pmos_rvt l=21n nfin={npair} $ about 3 uA a fin at full steer
 
 * ramp generator
 * The steering gate is charged and discharged at a few nanoamps, so the unit current
@@ -30,8 +31,7 @@ Cshare_down down_mid vss {cshare_down*cap_scale} $ 19 % of rail, the turn-on dea
 
 * wire load
 Cwire_mid mid vss {wire_cap}
-Cwire_src_on src_on vss {wire_cap}
-Cwire_src_off src_off vss {wire_cap}
+Cwire_src src vss {wire_cap}
 Cwire_up_mid up_mid vss {wire_cap}
 Cwire_down_mid down_mid vss {wire_cap}
 Cwire_ramp ramp vss {wire_cap}
