@@ -65,7 +65,7 @@ Rvi fine_sense vss {rvi*res_scale}
 Nvi_off gfine en vdd vdd pmos_rvt l=21n nfin=1
 
 * ramp clamp rail
-* The clamp sits one lvt vsg below vdd, above the off edge of the steering pair
+* The clamp sits one lvt vsg below vdd, above the off edge of the steering switch
 * at every corner, so a gate ramp ends just past the steering window.
 Nrail rail rail vdd vdd pmos_lvt l=21n nfin=64 $ wide: sources the gate charge of a bypass step
 Nrail_sink rail nbias vss vss nmos_rvt l=42n nfin=2
@@ -103,37 +103,37 @@ Rbase base_mid base_src {5333/(226*scale)*res_scale}
 Nbase_on vring vss base_src vdd pmos_rvt l=21n nfin={floor(1.6*226*scale+0.5)}
 
 * thermometer units, each 4.5 % of the current below it
-Xunit0 th0 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(10.170*scale+0.5)} nfine={floor(5.085*scale+0.5)} npair={floor(16.272*scale+0.5)} rdeg={5333/(10.170*scale)}
-Xunit1 th1 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(10.628*scale+0.5)} nfine={floor(5.314*scale+0.5)} npair={floor(17.004*scale+0.5)} rdeg={5333/(10.628*scale)}
-Xunit2 th2 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(11.106*scale+0.5)} nfine={floor(5.553*scale+0.5)} npair={floor(17.769*scale+0.5)} rdeg={5333/(11.106*scale)}
-Xunit3 th3 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(11.606*scale+0.5)} nfine={floor(5.803*scale+0.5)} npair={floor(18.569*scale+0.5)} rdeg={5333/(11.606*scale)}
-Xunit4 th4 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(12.128*scale+0.5)} nfine={floor(6.064*scale+0.5)} npair={floor(19.405*scale+0.5)} rdeg={5333/(12.128*scale)}
-Xunit5 th5 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(12.674*scale+0.5)} nfine={floor(6.337*scale+0.5)} npair={floor(20.278*scale+0.5)} rdeg={5333/(12.674*scale)}
-Xunit6 th6 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(13.244*scale+0.5)} nfine={floor(6.622*scale+0.5)} npair={floor(21.190*scale+0.5)} rdeg={5333/(13.244*scale)}
-Xunit7 th7 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(13.840*scale+0.5)} nfine={floor(6.920*scale+0.5)} npair={floor(22.144*scale+0.5)} rdeg={5333/(13.840*scale)}
-Xunit8 th8 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(14.463*scale+0.5)} nfine={floor(7.231*scale+0.5)} npair={floor(23.140*scale+0.5)} rdeg={5333/(14.463*scale)}
-Xunit9 th9 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(15.114*scale+0.5)} nfine={floor(7.557*scale+0.5)} npair={floor(24.182*scale+0.5)} rdeg={5333/(15.114*scale)}
-Xunit10 th10 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(15.794*scale+0.5)} nfine={floor(7.897*scale+0.5)} npair={floor(25.270*scale+0.5)} rdeg={5333/(15.794*scale)}
-Xunit11 th11 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(16.504*scale+0.5)} nfine={floor(8.252*scale+0.5)} npair={floor(26.407*scale+0.5)} rdeg={5333/(16.504*scale)}
-Xunit12 th12 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(17.247*scale+0.5)} nfine={floor(8.624*scale+0.5)} npair={floor(27.595*scale+0.5)} rdeg={5333/(17.247*scale)}
-Xunit13 th13 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(18.023*scale+0.5)} nfine={floor(9.012*scale+0.5)} npair={floor(28.837*scale+0.5)} rdeg={5333/(18.023*scale)}
-Xunit14 th14 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(18.834*scale+0.5)} nfine={floor(9.417*scale+0.5)} npair={floor(30.135*scale+0.5)} rdeg={5333/(18.834*scale)}
-Xunit15 th15 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(19.682*scale+0.5)} nfine={floor(9.841*scale+0.5)} npair={floor(31.491*scale+0.5)} rdeg={5333/(19.682*scale)}
-Xunit16 th16 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(20.568*scale+0.5)} nfine={floor(10.284*scale+0.5)} npair={floor(32.908*scale+0.5)} rdeg={5333/(20.568*scale)}
-Xunit17 th17 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(21.493*scale+0.5)} nfine={floor(10.747*scale+0.5)} npair={floor(34.389*scale+0.5)} rdeg={5333/(21.493*scale)}
-Xunit18 th18 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(22.460*scale+0.5)} nfine={floor(11.230*scale+0.5)} npair={floor(35.936*scale+0.5)} rdeg={5333/(22.460*scale)}
-Xunit19 th19 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(23.471*scale+0.5)} nfine={floor(11.735*scale+0.5)} npair={floor(37.554*scale+0.5)} rdeg={5333/(23.471*scale)}
-Xunit20 th20 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(24.527*scale+0.5)} nfine={floor(12.264*scale+0.5)} npair={floor(39.243*scale+0.5)} rdeg={5333/(24.527*scale)}
-Xunit21 th21 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(25.631*scale+0.5)} nfine={floor(12.815*scale+0.5)} npair={floor(41.009*scale+0.5)} rdeg={5333/(25.631*scale)}
-Xunit22 th22 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(26.784*scale+0.5)} nfine={floor(13.392*scale+0.5)} npair={floor(42.855*scale+0.5)} rdeg={5333/(26.784*scale)}
-Xunit23 th23 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(27.990*scale+0.5)} nfine={floor(13.995*scale+0.5)} npair={floor(44.783*scale+0.5)} rdeg={5333/(27.990*scale)}
-Xunit24 th24 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(29.249*scale+0.5)} nfine={floor(14.625*scale+0.5)} npair={floor(46.798*scale+0.5)} rdeg={5333/(29.249*scale)}
-Xunit25 th25 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(30.565*scale+0.5)} nfine={floor(15.283*scale+0.5)} npair={floor(48.904*scale+0.5)} rdeg={5333/(30.565*scale)}
-Xunit26 th26 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(31.941*scale+0.5)} nfine={floor(15.970*scale+0.5)} npair={floor(51.105*scale+0.5)} rdeg={5333/(31.941*scale)}
-Xunit27 th27 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(33.378*scale+0.5)} nfine={floor(16.689*scale+0.5)} npair={floor(53.405*scale+0.5)} rdeg={5333/(33.378*scale)}
-Xunit28 th28 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(34.880*scale+0.5)} nfine={floor(17.440*scale+0.5)} npair={floor(55.808*scale+0.5)} rdeg={5333/(34.880*scale)}
-Xunit29 th29 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(36.450*scale+0.5)} nfine={floor(18.225*scale+0.5)} npair={floor(58.319*scale+0.5)} rdeg={5333/(36.450*scale)}
-Xunit30 th30 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(38.090*scale+0.5)} nfine={floor(19.045*scale+0.5)} npair={floor(60.944*scale+0.5)} rdeg={5333/(38.090*scale)}
+Xunit0 th0 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(10.170*scale+0.5)} nfine={floor(5.085*scale+0.5)} nswitch={floor(16.272*scale+0.5)} rdeg={5333/(10.170*scale)}
+Xunit1 th1 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(10.628*scale+0.5)} nfine={floor(5.314*scale+0.5)} nswitch={floor(17.004*scale+0.5)} rdeg={5333/(10.628*scale)}
+Xunit2 th2 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(11.106*scale+0.5)} nfine={floor(5.553*scale+0.5)} nswitch={floor(17.769*scale+0.5)} rdeg={5333/(11.106*scale)}
+Xunit3 th3 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(11.606*scale+0.5)} nfine={floor(5.803*scale+0.5)} nswitch={floor(18.569*scale+0.5)} rdeg={5333/(11.606*scale)}
+Xunit4 th4 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(12.128*scale+0.5)} nfine={floor(6.064*scale+0.5)} nswitch={floor(19.405*scale+0.5)} rdeg={5333/(12.128*scale)}
+Xunit5 th5 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(12.674*scale+0.5)} nfine={floor(6.337*scale+0.5)} nswitch={floor(20.278*scale+0.5)} rdeg={5333/(12.674*scale)}
+Xunit6 th6 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(13.244*scale+0.5)} nfine={floor(6.622*scale+0.5)} nswitch={floor(21.190*scale+0.5)} rdeg={5333/(13.244*scale)}
+Xunit7 th7 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(13.840*scale+0.5)} nfine={floor(6.920*scale+0.5)} nswitch={floor(22.144*scale+0.5)} rdeg={5333/(13.840*scale)}
+Xunit8 th8 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(14.463*scale+0.5)} nfine={floor(7.231*scale+0.5)} nswitch={floor(23.140*scale+0.5)} rdeg={5333/(14.463*scale)}
+Xunit9 th9 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(15.114*scale+0.5)} nfine={floor(7.557*scale+0.5)} nswitch={floor(24.182*scale+0.5)} rdeg={5333/(15.114*scale)}
+Xunit10 th10 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(15.794*scale+0.5)} nfine={floor(7.897*scale+0.5)} nswitch={floor(25.270*scale+0.5)} rdeg={5333/(15.794*scale)}
+Xunit11 th11 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(16.504*scale+0.5)} nfine={floor(8.252*scale+0.5)} nswitch={floor(26.407*scale+0.5)} rdeg={5333/(16.504*scale)}
+Xunit12 th12 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(17.247*scale+0.5)} nfine={floor(8.624*scale+0.5)} nswitch={floor(27.595*scale+0.5)} rdeg={5333/(17.247*scale)}
+Xunit13 th13 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(18.023*scale+0.5)} nfine={floor(9.012*scale+0.5)} nswitch={floor(28.837*scale+0.5)} rdeg={5333/(18.023*scale)}
+Xunit14 th14 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(18.834*scale+0.5)} nfine={floor(9.417*scale+0.5)} nswitch={floor(30.135*scale+0.5)} rdeg={5333/(18.834*scale)}
+Xunit15 th15 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(19.682*scale+0.5)} nfine={floor(9.841*scale+0.5)} nswitch={floor(31.491*scale+0.5)} rdeg={5333/(19.682*scale)}
+Xunit16 th16 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(20.568*scale+0.5)} nfine={floor(10.284*scale+0.5)} nswitch={floor(32.908*scale+0.5)} rdeg={5333/(20.568*scale)}
+Xunit17 th17 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(21.493*scale+0.5)} nfine={floor(10.747*scale+0.5)} nswitch={floor(34.389*scale+0.5)} rdeg={5333/(21.493*scale)}
+Xunit18 th18 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(22.460*scale+0.5)} nfine={floor(11.230*scale+0.5)} nswitch={floor(35.936*scale+0.5)} rdeg={5333/(22.460*scale)}
+Xunit19 th19 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(23.471*scale+0.5)} nfine={floor(11.735*scale+0.5)} nswitch={floor(37.554*scale+0.5)} rdeg={5333/(23.471*scale)}
+Xunit20 th20 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(24.527*scale+0.5)} nfine={floor(12.264*scale+0.5)} nswitch={floor(39.243*scale+0.5)} rdeg={5333/(24.527*scale)}
+Xunit21 th21 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(25.631*scale+0.5)} nfine={floor(12.815*scale+0.5)} nswitch={floor(41.009*scale+0.5)} rdeg={5333/(25.631*scale)}
+Xunit22 th22 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(26.784*scale+0.5)} nfine={floor(13.392*scale+0.5)} nswitch={floor(42.855*scale+0.5)} rdeg={5333/(26.784*scale)}
+Xunit23 th23 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(27.990*scale+0.5)} nfine={floor(13.995*scale+0.5)} nswitch={floor(44.783*scale+0.5)} rdeg={5333/(27.990*scale)}
+Xunit24 th24 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(29.249*scale+0.5)} nfine={floor(14.625*scale+0.5)} nswitch={floor(46.798*scale+0.5)} rdeg={5333/(29.249*scale)}
+Xunit25 th25 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(30.565*scale+0.5)} nfine={floor(15.283*scale+0.5)} nswitch={floor(48.904*scale+0.5)} rdeg={5333/(30.565*scale)}
+Xunit26 th26 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(31.941*scale+0.5)} nfine={floor(15.970*scale+0.5)} nswitch={floor(51.105*scale+0.5)} rdeg={5333/(31.941*scale)}
+Xunit27 th27 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(33.378*scale+0.5)} nfine={floor(16.689*scale+0.5)} nswitch={floor(53.405*scale+0.5)} rdeg={5333/(33.378*scale)}
+Xunit28 th28 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(34.880*scale+0.5)} nfine={floor(17.440*scale+0.5)} nswitch={floor(55.808*scale+0.5)} rdeg={5333/(34.880*scale)}
+Xunit29 th29 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(36.450*scale+0.5)} nfine={floor(18.225*scale+0.5)} nswitch={floor(58.319*scale+0.5)} rdeg={5333/(36.450*scale)}
+Xunit30 th30 gref gfine pramp nramp rail vring vdd vss dac_unit nref={floor(38.090*scale+0.5)} nfine={floor(19.045*scale+0.5)} nswitch={floor(60.944*scale+0.5)} rdeg={5333/(38.090*scale)}
 
 * wire load
 Cwire_nbias nbias vss {wire_cap}

@@ -1,4 +1,4 @@
-.subckt dac_unit th gref gfine pramp nramp rail out vdd vss params: nref=10 nfine=5 npair=16 rdeg=533 cramp=170f cshare_down=40f cshare_up=20f
+.subckt dac_unit th gref gfine pramp nramp rail out vdd vss params: nref=10 nfine=5 nswitch=16 rdeg=533 cramp=162f cshare_down=38f cshare_up=19f
 
 * current mirrors
 Nref mid gref vdd vdd pmos_slvt l=42n nfin={nref} $ 4.6 uA a fin at tt mid-window
@@ -11,7 +11,7 @@ Nfine mid gfine vdd vdd pmos_slvt l=42n nfin={nfine} $ one fine fin for every tw
 * The degeneration is scaled inversely to the unit current, so every unit steers
 * over the same gate range and ramps in the same time.
 Rdeg mid src {rdeg*res_scale}
-Non out ramp src vdd pmos_rvt l=21n nfin={npair} $ about 3 uA a fin at full steer
+Non out ramp src vdd pmos_rvt l=21n nfin={nswitch} $ about 3 uA a fin at full steer
 
 * ramp generator
 * The steering gate is charged and discharged at a few nanoamps, so the unit current
