@@ -5,9 +5,9 @@ Nref mid gref vdd vdd pmos_slvt l=42n nfin={nref} $ 4.6 uA a fin at tt mid-windo
 Nfine mid gfine vdd vdd pmos_slvt l=42n nfin={nfine} $ one fine fin for every two reference fins
 
 * steering switch
-* A second device on a fixed gate would take current only once mid had risen near vdd,
-* past the end of the ramp, so the switch alone steers. An off unit's mirrors rest in
-* triode with mid near vdd and draw nothing.
+* A second device on a fixed gate would take current only once mid rises near vdd,
+* after the switch has passed 90 % of its turn-off, so the switch alone steers. An off
+* unit's mirrors rest in triode with mid near vdd and draw nothing.
 * The degeneration is scaled inversely to the unit current, so every unit steers
 * over the same gate range and ramps in the same time.
 Rdeg mid src {rdeg*res_scale}
