@@ -379,7 +379,9 @@ def step_parameters(run, edges, settled, divider, start_frequency):
     to start_frequency at the settled vctrl."""
     started = children_cpu()
     values = {"vdd_v": run["vdd"], "temp_cold_c": model_bench.TEMP_COLD, "temp_hot_c": model_bench.TEMP_HOT}
-    pump, _ = model_bench.pump_tables(run, edges)
+    # the pump in the locked band's trim state, as the step runs have it
+    pump, _ = model_bench.pump_tables(run, edges, [settled["band"]])
+    del pump["pump_trim_band"]
     values.update(pump)
     charge = model_bench.charge_per_cycle(run, edges)
     grid = locked_band_grid(edges, settled["vctrl"])

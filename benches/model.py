@@ -219,8 +219,9 @@ def oscillator_tables(table, edges, shape_vctrl, label):
 
 # charge pump
 
-def pump_deck(run, state, edges, folder_name):
-    """Band bias, charge pump and loop filter, with vctrl swept by a source; state is up, down or off."""
+def pump_deck(run, state, edges, folder_name, band):
+    """Band bias in band, charge pump and loop filter, with vctrl swept by a source; state is up,
+    down or off."""
     vdd = run["vdd"]
     bits = " ".join(f"th{k}" for k in range(decks.UNITS))
     up, down = {"up": (1, 0), "down": (0, 1), "off": (0, 0)}[state]
@@ -229,7 +230,7 @@ def pump_deck(run, state, edges, folder_name):
               f"vring vring 0 {0.41 * vdd / 0.7:.4f}", f"vmid vmid 0 {edges['mid']}", "vprecharge precharge 0 0",
               f"vup up 0 {vdd * up}", f"vupb upb 0 {vdd * (1 - up)}",
               f"vdn dn 0 {vdd * down}", f"vdnb dnb 0 {vdd * (1 - down)}"]
-    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(SHAPE_BAND))]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(band))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
               "xcp up upb dn dnb icp vctrl vdd 0 charge_pump",
               "xfilter vctrl vint vmid precharge vdd 0 loop_filter",
@@ -246,26 +247,49 @@ def pump_deck(run, state, edges, folder_name):
     return wave[next(iter(wave))], wave["i(vctrl)"]
 
 
-def pump_ends(run, edges):
-    """Up and down currents against vctrl, and the leakage into the filter at VL, mid-window and
-    VH, at both temperature ends.
+def trim_bands():
+    """First band of each trim state of the pump."""
+    return model_params.pump_trim_bands((ROOT / "circuits" / "band_bias.sp").read_text())
+
+
+def pump_sweeps(run, edges, bands, name=""):
+    """Pump currents against vctrl in the trim state of each of bands, one row a state, and the
+    idle sweep of the state that holds SHAPE_BAND, or of the first state if none does."""
+    vctrl, rows, idle = None, {"up": [], "down": []}, None
+    for band in bands:
+        folder = f"pump{name}_b{band}"
+        grid, off = pump_deck(run, "off", edges, f"{folder}_off", band)
+        vint = spice.read_wrdata(run["folder"] / f"{folder}_off" / "pump.dat", ["v(vint)"])["v(vint)"]
+        up_grid, up = pump_deck(run, "up", edges, f"{folder}_up", band)
+        down_grid, down = pump_deck(run, "down", edges, f"{folder}_down", band)
+        if vctrl is None:
+            vctrl = grid
+        if not (all(np.array_equal(other, vctrl) for other in (grid, up_grid, down_grid)) and vint.size == vctrl.size):
+            raise SystemExit("the pump sweeps do not share one vctrl grid")
+        rows["up"].append(up - off)
+        rows["down"].append(-(down - off))
+        if idle is None or band <= SHAPE_BAND:
+            idle = (off, vint)
+    return vctrl, {side: np.concatenate(row) for side, row in rows.items()}, idle
+
+
+def pump_ends(run, edges, bands):
+    """Up and down currents against vctrl in each trim state (bands holds the first band of each),
+    and the leakage into the filter at VL, mid-window and VH, at both temperature ends.
 
     The leakage into vctrl is the held source's current with the pump idle, which takes the
     leakage onto vint too, through the filter's resistor. The share onto vint is read from the
     drop across that resistor.
     """
-    values = {}
+    values = {"pump_trim_band": np.array(bands, dtype=float)}
     resistance = R_NOMINAL * run["res_scale"]
     for name, temperature in (("cold", TEMP_COLD), ("hot", TEMP_HOT)):
         copy = at_temperature(run, temperature, name)
-        vctrl, off = pump_deck(copy, "off", edges, "pump_off")
-        vint = spice.read_wrdata(copy["folder"] / "pump_off" / "pump.dat", ["v(vint)"])["v(vint)"]
-        grid, up = pump_deck(copy, "up", edges, "pump_up")
-        _, down = pump_deck(copy, "down", edges, "pump_down")
+        vctrl, rows, (off, vint) = pump_sweeps(copy, edges, bands)
         shared = values.get("pump_vctrl_v", vctrl)
-        if not (np.array_equal(grid, vctrl) and np.array_equal(shared, vctrl) and vint.size == vctrl.size):
+        if not np.array_equal(shared, vctrl):
             raise SystemExit("the pump sweeps do not share one vctrl grid")
-        values.update({"pump_vctrl_v": vctrl, f"pump_up_{name}_a": up - off, f"pump_down_{name}_a": -(down - off),
+        values.update({"pump_vctrl_v": vctrl, f"pump_up_{name}_a": rows["up"], f"pump_down_{name}_a": rows["down"],
                        f"vctrl_leakage_{name}_a": float(np.interp(edges["mid"], vctrl, off))})
         for point in ("low", "mid", "high"):
             values[f"vctrl_leakage_{name}_{point}_a"] = float(np.interp(edges[point], vctrl, off))
@@ -273,13 +297,14 @@ def pump_ends(run, edges):
     return values
 
 
-def pump_tables(run, edges):
-    vctrl, off = pump_deck(run, "off", edges, "pump_off")
-    _, up = pump_deck(run, "up", edges, "pump_up")
-    _, down = pump_deck(run, "down", edges, "pump_down")
-    ends = pump_ends(run, edges)
-    values = {"pump_vctrl_v": vctrl, "pump_up_a": up - off, "pump_down_a": -(down - off),
-              "vctrl_leakage_cold_a": ends["vctrl_leakage_cold_a"], "vctrl_leakage_hot_a": ends["vctrl_leakage_hot_a"]}
+def pump_tables(run, edges, bands):
+    """The model's pump entries at the corner's temperature, one row for the trim state of each of
+    bands, and the pump at both temperature ends."""
+    vctrl, rows, _ = pump_sweeps(run, edges, bands)
+    ends = pump_ends(run, edges, bands)
+    values = {"pump_trim_band": np.array(bands, dtype=float), "pump_vctrl_v": vctrl, "pump_up_a": rows["up"],
+              "pump_down_a": rows["down"], "vctrl_leakage_cold_a": ends["vctrl_leakage_cold_a"],
+              "vctrl_leakage_hot_a": ends["vctrl_leakage_hot_a"]}
     return values, ends
 
 
@@ -428,7 +453,7 @@ def extreme_table(values, ends):
     return table
 
 
-def extreme_tasks(run, edges, res_scale, window):
+def extreme_tasks(run, edges, res_scale, window, bands):
     """Runs at a resistor extreme other than the corner's own, from the corner's transistors:
     the pump at both temperature ends, and the shape grid around the window with the bands that
     the interpolation needs."""
@@ -438,7 +463,7 @@ def extreme_tasks(run, edges, res_scale, window):
     below = max(k for k, vctrl in enumerate(full) if vctrl < low - 5e-3)
     above = min(k for k, vctrl in enumerate(full) if vctrl > high + 5e-3)
     shape_vctrl = full[below:above + 1]
-    tasks = {(res_scale, "pump"): (pump_ends, copy, edges)}
+    tasks = {(res_scale, "pump"): (pump_ends, copy, edges, bands)}
     tasks.update({(res_scale, key): task for key, task in point_tasks(copy, edges, FIT_BANDS,
                                                                    {band: shape_vctrl for band in SHAPE_BANDS}).items()})
     return tasks, shape_vctrl
@@ -470,7 +495,7 @@ def loop_cases(tables, window):
                     if vctrl is None:
                         continue
                     used.setdefault(ratio, set()).add(band)
-                    icp = model_params.pump_current_at(p, vctrl, temperature)
+                    icp = model_params.pump_current_at(p, vctrl, temperature, band)
                     kvco = model_params.ring_gain(p, band, vctrl, temperature)
                     for c_scale in PASSIVE_SCALES:
                         figures = loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale,
@@ -542,9 +567,10 @@ def main():
     started = children_cpu()
     shapes = own_shapes(vdd)
     shape_vctrl = shapes[SHAPE_BAND]
+    trims = trim_bands()
     tasks = {"charge": (charge_per_cycle, run, edges), "comparators": (comparator_edges, run, edges),
              "divider": (decks.oscillator_point, run, SHAPE_BAND, edges["mid"], False, True),
-             "hop": (hop_ramp, run, edges), "pump": (pump_tables, run, edges)}
+             "hop": (hop_ramp, run, edges), "pump": (pump_tables, run, edges, trims)}
     tasks.update(point_tasks(run, edges, FIT_BANDS + CHECK_BANDS, shapes))
     results = in_parallel(tasks)
     table = {key: value for key, value in results.items() if key not in ("charge", "comparators", "divider", "hop",
@@ -583,9 +609,12 @@ def main():
     model_params.write(params, values, title)
     p = model_params.read(params)
 
-    print(f"pump at mid-window: up {np.interp(edges['mid'], p['pump_vctrl_v'], p['pump_up_a']) * 1e6:.2f} uA, "
-          f"down {np.interp(edges['mid'], p['pump_vctrl_v'], p['pump_down_a']) * 1e6:.2f} uA, "
-          f"zero-charge offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
+    for band in trims:
+        print(f"pump at mid-window from band {band} on: up "
+              f"{np.interp(edges['mid'], p['pump_vctrl_v'], model_params.pump_row(p, 'pump_up_a', band)) * 1e6:.2f} uA, "
+              f"down {np.interp(edges['mid'], p['pump_vctrl_v'], model_params.pump_row(p, 'pump_down_a', band)) * 1e6:.2f} uA")
+    print(f"zero-charge offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps "
+          f"in band {SHAPE_BAND}")
     print("comparator offsets: " + ", ".join(f"{side} {'inner' if inner else 'full'} {offset * 1e3:+.2f} mV"
                                             for (side, inner), offset in comparators["offsets"].items()))
     print(f"divider delay {values['divider_delay_s'] * 1e12:.1f} ps")
@@ -609,7 +638,7 @@ def main():
                                                    "band_cold_hz", "band_hot_hz")}
             tables[r_scale] = extreme_table(own, own_ends)
         else:
-            extra, grids[r_scale] = extreme_tasks(run, edges, r_scale, window)
+            extra, grids[r_scale] = extreme_tasks(run, edges, r_scale, window, trims)
             tasks.update(extra)
     results = in_parallel(tasks)
     for r_scale, grid in grids.items():
@@ -621,9 +650,12 @@ def main():
               for r_scale, table in tables.items()}
     (run["folder"] / "loop_tables.json").write_text(json.dumps({"window_v": window, "extremes": record}))
     for r_scale, table in tables.items():
-        icp = [model_params.pump_current_at(table, edges["mid"], temperature) for temperature in (TEMP_COLD, TEMP_HOT)]
-        print(f"R x{r_scale:g}: pump at mid-window {icp[0] * 1e6:.2f} uA cold, {icp[1] * 1e6:.2f} uA hot, "
-              f"band {SHAPE_BAND} {table['band_cold_hz'][SHAPE_BAND] / 1e9:.4f} GHz cold, "
+        for band in trims:
+            icp = [model_params.pump_current_at(table, edges["mid"], temperature, band)
+                   for temperature in (TEMP_COLD, TEMP_HOT)]
+            print(f"R x{r_scale:g}: pump at mid-window from band {band} on {icp[0] * 1e6:.2f} uA cold, "
+                  f"{icp[1] * 1e6:.2f} uA hot")
+        print(f"R x{r_scale:g}: band {SHAPE_BAND} {table['band_cold_hz'][SHAPE_BAND] / 1e9:.4f} GHz cold, "
               f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot")
     measure.print_figure("extremes_cpu_minutes", extremes_cpu / 60)
 
@@ -638,6 +670,10 @@ def main():
     print(f"lowest Icp*Kvco/N {lowest[1]['gain'] / 1e3:.2f} kA*Hz/V: {lowest[0]}")
     print(f"highest Icp*Kvco/N {highest[1]['gain'] / 1e3:.2f} kA*Hz/V: {highest[0]}")
     print(f"Icp*Kvco/N spread over band, ratio, temperature, R and C: {highest[1]['gain'] / lowest[1]['gain']:.3f}")
+    for r_scale in PASSIVE_SCALES:
+        gains = [figures["gain"] for label, figures in cases if f"R x{r_scale:g} " in label]
+        print(f"Icp*Kvco/N spread at R x{r_scale:g}: {max(gains) / min(gains):.3f} "
+              f"({min(gains) / 1e3:.2f} to {max(gains) / 1e3:.2f} kA*Hz/V)")
     measure.print_figure("bw_min_mhz", worst["bw_min"][1]["bandwidth"] / 1e6)
     measure.print_figure("bw_max_mhz", worst["bw_max"][1]["bandwidth"] / 1e6)
     measure.print_figure("pm_min_deg", worst["pm_min"][1]["margin"])

@@ -17,8 +17,8 @@ MAX_POINTS = 256
 # name: number of values, or None for a table
 NAMES = {
     "vdd_v": 1, "temp_cold_c": 1, "temp_hot_c": 1,
-    "pump_vctrl_v": None, "pump_up_a": None, "pump_down_a": None, "pump_offset_s": 1, "dead_zone_s": 1,
-    "vctrl_leakage_cold_a": 1, "vctrl_leakage_hot_a": 1,
+    "pump_trim_band": None, "pump_vctrl_v": None, "pump_up_a": None, "pump_down_a": None, "pump_offset_s": 1,
+    "dead_zone_s": 1, "vctrl_leakage_cold_a": 1, "vctrl_leakage_hot_a": 1,
     "shape_band": None, "shape_vctrl_v": None, "shape_cold": None, "shape_hot": None,
     "band_cold_hz": BANDS, "band_hot_hz": BANDS,
     "divider_delay_s": 1,
@@ -29,10 +29,14 @@ NAMES = {
     "hop_down_delay_s": 1, "hop_down_rise_s": 1, "hop_down_time_s": None, "hop_down_share": None,
     "vctrl_span_v": 2,
 }
-GRIDS = {"pump_vctrl_v": ("pump_up_a", "pump_down_a"), "hop_up_time_s": ("hop_up_share",),
-         "hop_down_time_s": ("hop_down_share",)}
+GRIDS = {"hop_up_time_s": ("hop_up_share",), "hop_down_time_s": ("hop_down_share",)}
 # the shape tables hold one row on shape_vctrl_v for each band of shape_band, band after band
 SHAPES = ("shape_cold", "shape_hot")
+# the pump tables hold one row on pump_vctrl_v for each trim state, whose first band is in
+# pump_trim_band, state after state
+PUMP_TABLES = ("pump_up_a", "pump_down_a")
+# lists that may hold a single value
+LISTS = ("pump_trim_band",)
 
 
 class ParameterError(ValueError):
@@ -68,8 +72,9 @@ def _read_set(path, names, grids, unknown):
             raise ParameterError(f"{where}: parameter {name} has no value")
         entries = np.array([_number(word, where) for word in words[1:]])
         count = names[name]
-        if count is None and not 2 <= entries.size <= MAX_POINTS:
-            raise ParameterError(f"{where}: {name} has {entries.size} values, 2 to {MAX_POINTS} expected")
+        least = 1 if name in LISTS else 2
+        if count is None and not least <= entries.size <= MAX_POINTS:
+            raise ParameterError(f"{where}: {name} has {entries.size} values, {least} to {MAX_POINTS} expected")
         if count is not None and entries.size != count:
             raise ParameterError(f"{where}: {name} has {entries.size} values, {count} expected")
         values[name] = entries
@@ -94,7 +99,27 @@ def read(path):
     """
     values = _read_set(path, NAMES, GRIDS, "unknown parameter {name}")
     check_shapes(values, path)
+    check_pump(values, path)
     return values
+
+
+def check_trim_bands(bands, path):
+    if (np.any(bands != np.round(bands)) or bands[0] != 0 or bands[-1] > BANDS - 1
+            or np.any(np.diff(bands) <= 0)):
+        raise ParameterError(f"{path}: pump_trim_band must rise in whole band codes from 0, up to {BANDS - 1}")
+
+
+def check_pump(values, path, tables=PUMP_TABLES):
+    """Every pump table holds one row on pump_vctrl_v for each trim state."""
+    check_trim_bands(values["pump_trim_band"], path)
+    grid = values["pump_vctrl_v"]
+    if grid.size < 2 or np.any(np.diff(grid) <= 0):
+        raise ParameterError(f"{path}: the grid pump_vctrl_v must hold two or more rising points")
+    states = values["pump_trim_band"].size
+    for name in tables:
+        if values[name].size != states * grid.size:
+            raise ParameterError(f"{path}: {name} has {values[name].size} values, {states} trim states of "
+                                 f"{grid.size} expected")
 
 
 def check_shapes(values, path):
@@ -186,10 +211,23 @@ def ring_gain(p, band, vctrl, temperature, step=5e-3):
                  / (above - below))
 
 
-def pump_current(p, vctrl):
-    """Mean of the up and down currents at vctrl."""
-    up = lookup("pump up current", vctrl, p["pump_vctrl_v"], p["pump_up_a"])
-    down = lookup("pump down current", vctrl, p["pump_vctrl_v"], p["pump_down_a"])
+def trim_state(p, band):
+    """Trim state of the pump in a band: the last state whose first band is at or below it."""
+    if not 0 <= band < BANDS or band != int(band):
+        raise ValueError(f"band {band} is not a band code from 0 to {BANDS - 1}")
+    return int(np.searchsorted(p["pump_trim_band"], band, side="right")) - 1
+
+
+def pump_row(p, name, band):
+    grid = p["pump_vctrl_v"]
+    state = trim_state(p, band)
+    return p[name][state * grid.size:(state + 1) * grid.size]
+
+
+def pump_current(p, vctrl, band):
+    """Mean of the up and down currents at vctrl, in the band's trim state."""
+    up = lookup("pump up current", vctrl, p["pump_vctrl_v"], pump_row(p, "pump_up_a", band))
+    down = lookup("pump down current", vctrl, p["pump_vctrl_v"], pump_row(p, "pump_down_a", band))
     return 0.5 * (up + down)
 
 
@@ -361,17 +399,19 @@ def write_step(path, values, title):
 
 # loop cases at one resistor extreme
 
-def pump_current_at(p, vctrl, temperature):
-    """Mean of the up and down currents at vctrl, linear in temperature between the tables
-    pump_up_cold_a, pump_down_cold_a, pump_up_hot_a and pump_down_hot_a on pump_vctrl_v."""
+def pump_current_at(p, vctrl, temperature, band):
+    """Mean of the up and down currents at vctrl in the band's trim state, linear in temperature
+    between the tables pump_up_cold_a, pump_down_cold_a, pump_up_hot_a and pump_down_hot_a on
+    pump_vctrl_v, each with one row for each state of pump_trim_band."""
     cold, hot = p["temp_cold_c"][0], p["temp_hot_c"][0]
     if not cold <= temperature <= hot:
         raise ValueError(f"pump asked at {temperature:g} C, outside the measured {cold:g} to {hot:g} C")
     share = (temperature - cold) / (hot - cold)
     ends = []
     for end in ("cold", "hot"):
-        up = lookup(f"pump up current ({end})", vctrl, p["pump_vctrl_v"], p[f"pump_up_{end}_a"])
-        down = lookup(f"pump down current ({end})", vctrl, p["pump_vctrl_v"], p[f"pump_down_{end}_a"])
+        up = lookup(f"pump up current ({end})", vctrl, p["pump_vctrl_v"], pump_row(p, f"pump_up_{end}_a", band))
+        down = lookup(f"pump down current ({end})", vctrl, p["pump_vctrl_v"],
+                      pump_row(p, f"pump_down_{end}_a", band))
         ends.append(0.5 * (up + down))
     return (1 - share) * ends[0] + share * ends[1]
 
@@ -392,6 +432,21 @@ def band_fins(netlist):
         raise ValueError(f"the band bias netlist has {len(base)} base mirrors and units {sorted(units)}")
     steps = [math.floor(units[index] * scale + 0.5) for index in range(BANDS - 1)]
     return math.floor(float(base[0]) * scale + 0.5) + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def pump_trim_bands(netlist):
+    """First band of each trim state of the pump, from the band bias's netlist text: band 0, and
+    the band at which each trim switch's thermometer bit turns on."""
+    switches = re.findall(r"^Ntrim(\d+)_switch\s+icp\s+trim(\d+)_b\s+trim(\d+)_mid\s", netlist, re.M)
+    bands = [0]
+    for band, gate, source in switches:
+        inverter = re.findall(rf"^Ntrim{band}_inv_[np]\s+trim{band}_b\s+th(\d+)\s", netlist, re.M)
+        if gate != band or source != band or len(inverter) != 2 or {int(bit) for bit in inverter} != {int(band) - 1}:
+            raise ValueError(f"the pump trim of band {band} is not switched by th{int(band) - 1}")
+        bands.append(int(band))
+    if sorted(set(bands)) != bands or bands[-1] > BANDS - 1:
+        raise ValueError(f"the pump trim bands {bands} do not rise inside the band codes")
+    return bands
 
 
 def interpolated_bands(fins, measured, degree=3):

@@ -32,9 +32,13 @@ package kimsett_model_pkg;
   real    vdd;
   real    temp_cold;
   real    temp_hot;
+  int     pump_states;
+  table_t pump_trim_band;
   int     pump_points;
   table_t pump_vctrl;
+  int     pump_up_values;
   table_t pump_up;
+  int     pump_down_values;
   table_t pump_down;
   real    pump_offset;
   real    dead_zone;
@@ -80,10 +84,10 @@ package kimsett_model_pkg;
   table_t step_frequency;
 
   // parameter file
-  localparam int NAMES = 40;
+  localparam int NAMES = 41;
 
   string names[NAMES] = '{
-    "vdd_v", "temp_cold_c", "temp_hot_c",
+    "vdd_v", "temp_cold_c", "temp_hot_c", "pump_trim_band",
     "pump_vctrl_v", "pump_up_a", "pump_down_a", "pump_offset_s", "dead_zone_s",
     "vctrl_leakage_cold_a", "vctrl_leakage_hot_a",
     "shape_band", "shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz", "band_hot_hz",
@@ -97,7 +101,8 @@ package kimsett_model_pkg;
   };
 
   // A file that holds step_band is a step set. It carries only what a step response in lock
-  // uses, and every other lookup stops the model.
+  // uses, and every other lookup stops the model. Its pump tables are the locked band's trim
+  // state alone.
   localparam int STEP_NAMES = 19;
 
   string step_names[STEP_NAMES] = '{
@@ -199,7 +204,10 @@ package kimsett_model_pkg;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "cannot open the model parameter file %s", path);
+    pump_states  = 0;
     pump_points  = 0;
+    pump_up_values   = 0;
+    pump_down_values = 0;
     shape_bands  = 0;
     shape_points = 0;
     shape_values    = 0;
@@ -231,8 +239,16 @@ package kimsett_model_pkg;
       end
       case (tokens[0])
         "pump_vctrl_v":  store_table(path, line, tokens[0], values, pump_vctrl, pump_points);
-        "pump_up_a":     store_table(path, line, tokens[0], values, pump_up, pump_points);
-        "pump_down_a":   store_table(path, line, tokens[0], values, pump_down, pump_points);
+        "pump_trim_band": begin
+          if (values.size() > BANDS)
+            $fatal(1, "%s line %0d: pump_trim_band has %0d values, 1 to %0d expected", path, line, values.size(),
+                   BANDS);
+          pump_states = values.size();
+          for (int i = 0; i < pump_states; i++)
+            pump_trim_band[i] = values[i];
+        end
+        "pump_up_a":     store_table(path, line, tokens[0], values, pump_up, pump_up_values);
+        "pump_down_a":   store_table(path, line, tokens[0], values, pump_down, pump_down_values);
         "shape_band":    store_table(path, line, tokens[0], values, shape_band, shape_bands);
         "shape_vctrl_v": store_table(path, line, tokens[0], values, shape_vctrl, shape_points);
         "shape_cold":      store_table(path, line, tokens[0], values, shape_cold, shape_values);
@@ -299,6 +315,19 @@ package kimsett_model_pkg;
 
     // consistency
     rising(path, "pump_vctrl_v", pump_vctrl, pump_points);
+    if (step_set)
+      pump_states = 1;
+    else if (pump_trim_band[0] != 0.0)
+      $fatal(1, "%s: pump_trim_band must start at band 0", path);
+    for (int i = 0; i < pump_states; i++) begin
+      if (pump_trim_band[i] != $floor(pump_trim_band[i]) || pump_trim_band[i] > real'(UNITS))
+        $fatal(1, "%s: pump_trim_band %g is not a band code", path, pump_trim_band[i]);
+      if (i > 0 && pump_trim_band[i] <= pump_trim_band[i - 1])
+        $fatal(1, "%s: pump_trim_band does not rise at state %0d", path, i);
+    end
+    if (pump_up_values != pump_states * pump_points || pump_down_values != pump_states * pump_points)
+      $fatal(1, "%s: the pump tables hold %0d and %0d values, %0d trim states of %0d expected", path, pump_up_values,
+             pump_down_values, pump_states, pump_points);
     if (!(temp_hot > temp_cold))
       $fatal(1, "%s: temp_hot_c must lie above temp_cold_c", path);
     if (loop_r <= 0 || loop_c1 <= 0 || loop_c2 <= 0 || divider_delay < 0 || dead_zone < 0)
@@ -355,12 +384,22 @@ package kimsett_model_pkg;
     return (temperature - temp_cold) / (temp_hot - temp_cold);
   endfunction
 
-  function automatic real pump_up_current(real vctrl);
-    return lookup("pump up current", vctrl, pump_vctrl, pump_up, pump_points);
+  // the pump's trim state in a band code: the last state whose first band is at or below it
+  function automatic int trim_state(int code);
+    int state = 0;
+    if (step_set)
+      return 0;
+    while (state < pump_states - 1 && real'(code) >= pump_trim_band[state + 1])
+      state++;
+    return state;
   endfunction
 
-  function automatic real pump_down_current(real vctrl);
-    return lookup("pump down current", vctrl, pump_vctrl, pump_down, pump_points);
+  function automatic real pump_up_current(real vctrl, int state);
+    return lookup("pump up current", vctrl, pump_vctrl, pump_up, pump_points, state * pump_points);
+  endfunction
+
+  function automatic real pump_down_current(real vctrl, int state);
+    return lookup("pump down current", vctrl, pump_vctrl, pump_down, pump_points, state * pump_points);
   endfunction
 
   function automatic real leakage(real temperature);

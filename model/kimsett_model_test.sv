@@ -27,8 +27,20 @@ module kimsett_model_test;
   kimsett_pfd_model pfd (.ref_clk(ref_clk), .fb(fb), .up(up), .dn(dn));
 
   kimsett_pump_model pump (
-    .up(up), .dn(dn), .filter(filter), .temperature(temperature),
+    .up(up), .dn(dn), .th(th), .filter(filter), .temperature(temperature),
     .current(pump_current), .kick(pump_kick), .update_count(pump_updates)
+  );
+
+  // a second pump on the same filter, driven by hand, for the trim states
+  logic        trim_up = 1'b0;
+  logic [30:0] trim_th = 31'h0000ffff;
+  real         trim_current;
+  real         trim_kick;
+  int          trim_updates;
+
+  kimsett_pump_model trimmed_pump (
+    .up(trim_up), .dn(1'b0), .th(trim_th), .filter(filter), .temperature(temperature),
+    .current(trim_current), .kick(trim_kick), .update_count(trim_updates)
   );
 
   kimsett_filter_model loop_filter (
@@ -111,7 +123,7 @@ module kimsett_model_test;
 
   // the settled offset balances the leakage charge against the pump's
   function automatic real settled_error();
-    return pump_offset - leakage(temperature) * period / pump_up_current(precharge_level);
+    return pump_offset - leakage(temperature) * period / pump_up_current(precharge_level, trim_state($countones(th)));
   endfunction
 
   initial begin
@@ -135,7 +147,22 @@ module kimsett_model_test;
     check("band 31 at 0.45 V against 0.25 V", ring_frequency(31.0, 0.45, 25.0) / ring_frequency(31.0, 0.25, 25.0),
           (1.0 + 0.016 / 0.7) / (1.0 - 0.016 / 0.7), 1e-6);
 
-    #(20e-9 * 1e15);
+    // trim states: the round file's pump gives 25 % more from band 20 on
+    check("trim state of band 19", trim_state(19), 0.0, 1e-9);
+    check("trim state of band 20", trim_state(20), 1.0, 1e-9);
+    #(5e-9 * 1e15);
+    trim_up = 1'b1;
+    #(1e-9 * 1e15);
+    check("pump up current in band 16, uA", (trim_current - leakage(temperature)) * 1e6, 50.0, 1e-3);
+    trim_up = 1'b0;
+    trim_th = 31'h00ffffff;
+    #(1e-9 * 1e15);
+    trim_up = 1'b1;
+    #(1e-9 * 1e15);
+    check("pump up current in band 24, uA", (trim_current - leakage(temperature)) * 1e6, 62.5, 1e-3);
+    trim_up = 1'b0;
+
+    #(12e-9 * 1e15);
     precharge = 1'b0;
 
     // lock from the precharged state

@@ -92,6 +92,7 @@ module kimsett_model_top
   kimsett_pump_model pump (
     .up           (up),
     .dn           (dn),
+    .th           (th),
     .filter       (filter),
     .temperature  (temperature),
     .current      (pump_current),

@@ -3,6 +3,7 @@ module kimsett_pump_model
 (
   input  logic            up,
   input  logic            dn,
+  input  logic [30:0]     th,
   input  filter_segment_t filter,
   input  real             temperature,
   output real             current,
@@ -36,13 +37,18 @@ module kimsett_pump_model
     return state.vctrl;
   endfunction
 
+  // the trim bits switch with the code, not with the unit ramps
+  function automatic int state_now();
+    return trim_state($countones(th));
+  endfunction
+
   // up adds charge to vctrl, dn removes it
   function automatic real branch_current(logic up_on, logic dn_on);
     real vctrl = vctrl_now();
     if (up_on && !dn_on)
-      return pump_up_current(vctrl);
+      return pump_up_current(vctrl, state_now());
     if (dn_on && !up_on)
-      return -pump_down_current(vctrl);
+      return -pump_down_current(vctrl, state_now());
     return 0.0;
   endfunction
 
@@ -82,16 +88,17 @@ module kimsett_pump_model
       automatic real phase   = (branch >= 0.0) ? width : -width;
       automatic real error   = phase - pump_offset;
       automatic real vctrl   = vctrl_now();
+      automatic int  state   = state_now();
       real counted;
       real wanted;
       pulse_count++;
       if (error > dead_zone)
-        wanted = pump_up_current(vctrl) * (error - dead_zone);
+        wanted = pump_up_current(vctrl, state) * (error - dead_zone);
       else if (error < -dead_zone)
-        wanted = pump_down_current(vctrl) * (error + dead_zone);
+        wanted = pump_down_current(vctrl, state) * (error + dead_zone);
       else
         wanted = 0.0;
-      counted = (phase >= 0.0) ? pump_up_current(vctrl) * phase : pump_down_current(vctrl) * phase;
+      counted = (phase >= 0.0) ? pump_up_current(vctrl, state) * phase : pump_down_current(vctrl, state) * phase;
       branch = 0.0;
       publish(wanted - counted);
     end

@@ -22,7 +22,7 @@ model-test: model-step-test model-hop-test
 	$(MODEL_BUILD)/test/kimsett_model_test +params=tests/cases/model_round.txt > $(MODEL_BUILD)/model_test.log; \
 	  status=$$?; cat $(MODEL_BUILD)/model_test.log; \
 	  test $$status -eq 0 && grep -Eq '^[0-9]+ passed, 0 failed$$' $(MODEL_BUILD)/model_test.log
-	@for bad in missing repeated nan unknown short shape; do \
+	@for bad in missing repeated nan unknown short shape trim; do \
 	  if $(MODEL_BUILD)/test/kimsett_model_test +params=tests/cases/model_$$bad.txt > $(MODEL_BUILD)/model_$$bad.log 2>&1; then \
 	    echo "FAIL: the model accepted tests/cases/model_$$bad.txt"; exit 1; \
 	  fi; \

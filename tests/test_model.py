@@ -102,7 +102,7 @@ def test_round_file_reads_and_writes_back(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["model_missing", "model_repeated", "model_nan", "model_unknown", "model_short",
-                                  "model_shape"])
+                                  "model_shape", "model_trim"])
 def test_bad_files_fail(name):
     with pytest.raises(model_params.ParameterError):
         model_params.read(CASES / f"{name}.txt")
@@ -120,7 +120,9 @@ def test_lookup_outside_the_measured_span_fails():
     with pytest.raises(ValueError):
         model_params.ring_frequency(values, 16, 0.35, 120)
     with pytest.raises(ValueError):
-        model_params.pump_current(values, -0.1)
+        model_params.pump_current(values, -0.1, 16)
+    with pytest.raises(ValueError):
+        model_params.pump_current(values, 0.35, 32)
 
 
 def test_ring_lookup_known_values():
@@ -140,6 +142,36 @@ def test_each_band_takes_its_own_shape(band, rise):
     centre = values["band_cold_hz"][band]
     assert model_params.ring_gain(values, band, 0.35, 25) == pytest.approx(centre * rise / 0.7, rel=1e-3)
     assert model_params.ring_frequency(values, band, 0.35, 25) == pytest.approx(centre, rel=1e-8)
+
+
+@pytest.mark.parametrize("band, current", [(0, 50e-6), (19, 50e-6), (20, 62.5e-6), (31, 62.5e-6)])
+def test_pump_current_takes_the_band_trim_state(band, current):
+    # the round pump gives 25 % more from band 20 on
+    values = model_params.read(CASES / "model_round.txt")
+    assert model_params.pump_current(values, 0.35, band) == pytest.approx(current, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda line: "pump_trim_band 1 20" if line.startswith("pump_trim_band") else line,
+    lambda line: "pump_trim_band 0 20 20" if line.startswith("pump_trim_band") else line,
+    lambda line: "pump_trim_band 0 32" if line.startswith("pump_trim_band") else line,
+    lambda line: "pump_trim_band 0 20.5" if line.startswith("pump_trim_band") else line,
+    lambda line: "pump_trim_band 20 0" if line.startswith("pump_trim_band") else line,
+    lambda line: "pump_trim_band 0" if line.startswith("pump_trim_band") else line,
+])
+def test_bad_trim_states_fail(tmp_path, change):
+    with pytest.raises(model_params.ParameterError):
+        model_params.read(shape_file(tmp_path, change))
+
+
+def test_trim_bands_from_the_netlist():
+    text = (CASES / "pump_trim.sp").read_text()
+    assert model_params.pump_trim_bands(text) == [0, 12, 24]
+    assert model_params.pump_trim_bands(".subckt band_bias vctrl\n.ends band_bias\n") == [0]
+    with pytest.raises(ValueError):
+        model_params.pump_trim_bands(text.replace("trim24_b th23 vss", "trim24_b th22 vss"))
+    with pytest.raises(ValueError):
+        model_params.pump_trim_bands(text.replace("Ntrim24_inv_p ", "Ntrim24_spare_p "))
 
 
 def shape_file(tmp_path, change):
@@ -288,27 +320,38 @@ def test_model_reader_shares_the_names():
 def pump_ends(cold, hot):
     grid = np.array([0.0, 0.35, 0.7])
     return {"temp_cold_c": np.array([-40.0]), "temp_hot_c": np.array([105.0]), "pump_vctrl_v": grid,
+            "pump_trim_band": np.array([0.0]),
             "pump_up_cold_a": np.full(3, cold[0]), "pump_down_cold_a": np.full(3, cold[1]),
             "pump_up_hot_a": np.full(3, hot[0]), "pump_down_hot_a": np.full(3, hot[1])}
 
 
 def test_pump_current_follows_temperature_between_the_ends():
     p = pump_ends((60e-6, 50e-6), (40e-6, 30e-6))
-    assert model_params.pump_current_at(p, 0.35, -40) == pytest.approx(55e-6)
-    assert model_params.pump_current_at(p, 0.35, 105) == pytest.approx(35e-6)
+    assert model_params.pump_current_at(p, 0.35, -40, 16) == pytest.approx(55e-6)
+    assert model_params.pump_current_at(p, 0.35, 105, 16) == pytest.approx(35e-6)
     # 32.5 C is halfway
-    assert model_params.pump_current_at(p, 0.2, 32.5) == pytest.approx(45e-6)
+    assert model_params.pump_current_at(p, 0.2, 32.5, 16) == pytest.approx(45e-6)
+
+
+@pytest.mark.parametrize("band, scale", [(0, 1.0), (11, 1.0), (12, 1.2), (23, 1.2), (24, 1.5), (31, 1.5)])
+def test_pump_current_at_takes_the_band_trim_state(band, scale):
+    p = pump_ends((60e-6, 50e-6), (40e-6, 30e-6))
+    p["pump_trim_band"] = np.array([0.0, 12.0, 24.0])
+    for name in ("pump_up_cold_a", "pump_down_cold_a", "pump_up_hot_a", "pump_down_hot_a"):
+        p[name] = np.concatenate([p[name], 1.2 * p[name], 1.5 * p[name]])
+    assert model_params.pump_current_at(p, 0.35, -40, band) == pytest.approx(55e-6 * scale)
+    assert model_params.pump_current_at(p, 0.35, 105, band) == pytest.approx(35e-6 * scale)
 
 
 def test_pump_current_outside_its_tables_fails():
     p = pump_ends((60e-6, 50e-6), (40e-6, 30e-6))
     with pytest.raises(ValueError):
-        model_params.pump_current_at(p, 0.35, 125)
+        model_params.pump_current_at(p, 0.35, 125, 16)
     with pytest.raises(ValueError):
-        model_params.pump_current_at(p, 0.8, 25)
+        model_params.pump_current_at(p, 0.8, 25, 16)
     del p["pump_down_hot_a"]
     with pytest.raises(KeyError):
-        model_params.pump_current_at(p, 0.35, 25)
+        model_params.pump_current_at(p, 0.35, 25, 16)
 
 
 def test_band_fins_sum_the_base_and_the_units_turned_on():
@@ -349,12 +392,14 @@ model_bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(model_bench)
 
 
-def extreme(values, pump_scale=1.0):
+def extreme(values, pump_scale=1.0, trimmed=True):
+    """The round file's tables at one resistor extreme, with its two trim states or its first alone."""
     own = {name: values[name] for name in ("shape_band", "shape_vctrl_v", "shape_cold", "shape_hot", "band_cold_hz",
                                            "band_hot_hz")}
-    ends = {"pump_vctrl_v": values["pump_vctrl_v"]}
-    ends.update({f"pump_{side}_{end}_a": values[f"pump_{side}_a"] * pump_scale
-                 for side in ("up", "down") for end in ("cold", "hot")})
+    states = values["pump_trim_band"] if trimmed else values["pump_trim_band"][:1]
+    ends = {"pump_vctrl_v": values["pump_vctrl_v"], "pump_trim_band": states}
+    ends.update({f"pump_{side}_{end}_a": values[f"pump_{side}_a"][:states.size * values["pump_vctrl_v"].size]
+                 * pump_scale for side in ("up", "down") for end in ("cold", "hot")})
     return model_bench.extreme_table(own, ends)
 
 
@@ -362,7 +407,7 @@ def extreme(values, pump_scale=1.0):
 def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
     values = model_params.read(CASES / "model_round.txt")
     # the round pump gives 50 uA in the window, and the extreme at R x0.8 gets twice that
-    tables = {scale: extreme(values, 2.0 if scale == 0.8 else 1.0) for scale in scales}
+    tables = {scale: extreme(values, 2.0 if scale == 0.8 else 1.0, trimmed=False) for scale in scales}
     cases = model_bench.loop_cases(tables, (0.25, 0.45))
     assert all(("Icp 100.0 uA" in label) == ("R x0.8" in label) for label, _ in cases)
     worst = loop_response.worst(cases)
@@ -372,6 +417,20 @@ def test_loop_cases_pair_each_extreme_with_its_own_resistor(scales):
     gains = [figures["gain"] for _, figures in cases]
     # N = 9 locks in band 20 near 3.6 GHz, whose round shape rises by 0.2 - 0.04 * 4/15 over 0.7 V
     assert min(gains) == pytest.approx(50e-6 * (0.2 - 0.04 * 4 / 15) / 0.7 * 3.6e9 / 9, rel=0.01)
+
+
+def test_loop_cases_take_each_band_trim_state():
+    values = model_params.read(CASES / "model_round.txt")
+    # the round pump gives 50 uA up to band 19 and 62.5 uA from band 20 on
+    tables = {scale: extreme(values) for scale in (0.8, 1.2)}
+    cases = model_bench.loop_cases(tables, (0.25, 0.45))
+    bands = [int(label.split(" band ")[1].split()[0]) for label, _ in cases]
+    assert min(bands) < 20 <= max(bands)
+    for band, (label, _) in zip(bands, cases):
+        assert ("Icp 62.5 uA" if band >= 20 else "Icp 50.0 uA") in label
+    gains = [figures["gain"] for _, figures in cases]
+    # N = 9 in band 20 now has 25 % more pump, so the lowest gain moves to N = 8 in band 16
+    assert min(gains) == pytest.approx(50e-6 * 0.2 / 0.7 * 3.2e9 / 8, rel=0.02)
 
 
 def test_resistance_copy_rewrites_the_header(tmp_path):
