@@ -78,7 +78,7 @@ def pump_bias(run, edges):
     for k, point in enumerate(POINTS):
         bias[point] = {"gref": wave["v(xbias.gref)"][k], "gfine": wave["v(xbias.gfine)"][k],
                        "vi_foot": wave["v(xbias.vi_foot)"][k], "icp": wave["i(vicp_probe)"][k]}
-        if not 0.5e-6 < bias[point]["icp"] < 20e-6:
+        if not 2e-6 < bias[point]["icp"] < 100e-6:
             raise SystemExit(f"the band bias gives the pump {bias[point]['icp'] * 1e6:.2f} uA at {point}")
     return bias
 

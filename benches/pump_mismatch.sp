@@ -26,9 +26,12 @@ xcp up upb dn dnb icp vctrl vdd 0 charge_pump
 xfilter vctrl vint vmid precharge vdd 0 loop_filter
 
 * pump bias
-* the band bias's output pair, its gates held at their operating point for this vctrl
-Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=2
-Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=1
+* the band bias's output pair and its trim fin, on in band 16, with the gates held at
+* their operating point for this vctrl
+Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=8
+Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=4
+Ntrim16_ref trim16_mid gref vdd vdd pmos_slvt l=42n nfin=1
+Ntrim16_switch icp 0 trim16_mid vdd pmos_slvt l=21n nfin=2
 vgref gref 0 @GREF@
 vgfine gfine 0 @GFINE@
 
@@ -64,6 +67,7 @@ cw_upb upb 0 {wire_cap}
 cw_dn dn 0 {wire_cap}
 cw_dnb dnb 0 {wire_cap}
 cw_icp icp 0 {wire_cap}
+cw_trim16_mid trim16_mid 0 {wire_cap}
 cw_vint vint 0 {wire_cap}
 cw_clkb clkb 0 {wire_cap}
 cw_clkd clkd 0 {wire_cap}

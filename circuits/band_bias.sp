@@ -92,8 +92,18 @@ Nnramp_fast nramp bypass_b vdd vdd pmos_rvt l=21n nfin=2
 Cnramp nramp vss {0.1p*cap_scale}
 
 * charge pump bias, J without band weight
-Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=2
-Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=1
+Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=8 $ four times J, so that one reference fin trims by 11 %
+Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=4
+
+* pump trim
+* The ring's log slope falls with band, so from band 16 on one more reference fin raises
+* icp, and the pump, its replica loop and the idle buffer with it, by 11 %.
+Ntrim16_inv_n trim16_b th15 vss vss nmos_rvt l=21n nfin=1
+Ntrim16_inv_p trim16_b th15 vdd vdd pmos_rvt l=21n nfin=1
+Ntrim16_ref trim16_mid gref vdd vdd pmos_slvt l=42n nfin=1
+Ntrim16_switch icp trim16_b trim16_mid vdd pmos_slvt l=21n nfin=2
+Cwire_trim16_b trim16_b vss {wire_cap}
+Cwire_trim16_mid trim16_mid vss {wire_cap}
 
 * base unit, always on
 * scale multiplies every unit fin count, so it re-centres the ring current

@@ -1,7 +1,7 @@
 .subckt cp_buffer inp out vbn vdd vss
 
 * tail
-* half the pump's bias diode, 5.25 uA
+* at the density of the pump's bias diode, 5.25 uA
 Ntail tail vbn vss vss nmos_lvt l=42n nfin=2
 
 * input pair
