@@ -9,7 +9,7 @@ Every number comes from a parameter file that the model bench (`benches/model.py
 | Module | Equations |
 |---|---|
 | `kimsett_pfd_model` | UP rises on the reference edge and DN on the feedback edge. The second edge resets both at once. |
-| `kimsett_pump_model` | While one branch is on it drives Icp_up(vctrl) or −Icp_dn(vctrl), looked up again whenever vctrl may have moved 10 mV. At reset a charge kick brings the cycle's charge to Icp·(Δt − offset) outside the dead zone and to zero inside it. The vctrl leakage is added at every change. |
+| `kimsett_pump_model` | While one branch is on it drives Icp_up(vctrl) or −Icp_dn(vctrl) of the trim state that the thermometer code selects, looked up again whenever vctrl may have moved 10 mV. At reset a charge kick brings the cycle's charge to Icp·(Δt − offset) outside the dead zone and to zero inside it. The vctrl leakage is added at every change. |
 | `kimsett_filter_model` | C2·dvctrl/dt = I − (vctrl − vint)/R and C1·dvint/dt = (vctrl − vint)/R, solved in closed form. Precharge holds both nodes at the measured mid-window level. |
 | `kimsett_oscillator_model` | Phase in ring cycles, integrating f(band, vctrl, T) = F(band, T)·S(band, vctrl, T). log F and log S are interpolated linearly in temperature between −40 and 105 °C, and log S linearly in band position between the two nearest shape bands. |
 | `kimsett_divider_model` | The feedback edge rises one divider delay after the phase reaches the next multiple of N (6 + div_sel) and stays high for 1 ns. |
@@ -23,7 +23,8 @@ Each line holds a name and its values. A table carries its own grid, whose first
 | Name | Values | Source in the model bench |
 |---|---|---|
 | vdd_v, temp_cold_c, temp_hot_c | one each | corner supply, ends of the temperature range |
-| pump_vctrl_v, pump_up_a, pump_down_a | table | DC sweep of the band bias, pump and loop filter, from 30 mV below ground to 30 mV above vdd |
+| pump_trim_band | one a trim state | the first band of each trim state of the pump, from band 0, read from the trim switches in the band bias's netlist |
+| pump_vctrl_v, pump_up_a, pump_down_a | table, one row a trim state | DC sweep of the band bias, pump and loop filter, from 30 mV below ground to 30 mV above vdd, with the band bias in the first band of each trim state |
 | pump_offset_s, dead_zone_s | one each | charge per cycle of the phase detector and pump at seven offsets, mid-window |
 | vctrl_leakage_cold_a, vctrl_leakage_hot_a | one each | the same sweep with both branches off, at −40 and 105 °C |
 | band_cold_hz, band_hot_hz | 32 each | held oscillator runs of every band at mid-window, slew_bypass low |
@@ -37,7 +38,7 @@ Each line holds a name and its values. A table carries its own grid, whose first
 | hop_down_time_s, hop_down_share, hop_down_delay_s, hop_down_rise_s | table and one each | the hop back down from band 15 to 14 in the same run |
 | vctrl_span_v | two | the span in which both the pump and the oscillator were measured |
 
-The loop bench writes a smaller step set for its step responses in lock. It holds the pump, leakage, divider and loop filter entries above, measured as the model bench measures them, and the locked band in place of the oscillator tables. A file that holds step_band is read as a step set, and an entry of the other set stops the model. In a step set vctrl_span_v is the pump table's span, and the ring's own table limits it further.
+The loop bench writes a smaller step set for its step responses in lock. It holds the pump, leakage, divider and loop filter entries above, measured as the model bench measures them, and the locked band in place of the oscillator tables. Its pump tables are a single row, measured with the band bias in the locked band, and it has no pump_trim_band. A file that holds step_band is read as a step set, and an entry of the other set stops the model. In a step set vctrl_span_v is the pump table's span, and the ring's own table limits it further.
 
 | Name | Values | Source in the loop bench |
 |---|---|---|
@@ -51,7 +52,7 @@ The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's tra
 
 The step scenario (`+scenario=step`) needs a step set. It forces the band through BAND with the ring off, stops the free-running reference, gives the loop filter the vctrl and vint of `+vctrl` and `+vint`, and enables the ring. The reference is then driven edge by edge, each edge leading the fb edge by `+offset_ps` until edge `+edge`, from which it comes 50 ps earlier (`+step=phase`) or runs 0.25 % faster (`+step=frequency`). Every reference and fb edge is printed in picoseconds. The loop bench compares these edges with those of the whole transistor loop started in the same state.
 
-`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. `make model-hop-test`, which it runs first, checks that the band bias model follows the up table on a hop up, the down table on a hop down, turns a hop back from where it stands and switches at once in bypass. The model test then checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss. The lock it draws is the slowest of that run's locks.
+`make model-test` runs the model without the logic on `tests/cases/model_round.txt`. `make model-hop-test`, which it runs first, checks that the band bias model follows the up table on a hop up, the down table on a hop down, turns a hop back from where it stands and switches at once in bypass. The model test then checks the ring gain of bands 0, 8, 24 and 31, each with its own shape, the up current of a second pump in band 16 and in band 24, which the round file trims by 25 %, the settled phase error against the offset and leakage, a 100 ps reference phase step and a 0.5 % frequency step, and that each bad parameter file in `tests/cases/` stops the model. `make model-step-test`, which it runs first, builds the model with the logic and checks the step scenario on `tests/cases/model_step_round.txt` against the second-order loop of the same gain: the offset before the step, where each step is applied, the overshoot, settling time and peak within 15 %, and that another band or a full set stops it. `make model_params` runs the model bench at tt, ss and ff and keeps each corner's parameter file in `model/params/` for the logic bench. `make model_plot` draws lock from reset and the temperature ramp from a model bench run at ss. The lock it draws is the slowest of that run's locks.
 
 ## Limits
 
