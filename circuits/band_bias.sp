@@ -92,12 +92,12 @@ Nnramp_fast nramp bypass_b vdd vdd pmos_rvt l=21n nfin=2
 Cnramp nramp vss {0.1p*cap_scale}
 
 * charge pump bias, J without band weight
-Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=8 $ four times J, so that one reference fin trims by 11 %
+Nicp_ref icp gref vdd vdd pmos_slvt l=42n nfin=8 $ four times J, so that one reference fin trims by about 10 %
 Nicp_fine icp gfine vdd vdd pmos_slvt l=42n nfin=4
 
 * pump trim
 * The ring's log slope falls with band, so from band 16 on one more reference fin raises
-* icp, and the pump, its replica loop and the idle buffer with it, by 11 %.
+* icp, and the pump, its replica loop and the idle buffer with it, by about 10 %.
 Ntrim16_inv_n trim16_b th15 vss vss nmos_rvt l=21n nfin=1
 Ntrim16_inv_p trim16_b th15 vdd vdd pmos_rvt l=21n nfin=1
 Ntrim16_ref trim16_mid gref vdd vdd pmos_slvt l=42n nfin=1
