@@ -572,10 +572,12 @@ def locked_band_grid(edges, vctrl):
     return sorted(round(value, 4) for value in grid)
 
 
-def step_blocks(run, edges):
-    """The pump and its charge per cycle as the model bench measures them, and the model's build."""
+def step_blocks(run, edges, band):
+    """The pump in the locked band's trim state and its charge per cycle as the model bench measures
+    them, and the model's build."""
     started = spice.cpu_spent()
-    pump, _ = model_bench.pump_tables(run, edges)
+    pump, _ = model_bench.pump_tables(run, edges, [band])
+    del pump["pump_trim_band"]
     charge = model_bench.charge_per_cycle(run, edges)
     print(f"pump offset {charge['offset'] * 1e12:+.2f} ps, dead zone {charge['dead_zone'] * 1e12:.2f} ps")
     binary = model_bench.build_model(run["folder"])
@@ -689,7 +691,8 @@ def step_chain(run, code, edges, divider_ready):
     parameters and runs, so the chain holds at most two ngspice runs at a time.
     """
     with ThreadPoolExecutor(2) as helper:
-        blocks = helper.submit(step_blocks, run, edges)
+        # the oscillator runs that find the band are kept, so lock_state finds it again at no cost
+        blocks = helper.submit(step_blocks, run, edges, step_band(run, code, edges))
         state = lock_state(run, code, edges)
         inlock = helper.submit(transistor_run, run, state)
         blocks = blocks.result()
