@@ -233,14 +233,19 @@ def pump_deck(run, state, edges, folder_name, band):
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(band))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias",
               "xcp up upb dn dnb icp vctrl vdd 0 charge_pump",
-              "xfilter vctrl vint vmid precharge vdd 0 loop_filter",
-              decks.bias_nodeset("xbias", vdd)]
+              "xfilter vctrl vint vmid precharge vdd 0 loop_filter"]
     lines += decks.wires(["icp", "vint"])
     low, high = -RAIL_MARGIN, vdd + RAIL_MARGIN
-    lines += [f".dc vctrl {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP}", ".control", "set wr_singlescale",
-              "set wr_vecnames", "run", "wrdata pump.dat i(vctrl) v(vint)", "quit", ".endc", ".end"]
+    sweep = [f".dc vctrl {low:.4f} {high + PUMP_STEP / 2:.4f} {PUMP_STEP}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "run", "wrdata pump.dat i(vctrl) v(vint)", "quit", ".endc", ".end"]
     folder = run["folder"] / folder_name
-    log, _ = spice.run("\n".join(lines) + "\n", folder, "pump")
+    # Either start can miss the first point's operating point on these models: with the
+    # typical start values the beta reference failed at tt, -40 C, R x0.8, band 16, down.
+    try:
+        log, _ = spice.run("\n".join(lines + [decks.bias_nodeset("xbias", vdd)] + sweep) + "\n", folder, "pump")
+    except spice.SpiceError:
+        (folder / "pump.dat").unlink(missing_ok=True)
+        log, _ = spice.run("\n".join(lines + sweep) + "\n", folder, "pump_plain")
     checked_temperature(log, run["temp"])
     wave = spice.read_wrdata(folder / "pump.dat", ["i(vctrl)"])
     # the sweep is the first column, and current into vctrl enters the source at its positive node

@@ -70,6 +70,9 @@ Dead band before a hop's current moves
 Asymmetric kick
    The turn-off side of the steering gate has a short, nearly quadratic start, so a kick sized for turning on jumped the current by 5 to 9 % of the step when turning off. The extra kick charge (27 fF through a pass device) is now coupled only while th is high, and that node rests at rail otherwise. The jump of a down hop is now 1.3 to 2.7 % of the step.
 
+Unit device count
+   Each thermometer unit had 12 devices: two mirrors, a steering pair, a four-device ramp generator and the four-device kick of the two entries above. The 31 units were 372 of the loop deck's 958 devices, and ngspice evaluates each one on every Newton iteration. The kick now comes from charge sharing. The ramp switches sit next to the gate and the current sources next to their rails, so each source holds a small capacitor at its rail between hops (19 fF at rail, 38 fF at vss, with 162 fF on the gate). At the code edge the switch shares that charge with the gate, a step of 10 % of rail for turn-off and 19 % for turn-on, the same fractions that the kick gave. The off-side steering device was dropped too. Its gate sat at a fixed tap, so it took current only once mid had risen near vdd, after the switch had passed 90 % of its turn-off, and a DC sweep gives nearly the same current against gate voltage with one switch. The unit now has 7 devices, the band bias 262 instead of 417 and the loop deck 803. A held oscillator run at band 14, tt, dropped from 539 to 384 devices and about 30 % in CPU time at the same iteration count. Off units no longer burn their current to ground, which saves about 0.28 mA at band 14, tt. Their mid now rests at vdd, so they leak 1.4 to 2 times more at rest, which lifts band 0 by 0.13 % at ff 105 °C. Band 0 after enable reads 0.30 % fast at ss 105 °C against 0.007 % before, probably because rail is still settling at 250 ns. Hop delays are 0.03 to 0.30 µs, 10–90 % times 3.58 to 10.16 µs and peak slope ratios up to 1.20 (band_hop bench, schematic, tt, ss and ff, and ss and ff at their other temperature end, signoff sims on 8159e54).
+
 Trapezoidal ringing in the hop bench
    With a real edge driver on the code line, trapezoidal integration rang undamped at ±1.5 mV and pumped charge into the nanoampere ramp nodes. The ff down hop read 2.5 µs, or 3.0 µs with a 5 ns step limit, against 4.4 µs with an ideal source. Gear integration with ``chgtol=1e-16`` gives 4.23 µs with 20 ns and 5 ns step limits alike, so the band_hop deck uses it. The deck has no oscillator, because the ring there is its measured load line.
 
@@ -242,7 +245,16 @@ Preset band chosen in the wrong state
    The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
 
 Loop bench over its CI budget
-   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry). A clean-clone run with the two chains, the pump's start from its operating point aside, took 166 minutes on cb11326, about 900 CPU-minutes of its own benches with about 250 CPU-minutes of other runs beside it, so the bench keeps its one chain until the CPU comes down, and its two chains stay in the history at 1b9875e. The largest lever left is the device count of the whole transistor deck, where the band bias's 31 units hold 372 of 958 devices.
+   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry). A clean-clone run with the two chains, the pump's start from its operating point aside, took 166 minutes on cb11326, about 900 CPU-minutes of its own benches with about 250 CPU-minutes of other runs beside it, so the bench kept its one chain until the CPU came down. With the seven-device unit, the pump started from its operating point and the runs of every bench held to one a core (next entries), the two chains are back.
+
+One chain drifts at ss
+   The one-chain bench with the pump's start from its operating point ported to it was run at ss (on a branch of 70ccac6). The transistor ring from the settling run's handover ran 0.12 % fast (3.2038 GHz), and the step set is scaled to it, so the model itself drifted by about −3 ps a cycle before the step and its phase step overshot by 24.4 ps against 8.75 ps from the two-chain lock state. A handover a tenth of a per cent off cannot give the agreement rows their meaning, which is why the lock state iterates vctrl to within 0.01 %. The run was stopped after the model's steps, when its settling run, transistor run and step block runs had taken 41.7 CPU-minutes.
+
+Runs held to one a core
+   signoff starts about eight benches at once and several of them run two to four ngspice runs side by side, so a sign-off run held two to three runs a core. Eight copies of a held oscillator run beside about nine other runs each took 5.7 to 6.0 CPU-seconds against 5.0 alone, and the step runs of the CI run on cb11326 took 11.5 CPU-seconds a simulated ns against 7.8 on a quieter machine. Every ngspice run of the project now first takes one of as many slots as the machine has cores, through lock files in build/slots, and waits while all are held.
+
+Snapshot at the crossing where it failed
+   At ss, −40 °C, 0.665 V with R and C +20 %, the lock state's start run gave its first fb edge at 0.524 ns, before the snapshot for the edge at 3.187 ns. The bench ran it again with one reference pulse after that edge, took the snapshot and found the lock state in band 21 at 0.3609 V after two trials, 0.0017 % from 3.2 GHz (signoff sim on 44e4c8b with ``--at`` for the temperature, supply and passives). The run was stopped there.
 
 Phase step agreement from the settling run's handover
    The CI run on 4e98b28, whose step runs started from the settling run's handover, read 366 % on the phase step at ss and failed. CI keeps no run folders, and the run was not repeated in that form, so its cause is not traced. The two-chain form starts the step runs from the bench's own lock state instead, with vctrl iterated until the ring runs within 0.01 % of 3.2 GHz and eight cycles before each step (next entry).
@@ -251,7 +263,12 @@ Phase step agreement at ss from the lock state
    From the lock state the phase step at ss first read 25.7 %: overshoot 6.96 ps on transistors against 8.75 ps in the model, settling 146 against 167 ns (signoff sim on 299e467). The offsets before the step were +0.65, −1.58, −2.65, −2.89, −2.88, −2.82, −2.74 and −2.65 ps, so the transistor loop took a phase jump of about 3 ps in its first two cycles and then corrected it. The step figures are taken from the mean of those eight offsets, 2.2 ps under the loop's own offset, and as the jump decayed the later offsets rose by up to that much, which took about 1.8 ps off the overshoot. The start run had left the charge pump's replica loop unsettled (its replica node at 0.144 V against a vctrl of 0.343 V at the snapshot), so the up current was off in the first cycles. In the two-chain form the pump now starts from its own operating point, idle at the lock state's vctrl with the band bias (1b9875e, not in the one-chain bench). Twelve cycles from that start, without a step, drift by −0.1 ps a cycle with no jump at tt, ss and ff, and the step runs at ss read 9.08 % on the phase step and 9.18 % on the frequency step (signoff sim on 1b9875e). At tt the same start gave a phase step overshoot of 10.2 ps against 9.72 ps in the model and a frequency step peak of 44.6 ps against 42.5 ps, read from the offsets that the bench printed before it was stopped, against 16.9 % on the phase step in the CI run on cb11326.
 
 Phase margin with each band's own shape
-   The fractional tuning across the window falls with band at every corner (ss 105 °C: band 0 −2.29/+2.47 % from mid-window to VL/VH, band 16 −2.00/+2.13 %, band 31 −1.70/+1.77 %). With each band's shape interpolated from bands 0, 16 and 31 (worst frequency error 0.08 % and worst tuning error 6.6 % of the tuning at bands 8 and 24, at ff), the spread of Icp·Kvco/N over band, ratio, temperature and the passive extremes is 2.08 at tt, 2.16 at ss and 1.98 at ff, against 1.7 to 1.9 with band 16's shape for all. The phase margin at ss falls to 49.65° (N = 9, band 21, 95 °C, R and C ×0.8), under its 50° row, and the bandwidths stay inside their rows (7.28 to 12.32 MHz at ss, 8.65 to 13.40 MHz at tt, 9.10 to 13.31 MHz at ff, model bench sims on 60191e3). The pump trim by upper thermometer bits in the band bias's icp mirror is not designed yet.
+   The fractional tuning across the window falls with band at every corner (ss 105 °C: band 0 −2.29/+2.47 % from mid-window to VL/VH, band 16 −2.00/+2.13 %, band 31 −1.70/+1.77 %). With each band's shape interpolated from bands 0, 16 and 31 (worst frequency error 0.08 % and worst tuning error 6.6 % of the tuning at bands 8 and 24, at ff), the spread of Icp·Kvco/N over band, ratio, temperature and the passive extremes is 2.08 at tt, 2.16 at ss and 1.98 at ff, against 1.7 to 1.9 with band 16's shape for all. The phase margin at ss falls to 49.65° (N = 9, band 21, 95 °C, R and C ×0.8), under its 50° row, and the bandwidths stay inside their rows (7.28 to 12.32 MHz at ss, 8.65 to 13.40 MHz at tt, 9.10 to 13.31 MHz at ff, model bench sims on 60191e3). The pump trim of the next entry brings it back over its row.
+
+Pump trim from band 16
+   The ring's log slope falls with band and when hot, and the locked band rises with temperature, so within one resistor extreme the loop gain is lowest at the hot end of each divide ratio's bands. The band bias's icp mirror now runs at four times J (8 reference and 4 fine fins, with the pump's bias diode at 16 fins, so the untrimmed pump current is unchanged). From band 16 on, a reference fin switched by th15 adds 9.6 % to icp at ss, 10.0 % at tt and 10.2 % at ff at mid-window (8.5 % at ss 105 °C with R ×0.8). The pump, its replica loop and the idle buffer scale together. The model bench measures the pump in each trim state at each temperature end and resistor extreme, and the loop cases, the model and the loop bench's step set take the locked band's state. The phase margin is 51.0° at ss (N = 9, band 21, 95 °C, R and C ×0.8), 54.6° at tt and 54.4° at ff, against 49.65°, 53.2° and 54.4° before. The bandwidths are 7.76 to 12.65 MHz at ss, 9.33 to 13.40 MHz at tt and 9.23 to 13.31 MHz at ff, and the lock time stays 2.24 µs (model bench sims on a6e0281, before the seven-device unit). Within one resistor extreme the spread of Icp·Kvco/N fell from 1.66 and 1.60 to 1.54 and 1.50 at ss, and from 1.51 to 1.39 at tt with R ×0.8.
+   A trim by band cannot reach the planned 1.25× or 55°. The bands used with R ×0.8 lie about eight codes below those used with R ×1.2, so a band at the hot end of one ratio with R ×0.8, where the margin is lowest, is also the cold end of another ratio with R ×1.2, where the bandwidth is highest. At ss, band 16 is N = 8 at 105 °C with R ×0.8 and N = 7 at −40 °C with R ×1.2. From the measured tables, one bit of +11 % starting in any band from 12 to 16 predicts 51.4° at ss, one starting in bands 17 to 21 predicts 50.9°, and the best pair of bits that keeps the highest bandwidth under 13.95 MHz predicts 51.8°. Adding a 20 % larger C1 to the trim predicts 55.3° at ss and 58.4° at tt with 7.56 to 12.90 MHz, at a cost in lock time and settling that has not been run.
+   The idle buffer's offset grows with its current. At ss, 105 °C, R ×0.8, at VH with only up on, the idle node trails vctrl by 6.32 mV in band 16 against 5.40 mV in band 15 (DC sweep), over the planned 5 mV before the trim too. The static offset under mismatch is 12.59 ps at ss, worst of VL, mid-window and VH (pump_mismatch bench, signoff sim on f6a0337).
 
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.

@@ -119,7 +119,7 @@ Review of the first landing
    * - L3
      - The tracker's hold-off ends before a slewed hop has completed, and the ramp current follows the beta reference.
      - high
-     - The ramp current is a copy of J_ref, and an inverter supplied from rail kicks each unit's steering gate across its dead band at the code edge. The current moves 0.04 to 0.30 µs after the code changes and ramps from 10 to 90 % in 3.5 to 10.4 µs over every corner and temperature end. The hold-off is 5400 reference cycles (13.5 µs), 1.25 times the slowest case (ss, −40 °C, down hop: 0.05 µs, 10.4 µs and 4·R·C1 of 0.36 µs).
+     - The ramp current is a copy of J_ref, and charge shared from the ramp sources' own nodes steps each unit's gate across its dead band at the code edge. The current moves 0.03 to 0.30 µs after the code changes and ramps from 10 to 90 % in 3.58 to 10.16 µs over every corner and temperature end. The hold-off is 5400 reference cycles (13.5 µs), 1.25 times the slowest case (ss, −40 °C, down hop: 0.27 µs, 10.16 µs and 4·R·C1 of 0.36 µs), with no cycle to spare.
      - band_hop bench rows hop_ramp_time, hop_slope and hop_delay at every corner. The RTL testbenches check the hold-off count (a hop one cycle early is refused, one on time is taken). The model row ramp_phase_error is in the model bench.
    * - L4
      - The band_hop bench hops while the J_ref filter still settles, and its run with the real ring takes hours.
@@ -172,18 +172,18 @@ Review of the model landing
    * - M1
      - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
      - high
-     - Partly built. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. Step runs beside the settling run, from a lock state that the bench finds itself, kept each chain under 60 CPU-minutes in CI but took 138 to 153 CPU-minutes a corner, and that CI run took 166 minutes, so the loop bench keeps its one chain. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures.
+     - Partly built. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures, so the thermometer unit went from 12 devices to 7 (loop deck 958 to 803, an oscillator deck about 30 % cheaper), and every ngspice run takes one of eight slots, so that a sign-off run no longer holds two or three runs a core. The step runs run beside the settling run again, from the bench's own lock state. CI still runs past 75 minutes.
      - Pending list, row ci_time. README, CI time. Design notes, entries on the loop bench's CI budget, the model bench's cost and the cost of the loop decks.
    * - M2
      - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
      - high
-     - Each band takes its own shape, interpolated from bands 0, 16 and 31 at both temperature ends and checked against bands 8 and 24. The phase margin at ss then falls to 49.65°, under its row, and the pump trim that would hold the loop gain over band and temperature is not designed yet.
-     - Model bench prints shape_error_pct, shape_tuning_error_pct and the spread of Icp·Kvco/N. Tests test_each_band_takes_its_own_shape, test_shape_check_finds_a_band_off_the_interpolation and the model test's ring gain of bands 0, 8, 24 and 31. Pending list, row phase_margin.
+     - Each band takes its own shape, interpolated from bands 0, 16 and 31 at both temperature ends and checked against bands 8 and 24. The phase margin at ss then fell to 49.65°. The band bias's icp mirror now runs at four times J, and from band 16 on a switched reference fin trims the pump, its replica loop and the idle buffer by about 10 %. The model measures the pump in each trim state. The phase margin is 51.0° at ss, 54.6° at tt and 54.4° at ff, with bandwidths of 7.76 to 13.40 MHz (sims before the seven-device unit). A trim by band does not reach the planned 1.25×, because the two resistor extremes use bands about eight codes apart.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin, and the spread of Icp·Kvco/N for each resistor extreme. Tests test_each_band_takes_its_own_shape, test_shape_check_finds_a_band_off_the_interpolation and test_loop_cases_take_each_band_trim_state, and the model test's ring gain of bands 0, 8, 24 and 31 and its pump current in bands 16 and 24.
    * - M3
      - The settling run stops 102.5 ns after lock is declared, before the lock detector judges another window, so holding lock cannot fail.
      - medium
-     - Built at 1b9875e, and taken out of the bench that CI runs with the two chains. The settling run held lock for three lock-detector windows with count errors of 0 and offset spreads of 0.15 to 0.20 ps at tt, ss and ff in the CI run on cb11326, for about 14 CPU-minutes more a corner.
-     - Pending list, row lock_hold.
+     - The settling run holds lock for three lock-detector windows after lock is declared, with no band change and the offset's spread over the last window at most 2 ps, and `locked` is 1 only then. In the CI run on cb11326 the count errors were 0 and the spreads 0.15 to 0.20 ps at tt, ss and ff.
+     - loop bench row lock_typical and its figures hold_windows, hold_count_error_max and hold_offset_spread_ps at every corner. Tests in test_lock_hold.py.
    * - M4
      - The static phase error has no mismatch run, and the 4:26 and 12:78 replica pairs alone give about 9 % σ of current mismatch, about 14 ps at 3σ on the reset pulse at ss.
      - medium
@@ -207,5 +207,5 @@ Review of the model landing
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
      - medium
-     - Built at 1b9875e, and taken out of the bench that CI runs with the two chains: the snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. It has not been run at that crossing.
-     - Pending list, row loop_snapshot.
+     - The snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. At that crossing the start run's first fb edge came at 0.524 ns, the run was repeated with the pulse, and the lock state was found after two trials.
+     - loop bench at ss, −40 °C, 0.665 V, R and C +20 % (signoff sim on 44e4c8b, stopped after the lock state). Test of measure.snapshot_edge.

@@ -27,18 +27,18 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.362 GHz worst (ff, 105 °C) | ring bench, CI run, every corner at −40 and 105 °C |
-| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.923 GHz worst (ss, 105 °C) | ring bench, CI run |
-| Largest band step | ≤ 8 % | 3.43 % worst (ff, −40 °C) | ring bench, CI run |
-| Smallest band overlap | ≥ 30 % of a step | 53.3 % worst (ss, 105 °C) | ring bench, CI run |
-| Kvco ratio across the window (project row) | ≤ 1.5 | 1.09 worst (ff, 105 °C) | ring bench, CI run |
-| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.094 % worst (ss, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, CI run |
+| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.365 GHz worst (ff, 105 °C) | ring bench, seven-device units, sims on 8159e54 (ee38853 at tt, −40 °C), every corner at −40 and 105 °C |
+| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.934 GHz worst (ss, 105 °C) | ring bench, same sims |
+| Largest band step | ≤ 8 % | 3.44 % worst (ff, −40 °C) | ring bench, same sims |
+| Smallest band overlap | ≥ 30 % of a step | 53.0 % worst (ss, 105 °C) | ring bench, same sims |
+| Kvco ratio across the window (project row) | ≤ 1.5 | 1.10 worst (ff, 105 °C) | ring bench, same sims |
+| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.095 % worst (ff, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, same sims |
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
-| Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.116 % worst (ss, −40 °C), first full swing 16 to 83 ns after enable | ring_enable bench, CI run, every corner at −40 and 105 °C |
-| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.66 ps at tt, 12.75 ps at ss, 11.20 ps at ff, worst seed 7.65 ps (ss) | pump_mismatch bench, CI run |
+| Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.298 % worst (ss, 105 °C; 0.116 % with the 12-device units), first full swing 16 to 83 ns after enable | ring_enable bench, seven-device units, sims on 8159e54, every corner at −40 and 105 °C |
+| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.66 ps at tt, 12.75 ps at ss, 11.20 ps at ff, worst seed 7.65 ps (ss); 12.59 ps at ss with the pump trim, worst seed 7.50 ps | pump_mismatch bench, CI run on cb11326, and sim on f6a0337 at ss |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
-| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.70 µs and 1.18 (ff) and 0.26 µs (ss) | band_hop bench, CI run |
-| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 4.22 µs, 0.95 and 0.21 µs (ff) | band_hop bench, CI run |
+| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff, −40 °C) and 0.30 µs (ss, −40 °C) | band_hop bench, seven-device units, sims on 8159e54 at tt, ss and ff and at both temperature ends of ss and ff |
+| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.85 µs and 1.02 (ff, 105 °C) and 0.29 µs (ff, −40 °C) | band_hop bench, same sims |
 | Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.12 µs and holds 100 ns, and the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run on f4a2604 |
 | Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10), each at 1.12 µs | loop bench, CI run on f4a2604 |
 | Static phase error, transistor run | ≤ 15 ps | 1.75 ps at tt, 1.21 ps at ss, 0.71 ps at ff | loop bench, transistor run, CI run on f4a2604 |
@@ -47,9 +47,9 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Agreement with the model on a reference phase step | ≤ 20 % | 10.6 % at tt, 3.0 % at ss, 4.9 % at ff in the CI run on f4a2604, and 366 % at ss in the CI run on 4e98b28, after the pump's replicas grew (a miss). From the bench's own lock state with the pump at its operating point, 9.1 % at ss (design notes) | loop bench, step runs against the model, CI runs named |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 8.3 % at tt, 9.2 % at ss, 13.0 % at ff, set at ff by the settling time (96.4 ns in the model against 110.8 ns on transistors) | loop bench, step runs against the model, CI run on f4a2604 |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 478bb52, before the pump replica change, was stopped at 803 ns after 135 CPU-minutes (10.1 CPU-seconds a simulated ns on a machine shared with about ten other runs), before lock, so it gave no figure | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.65 MHz at tt, 7.28 MHz at ss, 9.10 MHz at ff | model bench, each band's own shape, CI run |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.40 MHz at tt, 12.32 at ss, 13.31 at ff | model bench, CI run |
-| Phase margin | ≥ 50° | 53.2° at tt, 49.65° at ss (a miss, N = 9, band 21, 95 °C, R and C ×0.8), 54.4° at ff | model bench, CI run |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, seven-device units, sims on ce7994c |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.84 MHz at ss, 13.31 at ff | model bench, same sims |
+| Phase margin | ≥ 50° | 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, same sims |
 | Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.0 ps at tt, 5.5 ps at ss, 7.2 ps at ff | model bench, CI run |
 | Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 10.1 ps at tt, 14.6 ps at ss, 8.4 ps at ff | model bench, CI run |
 | Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, CI run |
