@@ -260,22 +260,24 @@ def test_check_log_fails_logic_that_did_not_load():
     spice.check_log(log.replace(line, ""), transient=True)
 
 
+def assert_slot_free(folder, count):
+    held = spice.try_slot(folder, count)
+    assert held is not None
+    held.close()
+
+
 def test_slots_are_shared_up_to_their_count(tmp_path):
     with spice.slot(tmp_path, 2) as first, spice.slot(tmp_path, 2) as second:
         assert Path(first.name).name != Path(second.name).name
         assert spice.try_slot(tmp_path, 2) is None
-    again = spice.try_slot(tmp_path, 2)
-    assert again is not None
-    again.close()
+    assert_slot_free(tmp_path, 2)
 
 
 def test_slot_is_freed_when_its_holder_fails(tmp_path):
     with pytest.raises(RuntimeError):
         with spice.slot(tmp_path, 1):
             raise RuntimeError("run failed")
-    held = spice.try_slot(tmp_path, 1)
-    assert held is not None
-    held.close()
+    assert_slot_free(tmp_path, 1)
 
 
 def test_slot_pool_without_slots_is_refused(tmp_path):
