@@ -47,26 +47,26 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Agreement with the model on a reference phase step | ≤ 20 % | 10.6 % at tt, 3.0 % at ss, 4.9 % at ff in the CI run on f4a2604, and 366 % at ss in the CI run on 4e98b28, after the pump's replicas grew (a miss). From the bench's own lock state with the pump at its operating point, 9.1 % at ss (design notes) | loop bench, step runs against the model, CI runs named |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 8.3 % at tt, 9.2 % at ss, 13.0 % at ff, set at ff by the settling time (96.4 ns in the model against 110.8 ns on transistors) | loop bench, step runs against the model, CI run on f4a2604 |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 478bb52, before the pump replica change, was stopped at 803 ns after 135 CPU-minutes (10.1 CPU-seconds a simulated ns on a machine shared with about ten other runs), before lock, so it gave no figure | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, seven-device units, sims on ce7994c |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.84 MHz at ss, 13.31 at ff | model bench, same sims |
-| Phase margin | ≥ 50° | 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, same sims |
-| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.0 ps at tt, 5.5 ps at ss, 7.2 ps at ff | model bench, CI run |
-| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 10.1 ps at tt, 14.6 ps at ss, 8.4 ps at ff | model bench, CI run |
-| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, CI run |
-| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, CI run |
-| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, sim on cb11326 with its parameter files (the CI run's logic bench timed out) |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 9.21 MHz at tt, 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, seven-device units, sims on ce7994c (ss, ff) and a71add2 (tt) |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.47 MHz at tt, 12.84 at ss, 13.31 at ff | model bench, same sims |
+| Phase margin | ≥ 50° | 54.4° at tt, 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, same sims |
+| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 11.0 ps at tt, 8.1 ps at ss, 7.3 ps at ff | model bench, same sims as the bandwidth rows |
+| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 10.2 ps at tt, 17.2 ps at ss, 10.1 ps at ff | model bench, same sims |
+| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, same sims |
+| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, same sims |
+| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, sim on a71add2 with the parameter files of the sims above |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU (10.2 with the 5 ps limit and `chgtol=1e-16` before), and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop and declares lock. The transistor run then starts the whole loop on transistors from the settling run's band, vctrl, vint and band-bias state, with the ring, divider and phase detector running (Simulation set-up), and runs ten reference cycles, with refclk 30 ps early for the first half and 30 ps late for the second. The reference source is placed by the reference buffer's delay, which the bench measures in the settling run's probe (21 ps at tt). It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset. The offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
 ![Settling run at tt](doc/plots/loop_tt.png)
 
-The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The run then holds lock for 100 ns more. In the transistor run at tt (`signoff sim` at tt, same figures as the CI run) the ring on transistors runs at 3.2008 GHz before the first fb edge, against 3.2000 GHz for the fitted ring at the end of the settling run. With refclk early, fb trails it by 31.8 ps in the first cycle and 20.4 ps in the fourth, and with refclk late it leads by 42.1 ps and then 31.8 ps. The charge into the filter in each cycle follows the offset at 58.6 µA (47.6 µA at ss, 82.8 µA at ff), near the pump current, with the sign that reduces it.
+The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs above VH to about 0.50 V (vctrl to 0.57 V), the comparators see vint above the window when the closing stage's 160-cycle wait ends, and the logic steps to band 16 at 0.40 µs. vint returns into the window, the search ends at 0.80 µs, and lock is declared at 1.12 µs. The plotted run, from the bench on 1dd4895 with the 12-device units, then held lock for 100 ns; the bench now holds it for three lock-detector windows (hold figures in the results).
 
 ### CI time
 
