@@ -245,7 +245,7 @@ Preset band chosen in the wrong state
    The first loop run at tt settled in its preset band without a hop. The preset had been chosen from oscillator runs with slew_bypass low, but the closing stage holds it high, and then the bands ran about 1 % faster (band 16 at VH: 3.200 GHz against 3.169 GHz). Most of that difference was the kick at the start of ``uic`` runs, from which the bypassed filters recover quickly and the unbypassed ones do not. From a held start the shift is 0.29 % at band 16, vctrl 0.3889 V, tt (3.2010 against 3.1918 GHz, scratch runs). Its cause is gate leakage across the band bias's filters (Band bias, above). The loop bench measures the bands with slew_bypass high, as the closing stage holds it.
 
 Loop bench over its CI budget
-   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry). A clean-clone run with the two chains, the pump's start from its operating point aside, took 166 minutes on cb11326, about 900 CPU-minutes of its own benches with about 250 CPU-minutes of other runs beside it, so the bench kept its one chain until the CPU came down. With the seven-device unit, the pump started from its operating point and the runs of every bench held to one a core (next entries), the two chains are back.
+   With the step runs waiting for the settling run and starting from its handover, the bench took 87 to 99 CPU-minutes a corner in one chain. Step runs beside the settling run, from a lock state that the bench finds itself, with a hold of three lock-detector windows, shortened the chains to 48 to 51 CPU-minutes (settling) and 40 to 48 (steps) but take 125 to 140 CPU-minutes a corner in all (signoff sim at ss and ff on 299e467, at tt on the same code a day earlier, on a machine with about ten other runs). In a clean-clone CI run of that form a day earlier the ring runs took six of the eight benches that signoff starts at once and the loop bench at ff started 19 minutes late. The sequential form then failed at ss in CI (next entry). A clean-clone run with the two chains, the pump's start from its operating point aside, took 166 minutes on cb11326, about 900 CPU-minutes of its own benches with about 250 CPU-minutes of other runs beside it, so the bench kept its one chain until the CPU came down. With the seven-device unit, the pump started from its operating point and the runs of every bench held to one a core (next entries), the two chains are back. In the clean-clone CI run on 659ac65 the bench took 91 to 111 CPU-minutes a corner, with chains of 36 to 43 and 29 to 36, and CI took 86 minutes.
 
 One chain drifts at ss
    The one-chain bench with the pump's start from its operating point ported to it was run at ss (on a branch of 70ccac6). The transistor ring from the settling run's handover ran 0.12 % fast (3.2038 GHz), and the step set is scaled to it, so the model itself drifted by about −3 ps a cycle before the step and its phase step overshot by 24.4 ps against 8.75 ps from the two-chain lock state. A handover a tenth of a per cent off cannot give the agreement rows their meaning, which is why the lock state iterates vctrl to within 0.01 %. The run was stopped after the model's steps, when its settling run, transistor run and step block runs had taken 41.7 CPU-minutes.

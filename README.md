@@ -23,38 +23,38 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit cb11326 (CI time, below), which ran the loop bench in two chains and whose spec stage ended SIGNOFF ERROR because the logic bench timed out beside the loop benches. The loop bench is back in one chain since, so its rows name the CI run on f4a2604 or on 4e98b28, and the other rows come from benches that have not changed since cb11326. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 659ac65 (CI time, below), whose spec stage ended SIGNOFF OPEN with only the pending rows missed. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.365 GHz worst (ff, 105 °C) | ring bench, seven-device units, sims on 8159e54 (ee38853 at tt, −40 °C), every corner at −40 and 105 °C |
-| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.934 GHz worst (ss, 105 °C) | ring bench, same sims |
-| Largest band step | ≤ 8 % | 3.44 % worst (ff, −40 °C) | ring bench, same sims |
-| Smallest band overlap | ≥ 30 % of a step | 53.0 % worst (ss, 105 °C) | ring bench, same sims |
-| Kvco ratio across the window (project row) | ≤ 1.5 | 1.10 worst (ff, 105 °C) | ring bench, same sims |
-| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.095 % worst (ff, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, same sims |
+| Lowest frequency, lowest band at VL | ≤ 2.4 GHz | 2.365 GHz worst (ff, 105 °C) | ring bench, CI run, every corner at −40 and 105 °C |
+| Highest frequency, highest band at VH | ≥ 3.6 GHz | 3.934 GHz worst (ss, 105 °C) | ring bench, CI run |
+| Largest band step | ≤ 8 % | 3.44 % worst (ff, −40 °C) | ring bench, CI run |
+| Smallest band overlap | ≥ 30 % of a step | 53.0 % worst (ss, 105 °C) | ring bench, CI run |
+| Kvco ratio across the window (project row) | ≤ 1.5 | 1.10 worst (ff, 105 °C) | ring bench, CI run |
+| Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.094 % worst (ff, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, CI run |
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
-| Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.298 % worst (ss, 105 °C; 0.116 % with the 12-device units), first full swing 16 to 83 ns after enable | ring_enable bench, seven-device units, sims on 8159e54, every corner at −40 and 105 °C |
-| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.66 ps at tt, 12.75 ps at ss, 11.20 ps at ff, worst seed 7.65 ps (ss); 12.59 ps at ss with the pump trim, worst seed 7.50 ps | pump_mismatch bench, CI run on cb11326, and sim on f6a0337 at ss |
+| Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.294 % worst (ss, 105 °C; 0.116 % with the 12-device units), first full swing 9 to 53 ns after enable | ring_enable bench, CI run, every corner at −40 and 105 °C |
+| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.01 ps at tt, 12.59 ps at ss, 10.48 ps at ff, worst seed 7.50 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
-| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff, −40 °C) and 0.30 µs (ss, −40 °C) | band_hop bench, seven-device units, sims on 8159e54 at tt, ss and ff and at both temperature ends of ss and ff |
-| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.85 µs and 1.02 (ff, 105 °C) and 0.29 µs (ff, −40 °C) | band_hop bench, same sims |
-| Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.12 µs and holds 100 ns, and the transistor run counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run on f4a2604 |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23) and ff (band 9 to 10), each at 1.12 µs | loop bench, CI run on f4a2604 |
-| Static phase error, transistor run | ≤ 15 ps | 1.75 ps at tt, 1.21 ps at ss, 0.71 ps at ff | loop bench, transistor run, CI run on f4a2604 |
-| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.13 mW (1.93 at ss, 2.42 at ff) | loop bench, transistor run, CI run on f4a2604 |
-| Reference spur (stretch) | ≤ −35 dBc | −49.5 dBc at tt, −51.5 at ss, −44.1 at ff | loop bench, transistor run, CI run on f4a2604 |
-| Agreement with the model on a reference phase step | ≤ 20 % | 10.6 % at tt, 3.0 % at ss, 4.9 % at ff in the CI run on f4a2604, and 366 % at ss in the CI run on 4e98b28, after the pump's replicas grew (a miss). From the bench's own lock state with the pump at its operating point, 9.1 % at ss (design notes) | loop bench, step runs against the model, CI runs named |
-| Agreement with the model on a reference frequency step | ≤ 20 % | 8.3 % at tt, 9.2 % at ss, 13.0 % at ff, set at ff by the settling time (96.4 ns in the model against 110.8 ns on transistors) | loop bench, step runs against the model, CI run on f4a2604 |
+| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
+| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 4.24 µs, 0.93 and 0.29 µs (ff); 3.85 µs and 1.02 at ff, 105 °C | band_hop bench, CI run; the ff 105 °C figures from a sim on 8159e54 |
+| Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.12 µs and holds three lock-detector windows with count errors of 0 and an offset spread of 0.02 ps, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 21 to 23 in two hops, at 1.52 µs) and ff (band 9 to 10, at 1.12 µs), held three windows with spreads of 0.16 and 0.19 ps | loop bench, CI run |
+| Static phase error, transistor run | ≤ 15 ps | 0.39 ps at tt, 0.48 ps at ss, 0.07 ps at ff | loop bench, transistor run, CI run |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.03 mW (1.85 at ss, 2.31 at ff) | loop bench, transistor run, CI run |
+| Reference spur (stretch) | ≤ −35 dBc | −49.3 dBc at tt, −53.7 at ss, −45.2 at ff | loop bench, transistor run, CI run |
+| Agreement with the model on a reference phase step | ≤ 20 % | 7.4 % at tt, 9.1 % at ss, 7.2 % at ff (overshoot 9.65 ps on transistors against 9.18 ps in the model at tt, settling 135.7 against 125.7 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
+| Agreement with the model on a reference frequency step | ≤ 20 % | 6.9 % at tt, 5.4 % at ss, 7.0 % at ff (peak 40.5 ps on transistors against 39.2 ps in the model at tt) | loop bench, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 478bb52, before the pump replica change, was stopped at 803 ns after 135 CPU-minutes (10.1 CPU-seconds a simulated ns on a machine shared with about ten other runs), before lock, so it gave no figure | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 9.21 MHz at tt, 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, seven-device units, sims on ce7994c (ss, ff) and a71add2 (tt) |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.47 MHz at tt, 12.84 at ss, 13.31 at ff | model bench, same sims |
-| Phase margin | ≥ 50° | 54.4° at tt, 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, same sims |
-| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 11.0 ps at tt, 8.1 ps at ss, 7.3 ps at ff | model bench, same sims as the bandwidth rows |
-| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 10.2 ps at tt, 17.2 ps at ss, 10.1 ps at ff | model bench, same sims |
-| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, same sims |
-| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, same sims |
-| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, sim on a71add2 with the parameter files of the sims above |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 9.21 MHz at tt, 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, CI run |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.47 MHz at tt, 12.84 at ss, 13.31 at ff | model bench, CI run |
+| Phase margin | ≥ 50° | 54.4° at tt, 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, CI run |
+| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 11.0 ps at tt, 8.1 ps at ss, 7.3 ps at ff | model bench, CI run |
+| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 10.2 ps at tt, 17.2 ps at ss, 10.1 ps at ff | model bench, CI run |
+| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, CI run |
+| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, CI run |
+| Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -70,21 +70,20 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last CI run of the project on this machine, on 4e98b28 with the loop bench in one chain, took 115 minutes (6931 s): the spec stage 94, set by the loop bench at ff, which signoff started 19 minutes late behind the six ring runs, and the fault stage about 21. That is far over the 75-minute aim (pending list, row ci_time). A clean-clone run on cb11326, with the loop bench in two chains and the model bench's block runs side by side, took 166 minutes (9989 s): about 10 for the build and tests, 133 for the spec stage and 23 for the fault stage. About 250 CPU-minutes of other runs shared the machine with it, but its own benches took about 900 CPU-minutes, more than eight cores give in two hours, so the loop bench is back in one chain. The bench costs below are CPU-minutes of that run, on a machine loaded with about 20 runs.
+The clean-clone `.ci/run` on 659ac65 took 86 minutes (5139 s) on this machine with nothing else running: about 4 for the build and tests, 71.5 (4288 s) for the spec stage and 10.3 (620 s) for the fault stage, which caught both planted faults. It ended SIGNOFF OPEN. That is still over the 75-minute aim (pending list, row ci_time). The official run on 70ccac6, with the loop bench in one chain and the 12-device units, took 111 minutes. The bench costs below are CPU-minutes of the 659ac65 run, in which every ngspice run held one of eight slots.
 
-| Bench | Runs | CPU-minutes a run | Longest chain a run |
-|---|---|---|---|
-| ring | 6 | not printed (24 to 28 minutes of wall time, two oscillator runs at a time) | |
-| ring_enable | 6 | 9.3 to 15.2 | the enable run |
-| band_hop | 3 | 1.0 to 1.1 | |
-| divider | 3 | 4.2 to 5.2 | |
-| loop, two chains | 3 | 138 to 153 | 54 to 58 (settling run and its hold of three windows), beside 43 to 53 (lock state, transistor run and the two step runs) |
-| loop, one chain (CI run on f4a2604) | 3 | 87 to 99 | the whole bench |
-| model | 3, and 3 more in the fault stage | 33 to 43 | |
-| pump_mismatch | 3 | 11.1 to 12.2 | |
-| logic | 1 | timed out at 10 minutes (about 7 CPU-minutes in a sim), now 30 | |
+| Bench | Runs | CPU-minutes a run | Longest chain a run, CPU-minutes | Wall time a run, minutes |
+|---|---|---|---|---|
+| ring | 6 | not printed | | 21 to 35, two oscillator runs at a time |
+| ring_enable | 6 | 4.8 to 8.2 | the enable run | 5 to 8.5 |
+| band_hop | 3 | 0.6 to 0.8 | | 2.5 to 3.7 |
+| divider | 3 | 3.4 to 4.4 | | 3.7 to 4.8 |
+| loop | 3 | 90.7 to 110.6 | 36.4 to 42.6 (fit runs, settling run and its hold of three windows), beside 28.6 to 35.5 (lock state, transistor run and the two step runs) | 41 to 50 |
+| model | 3, and 3 more in the fault stage | 21.0 to 27.4 | | 37 to 44, waiting for slots |
+| pump_mismatch | 3 | 10.5 to 11.1 | | 10 to 11 |
+| logic | 1 | 6.0 | | 3.8 |
 
-The whole transistor deck spends 92 % of its time evaluating its 958 devices at the 2 ps step that it needs, and the band bias's 31 units hold 372 of them (design notes), so the device count of that deck is the lever left.
+signoff starts the six ring runs first, so the loop bench at ff started 21 minutes into the spec stage and set its end. The seven-device unit, the slot pool and the two chains together took the loop bench from 138 to 153 CPU-minutes a corner (CI run on cb11326, on a loaded machine) to 91 to 111, and the model bench from 33 to 43 to 21 to 27.
 
 ![Model at ss](doc/plots/model_ss.png)
 
@@ -159,4 +158,4 @@ Offsets are measured at each reference edge, from the crossings of half the supp
 
 ## Simulation set-up
 
-The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, vctrl and vint taken from a settled state (the band bias's operating point, or the end of the settling run), as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`: its band bias carries the decaying kick, and the transistor run takes over that state. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, the charge pump, vctrl and vint taken from their operating points at the lock state, as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
