@@ -10,16 +10,14 @@ import fcntl
 import math
 import os
 import random
-import time
 import re
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
-# numdgt=14: wrdata prints 9 digits by default, and two time points closer than that at a
-# breakpoint then read as the same time (settling run at ff, 709.66 ns)
 # Every bench of a sign-off run starts its own ngspice runs, and together they can hold two or
 # three runs for each core. The runs then share the caches and each costs about 15 % more CPU
 # time, so every run first takes one of a fixed number of slots, shared through lock files in
@@ -28,6 +26,8 @@ SLOTS = os.cpu_count() or 1
 SLOT_FOLDER = Path(__file__).resolve().parent.parent / "build" / "slots"
 SLOT_POLL = 0.2
 
+# numdgt=14: wrdata prints 9 digits by default, and two time points closer than that at a
+# breakpoint then read as the same time (settling run at ff, 709.66 ns)
 SPICEINIT = "set num_threads=1\nset numdgt=14\nosdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi\n"
 
 
