@@ -41,7 +41,8 @@ def start_state(run, code, edges):
     log = decks.bias_operating_point(run, code, edges["mid"], folder / "bias_bypass", bypass=True)
     bias = {node: value for node, value in decks.operating_point(log).items()
             if node.startswith("xbias.") or node in ("vring", "icp")}
-    preset = {"band": code, "vctrl": edges["mid"], "vint": edges["mid"], "bias": bias}
+    pump, _ = loop.pump_operating_point(run, code, edges["mid"], folder / "pump")
+    preset = {"band": code, "vctrl": edges["mid"], "vint": edges["mid"], "bias": bias, "pump": pump}
     start = loop.held_start(run, preset, folder)
     pins = {f"th{k}": vdd * level for k, level in enumerate(decks.thermometer(code))}
     pins.update({"slew_bypass": vdd, "precharge": 0.0, "inner": 0.0})

@@ -1,6 +1,7 @@
 """Ring bench: every band at the window edges and centre, on transistors."""
 
 import csv
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,8 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kimsett import decks, measure
 
-# two ngspice runs at a time, because signoff already runs both temperatures side by side
-PROCESSES = 2
+# Four runs at a time, each waiting for one of the machine's slots. The six ring runs come first in
+# sign-off and hold six of its eight bench places until they end, so the sooner they end the sooner
+# the loop bench at its last corner starts.
+PROCESSES = 4
 BYPASS_BANDS = (0, 16, 31)
 CODE_BAND = 16
 
@@ -96,6 +99,9 @@ def main():
         measure.print_figure("f_high_code_ghz", lookup(code_keys["f_high_code"]) / 1e9, "GHz")
         for name in ("kvco_code_min", "kvco_code_max"):
             measure.print_figure(f"{name}_ratio", measure.kvco_ratio([[lookup(key) for key in code_keys[name]]]))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    measure.print_figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)
 
 
 if __name__ == "__main__":
