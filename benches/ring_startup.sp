@@ -1,5 +1,9 @@
-ring start-up from the latched state with enable high
-.param wire_cap=0.15f
+* kimsett ring start-up from the latched state with enable high
+* benches/ring_startup.py fills in the fields between at signs and runs the deck in its own folder.
+
+.include @HEADER@
+.include @NETLIST@
+.param wire_cap=@WIRE_CAP@
 
 * supply
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 """Deck text shared by the ring and loop benches."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,7 @@ START_STOP = 0.5e-9
 SOURCE_NETS = {"vdd", "vctrl", "slew_bypass", "enable", "release", "ring_supply", "div_sel0", "div_sel1"} | {
     f"th{k}" for k in range(UNITS)}
 OPTIONS = "method=trap rshunt=1e10 xtrtol=7"
+WIRE_CAP = "0.15f"
 RUN_OPTIONS = OPTIONS + " klu"
 
 
@@ -60,7 +62,11 @@ def fill(template, fields, folder=None):
 
 
 def wire_cap():
-    return os.environ.get("KIMSETT_WIRE_CAP", "0.15f")
+    """The wire load on every net, 0.15 fF unless KIMSETT_WIRE_CAP gives another in fF."""
+    value = os.environ.get("KIMSETT_WIRE_CAP", WIRE_CAP)
+    if not re.fullmatch(r"\d+(\.\d+)?f", value):
+        raise SystemExit(f"KIMSETT_WIRE_CAP is {value!r}, not a capacitance in fF such as 0.30f")
+    return value
 
 
 def window(vdd):
