@@ -4,8 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
+WIRE_CONFIG := signoff/wire/kimsett.toml
+WIRE_CAP_DOUBLED := 0.30f
+BENCH ?= divider
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch logic plots plot_loop_full clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch logic \
+  wire_loads wire_sim crossings margins plots plot_loop_full clean
 
 all: cosim
 
@@ -43,6 +49,46 @@ loop_full: deps cosim
 
 ring ring_startup ring_enable band_hop divider pump_mismatch logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, outside CI (a whole
+# sign-off's CPU); its configuration sits in signoff/wire/ so that make signoff leaves it out
+wire_loads: deps cosim
+	KIMSETT_WIRE_CAP=$(WIRE_CAP_DOUBLED) $(SIGNOFF) run $(WIRE_CONFIG) --only spec $(JOBS_FLAG) > build/signoff.kimsett-wire.log 2>&1; \
+	  status=$$?; cat build/signoff.kimsett-wire.log; exit $$status
+
+# one bench at one corner with the doubled wire load, while working
+wire_sim: deps cosim
+	KIMSETT_WIRE_CAP=$(WIRE_CAP_DOUBLED) $(SIGNOFF) sim $(WIRE_CONFIG) $(BENCH) --corner $(CORNER) $(JOBS_FLAG)
+
+# each block's shortest bench, once at each crossing of process with temperature, supply or the passives,
+# outside CI; the shortest bench that judges each block:
+#   ring, output_buffer                                  ring_startup
+#   band_bias, beta_reference, dac_unit                  band_hop
+#   divider, div23, tspc_dff                             divider
+#   pfd, charge_pump, cp_buffer, loop_filter, ref_buffer pump_mismatch
+#   window_comparator, strongarm                         model (trip points, in the hops of the ramps and the search)
+# The passives take the corner's transistors with R and C at the other extreme.
+CROSSING_BENCHES ?= ring_startup band_hop divider pump_mismatch model
+CROSSINGS := ss_cold ff_hot_low_supply ss_low_passives ff_high_passives
+crossing_ss_cold := --corner ss --at temp=-40
+crossing_ff_hot_low_supply := --corner ff --at temp=105 --at vdd=0.665
+crossing_ss_low_passives := --corner ss --at res_scale=0.8 --at cap_scale=0.8
+crossing_ff_high_passives := --corner ff --at res_scale=1.2 --at cap_scale=1.2
+
+crossings:
+	@status=0; for crossing in $(CROSSINGS); do $(MAKE) --no-print-directory crossing_$$crossing || status=1; done; exit $$status
+
+crossing_%: deps cosim
+	@test -n "$(crossing_$*)" || { echo "no crossing $*; there are $(CROSSINGS)"; exit 1; }
+	mkdir -p build/crossings
+	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) $(crossing_$*) $(JOBS_FLAG) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	  status=$$?; cat build/crossings/$*.log; exit $$status
+
+# the margins table from the last make signoff, make wire_loads and make crossings
+margins: deps
+	$(PYTHON) doc/margins.py --single build/signoff/kimsett --double build/signoff/kimsett-wire \
+	  $(foreach crossing,$(CROSSINGS),--crossing $(crossing)=build/crossings/$(crossing)) \
+	  --benches $(CROSSING_BENCHES) --out doc/margins.rst
 
 # plots from the last ring and loop bench runs at tt
 plots: deps
