@@ -312,6 +312,11 @@ def render(command, config, single_sources, double_sources, comparison_lines, cr
 
     lines += ["Crossings", "---------", "",
               f"Each crossing runs {', '.join(benches)} at 0.15 fF (``make crossings``).", ""]
+    failing = [f"{line['row']} at {line['crossing']} ({line['where']})" for line in crossing_rows
+               if "fails" in line["marks"]]
+    absent = sum("missing" in line["marks"] for line in crossing_rows)
+    lines += [(f"Failing: {'; '.join(failing)}." if failing else "No row fails at the crossings given.")
+              + f" Rows missing from the crossings given: {absent}.", ""]
     body = [[line["crossing"], marked_name(line), line["where"], line["limit"], line["unit"], number(line["figure"]),
              number(line["margin"]), share(line["share"]), ", ".join(line["marks"])] for line in crossing_rows]
     lines += csv_table("Rows at the crossings", ["Crossing", "Row", "Where", "Limit", "Unit", "Figure", "Margin",

@@ -91,6 +91,7 @@ def test_missing_rows_and_points_are_kept(tmp_path):
     assert table_line(text, "ff_hot_low_supply", "ring_startup", "ff temp=105 vdd=0.665").endswith('""')
     assert table_line(text, "ff_hot_low_supply", "ring_high", "ff temp=105 vdd=0.665").endswith('"fails"')
     assert table_line(text, "ff_hot_low_supply", "ring_low", "").endswith('"missing"')
+    assert "Failing: ring_high at ff_hot_low_supply (ff temp=105 vdd=0.665)." in text
 
 
 def test_a_run_without_its_report_fails(tmp_path):
