@@ -1080,3 +1080,62 @@ def offset_drift(ref_edges, fb_edges, cycles):
     ref_edges = _samples("ref_edges", ref_edges, minimum=int(cycles))
     offsets = _paired_offsets(ref_edges[:int(cycles)], fb_edges)
     return float(np.polyfit(np.arange(int(cycles)), offsets, 1)[0])
+
+
+# phase spacing
+
+PHASES = 8
+
+
+def spacing_errors(edges, span, t_start, t_stop):
+    """Error of the spacing from each phase to the phase span places later, against span eighths
+    of the cycle.
+
+    edges holds eight arrays of one kind of crossing, phase 0 first, each phase lagging the one
+    before it by an eighth of a cycle. For every edge of phase k whose next edge of phase k also
+    lies in t_start to t_stop, the spacing runs to the edge of phase k + span (modulo 8) nearest
+    to span eighths of that local period later. Returns {k: array of spacing minus ideal}, in
+    seconds, positive when the later phase comes late.
+    """
+    if len(edges) != PHASES:
+        raise ValueError(f"{len(edges)} phases given, {PHASES} are needed")
+    if span != int(span) or not 1 <= span < PHASES:
+        raise ValueError(f"span must be a whole number from 1 to {PHASES - 1}, not {span}")
+    span = int(span)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if not t_start < t_stop:
+        raise ValueError(f"t_start {t_start:g} must come before t_stop {t_stop:g}")
+    phases = []
+    for k, times in enumerate(edges):
+        times = _samples(f"edges of phase {k}", times)
+        if np.any(np.diff(times) <= 0):
+            raise ValueError(f"edges of phase {k} must increase strictly")
+        phases.append(times)
+    errors = {}
+    for k, times in enumerate(phases):
+        later = phases[(k + span) % PHASES]
+        inside = np.flatnonzero((times[:-1] >= t_start) & (times[1:] <= t_stop))
+        if inside.size < 2:
+            raise ValueError(f"{inside.size} whole cycles of phase {k} between {t_start:g} and {t_stop:g} s, "
+                             "at least 2 are needed")
+        period = times[inside + 1] - times[inside]
+        ideal = span * period / PHASES
+        wanted = times[inside] + ideal
+        nearest = np.argmin(np.abs(later[None, :] - wanted[:, None]), axis=1)
+        error = later[nearest] - wanted
+        far = np.flatnonzero(np.abs(error) >= period / 2)
+        if far.size:
+            raise ValueError(f"phase {(k + span) % PHASES} has no edge within half a cycle of "
+                             f"{wanted[far[0]]:.4e} s")
+        errors[k] = error
+    return errors
+
+
+def largest_spacing_error(errors):
+    """(phase, error) of the error of largest magnitude in {phase: array}, the first on a tie."""
+    extremes = {}
+    for key, values in errors.items():
+        values = _samples(f"errors of {key}", values, minimum=1)
+        extremes[key] = values[np.argmax(np.abs(values))]
+    return largest_magnitude(extremes)
