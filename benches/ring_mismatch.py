@@ -84,20 +84,24 @@ def phase_run(run, band, vctrl, start, cells_path, folder):
         "STOP": f"{STOP:.4e}", "STEP": MAX_STEP})
     spice.run(deck, folder, "phases")
     path = folder / "phases.dat"
-    wave = spice.read_wrdata(path, [f"v(ph{k})" for k in range(PHASES)])
+    wave = read_phases(path)
     path.unlink()
     if wave["time"][-1] < STOP * 0.999:
         raise SystemExit(f"the run in {folder} ended at {wave['time'][-1]:.4e} s, before {STOP:.4e} s")
     return wave
 
 
-def spacings(wave, vdd):
+def read_phases(path):
+    return spice.read_wrdata(path, [f"v(ph{k})" for k in range(PHASES)])
+
+
+def spacings(wave, vdd, t_start=SETTLE, t_stop=STOP):
     """Spacing errors {(edge, span name): {phase: array}} from the half-supply crossings."""
     found = {}
     for edge in EDGES:
         crossings = [measure.crossings(wave["time"], wave[f"v(ph{k})"], vdd / 2, edge) for k in range(PHASES)]
         for name, span in SPANS.items():
-            found[(edge, name)] = measure.spacing_errors(crossings, span, SETTLE, STOP)
+            found[(edge, name)] = measure.spacing_errors(crossings, span, t_start, t_stop)
     return found
 
 

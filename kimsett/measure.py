@@ -1120,6 +1120,10 @@ def spacing_errors(edges, span, t_start, t_stop):
             raise ValueError(f"{inside.size} whole cycles of phase {k} between {t_start:g} and {t_stop:g} s, "
                              "at least 2 are needed")
         period = times[inside + 1] - times[inside]
+        uneven = np.flatnonzero(np.abs(period / np.median(period) - 1) > 0.1)
+        if uneven.size:
+            raise ValueError(f"phase {k} has a cycle of {period[uneven[0]] * 1e12:.1f} ps against a median of "
+                             f"{np.median(period) * 1e12:.1f} ps, so an edge is missing")
         ideal = span * period / PHASES
         wanted = times[inside] + ideal
         nearest = np.argmin(np.abs(later[None, :] - wanted[:, None]), axis=1)
