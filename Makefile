@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch logic plots plot_loop_full clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch logic plots plot_loop_full clean
 
 all: cosim
 
@@ -41,7 +41,7 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup ring_enable band_hop divider pump_mismatch logic: deps cosim
+ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # plots from the last ring and loop bench runs at tt
