@@ -10,8 +10,8 @@ BENCH ?= divider
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch logic \
-  wire_loads wire_sim crossings margins plots plot_loop_full clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
+  ring_mismatch logic wire_loads wire_sim crossings margins plots plot_loop_full clean
 
 all: cosim
 
@@ -47,7 +47,7 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup ring_enable band_hop divider pump_mismatch logic: deps cosim
+ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, outside CI (a whole
