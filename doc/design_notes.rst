@@ -285,3 +285,11 @@ Settling run that hangs after an error
 Cost of the loop and oscillator decks
    The whole transistor deck spends 92 % of its time evaluating its 958 BSIM-CMG instances (band bias 424, of which 372 in the 31 units, divider 158, comparators 149, phase detector 66), about 6 µs each with 3.4 to 3.8 Newton iterations at each 2 ps point. It rejects no steps, and KLU's factor and solve take 4 %. ngspice evaluates every OSDI instance on every iteration, so device bypass has no effect. A 3 ps limit is 29 % cheaper, but it moved the ring by 0.026 % and fb by 4 ps over 15 ns at tt and stopped at ff, and limits of 4 to 6 ps stopped at tt within 1.5 ns. The 2 ps run is itself 0.011 % off a 1 ps run in ring frequency. Looser Newton tolerances saved 3 to 6 % of iterations, but at ff they moved fb by 0.55 ps and one cycle's charge by 10 %. The settling run at tt takes 169,200 points and rejects 12 % more, many of them short steps at the reference and fb edges. A 15 ps limit there locked 0.5 ps later with vctrl and vint within 0.002 mV at 14 % less cost, but stopped at ff after 58 ns, and a 20 ps limit and the default charge tolerance stopped at tt within 75 ns. The ring's period wanders by about 0.1 % over about 2 ns, so a frequency-only oscillator point reads 0.5 to 2 ns (within 0.036 % of the 2.5 ns run at bands 0, 16 and 31 at every corner), while a 1 ns window missed by 0.067 %. Points that also average vring and the ring current keep 2.5 ns. All of these runs were made on a machine loaded with about ten other runs, so they are compared by iteration counts.
 
+Ring start-up deck at its own wire load
+   The ring_startup deck set its own ``.param wire_cap=0.15f``, so a rerun with doubled wire loads would have left it at 0.15 fF. It is now filled and run by ``benches/ring_startup.py`` like the other decks and takes the load from ``KIMSETT_WIRE_CAP``. It gives the same figures as before at tt, and a test fails any bench deck that sets the wire load itself.
+
+Divider margin at doubled wire load
+   With 0.30 fF of wire the divider still counts right at the ring's top frequency at tt. Ratios 7 and 9 miscount at 13.25 GHz and count right at 12.04 GHz, so the margin reads 150 % against 200 % (the search's cap) at 0.15 fF, well over the 25 % limit (divider sim at 0.30 fF, tt, schematic). The margins table marks it, because its margin shrank by more than a quarter.
+
+Down hop too steep at ss with low passives
+   At ss with R and C at −20 %, the down hop's peak slope is 1.344 times that of a linear 4 µs ramp, against a limit of 1.3, with a 10–90 % time of 4.48 µs against 9.43 µs at the ss corner (band_hop sim at the crossing, schematic). The ramp current copies J_ref and the ramp capacitor scales with C, so the ramp time follows R·C, which is lowest here while the transistors are slow. Not fixed yet.

@@ -29,7 +29,7 @@ First review
      - A J_ref that follows the beta multiplier makes the fine range per band step shrink when hot, leaving gaps between bands and hops that alternate.
      - high
      - J_ref is forced from a vdd ladder tap across a resistor matched to R_vi, so the fine range per step is a ratio of resistors and taps.
-     - ring bench rows band_overlap and band_step at both temperature ends of every corner. Crossing runs are not built yet.
+     - ring bench rows band_overlap and band_step at both temperature ends of every corner. `make crossings` runs each block's shortest bench at the four crossings into doc/margins.rst. It has not run in full (pending list).
    * - 4
      - The search decides on an unsettled vint at ss, stops on a wrong band and never locks.
      - high
@@ -54,7 +54,7 @@ First review
      - Transistor loop runs at three corners plus the doubled-load reruns add up to 150 CPU-minutes or more, so CI cannot stay near 30 minutes.
      - medium
      - Doubled-load reruns and crossing runs are make targets with recorded results. CI runs each bench once a corner.
-     - CI wall time in the README.
+     - CI wall time in the README. `make wire_loads` reruns every bench at every corner with 0.30 fF of wire through its own configuration, and `make crossings` runs the crossings, both outside CI. Only the divider and ring_startup at tt have run at 0.30 fF so far, and three crossings of ring_startup and band_hop. One row fails there, the down hop's slope at ss with R and C at −20 % (design notes, pending list).
 
 Second review
 -------------
@@ -130,7 +130,7 @@ Review of the first landing
      - ring_startup cannot fail on a latched ring, and the chip's own enable sequence is not benched.
      - high
      - ring_startup starts from the latched state with enable high from time zero. A second deck, ring_enable, enables the real band bias at band 0 together with the ring and reads band 0 when the sequencer's wait ends.
-     - ring_startup and ring_enable_startup rows at both temperature ends of every corner. With the cross-coupled inverters at 0.4 of the main ones (a scratch copy, not a committed fault), ring_startup gave no value at 105 °C at tt, ss and ff, so the row fails there.
+     - ring_startup and ring_enable_startup rows at both temperature ends of every corner. The planted fault ring_pairs_weak puts the cross-coupled inverters at 284 fins in place of 484 (0.39 of the main ones). With it the ring stays in the latched state at 105 °C at tt, ss and ff, with ph0 and ph4 both at 0.332 V at ss, so ring_startup gives no value and the row fails (signoff sims of the patched copy). At −40 °C the ring still starts, at 3.9 to 4.1 GHz.
    * - L6
      - Window codes move the window outside the measured range of the pump, the V-to-I and its cascode.
      - medium

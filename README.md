@@ -35,6 +35,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Band shift with slew_bypass high (project row) | ≤ 0.3 % | 0.094 % worst (ff, 105 °C), 0.23 to 0.49 % before the J_ref filter change | ring bench, CI run |
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
 | Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.294 % worst (ss, 105 °C; 0.116 % with the 12-device units), first full swing 9 to 53 ns after enable | ring_enable bench, CI run, every corner at −40 and 105 °C |
+| Quadrature spacing under mismatch, worst of 20 seeds, untrimmed | ≤ 4 ps | 1.28 ps at tt, 1.61 ps at ss, 1.07 ps at ff (worst 45° spacing 1.44, 1.78 and 1.13 ps) | ring_mismatch bench, signoff sims on 79cafdf |
 | Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.01 ps at tt, 12.59 ps at ss, 10.48 ps at ff, worst seed 7.50 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
 | Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
@@ -84,6 +85,22 @@ The clean-clone `.ci/run` on 659ac65 took 86 minutes (5139 s) on this machine wi
 | logic | 1 | 6.0 | | 3.8 |
 
 signoff starts the six ring runs first, so the loop bench at ff started 21 minutes into the spec stage and set its end. The seven-device unit, the slot pool and the two chains together took the loop bench from 138 to 153 CPU-minutes a corner (CI run on cb11326, on a loaded machine) to 91 to 111, and the model bench from 33 to 43 to 21 to 27.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project in its fault stage. The row named must then fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| band_counter_wraps | The band steps lose their limit checks, so the band counter wraps between 31 and 0 | logic_bench |
+| pump_half_source | The charge pump's current sources get half their fins | bandwidth_low |
+| ring_pairs_weak | The ring's cross-coupled pairs get 284 fins in place of 484, 0.39 of the main inverters | ring_startup, at 105 °C at every corner |
+
+With ring_pairs_weak the ring stays in its latched state at 105 °C at tt, ss and ff (signoff sims of the patched copy), and it adds six runs of 6 to 9 CPU-seconds to the fault stage.
+
+### Wire loads and crossings
+
+No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, through `signoff/wire/kimsett.toml`, which includes the same limits and benches and reports into `build/signoff/kimsett-wire`. `make crossings` runs each block's shortest bench at ss −40 °C, at ff 105 °C and 0.665 V, and at ss and ff with the passives at the other extreme. `make margins` writes [doc/margins.rst](doc/margins.rst), which gives each row's margin at both wire loads and at the crossings and marks every row that fails or loses over a quarter of its margin. Neither target is in CI. The wire-load run costs about as much as the CI spec stage, and the crossings about 150 to 190 CPU-minutes. Neither has run in full yet. The committed table holds the CI run on 659ac65 at 0.15 fF, the divider and ring_startup at tt at 0.30 fF, and ring_startup and band_hop at three crossings. One row fails there, the down hop's peak slope at ss with R and C at −20 % (1.344 against 1.3, design notes).
 
 ![Model at ss](doc/plots/model_ss.png)
 
@@ -136,12 +153,15 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, and the CPU minutes of each run |
 | model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
+| ring_mismatch | `make ring_mismatch` | spacing_error_ps, spacing45_error_ps, spacing_systematic_ps, worst_seed, band, vctrl_v, frequency_ghz and cpu_minutes, from the eight buffered phases at 3.2 GHz over 20 fixed mismatch seeds |
 | logic | `make logic` | failures, unreachable_flagged and reset_unknowns from the logic around the model of every corner |
 | loop_full | `make loop_full` | the whole loop on transistors from the preset band to lock at tt, with its CPU time (outside CI) |
 
 The loop bench finds the band for 3.2 GHz with short oscillator runs of its own, with slew_bypass high as the closing stage holds it, and presets the highest band that misses 3.2 GHz at the top of the window by a quarter step. The same runs, one more with the transistor divider on phase 0, fit the settling run's ring and divider. The ring draws a current that is a straight line in vring, and its frequency is a quadratic in log-log of that current. The divider divides the ring's phase by 8 after the measured delay and drives fb through its own output inverter. The fit must meet every oscillator run within 0.3 %, and the settling run fails if it draws a current outside the span that those runs measured. The settling run starts with vctrl and vint at mid-window and the first fb edge about 1.1 ns in, and the logic resets to the preset band and starts in the closing stage. A 2.5 ns probe of the same deck, whose one reference edge comes after that fb edge, gives the edge's time and the reference buffer's delay, and the settling run's reference is placed 100 ps ahead of the edge by them; the bench fails if the lead it then measures is more than 20 ps off. The reference enters through 100 Ω with 20 ps edges, every phase drives 10 fF, and each logic input is an inverter. The decks are `benches/loop_settling.sp` and `benches/loop_transistor.sp`, which the script fills with the corner's values and start state.
 
 The pump mismatch bench gives every device of the phase detector, charge pump, idle buffer and loop filter a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, drawn for seed indices 0 to 19 from numpy's default generator seeded with 4000 plus the index. Each instance has its own copy, so the two flops differ. The pump takes its bias from the band bias's output devices, with their gates held at the operating point at each vctrl. The clocks enter through 100 Ω with 20 ps edges and the clock buffers. vctrl is held through 1 Ω, and the next stages' input devices load vctrl and vint. Five reference cycles, with fb offset by −30 to +30 ps, give the charge into the filter in each cycle, leakage included, and its zero crossing is the static offset at the phase detector's inputs. Twenty seeds reach only about 2σ, so the row takes the mean plus three standard deviations at VL, mid-window and VH, worst of the three. The bench takes about 9.5 CPU-minutes a corner.
+
+The ring mismatch bench runs the ring and its eight output buffers at 3.2 GHz, fed by the band bias on transistors. Each phase drives 10 fF and each aux output drives the divider's input gate, as in the oscillator decks. The bench picks the band from mid-window frequencies and then sets vctrl by the secant method until the unmismatched ring runs within 0.2 % of 3.2 GHz. Every device of the ring and of each output buffer gets a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, 98 devices a seed, drawn for seed indices 0 to 19 from numpy's default generator seeded with 5000 plus the index. The band bias is not mismatched, because its error moves the ring's frequency and not the spacing of its phases. Every seed starts from the unmismatched ring's running state and is measured from 0.5 to 1.6 ns at the half-supply crossings, rising and falling. Each spacing from phase k to phase k + 2 is compared with a quarter of that phase's own period, and each spacing to phase k + 1 with an eighth. spacing_error_ps is the worst 90° error over every seed, edge and phase, so it covers both quadrature sets. At tt the output buffers give 0.34 ps σ of the spacing error and the ring's own devices 0.16 ps, and falling edges are worse than rising ones (one-off split runs of 20 seeds). The bench takes 2.0 to 2.8 CPU-minutes a corner.
 
 The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, the bands at both ends of the temperature range, the fine path's shape of bands 0, 16 and 31, the divider's delay, the comparators' trip points, the hop ramps up and down) and writes them into a parameter file that the model reads (`model/README.md`). It runs bands 0, 6, 12, 18, 24 and 31 at mid-window, and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band, which misses bands 8 and 16 by 0.06 % at most. The other bands take their shape by interpolation between bands 0, 16 and 31, and bands 8 and 24 are run across the window to check it. The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramps, warming and cooling, and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
 
