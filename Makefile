@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimsett.toml
 CORNER ?= tt
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch logic plots plot_loop_full clean
+.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch noise logic plots plot_noise plot_loop_full clean
 
 all: cosim
 
@@ -41,13 +41,17 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup ring_enable band_hop divider pump_mismatch logic: deps cosim
+ring ring_startup ring_enable band_hop divider pump_mismatch noise logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # plots from the last ring and loop bench runs at tt
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py tuning
 	$(PYTHON) doc/plots/make_plots.py settling build/signoff/kimsett.sim.loop/spec/loop/tt/settling/settling.dat
+
+# phase noise by source, from the last noise bench run at tt
+plot_noise: deps
+	$(PYTHON) doc/plots/make_plots.py noise build/signoff/kimsett.sim.noise/spec/noise/tt/phase_noise.csv
 
 # the whole transistor loop's plot, from the last make loop_full
 plot_loop_full: deps

@@ -156,14 +156,15 @@ def bias_start(log, instance="xbias", nets=None, overrides=None):
 
 
 def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, divider=False, stop=STOP,
-               options=RUN_OPTIONS, held=False):
+               options=RUN_OPTIONS, held=False, extra=(), saves=()):
     """Band bias, ring and the eight output buffers at one band and one control voltage.
 
     probe reads the ring's supply current through a zero-volt source, and divider clocks
     the transistor divider (ratio 8) from phase 0 in place of its gate copy. Without held the
     deck is a start run: it starts from start with uic, releases the ring at 0.1 ns and writes
     every node to start.raw. With held, start holds a running state (see held_start), from
-    which the deck's operating point starts with the ring released.
+    which the deck's operating point starts with the ring released. extra adds deck lines and
+    saves adds vectors to a held run's record.
     """
     vdd = run["vdd"]
     phases = " ".join(f"p{k}" for k in range(8))
@@ -196,6 +197,8 @@ def oscillator(run, code, vctrl, start, bypass=False, step_ps=4.0, probe=False, 
                   "nfb_p vdd fb vdd vdd pmos_slvt l=21n nfin=6",
                   "nfb_n 0 fb 0 0 nmos_slvt l=21n nfin=6"]
         saved += " v(fb)"
+    saved = " ".join([saved, *saves])
+    lines += list(extra)
     lines += wires(["vring", "icp"] + [f"p{k}" for k in range(8)] + [f"aux{k}" for k in range(8)]
                    + (["fb"] if divider else []))
     if held:

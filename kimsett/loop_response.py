@@ -25,9 +25,14 @@ def open_loop(frequency, icp, kvco, divide, r, c1, c2, delay=0.0):
     if not math.isfinite(delay) or delay < 0:
         raise ValueError(f"delay must be zero or positive, not {delay}")
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return icp * kvco / divide * impedance(frequency, r, c1, c2) / s * np.exp(-s * delay)
+
+
+def impedance(frequency, r, c1, c2):
+    """Impedance of the loop filter at vctrl: R in series with C1, both shunted by C2."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
     series = c1 * c2 / (c1 + c2)
-    impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
-    return icp * kvco / divide * impedance / s * np.exp(-s * delay)
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * series))
 
 
 def figures(icp, kvco, divide, r, c1, c2, delay=0.0):

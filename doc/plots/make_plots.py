@@ -1,11 +1,15 @@
-"""Plots for the README: tuning curves at tt, the loop's settling run at tt and the whole transistor loop.
+"""Plots for the README: tuning curves at tt, the loop's settling run at tt, the whole transistor loop
+and the phase noise by source at tt.
 
 Usage: make_plots.py tuning [RING_RUNS] | make_plots.py settling SETTLING_DATA | make_plots.py whole LOOP_FULL_DATA
+| make_plots.py noise PHASE_NOISE_CSV
 RING_RUNS is a folder holding the ring bench's tt_temp_* run folders, SETTLING_DATA the settling.dat
-that the loop bench writes at tt, LOOP_FULL_DATA the loop_full.dat of make loop_full.
+that the loop bench writes at tt, LOOP_FULL_DATA the loop_full.dat of make loop_full and
+PHASE_NOISE_CSV the phase_noise.csv of the noise bench at tt.
 """
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -67,8 +71,31 @@ def settling(data, vctrl="v(vctrl)", vint="v(vint)", title="Settling run at tt, 
     figure.savefig(HERE / name)
 
 
+def phase_noise(data):
+    with open(data) as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or "frequency_hz" not in rows[0] or "total" not in rows[0]:
+        raise SystemExit(f"{data} holds no phase noise table")
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name in rows[0]:
+        if name == "frequency_hz":
+            continue
+        # single-sideband phase noise is half the one-sided phase spectrum
+        level = [10 * math.log10(float(row[name]) / 2) for row in rows]
+        axis.semilogx(frequency, level, lw=1.6 if name == "total" else 1, color="black" if name == "total" else None,
+                      label=name)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("phase noise at the output (dBc/Hz)")
+    axis.set_title("Phase noise by source at tt, 3.2 GHz, estimate from schematic runs")
+    axis.grid(True, which="both", lw=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "noise_tt.png")
+
+
 def main():
-    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "settling", "whole"):
+    if len(sys.argv) < 2 or sys.argv[1] not in ("tuning", "settling", "whole", "noise"):
         raise SystemExit(__doc__)
     if sys.argv[1] == "tuning":
         default = ROOT / "build" / "signoff" / "kimsett.sim.ring" / "spec" / "ring"
@@ -77,6 +104,8 @@ def main():
         raise SystemExit(f"{sys.argv[1]} needs the path of its data file")
     elif sys.argv[1] == "settling":
         settling(Path(sys.argv[2]))
+    elif sys.argv[1] == "noise":
+        phase_noise(Path(sys.argv[2]))
     else:
         settling(Path(sys.argv[2]), "v(xpll.vctrl)", "v(xpll.vint)", "Whole loop on transistors at tt (make loop_full)",
                  "loop_full_tt.png")
