@@ -48,7 +48,7 @@ RIPPLE_FROM = 2e-9
 RIPPLE_STEPS_PER_CYCLE = 50
 
 # device noise
-GRID_POINTS = 11
+GRID_POINTS = 21
 GRID_MARGIN = 0.03
 TABLE_HZ = 1e6
 SPECTRUM = "dec 10 1e3 1e9 1"
@@ -353,7 +353,7 @@ def main():
     ring_free = noise.ring_spectrum(GRID, ring_white, ring_flicker)
     corner_hz = ring_flicker / ring_white
     print(f"ring free-running: {10 * math.log10(ring_free[np.searchsorted(GRID, 1e6)] / 2):.1f} dBc/Hz at 1 MHz, "
-          f"1/f^3 corner {corner_hz / 1e6:.2f} MHz, {len(devices)} devices")
+          f"1/f^3 corner {corner_hz / 1e3:.1f} kHz, {len(devices)} devices")
 
     # band bias, pump and filter
     bias = sources["bias"]
