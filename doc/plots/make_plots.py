@@ -87,7 +87,7 @@ def phase_noise(data):
                       label=name)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise at the output (dBc/Hz)")
-    axis.set_title("Phase noise by source at tt, 3.2 GHz, estimate from schematic runs")
+    axis.set_title("Phase noise by source at tt, 3.2 GHz (noise bench, schematic estimate)", fontsize=10)
     axis.grid(True, which="both", lw=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
