@@ -51,6 +51,8 @@ RIPPLE_STEPS_PER_CYCLE = 50
 GRID_POINTS = 21
 GRID_MARGIN = 0.03
 TABLE_HZ = 1e6
+# the shot noise of 1 uA, far under the thermal noise of a ring device turned on
+MEANINGFUL_WHITE = 2 * 1.602e-19 * 1e-6
 SPECTRUM = "dec 10 1e3 1e9 1"
 # The phase detector's reset pulse, during which the pump's up and down sources both reach vctrl,
 # is held within 30 to 60 ps at every corner, so the pump's noise takes the longest.
@@ -233,6 +235,9 @@ def device_tables(run, devices, nets, folder):
                     raise SystemExit(f"the device noise run gives no noise for {name}")
                 whole, one_over_f = result["devices"][name]
                 white[i, j], flicker[i, j] = noise.white_and_flicker(result["frequency"], whole, one_over_f, TABLE_HZ)
+        # A deck whose ammeter chain misses the output reads near zero rather than failing.
+        if white.max() < MEANINGFUL_WHITE:
+            raise SystemExit(f"the ring devices {kind} show at most {white.max():.3g} A^2/Hz of white noise")
         is_pmos = kind[0].lower().startswith("pmos")
         tables[kind] = noise.DeviceTable(grid, grid, white, flicker, source_v if is_pmos else 0.0)
     return tables
@@ -242,8 +247,10 @@ def bias_noise(run, band, vctrl, vring, folder):
     """The ring current's noise from the band bias, with vring held at the ring's mean."""
     lines = decks.preamble(f"kimsett band bias noise, band {band}, vctrl {vctrl:.4f} V", run, ["band_bias"])
     lines += [f"vctrl vctrl 0 dc {vctrl:.6f} ac 1"]
-    lines += [line.replace(f"vring vring 0 {0.41 * run['vdd'] / 0.7:.4f}", f"vring vring 0 {vring:.6f}")
-              for line in decks.band_bias_lines(run, "vctrl", band)]
+    held = [line for line in decks.band_bias_lines(run, "vctrl", band) if not line.startswith("vring ")]
+    if len(held) != len(decks.band_bias_lines(run, "vctrl", band)) - 1:
+        raise SystemExit("the band bias lines hold vring by no single source")
+    lines += held + [f"vring vring 0 {vring:.6f}"]
     lines += ["nicp icp icp 0 0 nmos_rvt l=42n nfin=8", "hnoise noise_out 0 vring 1"]
     control = noise_lines("noise_out", "vctrl", SPECTRUM, "bias.raw")
     try:
@@ -381,6 +388,7 @@ def main():
     squares = {name: noise.integrated_jitter(GRID, value, TARGET_HZ, LOW_HZ, HIGH_HZ) ** 2
                for name, value in output.items()}
     squares["allowance"] = ALLOWANCE_S ** 2
+    print("each source's jitter: " + ", ".join(f"{name} {math.sqrt(value) * 1e12:.3f} ps" for name, value in squares.items()))
     jitter = math.sqrt(sum(squares.values()))
     simulated = noise.integrated_jitter(GRID, total, TARGET_HZ, LOW_HZ, HIGH_HZ)
 
