@@ -11,7 +11,7 @@ JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
-  ring_mismatch logic wire_loads wire_sim crossings margins plots plot_loop_full clean
+  ring_mismatch noise logic wire_loads wire_sim crossings margins plots plot_noise plot_loop_full clean
 
 all: cosim
 
@@ -47,7 +47,7 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch logic: deps cosim
+ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch noise logic: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, outside CI (a whole
@@ -94,6 +94,10 @@ margins: deps
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py tuning
 	$(PYTHON) doc/plots/make_plots.py settling build/signoff/kimsett.sim.loop/spec/loop/tt/settling/settling.dat
+
+# phase noise by source, from the last noise bench run at tt
+plot_noise: deps
+	$(PYTHON) doc/plots/make_plots.py noise build/signoff/kimsett.sim.noise/spec/noise/tt/phase_noise.csv
 
 # the whole transistor loop's plot, from the last make loop_full
 plot_loop_full: deps
