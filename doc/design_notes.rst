@@ -293,3 +293,19 @@ Divider margin at doubled wire load
 
 Down hop too steep at ss with low passives
    At ss with R and C at −20 %, the down hop's peak slope is 1.344 times that of a linear 4 µs ramp, against a limit of 1.3, with a 10–90 % time of 4.48 µs against 9.43 µs at the ss corner (band_hop sim at the crossing, schematic). The ramp current copies J_ref and the ramp capacitor scales with C, so the ramp time follows R·C, which is lowest here while the transistors are slow. Not fixed yet.
+
+Noise bench reading the run's start
+   The first kick's baseline took every crossing from the start of the run, whose period had not yet settled, and gave 10.2 rad/pC where its neighbours gave 6. Each window before and after a kick is now at most three cycles long.
+
+Gap in the kick phases
+   The ring ran 0.07 % slow at tt, so thirty-two kicks that each stepped by 1/32 of a cycle left a tenth of the cycle unkicked. Each group now steps by 1/30 of a cycle, so its kicks cover a little more than one cycle.
+
+Device noise read as zero
+   The first device-noise deck summed its ammeter chain into a node that nothing drove, so every device read about 1e-22 A/√Hz and the ring's share came out as 1e-19 %. The noise output is now the chain's last node, and the bench fails when a device kind's largest white density is under the shot noise of 1 µA.
+
+Supply ripple through the band bias
+   The supply_jitter stretch row is missed at every corner, 6.7 to 16.2 ps against 3 ps. At tt, 10 mV at 100 MHz moves the ring current by 19 µA, which accounts for 9.5 of the 9.85 ps before the loop. The units' steering switch sits in triode, so the mirrors' output conductance reaches the ring. Biasing the switch as a cascode, or regulating vring, is the likely fix, and neither has been tried (noise bench sims on c404db6).
+
+Fine path over its budget
+   The fine path gives 1.76 to 2.13 ps against its planned 1.2 ps, although the random_jitter row passes at 2.0 to 2.4 ps. At tt the V-to-I's master device gives 70 % of it and R_vi 17 %, because its 2.6 µA is mirrored about 100 times into the ring. Four times the V-to-I current would halve the master's share. Not changed yet.
+

@@ -44,7 +44,7 @@ First review
      - The J node carries the fine current and cannot be filtered, and its diode noise mirrored into the ring gives 4.8 to 5.5 ps of jitter, above the 4 ps limit.
      - high
      - Each unit has two mirror devices switched together, one on the filtered J_ref gate and one on the fast fine gate.
-     - dac_unit. The noise budget that names each source is not built yet.
+     - dac_unit. noise bench row random_jitter at every corner, with each source's share printed: the J_ref path gives 0.46 to 0.50 ps and the fine path 1.76 to 2.13 ps, 2.01 to 2.37 ps in all (estimates from sensitivities and device noise, signoff sims on c404db6). The fine path is over its planned 1.2 ps (design notes).
    * - 7
      - Window codes that moved each edge inward narrowed the window below the vint step of a hop, so a hop near the upper edge bounced back every 5.1 µs.
      - medium

@@ -36,6 +36,8 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
 | Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.294 % worst (ss, 105 °C; 0.116 % with the 12-device units), first full swing 9 to 53 ns after enable | ring_enable bench, CI run, every corner at −40 and 105 °C |
 | Quadrature spacing under mismatch, worst of 20 seeds, untrimmed | ≤ 4 ps | 1.28 ps at tt, 1.61 ps at ss, 1.07 ps at ff (worst 45° spacing 1.44, 1.78 and 1.13 ps) | ring_mismatch bench, signoff sims on 79cafdf |
+| Random jitter, 10 kHz to 200 MHz (estimate from sensitivities and device noise) | ≤ 4 ps | 2.10 ps at tt, 2.37 at ss, 2.01 at ff (2.04, 2.32 and 1.95 ps without the 0.5 ps allowance for the divider, phase detector and buffers) | noise bench, charge-kick sensitivities and .noise, signoff sims on c404db6 |
+| Jitter from 10 mV of supply ripple at 100 MHz (stretch) | ≤ 3 ps | missed: 10.4 ps at tt, 16.2 at ss, 6.7 at ff | noise bench, signoff sims on c404db6 |
 | Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.01 ps at tt, 12.59 ps at ss, 10.48 ps at ff, worst seed 7.50 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
 | Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
@@ -154,6 +156,7 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | ring_mismatch | `make ring_mismatch` | spacing_error_ps, spacing45_error_ps, spacing_systematic_ps, worst_seed, band, vctrl_v, frequency_ghz and cpu_minutes, from the eight buffered phases at 3.2 GHz over 20 fixed mismatch seeds |
+| noise | `make noise` | jitter_rms_ps, jitter_simulated_ps, noise_share_*_pct of the ring, J_ref path, fine path, pump, filter and allowance, supply_jitter_ps, the ring's phase noise at 1 MHz, isf_gamma_rms, isf_symmetry_error_pct and cpu_minutes |
 | logic | `make logic` | failures, unreachable_flagged and reset_unknowns from the logic around the model of every corner |
 | loop_full | `make loop_full` | the whole loop on transistors from the preset band to lock at tt, with its CPU time (outside CI) |
 
@@ -162,6 +165,12 @@ The loop bench finds the band for 3.2 GHz with short oscillator runs of its own,
 The pump mismatch bench gives every device of the phase detector, charge pump, idle buffer and loop filter a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, drawn for seed indices 0 to 19 from numpy's default generator seeded with 4000 plus the index. Each instance has its own copy, so the two flops differ. The pump takes its bias from the band bias's output devices, with their gates held at the operating point at each vctrl. The clocks enter through 100 Ω with 20 ps edges and the clock buffers. vctrl is held through 1 Ω, and the next stages' input devices load vctrl and vint. Five reference cycles, with fb offset by −30 to +30 ps, give the charge into the filter in each cycle, leakage included, and its zero crossing is the static offset at the phase detector's inputs. Twenty seeds reach only about 2σ, so the row takes the mean plus three standard deviations at VL, mid-window and VH, worst of the three. The bench takes about 9.5 CPU-minutes a corner.
 
 The ring mismatch bench runs the ring and its eight output buffers at 3.2 GHz, fed by the band bias on transistors. Each phase drives 10 fF and each aux output drives the divider's input gate, as in the oscillator decks. The bench picks the band from mid-window frequencies and then sets vctrl by the secant method until the unmismatched ring runs within 0.2 % of 3.2 GHz. Every device of the ring and of each output buffer gets a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, 98 devices a seed, drawn for seed indices 0 to 19 from numpy's default generator seeded with 5000 plus the index. The band bias is not mismatched, because its error moves the ring's frequency and not the spacing of its phases. Every seed starts from the unmismatched ring's running state and is measured from 0.5 to 1.6 ns at the half-supply crossings, rising and falling. Each spacing from phase k to phase k + 2 is compared with a quarter of that phase's own period, and each spacing to phase k + 1 with an eighth. spacing_error_ps is the worst 90° error over every seed, edge and phase, so it covers both quadrature sets. At tt the output buffers give 0.34 ps σ of the spacing error and the ring's own devices 0.16 ps, and falling edges are worse than rising ones (one-off split runs of 20 seeds). The bench takes 2.0 to 2.8 CPU-minutes a corner.
+
+The random jitter is an estimate from simulated sensitivities and device noise, not a transient noise simulation, because ngspice has no periodic noise analysis. The noise bench takes the band and vctrl of 3.2 GHz from the corner's model parameters and runs the ring with its output buffers, loaded as in the loop, from the band bias on transistors at 200 steps a cycle. Thirty-two kicks of 1.5 fC into p0 give the impulse sensitivity, eight kicks into p3 check that every phase shares it shifted by its own delay, and four kicks into vring give the ring's gain from current. The drain-current noise of each ring device comes from .noise on a grid of bias points, is followed over the cycle and is weighted by the sensitivity of the node that the device drives (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"). The band bias, the charge pump with its idle buffer, and the loop filter each have their own .noise at the lock point, and the loop's transfer comes from the model's fitted parameters. The reference is taken as noiseless. The divider, phase detector and buffers are not simulated, and their budget of 0.5 ps is added in quadrature. supply_jitter_ps is the amplitude of the sinusoidal time error at ph0 that 10 mV peak of 100 MHz ripple on vdd gives, through the loop's error transfer at 100 MHz. The fine path sets about 80 % of the random jitter at every corner, and the bench takes 4.1 to 4.7 CPU-minutes a corner.
+
+![Phase noise by source at tt](doc/plots/noise_tt.png)
+
+The plot shows the output phase noise of each source at tt (noise bench sim on c404db6, schematic estimate).
 
 The model bench measures the blocks on transistors at its corner (pump current against vctrl, the pump's offset and dead zone, the bands at both ends of the temperature range, the fine path's shape of bands 0, 16 and 31, the divider's delay, the comparators' trip points, the hop ramps up and down) and writes them into a parameter file that the model reads (`model/README.md`). It runs bands 0, 6, 12, 18, 24 and 31 at mid-window, and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band, which misses bands 8 and 16 by 0.06 % at most. The other bands take their shape by interpolation between bands 0, 16 and 31, and bands 8 and 24 are run across the window to check it. The bandwidth and phase margin come from the loop's transfer function with the same equations, over every divide ratio, every band used and R and C at both extremes. The temperature ramps, warming and cooling, and the lock time come from the model with the logic in Verilator. The logic bench runs the logic around the model of each corner with the committed parameter files: every band position in quarter steps, targets above and below every band, a missing reference from lock, the decoded window code and a change of divide ratio in lock, driven through APB as software would.
 
