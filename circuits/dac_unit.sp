@@ -1,4 +1,4 @@
-.subckt dac_unit th gref gfine pramp nramp rail out vdd vss params: nref=10 nfine=5 nswitch=16 rdeg=533 cramp=162f cshare_down=38f cshare_up=19f
+.subckt dac_unit th gref gfine pramp nramp rail out vdd vss params: nref=10 nfine=5 nswitch=16 rdeg=533 cramp=162f cshare_down=38f cshare_up=15f
 
 * current mirrors
 Nref mid gref vdd vdd pmos_slvt l=42n nfin={nref} $ 4.6 uA a fin at tt mid-window
@@ -22,11 +22,11 @@ Non out ramp src vdd pmos_rvt l=21n nfin={nswitch} $ about 3 uA a fin at full st
 * which steps the gate across the dead band between its resting level and the first
 * 2 % of the steer. Both steps are fractions of rail, as the dead band is.
 Nup_source up_mid pramp rail vdd pmos_rvt l=21n nfin=2 $ 2 fins for bypass speed from the clamp rail
-Nup_switch ramp th up_mid vdd pmos_rvt l=21n nfin=2
+Nup_switch ramp th up_mid vdd pmos_lvt l=21n nfin=2 $ lvt: the share stops near this vsg, so the kick varies less over temperature
 Ndown_switch ramp th down_mid vss nmos_rvt l=21n nfin=1
 Ndown_source down_mid nramp vss vss nmos_rvt l=21n nfin=1
 Cramp ramp vss {cramp*cap_scale}
-Cshare_up up_mid vss {cshare_up*cap_scale} $ 10 % of rail, the turn-off dead band
+Cshare_up up_mid vss {cshare_up*cap_scale} $ a kick of 37 mV at tt -40 C to 58 mV at ss 105 C, as 19 fF jumped the down hop at ss 105 C
 Cshare_down down_mid vss {cshare_down*cap_scale} $ 19 % of rail, the turn-on dead band, a longer tail
 
 * wire load
