@@ -22,7 +22,7 @@ Non out ramp src vdd pmos_rvt l=21n nfin={nswitch} $ about 3 uA a fin at full st
 * which steps the gate across the dead band between its resting level and the first
 * 2 % of the steer. Both steps are fractions of rail, as the dead band is.
 Nup_source up_mid pramp rail vdd pmos_rvt l=21n nfin=2 $ 2 fins for bypass speed from the clamp rail
-Nup_switch ramp th up_mid vdd pmos_lvt l=21n nfin=2 $ lvt: the share stops near this vsg, so the kick varies less over temperature
+Nup_switch ramp th up_mid vdd pmos_lvt l=42n nfin=2 $ lvt: the share stops near this vsg, so the kick varies less over temperature. 42 nm halves the leak onto an on unit's gate
 Ndown_switch ramp th down_mid vss nmos_rvt l=21n nfin=1
 Ndown_source down_mid nramp vss vss nmos_rvt l=21n nfin=1
 Cramp ramp vss {cramp*cap_scale}
