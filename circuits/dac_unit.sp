@@ -26,7 +26,7 @@ Nup_switch ramp th up_mid vdd pmos_lvt l=42n nfin=2 $ lvt: the share stops near 
 Ndown_switch ramp th down_mid vss nmos_rvt l=21n nfin=1
 Ndown_source down_mid nramp vss vss nmos_rvt l=21n nfin=1
 Cramp ramp vss {cramp*cap_scale}
-Cshare_up up_mid vss {cshare_up*cap_scale} $ a kick of 37 mV at tt -40 C to 58 mV at ss 105 C, as 19 fF jumped the down hop at ss 105 C
+Cshare_up up_mid vss {cshare_up*cap_scale} $ kicks the gate by 31 mV at ss -40 C and 53 mV at ss 105 C, under the 61 mV that jumped the down hop
 Cshare_down down_mid vss {cshare_down*cap_scale} $ 19 % of rail, the turn-on dead band, a longer tail
 
 * wire load
