@@ -20,7 +20,9 @@ Non out ramp src vdd pmos_rvt l=21n nfin={nswitch} $ about 3 uA a fin at full st
 * The switches sit next to the gate, so each source holds its share capacitor at its
 * own rail between hops. At the code edge the switch shares that charge with the gate,
 * which steps the gate across the dead band between its resting level and the first
-* 2 % of the steer. Both steps are fractions of rail, as the dead band is.
+* 2 % of the steer. The turn-on step is a fraction of rail, as the dead band is. The
+* turn-off share stops once the up switch's vsg nears its threshold, so that step grows
+* when hot, where the ss unit current already moves from the first millivolts.
 Nup_source up_mid pramp rail vdd pmos_rvt l=21n nfin=2 $ 2 fins for bypass speed from the clamp rail
 Nup_switch ramp th up_mid vdd pmos_lvt l=42n nfin=2 $ lvt: the share stops near this vsg, so the kick varies less over temperature. 42 nm halves the leak onto an on unit's gate
 Ndown_switch ramp th down_mid vss nmos_rvt l=21n nfin=1
