@@ -291,8 +291,11 @@ Ring start-up deck at its own wire load
 Divider margin at doubled wire load
    With 0.30 fF of wire the divider still counts right at the ring's top frequency at tt. Ratios 7 and 9 miscount at 13.25 GHz and count right at 12.04 GHz, so the margin reads 150 % against 200 % (the search's cap) at 0.15 fF, well over the 25 % limit (divider sim at 0.30 fF, tt, schematic). The margins table marks it, because its margin shrank by more than a quarter.
 
-Down hop too steep at ss with low passives
-   At ss with R and C at −20 %, the down hop's peak slope is 1.344 times that of a linear 4 µs ramp, against a limit of 1.3, with a 10–90 % time of 4.48 µs against 9.43 µs at the ss corner (band_hop sim at the crossing, schematic). The ramp current copies J_ref and the ramp capacitor scales with C, so the ramp time follows R·C, which is lowest here while the transistors are slow. Not fixed yet.
+Down hop jump at ss 105 °C with low passives
+   At ss 105 °C with R and C at −20 %, the down hop's peak slope read 1.344 against its limit of 1.3, with a 10–90 % time of 4.48 µs. The peak sat at the code edge and not in the ramp, which peaks at 0.85. The up share capacitor kicked the gate by 61 mV. At ss hot the mirror has about 0.16 V of headroom, so the unit current moves from the first millivolts, and the kick alone moved about 4.5 % of the step within 100 ns. At −40 °C the same crossing read 0.84 with a 31 mV kick. The share stops once the up switch's vsg nears its threshold, and rail rises when hot, so the kick grows with temperature twice over (up_mid stopped at 0.23 V at −40 °C and 0.11 V at 105 °C). A smaller share capacitor alone could not meet both rows with margin, because tt −40 °C has the softest turn-off and needs the kick for the delay row (16 fF gave 1.14 and 0.48 µs). The up switch is now lvt at 42 nm, which stops the share at 0.19 V and 0.08 V, and the share capacitor is 15 fF. The kick is now 31 mV at −40 °C and 53 mV at 105 °C, and the crossing reads 1.13. The worst down delay is 0.40 µs at tt −40 °C, against 0.35 µs before. The lvt switch leaks onto the gates of units that are on, which slows the up ramp at ss 105 °C by 2 % and the slewed bands by up to 0.012 % at 105 °C (band_hop bench, schematic, tt, ss and ff at −40 and 105 °C and the ss crossing, signoff sims on 3bb6197).
+
+Down hop delay at −40 °C with high passives
+   With R and C at +20 % the down hop's delay is 0.80 µs at tt −40 °C and 1.10 µs at ff −40 °C, against 0.5 µs. It was 0.74 and 1.04 µs before the up switch change. A higher R lowers the unit current and vring, so the turn-off dead band grows while the ramp slows. The kick is rail less a threshold and does not follow that. With an rvt switch the kick would need about 23 fF there and under 17 fF at ss 105 °C with low passives, so a size alone cannot meet both crossings, and resting an on unit's gate near its turn-off edge instead of at ground is the likely fix. Not fixed yet (band_hop bench, schematic, sims on 3bb6197 and c300b62).
 
 Noise bench reading the run's start
    The first kick's baseline took every crossing from the start of the run, whose period had not yet settled, and gave 10.2 rad/pC where its neighbours gave 6. Each window before and after a kick is now at most three cycles long.

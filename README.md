@@ -102,7 +102,7 @@ With ring_pairs_weak the ring stays in its latched state at 105 °C at tt, ss an
 
 ### Wire loads and crossings
 
-No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, through `signoff/wire/kimsett.toml`, which includes the same limits and benches and reports into `build/signoff/kimsett-wire`. `make crossings` runs each block's shortest bench at ss −40 °C, at ff 105 °C and 0.665 V, and at ss and ff with the passives at the other extreme. `make margins` writes [doc/margins.rst](doc/margins.rst), which gives each row's margin at both wire loads and at the crossings and marks every row that fails or loses over a quarter of its margin. Neither target is in CI. The wire-load run costs about as much as the CI spec stage, and the crossings about 150 to 190 CPU-minutes. Neither has run in full yet. The committed table holds the CI run on 659ac65 at 0.15 fF, the divider and ring_startup at tt at 0.30 fF, and ring_startup and band_hop at three crossings. One row fails there, the down hop's peak slope at ss with R and C at −20 % (1.344 against 1.3, design notes).
+No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, through `signoff/wire/kimsett.toml`, which includes the same limits and benches and reports into `build/signoff/kimsett-wire`. `make crossings` runs each block's shortest bench at ss −40 °C, at ff 105 °C and 0.665 V, and at ss and ff with the passives at the other extreme. `make margins` writes [doc/margins.rst](doc/margins.rst), which gives each row's margin at both wire loads and at the crossings and marks every row that fails or loses over a quarter of its margin. Neither target is in CI. The wire-load run costs about as much as the CI spec stage, and the crossings about 150 to 190 CPU-minutes. Neither has run in full yet. The committed table holds the CI run on 659ac65 at 0.15 fF, the divider and ring_startup at tt at 0.30 fF, and ring_startup and band_hop at three crossings. The down hop's peak slope at ss with R and C at −20 % failed there (1.344 against 1.3). The unit's up switch is now lvt at 42 nm with a 15 fF share capacitor, and the slope reads 1.13 (band_hop sims on 3bb6197). The down hop's delay at −40 °C with R and C at +20 % misses its 0.5 µs at tt and ff, 0.80 and 1.10 µs, before and after that change (design notes, pending list).
 
 ![Model at ss](doc/plots/model_ss.png)
 
