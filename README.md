@@ -136,7 +136,7 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 |---|---|
 | `circuits/` | One block a file. Leaf blocks are cells of the sign-off configuration; `kimsett.sp` joins them. |
 | `rtl/` | Band logic: start-up sequencer, search, band counter, tracker, lock detector, reference monitor, APB register block, synchronizers, and the d_cosim wrapper of the band-control core |
-| `model/` | Real-number SystemVerilog model of every block, its top with the logic, and the fitted parameters of each corner (`model/params/`, written by the model bench and copied by `make model_params`, the committed files from model bench sims on 60191e3, whose figures the CI run on cb11326 repeated) |
+| `model/` | Real-number SystemVerilog model of every block, its top with the logic, and the fitted parameters of each corner (`model/params/`, written by the model bench and copied by `make model_params`, the committed files from model bench sims on 35d981c, with the unit's lvt up switch) |
 | `benches/` | Bench scripts and their decks |
 | `kimsett/` | Deck builders, the ngspice runner, the measurement code, the model's parameter reader and the loop's transfer function |
 | `tests/` | pytest tests of the measurement and model code, the logic testbenches and reset test (Icarus), the logic bench's testbench (Verilator) and the planted faults |
