@@ -156,16 +156,7 @@ def main():
 
     cells = cell_texts(run)
     cases = {"systematic": None} | {f"seed{seed:02d}": seed for seed in SEEDS}
-    paths = {}
-    for name, seed in cases.items():
-        text, offsets = case_cells(cells, seed)
-        if seed is not None:
-            spread = np.array([volts * np.sqrt(fins) for fins, volts in offsets.values()])
-            print(f"{name}: {len(offsets)} devices, delvtrand times sqrt(nfin) has sigma {np.std(spread) * 1e3:.2f} mV")
-        folder = run["folder"] / name
-        folder.mkdir(parents=True, exist_ok=True)
-        paths[name] = folder / "cells.sp"
-        paths[name].write_text(text)
+    paths = mismatch.write_cases(cases, lambda seed: case_cells(cells, seed), run["folder"])
 
     jobs = [(name, point) for name in cases for point in POINTS]
 

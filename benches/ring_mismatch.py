@@ -155,16 +155,7 @@ def main():
 
     cells = cell_texts(run)
     cases = {"nominal": None} | {f"seed{seed:02d}": seed for seed in SEEDS}
-    paths = {}
-    for name, seed in cases.items():
-        text, offsets = case_cells(cells, seed)
-        if seed is not None:
-            spread = np.array([volts * np.sqrt(fins) for fins, volts in offsets.values()])
-            print(f"{name}: {len(offsets)} devices, delvtrand times sqrt(nfin) has sigma {np.std(spread) * 1e3:.2f} mV")
-        folder = run["folder"] / "cells" / name
-        folder.mkdir(parents=True, exist_ok=True)
-        paths[name] = folder / "cells.sp"
-        paths[name].write_text(text)
+    paths = mismatch.write_cases(cases, lambda seed: case_cells(cells, seed), run["folder"] / "cells")
 
     band, vctrl, start, nominal, frequency = locate(run, edges, paths["nominal"])
     print(f"band {band}, vctrl {vctrl:.5f} V, nominal case at {frequency / 1e9:.5f} GHz")

@@ -7,6 +7,7 @@ copy for each instance, so that no two instances share their offsets.
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -118,3 +119,19 @@ def mismatched(cells, tops, rng, sigma=SIGMA_ONE_FIN):
     for top in tops:
         copy(top.lower(), top.lower(), [top.lower()])
     return "\n\n".join(written) + "\n", offsets
+
+
+def write_cases(cases, cells_of, folder):
+    """Write the cells of each case, {name: seed or None}, to folder/NAME/cells.sp, where
+    cells_of(seed) gives (text, {device: (fins, volts)}), and return {name: path}."""
+    paths = {}
+    for name, seed in cases.items():
+        text, offsets = cells_of(seed)
+        if seed is not None:
+            spread = np.array([volts * np.sqrt(fins) for fins, volts in offsets.values()])
+            print(f"{name}: {len(offsets)} devices, delvtrand times sqrt(nfin) has sigma {np.std(spread) * 1e3:.2f} mV")
+        case_folder = Path(folder) / name
+        case_folder.mkdir(parents=True, exist_ok=True)
+        paths[name] = case_folder / "cells.sp"
+        paths[name].write_text(text)
+    return paths

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
-from kimsett import loop_response
+from kimsett import loop_response, spice
 
 # the parts of a device's noise that ngspice lists under the device's own total
 COMPONENTS = ("1overf", "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal")
@@ -34,43 +34,10 @@ def read_noise(path):
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"noise output {path} does not exist")
-    lines = path.read_text(errors="replace").splitlines()
-    header = {}
-    start = None
-    for number, line in enumerate(lines):
-        if line.strip() in ("Variables:", "Values:", "Binary:"):
-            start = number
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    if start is None or lines[start].strip() != "Variables:":
-        raise NoiseError(f"{path} is not an ASCII raw file with a list of vectors")
-    if header.get("Flags") != "real":
-        raise NoiseError(f"{path} holds flags {header.get('Flags')!r}, not real vectors")
     try:
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise NoiseError(f"{path} gives no vector count and point count in its header")
-    names = []
-    for line in lines[start + 1:start + 1 + count]:
-        fields = line.split()
-        if len(fields) < 2 or fields[0] != str(len(names)):
-            raise NoiseError(f"{path}: vector line {line.strip()!r} is not numbered {len(names)}")
-        names.append(fields[1])
-    if len(names) != count or start + 1 + count >= len(lines) or lines[start + 1 + count].strip() != "Values:":
-        raise NoiseError(f"{path} lists {len(names)} vectors before its values, not {count}")
-    values = " ".join(lines[start + 2 + count:]).split()
-    if points < 2 or len(values) != points * (count + 1):
-        raise NoiseError(f"{path} holds {len(values)} fields, not {points} points of {count} vectors")
-    table = np.array(values, dtype=object).reshape(points, count + 1)
-    if table[:, 0].tolist() != [str(point) for point in range(points)]:
-        raise NoiseError(f"{path}: the points are not numbered 0 to {points - 1}")
-    try:
-        numbers = table[:, 1:].astype(float)
-    except ValueError:
-        raise NoiseError(f"{path}: a value is not numeric")
-    if not np.all(np.isfinite(numbers)):
-        raise NoiseError(f"{path}: a value is not finite")
+        names, numbers = spice.read_raw_table(path, least_points=2)
+    except spice.SpiceError as error:
+        raise NoiseError(str(error))
 
     columns = {}
     for column, name in enumerate(names):

@@ -274,12 +274,12 @@ def read_wrdata(path, names=()):
     return data
 
 
-def read_raw(path, wanted=()):
-    """An ASCII raw file written by ngspice's write, as {vector name: numpy array}.
+def read_raw_table(path, least_points=1):
+    """The vector names and the values of an ASCII raw file written by ngspice's write, as
+    (names, array of points by vectors). Names may repeat.
 
     The file must be written with filetype=ascii and hold real vectors only. Its header must
-    give the vector count and point count, the values must fill every point, and every vector
-    in wanted must be present.
+    give the vector count and point count, and the values must fill every point.
     """
     path = Path(path)
     if not path.is_file():
@@ -295,6 +295,8 @@ def read_raw(path, wanted=()):
         header[key.strip()] = value.strip()
     if start is None or lines[start].strip() == "Binary:":
         raise SpiceError(f"{path} is not an ASCII raw file; write it with filetype=ascii set")
+    if lines[start].strip() != "Variables:":
+        raise SpiceError(f"{path} has no list of vectors")
     if header.get("Flags") != "real":
         raise SpiceError(f"{path} holds flags {header.get('Flags')!r}, not real vectors")
     try:
@@ -304,7 +306,7 @@ def read_raw(path, wanted=()):
     names = []
     for line in lines[start + 1:start + 1 + count]:
         fields = line.split()
-        if len(fields) < 3 or fields[0] != str(len(names)):
+        if len(fields) < 2 or fields[0] != str(len(names)):
             raise SpiceError(f"{path}: vector line {line.strip()!r} is not numbered {len(names)}")
         names.append(fields[1])
     after = lines[start + 1 + count].strip() if start + 1 + count < len(lines) else ""
@@ -312,10 +314,8 @@ def read_raw(path, wanted=()):
         raise SpiceError(f"{path} is not an ASCII raw file; write it with filetype=ascii set")
     if len(names) != count or after != "Values:":
         raise SpiceError(f"{path} lists {len(names)} vectors before its values, not {count}")
-    if len(set(names)) != len(names):
-        raise SpiceError(f"{path} repeats a vector name")
     values = " ".join(lines[start + 2 + count:]).split()
-    if points < 1 or len(values) != points * (count + 1):
+    if points < least_points or len(values) != points * (count + 1):
         raise SpiceError(f"{path} holds {len(values)} fields, not {points} points of {count} vectors")
     table = np.array(values, dtype=object).reshape(points, count + 1)
     if table[:, 0].tolist() != [str(point) for point in range(points)]:
@@ -326,6 +326,15 @@ def read_raw(path, wanted=()):
         raise SpiceError(f"{path}: a value is not numeric")
     if not np.all(np.isfinite(numbers)):
         raise SpiceError(f"{path}: a value is not finite")
+    return names, numbers
+
+
+def read_raw(path, wanted=()):
+    """An ASCII raw file written by ngspice's write, as {vector name: numpy array}, in which
+    every vector in wanted must be present and no name may repeat."""
+    names, numbers = read_raw_table(path)
+    if len(set(names)) != len(names):
+        raise SpiceError(f"{path} repeats a vector name")
     data = {name: numbers[:, column] for column, name in enumerate(names)}
     missing = [name for name in wanted if name not in data]
     if missing:
