@@ -87,7 +87,7 @@ Second review
      - After the reference stops, every status bit in the reference domain freezes and STATUS keeps reporting lock.
      - medium
      - The reference monitor in the pclk domain clears locked and search_done and sets the sticky loss_of_lock when the reference is missing.
-     - Not built yet (register block and the logic bench's missing-reference case, started from lock).
+     - Logic bench case "missing reference" with the model of each corner: the reference stops in lock, and STATUS must show locked and search_done clear and loss_of_lock and ref_missing set within the monitor's bound, and hold them (logic bench row logic_bench, CI run).
    * - 5
      - In lock the feedback edges coincide with the reference edges that close each count window, so jitter makes windows read 63, 64 or 65 and lock is declared late.
      - medium
