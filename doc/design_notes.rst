@@ -312,3 +312,6 @@ Supply ripple through the band bias
 Fine path over its budget
    The fine path gives 1.76 to 2.13 ps against its planned 1.2 ps, although the random_jitter row passes at 2.0 to 2.4 ps. At tt the V-to-I's master device gives 70 % of it and R_vi 17 %, because its 2.6 µA is mirrored about 100 times into the ring. Four times the V-to-I current would halve the master's share. Not changed yet.
 
+Whole-loop run without the pump's start state
+   ``make loop_full`` stopped at once with a KeyError, because the loop bench's start snapshot now also carries the charge pump's operating point and the whole-loop bench did not give one. It now takes the pump's operating point at the preset band and mid-window, as the loop bench does. The rerun on 584359b ran on one core beside the other work and was stopped at 744 ns, before lock, when the working session ended.
+
