@@ -101,5 +101,6 @@ cw_clock_stack clock_stack 0 {wire_cap}
 * four periods from 4 ns; a ring that stays latched fails the measures
 .meas tran first_rise when v(out0)='vdd/2' rise=1 from=4n
 .meas tran fifth_rise when v(out0)='vdd/2' rise=5 from=4n
-.meas tran startup_f_ghz param='4/(fifth_rise-first_rise)/1e9'
+.meas tran out_max max v(out0) from=4n to=6n
+.meas tran out_min min v(out0) from=4n to=6n
 .end

@@ -1143,3 +1143,20 @@ def largest_spacing_error(errors):
         values = _samples(f"errors of {key}", values, minimum=1)
         extremes[key] = values[np.argmax(np.abs(values))]
     return largest_magnitude(extremes)
+
+
+def startup_frequency_ghz(measures, vdd, edges=5):
+    """The ring's frequency in GHz from the first and last of edges rising crossings of its output
+    (measures first_rise and fifth_rise), or 0 when the output stays on one side of half the supply
+    over the whole window (out_max and out_min), as a latched ring does. An output that crosses but
+    gives fewer edges raises, because its frequency is not measured."""
+    low, high = measures["out_min"], measures["out_max"]
+    if "first_rise" in measures and "fifth_rise" in measures:
+        span = measures["fifth_rise"] - measures["first_rise"]
+        if span <= 0:
+            raise ValueError(f"the fifth rising edge at {measures['fifth_rise']:.4e} s is not after the first")
+        return (edges - 1) / span / 1e9
+    if high < vdd / 2 or low > vdd / 2:
+        return 0.0
+    raise ValueError(f"the output swings from {low:.3f} to {high:.3f} V but gives fewer than {edges} rising edges")
+

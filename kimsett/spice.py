@@ -55,6 +55,7 @@ _FAULTS = [
 
 # measure results have two or more spaces after "=", print output has one
 _MEASURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)\s*=\s{2,}(?P<value>\S+)(?:\s+\w+=\s*\S+)*\s*$")
+_MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>\S+)\s", re.IGNORECASE)
 _FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(?P<name>\S+)\s.*\bfailed\b", re.IGNORECASE)
 _TRANSIENT = re.compile(r"^\s*\.?tran\s", re.IGNORECASE | re.MULTILINE)
 
@@ -100,15 +101,19 @@ _PAUSES = [
 ]
 
 
-def check_log(log, transient=False, paused=False):
+def check_log(log, transient=False, paused=False, may_fail=()):
     """Raise SpiceError when the log shows a run that did not complete.
 
     paused accepts the messages of a transient that the deck's own stop
     conditions paused. The caller must then check how far the data reach.
+    may_fail names measures whose failure the caller judges itself.
     """
+    allowed = {name.lower() for name in may_fail}
     faults = []
     for line in log.splitlines():
         if line.startswith("Circuit:"):
+            continue
+        if allowed and _measure_failure(line) in allowed:
             continue
         if paused and any(pattern.match(line) for pattern in _PAUSES):
             continue
@@ -151,7 +156,13 @@ def slot(folder=None, count=None):
         stream.close()
 
 
-def run(deck, folder, name):
+def _measure_failure(line):
+    """The name of the measure that a log line reports as failed, or None."""
+    match = _FAILED.match(line) or _MEASURE_ERROR.match(line)
+    return match.group("name").lower() if match else None
+
+
+def run(deck, folder, name, may_fail=()):
     """Run a deck with ngspice -b in folder and return (log, cpu_seconds).
 
     deck is the deck text or the path of a deck file. The deck is written to
@@ -194,7 +205,7 @@ def run(deck, folder, name):
         raise SpiceError(f"ngspice exited with code {process.returncode} "
                          f"(log in {log_path}):\n{log[-2000:]}")
     paused = any(line.split()[0] == "stop" for line in _control_lines(text) if line.split())
-    check_log(log, transient=bool(_TRANSIENT.search(text)), paused=paused)
+    check_log(log, transient=bool(_TRANSIENT.search(text)), paused=paused, may_fail=may_fail)
     return log, cpu_seconds
 
 
@@ -203,13 +214,16 @@ def cpu_spent():
     return getattr(_SPENT, "seconds", 0.0)
 
 
-def parse_measures(log, names=()):
+def parse_measures(log, names=(), may_fail=()):
     """Return the .meas results of a log as {name: value}.
 
-    Every failed measure raises, and so does any of names that is missing.
-    A measure that appears more than once keeps its last value.
+    Every failed measure raises, except those in may_fail, which are left out of the result,
+    and so does any of names that is missing. A measure that appears more than once keeps
+    its last value.
     """
+    allowed = {name.lower() for name in may_fail}
     failed = [match.group("name") for match in map(_FAILED.match, log.splitlines()) if match]
+    failed = [name for name in failed if name.lower() not in allowed]
     if failed:
         raise SpiceError(f"measure failed: {', '.join(failed)}")
 
