@@ -73,20 +73,23 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The clean-clone `.ci/run` on 659ac65 took 86 minutes (5139 s) on this machine with nothing else running: about 4 for the build and tests, 71.5 (4288 s) for the spec stage and 10.3 (620 s) for the fault stage, which caught both planted faults. It ended SIGNOFF OPEN. That is still over the 75-minute aim (pending list, row ci_time). The official run on 70ccac6, with the loop bench in one chain and the 12-device units, took 111 minutes. The bench costs below are CPU-minutes of the 659ac65 run, in which every ngspice run held one of eight slots.
+The last clean-clone `.ci/run`, on 503cb6b, took 98 minutes (5901 s) and failed. The build and tests took about 4 minutes, the spec stage 77 (4630 s) and the fault stage 18 (1060 s). The wire-load run, the crossing runs and `make loop_full` ran beside it at the lowest priority, which took about a tenth of the machine. The model bench waited for slots behind the loop, ring and ring_enable runs and had not ended after its 60-minute limit at any corner, so the model rows gave no value. That also left the pump fault with nothing to catch. The ring fault was not counted either, because the start-up bench then stopped on a latched ring instead of reading it, so the row gave an error rather than a fail. Both are fixed, on 9e7845d and fe9afcd: the model bench has 120 minutes, and a latched ring reads 0 GHz. No clean-clone run has been made since. The official run on 584359b took 68 minutes, and the clean-clone run on 659ac65 here took 86. The spec stage is CPU-bound at about 560 CPU-minutes, so CI stays over the 75-minute aim (pending list, row ci_time). The bench costs below are from the 503cb6b run, in which every ngspice run held one of eight slots.
 
 | Bench | Runs | CPU-minutes a run | Longest chain a run, CPU-minutes | Wall time a run, minutes |
 |---|---|---|---|---|
-| ring | 6 | not printed | | 21 to 35, two oscillator runs at a time |
-| ring_enable | 6 | 4.8 to 8.2 | the enable run | 5 to 8.5 |
-| band_hop | 3 | 0.6 to 0.8 | | 2.5 to 3.7 |
-| divider | 3 | 3.4 to 4.4 | | 3.7 to 4.8 |
-| loop | 3 | 90.7 to 110.6 | 36.4 to 42.6 (fit runs, settling run and its hold of three windows), beside 28.6 to 35.5 (lock state, transistor run and the two step runs) | 41 to 50 |
-| model | 3, and 3 more in the fault stage | 21.0 to 27.4 | | 37 to 44, waiting for slots |
-| pump_mismatch | 3 | 10.5 to 11.1 | | 10 to 11 |
-| logic | 1 | 6.0 | | 3.8 |
+| ring | 6 | 11.2 to 13.5 | | 14 to 19, four oscillator runs at a time |
+| ring_mismatch | 3 | 1.9 to 2.3 | | 2 to 2.6 |
+| ring_startup | 6 | 0.15 to 0.23 | | under 1 |
+| ring_enable | 6 | 5.5 to 9.2 | the enable run | 8 to 17 |
+| band_hop | 3 | about 1 | | 1.7 to 6 |
+| divider | 3 | 4.0 to 4.7 | | 4.7 to 6.5 |
+| loop | 3 | 99.3 to 115.1 | 38.0 to 45.6 (fit runs, settling run and its hold of three windows), beside 32.5 to 36.6 (lock state, transistor run and the two step runs) | 46 to 62 |
+| model | 3, and 3 more in the fault stage | 24 to 32 (sims on 35d981c) | | over 60, waiting for slots |
+| noise | 3 | 4.4 to 5.2 | 2.2 to 2.6 | 5 to 6 |
+| pump_mismatch | 3 | 11.2 to 12.7 | | 10.4 to 10.8 |
+| logic | 1 | 6.3 | | 3.9 |
 
-signoff starts the six ring runs first, so the loop bench at ff started 21 minutes into the spec stage and set its end. The seven-device unit, the slot pool and the two chains together took the loop bench from 138 to 153 CPU-minutes a corner (CI run on cb11326, on a loaded machine) to 91 to 111, and the model bench from 33 to 43 to 21 to 27.
+signoff starts the six ring runs and the ring mismatch runs first, so the loop bench at ff started 14 minutes into the spec stage, against 21 in the 659ac65 run, because the ring runs now take four slots each. A step limit of 3 ps on the loop's transistor decks would cut their cost by about a quarter (4.7 against 6.1 CPU-seconds a simulated ns at tt), but it moves the ring's frequency by about 0.04 % and stopped at ff, and a 4 ps limit stopped at tt. The pump fault cannot move to a cheaper row: with half the pump current the pump_mismatch bench reads 14.5 ps at tt, under its 15 ps limit, and the lock time does not change.
 
 ### Planted faults
 
