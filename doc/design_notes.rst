@@ -315,3 +315,9 @@ Fine path over its budget
 Whole-loop run without the pump's start state
    ``make loop_full`` stopped at once with a KeyError, because the loop bench's start snapshot now also carries the charge pump's operating point and the whole-loop bench did not give one. It now takes the pump's operating point at the preset band and mid-window, as the loop bench does. The rerun on 584359b ran on one core beside the other work and was stopped at 744 ns, before lock, when the working session ended.
 
+Model bench past its time limit
+   In the clean-clone CI run on 503cb6b the model bench had not ended after its 60-minute limit at any corner, so every model row gave no value and the pump fault had nothing to catch. Its runs take 24 to 32 CPU-minutes, but they wait for the machine's slots behind the loop, ring and ring_enable runs, and the ring mismatch and noise benches now share them too. The bench now has 120 minutes, as the loop bench has 150.
+
+Latched ring read as an error
+   Once the start-up deck ran from a script, a ring that stayed latched made its edge measures fail, the runner voided the run, and the bench stopped. signoff counts a stopped bench as an error, not as a failed row, so the planted ring fault was not counted as caught in the CI run on 503cb6b. The deck now also measures the output's highest and lowest level from 4 to 6 ns. When the output never crosses half the supply the bench reads 0 GHz, and the row fails. An output that crosses but gives fewer than five edges still stops the bench. The clean figures did not change (ring_startup sims on fe9afcd), and the patched copy reads 0 GHz at ss 105 °C.
+

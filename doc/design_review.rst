@@ -172,8 +172,8 @@ Review of the model landing
    * - M1
      - The loop bench costs 87 to 99 CPU-minutes a corner in one chain, and CI takes 101 to 111 minutes against a limit of 120, so the benches still to come cannot land.
      - high
-     - Partly built. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures, so the thermometer unit went from 12 devices to 7 (loop deck 958 to 803, an oscillator deck about 30 % cheaper), and every ngspice run takes one of eight slots, so that a sign-off run no longer holds two or three runs a core. The step runs run beside the settling run again, from the bench's own lock state. The clean-clone CI run on 659ac65 took 86 minutes, still over the 75-minute aim.
-     - Pending list, row ci_time. README, CI time, with the bench table of that run. Design notes, entries on the loop bench's CI budget, the model bench's cost, the cost of the loop decks, the unit's device count and the runs held to one a core.
+     - Partly built. The model bench runs six bands at mid-window and interpolates the rest, and runs its block runs four at a time. No simulator setting made the whole transistor deck cheaper without stopping a run or moving its figures, so the thermometer unit went from 12 devices to 7 (loop deck 958 to 803, an oscillator deck about 30 % cheaper), and every ngspice run takes one of eight slots, so that a sign-off run no longer holds two or three runs a core. The step runs run beside the settling run again, from the bench's own lock state. The ring runs now take four slots each, so the loop bench at ff starts sooner. The clean-clone CI run on 659ac65 took 86 minutes and the official run on 584359b 68. The clean-clone run on 503cb6b, with the ring mismatch and noise benches added and background runs beside it, took 98 minutes and failed, because the model bench ran past its 60-minute limit (now 120). CI stays over the 75-minute aim.
+     - Pending list, row ci_time. README, CI time, with the bench table of the run on 503cb6b. Design notes, entries on the loop bench's CI budget, the model bench's cost, the cost of the loop decks, the unit's device count and the runs held to one a core.
    * - M2
      - The model gives every band the tuning shape of band 16, while the fractional tuning falls with band, so the loop gain is about 16 % off at either end of the band range.
      - high
