@@ -322,5 +322,5 @@ Latched ring read as an error
    Once the start-up deck ran from a script, a ring that stayed latched made its edge measures fail, the runner voided the run, and the bench stopped. signoff counts a stopped bench as an error, not as a failed row, so the planted ring fault was not counted as caught in the CI run on 503cb6b. The deck now also measures the output's highest and lowest level from 4 to 6 ns. When the output never crosses half the supply the bench reads 0 GHz, and the row fails. An output that crosses but gives fewer than five edges still stops the bench. The clean figures did not change (ring_startup sims on fe9afcd), and the patched copy reads 0 GHz at ss 105 °C.
 
 Pump offset under mismatch at ss cold
-   At the crossing ss −40 °C the pump mismatch bench reads 15.55 ps as mean plus 3σ of its 20 seeds, against 15 ps, while ss at 105 °C reads 12.6 ps (pump_mismatch sim at the crossing on c2b83c3, schematic). The pump current falls when cold at ss, so the same charge mismatch gives a larger time offset. Not investigated or fixed yet. Larger replicas or a shorter reset pulse are the levers that the bench names.
+   At the crossing ss −40 °C the pump mismatch bench reads 15.55 ps as mean plus 3σ of its 20 seeds, against 15 ps, while ss at 105 °C reads 12.6 ps (pump_mismatch sim at the crossing on c2b83c3, schematic). Its cause has not been looked at yet, and it is not fixed. Larger replicas or a shorter reset pulse are the levers that the bench names.
 
