@@ -73,7 +73,7 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last clean-clone `.ci/run`, on 503cb6b, took 98 minutes (5901 s) and failed. The build and tests took about 4 minutes, the spec stage 77 (4630 s) and the fault stage 18 (1060 s). The wire-load run, the crossing runs and `make loop_full` ran beside it at the lowest priority, which took about a tenth of the machine. The model bench waited for slots behind the loop, ring and ring_enable runs and had not ended after its 60-minute limit at any corner, so the model rows gave no value. That also left the pump fault with nothing to catch. The ring fault was not counted either, because the start-up bench then stopped on a latched ring instead of reading it, so the row gave an error rather than a fail. Both are fixed, on 9e7845d and fe9afcd: the model bench has 120 minutes, and a latched ring reads 0 GHz. No clean-clone run has been made since. The official run on 584359b took 68 minutes, and the clean-clone run on 659ac65 here took 86. The spec stage is CPU-bound at about 560 CPU-minutes, so CI stays over the 75-minute aim (pending list, row ci_time). The bench costs below are from the 503cb6b run, in which every ngspice run held one of eight slots.
+The last clean-clone `.ci/run`, on 503cb6b, took 98 minutes (5901 s) and failed. The build and tests took about 4 minutes, the spec stage 77 (4630 s) and the fault stage 18 (1060 s). The wire-load run, the crossing runs and `make loop_full` ran beside it at the lowest priority, which took about a tenth of the machine. The model bench waited for slots behind the loop, ring and ring_enable runs and had not ended after its 60-minute limit at any corner, so the model rows gave no value. That also left the pump fault with nothing to catch. The ring fault was not counted either, because the start-up bench then stopped on a latched ring instead of reading it, so the row gave an error rather than a fail. Both are fixed, on 9e7845d and fe9afcd: the model bench has 120 minutes, and a latched ring reads 0 GHz. A model bench sim at every corner on 9e7845d, alone on the machine, took 13 minutes of wall time and met every model row with the figures of the sims on 35d981c. No clean-clone run has been made since. The official run on 584359b took 68 minutes, and the clean-clone run on 659ac65 here took 86. The spec stage is CPU-bound at about 560 CPU-minutes, so CI stays over the 75-minute aim (pending list, row ci_time). The bench costs below are from the 503cb6b run, in which every ngspice run held one of eight slots.
 
 | Bench | Runs | CPU-minutes a run | Longest chain a run, CPU-minutes | Wall time a run, minutes |
 |---|---|---|---|---|
