@@ -13,7 +13,7 @@ PERIOD = 312.5e-12
 # reading .noise output
 
 def test_device_noise_is_read_as_power():
-    result = noise.read_noise(CASES / "noise_devices.raw")
+    result = noise.read_noise(CASES / "noise_devices.txt")
     assert result["frequency"].tolist() == [1e6, 1e7]
     assert sorted(result["devices"]) == ["nm1", "r1"]
     whole, flicker = result["devices"]["nm1"]
@@ -24,7 +24,7 @@ def test_device_noise_is_read_as_power():
     assert result["gain"] == pytest.approx([2, 2], rel=1e-9)
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_short.raw", "noise_no_devices.raw", "noise_absent.raw"])
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short.txt", "noise_no_devices.txt", "noise_absent.txt"])
 def test_bad_noise_output_fails(name):
     with pytest.raises(noise.NoiseError):
         noise.read_noise(CASES / name)
