@@ -35,7 +35,7 @@ def read_noise(path):
     if not path.is_file():
         raise NoiseError(f"noise output {path} does not exist")
     try:
-        names, numbers = spice.read_raw_table(path, least_points=2)
+        names, numbers = spice.read_raw_table(path, least_points=2, least_fields=2)
     except spice.SpiceError as error:
         raise NoiseError(str(error))
 

@@ -288,7 +288,7 @@ def read_wrdata(path, names=()):
     return data
 
 
-def read_raw_table(path, least_points=1):
+def read_raw_table(path, least_points=1, least_fields=3):
     """The vector names and the values of an ASCII raw file written by ngspice's write, as
     (names, array of points by vectors). Names may repeat.
 
@@ -320,7 +320,7 @@ def read_raw_table(path, least_points=1):
     names = []
     for line in lines[start + 1:start + 1 + count]:
         fields = line.split()
-        if len(fields) < 2 or fields[0] != str(len(names)):
+        if len(fields) < least_fields or fields[0] != str(len(names)):
             raise SpiceError(f"{path}: vector line {line.strip()!r} is not numbered {len(names)}")
         names.append(fields[1])
     after = lines[start + 1 + count].strip() if start + 1 + count < len(lines) else ""
