@@ -44,7 +44,7 @@ CLEAR_WIDTH = 200e-12
 PROBE_STOP = 2.5e-9
 PROBE_REFERENCE = 2e-9
 FIT_MARGIN = 0.02
-C_INT = 9e-12
+C_INT = 10.8e-12
 C_CTRL = 0.23e-12
 # the lock state of the step runs: vctrl within FREQUENCY_TOLERANCE of the target, and the offset steady
 FREQUENCY_TOLERANCE = 1e-4

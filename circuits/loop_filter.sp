@@ -2,7 +2,7 @@
 
 * series zero and integrating capacitor
 Rzero vctrl vint {7k*res_scale}
-Cint vint vss {9p*cap_scale}
+Cint vint vss {10.8p*cap_scale}
 
 * shunt capacitor
 * 0.03 pF of the 0.23 pF is left for the charge-pump output, its buffer input and the v-to-i gate,
