@@ -46,7 +46,10 @@ STAIR_REACH = 20e-3
 PASSIVE_SCALES = (0.8, 1.2)
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
-R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 9e-12, 0.23e-12
+# oscillator points that the loop rows' confirming pass may add, over at most two passes
+CONFIRM_POINTS = 12
+CONFIRM_PASSES = 2
+R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 
 ROOT = decks.ROOT
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
@@ -480,14 +483,53 @@ def extreme_result(results, edges, res_scale, shape_vctrl):
     return extreme_table(values, results[(res_scale, "pump")])
 
 
-def loop_cases(tables, window):
+def measured_lock(points, share, target, low, high, step=5e-3):
+    """Lock vctrl and Kvco of a band from its measured frequencies {(end, vctrl): hz}, or None
+    where those points do not hold target inside low to high.
+
+    Each end is linear in vctrl between its points and the two ends mix in log frequency by the
+    temperature share, as the model's own shape does.
+    """
+    grid = sorted({vctrl for end, vctrl in points if (("cold", vctrl) in points and ("hot", vctrl) in points)})
+    if len(grid) < 2:
+        return None
+    grid = np.array(grid)
+    for value in points.values():
+        if not (math.isfinite(value) and value > 0):
+            raise SystemExit(f"a measured oscillator point reads {value} Hz")
+
+    def frequency(vctrl):
+        cold = np.interp(vctrl, grid, [points[("cold", v)] for v in grid])
+        hot = np.interp(vctrl, grid, [points[("hot", v)] for v in grid])
+        return np.exp((1 - share) * np.log(cold) + share * np.log(hot))
+
+    start, stop = max(grid[0], low), min(grid[-1], high)
+    if stop <= start:
+        return None
+    span = np.linspace(start, stop, 201)
+    curve = frequency(span)
+    if np.any(np.diff(curve) <= 0):
+        raise SystemExit(f"a measured band does not rise with vctrl: {np.round(curve[::50] / 1e9, 4)} GHz")
+    if not curve[0] <= target <= curve[-1]:
+        return None
+    vctrl = float(np.interp(target, curve, span))
+    below, above = max(vctrl - step, grid[0]), min(vctrl + step, grid[-1])
+    return vctrl, float((frequency(above) - frequency(below)) / (above - below))
+
+
+def loop_cases(tables, window, measured=None):
     """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme.
 
     tables holds the block tables at each resistor extreme, which sets the filter's R there too.
     No block table depends on cap_scale in steady state (the pump tables are dc sweeps, the ring
     has no scaled capacitor, and the capacitors of the band bias and the pump's replica loop only
     filter or compensate), so C takes both extremes here alone.
+
+    measured holds oscillator points of some bands, {(r_scale, band): {(end, vctrl): hz}}. A case
+    whose lock those points hold takes its vctrl and Kvco from them, and the others take the
+    interpolated shape. Each case's figures say which.
     """
+    measured = measured or {}
     cases = []
     used = {}
     low, high = window
@@ -500,14 +542,23 @@ def loop_cases(tables, window):
                     if vctrl is None:
                         continue
                     used.setdefault(ratio, set()).add(band)
-                    icp = model_params.pump_current_at(p, vctrl, temperature, band)
                     kvco = model_params.ring_gain(p, band, vctrl, temperature)
+                    found = None
+                    if (r_scale, band) in measured:
+                        share = model_params.temperature_share(p, temperature)
+                        found = measured_lock(measured[(r_scale, band)], share, target, low, high)
+                    source = "interpolated"
+                    if found is not None:
+                        vctrl, kvco = found
+                        source = "measured"
+                    icp = model_params.pump_current_at(p, vctrl, temperature, band)
                     for c_scale in PASSIVE_SCALES:
                         figures = loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale,
                                                         C2_NOMINAL * c_scale, PERIOD / 2)
-                        figures["gain"] = icp * kvco / ratio
+                        figures.update(gain=icp * kvco / ratio, band=band, ratio=ratio, temperature=temperature,
+                                       r_scale=r_scale, c_scale=c_scale, vctrl=vctrl, measured=found is not None)
                         label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale:g} "
-                                 f"C x{c_scale:g}, Icp {icp * 1e6:.1f} uA, Kvco {kvco / 1e9:.3f} GHz/V")
+                                 f"C x{c_scale:g}, Icp {icp * 1e6:.1f} uA, Kvco {kvco / 1e9:.3f} GHz/V, {source}")
                         cases.append((label, figures))
     missing = [ratio for ratio in RATIOS if ratio not in used]
     if missing:
@@ -515,6 +566,72 @@ def loop_cases(tables, window):
     for ratio in RATIOS:
         print(f"bands used for N={ratio}: {sorted(used[ratio])}")
     return cases
+
+
+def point_key(r_scale, end, band, vctrl):
+    return (round(float(r_scale), 6), end, int(band), round(float(vctrl), 6))
+
+
+def wanted_points(grid, figures, measured, step=5e-3):
+    """Grid points to measure for a worst case that its band's measured points do not hold: those
+    that span its lock vctrl and the difference step around it that gives Kvco, or where those
+    are measured already, one more on each side of the band's measured span."""
+    vctrl = figures["vctrl"]
+    first = int(np.searchsorted(grid, vctrl - step, side="right")) - 1
+    last = int(np.searchsorted(grid, vctrl + step, side="left"))
+    if first < 0 or last >= len(grid):
+        raise SystemExit(f"vctrl {vctrl:.4f} V lies outside the shape grid")
+    chosen = grid[first:last + 1]
+    have = sorted({point for _, point in measured.get((figures["r_scale"], figures["band"]), {})})
+    if have and have[0] <= chosen[0] and chosen[-1] <= have[-1]:
+        first, last = grid.index(have[0]), grid.index(have[-1])
+        chosen = [grid[max(first - 1, 0)], grid[min(last + 1, len(grid) - 1)]]
+    return [point_key(figures["r_scale"], end, figures["band"], point) for point in chosen for end in ("cold", "hot")]
+
+
+def confirmed_cases(tables, window, grid, known, run_points, budget=CONFIRM_POINTS, passes=CONFIRM_PASSES):
+    """Loop cases before and after the bands that set the bandwidth and margin rows are measured.
+
+    Each pass takes the worst cases of bw_min, bw_max and pm_min that no measured points hold, and
+    measures each one's band at its resistor extreme and at both temperature ends, around its lock
+    vctrl on grid. Points in known, {point_key: hz}, cost no run, and run_points runs the others,
+    [point_key] to {point_key: hz}. The passes stop when every worst case is measured, after
+    passes, or where the next one would run more than budget points in all.
+
+    Gives the interpolated cases, the final cases and the number of points run.
+    """
+    grid = [round(float(vctrl), 6) for vctrl in grid]
+    interpolated = loop_cases(tables, window)
+    cases, measured, spent, note = interpolated, {}, 0, None
+    for number in range(passes + 1):
+        wanted = []
+        for _, figures in loop_response.worst(cases).values():
+            if not figures["measured"]:
+                wanted += [key for key in wanted_points(grid, figures, measured) if key not in wanted]
+        if not wanted:
+            break
+        if number == passes:
+            note = f"the confirming pass stopped after {passes} passes with a worst case still interpolated"
+            break
+        new = [key for key in wanted if key not in known]
+        if spent + len(new) > budget:
+            note = (f"the confirming pass stopped before pass {number + 1}, which needs {len(new)} points "
+                    f"with {budget - spent} of its {budget} left")
+            break
+        found = run_points(new) if new else {}
+        if sorted(found) != sorted(new):
+            raise SystemExit("the confirming pass did not get every point that it ran")
+        known = {**known, **found}
+        spent += len(new)
+        for r_scale, end, band, vctrl in wanted:
+            measured.setdefault((r_scale, band), {})[(end, vctrl)] = known[(r_scale, end, band, vctrl)]
+        print(f"confirming pass {number + 1}: "
+              + ", ".join(f"band {band} at R x{r_scale:g}" for r_scale, band in sorted({(k[0], k[2]) for k in wanted}))
+              + f", {len(wanted)} points, {len(new)} of them run")
+        cases = loop_cases(tables, window, measured)
+    if note:
+        print(note)
+    return interpolated, cases, spent
 
 
 # the model with the logic
@@ -580,6 +697,7 @@ def main():
     results = in_parallel(tasks)
     table = {key: value for key, value in results.items() if key not in ("charge", "comparators", "divider", "hop",
                                                                            "pump")}
+    own_points = {point_key(run["res_scale"], *key): value for key, value in table.items()}
     values.update(oscillator_tables(table, edges, shape_vctrl, f"R x{run['res_scale']:g}"))
     for name in ("cold", "hot"):
         tuning = []
@@ -664,12 +782,34 @@ def main():
               f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot")
     measure.print_figure("extremes_cpu_minutes", extremes_cpu / 60)
 
-    # bandwidth and phase margin
-    cases = loop_cases(tables, window)
-    worst = loop_response.worst(cases)
+    # bandwidth and phase margin, confirmed on the measured bands that set them
+    started = children_cpu()
+    known = dict(own_points)
+    known.update({point_key(scale, *key): value for (scale, key), value in results.items()
+                  if isinstance(key, tuple) and len(key) == 3})
+
+    def run_points(keys):
+        tasks = {}
+        for key in keys:
+            r_scale, end, band, vctrl = key
+            copy = run if abs(r_scale - run["res_scale"]) < 1e-9 else at_resistance(run, r_scale, f"res_{r_scale:g}")
+            copy = at_temperature(copy, TEMP_COLD if end == "cold" else TEMP_HOT, end)
+            tasks[key] = (decks.oscillator_frequency, copy, band, vctrl)
+        return in_parallel(tasks)
+
+    interpolated, cases, spent = confirmed_cases(tables, window, shape_grid(vdd), known, run_points)
+    before, worst = loop_response.worst(interpolated), loop_response.worst(cases)
     for name, (label, figures) in worst.items():
         print(f"{name}: {label}: bandwidth {figures['bandwidth'] / 1e6:.2f} MHz, crossover "
               f"{figures['crossover'] / 1e6:.2f} MHz, phase margin {figures['margin']:.1f} deg")
+    for name, key, unit in (("bw_min", "bandwidth", 1e6), ("bw_max", "bandwidth", 1e6), ("pm_min", "margin", 1)):
+        print(f"{name}: {before[name][1][key] / unit:.2f} interpolated ({before[name][0]}), "
+              f"{worst[name][1][key] / unit:.2f} measured ({worst[name][0]})")
+    measure.print_figure("bw_min_interpolated_mhz", before["bw_min"][1]["bandwidth"] / 1e6)
+    measure.print_figure("bw_max_interpolated_mhz", before["bw_max"][1]["bandwidth"] / 1e6)
+    measure.print_figure("pm_min_interpolated_deg", before["pm_min"][1]["margin"])
+    measure.print_figure("confirm_points", spent)
+    measure.print_figure("confirm_cpu_minutes", (children_cpu() - started) / 60)
     lowest = min(cases, key=lambda case: case[1]["gain"])
     highest = max(cases, key=lambda case: case[1]["gain"])
     print(f"lowest Icp*Kvco/N {lowest[1]['gain'] / 1e3:.2f} kA*Hz/V: {lowest[0]}")

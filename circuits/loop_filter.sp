@@ -2,7 +2,7 @@
 
 * series zero and integrating capacitor
 Rzero vctrl vint {7k*res_scale}
-Cint vint vss {10.8p*cap_scale}
+Cint vint vss {10.8p*cap_scale} $ 20 % over the 9 pF of a 10 MHz design, for phase margin at the low-gain end
 
 * shunt capacitor
 * 0.03 pF of the 0.23 pF is left for the charge-pump output, its buffer input and the v-to-i gate,
