@@ -38,7 +38,14 @@ signoff: deps cosim
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: test signoff
+# The tests run beside the sign-off, which reads nothing that they build. Their log is printed
+# after the sign-off's, and either failing fails the check.
+check: deps cosim
+	@mkdir -p build; $(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff; status=$$?; \
+	  wait $$tests; test_status=$$?; \
+	  echo; echo "tests (build/test.log):"; cat build/test.log; \
+	  test $$test_status -eq 0 || { echo "the tests failed"; status=1; }; exit $$status
 
 loop: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

@@ -14,7 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kimsett import measure
+from kimsett import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kimsett.limits.toml"
@@ -26,7 +26,8 @@ WINDOW_STEP = 0.5
 WINDOW_EXTREMES = ("lowest", "highest")
 BEYOND_STEPS = (0.25, 2.0)
 MISSING_POSITION = 16.0
-PARALLEL = 2
+# each case holds one of the machine's ngspice slots while it runs
+PARALLEL = spice.SLOTS
 SHOWN_FAILURES = 40
 
 FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
@@ -162,7 +163,8 @@ def reset_test(folder):
 
 def run_case(binary, folder, case):
     name, kind, plusargs = case
-    result = subprocess.run([str(binary), *plusargs], cwd=folder, capture_output=True, text=True)
+    with spice.slot():
+        result = subprocess.run([str(binary), *plusargs], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "$finish" not in output:
         raise SystemExit(f"case {name} did not run to its end:\n{output[-1500:]}")
@@ -183,8 +185,10 @@ def main():
         if not (PARAMS / f"{corner}.txt").is_file():
             raise SystemExit(f"{PARAMS / (corner + '.txt')} does not exist; make model_params writes it")
 
-    unknowns = reset_test(folder)
-    binary = build(folder)
+    with ThreadPoolExecutor(2) as pool:
+        reset = pool.submit(reset_test, folder)
+        binary = build(folder)
+        unknowns = reset.result()
     with ThreadPoolExecutor(PARALLEL) as pool:
         outcomes = list(pool.map(lambda case: run_case(binary, folder, case), cases(temperatures)))
     with open(folder / "cases.log", "w") as log:
