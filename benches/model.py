@@ -640,9 +640,14 @@ def build_model(folder):
     build = folder / "verilator"
     result = subprocess.run(["make", "-s", "model", f"MODEL_BUILD={build}"], cwd=ROOT, capture_output=True, text=True)
     (folder / "verilator.log").write_text(result.stdout + result.stderr)
-    binary = build / "top" / "kimsett_model"
-    if result.returncode != 0 or not binary.is_file():
+    built = build / "top" / "kimsett_model"
+    if result.returncode != 0 or not built.is_file():
         raise SystemExit(f"the model did not build (log in {folder / 'verilator.log'}):\n{result.stderr[-2000:]}")
+    # the object files take about 190 MB, and signoff copies the build into each fault's project,
+    # so only the binary is kept
+    binary = folder / "kimsett_model"
+    built.replace(binary)
+    shutil.rmtree(build)
     return binary
 
 

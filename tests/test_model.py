@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -308,7 +307,6 @@ def test_parameter_file_without_the_down_hop_fails(tmp_path):
         model_params.read(path)
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_model_reader_shares_the_names():
     text = (Path(__file__).parent.parent / "model" / "kimsett_model_pkg.sv").read_text()
     for name in model_params.NAMES:
