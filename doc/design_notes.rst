@@ -270,6 +270,40 @@ Pump trim from band 16
    A trim by band cannot reach the planned 1.25× or 55°. The bands used with R ×0.8 lie about eight codes below those used with R ×1.2, so a band at the hot end of one ratio with R ×0.8, where the margin is lowest, is also the cold end of another ratio with R ×1.2, where the bandwidth is highest. At ss, band 16 is N = 8 at 105 °C with R ×0.8 and N = 7 at −40 °C with R ×1.2. From the measured tables, one bit of +11 % starting in any band from 12 to 16 predicts 51.4° at ss, one starting in bands 17 to 21 predicts 50.9°, and the best pair of bits that keeps the highest bandwidth under 13.95 MHz predicts 51.8°. Adding a 20 % larger C1 to the trim predicts 55.3° at ss and 58.4° at tt with 7.56 to 12.90 MHz, at a cost in lock time and settling that has not been run.
    The idle buffer's offset grows with its current. At ss, 105 °C, R ×0.8, at VH with only up on, the idle node trails vctrl by 6.32 mV in band 16 against 5.40 mV in band 15 (DC sweep), over the planned 5 mV before the trim too. The static offset under mismatch is 12.59 ps at ss, worst of VL, mid-window and VH (pump_mismatch bench, signoff sim on f6a0337).
 
+Phase margin resting on an interpolated band
+   The phase margin at ss was met by 1.1° (51.1°, N = 9, band 21, 95 °C, R and C ×0.8), and band 21's tuning there came from the interpolation between bands 16 and 31, whose worst tuning error is 6.6 % at bands 8 and 24. At about 0.15° a per cent of loop gain that error is the whole margin, and no run measured the case. The model bench now confirms its three loop rows. It finds the cases that set bw_min_mhz, bw_max_mhz and pm_min_deg from the interpolated shape, runs each one's band at its resistor extreme at both temperature ends on the shape grid around its lock vctrl (the points that span the ±5 mV difference that gives Kvco), and recomputes every case of that band from those points. Where the worst case then falls on a band or segment that is not measured, a second pass measures that one. The bench runs at most 12 new points in at most two passes, and it prints when it stops short. In the sims on d3477ec the final worst cases were all measured, with 6 to 10 new points a corner and about 1 CPU-minute. The measured figures differ from the interpolated ones by at most 0.22 MHz (highest bandwidth at tt, band 1) and 0.10°.
+
+Larger integrating capacitor
+   C1 is now 10.8 pF, 20 % over the 9 pF of the 10 MHz design, which moves the filter's zero down against the crossover at the low-gain end. The figures below are from the model bench with each row's band measured (sims on d3477ec), against the interpolated figures with 9 pF (sims on 35d981c).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Phase margin, 9 pF
+        - Phase margin, 10.8 pF
+        - Bandwidth, 9 pF
+        - Bandwidth, 10.8 pF
+      * - tt
+        - 54.4°
+        - 58.2°
+        - 9.21 to 13.47 MHz
+        - 8.90 to 11.96 MHz
+      * - ss
+        - 51.1°
+        - 55.1°
+        - 7.80 to 12.84 MHz
+        - 7.46 to 12.46 MHz
+      * - ff
+        - 54.4°
+        - 58.3°
+        - 9.23 to 13.31 MHz
+        - 8.92 to 12.77 MHz
+
+   The margin at ss sits at 55.1° (N = 9, band 21, 85 °C, R and C ×0.8), the lowest bandwidth at 7.46 MHz (the same case with C ×1.2) and the highest at 12.77 MHz (ff, N = 6, band 0, 20 °C, R and C ×0.8). The lowest and highest bandwidths stay 6.6 % and 8.8 % inside their rows, against the 10 % aimed at, because the loop gain spreads 1.73 to 1.92 times over band, ratio, temperature and the passive extremes, and the band from 7.7 to 12.6 MHz admits only 1.64. The lock time from reset stays 2.24 µs at every corner, and the warming and cooling ramps peak at 9.9 and 9.2 ps at tt, 8.4 and 14.6 ps at ss and 8.7 and 10.6 ps at ff. In the loop bench at ss the model's phase step settles in 156.8 ns against 177.0 ns on transistors and agrees to 11.4 %, and the frequency step to 8.8 %, so each step run on transistors lasts 85 to 88 reference cycles (signoff sim with the circuits and benches of d3477ec).
+   The closing stage's 160-cycle wait was 4·R·C1 at ss with 9 pF and is now 3.7·R·C1 there (4.4 at tt). The loop bench's settling run at ss still steps twice and locks at 1.52 µs, as it did with 9 pF.
+   The specification takes the capacitors as ideal. Drawn as an nmos_lvt gate, C1 would need about 200,000 fins at 0.054 fF a fin (an ac run of the kit's model at tt with 0.35 V on the gate), about 300 µm² at a 27 nm fin pitch and a 54 nm gate pitch, 50 µm² more than 9 pF. That gate capacitance moves from 0.036 to 0.061 fF a fin between 0.25 and 0.45 V, so it would need its own loop analysis before it stood in for the ideal part.
+
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.
 

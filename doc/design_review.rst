@@ -209,3 +209,58 @@ Review of the model landing
      - medium
      - The snapshot is taken before the first fb edge after the ring has settled, wherever the divider's start state puts it, and a phase detector set by an earlier edge is cleared with one reference pulse. At that crossing the start run's first fb edge came at 0.524 ns, the run was repeated with the pulse, and the lock state was found after two trials.
      - loop bench at ss, −40 °C, 0.665 V, R and C +20 % (signoff sim on 44e4c8b, stopped after the lock state). Test of measure.snapshot_edge.
+
+Review of the CI and model repairs landing
+------------------------------------------
+
+The landings after the model review were read with their CI figures, and the loop bench was run once at four crossings that the corners do not reach (ss at −40 °C, ff at 105 °C and 0.665 V, ss with R and C ×0.8, ff with R and C ×1.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The phase margin at ss is met by 1.1° (51.1°, N = 9, band 21, 95 °C, R and C ×0.8), on a band whose tuning shape is interpolated between bands 16 and 31 and never run. The interpolation's worst tuning error, 6.6 %, is worth about 1° there.
+     - high
+     - The model bench runs the band of each case that sets bw_min_mhz, bw_max_mhz and pm_min_deg at its resistor extreme and both temperature ends around its lock vctrl, recomputes those cases from the runs, repeats once where the worst case moves, and prints the interpolated and the measured figure. C1 is 10.8 pF, 20 % larger. The phase margin is 58.2°, 55.1° and 58.3° at tt, ss and ff and the bandwidths 7.46 to 12.77 MHz, all from measured bands (model bench sims on d3477ec).
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin, with bw_min_interpolated_mhz, bw_max_interpolated_mhz, pm_min_interpolated_deg and confirm_points beside them. Tests in test_confirm_pass.py, among them test_a_band_off_the_interpolation_moves_the_lowest_bandwidth_by_its_gain.
+   * - N2
+     - The random-jitter row takes its loop from the committed model parameters at N = 8 alone, so a pump or filter change cannot move the loop-shaped share, and the lowest-bandwidth case is never evaluated.
+     - medium
+     - Not built yet.
+     - Pending list, row review.
+   * - N3
+     - The tracker's hold-off comes from hop figures taken before the unit's turn-off path changed, and the model's hop tables are taken at the corner's temperature only, so no ramp sees a cold hop.
+     - medium
+     - Not built yet.
+     - Pending list, rows review and crossings.
+   * - N4
+     - At ss the settling run needs both closing steps and declares lock at 1.52 µs against its 1.6 µs cut-off, because the preset follows the ideal window edges and not the comparators' trip points.
+     - medium
+     - Not built yet. With C1 at 10.8 pF the settling run at ss still steps twice and locks at 1.524 µs (loop bench sim with the circuits of d3477ec).
+     - Pending list, row review.
+   * - N5
+     - doc/margins.rst names a run folder outside the project and lists known crossing misses as missing rather than failing.
+     - low
+     - Not built yet.
+     - Pending list, rows review and crossings.
+   * - N6
+     - The hop's 10–90 % time spans 3.6 to 10.4 µs against the specification's "about 4 µs", and the project rows bound it only from below and by its slope.
+     - low
+     - Not built yet.
+     - Pending list, rows review and datasheet.
+   * - N7
+     - At ss −40 °C the settling run stops inside the high comparator's regeneration with "timestep too small", and the comparator's reference node moves 3.2 mV during a decision against the 0.5 mV that its mux claims.
+     - high
+     - Not built yet.
+     - Pending list, rows review and crossings.
+   * - N8
+     - At ss −40 °C the frequency step agrees to 20.3 % and the phase step to 15.8 %, and with ff and R and C ×1.2 the transistor run ended before the transistors settled, so the figure is a bound.
+     - medium
+     - Not built yet.
+     - Pending list, rows review and crossings.

@@ -50,13 +50,13 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Agreement with the model on a reference phase step | ≤ 20 % | 7.4 % at tt, 9.7 % at ss, 7.1 % at ff (overshoot 9.65 ps on transistors against 9.18 ps in the model at tt, settling 135.7 against 125.7 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 6.9 % at tt, 6.0 % at ss, 6.8 % at ff (peak 40.5 ps on transistors against 39.2 ps in the model at tt) | loop bench, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 584359b, with the pump started from its operating point, was stopped at 744 ns after 112 CPU-minutes (9.0 CPU-seconds a simulated ns on a machine shared with a CI run and about ten other runs), before lock, so it gave no figure. So was a rerun on 478bb52, at 803 ns after 135 CPU-minutes | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 9.21 MHz at tt, 7.80 MHz at ss, 9.23 MHz at ff | model bench, each band's own shape and the pump trim, sims on 35d981c |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 13.47 MHz at tt, 12.84 at ss, 13.31 at ff | model bench, sims on 35d981c |
-| Phase margin | ≥ 50° | 54.4° at tt, 51.1° at ss (N = 9, band 21, 95 °C, R and C ×0.8; 49.65° before the pump trim), 54.4° at ff | model bench, sims on 35d981c |
-| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 9.5 ps at tt, 8.1 ps at ss, 7.4 ps at ff | model bench, sims on 35d981c |
-| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 8.9 ps at tt, 14.2 ps at ss, 10.0 ps at ff | model bench, sims on 35d981c |
-| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, sims on 35d981c |
-| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, sims on 35d981c |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.90 MHz at tt, 7.46 MHz at ss (N = 9, band 21, 85 °C, R ×0.8, C ×1.2), 8.92 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, sims on d3477ec |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 11.96 MHz at tt, 12.46 at ss, 12.77 at ff (N = 6, band 0, 20 °C, R and C ×0.8) | model bench, sims on d3477ec |
+| Phase margin | ≥ 50° | 58.2° at tt, 55.1° at ss (N = 9, band 21, 85 °C, R and C ×0.8), 58.3° at ff | model bench, sims on d3477ec |
+| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 9.9 ps at tt, 8.4 ps at ss, 8.7 ps at ff | model bench, sims on d3477ec |
+| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.2 ps at tt, 14.6 ps at ss, 10.6 ps at ff | model bench, sims on d3477ec |
+| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, sims on d3477ec |
+| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, sims on d3477ec |
 | Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -109,7 +109,19 @@ No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every 
 
 ![Model at ss](doc/plots/model_ss.png)
 
-The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs) and the −40 to 105 °C ramp at N = 9 with its two tracking hops. The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 2.0 to 2.2× over band, ratio, temperature and the passive extremes, and the phase margin at ss falls under its limit (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
+The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs, 2.24 µs after the release) and the −40 to 105 °C ramp at N = 8 with its two tracking hops (model bench sim on d3477ec). The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 1.73 to 1.92× over band, ratio, temperature and the passive extremes. C1 is 10.8 pF, 20 % over the 10 MHz design, which gives the phase margin its room at the low-gain end (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
+
+### Loop-gain rows
+
+The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape. It then runs the band of each such case at that case's resistor extreme and at both temperature ends, on the points of the shape grid around its lock vctrl, and takes the case's Kvco and lock point from those runs. Where the worst case then moves to a band or segment that was not run, a second pass runs that one. The pass adds at most 12 oscillator points a corner in at most two passes, and says so when it stops short. The rows take the figures from the measured bands.
+
+| Row | Limit | Interpolated | Measured, worst corner | Margin |
+|---|---|---|---|---|
+| bandwidth_low | ≥ 7 MHz | 7.46 MHz (ss) | 7.46 MHz (ss) | 6.6 % |
+| bandwidth_high | ≤ 14 MHz | 12.77 MHz (ff) | 12.77 MHz (ff) | 8.8 % |
+| phase_margin | ≥ 50° | 55.04° (ss) | 55.06° (ss) | 10.1 % |
+
+The figures are from the model bench sims on d3477ec, which ran 10, 6 and 6 new points at tt, ss and ff and ended with every worst case measured. The largest difference between the two figures was at tt, where the highest bandwidth reads 11.96 MHz measured against 12.18 MHz interpolated. Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads 1.73 to 1.92× and the band from 7.7 to 12.6 MHz admits 1.64×.
 
 ## Getting started
 
@@ -156,7 +168,7 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | divider | `make divider` | divider_count_ok and divider_margin_pct for ratios 6 to 9 at the ring's top frequency |
 | band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up, and hop_fall_us, hop_fall_slope_ratio and hop_fall_delay_us of one down, on the ring's measured load |
 | loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, and the CPU minutes of each run |
-| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz, pm_min_deg, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
+| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz and pm_min_deg from the measured bands beside bw_min_interpolated_mhz, bw_max_interpolated_mhz and pm_min_interpolated_deg, confirm_points, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | ring_mismatch | `make ring_mismatch` | spacing_error_ps, spacing45_error_ps, spacing_systematic_ps, worst_seed, band, vctrl_v, frequency_ghz and cpu_minutes, from the eight buffered phases at 3.2 GHz over 20 fixed mismatch seeds |
 | noise | `make noise` | jitter_rms_ps, jitter_simulated_ps, noise_share_*_pct of the ring, J_ref path, fine path, pump, filter and allowance, supply_jitter_ps, the ring's phase noise at 1 MHz, isf_gamma_rms, isf_symmetry_error_pct and cpu_minutes |
