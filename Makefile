@@ -10,7 +10,7 @@ BENCH ?= divider
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all deps cosim test check signoff loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
+.PHONY: all deps cosim test unit check signoff signoff_configs loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
   ring_mismatch noise logic wire_loads wire_sim crossings margins plots plot_noise plot_loop_full clean
 
 all: cosim
@@ -25,12 +25,19 @@ build/.deps: .ci/deps
 	mkdir -p build && touch $@
 
 test: deps cosim
+	@$(MAKE) --no-print-directory unit
+
+# the tests alone; they build nothing that a sign-off run reads, so they can run beside one
+unit:
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) rtl-test
 	$(MAKE) model-test
 
 # every configuration in signoff/, whole; OPEN is accepted, FAIL and ERROR are not
 signoff: deps cosim
+	@$(MAKE) --no-print-directory signoff_configs
+
+signoff_configs:
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
@@ -38,11 +45,12 @@ signoff: deps cosim
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# The tests run beside the sign-off, which reads nothing that they build. Their log is printed
-# after the sign-off's, and either failing fails the check.
+# The tests run beside the sign-off, and neither rebuilds the logic that the loop decks load while
+# the other runs, because a half-written cosim build hangs ngspice. The tests' log is printed after
+# the sign-off's, and either failing fails the check.
 check: deps cosim
-	@mkdir -p build; $(MAKE) --no-print-directory test > build/test.log 2>&1 & tests=$$!; \
-	  $(MAKE) --no-print-directory signoff; status=$$?; \
+	@mkdir -p build; $(MAKE) --no-print-directory unit > build/test.log 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff_configs; status=$$?; \
 	  wait $$tests; test_status=$$?; \
 	  echo; echo "tests (build/test.log):"; cat build/test.log; \
 	  test $$test_status -eq 0 || { echo "the tests failed"; status=1; }; exit $$status

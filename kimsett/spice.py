@@ -53,6 +53,12 @@ _FAULTS = [
     re.compile(r"mismatched XSPICE/co-simulator"),
 ]
 
+# A logic build that d_cosim cannot load, such as one half written while a run starts, leaves
+# ngspice waiting with no CPU and no end, so the log of a co-simulating run is watched for it.
+_LOAD_FAULTS = re.compile(r"mismatched XSPICE/co-simulator|Program not runnable")
+WATCH_POLL = 0.1
+WATCH_BYTES = 1 << 20
+
 # measure results have two or more spaces after "=", print output has one
 _MEASURE = re.compile(r"^(?P<name>[A-Za-z_][\w.]*)\s*=\s{2,}(?P<value>\S+)(?:\s+\w+=\s*\S+)*\s*$")
 _MEASURE_ERROR = re.compile(r"^Error: measure\s+(?P<name>\S+)\s", re.IGNORECASE)
@@ -194,8 +200,11 @@ def run(deck, folder, name, may_fail=()):
                                        stderr=subprocess.STDOUT, env=environment)
         except OSError as error:
             raise SpiceError(f"cannot start ngspice: {error}") from error
-        # wait4 gives this child's own CPU time, even with other runs in flight
-        _, status, usage = os.wait4(process.pid, 0)
+        if "d_cosim" in text:
+            status, usage = wait_watching(process, log_path)
+        else:
+            # wait4 gives this child's own CPU time, even with other runs in flight
+            _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
 
     log = log_path.read_text(errors="replace")
@@ -207,6 +216,27 @@ def run(deck, folder, name, may_fail=()):
     paused = any(line.split()[0] == "stop" for line in _control_lines(text) if line.split())
     check_log(log, transient=bool(_TRANSIENT.search(text)), paused=paused, may_fail=may_fail)
     return log, cpu_seconds
+
+
+def wait_watching(process, log_path):
+    """(status, usage) of process from wait4, killing it first if the start of its log shows a
+    logic load fault."""
+    offset, tail = 0, b""
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            return status, usage
+        if offset < WATCH_BYTES:
+            with open(log_path, "rb") as log:
+                log.seek(offset)
+                new = log.read(WATCH_BYTES - offset)
+            offset += len(new)
+            if _LOAD_FAULTS.search((tail + new).decode(errors="replace")):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                return status, usage
+            tail = new[-200:] if new else tail
+        time.sleep(WATCH_POLL)
 
 
 def cpu_spent():

@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -284,3 +287,22 @@ def test_slot_pool_without_slots_is_refused(tmp_path):
     with pytest.raises(ValueError):
         with spice.slot(tmp_path, 0):
             pass
+
+
+def watched(tmp_path, script):
+    log_path = tmp_path / "run.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["sh", "-c", script], stdout=log, stderr=subprocess.STDOUT)
+        started = time.monotonic()
+        status, _ = spice.wait_watching(process, log_path)
+    return os.waitstatus_to_exitcode(status), time.monotonic() - started
+
+
+def test_a_logic_load_fault_stops_the_run_at_once(tmp_path):
+    code, elapsed = watched(tmp_path, "echo 'kimsett_ctrl_cosim.vvp: Program not runnable, 81 errors.'; sleep 30")
+    assert code != 0 and elapsed < 10
+
+
+def test_a_run_without_a_load_fault_ends_by_itself(tmp_path):
+    code, elapsed = watched(tmp_path, "echo 'Reference value : 1e-09'; sleep 0.3; exit 3")
+    assert code == 3 and elapsed < 10
