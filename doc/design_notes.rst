@@ -175,6 +175,9 @@ Silent aborts
 Logs that filled the disk
    A CI run stopped after 27 minutes with an exception inside signoff, because the disk had filled. The held oscillator starts wrote an ``.ic`` for every node of the start run, the models' internal drain and source nodes (``n.xbias.nbase_fine#di``) among them. ngspice ignores those, but prints the whole ``.ic`` line once for each, so every oscillator log grew to 30 MB and one CI run wrote 21 GB. The held starts now leave internal nodes out, the runner fails a run whose log shows an initial condition on a missing node, and each start run's raw file is deleted once its last point is read. A ring bench run at tt now leaves 28 MB.
 
+Tests that rebuilt the logic under a running loop bench
+   With the tests moved beside the sign-off, the first clean-clone CI run on 998fada hung. The test target rebuilt the d_cosim logic (``build/rtl/kimsett_ctrl_cosim.vvp``) while the loop bench's settling probe at tt was loading it, so Icarus read a half-written file ("Program not runnable, 81 errors"), d_cosim saw no ports, and ngspice waited with no CPU and no end. Every other bench had finished after 50 minutes, and the loop bench at tt would have waited for its 150-minute limit. The check now builds the logic once before the tests and the sign-off start, and neither of them rebuilds it. The runner also watches the log of every co-simulating run and stops it at once on that message, so a logic build that cannot load fails its bench in seconds.
+
 Loop integration
 ----------------
 
