@@ -49,6 +49,15 @@ def start_state(run, code, edges):
     return start + "\n" + decks.initial_conditions(pins)
 
 
+def held_figures(t, wave, vdd, locked_at):
+    """Mean vctrl and vint and the mean fb-minus-reference offset over the hold after lock."""
+    end = t[-1]
+    return {"final_vctrl_v": measure.average(t, wave["v(xpll.vctrl)"], locked_at, end),
+            "final_vint_v": measure.average(t, wave["v(xpll.vint)"], locked_at, end),
+            "static_phase_offset_ps": measure.static_phase_error(t, wave["v(refclk)"], wave["v(fb)"], vdd / 2,
+                                                                 locked_at, end) * 1e12}
+
+
 def main():
     run = decks.corner()
     edges = decks.window(run["vdd"])
@@ -87,6 +96,9 @@ def main():
     measure.print_figure("locked", held)
     if locked_at is not None:
         measure.print_figure("lock_time_us", locked_at * 1e6)
+        if t[-1] > locked_at:
+            for name, value in held_figures(t, wave, vdd, locked_at).items():
+                measure.print_figure(name, value)
     measure.print_figure("band_hops", measure.count_changes(band))
     measure.print_figure("final_band", band[-1])
     measure.print_figure("simulated_ns", t[-1] * 1e9)

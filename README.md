@@ -49,7 +49,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Reference spur (stretch) | ≤ −35 dBc | −49.3 dBc at tt, −53.7 at ss, −45.2 at ff | loop bench, transistor run, CI run |
 | Agreement with the model on a reference phase step | ≤ 20 % | 7.4 % at tt, 9.7 % at ss, 7.1 % at ff (overshoot 9.65 ps on transistors against 9.18 ps in the model at tt, settling 135.7 against 125.7 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 6.9 % at tt, 6.0 % at ss, 6.8 % at ff (peak 40.5 ps on transistors against 39.2 ps in the model at tt) | loop bench, CI run |
-| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16), held 100 ns, 185 CPU-minutes for 1.23 µs (9.0 CPU-seconds a simulated ns). A rerun on 584359b, with the pump started from its operating point, was stopped at 744 ns after 112 CPU-minutes (9.0 CPU-seconds a simulated ns on a machine shared with a CI run and about ten other runs), before lock, so it gave no figure. So was a rerun on 478bb52, at 803 ns after 135 CPU-minutes | `make loop_full` on commit 9568a84, before the hop-ramp and idle-buffer changes, one core, with 2 fF on every node |
+| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs |
 | Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.90 MHz at tt, 7.46 MHz at ss (N = 9, band 21, 85 °C, R ×0.8, C ×1.2), 8.92 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, sims on d3477ec |
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 11.96 MHz at tt, 12.46 at ss, 12.77 at ff (N = 6, band 0, 20 °C, R and C ×0.8) | model bench, sims on d3477ec |
 | Phase margin | ≥ 50° | 58.2° at tt, 55.1° at ss (N = 9, band 21, 85 °C, R and C ×0.8), 58.3° at ff | model bench, sims on d3477ec |
@@ -63,7 +63,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts and reached lock at 1.124 µs, within 1 ns of the settling run's 1.1235 µs at tt, but its vint settled at 0.44 V against the settling run's 0.387 V, about 1.2 % of ring frequency, for a cause not found yet (design notes).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts. With C1 at 10.8 pF it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before the pump's start from its operating point, had settled with vint at 0.44 V.
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
