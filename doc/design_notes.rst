@@ -138,6 +138,7 @@ One CTRL write hopped before its restart
 
 Whole transistor loop settles higher than the settling run
    ``make loop_full`` at tt locked at 1.124 µs, as the settling run does, but vint settled at 0.44 V in band 16 against 0.387 V in the settling run, and it reached 0.54 V in band 15 before the hop against about 0.50 V. At Kvco of 0.72 GHz/V that is about 1.2 % of ring frequency, so the ring in the whole loop ran slower at a given vctrl than the fitted ring, although the held oscillator runs and the transistor run's handover agree with the fit within 0.1 %. The cause is not found yet. The run used the circuits before the hop kick and the wider idle buffer, and started its band bias from the operating point at the preset band with the slew bypass on.
+   The rerun with the circuits of 998fada (C1 at 10.8 pF, the seven-device unit, the pump started from its operating point) locked at 1.124 µs after the same hop and settled with vctrl at 0.3834 V and vint at 0.3833 V, 2.5 mV under the loop bench's lock state at tt (0.3859 V), so the gap no longer shows. Which of the changes removed it was not isolated.
 
 Real-number model
 -----------------

@@ -63,7 +63,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts. With C1 at 10.8 pF it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before the pump's start from its operating point, had settled with vint at 0.44 V.
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts. With C1 at 10.8 pF it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before several circuit changes, had settled with vint at 0.44 V (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
