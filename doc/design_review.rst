@@ -202,7 +202,7 @@ Review of the model landing
    * - M7
      - The phase margin is taken with a wrapped phase, and the README's whole-loop run to lock predates four circuit changes.
      - low
-     - The phase margin is read from the phase unwrapped from −180° at low frequency. `make loop_full` was rerun on 584359b on one core beside the other work and was stopped at 744 ns, before lock, when the working session ended, so the README's whole-loop figure still predates those changes.
+     - The phase margin is read from the phase unwrapped from −180° at low frequency. `make loop_full` was rerun on 584359b on one core beside the other work and was stopped at 744 ns, before lock, when the working session ended, so the README's whole-loop figure still predated those changes. It was rerun with the circuits of 998fada, locked at 1.124 µs after one hop and held 102 ns (136.7 CPU-minutes).
      - Test test_margin_below_minus_180_is_not_wrapped. README results table.
    * - M8
      - At ss −40 °C with R and C +20 % the transistor start run's first fb edge came at 0.53 ns, before the snapshot point, so the bench stopped without a transistor run.
