@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 503cb6b (CI time, below). Its model bench ran past its 60-minute limit at every corner, so the model rows name the model bench sims on 35d981c, which has the same circuits, and every other row was met or is on the pending list. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 82916cf (CI time, below), whose model rows gave the same figures as the model bench sims on d3477ec. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -36,19 +36,19 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
 | Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.280 % worst (ss, 105 °C; 0.116 % with the 12-device units) | ring_enable bench, CI run, every corner at −40 and 105 °C |
 | Quadrature spacing under mismatch, worst of 20 seeds, untrimmed | ≤ 4 ps | 1.28 ps at tt, 1.61 ps at ss, 1.07 ps at ff (worst 45° spacing 1.44, 1.78 and 1.13 ps) | ring_mismatch bench, CI run |
-| Random jitter, 10 kHz to 200 MHz (estimate from sensitivities and device noise) | ≤ 4 ps | 2.11 ps at tt, 2.37 at ss, 2.01 at ff (2.05, 2.32 and 1.94 ps without the 0.5 ps allowance for the divider, phase detector and buffers) | noise bench, charge-kick sensitivities and .noise, CI run |
+| Random jitter, 10 kHz to 200 MHz (estimate from sensitivities and device noise) | ≤ 4 ps | 2.10 ps at tt, 2.37 at ss, 2.00 at ff (2.04, 2.31 and 1.94 ps without the 0.5 ps allowance for the divider, phase detector and buffers) | noise bench, charge-kick sensitivities and .noise, CI run |
 | Jitter from 10 mV of supply ripple at 100 MHz (stretch) | ≤ 3 ps | missed: 10.4 ps at tt, 16.2 at ss, 6.8 at ff | noise bench, CI run |
-| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 11.01 ps at tt, 12.59 ps at ss, 10.48 ps at ff, worst seed 7.50 ps (ss) | pump_mismatch bench, CI run |
+| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 10.94 ps at tt, 12.52 ps at ss, 10.42 ps at ff, worst seed 7.44 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
 | Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
 | Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 4.17 µs, 0.95 and 0.32 µs (ff); 3.77 µs and 1.04 at ff, 105 °C, 0.40 µs at tt, −40 °C | band_hop bench, CI run; the 105 °C and −40 °C figures from sims on 3bb6197 |
-| Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.12 µs and holds three lock-detector windows with count errors of 0 and an offset spread of 0.02 ps, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 21 to 23 in two hops, at 1.52 µs) and ff (band 9 to 10, at 1.12 µs), held three windows with spreads of 0.16 and 0.19 ps | loop bench, CI run |
-| Static phase error, transistor run | ≤ 15 ps | 0.39 ps at tt, 0.48 ps at ss, 0.07 ps at ff | loop bench, transistor run, CI run |
+| Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.124 µs and holds three lock-detector windows with count errors of 0 and an offset spread of 0.19 ps, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 21 to 23 in two hops, at 1.524 µs) and ff (band 9 to 10, at 1.124 µs), held three windows with spreads of 0.06 and 0.17 ps | loop bench, CI run |
+| Static phase error, transistor run | ≤ 15 ps | 0.38 ps at tt, 0.49 ps at ss, 0.10 ps at ff | loop bench, transistor run, CI run |
 | Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.03 mW (1.85 at ss, 2.31 at ff) | loop bench, transistor run, CI run |
-| Reference spur (stretch) | ≤ −35 dBc | −49.3 dBc at tt, −53.7 at ss, −45.2 at ff | loop bench, transistor run, CI run |
-| Agreement with the model on a reference phase step | ≤ 20 % | 7.4 % at tt, 9.7 % at ss, 7.1 % at ff (overshoot 9.65 ps on transistors against 9.18 ps in the model at tt, settling 135.7 against 125.7 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
-| Agreement with the model on a reference frequency step | ≤ 20 % | 6.9 % at tt, 6.0 % at ss, 6.8 % at ff (peak 40.5 ps on transistors against 39.2 ps in the model at tt) | loop bench, CI run |
+| Reference spur (stretch) | ≤ −35 dBc | −49.4 dBc at tt, −53.7 at ss, −45.3 at ff | loop bench, transistor run, CI run |
+| Agreement with the model on a reference phase step | ≤ 20 % | 8.2 % at tt, 11.4 % at ss, 5.2 % at ff (overshoot 8.66 ps on transistors against 8.15 ps in the model at tt, settling 141.7 against 130.1 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
+| Agreement with the model on a reference frequency step | ≤ 20 % | 5.5 % at tt, 8.8 % at ss, 8.1 % at ff (peak 41.6 ps on transistors against 40.3 ps in the model at tt) | loop bench, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs |
 | Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.90 MHz at tt, 7.46 MHz at ss (N = 9, band 21, 85 °C, R ×0.8, C ×1.2), 8.92 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, sims on d3477ec |
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 11.96 MHz at tt, 12.46 at ss, 12.77 at ff (N = 6, band 0, 20 °C, R and C ×0.8) | model bench, sims on d3477ec |
