@@ -73,23 +73,31 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last clean-clone `.ci/run`, on 503cb6b, took 98 minutes (5901 s) and failed. The build and tests took about 4 minutes, the spec stage 77 (4630 s) and the fault stage 18 (1060 s). The wire-load run, the crossing runs and `make loop_full` ran beside it at the lowest priority, which took about a tenth of the machine. The model bench waited for slots behind the loop, ring and ring_enable runs and had not ended after its 60-minute limit at any corner, so the model rows gave no value. That also left the pump fault with nothing to catch. The ring fault was not counted either, because the start-up bench then stopped on a latched ring instead of reading it, so the row gave an error rather than a fail. Both are fixed, on 9e7845d and fe9afcd: the model bench has 120 minutes, and a latched ring reads 0 GHz. A model bench sim at every corner on 9e7845d, alone on the machine, took 13 minutes of wall time and met every model row with the figures of the sims on 35d981c. No clean-clone run has been made since. The official run on 584359b took 68 minutes, and the clean-clone run on 659ac65 here took 86. The spec stage is CPU-bound at about 560 CPU-minutes, so CI stays over the 75-minute aim (pending list, row ci_time). The bench costs below are from the 503cb6b run, in which every ngspice run held one of eight slots.
+The last clean-clone `.ci/run`, on 82916cf, took 80 minutes (4791 s) and passed with verdict SIGNOFF OPEN, against 106 minutes at the last review. The tests ran beside the sign-off and took 6 minutes, the spec stage took 66 minutes (3982 s) and the fault stage 13 (801 s). The spec stage's benches took 497 CPU-minutes. `make loop_full` ran beside it on one core for its first 16 minutes. The bench table below is from that run.
 
-| Bench | Runs | CPU-minutes a run | Longest chain a run, CPU-minutes | Wall time a run, minutes |
-|---|---|---|---|---|
-| ring | 6 | 11.2 to 13.5 | | 14 to 19, four oscillator runs at a time |
-| ring_mismatch | 3 | 1.9 to 2.3 | | 2 to 2.6 |
-| ring_startup | 6 | 0.15 to 0.23 | | under 1 |
-| ring_enable | 6 | 5.5 to 9.2 | the enable run | 8 to 17 |
-| band_hop | 3 | about 1 | | 1.7 to 6 |
-| divider | 3 | 4.0 to 4.7 | | 4.7 to 6.5 |
-| loop | 3 | 99.3 to 115.1 | 38.0 to 45.6 (fit runs, settling run and its hold of three windows), beside 32.5 to 36.6 (lock state, transistor run and the two step runs) | 46 to 62 |
-| model | 3, and 3 more in the fault stage | 24 to 32 (sims on 35d981c) | | over 60, waiting for slots |
-| noise | 3 | 4.4 to 5.2 | 2.2 to 2.6 | 5 to 6 |
-| pump_mismatch | 3 | 11.2 to 12.7 | | 10.4 to 10.8 |
-| logic | 1 | 6.3 | | 3.9 |
+| Bench | Runs | CPU-minutes a run | Wall time a run, minutes |
+|---|---|---|---|
+| ring | 6 | 9.1 to 10.9 | 11 to 17 |
+| ring_mismatch | 3 | 1.8 to 2.2 | 2 to 4 |
+| ring_startup | 6 | 0.1 to 0.2 | 0 to 1 |
+| ring_enable | 6 | 4.8 to 7.5 | 6 to 9 |
+| band_hop | 3 | not printed | 2 to 5 |
+| divider | 3 | 3.2 to 3.7 | 3 to 5 |
+| loop | 3 | 86.7 to 100.0 | 37 to 50 |
+| model | 3 | 19.0 to 25.4 | 46 to 53 |
+| noise | 3 | 3.5 to 4.2 | 5 to 24 |
+| pump_mismatch | 3 | 9.1 to 10.0 | 5 to 6 |
+| logic | 1 | 5.3 to 5.3 | 6 to 6 |
 
-signoff starts the six ring runs and the ring mismatch runs first, so the loop bench at ff started 14 minutes into the spec stage, against 21 in the 659ac65 run, because the ring runs now take four slots each. A step limit of 3 ps on the loop's transistor decks would cut their cost by about a quarter (4.7 against 6.1 CPU-seconds a simulated ns at tt), but it moves the ring's frequency by about 0.04 % and stopped at ff, and a 4 ps limit stopped at tt. The pump fault cannot move to a cheaper row: with half the pump current the pump_mismatch bench reads 14.5 ps at tt, under its 15 ps limit, and the lock time does not change.
+The levers, each measured:
+
+- The tests run beside the sign-off instead of before it, which takes their 4 minutes off the wall time. The check builds the d_cosim logic once before both start, because a test target that rebuilt it under a running loop bench hung the first such run (design notes).
+- The logic bench runs its reset test beside its build and its cases on every free slot. Alone it took 2.0 minutes against 3.9, and in the fault stage, where the band_counter_wraps fault reruns it, it no longer runs two cases at a time on an idle machine.
+- The model bench's runs of the model with the logic take 21 s in all at tt, so running them side by side would save nothing, and they still run in turn.
+- The model and loop benches keep only the model's binary after building it. Each build left about 190 MB of object files, about 1.1 GB over the six, which signoff copied into each fault's project.
+- The noise bench has 45 minutes, because its runs wait for slots behind the longer benches and in the run on 05a53ab it ran past 20 minutes at tt.
+
+The figures and run lengths are unchanged by these levers. The loop bench's step runs grew with the larger C1, from about 73 to 75 reference cycles at tt and to 85 to 88 at ss. Part of the saving is the machine's and not the levers': the same decks cost 15 to 30 % less CPU in this run than in the run on 503cb6b, which had the wire-load and crossing runs beside it (ring runs 8.6 to 10.3 against 11.2 to 13.5 CPU-minutes, pump_mismatch 7.9 to 8.5 against 11.2 to 12.7). The spec stage stays CPU-bound, with eight ngspice runs in flight for most of it, and the 75-minute aim stays on the pending list. On a machine with two cores those 497 CPU-minutes alone would take about 248 minutes, over the 120-minute limit.
 
 ### Planted faults
 
