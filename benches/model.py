@@ -490,13 +490,13 @@ def measured_lock(points, share, target, low, high, step=5e-3):
     Each end is linear in vctrl between its points and the two ends mix in log frequency by the
     temperature share, as the model's own shape does.
     """
+    for value in points.values():
+        if not (math.isfinite(value) and value > 0):
+            raise SystemExit(f"a measured oscillator point reads {value} Hz")
     grid = sorted({vctrl for end, vctrl in points if (("cold", vctrl) in points and ("hot", vctrl) in points)})
     if len(grid) < 2:
         return None
     grid = np.array(grid)
-    for value in points.values():
-        if not (math.isfinite(value) and value > 0):
-            raise SystemExit(f"a measured oscillator point reads {value} Hz")
 
     def frequency(vctrl):
         cold = np.interp(vctrl, grid, [points[("cold", v)] for v in grid])

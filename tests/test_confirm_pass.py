@@ -149,3 +149,8 @@ def test_a_lock_beside_a_grid_point_takes_the_points_of_both_segments():
     assert sorted({key[3] for key in model_bench.wanted_points(grid, case, measured)}) == [0.1, 0.4]
     with pytest.raises(SystemExit):
         model_bench.wanted_points(grid, {"vctrl": 0.45, "r_scale": 0.8, "band": 5}, {})
+
+
+def test_a_garbled_point_fails_even_without_a_pair():
+    with pytest.raises(SystemExit, match="reads"):
+        model_bench.measured_lock({("cold", 0.3): math.nan}, 0.5, 3.2e9, 0.25, 0.45)
