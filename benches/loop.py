@@ -27,11 +27,16 @@ FIRST_FB = 1e-9
 SETTLING_PROBE_REFERENCE = 2e-9
 SETTLING_PROBE_STOP = 2.5e-9
 LEAD_TOLERANCE = 20e-12
-# lock must be declared by SETTLING_STOP and then hold for LOCK_WINDOWS of the lock detector's windows
-SETTLING_STOP = 1.6e-6
+# Lock must be declared by SETTLING_STOP and then hold for LOCK_WINDOWS of the lock detector's
+# windows. The cut-off is the slowest lock measured at the three corners with one closing step and
+# CUTOFF_WINDOWS windows after it.
 LOCK_WINDOW_CYCLES = 64
+LOCK_WINDOW = LOCK_WINDOW_CYCLES * PERIOD
 LOCK_WINDOWS = 3
-HOLD = LOCK_WINDOWS * LOCK_WINDOW_CYCLES * PERIOD + PERIOD
+HOLD = LOCK_WINDOWS * LOCK_WINDOW + PERIOD
+SLOWEST_LOCK = 1.124e-6
+CUTOFF_WINDOWS = 3
+SETTLING_STOP = SLOWEST_LOCK + CUTOFF_WINDOWS * LOCK_WINDOW
 SPREAD_LIMIT = 2e-12
 CYCLES = 10
 OFFSET = 30e-12
@@ -94,30 +99,48 @@ def point(run, code, vctrl, bypass=True):
     return MEASURED[key]
 
 
-def preset_band(run, edges):
-    """Highest band that misses the target at the top of the window by at least a quarter step.
+def preset_band(run, edges, trips):
+    """Highest band that misses the target at the high comparator's measured trip point, so that the
+    closing stage steps up exactly once.
 
-    The closing stage holds slew_bypass high, so the bands are measured that way.
+    The closing stage holds slew_bypass high, so the bands are measured that way. The search runs
+    on the ideal window edge while the comparator run goes on, and then moves to the trip point.
     """
-    def frequency(code, where):
-        return point(run, code, edges[where])["frequency"]
+    def frequency(code, vctrl):
+        return point(run, code, vctrl)["frequency"]
 
     low, high = 0, decks.UNITS
-    if frequency(low, "high") >= TARGET_HZ:
+    if frequency(low, edges["high"]) >= TARGET_HZ:
         raise SystemExit("the lowest band already reaches the target inside the window")
     while high - low > 1:
         middle = (low + high) // 2
-        if frequency(middle, "high") < TARGET_HZ:
+        if frequency(middle, edges["high"]) < TARGET_HZ:
             low = middle
         else:
             high = middle
+
+    trips = trips.result()
+    top, bottom = trips["window_high_v"], trips["window_low_v"]
     code = low
-    while code > 0:
-        step = frequency(code + 1, "mid") / frequency(code, "mid") - 1
-        if frequency(code, "high") * (1 + step / 4) <= TARGET_HZ:
-            return code
+    while code + 1 <= decks.UNITS and frequency(code + 1, top) < TARGET_HZ:
+        code += 1
+    while code > 0 and frequency(code, top) >= TARGET_HZ:
         code -= 1
-    raise SystemExit("no band misses the target by a quarter step")
+    if frequency(code, top) >= TARGET_HZ:
+        raise SystemExit("the lowest band already reaches the target below the high trip point")
+    if code + 1 > decks.UNITS or frequency(code + 1, top) < TARGET_HZ:
+        raise SystemExit(f"no band above {code} reaches the target at the high trip point")
+    if frequency(code + 1, bottom) > TARGET_HZ:
+        raise SystemExit(f"band {code + 1} runs above the target at the low trip point, so one step leaves "
+                         "vint below the window")
+
+    slope = (frequency(code, top) - frequency(code, edges["mid"])) / (top - edges["mid"])
+    overdrive = (TARGET_HZ - frequency(code, top)) / slope
+    print(f"preset band {code}: trip points {bottom:.4f} and {top:.4f} V, the preset misses the target by "
+          f"{(1 - frequency(code, top) / TARGET_HZ) * 100:.2f} % at the high one (vint settles about "
+          f"{overdrive * 1e3:.0f} mV above it), band {code + 1} runs {(frequency(code + 1, top) / TARGET_HZ - 1) * 100:+.2f} "
+          f"% and {(frequency(code + 1, bottom) / TARGET_HZ - 1) * 100:+.2f} % from the target at the high and low ones")
+    return code
 
 
 def binary_code(bits, threshold):
@@ -551,12 +574,19 @@ PHASE_STEP = 50e-12
 FREQUENCY_RATIO = 1.0025
 STEPS = ("phase", "frequency")
 MODEL_STEP_CYCLES = 400
-# The transistor runs last 1.2 times the model's settling time and a few cycles, which decides
-# the 20 % agreement rows, and never longer than STEP_MAX_CYCLES, 250 ns or about 40 CPU-minutes.
+# A transistor step run first lasts 1.2 times the model's settling time and STEP_TAIL_CYCLES.
+# A run that has not settled with that tail left is run again, 1.3 times as long as the time it
+# reached, at most STEP_EXTENSIONS times and never past STEP_MAX_CYCLES (500 ns, about 60
+# CPU-minutes), so that the transistors' own settling is measured, not bounded.
 STEP_MARGIN = 1.2
-STEP_EXTRA_CYCLES = 4
-STEP_MAX_CYCLES = 100
+STEP_TAIL_CYCLES = 8
+STEP_EXTENSION = 1.3
+STEP_EXTENSIONS = 2
+STEP_MAX_CYCLES = 200
 STEP_SAVES = "v(refclk) v(fb) v(xpll.vctrl) v(xpll.vint)"
+# the model's start is moved until its drift before the step is the transistors' within DRIFT_MATCH
+DRIFT_PROBE_SHIFT = 1e-4
+DRIFT_MATCH = 0.01e-12
 # the locked band is measured at the window edges and this far either side of the lock state's vctrl
 LOCKED_BAND_SPREAD = 0.025
 LOCKED_BAND_CLEARANCE = 0.01
@@ -635,9 +665,9 @@ def step_figures(kind, ref_edges, fb_edges):
                                           REFERENCE_HZ * FREQUENCY_RATIO)
 
 
-def model_step(binary, params, folder, state, offset, kind):
+def model_step(binary, params, folder, state, offset, kind, name=None):
     """Reference and fb edges of the model with the logic, started in lock as the transistor runs are."""
-    name = f"step_{kind}"
+    name = name or f"step_{kind}"
     model_bench.run_model(binary, params, "step", folder, [
         f"+step={kind}", f"+divide={DIVIDE}", f"+band={state['band']}", f"+vctrl={state['vctrl']:.6f}",
         f"+vint={state['vint']:.6f}", f"+offset_ps={offset * 1e12:.4f}", f"+edge={STEP_EDGE}",
@@ -654,10 +684,32 @@ def model_step(binary, params, folder, state, offset, kind):
     return np.array(found["reference_edge"]), np.array(found["fb_edge"])
 
 
-def transistor_steps(run, state, offset, cycles):
-    """Both steps on the whole transistor deck from the lock state, in parallel."""
+def drift_matched_step(binary, params, folder, state, offset, kind, model_edges, drift):
+    """The model's step started from the vctrl at which its offset drifts before the step as the
+    transistors' did, found from the drifts of the model's own run and one run DRIFT_PROBE_SHIFT higher."""
+    def shifted(shift, name):
+        start = dict(state, vctrl=state["vctrl"] + shift, vint=state["vint"] + shift)
+        edges = model_step(binary, params, folder, start, offset, kind, name)
+        return measure.offset_drift(*edges, STEP_EDGE), edges
+
+    unmatched = measure.offset_drift(*model_edges, STEP_EDGE)
+    probed, _ = shifted(DRIFT_PROBE_SHIFT, f"step_{kind}_drift_probe")
+    if probed == unmatched:
+        raise SystemExit(f"the model's {kind} step drifts the same with vctrl {DRIFT_PROBE_SHIFT * 1e3:g} mV higher")
+    shift = DRIFT_PROBE_SHIFT * (drift - unmatched) / (probed - unmatched)
+    matched, edges = shifted(shift, f"step_{kind}_drift_matched")
+    if abs(matched - drift) > DRIFT_MATCH:
+        raise SystemExit(f"the model's {kind} step drifts {matched * 1e12:+.3f} ps a cycle from vctrl "
+                         f"{shift * 1e3:+.3f} mV off the lock state, not the transistors' {drift * 1e12:+.3f}")
+    print(f"model {kind} step from vctrl {shift * 1e3:+.3f} mV off the lock state: drift {unmatched * 1e12:+.3f} "
+          f"ps a cycle becomes {matched * 1e12:+.3f}, the transistors' {drift * 1e12:+.3f}")
+    return edges
+
+
+def transistor_steps(run, state, offset, cycles, extension=0):
+    """The steps in cycles on the whole transistor deck from the lock state, in parallel."""
     vdd = run["vdd"]
-    folder = run["folder"] / "steps"
+    folder = run["folder"] / ("steps" if extension == 0 else f"steps_longer{extension}")
     first = state["first"]
 
     def one(kind):
@@ -681,7 +733,7 @@ def transistor_steps(run, state, offset, cycles):
         return kind, (ref_edges, fb_edges, stop, cpu)
 
     with ThreadPoolExecutor(len(STEPS)) as pool:
-        return dict(pool.map(one, STEPS))
+        return dict(pool.map(one, cycles))
 
 
 def step_chain(run, code, edges, divider_ready):
@@ -698,45 +750,74 @@ def step_chain(run, code, edges, divider_ready):
         blocks = blocks.result()
         params, grid_cpu = step_parameters(run, edges, state, divider_ready.result(), blocks)
         offset = blocks["charge"]["offset"]
-        model = {}
+        model, model_edges = {}, {}
         for kind in STEPS:
             ref_edges, fb_edges = model_step(blocks["binary"], params, run["folder"], state, offset, kind)
+            model_edges[kind] = (ref_edges, fb_edges)
             model[kind] = step_figures(kind, ref_edges, fb_edges)
             _, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
             print(f"model {kind} step, offsets from the step edge: "
                   + ", ".join(f"{value * 1e12:+.1f}" for value in offsets[:STEP_MAX_CYCLES]) + " ps")
         cycles = {}
         for kind in STEPS:
-            wanted = STEP_EDGE + int(np.ceil(STEP_MARGIN * model[kind]["settling"] / PERIOD)) + STEP_EXTRA_CYCLES
+            wanted = STEP_EDGE + int(np.ceil(STEP_MARGIN * model[kind]["settling"] / PERIOD)) + STEP_TAIL_CYCLES
             cycles[kind] = min(wanted, STEP_MAX_CYCLES)
             print(f"model {kind} step: peak {model[kind]['peak'] * 1e12:.2f} ps, settling "
                   f"{model[kind]['settling'] * 1e9:.2f} ns{'' if model[kind]['settled'] else ' (not settled, a lower bound)'}"
                   f", transistor run of {cycles[kind]} reference cycles{' (capped)' if wanted > cycles[kind] else ''}")
         inlock = inlock.result()
 
-    runs = transistor_steps(run, state, offset, cycles)
-    transistors, drifts, step_cpu = {}, {}, {}
+    runs, step_cpu, transistors = {}, dict.fromkeys(STEPS, 0.0), {}
+    wanted = dict(cycles)
+    for extension in range(STEP_EXTENSIONS + 1):
+        for kind, result in transistor_steps(run, state, offset, wanted, extension).items():
+            runs[kind] = result
+            step_cpu[kind] += result[3]
+            transistors[kind] = step_figures(kind, result[0], result[1])
+        wanted = {}
+        for kind in runs:
+            figures = transistors[kind]
+            if measure.settled_in_record(figures, STEP_TAIL_CYCLES * PERIOD):
+                continue
+            longer = STEP_EDGE + int(np.ceil(STEP_EXTENSION * figures["settling"] / PERIOD)) + STEP_TAIL_CYCLES
+            longer = min(max(longer, figures["cycles"] + STEP_EDGE + STEP_TAIL_CYCLES), STEP_MAX_CYCLES)
+            if longer <= figures["cycles"] + STEP_EDGE or extension == STEP_EXTENSIONS:
+                continue
+            print(f"transistor {kind} step: {'settled' if figures['settled'] else 'not settled'} at "
+                  f"{figures['settling'] * 1e9:.1f} ns of a {figures['record'] * 1e9:.1f} ns record, run again for "
+                  f"{longer} reference cycles")
+            wanted[kind] = longer
+        if not wanted:
+            break
+
+    drifts, matched = {}, {}
     for kind in STEPS:
         ref_edges, fb_edges, stop, cpu = runs[kind]
-        step_cpu[kind] = cpu
-        transistors[kind] = step_figures(kind, ref_edges, fb_edges)
         drifts[kind] = measure.offset_drift(ref_edges, fb_edges, STEP_EDGE)
+        matched[kind] = step_figures(kind, *drift_matched_step(blocks["binary"], params, run["folder"], state, offset,
+                                                               kind, model_edges[kind], drifts[kind]))
         times, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
         before = ", ".join(f"{value * 1e12:+.2f}" for value in fb_edges[np.argmin(np.abs(
             fb_edges[None, :] - ref_edges[:STEP_EDGE, None]), axis=1)] - ref_edges[:STEP_EDGE])
         print(f"transistor {kind} step: fb minus reference before the step {before} ps, drift "
               f"{drifts[kind] * 1e12:+.3f} ps a cycle")
         print(f"transistor {kind} step: {stop * 1e9:.1f} ns from the held start, "
-              f"{cpu / 60:.1f} CPU minutes ({cpu / (stop * 1e9):.1f} CPU-seconds a simulated ns); offsets from the "
+              f"{step_cpu[kind] / 60:.1f} CPU minutes ({cpu / (stop * 1e9):.1f} CPU-seconds a simulated ns in the last "
+              "run); offsets from the "
               "step edge: " + ", ".join(f"{value * 1e12:+.1f}" for value in offsets) + " ps")
-    return {"state": state, "inlock": inlock, "model": model, "transistors": transistors, "drifts": drifts,
-            "offset": offset, "block_cpu": blocks["cpu"], "grid_cpu": grid_cpu, "step_cpu": step_cpu}
+    return {"state": state, "inlock": inlock, "model": model, "matched": matched, "transistors": transistors,
+            "drifts": drifts, "offset": offset, "block_cpu": blocks["cpu"], "grid_cpu": grid_cpu, "step_cpu": step_cpu}
 
 
 def settling_figures(settled, preset_cpu):
     measure.print_figure("settling_locked", settled["locked"])
     if settled["lock_time"] is not None:
+        spare = (SETTLING_STOP - settled["lock_time"]) / LOCK_WINDOW
+        print(f"settling run: lock at {settled['lock_time'] * 1e6:.3f} us against the cut-off at "
+              f"{SETTLING_STOP * 1e6:.3f} us, {spare:.2f} lock windows to spare, after {settled['hops']} closing "
+              f"step{'' if settled['hops'] == 1 else 's'}")
         measure.print_figure("lock_time_ns", settled["lock_time"] * 1e9)
+        measure.print_figure("lock_spare_windows", spare)
     measure.print_figure("band_hops", settled["hops"])
     measure.print_figure("final_band", settled["band"])
     hold = settled["hold"]
@@ -780,7 +861,8 @@ def step_chain_figures(run, edges, stepped, preset_cpu):
     problems = []
     for kind in STEPS:
         prefix, peak = names[kind]
-        for source, figures in (("model", stepped["model"][kind]), ("transistor", stepped["transistors"][kind])):
+        for source, figures in (("model", stepped["model"][kind]), ("model_matched", stepped["matched"][kind]),
+                                ("transistor", stepped["transistors"][kind])):
             measure.print_figure(f"{prefix}_{peak}_{source}_ps", figures["peak"] * 1e12)
             measure.print_figure(f"{prefix}_settling_{source}_ns", figures["settling"] * 1e9)
             if not figures["settled"]:
@@ -790,8 +872,16 @@ def step_chain_figures(run, edges, stepped, preset_cpu):
         if abs(drift) > DRIFT_LIMIT:
             problems.append(f"the transistor {kind} step's offset drifts {drift * 1e12:+.3f} ps a cycle before the "
                             f"step, more than {DRIFT_LIMIT * 1e12:g} ps")
+        if not measure.settled_in_record(stepped["transistors"][kind], STEP_TAIL_CYCLES * PERIOD):
+            problems.append(f"the transistor {kind} step did not settle with {STEP_TAIL_CYCLES} cycles to spare in "
+                            f"{stepped['transistors'][kind]['cycles']} cycles after the step, so it has no "
+                            "agreement figure")
+            continue
+        # the row compares the two from the same start, the model's drift before the step matched
         try:
-            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(stepped["model"][kind],
+            measure.print_figure(f"{prefix}_error_unmatched_pct", measure.agreement_pct(stepped["model"][kind],
+                                                                                       stepped["transistors"][kind]))
+            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(stepped["matched"][kind],
                                                                              stepped["transistors"][kind]))
         except ValueError as problem:
             problems.append(f"the {kind} step gives no agreement figure: {problem}")
@@ -816,7 +906,9 @@ def main():
     run = decks.corner()
     edges = decks.window(run["vdd"])
 
-    code = preset_band(run, edges)
+    with ThreadPoolExecutor(1) as helper:
+        trips = helper.submit(model_bench.comparator_edges, run, edges)
+        code = preset_band(run, edges, trips)
     preset_cpu = spice.cpu_spent()
     measure.print_figure("preset_band", code)
     measure.print_figure("preset_cpu_minutes", preset_cpu / 60)

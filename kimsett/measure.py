@@ -973,7 +973,8 @@ def phase_step_figures(ref_edges, fb_edges, step_index, step):
     times, offsets, _ = step_offsets(ref_edges, fb_edges, step_index)
     overshoot = max(0.0, float(np.max(-np.sign(step) * offsets)))
     settling, settled = settling_time(times, offsets, 0.0, 0.1 * abs(step))
-    return {"peak": overshoot, "settling": settling, "settled": settled, "cycles": int(times.size)}
+    return {"peak": overshoot, "settling": settling, "settled": settled, "cycles": int(times.size),
+            "record": float(times[-1])}
 
 
 def frequency_step_figures(ref_edges, fb_edges, step_index, frequency_before, frequency_after):
@@ -992,7 +993,24 @@ def frequency_step_figures(ref_edges, fb_edges, step_index, frequency_before, fr
     peak = max(0.0, float(np.max(np.sign(after - before) * offsets)))
     periods = np.diff(fb_times)
     settling, settled = settling_time(times[1:], 1 / periods, after, 0.1 * abs(after - before))
-    return {"peak": peak, "settling": settling, "settled": settled, "cycles": int(times.size)}
+    return {"peak": peak, "settling": settling, "settled": settled, "cycles": int(times.size),
+            "record": float(times[-1])}
+
+
+def settled_in_record(figures, tail):
+    """Whether a step's settling time is measured, with at least tail seconds of its record inside
+    the band after it, from the figures of phase_step_figures or frequency_step_figures."""
+    for name in ("settling", "settled", "record"):
+        if name not in figures:
+            raise ValueError(f"the step figures hold no {name}")
+    tail = _scalar("tail", tail)
+    if tail < 0:
+        raise ValueError("the tail must not be negative")
+    settling = _scalar("settling", figures["settling"])
+    record = _scalar("record", figures["record"])
+    if settling > record:
+        raise ValueError(f"the settling time {settling:.4e} s lies past the record's end {record:.4e} s")
+    return bool(figures["settled"]) and record - settling >= tail
 
 
 def agreement_pct(model, transistors):

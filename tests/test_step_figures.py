@@ -194,3 +194,40 @@ def test_step_refuses_garbled_edges(change):
         index = 0
     with pytest.raises(ValueError):
         measure.phase_step_figures(ref, fb, index, STEP)
+
+
+# settled with a tail of the record left
+
+def test_step_figures_carry_the_record_end():
+    ref, fb = phase_step_edges()
+    figures = measure.phase_step_figures(ref, fb, STEP_INDEX, STEP)
+    assert figures["record"] == pytest.approx((200 - 1 - STEP_INDEX) * PERIOD, abs=1e-13)
+
+
+def test_settled_in_record_needs_the_tail_after_settling():
+    figures = {"settling": 100e-9, "settled": True, "record": 130e-9}
+    assert measure.settled_in_record(figures, 20e-9)
+    assert measure.settled_in_record(figures, 30e-9)
+    assert not measure.settled_in_record(figures, 40e-9)
+    assert not measure.settled_in_record(dict(figures, settled=False), 0.0)
+
+
+def test_settled_in_record_of_a_short_phase_step_run():
+    ref, fb = phase_step_edges()
+    whole = measure.phase_step_figures(ref, fb, STEP_INDEX, STEP)
+    assert measure.settled_in_record(whole, 8 * PERIOD)
+    # a record that ends three cycles after the settling time has too short a tail
+    cut = STEP_INDEX + int(np.ceil(whole["settling"] / PERIOD)) + 3
+    short = measure.phase_step_figures(ref[:cut], fb[:cut], STEP_INDEX, STEP)
+    assert not measure.settled_in_record(short, 8 * PERIOD)
+
+
+def test_settled_in_record_refuses_garbled_figures():
+    with pytest.raises(ValueError):
+        measure.settled_in_record({"settling": 1e-9, "settled": True}, 1e-9)
+    with pytest.raises(ValueError):
+        measure.settled_in_record({"settling": 2e-9, "settled": True, "record": 1e-9}, 0.0)
+    with pytest.raises(ValueError):
+        measure.settled_in_record({"settling": 1e-9, "settled": True, "record": 2e-9}, -1e-9)
+    with pytest.raises(ValueError):
+        measure.settled_in_record({"settling": float("nan"), "settled": True, "record": 2e-9}, 0.0)
