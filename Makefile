@@ -11,7 +11,7 @@ JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all deps cosim test unit check signoff signoff_configs loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
-  ring_mismatch noise logic wire_loads wire_sim crossings margins plots plot_noise plot_loop_full clean
+  ring_mismatch noise logic wire_loads wire_sim crossings loop_crossings margins plots plot_noise plot_loop_full clean
 
 all: cosim
 
@@ -93,17 +93,28 @@ crossing_ff_high_passives := --corner ff --at res_scale=1.2 --at cap_scale=1.2
 crossings:
 	@status=0; for crossing in $(CROSSINGS); do $(MAKE) --no-print-directory crossing_$$crossing || status=1; done; exit $$status
 
+# the loop bench at every crossing, two at a time, outside CI (about 100 CPU-minutes each)
+loop_crossings: deps cosim
+	@$(MAKE) --no-print-directory -k -j 2 $(addprefix loop_crossing_,$(CROSSINGS))
+
+loop_crossing_%:
+	@test -n "$(crossing_$*)" || { echo "no crossing $*; there are $(CROSSINGS)"; exit 1; }
+	@mkdir -p build/loop_crossings
+	@$(SIGNOFF) sim $(CONFIG) loop $(crossing_$*) --out build/loop_crossings/$* > build/loop_crossings/$*.log 2>&1; \
+	  status=$$?; echo "== loop bench at crossing $* (exit $$status)"; cat build/loop_crossings/$*.log; exit $$status
+
 crossing_%: deps cosim
 	@test -n "$(crossing_$*)" || { echo "no crossing $*; there are $(CROSSINGS)"; exit 1; }
 	mkdir -p build/crossings
 	$(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) $(crossing_$*) $(JOBS_FLAG) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	  status=$$?; cat build/crossings/$*.log; exit $$status
 
-# the margins table from the last make signoff, make wire_loads and make crossings
+# the margins table from the last make signoff, make wire_loads, make crossings and make loop_crossings
 margins: deps
 	$(PYTHON) doc/margins.py --single build/signoff/kimsett --double build/signoff/kimsett-wire \
-	  $(foreach crossing,$(CROSSINGS),--crossing $(crossing)=build/crossings/$(crossing)) \
-	  --benches $(CROSSING_BENCHES) --out doc/margins.rst
+	  $(foreach crossing,$(CROSSINGS),--crossing $(crossing)=build/crossings/$(crossing) \
+	    --crossing $(crossing)=build/loop_crossings/$(crossing)) \
+	  --benches $(CROSSING_BENCHES) loop --out doc/margins.rst
 
 # plots from the last ring and loop bench runs at tt
 plots: deps

@@ -324,10 +324,12 @@ def clock_source(name, node, rises, vdd):
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def charge_per_cycle(run, edges):
-    """Pump charge into a held vctrl in each reference cycle, the fb edge placed at each offset."""
+def pump_charges(run, edges, held):
+    """Pump charge in each reference cycle, the fb edge placed at each offset, into vctrl held at
+    mid-window or, with held false, into the loop filter with vctrl free from mid-window."""
     vdd = run["vdd"]
-    folder = run["folder"] / "charge"
+    name = "charge" if held else "charge_filter"
+    folder = run["folder"] / name
     log = decks.bias_operating_point(run, SHAPE_BAND, edges["mid"], folder / "bias")
     bits = " ".join(f"th{k}" for k in range(decks.UNITS))
     first = 2e-9
@@ -337,29 +339,34 @@ def charge_per_cycle(run, edges):
     stop = first + cycles * PERIOD
     lines = decks.preamble("kimsett phase detector and pump charge per cycle", run,
                            ["band_bias", "charge_pump", "pfd", "loop_filter"], decks.OPTIONS + " chgtol=1e-16")
-    lines += [f"vctrl vctrl_source 0 {edges['mid']}", "rctrl vctrl_source vctrl 1",
-              "vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
+    if held:
+        lines += [f"vctrl vctrl_source 0 {edges['mid']}", "rctrl vctrl_source vctrl 1"]
+        measured, start = "i(vctrl)", ""
+    else:
+        lines += ["vprobe pump_out vctrl 0"]
+        measured, start = "i(vprobe)", f" v(vctrl)={edges['mid']} v(vint)={edges['mid']}"
+    lines += ["vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
               f"vring vring 0 {0.41 * vdd / 0.7:.4f}", f"vmid vmid 0 {edges['mid']}", "vprecharge precharge 0 0",
               clock_source("vref", "ref_source", [r - 10e-12 for r in ref_rises], vdd),
               clock_source("vfb", "fb_source", [r - 10e-12 for r in fb_rises], vdd),
               "rref ref_source ref_in 100", "rfb fb_source fb_in 100",
               "xref_buffer ref_in refclk vdd 0 ref_buffer", "xfb_buffer fb_in fb vdd 0 ref_buffer",
               "xpfd refclk fb up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb icp vctrl vdd 0 charge_pump",
+              f"xcp up upb dn dnb icp {'vctrl' if held else 'pump_out'} vdd 0 charge_pump",
               "xfilter vctrl vint vmid precharge vdd 0 loop_filter"]
     lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(SHAPE_BAND))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias"]
     # icp is left to the operating point, because the pump's bias diode differs from the op deck's load
-    lines += [decks.bias_start(log, "xbias", {"vdd": "vdd"}), ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0"]
+    lines += [decks.bias_start(log, "xbias", {"vdd": "vdd"}), ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0" + start]
     lines += decks.wires(["ref_in", "fb_in", "refclk", "fb", "up", "upb", "dn", "dnb", "icp", "vint"])
     lines += [f".tran 1p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(refclk) i(vctrl)", "run", "wrdata charge.dat v(refclk) i(vctrl)", "quit", ".endc", ".end"]
+              f"save v(refclk) {measured}", "run", f"wrdata charge.dat v(refclk) {measured}", "quit", ".endc", ".end"]
     log, _ = spice.run("\n".join(lines) + "\n", folder, "charge")
     checked_temperature(log, run["temp"])
-    wave = spice.read_wrdata(folder / "charge.dat", ["v(refclk)", "i(vctrl)"])
-    t, current = wave["time"], wave["i(vctrl)"]
+    wave = spice.read_wrdata(folder / "charge.dat", ["v(refclk)", measured])
+    t, current = wave["time"], wave[measured]
     if t[-1] < stop * 0.999:
-        raise SystemExit(f"the charge run ended at {t[-1]:.3e} s")
+        raise SystemExit(f"the {name} run ended at {t[-1]:.3e} s")
     charges = []
     for index, offset in enumerate(OFFSETS):
         k = (index + 1) * CYCLES_PER_OFFSET - 1
@@ -368,8 +375,29 @@ def charge_per_cycle(run, edges):
         grid = np.concatenate(([start], t[inside], [start + PERIOD]))
         values = np.interp(grid, t, current)
         charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
-    print("charge per cycle: " + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for o, q in zip(OFFSETS, charges)))
-    return model_params.charge_figures(OFFSETS, charges)
+    print(f"charge per cycle {'into a held vctrl' if held else 'into the loop filter'}: "
+          + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for o, q in zip(OFFSETS, charges)))
+    return charges
+
+
+def charge_per_cycle(run, edges):
+    """The pump's offset and dead zone as it drives the loop filter, and its gain there against a held
+    vctrl, which the model's pump currents take.
+
+    vctrl steps by the pulse's charge over the shunt capacitor in each pulse, and the steering
+    node's capacitance follows it and hands that share to the idle branch when the pulse ends. The
+    pump then delivers about 5 % less charge per ps of offset into the filter than into a held
+    vctrl, at the pump's DC current.
+    """
+    with ThreadPoolExecutor(2) as pool:
+        held, free = pool.map(lambda held: pump_charges(run, edges, held), (True, False))
+    figures = model_params.charge_figures(OFFSETS, free)
+    stiff = model_params.charge_figures(OFFSETS, held)
+    gain = model_params.pump_gain(figures, stiff)
+    print(f"pump into the loop filter: {figures['up_slope'] * 1e6:.2f} and {figures['down_slope'] * 1e6:.2f} uA a "
+          f"second of offset against {stiff['up_slope'] * 1e6:.2f} and {stiff['down_slope'] * 1e6:.2f} uA into a held "
+          f"vctrl, a gain of {gain:.4f}")
+    return dict(figures, gain=gain)
 
 
 # comparators
@@ -477,10 +505,10 @@ def extreme_tasks(run, edges, res_scale, window, bands):
     return tasks, shape_vctrl
 
 
-def extreme_result(results, edges, res_scale, shape_vctrl):
+def extreme_result(results, edges, res_scale, shape_vctrl, gain):
     table = {key: value for (scale, key), value in results.items() if scale == res_scale and key != "pump"}
     values = oscillator_tables(table, edges, shape_vctrl, f"R x{res_scale:g}")
-    return extreme_table(values, results[(res_scale, "pump")])
+    return extreme_table(values, model_params.with_pump_gain(results[(res_scale, "pump")], gain))
 
 
 def measured_lock(points, share, target, low, high, step=5e-3):
@@ -715,9 +743,9 @@ def main():
     print(f"shape interpolation, worst tuning error: {worst}")
     measure.print_figure("shape_error_pct", frequency_error * 100)
     measure.print_figure("shape_tuning_error_pct", tuning_error * 100)
-    pump, own_ends = results["pump"]
-    values.update(pump)
     charge = results["charge"]
+    pump, own_ends = (model_params.with_pump_gain(table, charge["gain"]) for table in results["pump"])
+    values.update(pump)
     values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"])
     divider = results["divider"]
     if np.any(divider["counts"] != 8):
@@ -733,7 +761,8 @@ def main():
 
     params = run["folder"] / "model_params.txt"
     title = (f"generated by benches/model.py from transistor block runs at corner {run['name']} "
-             f"({vdd:g} V, {run['temp']:g} C, R x{run['res_scale']:g}, C x{run['cap_scale']:g})")
+             f"({vdd:g} V, {run['temp']:g} C, R x{run['res_scale']:g}, C x{run['cap_scale']:g}), pump currents "
+             f"scaled by {charge['gain']:.4f}, the pump's gain into the loop filter")
     model_params.write(params, values, title)
     p = model_params.read(params)
 
@@ -770,7 +799,7 @@ def main():
             tasks.update(extra)
     results = in_parallel(tasks)
     for r_scale, grid in grids.items():
-        tables[r_scale] = extreme_result(results, edges, r_scale, grid)
+        tables[r_scale] = extreme_result(results, edges, r_scale, grid, charge["gain"])
     extremes_cpu = children_cpu() - started
     # the tables stay in the run folder as the record behind the bandwidth and margin figures;
     # no bench reads them back

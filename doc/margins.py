@@ -348,7 +348,11 @@ def main(argv=None):
             crossings.append((name, folder))
         if crossings and not args.benches:
             raise ReportError("--crossing needs --benches")
-        crossing_values = [(name, read_source(folder, SINGLE_WIRE, False)["values"]) for name, folder in crossings]
+        # a crossing may be read from several folders, one for each make target that ran there
+        grouped = {}
+        for name, folder in crossings:
+            grouped.setdefault(name, []).append(read_source(folder, SINGLE_WIRE, False))
+        crossing_values = [(name, merged(sources)) for name, sources in grouped.items()]
         known = {row["name"] for row in rows}
         for source in single + double + [{"values": values} for _, values in crossing_values]:
             unknown = sorted({name for name, _ in source["values"]} - known)

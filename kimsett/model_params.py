@@ -279,6 +279,36 @@ def charge_figures(offsets, charges):
             "down_slope": float(down)}
 
 
+def pump_gain(into_filter, into_held):
+    """The pump's charge slope into the loop filter over its slope into a held vctrl, each the mean
+    of the up and down slopes of charge_figures."""
+    slopes = []
+    for figures in (into_filter, into_held):
+        try:
+            pair = [float(figures[name]) for name in ("up_slope", "down_slope")]
+        except (KeyError, TypeError, ValueError):
+            raise ValueError("the charge figures hold no up and down slopes") from None
+        if not all(math.isfinite(value) and value > 0 for value in pair):
+            raise ValueError(f"the charge slopes {pair} are not positive")
+        slopes.append(sum(pair) / 2)
+    gain = slopes[0] / slopes[1]
+    if not 0.5 < gain < 1.5:
+        raise ValueError(f"a pump gain of {gain:.3f} into the filter is not a loading effect")
+    return gain
+
+
+def with_pump_gain(table, gain):
+    """A copy of table with every pump current table (pump_up*_a, pump_down*_a) scaled by gain."""
+    gain = float(gain)
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError(f"the pump gain {gain} is not positive")
+    scaled = dict(table)
+    for name, value in table.items():
+        if name.startswith(("pump_up", "pump_down")) and name.endswith("_a"):
+            scaled[name] = np.asarray(value, dtype=float) * gain
+    return scaled
+
+
 def trip_point(levels, decisions):
     """Input level at which a comparator's decision changes, from a rising staircase of levels
     and the decision (0 or 1) taken at each, midway between the last 0 and the first 1."""

@@ -136,3 +136,24 @@ def test_an_unknown_row_fails(tmp_path):
     values = folder / "spec" / "values.csv"
     values.write_text(values.read_text() + "no_such_row,tt,1.0,,schematic\n")
     assert generate(tmp_path, double=folder)[0] == 1
+
+
+def generate_two(tmp_path, second):
+    out = tmp_path / "margins.rst"
+    status = margins.main(["--config", str(CASE / "kimsett.toml"), "--single", str(CASE / "single"), "--double",
+                           str(CASE / "double"), "--crossing", f"ff_hot_low_supply={CASE / 'crossing'}",
+                           "--crossing", f"ff_hot_low_supply={second}", "--benches", "ring_startup", "ring",
+                           "--out", str(out)])
+    return status, out
+
+
+def test_a_crossing_read_from_two_folders(tmp_path):
+    status, out = generate_two(tmp_path, CASE / "crossing_loop")
+    assert status == 0
+    text = out.read_text()
+    assert table_line(text, "ff_hot_low_supply", "ring_low", "ff temp=105 vdd=0.665").endswith('"fails"')
+    assert table_line(text, "ff_hot_low_supply", "ring_startup", "ff temp=105 vdd=0.665").endswith('""')
+
+
+def test_a_row_given_twice_at_a_crossing_fails(tmp_path):
+    assert generate_two(tmp_path, CASE / "crossing")[0] == 1

@@ -223,6 +223,37 @@ def test_charge_figures_wrong_sign_fails():
         model_params.charge_figures(offsets[:3], 60e-6 * offsets[:3])
 
 
+def test_pump_gain_of_a_loaded_pump():
+    offsets = np.array([-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12])
+    held = model_params.charge_figures(offsets, 60e-6 * (offsets - 1e-12))
+    # the filter takes 57 uA a second of offset up and 54 down, 92.5 % of the held 60
+    free = model_params.charge_figures(offsets, np.where(offsets >= 1e-12, 57e-6, 54e-6) * (offsets - 1e-12))
+    assert model_params.pump_gain(free, held) == pytest.approx(0.925)
+    assert model_params.pump_gain(held, free) == pytest.approx(1 / 0.925)
+
+
+def test_pump_gain_refuses_garbled_slopes():
+    with pytest.raises(ValueError):
+        model_params.pump_gain({"up_slope": 55e-6}, {"up_slope": 60e-6, "down_slope": 60e-6})
+    with pytest.raises(ValueError):
+        model_params.pump_gain({"up_slope": -55e-6, "down_slope": 55e-6}, {"up_slope": 60e-6, "down_slope": 60e-6})
+    with pytest.raises(ValueError):
+        model_params.pump_gain({"up_slope": 20e-6, "down_slope": 20e-6}, {"up_slope": 60e-6, "down_slope": 60e-6})
+
+
+def test_with_pump_gain_scales_only_the_pump_currents():
+    table = {"pump_vctrl_v": [0.1, 0.2], "pump_up_a": [40e-6, 50e-6], "pump_down_cold_a": [[30e-6, 60e-6]],
+             "vctrl_leakage_cold_a": 1e-9, "pump_trim_band": [0.0]}
+    scaled = model_params.with_pump_gain(table, 0.9)
+    assert np.allclose(scaled["pump_up_a"], [36e-6, 45e-6])
+    assert np.allclose(scaled["pump_down_cold_a"], [[27e-6, 54e-6]])
+    assert scaled["pump_vctrl_v"] == [0.1, 0.2]
+    assert scaled["vctrl_leakage_cold_a"] == 1e-9
+    assert table["pump_up_a"] == [40e-6, 50e-6]
+    with pytest.raises(ValueError):
+        model_params.with_pump_gain(table, float("nan"))
+
+
 def test_trip_point_known_and_garbled():
     levels = np.arange(0.40, 0.5001, 0.004)
     decisions = (levels > 0.4515).astype(int)
