@@ -394,8 +394,8 @@ def charge_per_cycle(run, edges):
     figures = model_params.charge_figures(OFFSETS, free)
     stiff = model_params.charge_figures(OFFSETS, held)
     gain = model_params.pump_gain(figures, stiff)
-    print(f"pump into the loop filter: {figures['up_slope'] * 1e6:.2f} and {figures['down_slope'] * 1e6:.2f} uA a "
-          f"second of offset against {stiff['up_slope'] * 1e6:.2f} and {stiff['down_slope'] * 1e6:.2f} uA into a held "
+    print(f"pump into the loop filter: charge slopes of {figures['up_slope'] * 1e6:.2f} and {figures['down_slope'] * 1e6:.2f} uA "
+          f"against {stiff['up_slope'] * 1e6:.2f} and {stiff['down_slope'] * 1e6:.2f} uA into a held "
           f"vctrl, a gain of {gain:.4f}")
     return dict(figures, gain=gain)
 

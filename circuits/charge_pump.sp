@@ -1,8 +1,10 @@
 .subckt charge_pump up upb dn dnb ibias vctrl vdd vss
 
 * bias diode
-* 16 fins at 2.6 uA each, twice the minimum length like every source it feeds
-Nbias ibias ibias vss vss nmos_lvt l=42n nfin=16
+* 15 fins at 2.8 uA each, twice the minimum length like every source it feeds
+* One fin fewer than 16 lifts every current mirrored from ibias by 6.7 %, which makes up the pump's
+* loss of charge into the loop filter (about 6 %) and keeps the pump, replica loop and idle buffer in ratio.
+Nbias ibias ibias vss vss nmos_lvt l=42n nfin=15
 
 * dn source and steering
 * 26 fins give 6.5 J, 1.63 x icp, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %

@@ -24,8 +24,8 @@ Each line holds a name and its values. A table carries its own grid, whose first
 |---|---|---|
 | vdd_v, temp_cold_c, temp_hot_c | one each | corner supply, ends of the temperature range |
 | pump_trim_band | one a trim state | the first band of each trim state of the pump, from band 0, read from the trim switches in the band bias's netlist |
-| pump_vctrl_v, pump_up_a, pump_down_a | table, one row a trim state | DC sweep of the band bias, pump and loop filter, from 30 mV below ground to 30 mV above vdd, with the band bias in the first band of each trim state |
-| pump_offset_s, dead_zone_s | one each | charge per cycle of the phase detector and pump at seven offsets, mid-window |
+| pump_vctrl_v, pump_up_a, pump_down_a | table, one row a trim state | DC sweep of the band bias, pump and loop filter, from 30 mV below ground to 30 mV above vdd, with the band bias in the first band of each trim state, scaled by the pump's gain into the loop filter (below) |
+| pump_offset_s, dead_zone_s | one each | charge per cycle of the phase detector and pump at seven offsets, mid-window, into the loop filter |
 | vctrl_leakage_cold_a, vctrl_leakage_hot_a | one each | the same sweep with both branches off, at −40 and 105 °C |
 | band_cold_hz, band_hot_hz | 32 each | held oscillator runs of every band at mid-window, slew_bypass low |
 | shape_band | three | the shape bands 0, 16 and 31 |
@@ -56,4 +56,4 @@ The step scenario (`+scenario=step`) needs a step set. It forces the band throug
 
 ## Limits
 
-The reset pulse of the phase detector is not modelled as a pulse. Its effect on the charge is carried by the measured offset. The pump tables and the hop ramps are measured at the corner's temperature only, and the bands are measured with slew_bypass low, so the search runs about 0.3 % slow (ring bench note on the bypass shift). Window codes other than 0 move the measured trip points by whole ideal ladder taps. Below 0.28 and above 0.75 of vdd, at least 50 mV outside the window, the shapes of bands 0 and 31 follow band 16's slope in log f, so only transients that leave the window see a shape that was not run there. The ring starts at zero phase when enable rises, and the band bias's settling after enable is not modelled.
+The pump's charge per cycle is measured twice, into vctrl held by a source and into the loop filter with vctrl free. Into the filter vctrl steps by the pulse's charge over the shunt capacitor, the steering node follows it and hands its share to the idle branch when the pulse ends, and the charge per ps of offset comes out about 5 % under the held figure, which matches the DC current. Every pump current table is scaled by the ratio of the two slopes, and the file's title line gives it. The reset pulse of the phase detector is not modelled as a pulse. Its effect on the charge is carried by the measured offset. The pump tables and the hop ramps are measured at the corner's temperature only, and the bands are measured with slew_bypass low, so the search runs about 0.3 % slow (ring bench note on the bypass shift). Window codes other than 0 move the measured trip points by whole ideal ladder taps. Below 0.28 and above 0.75 of vdd, at least 50 mV outside the window, the shapes of bands 0 and 31 follow band 16's slope in log f, so only transients that leave the window see a shape that was not run there. The ring starts at zero phase when enable rises, and the band bias's settling after enable is not modelled.
