@@ -26,7 +26,7 @@ Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=6
 
 * replica at the pump's size
 * Each replica copies its source and switches in full, because the replica pairs set the match of up
-* to dn, and at 4:26 and 12:78 fins they left 6.4 ps sigma of static offset at tt. It draws 68 uA at tt.
+* to dn, and at 4:26 and 12:78 fins they left 6.4 ps sigma of static offset at tt. It draws 73 uA at tt.
 Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=26
 Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=6
 Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=6
