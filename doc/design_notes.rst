@@ -308,6 +308,12 @@ Larger integrating capacitor
    The closing stage's 160-cycle wait was 4·R·C1 at ss with 9 pF and is now 3.7·R·C1 there (4.4 at tt). The loop bench's settling run at ss still steps twice and locks at 1.52 µs, as it did with 9 pF.
    The specification takes the capacitors as ideal. Drawn as an nmos_lvt gate, C1 would need about 200,000 fins at 0.054 fF a fin (an ac run of the kit's model at tt with 0.35 V on the gate), about 300 µm² at a 27 nm fin pitch and a 54 nm gate pitch, 50 µm² more than 9 pF. That gate capacitance moves from 0.036 to 0.061 fF a fin between 0.25 and 0.45 V, so it would need its own loop analysis before it stood in for the ideal part.
 
+Two closing steps at ss
+   The loop bench preset the highest band that missed 3.2 GHz at the ideal VH and then went one band lower while that band missed by less than a quarter of a step. At ss band 22 missed by 0.56 %, under a quarter of its 2.5 % step, so the preset was band 21, band 22 still missed, and the closing stage spent both of its steps (21 to 23) and declared lock at 1.524 µs against the 1.6 µs cut-off. The preset is now the highest band that misses at the high comparator's trip point, measured by the model bench's comparator staircases in the same bench, and the band above it must reach 3.2 GHz at that trip point and stay under it at the low one. At ss that is band 22, which misses by 0.51 %, so vint settles about 25 mV above the trip point and one step to band 23 follows. The settling run then locked at 1.124 µs with three lock-detector windows to spare (loop bench sim on 1ff7e69, the pump of that commit). The cut-off is now the slowest lock of the three corners with one step, 1.124 µs, plus three windows (1.604 µs).
+
+Pump gain into the loop filter
+   The transistor step runs settled 8 to 13 % slower than the model at ss. Taken apart on the ss phase step, the ring's gain from the fb periods against the mean vctrl of each period was 0.632 GHz/V against 0.631 GHz/V in the model's locked band, and matching the model's drift before the step to the transistors' (−0.104 ps a cycle) moved its settling by under 1 ns. The charge into the filter per ps of offset, read from vint and vctrl, was 55.5 µA against the 59.3 µA of the model's DC tables. The pump's own charge run gives 58.8 µA into vctrl held by a source and 54.6 to 55.8 µA through a probe into the loop filter with vctrl free, so the pump delivers about 6 % less charge into the filter than its DC current. vctrl steps by the pulse's charge over the 0.28 pF shunt capacitor during each pulse, and the steering node, which follows it, hands its share back to the idle branch when the pulse ends. The ratio is 0.943 at ss and 1.001 at ff. The model bench and the loop bench now run the pump's charge both ways and scale the model's pump tables by that ratio. With it the lowest bandwidth at ss fell from 7.46 to 7.11 MHz (model bench sim on 22cbdeb), so the pump's bias diode went from 16 to 15 fins, which lifts the pump, its replica loop and the idle buffer together. The lowest bandwidth is then 7.37 MHz at ss and the highest 13.50 MHz at ff, and the phase margin 54.8° at ss (model bench sims on fbcea14).
+
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.
 

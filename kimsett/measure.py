@@ -977,22 +977,29 @@ def phase_step_figures(ref_edges, fb_edges, step_index, step):
             "record": float(times[-1])}
 
 
-def frequency_step_figures(ref_edges, fb_edges, step_index, frequency_before, frequency_after):
+def frequency_step_figures(ref_edges, fb_edges, step_index, frequency_before, frequency_after, periods=4):
     """Peak offset and settling time of a reference frequency step from the step edge on.
 
     The peak is the largest offset in the direction in which fb falls behind (fb lags a faster
-    reference), as a magnitude. The settling time runs from the step edge until the frequency of
-    every fb period stays within 10 % of the step from frequency_after. Each fb period is timed
-    at the ref edge that ends it. Returns {"peak", "settling", "settled", "cycles"}.
+    reference), as a magnitude. The settling time runs from the step edge until the fb frequency,
+    taken over each run of periods fb periods, stays within 10 % of the step from frequency_after.
+    Each such frequency is timed at the ref edge that ends its last period. The runs of several
+    periods keep the cycle-to-cycle jitter of an fb edge out of the settling time. Returns
+    {"peak", "settling", "settled", "cycles", "record"}.
     """
     before = _scalar("frequency_before", frequency_before)
     after = _scalar("frequency_after", frequency_after)
     if before <= 0 or after <= 0 or before == after:
         raise ValueError("the frequencies before and after the step must be positive and differ")
+    if periods != int(periods) or periods < 1:
+        raise ValueError(f"periods must be a whole number of at least 1, not {periods}")
+    periods = int(periods)
     times, offsets, fb_times = step_offsets(ref_edges, fb_edges, step_index)
+    if times.size < periods + 2:
+        raise ValueError(f"{times.size} edges from the step on give no run of {periods} periods to settle in")
     peak = max(0.0, float(np.max(np.sign(after - before) * offsets)))
-    periods = np.diff(fb_times)
-    settling, settled = settling_time(times[1:], 1 / periods, after, 0.1 * abs(after - before))
+    spans = fb_times[periods:] - fb_times[:-periods]
+    settling, settled = settling_time(times[periods:], periods / spans, after, 0.1 * abs(after - before))
     return {"peak": peak, "settling": settling, "settled": settled, "cycles": int(times.size),
             "record": float(times[-1])}
 

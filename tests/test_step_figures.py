@@ -121,15 +121,44 @@ def test_frequency_step_gives_the_analytic_peak_and_settling():
     assert figures["peak"] == pytest.approx(float(frequency_response(t_peak)), abs=0.01e-12)
     assert figures["peak"] == pytest.approx(37.77e-12, abs=0.01e-12)
 
-    # the fb frequency leaves 401 MHz by 0.1 MHz when the offset moves by 0.1 MHz * T^2 a period
+    # the fb frequency over four periods leaves 401 MHz by 0.1 MHz when the offset moves by
+    # 0.1 MHz * T^2 a period over them
     short = PERIOD / RATIO
 
     def slope(t):
-        return (frequency_response(t) - frequency_response(t - short)) / short
+        return (frequency_response(t) - frequency_response(t - 4 * short)) / (4 * short)
 
-    expected = last_crossing(slope, 0.1e6 * short, short, 250 * short)
+    expected = last_crossing(slope, 0.1e6 * short, 4 * short, 250 * short)
     assert figures["settling"] == pytest.approx(expected, abs=1.5e-9)
     assert figures["settled"]
+
+    # one period at a time reads the same curve without the averaging delay
+    def one(t):
+        return (frequency_response(t) - frequency_response(t - short)) / short
+
+    single = measure.frequency_step_figures(ref, fb, STEP_INDEX, 400e6, 401e6, periods=1)
+    assert single["settling"] == pytest.approx(last_crossing(one, 0.1e6 * short, short, 250 * short), abs=1.5e-9)
+
+
+def test_frequency_step_over_four_periods_reads_through_edge_jitter():
+    ref, fb = frequency_step_edges()
+    # 0.12 ps of alternating edge jitter is 0.24 ps, 96 ppm, on a single period
+    jitter = 0.12e-12 * (-1.0) ** np.arange(fb.size)
+    clean = measure.frequency_step_figures(ref, fb, STEP_INDEX, 400e6, 401e6)
+    noisy = measure.frequency_step_figures(ref, fb + jitter, STEP_INDEX, 400e6, 401e6)
+    assert noisy["settling"] == pytest.approx(clean["settling"], abs=2e-9)
+    single = measure.frequency_step_figures(ref, fb, STEP_INDEX, 400e6, 401e6, periods=1)
+    single_noisy = measure.frequency_step_figures(ref, fb + jitter, STEP_INDEX, 400e6, 401e6, periods=1)
+    assert single_noisy["settling"] > single["settling"] + 10e-9
+
+
+def test_frequency_step_refuses_a_bad_period_count():
+    ref, fb = frequency_step_edges()
+    for periods in (0, 2.5):
+        with pytest.raises(ValueError):
+            measure.frequency_step_figures(ref, fb, STEP_INDEX, 400e6, 401e6, periods=periods)
+    with pytest.raises(ValueError):
+        measure.frequency_step_figures(ref[:STEP_INDEX + 4], fb[:STEP_INDEX + 4], STEP_INDEX, 400e6, 401e6)
 
 
 def test_frequency_step_needs_a_step_and_its_direction():
