@@ -314,6 +314,9 @@ Two closing steps at ss
 Pump gain into the loop filter
    The transistor step runs settled 8 to 13 % slower than the model at ss. Taken apart on the ss phase step, the ring's gain from the fb periods against the mean vctrl of each period was 0.632 GHz/V against 0.631 GHz/V in the model's locked band, and matching the model's drift before the step to the transistors' (−0.104 ps a cycle) moved its settling by under 1 ns. The charge into the filter per ps of offset, read from vint and vctrl, was 55.5 µA against the 59.3 µA of the model's DC tables. The pump's own charge run gives 58.8 µA into vctrl held by a source and 54.6 to 55.8 µA through a probe into the loop filter with vctrl free, so the pump delivers about 6 % less charge into the filter than its DC current. vctrl steps by the pulse's charge over the 0.28 pF shunt capacitor during each pulse, and the steering node, which follows it, hands its share back to the idle branch when the pulse ends. The ratio is 0.943 at ss and 1.001 at ff. The model bench and the loop bench now run the pump's charge both ways and scale the model's pump tables by that ratio. With it the lowest bandwidth at ss fell from 7.46 to 7.11 MHz (model bench sim on 22cbdeb), so the pump's bias diode went from 16 to 15 fins, which lifts the pump, its replica loop and the idle buffer together. The lowest bandwidth is then 7.37 MHz at ss and the highest 13.50 MHz at ff, and the phase margin 54.8° at ss (model bench sims on fbcea14).
 
+Frequency step read on single periods
+   At ss −40 °C the frequency step agreed to 28.2 %, 120.4 ns of settling in the model against 167.8 ns on transistors, although the offsets of the two runs followed each other within 7 % (loop bench sim on 1ff7e69 at that crossing). The settling time was read on the frequency of every single fb period, whose 10 % band is 250 ppm or 0.62 ps of period. On transistors the change of offset from one cycle to the next scattered by 0.17 ps rms about its trend in the frequency step at ss −40 °C and 0.16 ps at ff, three times the scatter of the phase step at the same corner and of the frequency step at tt and ss, so a single period crossed the band edge 40 ns after the trend had. The frequency is now taken over each run of four fb periods, for the model and the transistors alike, and the same runs read 124.2 against 138.4 ns, 10.2 %. At ss the figure went from 9.3 to 7.6 %. The source of the scatter, numerical or in the circuit, was not isolated.
+
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.
 
