@@ -43,6 +43,7 @@ OFFSETS = (-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12)
 CYCLES_PER_OFFSET = 3
 STAIR_STEP = 4e-3
 STAIR_REACH = 20e-3
+WINDOW_SETTLE = 60e-9
 PASSIVE_SCALES = (0.8, 1.2)
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
@@ -412,7 +413,14 @@ def comparator_edges(run, edges):
     settle = 20e-9
     points, inner_points, stairs = ["0 0"], ["0 0"], []
     t = settle
+    window = 0
     for (side, inner), level in ideal.items():
+        # the edge reservoirs take about 45 ns at ss to follow the window's one-tap move
+        if inner != window:
+            points += [f"{t:.6e} {level + steps[0]:.6f}", f"{t + WINDOW_SETTLE - 20e-12:.6e} {level + steps[0]:.6f}"]
+            inner_points += [f"{t:.6e} {vdd * inner}", f"{t + WINDOW_SETTLE - 20e-12:.6e} {vdd * inner}"]
+            t += WINDOW_SETTLE
+            window = inner
         for step in steps:
             # the level changes at the falling reference edge, half a period before the decision
             stairs.append((side, inner, level + step, t + PERIOD))
@@ -437,6 +445,8 @@ def comparator_edges(run, edges):
         lines += [f"n{net}_p {net}_load {net} vdd vdd pmos_rvt l=21n nfin=2",
                   f"n{net}_n {net}_load {net} 0 0 nmos_rvt l=21n nfin=2"]
     lines += decks.wires(["ref_in", "refclk", "inner", "comp_hi", "comp_lo", "comp_hi_load", "comp_lo_load"])
+    # the reservoirs start at their taps, which from rest they take about 90 ns at ss to reach
+    lines += [f".ic v(xwindow.upper)={18 / 28 * vdd:.5f} v(xwindow.lower)={10 / 28 * vdd:.5f}"]
     lines += [f".tran 1p {stop:.4e} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "run",
               "wrdata comparators.dat v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "quit", ".endc", ".end"]
