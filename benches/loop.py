@@ -910,7 +910,7 @@ def main():
     edges = decks.window(run["vdd"])
 
     with ThreadPoolExecutor(1) as helper:
-        trips = helper.submit(model_bench.comparator_edges, run, edges)
+        trips = helper.submit(model_bench.comparator_edges, run, edges, True)
         code = preset_band(run, edges, trips)
     preset_cpu = spice.cpu_spent()
     measure.print_figure("preset_band", code)

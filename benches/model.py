@@ -403,12 +403,15 @@ def charge_per_cycle(run, edges):
 
 # comparators
 
-def comparator_edges(run, edges):
-    """Trip points of both comparators on the full and inner windows, from staircases of vint."""
+def comparator_edges(run, edges, full_only=False):
+    """Trip points of both comparators on the full and inner windows, or on the full one alone,
+    from staircases of vint."""
     vdd = run["vdd"]
     folder = run["folder"] / "comparators"
     ideal = {("high", 0): 18 / 28 * vdd, ("low", 0): 10 / 28 * vdd, ("high", 1): 17 / 28 * vdd,
              ("low", 1): 11 / 28 * vdd}
+    if full_only:
+        ideal = {key: level for key, level in ideal.items() if key[1] == 0}
     steps = np.arange(-STAIR_REACH, STAIR_REACH + STAIR_STEP / 2, STAIR_STEP)
     settle = 20e-9
     points, inner_points, stairs = ["0 0"], ["0 0"], []
@@ -471,10 +474,12 @@ def comparator_edges(run, edges):
     if not delays:
         raise SystemExit("comp_hi never changed in the comparator run")
     precharge = measure.average(time, wave["v(vmid)"], settle, time[-1])
-    return {"window_high_v": trips[("high", 0)], "window_low_v": trips[("low", 0)],
-            "inner_high_v": trips[("high", 1)], "inner_low_v": trips[("low", 1)],
-            "comparator_delay_s": float(np.max(delays)), "precharge_v": precharge,
-            "offsets": {key: trips[key] - ideal[key] for key in ideal}}
+    found = {"window_high_v": trips[("high", 0)], "window_low_v": trips[("low", 0)],
+             "comparator_delay_s": float(np.max(delays)), "precharge_v": precharge,
+             "offsets": {key: trips[key] - ideal[key] for key in ideal}}
+    if not full_only:
+        found.update(inner_high_v=trips[("high", 1)], inner_low_v=trips[("low", 1)])
+    return found
 
 
 # band bias hop
