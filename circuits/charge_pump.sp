@@ -7,7 +7,7 @@
 Nbias ibias ibias vss vss nmos_lvt l=42n nfin=15
 
 * dn source and steering
-* 26 fins give 6.5 J, 1.63 x icp, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %
+* 26 fins give 6.9 J, 1.73 x icp, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %
 * 27 fins put the idle buffer 5.1 mV off vctrl at the top of the window there (ss 105 C, R -20 %)
 Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=26
 * 6+6-fin gates keep the switch drop near 20 mV anywhere in the window
