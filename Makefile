@@ -11,7 +11,7 @@ JOBS ?=
 JOBS_FLAG := $(if $(JOBS),-j $(JOBS))
 
 .PHONY: all deps cosim test unit check signoff signoff_configs loop loop_full ring ring_startup ring_enable band_hop divider pump_mismatch \
-  ring_mismatch noise logic wire_loads wire_sim crossings loop_crossings margins plots plot_noise plot_loop_full clean
+  ring_mismatch noise logic comparator wire_loads wire_sim crossings loop_crossings margins plots plot_noise plot_loop_full clean
 
 all: cosim
 
@@ -62,7 +62,7 @@ loop: deps cosim
 loop_full: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
 
-ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch noise logic: deps cosim
+ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch noise logic comparator: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, outside CI (a whole
@@ -81,9 +81,9 @@ wire_sim: deps cosim
 #   band_bias, beta_reference, dac_unit                  band_hop
 #   divider, div23, tspc_dff                             divider
 #   pfd, charge_pump, cp_buffer, loop_filter, ref_buffer pump_mismatch
-#   window_comparator, strongarm                         model (trip points, in the hops of the ramps and the search)
+#   window_comparator, strongarm                         comparator, and model (trip points, in the ramps and the search)
 # The passives take the corner's transistors with R and C at the other extreme.
-CROSSING_BENCHES ?= ring_startup band_hop divider pump_mismatch model
+CROSSING_BENCHES ?= ring_startup band_hop divider pump_mismatch comparator model
 CROSSINGS := ss_cold ff_hot_low_supply ss_low_passives ff_high_passives
 crossing_ss_cold := --corner ss --at temp=-40
 crossing_ff_hot_low_supply := --corner ff --at temp=105 --at vdd=0.665

@@ -175,7 +175,8 @@ make check    # installs the Python packages, builds the logic, runs the tests a
 | ring_enable | `make ring_enable` | band0_f_ghz, band0_held_f_ghz, band0_error_pct, enable_to_swing_ns and first_f_ghz, with the band bias and ring enabled together at band 0 and compared with a held run of band 0 at the same vctrl with slew_bypass high |
 | divider | `make divider` | divider_count_ok and divider_margin_pct for ratios 6 to 9 at the ring's top frequency |
 | band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up, and hop_fall_us, hop_fall_slope_ratio and hop_fall_delay_us of one down, on the ring's measured load |
-| loop | `make loop` | preset_band, settling_locked, lock_time_ns, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, and the CPU minutes of each run |
+| loop | `make loop` | preset_band, settling_locked, lock_time_ns, lock_spare_windows, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, the peaks and settling times of both steps in the model, in the model started with the transistors' drift and on transistors, phase_step_error_pct and freq_step_error_pct, and the CPU minutes of each run |
+| comparator | `make comparator` | comparator_kickback_mv, comparator_tap_offset_mv, comparator_decision_ps and comparator_window_settle_ns of both window comparators at −40 and 105 °C |
 | model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz and pm_min_deg from the measured bands beside bw_min_interpolated_mhz, bw_max_interpolated_mhz and pm_min_interpolated_deg, confirm_points, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | ring_mismatch | `make ring_mismatch` | spacing_error_ps, spacing45_error_ps, spacing_systematic_ps, worst_seed, band, vctrl_v, frequency_ghz and cpu_minutes, from the eight buffered phases at 3.2 GHz over 20 fixed mismatch seeds |
@@ -188,6 +189,8 @@ The loop bench finds the band for 3.2 GHz with short oscillator runs of its own,
 The pump mismatch bench gives every device of the phase detector, charge pump, idle buffer and loop filter a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, drawn for seed indices 0 to 19 from numpy's default generator seeded with 4000 plus the index. Each instance has its own copy, so the two flops differ. The pump takes its bias from the band bias's output devices, with their gates held at the operating point at each vctrl. The clocks enter through 100 Ω with 20 ps edges and the clock buffers. vctrl is held through 1 Ω, and the next stages' input devices load vctrl and vint. Five reference cycles, with fb offset by −30 to +30 ps, give the charge into the filter in each cycle, leakage included, and its zero crossing is the static offset at the phase detector's inputs. Twenty seeds reach only about 2σ, so the row takes the mean plus three standard deviations at VL, mid-window and VH, worst of the three. The bench takes about 9.5 CPU-minutes a corner.
 
 The ring mismatch bench runs the ring and its eight output buffers at 3.2 GHz, fed by the band bias on transistors. Each phase drives 10 fF and each aux output drives the divider's input gate, as in the oscillator decks. The bench picks the band from mid-window frequencies and then sets vctrl by the secant method until the unmismatched ring runs within 0.2 % of 3.2 GHz. Every device of the ring and of each output buffer gets a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, 98 devices a seed, drawn for seed indices 0 to 19 from numpy's default generator seeded with 5000 plus the index. The band bias is not mismatched, because its error moves the ring's frequency and not the spacing of its phases. Every seed starts from the unmismatched ring's running state and is measured from 0.5 to 1.6 ns at the half-supply crossings, rising and falling. Each spacing from phase k to phase k + 2 is compared with a quarter of that phase's own period, and each spacing to phase k + 1 with an eighth. spacing_error_ps is the worst 90° error over every seed, edge and phase, so it covers both quadrature sets. At tt the output buffers give 0.34 ps σ of the spacing error and the ring's own devices 0.16 ps, and falling edges are worse than rising ones (one-off split runs of 20 seeds). The bench takes 2.0 to 2.8 CPU-minutes a corner.
+
+The comparator bench drives the window comparator with the loop filter on vint, through 20 Ω so that the judged edge sees a static input, and clocks it from the reference buffer. Each comparator is first run for 28 reference edges on the full window, so that its edge reservoir reaches its steady sawtooth, and every decision run starts from that state. The trip point is bisected under the loop's transistor-run settings (2 ps step limit, 12 halvings) and under the settling run's (10 ps with 2 fF on every node, 18 halvings), and the comparator is then run 0, 0.1 and 1 mV past it. comparator_kickback_mv is the largest drop of the reservoir during an evaluation, comparator_tap_offset_mv its rise above its ladder tap between evaluations, and comparator_decision_ps the time from the reference edge to the output's half-supply crossing at 0 mV. Any of these runs that ends before its stop fails the bench. A one-tap window change, from the search's inner window to the full one, gives comparator_window_settle_ns. The bench takes about 3 CPU-minutes a temperature.
 
 The random jitter is an estimate from simulated sensitivities and device noise, not a transient noise simulation, because ngspice has no periodic noise analysis. The noise bench takes the band and vctrl of 3.2 GHz from the corner's model parameters and runs the ring with its output buffers, loaded as in the loop, from the band bias on transistors at 200 steps a cycle. Thirty-two kicks of 1.5 fC into p0 give the impulse sensitivity, eight kicks into p3 check that every phase shares it shifted by its own delay, and four kicks into vring give the ring's gain from current. The drain-current noise of each ring device comes from .noise on a grid of bias points, is followed over the cycle and is weighted by the sensitivity of the node that the device drives (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"). The band bias, the charge pump with its idle buffer, and the loop filter each have their own .noise at the lock point, and the loop's transfer comes from the model's fitted parameters. The reference is taken as noiseless. The divider, phase detector and buffers are not simulated, and their budget of 0.5 ps is added in quadrature. supply_jitter_ps is the amplitude of the sinusoidal time error at ph0 that 10 mV peak of 100 MHz ripple on vdd gives, through the loop's error transfer at 100 MHz. The fine path sets about 80 % of the random jitter at every corner, and the bench takes 4.1 to 4.7 CPU-minutes a corner.
 
