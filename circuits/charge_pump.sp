@@ -2,14 +2,14 @@
 
 * bias diode
 * 15 fins at 2.8 uA each, twice the minimum length like every source it feeds
-* One fin fewer than 16 lifts every current mirrored from ibias by 6.7 %, which makes up the pump's
-* loss of charge into the loop filter (about 6 %) and keeps the pump, replica loop and idle buffer in ratio.
+* With 15 fins here and 25 and 75 in the sources, against 16, 26 and 78, the pump is 2.6 % stronger. That
+* makes up part of its loss of charge into the loop filter (6 % at ss, none at ff) and leaves the highest
+* bandwidth at ff its room, and the idle buffer and replica loop gain 6.7 %.
 Nbias ibias ibias vss vss nmos_lvt l=42n nfin=15
 
 * dn source and steering
-* 26 fins give 6.9 J, 1.73 x icp, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %
-* 27 fins put the idle buffer 5.1 mV off vctrl at the top of the window there (ss 105 C, R -20 %)
-Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=26
+* 25 fins give 6.6 J, 1.67 x icp, for a phase margin over 50 deg at ss 105 C near VL with R and C at -20 %
+Ndn_source dn_drain ibias vss vss nmos_lvt l=42n nfin=25
 * 6+6-fin gates keep the switch drop near 20 mV anywhere in the window
 Ndn_on_n dn_drain dn vctrl vss nmos_slvt l=21n nfin=6
 Ndn_on_p dn_drain dnb vctrl vdd pmos_slvt l=21n nfin=6
@@ -17,8 +17,8 @@ Ndn_idle_n dn_drain dnb idle vss nmos_slvt l=21n nfin=6
 Ndn_idle_p dn_drain dn idle vdd pmos_slvt l=21n nfin=6
 
 * up source and steering
-* 78 slvt fins keep the source saturated with 0.2 V across it at ss
-Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=78
+* 75 slvt fins keep the source saturated with 0.2 V across it at ss
+Nup_source up_drain vbp vdd vdd pmos_slvt l=42n nfin=75
 Nup_on_p up_drain upb vctrl vdd pmos_slvt l=21n nfin=6
 Nup_on_n up_drain up vctrl vss nmos_slvt l=21n nfin=6
 Nup_idle_p up_drain up idle vdd pmos_slvt l=21n nfin=6
@@ -26,11 +26,11 @@ Nup_idle_n up_drain upb idle vss nmos_slvt l=21n nfin=6
 
 * replica at the pump's size
 * Each replica copies its source and switches in full, because the replica pairs set the match of up
-* to dn, and at 4:26 and 12:78 fins they left 6.4 ps sigma of static offset at tt. It draws 73 uA at tt.
-Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=26
+* to dn, and at 4:26 and 12:78 fins they left 6.4 ps sigma of static offset at tt. It draws 70 uA at tt.
+Ndn_replica dn_replica ibias vss vss nmos_lvt l=42n nfin=25
 Ndn_replica_n dn_replica vdd replica vss nmos_slvt l=21n nfin=6
 Ndn_replica_p dn_replica vss replica vdd pmos_slvt l=21n nfin=6
-Nup_replica up_replica vbp vdd vdd pmos_slvt l=42n nfin=78
+Nup_replica up_replica vbp vdd vdd pmos_slvt l=42n nfin=75
 Nup_replica_p up_replica vss replica vdd pmos_slvt l=21n nfin=6
 Nup_replica_n up_replica vdd replica vss nmos_slvt l=21n nfin=6
 * dominant pole of the replica loop
