@@ -48,7 +48,7 @@ PASSIVE_SCALES = (0.8, 1.2)
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
 # oscillator points that the loop rows' confirming pass may add, over at most two passes
-CONFIRM_POINTS = 12
+CONFIRM_POINTS = 16
 CONFIRM_PASSES = 2
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 

@@ -121,7 +121,7 @@ The model plot shows lock from reset release at ss (search from the MSB, closing
 
 ### Loop-gain rows
 
-The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape. It then runs the band of each such case at that case's resistor extreme and at both temperature ends, on the points of the shape grid around its lock vctrl, and takes the case's Kvco and lock point from those runs. Where the worst case then moves to a band or segment that was not run, a second pass runs that one. The pass adds at most 12 oscillator points a corner in at most two passes, and says so when it stops short. The rows take the figures from the measured bands.
+The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape. It then runs the band of each such case at that case's resistor extreme and at both temperature ends, on the points of the shape grid around its lock vctrl, and takes the case's Kvco and lock point from those runs. Where the worst case then moves to a band or segment that was not run, a second pass runs that one. The pass adds at most 16 oscillator points a corner in at most two passes, and says so when it stops short. The budget was 12 until the ff run on 76df0a8 spent it on its first pass and left the highest bandwidth on an interpolated band. The rows take the figures from the measured bands.
 
 | Row | Limit | Interpolated | Measured, worst corner | Margin |
 |---|---|---|---|---|
