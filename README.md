@@ -117,7 +117,7 @@ No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every 
 
 ![Model at ss](doc/plots/model_ss.png)
 
-The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs, 2.24 µs after the release) and the −40 to 105 °C ramp at N = 8 with its two tracking hops (model bench sim on d3477ec). The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 1.73 to 1.92× over band, ratio, temperature and the passive extremes. C1 is 10.8 pF, 20 % over the 10 MHz design, which gives the phase margin its room at the low-gain end (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
+The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs, 2.24 µs after the release) and the −40 to 105 °C ramp at N = 9 with its three tracking hops (model bench sim on 76df0a8). The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 1.73 to 1.92× over band, ratio, temperature and the passive extremes. C1 is 10.8 pF, 20 % over the 10 MHz design, which gives the phase margin its room at the low-gain end (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
 
 ### Loop-gain rows
 
