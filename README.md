@@ -125,46 +125,11 @@ The model bench first finds the cases that set the lowest and highest bandwidth 
 
 | Row | Limit | Interpolated | Measured, worst corner | Margin |
 |---|---|---|---|---|
-| bandwidth_low | ≥ 7 MHz | 7.46 MHz (ss) | 7.46 MHz (ss) | 6.6 % |
-| bandwidth_high | ≤ 14 MHz | 12.77 MHz (ff) | 12.77 MHz (ff) | 8.8 % |
-| phase_margin | ≥ 50° | 55.04° (ss) | 55.06° (ss) | 10.1 % |
+| bandwidth_low | ≥ 7 MHz | 7.20 MHz (ss) | 7.19 MHz (ss) | 2.7 % |
+| bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.46 MHz (ff), on an interpolated band | 3.9 % |
+| phase_margin | ≥ 50° | 54.35° (ss) | 54.32° (ss) | 8.6 % |
 
-The figures are from the model bench sims on d3477ec, which ran 10, 6 and 6 new points at tt, ss and ff and ended with every worst case measured. The largest difference between the two figures was at tt, where the highest bandwidth reads 11.96 MHz measured against 12.18 MHz interpolated. Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads 1.73 to 1.92× and the band from 7.7 to 12.6 MHz admits 1.64×.
-
-## Getting started
-
-Two commands set up and run everything on a machine with the tools below:
-
-```
-make loop     # the main job: the loop bench at the typical corner (settling run, then the loop in lock on transistors)
-make check    # installs the Python packages, builds the logic, runs the tests and sign-off
-```
-
-`make check` is the command that CI runs (`.ci/run`). It runs the unit tests of the measurement code and the logic, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. Every row that is not met is on the pending list, so the verdict is SIGNOFF OPEN.
-
-## Tools
-
-| Tool | Use |
-|---|---|
-| `signoff` | The project's sign-off command. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list. |
-| ngspice 45 with OSDI | Transistor simulation, and d_cosim for the logic |
-| ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
-| Icarus Verilog 13 | The logic in d_cosim, its testbenches and the reset test |
-| Verilator 5 | The real-number model with the logic, for the model and logic benches (`--timing`, no `-march=native`) |
-| Python 3 with numpy, scipy, pytest | Bench scripts and measurement code (installed by `.ci/deps`) |
-
-## Layout of the repository
-
-| Path | Contents |
-|---|---|
-| `circuits/` | One block a file. Leaf blocks are cells of the sign-off configuration; `kimsett.sp` joins them. |
-| `rtl/` | Band logic: start-up sequencer, search, band counter, tracker, lock detector, reference monitor, APB register block, synchronizers, and the d_cosim wrapper of the band-control core |
-| `model/` | Real-number SystemVerilog model of every block, its top with the logic, and the fitted parameters of each corner (`model/params/`, written by the model bench and copied by `make model_params`, the committed files from model bench sims on 35d981c, with the unit's lvt up switch) |
-| `benches/` | Bench scripts and their decks |
-| `kimsett/` | Deck builders, the ngspice runner, the measurement code, the model's parameter reader and the loop's transfer function |
-| `tests/` | pytest tests of the measurement and model code, the logic testbenches and reset test (Icarus), the logic bench's testbench (Verilator) and the planted faults |
-| `signoff/` | `kimsett.toml`, the locked `kimsett.limits.toml` and the pending list |
-| `doc/` | Design review, design notes and plots |
+The figures are from the model bench sims on 76df0a8 at tt and ss and on da92d16 at ff, whose circuits and model are those of the CI run below. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps, which raised the highest bandwidth there. At ff the confirming pass ran band 5 twice (16 points) and the case that sets the highest bandwidth (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8) is still interpolated: on the measured points band 5 does not reach 2.8 GHz inside the window at 30 °C, so the case keeps its interpolated lock, where it should leave the set of cases. Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
 
 ## Benches
 
