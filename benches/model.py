@@ -570,11 +570,14 @@ def loop_cases(tables, window, measured=None):
 
     measured holds oscillator points of some bands, {(r_scale, band): {(end, vctrl): hz}}. A case
     whose lock those points hold takes its vctrl and Kvco from them, and the others take the
-    interpolated shape. Each case's figures say which.
+    interpolated shape. Each case's figures say which. A case whose band is measured on both sides
+    of its interpolated lock, but does not reach the target inside the window there, is dropped,
+    because that band does not lock at that ratio and temperature.
     """
     measured = measured or {}
     cases = []
     used = {}
+    dropped = 0
     low, high = window
     for r_scale, p in tables.items():
         for ratio in RATIOS:
@@ -584,12 +587,15 @@ def loop_cases(tables, window, measured=None):
                     vctrl = model_params.lock_vctrl(p, band, target, temperature, low, high)
                     if vctrl is None:
                         continue
-                    used.setdefault(ratio, set()).add(band)
                     kvco = model_params.ring_gain(p, band, vctrl, temperature)
                     found = None
                     if (r_scale, band) in measured:
                         share = model_params.temperature_share(p, temperature)
                         found = measured_lock(measured[(r_scale, band)], share, target, low, high)
+                        if found is None and spans(measured[(r_scale, band)], vctrl):
+                            dropped += 1
+                            continue
+                    used.setdefault(ratio, set()).add(band)
                     source = "interpolated"
                     if found is not None:
                         vctrl, kvco = found
@@ -608,7 +614,16 @@ def loop_cases(tables, window, measured=None):
         raise SystemExit(f"no band reaches N x 400 MHz inside the window for N = {missing}")
     for ratio in RATIOS:
         print(f"bands used for N={ratio}: {sorted(used[ratio])}")
+    if dropped:
+        print(f"{dropped} cases left out, whose measured band does not reach the target inside the window")
     return cases
+
+
+def spans(points, vctrl, step=5e-3):
+    """Whether measured points {(end, vctrl): hz} hold both temperature ends at least step below
+    and above vctrl."""
+    both = [v for end, v in points if end == "cold" and ("hot", v) in points]
+    return bool(both) and min(both) <= vctrl - step and max(both) >= vctrl + step
 
 
 def point_key(r_scale, end, band, vctrl):

@@ -154,3 +154,37 @@ def test_a_lock_beside_a_grid_point_takes_the_points_of_both_segments():
 def test_a_garbled_point_fails_even_without_a_pair():
     with pytest.raises(SystemExit, match="reads"):
         model_bench.measured_lock({("cold", 0.3): math.nan}, 0.5, 3.2e9, 0.25, 0.45)
+
+
+def slow_runner(tables, off, speed):
+    """Oscillator points from the round tables, with every frequency of band off scaled by speed."""
+    plain = runner(tables)
+
+    def run_points(keys):
+        found = plain(keys)
+        return {key: value * (speed if (key[0], key[2]) == off else 1.0) for key, value in found.items()}
+    return run_points
+
+
+def test_a_measured_band_that_cannot_reach_the_target_leaves_the_cases():
+    tables, grid = round_tables()
+    worst = interpolated_worst(tables)["bw_max"][1]
+    off = (worst["r_scale"], worst["band"])
+    # a band 10 % slow misses every target that the window's 5 % of tuning held before
+    _, cases, _ = model_bench.confirmed_cases(tables, WINDOW, grid, {}, slow_runner(tables, off, 0.9))
+    same = [figures for _, figures in cases
+            if (figures["r_scale"], figures["band"], figures["ratio"], figures["temperature"])
+            == (worst["r_scale"], worst["band"], worst["ratio"], worst["temperature"])]
+    assert same == []
+    found = loop_response.worst(cases)["bw_max"][1]
+    assert (found["r_scale"], found["band"]) != off
+
+
+def test_spans_needs_both_ends_on_both_sides():
+    points = {("cold", 0.40): 1.0, ("hot", 0.40): 1.0, ("cold", 0.42): 1.0, ("hot", 0.42): 1.0}
+    assert model_bench.spans(points, 0.41)
+    assert not model_bench.spans(points, 0.4175)
+    assert not model_bench.spans(points, 0.4025)
+    del points[("hot", 0.42)]
+    assert not model_bench.spans(points, 0.41)
+    assert not model_bench.spans({}, 0.41)
