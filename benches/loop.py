@@ -576,11 +576,12 @@ PHASE_STEP = 50e-12
 FREQUENCY_RATIO = 1.0025
 STEPS = ("phase", "frequency")
 MODEL_STEP_CYCLES = 400
-# A transistor step run first lasts 1.2 times the model's settling time and STEP_TAIL_CYCLES.
+# A transistor step run first lasts 1.1 times the model's settling time and STEP_TAIL_CYCLES.
 # A run that has not settled with that tail left is run again, 1.3 times as long as the time it
 # reached, at most STEP_EXTENSIONS times and never past STEP_MAX_CYCLES (500 ns, about 60
-# CPU-minutes), so that the transistors' own settling is measured, not bounded.
-STEP_MARGIN = 1.2
+# CPU-minutes), so that the transistors' own settling is measured, not bounded. The transistors
+# settled 1.03 to 1.04 times later than the model at the corners in the CI run on 58a0f40.
+STEP_MARGIN = 1.1
 STEP_TAIL_CYCLES = 8
 STEP_EXTENSION = 1.3
 STEP_EXTENSIONS = 2

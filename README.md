@@ -174,7 +174,7 @@ The loop bench compares the model with the whole transistor loop on two steps of
 | Phase | every reference edge 50 ps earlier | largest fb-minus-reference offset of the sign opposite to the step (the overshoot) | from the step edge until the offset stays within 10 % of 50 ps |
 | Frequency | reference period 0.25 % shorter (400 to 401 MHz) | largest fb-minus-reference offset | from the step edge until the fb frequency, taken over each run of four fb periods, stays within 10 % of the 1 MHz step from 401 MHz |
 
-Offsets are measured at each reference edge, from the crossings of half the supply, less the mean offset of the cycles before the step. A settling time is interpolated linearly between the last cycle outside the 10 % band and the first inside it. A transistor step run lasts 1.2 times the model's settling time and eight more cycles. A run that has not settled with eight cycles of its record left is run again, 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled then fails the bench, so the transistors' settling time is measured and never a bound. The transistors start with a small drift of the offset before the step, because the lock state is found to 0.01 % of 3.2 GHz. The model's step is run again from a vctrl at which it drifts as the transistors did, found from its drift at the lock state and 0.1 mV above it, and the rows compare that run with the transistors (phase_step_error_unmatched_pct and freq_step_error_unmatched_pct give the comparison from the lock state itself). Each agreement figure (phase_step_error_pct and freq_step_error_pct) is the larger of the two relative differences, |model − transistors| / transistors, of the peak phase error and of the settling time, in per cent.
+Offsets are measured at each reference edge, from the crossings of half the supply, less the mean offset of the cycles before the step. A settling time is interpolated linearly between the last cycle outside the 10 % band and the first inside it. A transistor step run lasts 1.1 times the model's settling time and eight more cycles. A run that has not settled with eight cycles of its record left is run again, 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled then fails the bench, so the transistors' settling time is measured and never a bound. The transistors start with a small drift of the offset before the step, because the lock state is found to 0.01 % of 3.2 GHz. The model's step is run again from a vctrl at which it drifts as the transistors did, found from its drift at the lock state and 0.1 mV above it, and the rows compare that run with the transistors (phase_step_error_unmatched_pct and freq_step_error_unmatched_pct give the comparison from the lock state itself). Each agreement figure (phase_step_error_pct and freq_step_error_pct) is the larger of the two relative differences, |model − transistors| / transistors, of the peak phase error and of the settling time, in per cent.
 
 ## Simulation set-up
 
