@@ -320,6 +320,9 @@ Frequency step read on single periods
 Kickback onto the window edges and a stop inside a slow decision
    The StrongARM's input pair draws its channel charge from its gates as the tail switches on, up to 1.4 fC an evaluation, and on the former 0.2 pF reservoirs this moved the window edge by 1.9 to 8 mV during the decision and left it up to 1.6 mV above its tap between decisions. The reservoirs are now 4.5 pF (upper) and 2.5 pF (lower), which hold the dip under 0.39 mV and the offset under 0.06 mV at every corner, and their mux switches are 32 fins wide, so a one-tap window change settles within 0.5 mV in 44 ns at ss, inside the closing stage's 400 ns wait. As MOS capacitors the added 6.6 pF take about 200 µm². The settling run stopped with "timestep too small" because a trapezoidal step of about twice the latch's regeneration time constant (5.1 ps at ss −40 °C and 3.1 ps at ff with the run's 2 fF a node) makes the step's matrix singular. The Newton iterate then diverges, and because ngspice starts each retry from that iterate and the kit's models evaluate it as it stands, every shorter step fails too. A comparator run within about 0.1 mV of the trip point under the settling run's settings stopped this way at every corner but ss 105 °C. A 5 fF capacitor across the latch nodes holds the time constant near 8 ps at ff and above it elsewhere, so the 10 ps step limit stays under twice it, and it leaves the common-mode discharge before regeneration as it was. ``trtol=1`` also removed every stop but cost 1.8 times the CPU of the settling run. The decision at 0 mV of overdrive now takes up to 362 ps on the transistor runs' settings (ss −40 °C), inside the 1.25 ns half period (comparator bench sims).
 
+Interpolated case kept after its band was measured
+   In the CI run on 58a0f40 the highest bandwidth at ff, 13.46 MHz, came from N = 7, band 5, 30 °C, at vctrl 0.472 V, 0.5 mV under the window's top edge, and stayed interpolated after both confirming passes spent their 16 points. On its measured points band 5 runs slower there and does not reach 2.8 GHz inside the window at 30 °C, so the measured lock gave nothing and the case kept its interpolated lock, although that band does not lock at that ratio and temperature. A case whose band is measured on both sides of its interpolated lock and does not reach the target inside the window is now left out. At ff the highest bandwidth is then 13.08 MHz on a measured case (N = 6, band 0, 20 °C), with every worst case measured (model bench sim on 1bfe91b).
+
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.
 

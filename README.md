@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 82916cf (CI time, below), whose model rows gave the same figures as the model bench sims on d3477ec. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 58a0f40 (CI time, below), whose model rows gave the same figures as the model bench sims on 76df0a8 (tt, ss) and da92d16 (ff). "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -36,27 +36,29 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Ring start-up from the latched state, enable high (project row) | ≥ 2 GHz | 2.96 GHz worst (ss, 105 °C) | ring_startup bench, CI run |
 | Band 0 after the chip's enable sequence (project rows) | ≥ 1.2 GHz, and within 0.5 % of a held run of band 0 | 1.48 GHz worst (ss, −40 °C), within 0.280 % worst (ss, 105 °C; 0.116 % with the 12-device units) | ring_enable bench, CI run, every corner at −40 and 105 °C |
 | Quadrature spacing under mismatch, worst of 20 seeds, untrimmed | ≤ 4 ps | 1.28 ps at tt, 1.61 ps at ss, 1.07 ps at ff (worst 45° spacing 1.44, 1.78 and 1.13 ps) | ring_mismatch bench, CI run |
-| Random jitter, 10 kHz to 200 MHz (estimate from sensitivities and device noise) | ≤ 4 ps | 2.10 ps at tt, 2.37 at ss, 2.00 at ff (2.04, 2.31 and 1.94 ps without the 0.5 ps allowance for the divider, phase detector and buffers) | noise bench, charge-kick sensitivities and .noise, CI run |
+| Random jitter, 10 kHz to 200 MHz (estimate from sensitivities and device noise) | ≤ 4 ps | 2.12 ps at tt, 2.40 at ss, 1.98 at ff (2.06, 2.35 and 1.91 ps without the 0.5 ps allowance for the divider, phase detector and buffers) | noise bench, charge-kick sensitivities and .noise, CI run |
 | Jitter from 10 mV of supply ripple at 100 MHz (stretch) | ≤ 3 ps | missed: 10.4 ps at tt, 16.2 at ss, 6.8 at ff | noise bench, CI run |
-| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 10.94 ps at tt, 12.52 ps at ss, 10.42 ps at ff, worst seed 7.44 ps (ss) | pump_mismatch bench, CI run |
+| Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 10.76 ps at tt, 12.51 ps at ss, 10.27 ps at ff, worst seed 7.56 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
 | Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
 | Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 4.17 µs, 0.95 and 0.32 µs (ff); 3.77 µs and 1.04 at ff, 105 °C, 0.40 µs at tt, −40 °C | band_hop bench, CI run; the 105 °C and −40 °C figures from sims on 3bb6197 |
-| Lock at tt, two-run form | locked | locked: the settling run hops from band 15 to 16, locks at 1.124 µs and holds three lock-detector windows with count errors of 0 and an offset spread of 0.19 ps, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 21 to 23 in two hops, at 1.524 µs) and ff (band 9 to 10, at 1.124 µs), held three windows with spreads of 0.06 and 0.17 ps | loop bench, CI run |
-| Static phase error, transistor run | ≤ 15 ps | 0.38 ps at tt, 0.49 ps at ss, 0.10 ps at ff | loop bench, transistor run, CI run |
-| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.03 mW (1.85 at ss, 2.31 at ff) | loop bench, transistor run, CI run |
-| Reference spur (stretch) | ≤ −35 dBc | −49.4 dBc at tt, −53.7 at ss, −45.3 at ff | loop bench, transistor run, CI run |
-| Agreement with the model on a reference phase step | ≤ 20 % | 8.2 % at tt, 11.4 % at ss, 5.2 % at ff (overshoot 8.66 ps on transistors against 8.15 ps in the model at tt, settling 141.7 against 130.1 ns) | loop bench, step runs from the bench's lock state against the model, CI run |
-| Agreement with the model on a reference frequency step | ≤ 20 % | 5.5 % at tt, 8.8 % at ss, 8.1 % at ff (peak 41.6 ps on transistors against 40.3 ps in the model at tt) | loop bench, CI run |
+| Lock at tt, two-run form | locked | locked: the settling run steps once from the preset band 15 to 16, locks at 1.124 µs, three lock-detector windows inside its 1.604 µs cut-off, and holds three windows with count errors of 0, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23 in one step) and ff (band 9 to 10), both at 1.124 µs with three windows to spare, and held three windows | loop bench, CI run |
+| One closing step, and room before the settling run's cut-off (project rows) | 1 step, ≥ 2 lock windows | 1 step and 3.00 windows at every corner | loop bench, CI run |
+| Static phase error, transistor run | ≤ 15 ps | 0.36 ps at tt, 0.48 ps at ss, 0.06 ps at ff | loop bench, transistor run, CI run |
+| Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.04 mW (1.86 at ss, 2.32 at ff) | loop bench, transistor run, CI run |
+| Reference spur (stretch) | ≤ −35 dBc | −49.2 dBc at tt, −53.5 at ss, −45.1 at ff | loop bench, transistor run, CI run |
+| Agreement with the model on a reference phase step | ≤ 20 % | 3.5 % at tt, 4.6 % at ss, 4.5 % at ff (overshoot 8.49 ps on transistors against 8.34 ps in the model at tt, settling 138.1 against 133.3 ns) | loop bench, step runs from the bench's lock state against the model started with the transistors' drift, CI run |
+| Agreement with the model on a reference frequency step | ≤ 20 % | 1.2 % at tt, 2.2 % at ss, 0.3 % at ff (peak 40.8 ps on transistors against 40.9 ps in the model at tt, settling over four fb periods 129.3 against 130.8 ns) | loop bench, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.90 MHz at tt, 7.46 MHz at ss (N = 9, band 21, 85 °C, R ×0.8, C ×1.2), 8.92 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, sims on d3477ec |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 11.96 MHz at tt, 12.46 at ss, 12.77 at ff (N = 6, band 0, 20 °C, R and C ×0.8) | model bench, sims on d3477ec |
-| Phase margin | ≥ 50° | 58.2° at tt, 55.1° at ss (N = 9, band 21, 85 °C, R and C ×0.8), 58.3° at ff | model bench, sims on d3477ec |
-| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 9.9 ps at tt, 8.4 ps at ss, 8.7 ps at ff | model bench, sims on d3477ec |
-| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.2 ps at tt, 14.6 ps at ss, 10.6 ps at ff | model bench, sims on d3477ec |
-| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, sims on d3477ec |
-| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, sims on d3477ec |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.72 MHz at tt, 7.19 MHz at ss (N = 9, band 21, R ×0.8, C ×1.2), 9.11 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, CI run |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.05 MHz at tt, 11.77 at ss (CI run), 13.08 at ff (N = 6, band 0, 20 °C, R and C ×0.8; 13.46 MHz on an interpolated case in the CI run, Loop-gain rows below) | model bench, CI run and sim on 1bfe91b |
+| Phase margin | ≥ 50° | 57.9° at tt, 54.3° at ss (N = 9, band 21, R and C ×0.8), 58.6° at ff | model bench, CI run |
+| Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.2 ps at tt, 9.7 ps at ss, 8.7 ps at ff | model bench, CI run |
+| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.5 ps at tt, 15.6 ps at ss, 10.4 ps at ff | model bench, CI run |
+| Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, CI run |
+| Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, CI run |
+| Comparator kickback on its window edge, 0 to 1 mV past the trip point (project row) | ≤ 0.5 mV | 0.385 mV worst (ff, 105 °C), 0.154 mV at ss −40 °C | comparator bench, CI run, every corner at −40 and 105 °C |
 | Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -73,23 +75,24 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last clean-clone `.ci/run`, on 82916cf, took 80 minutes (4791 s) and passed with verdict SIGNOFF OPEN, against 106 minutes at the last review. The tests ran beside the sign-off and took 6 minutes, the spec stage took 66 minutes (3982 s) and the fault stage 13 (801 s). The spec stage's benches took 497 CPU-minutes. `make loop_full` ran beside it on one core for its first 16 minutes. The bench table below is from that run.
+The last clean-clone `.ci/run`, on 58a0f40, took 93 minutes (5554 s) and passed with verdict SIGNOFF OPEN. The tests ran beside the sign-off and took 2 minutes, the spec stage took 78 minutes (4707 s) and the fault stage 14 (838 s). The spec stage's benches took 575 CPU-minutes, against 497 in the run on 82916cf (80 minutes). Beside it, a model bench sim at ff took about 25 CPU-minutes in its first 13 minutes, and two loop benches of `make loop_crossings` ran at the lowest priority. The added CPU is the comparator bench (20 CPU-minutes), and in the loop bench the preset's comparator staircases, the pump's second charge run and step runs sized 1.2 times the model's settling plus a tail of eight cycles (93 to 110 CPU-minutes a corner against 87 to 100). After the run the step runs were cut to 1.1 times the model's settling, since the transistors settled within 1.04 times it at every corner, which saves about 13 CPU-minutes. A run on a busier machine can pass 100 minutes, so ci_time stays on the pending list.
 
 | Bench | Runs | CPU-minutes a run | Wall time a run, minutes |
 |---|---|---|---|
-| ring | 6 | 9.1 to 10.9 | 11 to 17 |
-| ring_mismatch | 3 | 1.8 to 2.2 | 2 to 4 |
-| ring_startup | 6 | 0.1 to 0.2 | 0 to 1 |
-| ring_enable | 6 | 4.8 to 7.5 | 6 to 9 |
-| band_hop | 3 | not printed | 2 to 5 |
-| divider | 3 | 3.2 to 3.7 | 3 to 5 |
-| loop | 3 | 86.7 to 100.0 | 37 to 50 |
-| model | 3 | 19.0 to 25.4 | 46 to 53 |
-| noise | 3 | 3.5 to 4.2 | 5 to 24 |
-| pump_mismatch | 3 | 9.1 to 10.0 | 5 to 6 |
-| logic | 1 | 5.3 to 5.3 | 6 to 6 |
+| ring | 6 | 9.8 to 12.0 | 13 to 26 |
+| ring_mismatch | 3 | 2.0 to 2.3 | 4 to 5 |
+| ring_startup | 6 | 0.1 to 0.2 | 0 to 2 |
+| ring_enable | 6 | 4.8 to 7.3 | 5 to 7 |
+| band_hop | 3 | not printed | 2 to 10 |
+| divider | 3 | 3.1 to 3.6 | 3 to 4 |
+| loop | 3 | 93.1 to 109.7 | 47 to 59 |
+| model | 3 | 24.8 to 30.8 | 53 to 62 |
+| noise | 3 | 3.7 to 4.3 | 4 to 8 |
+| pump_mismatch | 3 | 8.8 to 9.5 | 10 |
+| comparator | 6 | 3.1 to 3.4 | 1 to 6 |
+| logic | 1 | 5.7 | 7 |
 
-The levers, each measured:
+The levers that took the run on 82916cf from 106 to 80 minutes, each measured:
 
 - The tests run beside the sign-off instead of before it, which takes their 4 minutes off the wall time. The check builds the d_cosim logic once before both start, because a test target that rebuilt it under a running loop bench hung the first such run (design notes).
 - The logic bench runs its reset test beside its build and its cases on every free slot. Alone it took 2.0 minutes against 3.9, and in the fault stage, where the band_counter_wraps fault reruns it, it no longer runs two cases at a time on an idle machine.
@@ -126,10 +129,10 @@ The model bench first finds the cases that set the lowest and highest bandwidth 
 | Row | Limit | Interpolated | Measured, worst corner | Margin |
 |---|---|---|---|---|
 | bandwidth_low | ≥ 7 MHz | 7.20 MHz (ss) | 7.19 MHz (ss) | 2.7 % |
-| bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.46 MHz (ff), on an interpolated band | 3.9 % |
+| bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.08 MHz (ff) | 6.6 % |
 | phase_margin | ≥ 50° | 54.35° (ss) | 54.32° (ss) | 8.6 % |
 
-The figures are from the model bench sims on 76df0a8 at tt and ss and on da92d16 at ff, whose circuits and model are those of the CI run below. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps, which raised the highest bandwidth there. At ff the confirming pass ran band 5 twice (16 points) and the case that sets the highest bandwidth (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8) is still interpolated: on the measured points band 5 does not reach 2.8 GHz inside the window at 30 °C, so the case keeps its interpolated lock, where it should leave the set of cases. Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
+The figures are from the CI run on 58a0f40 at tt and ss and from the model bench sim on 1bfe91b at ff. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
 
 ## Benches
 
