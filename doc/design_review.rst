@@ -227,8 +227,8 @@ The landings after the model review were read with their CI figures, and the loo
    * - N1
      - The phase margin at ss is met by 1.1° (51.1°, N = 9, band 21, 95 °C, R and C ×0.8), on a band whose tuning shape is interpolated between bands 16 and 31 and never run. The interpolation's worst tuning error, 6.6 %, is worth about 1° there.
      - high
-     - The model bench runs the band of each case that sets bw_min_mhz, bw_max_mhz and pm_min_deg at its resistor extreme and both temperature ends around its lock vctrl, recomputes those cases from the runs, repeats once where the worst case moves, and prints the interpolated and the measured figure. C1 is 10.8 pF, 20 % larger. The phase margin is 58.2°, 55.1° and 58.3° at tt, ss and ff and the bandwidths 7.46 to 12.77 MHz, all from measured bands (model bench sims on d3477ec).
-     - Model bench rows bandwidth_low, bandwidth_high and phase_margin, with bw_min_interpolated_mhz, bw_max_interpolated_mhz, pm_min_interpolated_deg and confirm_points beside them. Tests in test_confirm_pass.py, among them test_a_band_off_the_interpolation_moves_the_lowest_bandwidth_by_its_gain.
+     - The model bench runs the band of each case that sets bw_min_mhz, bw_max_mhz and pm_min_deg at its resistor extreme and both temperature ends around its lock vctrl, recomputes those cases from the runs, repeats once where the worst case moves, and prints the interpolated and the measured figure. C1 is 10.8 pF, 20 % larger. The phase margin was 58.2°, 55.1° and 58.3° at tt, ss and ff and the bandwidths 7.46 to 12.77 MHz, all from measured bands (model bench sims on d3477ec). With the pump's gain into the loop filter in the model and the pump 2.6 % stronger (N8), they are 57.9°, 54.3° and 58.6° and 7.19 to 13.08 MHz (CI run on 58a0f40, the highest bandwidth from the model bench sim on 1bfe91b), and a case whose measured band does not reach its target inside the window is left out.
+     - Model bench rows bandwidth_low, bandwidth_high and phase_margin, with bw_min_interpolated_mhz, bw_max_interpolated_mhz, pm_min_interpolated_deg and confirm_points beside them. Tests in test_confirm_pass.py, among them test_a_band_off_the_interpolation_moves_the_lowest_bandwidth_by_its_gain and test_a_measured_band_that_cannot_reach_the_target_leaves_the_cases.
    * - N2
      - The random-jitter row takes its loop from the committed model parameters at N = 8 alone, so a pump or filter change cannot move the loop-shaped share, and the lowest-bandwidth case is never evaluated.
      - medium
