@@ -122,6 +122,19 @@ No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every 
 
 The model plot shows lock from reset release at ss (search from the MSB, closing stage, lock at 2.26 µs, 2.24 µs after the release) and the −40 to 105 °C ramp at N = 9 with its three tracking hops (model bench sim on 76df0a8). The model bench measures the blocks at both resistor extremes, because the filter's R, R_vi and the J_ref resistor are scaled together, and pairs each extreme with the filter's R at the same value. With each band's own tuning shape the loop gain spreads 1.73 to 1.92× over band, ratio, temperature and the passive extremes. C1 is 10.8 pF, 20 % over the 10 MHz design, which gives the phase margin its room at the low-gain end (design notes). The model runs of the agreement rows take their own smaller parameter set from the loop bench's block runs: the pump, its charge per cycle and the locked band against vctrl (`model/README.md`).
 
+### Loop bench at the crossings
+
+`make loop_crossings` runs the loop bench at the four crossings of `make crossings`, two at a time, outside CI, into `build/loop_crossings`. It was started on da92d16, whose circuits and loop bench are those of the current head except that the step runs were sized at 1.2 times the model's settling, with the two crossings that missed at the review first. Those two finished; the other two were still running when this was written and have no figures yet (pending list).
+
+| Crossing | Lock | Closing steps, windows to spare | Static phase error | Power | Phase step agreement | Frequency step agreement |
+|---|---|---|---|---|---|---|
+| ss, −40 °C (0.665 V, R and C ×1.2) | locked at 1.124 µs, held three windows | 1 (band 20 to 21), 3.00 | 0.14 ps | 1.72 mW | 7.1 % | 5.8 % |
+| ff, R and C ×1.2 | locked at 1.124 µs, held three windows | 1 (band 18 to 19), 3.00 | 0.02 ps | 2.17 mW | 3.4 % | 2.6 % |
+| ss, R and C ×0.8 | not run yet | | | | | |
+| ff, 105 °C, 0.665 V | not run yet | | | | | |
+
+At the review these two crossings read 20.3 and 15.8 % (ss −40 °C, frequency and phase step) and at least 21.3 % (ff, R and C ×1.2, a bound). At ss −40 °C the settling run, which stopped at 103.6 ns at the review, now completes. Every step run of the two settled inside its first record. The margins table does not hold these runs yet.
+
 ### Loop-gain rows
 
 The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape. It then runs the band of each such case at that case's resistor extreme and at both temperature ends, on the points of the shape grid around its lock vctrl, and takes the case's Kvco and lock point from those runs. Where the worst case then moves to a band or segment that was not run, a second pass runs that one. The pass adds at most 16 oscillator points a corner in at most two passes, and says so when it stops short. The budget was 12 until the ff run on 76df0a8 spent it on its first pass and left the highest bandwidth on an interpolated band. The rows take the figures from the measured bands.
