@@ -388,10 +388,9 @@ def start_snapshot(run, state, folder):
                             {node: value for node, value in nodes.items()
                              if node.startswith("xpll.xbias.") or node in ("xpll.vring", "xpll.icp")})
     rest += "\n" + decks.initial_conditions({node: value for node, value in nodes.items() if node.startswith("xpll.xcp.")})
-    # the window edges' reservoirs take tens of ns to charge from rest, so they start at their taps
     rest += (f"\n.ic v(xpll.vctrl)={state['vctrl']:.6f} v(xpll.vint)={state['vint']:.6f}"
              f" v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0\n.ic v(fb)=0 v(xpll.xdivider.fb_b)={vdd}"
-             f"\n.ic v(xpll.xwindow.upper)={18 / 28 * vdd:.5f} v(xpll.xwindow.lower)={10 / 28 * vdd:.5f}")
+             "\n" + decks.reservoir_start("xpll.xwindow", vdd))
 
     # The reference is held low, so an fb edge sets the phase detector's down output for good. The
     # divider's start state can put the first fb edge anywhere in the first feedback period. When

@@ -448,8 +448,7 @@ def comparator_edges(run, edges, full_only=False):
         lines += [f"n{net}_p {net}_load {net} vdd vdd pmos_rvt l=21n nfin=2",
                   f"n{net}_n {net}_load {net} 0 0 nmos_rvt l=21n nfin=2"]
     lines += decks.wires(["ref_in", "refclk", "inner", "comp_hi", "comp_lo", "comp_hi_load", "comp_lo_load"])
-    # the reservoirs start at their taps, which from rest they take about 90 ns at ss to reach
-    lines += [f".ic v(xwindow.upper)={18 / 28 * vdd:.5f} v(xwindow.lower)={10 / 28 * vdd:.5f}"]
+    lines += [decks.reservoir_start("xwindow", vdd)]
     lines += [f".tran 1p {stop:.4e} 0 3p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "run",
               "wrdata comparators.dat v(refclk) v(comp_hi) v(comp_lo) v(vmid)", "quit", ".endc", ".end"]

@@ -74,6 +74,12 @@ def window(vdd):
     return {"low": 0.3571 * vdd, "mid": 0.5 * vdd, "high": 0.6429 * vdd}
 
 
+def reservoir_start(instance, vdd):
+    """An .ic line that starts the window comparator's edge reservoirs at their full-window taps,
+    which they take tens of ns to reach from rest."""
+    return f".ic v({instance}.upper)={18 / 28 * vdd:.5f} v({instance}.lower)={10 / 28 * vdd:.5f}"
+
+
 def thermometer(code):
     if not 0 <= code <= UNITS:
         raise ValueError(f"band code {code} outside 0..{UNITS}")

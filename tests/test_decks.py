@@ -48,3 +48,8 @@ def test_every_bench_deck_takes_the_wire_load_from_its_script():
         settings = [line for line in deck.read_text().splitlines() if line.lower().startswith(".param wire_cap")]
         if "{wire_cap}" in deck.read_text():
             assert settings == [".param wire_cap=@WIRE_CAP@"], deck.name
+
+
+def test_reservoir_start_puts_each_edge_at_its_full_window_tap():
+    line = decks.reservoir_start("xpll.xwindow", 0.7)
+    assert line == ".ic v(xpll.xwindow.upper)=0.45000 v(xpll.xwindow.lower)=0.25000"
