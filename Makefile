@@ -93,9 +93,11 @@ crossing_ff_high_passives := --corner ff --at res_scale=1.2 --at cap_scale=1.2
 crossings:
 	@status=0; for crossing in $(CROSSINGS); do $(MAKE) --no-print-directory crossing_$$crossing || status=1; done; exit $$status
 
-# the loop bench at every crossing, two at a time, outside CI (about 100 CPU-minutes each)
+# the loop bench at every crossing, two at a time unless LOOP_CROSSING_JOBS says otherwise,
+# outside CI (about 100 CPU-minutes each); the ngspice runs share one slot a core in any case
+LOOP_CROSSING_JOBS ?= 2
 loop_crossings: deps cosim
-	@$(MAKE) --no-print-directory -k -j 2 $(addprefix loop_crossing_,$(CROSSINGS))
+	@$(MAKE) --no-print-directory -k -j $(LOOP_CROSSING_JOBS) $(addprefix loop_crossing_,$(CROSSINGS))
 
 loop_crossing_%:
 	@test -n "$(crossing_$*)" || { echo "no crossing $*; there are $(CROSSINGS)"; exit 1; }
