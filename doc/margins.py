@@ -291,12 +291,16 @@ def render(command, config, single_sources, double_sources, comparison_lines, cr
 
     sources = [[load, f"``{source['folder']}``", source["verdict"]]
                for load, group in (("0.15 fF", single_sources), ("0.30 fF", double_sources)) for source in group]
+    if not double_sources:
+        sources.append(["0.30 fF", "none given", "not run"])
     sources += [[f"crossing {name}", f"``{folder}``", "sim"] for name, folder in crossings]
     lines += ["Sources", "-------", ""]
     lines += csv_table("Runs read", ["Wire load or crossing", "signoff output", "Verdict"], sources)
 
     flagged = [line for line in comparison_lines if line["marks"]]
     lines += ["Rows at 0.15 and 0.30 fF", "------------------------", ""]
+    if not double_sources:
+        lines += ["No run at 0.30 fF was given to this copy, so every row is marked missing at 2x.", ""]
     counted = {mark: sorted({marked_name(line) for line in flagged if mark in line["marks"]})
                for mark in ("fails at 2x", "shrinks by over a quarter", "missing at 1x", "missing at 2x")}
     summary = [[mark, str(len(names)), ", ".join(names) or "none"] for mark, names in counted.items()]
@@ -311,7 +315,8 @@ def render(command, config, single_sources, double_sources, comparison_lines, cr
                                                 "Share 0.30 fF", "Mark"], body)
 
     lines += ["Crossings", "---------", "",
-              f"Each crossing runs {', '.join(benches)} at 0.15 fF (``make crossings``).", ""]
+              f"Each crossing is read for the benches {', '.join(benches)} at 0.15 fF: ``make crossings`` runs "
+              "the block benches there and ``make loop_crossings`` the loop bench.", ""]
     failing = [f"{line['row']} at {line['crossing']} ({line['where']})" for line in crossing_rows
                if "fails" in line["marks"]]
     absent = sum("missing" in line["marks"] for line in crossing_rows)
@@ -328,7 +333,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/kimsett.toml")
     parser.add_argument("--single", nargs="+", required=True, help="signoff outputs at 0.15 fF")
-    parser.add_argument("--double", nargs="+", required=True, help="signoff outputs at 0.30 fF")
+    parser.add_argument("--double", nargs="+", default=[],
+                        help="signoff outputs at 0.30 fF; left out, every row is missing at 2x and the table says so")
     parser.add_argument("--crossing", action="append", default=[], metavar="NAME=FOLDER")
     parser.add_argument("--benches", nargs="+", default=[], help="the benches that each crossing runs")
     parser.add_argument("--out", required=True)

@@ -155,5 +155,19 @@ def test_a_crossing_read_from_two_folders(tmp_path):
     assert table_line(text, "ff_hot_low_supply", "ring_startup", "ff temp=105 vdd=0.665").endswith('""')
 
 
+def test_a_table_without_a_doubled_run_says_so(tmp_path):
+    out = tmp_path / "margins.rst"
+    status = margins.main(["--config", str(CASE / "kimsett.toml"), "--single", str(CASE / "single"),
+                           "--crossing", f"ff_hot_low_supply={CASE / 'crossing'}", "--benches", "ring_startup", "ring",
+                           "--out", str(out)])
+    assert status == 0
+    text = out.read_text()
+    assert '"0.30 fF", "none given", "not run"' in text
+    assert "No run at 0.30 fF was given to this copy" in text
+    line = table_line(text, "ring_low", "tt temp=-40")
+    assert '"1.8819", "missing", "0.51812", "missing", "21.6 %", "", "missing at 2x"' in line
+    assert table_line(text, "ff_hot_low_supply", "ring_high", "ff temp=105 vdd=0.665").endswith('"fails"')
+
+
 def test_a_row_given_twice_at_a_crossing_fails(tmp_path):
     assert generate_two(tmp_path, CASE / "crossing")[0] == 1
