@@ -242,7 +242,7 @@ The landings after the model review were read with their CI figures, and the loo
    * - N4
      - At ss the settling run needs both closing steps and declares lock at 1.52 µs against its 1.6 µs cut-off, because the preset follows the ideal window edges and not the comparators' trip points.
      - medium
-     - The preset is the highest band that misses 3.2 GHz at the high comparator's trip point, measured by the comparator staircases in the same bench, and the band above must reach 3.2 GHz there and stay under it at the low trip point. The settling run's cut-off is the slowest lock of the three corners with one step (1.124 µs) plus three lock-detector windows, 1.604 µs, and the log gives the lock time against it. At ss the preset is band 22, the closing stage steps once to band 23 and lock comes at 1.124 µs with three windows to spare, and at ss −40 °C the same holds from band 20 to 21 (loop bench sims on 1ff7e69).
+     - The preset is the highest band that misses 3.2 GHz at the high comparator's trip point, measured by the comparator staircases in the same bench, and the band above must reach 3.2 GHz there and stay under it at the low trip point. The settling run's cut-off is the slowest lock of the three corners with one step (1.124 µs) plus three lock-detector windows, 1.604 µs, and the log gives the lock time against it. At ss the preset is band 22, the closing stage steps once to band 23 and lock comes at 1.124 µs with three windows to spare, and at ss −40 °C the same holds from band 20 to 21 (loop bench sims on 1ff7e69). ``make loop_crossings`` on edadf44 ran all four crossings: each locked at 1.123 to 1.124 µs after one closing step, with 3.00 windows to spare (README).
      - Project rows closing_one_step (band_hops at most 1) and lock_cutoff_room (lock_spare_windows at least 2) of the loop bench at every corner, and at the crossings through ``make loop_crossings``.
    * - N5
      - doc/margins.rst names a run folder outside the project and lists known crossing misses as missing rather than failing.
@@ -257,10 +257,10 @@ The landings after the model review were read with their CI figures, and the loo
    * - N7
      - At ss −40 °C the settling run stops inside the high comparator's regeneration with "timestep too small", and the comparator's reference node moves 3.2 mV during a decision against the 0.5 mV that its mux claims.
      - high
-     - The comparator bench bisects each comparator to its trip point and runs it 0, 0.1 and 1 mV past it, under the transistor runs' and the settling run's settings. The stop was reproduced there at every corner but ss 105 °C: a trapezoidal step of about twice the latch's regeneration time constant cannot converge. A 5 fF capacitor across the latch nodes keeps that constant near 8 ps at ff and above it elsewhere, and every run now completes. The edge reservoirs are 4.5 and 2.5 pF and their mux switches 32 fins, so the worst dip is 0.385 mV (ff, 105 °C) and a one-tap window change settles in 44 ns at ss (design notes). At ss −40 °C the loop bench's settling run completes, locks at 1.124 µs after one step and holds, and both steps agree within 6.6 % (loop bench sim beside this work, on the working tree before its commit).
+     - The comparator bench bisects each comparator to its trip point and runs it 0, 0.1 and 1 mV past it, under the transistor runs' and the settling run's settings. The stop was reproduced there at every corner but ss 105 °C: a trapezoidal step of about twice the latch's regeneration time constant cannot converge. A 5 fF capacitor across the latch nodes keeps that constant near 8 ps at ff and above it elsewhere, and every run now completes. The edge reservoirs are 4.5 and 2.5 pF and their mux switches 32 fins, so the worst dip is 0.385 mV (ff, 105 °C) and a one-tap window change settles in 44 ns at ss (design notes). At ss −40 °C the loop bench's settling run completes, locks at 1.124 µs after one step and holds, and both steps agree within 6.6 % (loop bench sim beside this work, on the working tree before its commit). In ``make loop_crossings`` on edadf44 the ss −40 °C settling run completes, locks at 1.124 µs after one step (band 20 to 21) and holds three windows, and the steps agree within 7.1 and 5.8 %.
      - Project row comparator_kickback of the comparator bench at every corner at −40 and 105 °C, whose runs past the trip point under the settling run's settings must complete. Tests in test_comparator.py. The loop bench at ss −40 °C in ``make loop_crossings`` (README).
    * - N8
      - At ss −40 °C the frequency step agrees to 20.3 % and the phase step to 15.8 %, and with ff and R and C ×1.2 the transistor run ended before the transistors settled, so the figure is a bound.
      - medium
-     - A transistor step run that has not settled with eight cycles of its record left is run again 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled fails the bench. Taken apart at ss, the ring's gain on transistors matched the model's (0.632 against 0.631 GHz/V) and matching the model's drift before the step to the transistors' moved its settling by under 1 ns, but the pump delivered about 6 % less charge into the loop filter than its DC current. The model and loop benches now measure that ratio and scale the model's pump by it, the pump's bias diode lost one fin to restore the loop gain, and the model's step starts with the transistors' drift. At ss −40 °C the frequency step's settling was set by the scatter of single fb periods (0.17 ps rms), and it is now read over four periods, which took the same runs from 28.2 to 10.2 % (design notes).
-     - Loop bench sims at ss and ss −40 °C on 1ff7e69, in which the ss −40 °C steps were run again once, longer. Tests test_settled_in_record_needs_the_tail_after_settling, test_frequency_step_over_four_periods_reads_through_edge_jitter and test_pump_gain_of_a_loaded_pump. ``make loop_crossings`` (README).
+     - A transistor step run that has not settled with eight cycles of its record left is run again 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled fails the bench. Taken apart at ss, the ring's gain on transistors matched the model's (0.632 against 0.631 GHz/V) and matching the model's drift before the step to the transistors' moved its settling by under 1 ns, but the pump delivered about 6 % less charge into the loop filter than its DC current. The model and loop benches now measure that ratio and scale the model's pump by it, the pump's bias diode lost one fin to restore the loop gain, and the model's step starts with the transistors' drift. At ss −40 °C the frequency step's settling was set by the scatter of single fb periods (0.17 ps rms), and it is now read over four periods, which took the same runs from 28.2 to 10.2 % (design notes). In ``make loop_crossings`` on edadf44 the phase step agrees within 0.9 to 7.3 % and the frequency step within 2.2 to 5.8 % at the four crossings, 7.1 and 5.8 % at ss −40 °C and 3.4 and 2.6 % with ff and R and C ×1.2, and every step run settled inside its first record (README).
+     - Loop bench sims at ss and ss −40 °C on 1ff7e69, in which the ss −40 °C steps were run again once, longer, and ``make loop_crossings`` on edadf44. Tests test_settled_in_record_needs_the_tail_after_settling, test_frequency_step_over_four_periods_reads_through_edge_jitter and test_pump_gain_of_a_loaded_pump. The agreement rows at the four crossings in doc/margins.rst and the README.

@@ -124,16 +124,16 @@ The model plot shows lock from reset release at ss (search from the MSB, closing
 
 ### Loop bench at the crossings
 
-`make loop_crossings` runs the loop bench at the four crossings of `make crossings`, two at a time, outside CI, into `build/loop_crossings`. It was started on da92d16, whose circuits and loop bench are those of the current head except that the step runs were sized at 1.2 times the model's settling, with the two crossings that missed at the review first. Those two finished; the other two were still running when this was written and have no figures yet (pending list).
+`make loop_crossings` runs the loop bench at the four crossings of `make crossings`, outside CI, into `build/loop_crossings`, two at a time unless `LOOP_CROSSING_JOBS` gives another count. It ran in full on edadf44, whose circuits, model and loop bench are those of the current head, four at a time on an otherwise idle machine, in 50 minutes (17:42 to 18:32), 80.0 to 82.9 CPU-minutes a crossing. Every loop row is met at all four.
 
-| Crossing | Lock | Closing steps, windows to spare | Static phase error | Power | Phase step agreement | Frequency step agreement |
-|---|---|---|---|---|---|---|
-| ss, −40 °C (0.665 V, R and C ×1.2) | locked at 1.124 µs, held three windows | 1 (band 20 to 21), 3.00 | 0.14 ps | 1.72 mW | 7.1 % | 5.8 % |
-| ff, R and C ×1.2 | locked at 1.124 µs, held three windows | 1 (band 18 to 19), 3.00 | 0.02 ps | 2.17 mW | 3.4 % | 2.6 % |
-| ss, R and C ×0.8 | not run yet | | | | | |
-| ff, 105 °C, 0.665 V | not run yet | | | | | |
+| Crossing | Lock | Closing step, windows to spare | Hold, offset spread | Static phase error | Power | Spur | Phase step agreement | Frequency step agreement |
+|---|---|---|---|---|---|---|---|---|
+| ss, −40 °C (0.665 V, R and C ×1.2) | at 1.124 µs | band 20 to 21, 3.00 | three windows, 0.004 ps | 0.14 ps | 1.72 mW | −52.3 dBc | 7.1 % (settling 141.8 ns on transistors, 131.8 ns in the model) | 5.8 % (135.1 against 127.3 ns) |
+| ff, 105 °C, 0.665 V (R and C ×0.8) | at 1.123 µs | band 12 to 13, 3.00 | three windows, 0.09 ps | 0.28 ps | 2.10 mW | −47.3 dBc | 0.9 % (134.3 against 133.1 ns) | 2.2 % (134.2 against 131.2 ns) |
+| ss, R and C ×0.8 | at 1.124 µs | band 15 to 16, 3.00 | three windows, 0.30 ps | 0.15 ps | 2.00 mW | −48.8 dBc | 7.3 % (154.8 against 147.3 ns; overshoot 13.79 against 12.79 ps) | 2.8 % (153.0 against 153.1 ns; peak 48.7 against 50.1 ps) |
+| ff, R and C ×1.2 | at 1.124 µs | band 18 to 19, 3.00 | three windows, 0.22 ps | 0.02 ps | 2.17 mW | −50.6 dBc | 3.4 % (126.7 against 122.4 ns) | 2.6 % (105.5 against 103.9 ns) |
 
-At the review these two crossings read 20.3 and 15.8 % (ss −40 °C, frequency and phase step) and at least 21.3 % (ff, R and C ×1.2, a bound). At ss −40 °C the settling run, which stopped at 103.6 ns at the review, now completes. Every step run of the two settled inside its first record. The margins table does not hold these runs yet.
+The model's figures are those of the model run started with the transistors' drift (+0.11, +0.02, −0.09 and −0.11 ps a cycle). Every step run settled inside its first record, so none was extended. Hold counts had no error at any crossing. At the review these crossings read 20.3 and 15.8 % (ss −40 °C, frequency and phase step), at least 21.3 % (ff, R and C ×1.2, a bound), two closing steps with lock at 1.524 µs (ss, R and C ×0.8), and a settling run that stopped at 103.6 ns (ss −40 °C). The ss −40 °C and ff R and C ×1.2 figures are the same to the last digit as those of the earlier run on da92d16, whose step runs were sized at 1.2 times the model's settling. The margins table holds these runs (doc/margins.rst).
 
 ### Loop-gain rows
 
