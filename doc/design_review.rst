@@ -54,7 +54,7 @@ First review
      - Transistor loop runs at three corners plus the doubled-load reruns add up to 150 CPU-minutes or more, so CI cannot stay near 30 minutes.
      - medium
      - Doubled-load reruns and crossing runs are make targets with recorded results. CI runs each bench once a corner.
-     - CI wall time in the README. `make wire_loads` reruns every bench at every corner with 0.30 fF of wire through its own configuration, and `make crossings` runs the crossings, both outside CI. Only the divider and ring_startup at tt have run at 0.30 fF so far, and three crossings of ring_startup and band_hop. The down hop's slope at ss with R and C at −20 % failed there (1.344 against 1.3) and now reads 1.13 with an lvt up switch in the unit, and its delay at −40 °C with R and C at +20 % still fails at tt and ff (design notes, pending list).
+     - CI wall time in the README. `make wire_loads` reruns every bench at every corner with 0.30 fF of wire through its own configuration, and `make crossings` runs the crossings, both outside CI. Only the divider and ring_startup at tt have run at 0.30 fF so far, and three crossings of ring_startup and band_hop, on c2b83c3; doc/margins.rst now holds the CI run at 0.15 fF and ``make loop_crossings`` at the four crossings, and leaves those older runs out. The down hop's slope at ss with R and C at −20 % failed there (1.344 against 1.3) and now reads 1.13 with an lvt up switch in the unit, and its delay at −40 °C with R and C at +20 % still fails at tt and ff (design notes, pending list).
 
 Second review
 -------------

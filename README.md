@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 58a0f40 (CI time, below), whose model rows gave the same figures as the model bench sims on 76df0a8 (tt, ss) and da92d16 (ff). "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 8fa28f5 (CI time, below), whose circuits are those of the run on 58a0f40 and which gave the same figures for every row. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -52,7 +52,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Agreement with the model on a reference frequency step | ≤ 20 % | 1.2 % at tt, 2.2 % at ss, 0.3 % at ff (peak 40.8 ps on transistors against 40.9 ps in the model at tt, settling over four fb periods 129.3 against 130.8 ns) | loop bench, CI run |
 | Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs |
 | Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.72 MHz at tt, 7.19 MHz at ss (N = 9, band 21, R ×0.8, C ×1.2), 9.11 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, CI run |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.05 MHz at tt, 11.77 at ss (CI run), 13.08 at ff (N = 6, band 0, 20 °C, R and C ×0.8; 13.46 MHz on an interpolated case in the CI run, Loop-gain rows below) | model bench, CI run and sim on 1bfe91b |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.05 MHz at tt, 11.77 at ss, 13.08 at ff (N = 6, band 0, 20 °C, R and C ×0.8, a measured band; the run on 58a0f40 read 13.46 MHz on an interpolated case, Loop-gain rows below) | model bench, CI run |
 | Phase margin | ≥ 50° | 57.9° at tt, 54.3° at ss (N = 9, band 21, R and C ×0.8), 58.6° at ff | model bench, CI run |
 | Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.2 ps at tt, 9.7 ps at ss, 8.7 ps at ff | model bench, CI run |
 | Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.5 ps at tt, 15.6 ps at ss, 10.4 ps at ff | model bench, CI run |
@@ -75,22 +75,24 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last clean-clone `.ci/run`, on 58a0f40, took 93 minutes (5554 s) and passed with verdict SIGNOFF OPEN. The tests ran beside the sign-off and took 2 minutes, the spec stage took 78 minutes (4707 s) and the fault stage 14 (838 s). The spec stage's benches took 575 CPU-minutes, against 497 in the run on 82916cf (80 minutes). Beside it, a model bench sim at ff took about 25 CPU-minutes in its first 13 minutes, and two loop benches of `make loop_crossings` ran at the lowest priority. The added CPU is the comparator bench (20 CPU-minutes), and in the loop bench the preset's comparator staircases, the pump's second charge run and step runs sized 1.2 times the model's settling plus a tail of eight cycles (93 to 110 CPU-minutes a corner against 87 to 100). After the run the step runs were cut to 1.1 times the model's settling, since the transistors settled within 1.04 times it at every corner, which saves about 13 CPU-minutes. A run on a busier machine can pass 100 minutes, so ci_time stays on the pending list.
+The last clean-clone `.ci/run`, on 8fa28f5, took 69 minutes (18:33:15 to 19:42:38, 4163 s) on an otherwise idle machine and passed with verdict SIGNOFF OPEN. The spec stage took 58 minutes (3460 s) and the fault stage 12 (694 s), and the tests ran beside the sign-off (pytest 95 s). The spec stage's benches took about 445 CPU-minutes (band_hop prints none), against 575 in the run on 58a0f40 (93 minutes), which shared the machine with a model bench sim and two loop benches. The loop bench took 73 to 78 CPU-minutes a corner against 93 to 110, because the step runs are now sized at 1.1 times the model's settling in place of 1.2 and no step run had to be extended. The CI run of the previous stop, on 31f9592 with the same circuits and benches, took 81 minutes (4886 s) on its own machine, past the 75-minute aim, so ci_time stays on the pending list.
 
 | Bench | Runs | CPU-minutes a run | Wall time a run, minutes |
 |---|---|---|---|
-| ring | 6 | 9.8 to 12.0 | 13 to 26 |
-| ring_mismatch | 3 | 2.0 to 2.3 | 4 to 5 |
-| ring_startup | 6 | 0.1 to 0.2 | 0 to 2 |
-| ring_enable | 6 | 4.8 to 7.3 | 5 to 7 |
-| band_hop | 3 | not printed | 2 to 10 |
-| divider | 3 | 3.1 to 3.6 | 3 to 4 |
-| loop | 3 | 93.1 to 109.7 | 47 to 59 |
-| model | 3 | 24.8 to 30.8 | 53 to 62 |
-| noise | 3 | 3.7 to 4.3 | 4 to 8 |
-| pump_mismatch | 3 | 8.8 to 9.5 | 10 |
-| comparator | 6 | 3.1 to 3.4 | 1 to 6 |
-| logic | 1 | 5.7 | 7 |
+| ring | 6 | 8.3 to 9.8 | 8 to 13 |
+| ring_mismatch | 3 | 1.7 to 1.9 | 2 to 3 |
+| ring_startup | 6 | 0.1 to 0.2 | 0 to 6 |
+| ring_enable | 6 | 4.0 to 6.2 | 4 to 6 |
+| band_hop | 3 | not printed | 1 to 6 |
+| divider | 3 | 2.6 to 3.0 | 2 to 3 |
+| loop | 3 | 73.5 to 78.4 | 32 to 44 |
+| model | 3 | 18.7 to 23.5 | 42 to 47 |
+| noise | 3 | 3.1 to 3.4 | 2 to 8 |
+| pump_mismatch | 3 | 8.0 to 8.7 | 7 |
+| comparator | 6 | 2.8 to 3.0 | 2 to 3 |
+| logic | 1 | 4.9 | 17 |
+
+The wall times run from the start of each bench's command log to its last line, so they include waits for ngspice slots.
 
 The levers that took the run on 82916cf from 106 to 80 minutes, each measured:
 
@@ -116,7 +118,7 @@ With ring_pairs_weak the ring stays in its latched state at 105 °C at tt, ss an
 
 ### Wire loads and crossings
 
-No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, through `signoff/wire/kimsett.toml`, which includes the same limits and benches and reports into `build/signoff/kimsett-wire`. `make crossings` runs each block's shortest bench at ss −40 °C, at ff 105 °C and 0.665 V, and at ss and ff with the passives at the other extreme. `make margins` writes [doc/margins.rst](doc/margins.rst), which gives each row's margin at both wire loads and at the crossings and marks every row that fails or loses over a quarter of its margin. Neither target is in CI. The wire-load run costs about as much as the CI spec stage, and the crossings about 150 to 190 CPU-minutes. Neither has run in full yet. The committed table holds the CI run on 659ac65 at 0.15 fF, the divider and ring_startup at tt at 0.30 fF, and ring_startup and band_hop at three crossings. The down hop's peak slope at ss with R and C at −20 % failed there (1.344 against 1.3). The unit's up switch is now lvt at 42 nm with a 15 fF share capacitor, and the slope reads 1.13 (band_hop sims on 3bb6197). The down hop's delay at −40 °C with R and C at +20 % misses its 0.5 µs at tt and ff, 0.80 and 1.10 µs, before and after that change (design notes, pending list).
+No analog block of Kimsett is drawn on ASAP7, so `make wire_loads` reruns every bench at every corner with 0.30 fF of wire on every net in place of 0.15 fF, through `signoff/wire/kimsett.toml`, which includes the same limits and benches and reports into `build/signoff/kimsett-wire`. `make crossings` runs each block's shortest bench at ss −40 °C, at ff 105 °C and 0.665 V, and at ss and ff with the passives at the other extreme. `make margins` writes [doc/margins.rst](doc/margins.rst), which gives each row's margin at both wire loads and at the crossings and marks every row that fails or loses over a quarter of its margin. Neither target is in CI. The wire-load run costs about as much as the CI spec stage, and the crossings about 150 to 190 CPU-minutes. Neither has run in full yet. The committed table was written by `doc/margins.py` in the clean clone of the CI run on 8fa28f5, from that run at 0.15 fF and from `make loop_crossings` on edadf44 (same circuits) at the four crossings, with no run at 0.30 fF; it says so, and marks every row missing at 2x and every block row missing at the crossings. The partial runs on c2b83c3 that the table held before (the divider and ring_startup at tt at 0.30 fF, ring_startup and band_hop at three crossings) predate the current circuits and are left out. The down hop's peak slope at ss with R and C at −20 % failed in those (1.344 against 1.3). The unit's up switch is now lvt at 42 nm with a 15 fF share capacitor, and the slope reads 1.13 (band_hop sims on 3bb6197). The down hop's delay at −40 °C with R and C at +20 % misses its 0.5 µs at tt and ff, 0.80 and 1.10 µs, before and after that change (design notes, pending list).
 
 ![Model at ss](doc/plots/model_ss.png)
 
@@ -145,7 +147,7 @@ The model bench first finds the cases that set the lowest and highest bandwidth 
 | bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.08 MHz (ff) | 6.6 % |
 | phase_margin | ≥ 50° | 54.35° (ss) | 54.32° (ss) | 8.6 % |
 
-The figures are from the CI run on 58a0f40 at tt and ss and from the model bench sim on 1bfe91b at ff. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
+The figures are from the CI run on 8fa28f5; the run on 58a0f40 gave the same at tt and ss, and the model bench sim on 1bfe91b the same at ff. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run on 58a0f40 the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
 
 ## Benches
 
