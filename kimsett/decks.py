@@ -77,7 +77,8 @@ def window(vdd):
 def reservoir_start(instance, vdd):
     """An .ic line that starts the window comparator's edge reservoirs at their full-window taps,
     which they take tens of ns to reach from rest."""
-    return f".ic v({instance}.upper)={18 / 28 * vdd:.5f} v({instance}.lower)={10 / 28 * vdd:.5f}"
+    edges = code_window(vdd, 0)
+    return f".ic v({instance}.upper)={edges['high']:.5f} v({instance}.lower)={edges['low']:.5f}"
 
 
 def thermometer(code):
