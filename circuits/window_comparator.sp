@@ -133,7 +133,7 @@ Nbufinfb bufmirror vmid buftail vdd pmos_slvt l=21n nfin=4
 Nbufinref bufdrive centre buftail vdd pmos_slvt l=21n nfin=4
 Nbufdiode bufmirror bufmirror vss vss nmos_rvt l=21n nfin=2
 Nbufmirror bufdrive bufmirror vss vss nmos_rvt l=21n nfin=2
-Nbufoutp vmid bufdrive vdd vdd pmos_rvt l=21n nfin=12 $ 12 fins: slews the 9 pF integrating capacitor inside the precharge time
+Nbufoutp vmid bufdrive vdd vdd pmos_rvt l=21n nfin=12 $ 12 fins: slews the loop filter's 10.8 pF integrating capacitor inside the precharge time
 Nbufoutn vmid bufdrive vss vss nmos_rvt l=21n nfin=12
 Rsnub vmid snub {300*res_scale} $ holds the loop gain under one at high frequency
 Csnub snub vss {2p*cap_scale}

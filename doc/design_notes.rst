@@ -275,7 +275,7 @@ Pump trim from band 16
    The idle buffer's offset grows with its current. At ss, 105 °C, R ×0.8, at VH with only up on, the idle node trails vctrl by 6.32 mV in band 16 against 5.40 mV in band 15 (DC sweep), over the planned 5 mV before the trim too. The static offset under mismatch is 12.59 ps at ss, worst of VL, mid-window and VH (pump_mismatch bench, signoff sim on f6a0337).
 
 Phase margin resting on an interpolated band
-   The phase margin at ss was met by 1.1° (51.1°, N = 9, band 21, 95 °C, R and C ×0.8), and band 21's tuning there came from the interpolation between bands 16 and 31, whose worst tuning error is 6.6 % at bands 8 and 24. At about 0.15° a per cent of loop gain that error is the whole margin, and no run measured the case. The model bench now confirms its three loop rows. It finds the cases that set bw_min_mhz, bw_max_mhz and pm_min_deg from the interpolated shape, runs each one's band at its resistor extreme at both temperature ends on the shape grid around its lock vctrl (the points that span the ±5 mV difference that gives Kvco), and recomputes every case of that band from those points. Where the worst case then falls on a band or segment that is not measured, a second pass measures that one. The bench runs at most 12 new points in at most two passes, and it prints when it stops short. In the sims on d3477ec the final worst cases were all measured, with 6 to 10 new points a corner and about 1 CPU-minute. The measured figures differ from the interpolated ones by at most 0.22 MHz (highest bandwidth at tt, band 1) and 0.10°.
+   The phase margin at ss was met by 1.1° (51.1°, N = 9, band 21, 95 °C, R and C ×0.8), and band 21's tuning there came from the interpolation between bands 16 and 31, whose worst tuning error is 6.6 % at bands 8 and 24. At about 0.15° a per cent of loop gain that error is the whole margin, and no run measured the case. The model bench now confirms its three loop rows. It finds the cases that set bw_min_mhz, bw_max_mhz and pm_min_deg from the interpolated shape, runs each one's band at its resistor extreme at both temperature ends on the shape grid around its lock vctrl (the points that span the ±5 mV difference that gives Kvco), and recomputes every case of that band from those points. Where the worst case then falls on a band or segment that is not measured, a second pass measures that one. The bench runs at most 16 new points in at most two passes, and it prints when it stops short. The budget was 12 until the ff run on 76df0a8 spent it on its first pass. In the sims on d3477ec the final worst cases were all measured, with 6 to 10 new points a corner and about 1 CPU-minute. The measured figures differ from the interpolated ones by at most 0.22 MHz (highest bandwidth at tt, band 1) and 0.10°.
 
 Larger integrating capacitor
    C1 is now 10.8 pF, 20 % over the 9 pF of the 10 MHz design, which moves the filter's zero down against the crossover at the low-gain end. The figures below are from the model bench with each row's band measured (sims on d3477ec), against the interpolated figures with 9 pF (sims on 35d981c).

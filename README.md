@@ -40,8 +40,8 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Jitter from 10 mV of supply ripple at 100 MHz (stretch) | ≤ 3 ps | missed: 10.4 ps at tt, 16.2 at ss, 6.8 at ff | noise bench, CI run |
 | Static offset under mismatch, mean plus 3σ of 20 seeds (project row) | ≤ 15 ps | 10.76 ps at tt, 12.51 ps at ss, 10.27 ps at ff, worst seed 7.56 ps (ss) | pump_mismatch bench, CI run |
 | Divider counts at the ring's top frequency, ratios 6 to 9 (project rows) | every ratio right, margin ≥ 25 % | right at every corner, margin at least 200 % (the search stops at three times the top frequency) | divider bench, CI run |
-| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 3.58 µs and 1.20 (ff) and 0.043 µs (ss); 0.30 µs at ss, −40 °C | band_hop bench, CI run; the ss −40 °C figure from a sim on 8159e54 |
-| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | worst 4.17 µs, 0.95 and 0.32 µs (ff); 3.77 µs and 1.04 at ff, 105 °C, 0.40 µs at tt, −40 °C | band_hop bench, CI run; the 105 °C and −40 °C figures from sims on 3bb6197 |
+| Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | 10–90 % time 6.07 µs at tt, 9.58 µs at ss, 3.58 µs at ff, against the specification's "about 4 µs" (below the table); slope worst 1.20 (ff); delay worst 0.043 µs (ss), 0.30 µs at ss, −40 °C | band_hop bench, CI run; the 10–90 % times from the CI run on 7bec74e; the ss −40 °C figure from a sim on 8159e54 |
+| Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | 10–90 % time 6.55 µs at tt, 9.24 µs at ss, 4.17 µs at ff, against "about 4 µs"; slope and delay worst 0.95 and 0.32 µs (ff); 3.77 µs and 1.04 at ff, 105 °C, 0.40 µs at tt, −40 °C | band_hop bench, CI run; the 10–90 % times from the CI run on 7bec74e; the 105 °C and −40 °C figures from sims on 3bb6197 |
 | Lock at tt, two-run form | locked | locked: the settling run steps once from the preset band 15 to 16, locks at 1.124 µs, three lock-detector windows inside its 1.604 µs cut-off, and holds three windows with count errors of 0, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
 | Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23 in one step) and ff (band 9 to 10), both at 1.124 µs with three windows to spare, and held three windows | loop bench, CI run |
 | One closing step, and room before the settling run's cut-off (project rows) | 1 step, ≥ 2 lock windows | 1 step and 3.00 windows at every corner | loop bench, CI run |
@@ -50,7 +50,7 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Reference spur (stretch) | ≤ −35 dBc | −49.2 dBc at tt, −53.5 at ss, −45.1 at ff | loop bench, transistor run, CI run |
 | Agreement with the model on a reference phase step | ≤ 20 % | 3.5 % at tt, 4.6 % at ss, 4.5 % at ff (overshoot 8.49 ps on transistors against 8.34 ps in the model at tt, settling 138.1 against 133.3 ns) | loop bench, step runs from the bench's lock state against the model started with the transistors' drift, CI run |
 | Agreement with the model on a reference frequency step | ≤ 20 % | 1.2 % at tt, 2.2 % at ss, 0.3 % at ff (peak 40.8 ps on transistors against 40.9 ps in the model at tt, settling over four fb periods 129.3 against 130.8 ns) | loop bench, CI run |
-| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs |
+| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs; not rerun since the pump and comparator changes that followed 998fada |
 | Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.72 MHz at tt, 7.19 MHz at ss (N = 9, band 21, R ×0.8, C ×1.2), 9.11 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, CI run |
 | Closed-loop bandwidth, highest | ≤ 14 MHz | 12.05 MHz at tt, 11.77 at ss, 13.08 at ff (N = 6, band 0, 20 °C, R and C ×0.8, a measured band; the run on 58a0f40 read 13.46 MHz on an interpolated case, Loop-gain rows below) | model bench, CI run |
 | Phase margin | ≥ 50° | 57.9° at tt, 54.3° at ss (N = 9, band 21, R and C ×0.8), 58.6° at ff | model bench, CI run |
@@ -64,6 +64,10 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 The tuning curves at tt show every band from VL to VH at both ends of the temperature range (ring bench, schematic). The bands move by 2.5 to 2.6 % over each half of the window at −40 °C and 2.1 to 2.2 % at 105 °C, so Kvco changes by under 10 % across the window at every corner.
+
+The specification has each tracking hop slew its unit current over about 4 µs. The hop's 10–90 % time in the CI run on 7bec74e (band_hop bench, schematic) is 6.07 µs up and 6.55 µs down at tt, 9.58 and 9.24 µs at ss (105 °C) and 3.58 and 4.17 µs at ff (−40 °C), and the project rows bound it only from below (3 µs) and by its slope. Centring the ramp on 4 µs at tt and narrowing its spread over the corners is not done.
+
+The tracker holds off its next hop for 5400 reference cycles, 13.5 µs at 400 MHz (`HOLDOFF_CYCLES` in `rtl/kimsett_ctrl.sv`), 1.41 times the slowest 10–90 % time of that run (ss, up). The count was set at 1.25 times the slowest hop then measured, down at ss −40 °C, as its 0.05 µs delay, its 10.35 µs from 10 to 90 % and four time constants of R and C1 (0.36 µs with C1 at 9 pF). Those hop figures predate the unit's present turn-off path, and the cold hop has not been run again on the current unit. With C1 at 10.8 pF the four time constants at ss take 0.44 µs, and the same sum with the same 25 % margin comes to 13.54 µs, 18 cycles over the count. The hold-off and the hop's spread stand on the pending list.
 
 The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts. With C1 at 10.8 pF it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before several circuit changes, had settled with vint at 0.44 V (design notes).
 
@@ -147,7 +151,32 @@ The model bench first finds the cases that set the lowest and highest bandwidth 
 | bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.08 MHz (ff) | 6.6 % |
 | phase_margin | ≥ 50° | 54.35° (ss) | 54.32° (ss) | 8.6 % |
 
-The figures are from the CI run on 8fa28f5; the run on 58a0f40 gave the same at tt and ss, and the model bench sim on 1bfe91b the same at ff. The model's pump currents now carry the pump's gain into the loop filter (0.944 at ss, 0.958 at tt, 1.001 at ff), which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run on 58a0f40 the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
+The figures are from the CI run on 8fa28f5; the run on 58a0f40 gave the same at tt and ss, and the model bench sim on 1bfe91b the same at ff. The model's pump currents now carry the pump's gain into the loop filter, which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). With the stronger pump that gain is 0.9440 at ss, 0.9595 at tt and 1.0038 at ff, as the title lines of the model bench's parameter files in `model/params/` give it (model bench sims on 76df0a8). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run on 58a0f40 the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
+
+## Getting started
+
+On a machine with the tools below, and with `PDK_ROOT` set to the folder that holds the kit, two commands do all the set-up and run the work:
+
+```
+make loop     # the main job: the loop bench at tt
+make check    # what CI runs: the tests beside a whole sign-off
+```
+
+Both first run `.ci/deps` (again only when it changes), which installs the Python packages and stops if a tool or the kit's models are missing, and build the logic for d_cosim with Icarus. `make loop` then runs the loop bench through `signoff sim` at tt (`CORNER=ss` or `CORNER=ff` for another corner), which gives the settling run to lock, the transistor run from the lock state and the two step runs against the model, and writes them under `build/signoff/kimsett.sim.loop/`. It took 73 to 78 CPU-minutes a corner in the CI run on 8fa28f5 (CI time, above).
+
+`make check` runs the tests (pytest on `tests/`, the RTL testbenches and reset test, and the model's tests) beside `signoff run` on each configuration at the top of `signoff/`, which is `signoff/kimsett.toml` alone, and then prints the pending list and the tests' log. It fails when a test fails or when a verdict is anything but SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` removes `build/`, runs `.ci/deps` and then `make check`. The other make targets run outside CI. The bench table below gives the target of each bench, and the sections on wire loads and crossings and on the loop bench at the crossings (above) give `make wire_loads`, `make crossings`, `make margins` and `make loop_crossings`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off tool. `signoff run` runs every bench that a row uses at every corner, holds each figure to its row's limit and then checks that each planted fault fails its row, and `signoff sim` runs chosen benches at one corner, as the make targets do. The last line of a run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. |
+| ngspice 45 with OSDI and KLU | Transistor simulation, with the logic acting in the transistor runs through d_cosim |
+| ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`asap7/models/osdi/bsimcmg.osdi`, which `.spiceinit` loads, and `asap7/models/ngspice/7nm_*.pm`) |
+| Icarus Verilog 13 | The logic in d_cosim, the RTL testbenches and the reset test |
+| Verilator 5 | The model with the logic for the model and logic benches, and the model's tests (built with `--timing` and without `-march=native`) |
+| Python 3 with numpy, scipy, matplotlib and pytest | Bench scripts, measurement code, plots and tests (`.ci/deps` installs the packages with pip) |
+| GNU make | The build, bench and test targets (`.ci/deps` installs it with apt when run as root) |
 
 ## Benches
 
@@ -197,3 +226,18 @@ Offsets are measured at each reference edge, from the crossings of half the supp
 ## Simulation set-up
 
 The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, the charge pump, vctrl and vint taken from their operating points at the lock state, as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `.ci/` | `run`, the CI job, and `deps`, which installs the packages and checks for the tools and the kit |
+| `circuits/` | One block a file, with `kimsett.sp` joining them. The leaf blocks are the cells of the sign-off configuration, and the decks include the levels above them. |
+| `rtl/` | Band logic (start-up sequencer, search, band counter, tracker, lock detector, reference monitor, APB registers, synchronizers), its top `kimsett_ctrl`, the d_cosim wrapper and `rtl.mk` |
+| `model/` | Real-number SystemVerilog model of the analog blocks, its top with the logic, its tests, `model.mk` and `README.md`, and the parameter files of tt, ss and ff in `model/params/` (written by the model bench and kept by `make model_params`, the committed ones from model bench sims on 76df0a8) |
+| `benches/` | Bench scripts, their decks, the band logic's d_cosim include, and the corner includes for decks run outside signoff (`benches/corners/`) |
+| `kimsett/` | Python package of deck builders, the ngspice runner, measurement code, the model's parameter reader, the loop's transfer function, and the hop, kickback, mismatch and noise analysis |
+| `tests/` | pytest tests of the measurement, bench and model code with their cases (`tests/cases/`), the RTL testbenches and reset test (`tests/rtl/`, Icarus), the logic bench's testbench (`tests/logic/`, Verilator) and the planted faults (`tests/faults/`) |
+| `signoff/` | `kimsett.toml`, the locked `kimsett.limits.toml`, the pending list `pending`, and the doubled wire-load configuration `wire/kimsett.toml` |
+| `doc/` | Design notes, design review, the margins table with its script, and the plots with their scripts (`doc/plots/`) |
+| `build/` | Everything that make and signoff write (not committed) |

@@ -31,7 +31,7 @@ Each line holds a name and its values. A table carries its own grid, whose first
 | shape_band | three | the shape bands 0, 16 and 31 |
 | shape_vctrl_v, shape_cold, shape_hot | table, one row a shape band | each shape band against vctrl, relative to its own mid-window frequency. Band 16 is run over the whole grid, bands 0 and 31 from 0.28 to 0.75 of vdd, and beyond that their rows follow band 16's slope in log f |
 | divider_delay_s | one | phase 0 to fb in the transistor divider run at ratio 8 |
-| window_high_v, window_low_v, inner_high_v, inner_low_v | one each | comparator trip points from staircases of vint, 4 mV steps |
+| window_high_v, window_low_v, inner_high_v, inner_low_v | one each | comparator trip points from staircases of vint, 1 mV steps |
 | window_step_v, comparator_delay_s, precharge_v | one each | one ladder tap (vdd/28), clock to output, the buffered mid-window level |
 | loop_r_ohm, loop_c1_f, loop_c2_f | one each | 7 kΩ, 10.8 pF and 0.23 pF at the corner's res_scale and cap_scale |
 | hop_up_time_s, hop_up_share, hop_up_delay_s, hop_up_rise_s | table and one each | ring current of a slewed hop from band 14 to 15 on the band_hop bench's deck, with the ring's measured load line at the corner, as the share of the step against time from the code change, with the 10 % time and the 10–90 % time |
