@@ -10,15 +10,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.loop import SETTLING_OPTIONS, SETTLING_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_STEP
+from benches.loop import SETTLING_OPTIONS, SETTLING_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_STEP, settling_aids
 from benches.model import checked_temperature, clock_source
 from kimsett import decks, kickback, measure, spice
 
 PERIOD = 2.5e-9
 SIDES = {"high": {"tap": 18, "reference": "upper", "output": "comp_hi", "sign": 1},
          "low": {"tap": 10, "reference": "lower", "output": "comp_lo", "sign": -1}}
-SETTINGS = {"transistor": (decks.OPTIONS + " " + TRANSISTOR_OPTIONS, TRANSISTOR_STEP),
-            "settling": (decks.OPTIONS + " " + SETTLING_OPTIONS, SETTLING_STEP)}
+SETTINGS = {"transistor": (decks.OPTIONS + " " + TRANSISTOR_OPTIONS, TRANSISTOR_STEP, ""),
+            "settling": (decks.OPTIONS + " " + SETTLING_OPTIONS, SETTLING_STEP, settling_aids("xwindow"))}
 # Each side's reservoir reaches its steady sawtooth within WARM_EDGES evaluations (five of its
 # time constants at ss), and every decision run starts from that state with vint APPROACH short
 # of the tap. vint steps to its level STEP_DELAY after the first edge, which therefore decides
@@ -56,7 +56,7 @@ def window_deck(run, title, edges, vint, inner, settings, stop, start=None, reco
     the last 20 ps, for a held state.
     """
     vdd = run["vdd"]
-    options, step = settings
+    options, step, aids = settings
     parents = ["window_comparator"] + decks.leaf_cells(run, ["strongarm", "ref_buffer", "loop_filter"])
     lines = decks.preamble(title, run, parents, options)
     lines += [clock_source("vref", "ref_source", [edge - 10e-12 for edge in edges], vdd),
@@ -73,6 +73,8 @@ def window_deck(run, title, edges, vint, inner, settings, stop, start=None, reco
                   f"ngate_{net}_n gate_{net} {net} 0 0 nmos_rvt l=21n nfin=2"]
     lines += decks.wires(["ref_in", "refclk", "inner", "vint", "vctrl", "vmid", "comp_hi", "comp_lo",
                           "gate_refclk", "gate_comp_hi", "gate_comp_lo"])
+    if aids:
+        lines += ["* simulation aid of the settling run, not part of the design", aids]
 
     # Both comparators are held in their reset state for the operating point, which otherwise
     # lands the hold latches on their balance point or fails (tt at 105 C).

@@ -16,6 +16,9 @@
 * and xtrtol keeps ngspice from cutting the truncation tolerance for the XSPICE parts.
 .options method=trap rshunt=1e10 xtrtol=7 @EXTRA_OPTIONS@
 
+* simulation aid, not part of the design
+@SIMULATION_AIDS@
+
 * fitted ring
 * The ring current is conductance*(vring - knee), from the averaged supply current of the
 * transistor ring. The frequency in GHz is exp(c0 + c1*x + c2*x^2) with x = ln(current in mA).

@@ -12,9 +12,6 @@ Nlatchn latn latp footn vss nmos_lvt l=21n nfin=12
 Nlatchp latp latn footp vss nmos_lvt l=21n nfin=12
 Nloadn latn latp vdd vdd pmos_lvt l=21n nfin=8
 Nloadp latp latn vdd vdd pmos_lvt l=21n nfin=8
-* the cross capacitor slows only the regeneration, to a time constant near 8 ps at ff, because a
-* trapezoidal step of over twice that constant, as the settling run's 10 ps steps can be, cannot converge
-Clatch latn latp {5f*cap_scale} $ 5 fF: 7.7 ps at ff with the settling run's 2 fF a node, 6.4 ps without
 
 * reset while clk is low
 Nresetln latn clk vdd vdd pmos_lvt l=21n nfin=4
