@@ -60,7 +60,7 @@ loop: deps cosim
 
 # the whole transistor loop from the preset band to lock, one run at tt, outside CI (hours)
 loop_full: deps cosim
-	$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log
+	@mkdir -p build; bash -o pipefail -c '$(SIGNOFF) sim $(CONFIG) loop_full --corner tt | tee build/loop_full.log'
 
 ring ring_startup ring_enable band_hop divider pump_mismatch ring_mismatch noise logic comparator: deps cosim
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

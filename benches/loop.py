@@ -38,6 +38,8 @@ SLOWEST_LOCK = 1.124e-6
 CUTOFF_WINDOWS = 3
 SETTLING_STOP = SLOWEST_LOCK + CUTOFF_WINDOWS * LOCK_WINDOW
 SPREAD_LIMIT = 2e-12
+# both margins of the preset: vint's run past the trip point in the preset band, and the next band's lock inside it
+PRESET_MARGIN = 5e-3
 CYCLES = 10
 OFFSET = 30e-12
 START_STOP = 5.5e-9
@@ -67,6 +69,11 @@ DRIFT_LIMIT = 0.5e-12
 # after 58 ns with a 15 ps cap.
 SETTLING_OPTIONS = "klu cshunt=2e-15 chgtol=1e-16"
 SETTLING_STEP = "10p"
+# A trapezoidal step of over twice a StrongARM latch's regeneration time constant leaves
+# Newton no solution, and the settling run's 10 ps steps can be that long (the constant is
+# 3.1 ps at ff with its 2 fF a node). The run therefore carries 5 fF across each comparator's
+# latch nodes as a declared simulation aid, which holds the constant near 8 ps. The cell has none.
+SETTLING_LATCH_AID = "5f"
 TRANSISTOR_OPTIONS = "klu"
 TRANSISTOR_STEP = "2p"
 TRANSISTOR_SAVES = "v(refclk) v(fb) v(ph0) v(xpll.vctrl) v(xpll.vint) i(vsupply)"
@@ -86,6 +93,12 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def settling_aids(window):
+    """The settling run's simulation aid across both latches of the window comparator instance."""
+    return "\n".join(f"caid_{side} {window}.{side}.latn {window}.{side}.latp {SETTLING_LATCH_AID}"
+                     for side in ("xhigh", "xlow"))
+
+
 def point(run, code, vctrl, bypass=True):
     """One oscillator point, measured once within this run, whichever thread asks first."""
     key = (code, f"{vctrl:.4f}", bypass)
@@ -99,48 +112,111 @@ def point(run, code, vctrl, bypass=True):
     return MEASURED[key]
 
 
-def preset_band(run, edges, trips):
-    """Highest band that misses the target at the high comparator's measured trip point, so that the
-    closing stage steps up exactly once.
+def first_band(reaches, guess):
+    """Lowest band for which reaches(band) holds, walked from guess; UNITS + 1 where none does."""
+    band = min(max(guess, 0), decks.UNITS)
+    if reaches(band):
+        while band > 0 and reaches(band - 1):
+            band -= 1
+        return band
+    while band < decks.UNITS:
+        band += 1
+        if reaches(band):
+            return band
+    return decks.UNITS + 1
 
-    The closing stage holds slew_bypass high, so the bands are measured that way. The search runs
-    on the ideal window edge while the comparator run goes on, and then moves to the trip point.
+
+def lock_vctrl(frequency, band, grid):
+    """vctrl at which band reaches the target, from its runs on grid, or None where it does not inside it."""
+    values = [frequency(band, vctrl) for vctrl in grid]
+    if np.any(np.diff(values) <= 0):
+        raise SystemExit(f"band {band} does not rise with vctrl: {np.round(np.array(values) / 1e9, 4)} GHz")
+    if not values[0] <= TARGET_HZ <= values[-1]:
+        return None
+    return float(np.interp(TARGET_HZ, values, grid))
+
+
+def preset_side(frequency, grid, step, guess):
+    """The preset from one side of the band that locks: step +1 presets the band below it, which
+    misses the target at the high trip point, and step -1 the band above it, which passes the
+    target at the low one.
+
+    beyond is how far past that trip point vint heads in the preset band, and inside how far
+    inside it the next band locks. None where no band lies on that side or the next band does not
+    lock between the trip points.
+    """
+    bottom, middle, top = grid
+    if step > 0:
+        final = first_band(lambda band: frequency(band, top) >= TARGET_HZ, guess)
+        if final == 0 or final > decks.UNITS:
+            return None
+        code = final - 1
+        slope = (frequency(code, top) - frequency(code, middle)) / (top - middle)
+        beyond = (TARGET_HZ - frequency(code, top)) / slope
+    else:
+        final = first_band(lambda band: frequency(band, bottom) > TARGET_HZ, guess) - 1
+        if final < 0 or final >= decks.UNITS:
+            return None
+        code = final + 1
+        slope = (frequency(code, middle) - frequency(code, bottom)) / (middle - bottom)
+        beyond = (frequency(code, bottom) - TARGET_HZ) / slope
+    lock = lock_vctrl(frequency, final, grid)
+    if lock is None:
+        return None
+    inside = top - lock if step > 0 else lock - bottom
+    return {"code": code, "step": step, "final": final, "beyond": beyond, "inside": inside, "lock": lock}
+
+
+def preset_choice(frequency, grid, guess):
+    """The preset from below where both of its margins reach PRESET_MARGIN, otherwise from above,
+    so that the closing stage makes exactly one step."""
+    sides = []
+    for step in (1, -1):
+        side = preset_side(frequency, grid, step, guess)
+        if side is not None and min(side["beyond"], side["inside"]) >= PRESET_MARGIN:
+            return side
+        sides.append(side)
+    sides = [side for side in sides if side is not None]
+    if not sides:
+        raise SystemExit("no band locks between the comparators' trip points with one step from either side")
+    chosen = max(sides, key=lambda side: min(side["beyond"], side["inside"]))
+    print(f"no preset has both margins of {PRESET_MARGIN * 1e3:g} mV; band {chosen['code']} leaves the most")
+    return chosen
+
+
+def preset_band(run, edges):
+    """The preset band and its margins, from the corner's oscillator runs with slew_bypass high, as
+    the closing stage holds it, and the comparators' measured trip points.
+
+    A search on the ideal window edge runs while the comparator run goes on and gives the walk
+    from the trip points its start.
     """
     def frequency(code, vctrl):
         return point(run, code, vctrl)["frequency"]
 
-    low, high = 0, decks.UNITS
-    if frequency(low, edges["high"]) >= TARGET_HZ:
-        raise SystemExit("the lowest band already reaches the target inside the window")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if frequency(middle, edges["high"]) < TARGET_HZ:
-            low = middle
-        else:
-            high = middle
+    with ThreadPoolExecutor(1) as helper:
+        trips = helper.submit(model_bench.comparator_edges, run, edges, True)
+        low, high = -1, decks.UNITS
+        while high - low > 1:
+            middle = (low + high) // 2
+            if frequency(middle, edges["high"]) < TARGET_HZ:
+                low = middle
+            else:
+                high = middle
+        trips = trips.result()
 
-    trips = trips.result()
-    top, bottom = trips["window_high_v"], trips["window_low_v"]
-    code = low
-    while code + 1 <= decks.UNITS and frequency(code + 1, top) < TARGET_HZ:
-        code += 1
-    while code > 0 and frequency(code, top) >= TARGET_HZ:
-        code -= 1
-    if frequency(code, top) >= TARGET_HZ:
-        raise SystemExit("the lowest band already reaches the target below the high trip point")
-    if code + 1 > decks.UNITS or frequency(code + 1, top) < TARGET_HZ:
-        raise SystemExit(f"no band above {code} reaches the target at the high trip point")
-    if frequency(code + 1, bottom) > TARGET_HZ:
-        raise SystemExit(f"band {code + 1} runs above the target at the low trip point, so one step leaves "
-                         "vint below the window")
-
-    slope = (frequency(code, top) - frequency(code, edges["mid"])) / (top - edges["mid"])
-    overdrive = (TARGET_HZ - frequency(code, top)) / slope
-    print(f"preset band {code}: trip points {bottom:.4f} and {top:.4f} V, the preset misses the target by "
-          f"{(1 - frequency(code, top) / TARGET_HZ) * 100:.2f} % at the high one (vint settles about "
-          f"{overdrive * 1e3:.0f} mV above it), band {code + 1} runs {(frequency(code + 1, top) / TARGET_HZ - 1) * 100:+.2f} "
-          f"% and {(frequency(code + 1, bottom) / TARGET_HZ - 1) * 100:+.2f} % from the target at the high and low ones")
-    return code
+    grid = (trips["window_low_v"], edges["mid"], trips["window_high_v"])
+    choice = preset_choice(frequency, grid, high)
+    code, final = choice["code"], choice["final"]
+    edge = "high" if choice["step"] > 0 else "low"
+    print(f"preset band {code}: trip points {grid[0]:.4f} and {grid[2]:.4f} V, vint heads "
+          f"{choice['beyond'] * 1e3:.1f} mV past the {edge} one, and one step {'up' if choice['step'] > 0 else 'down'} "
+          f"to band {final} locks at {choice['lock']:.4f} V, {choice['inside'] * 1e3:.1f} mV inside it")
+    measure.print_figure("preset_band", code)
+    measure.print_figure("preset_step", choice["step"])
+    measure.print_figure("preset_beyond_mv", choice["beyond"] * 1e3)
+    measure.print_figure("preset_inside_mv", choice["inside"] * 1e3)
+    return choice
 
 
 def binary_code(bits, threshold):
@@ -219,7 +295,7 @@ def settling_run(run, code, fit, divider, edges):
         "BIAS_START": decks.bias_start(log, "xbias", {"vdd": "vdd", "vring": "vring", "icp": "icp"}),
         "MID": f"{edges['mid']:.4f}", "PHASE_START": f"{phase:.6f}",
         "STOP": f"{stop:.4e}", "LOCK_BY": f"{SETTLING_STOP:.4e}", "LOCK_LEVEL": vdd / 2, "HOLD": f"{HOLD:.4e}",
-        "EXTRA_OPTIONS": SETTLING_OPTIONS, "MAX_STEP": SETTLING_STEP}
+        "EXTRA_OPTIONS": SETTLING_OPTIONS, "MAX_STEP": SETTLING_STEP, "SIMULATION_AIDS": settling_aids("xwindow")}
 
     # A probe of the same deck gives the first fb edge, which the model's phase places only
     # roughly, and the reference buffer's delay from one reference edge after it. The settling
@@ -281,18 +357,21 @@ def settling_run(run, code, fit, divider, edges):
             "frequency": 1e9 * measure.average(t, wave["v(fring)"], last, t[-1]), "cpu": probe_cpu + run_cpu}
 
 
-def settling_chain(run, code, edges, divider_ready):
+def settling_chain(run, preset, edges, divider_ready):
     """Oscillator and divider runs for the fit, then the settling run."""
+    code, final, step = preset["code"], preset["final"], preset["step"]
     try:
         started = spice.cpu_spent()
-        for band, where in ((code, "low"), (code, "mid"), (code, "high"), (code + 1, "low"), (code + 1, "high"),
-                            (code + 2, "high")):
-            point(run, band, edges[where])
+        beyond = "high" if step > 0 else "low"
+        for band, where in ((code, "low"), (code, "mid"), (code, "high"), (final, "low"), (final, "high"),
+                            (final + step, beyond)):
+            if 0 <= band <= decks.UNITS:
+                point(run, band, edges[where])
         with GUARD:
             points = [value for key, value in MEASURED.items() if key[2]]
         fit = measure.fit_ring([p["current"] for p in points], [p["frequency"] for p in points],
                                [p["vring"] for p in points])
-        divider = decks.oscillator_point(run, code + 1, edges["mid"], divider=True)
+        divider = decks.oscillator_point(run, final, edges["mid"], divider=True)
         if np.any(divider["counts"] != DIVIDE):
             raise SystemExit(f"the transistor divider counted {divider['counts'].tolist()} ring cycles, not {DIVIDE}")
         divider_ready.set_result(divider)
@@ -797,8 +876,13 @@ def step_chain(run, code, edges, divider_ready):
     for kind in STEPS:
         ref_edges, fb_edges, stop, cpu = runs[kind]
         drifts[kind] = measure.offset_drift(ref_edges, fb_edges, STEP_EDGE)
-        matched[kind] = step_figures(kind, *drift_matched_step(blocks["binary"], params, run["folder"], state, offset,
-                                                               kind, model_edges[kind], drifts[kind]))
+        # diagnostic only: a match that misses its tolerance is printed and ends nothing
+        try:
+            matched[kind] = step_figures(kind, *drift_matched_step(blocks["binary"], params, run["folder"], state,
+                                                                   offset, kind, model_edges[kind], drifts[kind]))
+        except SystemExit as miss:
+            print(f"no drift-matched model {kind} step: {miss}")
+            matched[kind] = None
         times, offsets, _ = measure.step_offsets(ref_edges, fb_edges, STEP_EDGE)
         before = ", ".join(f"{value * 1e12:+.2f}" for value in fb_edges[np.argmin(np.abs(
             fb_edges[None, :] - ref_edges[:STEP_EDGE, None]), axis=1)] - ref_edges[:STEP_EDGE])
@@ -866,6 +950,8 @@ def step_chain_figures(run, edges, stepped, preset_cpu):
         prefix, peak = names[kind]
         for source, figures in (("model", stepped["model"][kind]), ("model_matched", stepped["matched"][kind]),
                                 ("transistor", stepped["transistors"][kind])):
+            if figures is None:
+                continue
             measure.print_figure(f"{prefix}_{peak}_{source}_ps", figures["peak"] * 1e12)
             measure.print_figure(f"{prefix}_settling_{source}_ns", figures["settling"] * 1e9)
             if not figures["settled"]:
@@ -880,14 +966,18 @@ def step_chain_figures(run, edges, stepped, preset_cpu):
                             f"{stepped['transistors'][kind]['cycles']} cycles after the step, so it has no "
                             "agreement figure")
             continue
-        # the row compares the two from the same start, the model's drift before the step matched
+        # the row compares the two from the same lock state, and the drift-matched model is a diagnostic
         try:
-            measure.print_figure(f"{prefix}_error_unmatched_pct", measure.agreement_pct(stepped["model"][kind],
-                                                                                       stepped["transistors"][kind]))
-            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(stepped["matched"][kind],
+            measure.print_figure(f"{prefix}_error_pct", measure.agreement_pct(stepped["model"][kind],
                                                                              stepped["transistors"][kind]))
         except ValueError as problem:
             problems.append(f"the {kind} step gives no agreement figure: {problem}")
+        if stepped["matched"][kind] is not None:
+            try:
+                measure.print_figure(f"{prefix}_error_matched_pct", measure.agreement_pct(
+                    stepped["matched"][kind], stepped["transistors"][kind]))
+            except ValueError as problem:
+                print(f"the drift-matched {kind} step gives no agreement figure: {problem}")
 
     step_cpu = stepped["step_cpu"]
     measure.print_figure("lock_state_cpu_minutes", state["cpu"] / 60)
@@ -909,17 +999,15 @@ def main():
     run = decks.corner()
     edges = decks.window(run["vdd"])
 
-    with ThreadPoolExecutor(1) as helper:
-        trips = helper.submit(model_bench.comparator_edges, run, edges, True)
-        code = preset_band(run, edges, trips)
+    preset = preset_band(run, edges)
+    code = preset["code"]
     preset_cpu = spice.cpu_spent()
-    measure.print_figure("preset_band", code)
     measure.print_figure("preset_cpu_minutes", preset_cpu / 60)
 
     # the settling chain and the step chain run side by side, one thread each
     divider_ready = Future()
     with ThreadPoolExecutor(2) as chains:
-        settling = chains.submit(settling_chain, run, code, edges, divider_ready)
+        settling = chains.submit(settling_chain, run, preset, edges, divider_ready)
         steps = chains.submit(step_chain, run, code, edges, divider_ready)
         failures = [future.exception() for future in (settling, steps)]
 

@@ -49,6 +49,12 @@ def start_state(run, code, edges):
     return start + "\n" + decks.initial_conditions(pins)
 
 
+def setup(run, edges):
+    """The loop bench's own preset, and the held start of the whole transistor run at it."""
+    code = loop.preset_band(run, edges)["code"]
+    return code, start_state(run, code, edges)
+
+
 def held_figures(t, wave, vdd, locked_at):
     """Mean vctrl and vint and the mean fb-minus-reference offset over the hold after lock."""
     end = t[-1]
@@ -64,9 +70,7 @@ def main():
     vdd = run["vdd"]
     (run["folder"] / "band_logic.inc").write_text(decks.band_logic())
 
-    code = loop.preset_band(run, edges)
-    measure.print_figure("preset_band", code)
-    start = start_state(run, code, edges)
+    code, start = setup(run, edges)
 
     # first fb edge and the reference buffer's delay, from one reference edge after it
     started = loop.children_cpu()
