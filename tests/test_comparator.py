@@ -1,7 +1,14 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from kimsett import kickback
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
 
 EDGE = 3e-9
 HALF = 1.25e-9
@@ -172,3 +179,31 @@ def test_largest_rejects_empty_and_garbled_values():
         kickback.largest({"high": float("nan"), "low": 1e-3})
     with pytest.raises(ValueError):
         kickback.largest({"high": "garbled"})
+
+
+# the settling run's latch aid sits in the decks, on nodes that the cells have
+
+def cell_lines(name):
+    path = Path(__file__).resolve().parent.parent / "circuits" / f"{name}.sp"
+    return [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def test_strongarm_cell_has_no_capacitor_but_its_wire_loads():
+    capacitors = [fields for fields in cell_lines("strongarm") if fields[0][0].lower() == "c"]
+    assert capacitors
+    assert all(fields[0].lower().startswith("cw") and fields[3] == "{wire_cap}" for fields in capacitors)
+
+
+def test_settling_aid_lands_on_both_latches_of_the_window_comparator():
+    aids = [line.split() for line in loop.settling_aids("xwindow").splitlines()]
+    instances = {fields[0].lower(): fields for fields in cell_lines("window_comparator")
+                 if fields[0].lower().startswith("x")}
+    nodes = {node for fields in cell_lines("strongarm") for node in fields[1:5] if not fields[0].startswith(".")}
+    assert len(aids) == 2
+    for name, first, second, value in aids:
+        window, instance, node = first.split(".")
+        assert window == "xwindow" and instances[instance][-1] == "strongarm"
+        assert second == f"{window}.{instance}.latp" and node == "latn"
+        assert {"latn", "latp"} <= nodes
+        assert value == loop.SETTLING_LATCH_AID
+    assert {first.split(".")[1] for _, first, _, _ in aids} == {"xhigh", "xlow"}

@@ -187,7 +187,7 @@ Both first run `.ci/deps` (again only when it changes), which installs the Pytho
 | ring_enable | `make ring_enable` | band0_f_ghz, band0_held_f_ghz, band0_error_pct, enable_to_swing_ns and first_f_ghz, with the band bias and ring enabled together at band 0 and compared with a held run of band 0 at the same vctrl with slew_bypass high |
 | divider | `make divider` | divider_count_ok and divider_margin_pct for ratios 6 to 9 at the ring's top frequency |
 | band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up, and hop_fall_us, hop_fall_slope_ratio and hop_fall_delay_us of one down, on the ring's measured load |
-| loop | `make loop` | preset_band, settling_locked, lock_time_ns, lock_spare_windows, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, the peaks and settling times of both steps in the model, in the model started with the transistors' drift and on transistors, phase_step_error_pct and freq_step_error_pct, and the CPU minutes of each run |
+| loop | `make loop` | preset_band, preset_step, preset_beyond_mv, preset_inside_mv, settling_locked, lock_time_ns, lock_spare_windows, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, the peaks and settling times of both steps in the model and on transistors, phase_step_error_pct and freq_step_error_pct, the same with the model started with the transistors' drift as a diagnostic (_matched), and the CPU minutes of each run |
 | comparator | `make comparator` | comparator_kickback_mv, comparator_tap_offset_mv, comparator_decision_ps and comparator_window_settle_ns of both window comparators at −40 and 105 °C |
 | model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz and pm_min_deg from the measured bands beside bw_min_interpolated_mhz, bw_max_interpolated_mhz and pm_min_interpolated_deg, confirm_points, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
@@ -196,7 +196,7 @@ Both first run `.ci/deps` (again only when it changes), which installs the Pytho
 | logic | `make logic` | failures, unreachable_flagged and reset_unknowns from the logic around the model of every corner |
 | loop_full | `make loop_full` | the whole loop on transistors from the preset band to lock at tt, with its CPU time (outside CI) |
 
-The loop bench finds the band for 3.2 GHz with short oscillator runs of its own, with slew_bypass high as the closing stage holds it. Beside them it runs the model bench's comparator staircases, and it presets the highest band that misses 3.2 GHz at the high comparator's measured trip point, so that the closing stage steps up exactly once. The band above must reach 3.2 GHz at that trip point and stay under it at the low one, and the log gives how far above the high trip point vint should settle in the preset band. The settling run's cut-off is the slowest lock measured at the three corners plus three lock-detector windows, and the log gives the lock time against it. The same runs, one more with the transistor divider on phase 0, fit the settling run's ring and divider. The ring draws a current that is a straight line in vring, and its frequency is a quadratic in log-log of that current. The divider divides the ring's phase by 8 after the measured delay and drives fb through its own output inverter. The fit must meet every oscillator run within 0.3 %, and the settling run fails if it draws a current outside the span that those runs measured. The settling run starts with vctrl and vint at mid-window and the first fb edge about 1.1 ns in, and the logic resets to the preset band and starts in the closing stage. A 2.5 ns probe of the same deck, whose one reference edge comes after that fb edge, gives the edge's time and the reference buffer's delay, and the settling run's reference is placed 100 ps ahead of the edge by them; the bench fails if the lead it then measures is more than 20 ps off. The reference enters through 100 Ω with 20 ps edges, every phase drives 10 fF, and each logic input is an inverter. The decks are `benches/loop_settling.sp` and `benches/loop_transistor.sp`, which the script fills with the corner's values and start state.
+The loop bench finds the band for 3.2 GHz with short oscillator runs of its own, with slew_bypass high as the closing stage holds it. Beside them it runs the model bench's comparator staircases, and it presets a band next to the one that locks between the comparators' measured trip points, so that the closing stage makes exactly one step. The preset normally comes from below: the highest band that misses 3.2 GHz at the high trip point, with the band above locking between the trip points. The choice has two margins, printed as preset_beyond_mv (how far past the trip point vint heads in the preset band) and preset_inside_mv (how far inside it the next band locks). Where no band lies below the target, or either margin is under 5 mV, the preset comes from above instead: the lowest band that passes 3.2 GHz at the low trip point, which steps down once (preset_step reads −1). Where neither side has both margins, the side with the larger smaller margin is taken and the log says so. The same preset serves `make loop_full`, and tests/test_preset.py covers the choice at both ends of the band range. The settling run's cut-off is the slowest lock measured at the three corners plus three lock-detector windows, and the log gives the lock time against it. The same runs, one more with the transistor divider on phase 0, fit the settling run's ring and divider. The ring draws a current that is a straight line in vring, and its frequency is a quadratic in log-log of that current. The divider divides the ring's phase by 8 after the measured delay and drives fb through its own output inverter. The fit must meet every oscillator run within 0.3 %, and the settling run fails if it draws a current outside the span that those runs measured. The settling run starts with vctrl and vint at mid-window and the first fb edge about 1.1 ns in, and the logic resets to the preset band and starts in the closing stage. A 2.5 ns probe of the same deck, whose one reference edge comes after that fb edge, gives the edge's time and the reference buffer's delay, and the settling run's reference is placed 100 ps ahead of the edge by them; the bench fails if the lead it then measures is more than 20 ps off. The reference enters through 100 Ω with 20 ps edges, every phase drives 10 fF, and each logic input is an inverter. The decks are `benches/loop_settling.sp` and `benches/loop_transistor.sp`, which the script fills with the corner's values and start state.
 
 The pump mismatch bench gives every device of the phase detector, charge pump, idle buffer and loop filter a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, drawn for seed indices 0 to 19 from numpy's default generator seeded with 4000 plus the index. Each instance has its own copy, so the two flops differ. The pump takes its bias from the band bias's output devices, with their gates held at the operating point at each vctrl. The clocks enter through 100 Ω with 20 ps edges and the clock buffers. vctrl is held through 1 Ω, and the next stages' input devices load vctrl and vint. Five reference cycles, with fb offset by −30 to +30 ps, give the charge into the filter in each cycle, leakage included, and its zero crossing is the static offset at the phase detector's inputs. Twenty seeds reach only about 2σ, so the row takes the mean plus three standard deviations at VL, mid-window and VH, worst of the three. The bench takes about 9.5 CPU-minutes a corner.
 
@@ -221,7 +221,9 @@ The loop bench compares the model with the whole transistor loop on two steps of
 | Phase | every reference edge 50 ps earlier | largest fb-minus-reference offset of the sign opposite to the step (the overshoot) | from the step edge until the offset stays within 10 % of 50 ps |
 | Frequency | reference period 0.25 % shorter (400 to 401 MHz) | largest fb-minus-reference offset | from the step edge until the fb frequency, taken over each run of four fb periods, stays within 10 % of the 1 MHz step from 401 MHz |
 
-Offsets are measured at each reference edge, from the crossings of half the supply, less the mean offset of the cycles before the step. A settling time is interpolated linearly between the last cycle outside the 10 % band and the first inside it. A transistor step run lasts 1.1 times the model's settling time and eight more cycles. A run that has not settled with eight cycles of its record left is run again, 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled then fails the bench, so the transistors' settling time is measured and never a bound. The transistors start with a small drift of the offset before the step, because the lock state is found to 0.01 % of 3.2 GHz. The model's step is run again from a vctrl at which it drifts as the transistors did, found from its drift at the lock state and 0.1 mV above it, and the rows compare that run with the transistors (phase_step_error_unmatched_pct and freq_step_error_unmatched_pct give the comparison from the lock state itself). Each agreement figure (phase_step_error_pct and freq_step_error_pct) is the larger of the two relative differences, |model − transistors| / transistors, of the peak phase error and of the settling time, in per cent.
+Offsets are measured at each reference edge, from the crossings of half the supply, less the mean offset of the cycles before the step. A settling time is interpolated linearly between the last cycle outside the 10 % band and the first inside it. A transistor step run lasts 1.1 times the model's settling time and eight more cycles. A run that has not settled with eight cycles of its record left is run again, 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled then fails the bench, so the transistors' settling time is measured and never a bound. The transistors start with a small drift of the offset before the step, because the lock state is found to 0.01 % of 3.2 GHz. The rows compare the transistors with the model started from the same lock state. Each agreement figure (phase_step_error_pct and freq_step_error_pct) is the larger of the two relative differences, |model − transistors| / transistors, of the peak phase error and of the settling time, in per cent. As a diagnostic, the model's step is run again from a vctrl at which it drifts as the transistors did, found from its drift at the lock state and 0.1 mV above it, and phase_step_error_matched_pct and freq_step_error_matched_pct give that comparison. A match that misses its tolerance of 0.01 ps a cycle is printed and fails nothing.
+
+The frequency step is read over runs of four fb periods because single periods scattered too much. At ss −40 °C the change of offset from one cycle to the next scattered by 0.17 ps rms about its trend on transistors, against a 10 % band of 0.62 ps of period, so a single period crossed the band edge about 40 ns after the trend did (loop bench sim on 1ff7e69). Whether that scatter is numerical or in the circuit was not found. A run of that step with a 1 ps step limit would tell, and has not been made.
 
 ## Simulation set-up
 
