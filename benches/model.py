@@ -1,6 +1,7 @@
 """Model bench: block runs on transistors at the corner, the real-number model's parameters from
 them, the loop's bandwidth and phase margin, and the model with the logic in Verilator."""
 
+import functools
 import json
 import math
 import os
@@ -40,6 +41,8 @@ CHECK_BANDS = (8, 24)
 CHECK_FRACTIONS = (0.3571, 0.43, 0.57, 0.6429)
 PUMP_STEP = 0.01
 OFFSETS = (-30e-12, -10e-12, -3e-12, 0.0, 3e-12, 10e-12, 30e-12)
+# the offsets that set the charge slopes, for the pump's gain at a loop case
+SLOPE_OFFSETS = (-30e-12, -10e-12, 10e-12, 30e-12)
 CYCLES_PER_OFFSET = 3
 STAIR_STEP = 1e-3
 STAIR_REACH = 8e-3
@@ -47,9 +50,21 @@ WINDOW_SETTLE = 60e-9
 PASSIVE_SCALES = (0.8, 1.2)
 TEMP_GRID = np.arange(TEMP_COLD, TEMP_HOT + 0.1, 5.0)
 PARALLEL = 4
-# oscillator points that the loop rows' confirming pass may add, over at most two passes
-CONFIRM_POINTS = 16
+# Kvco at a confirmed case is the slope between held runs SLOPE_STEP either side of its lock. A
+# 2 ns run reads the ring within about 100 ppm, while 10 mV moves it about 2200 ppm, so these
+# runs last SLOPE_STOP and their edges are fitted by least squares. At tt in band 16 that reads
+# within 10 ppm of a smooth curve, and a lock inside the pair keeps the slope within 0.5 % of
+# its own where Kvco moves 10 % over a half-window.
+SLOPE_STEP = 5e-3
+SLOPE_STOP = 10e-9
+# The confirming pass may run, for each of the three rows in each of two passes, the grid points
+# of one case's band (at most three at both temperature ends), the pair about its lock and one
+# charge run.
+CONFIRM_ROWS = 3
 CONFIRM_PASSES = 2
+CASE_GRID_POINTS = 6
+CONFIRM_POINTS = CONFIRM_ROWS * CONFIRM_PASSES * (CASE_GRID_POINTS + 2)
+CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 
 ROOT = decks.ROOT
@@ -81,17 +96,27 @@ def at_temperature(run, temperature, name):
     return dict(run, header=str(path), folder=folder, temp=temperature)
 
 
-def at_resistance(run, res_scale, name):
-    """A copy of the run whose header scales every resistor by res_scale."""
+def scaled(run, parameter, value, name):
+    """A copy of the run whose header sets parameter (res_scale or cap_scale) to value."""
     header = Path(run["header"]).read_text()
-    setting = re.compile(r"^\.param res_scale=\S+$", re.M)
+    setting = re.compile(rf"^\.param {parameter}=\S+$", re.M)
     if len(setting.findall(header)) != 1:
-        raise SystemExit(f"{run['header']} does not set res_scale exactly once")
+        raise SystemExit(f"{run['header']} does not set {parameter} exactly once")
     path = run["folder"] / f"header_{name}.spice"
-    settled(path, setting.sub(f".param res_scale={res_scale:g}", header))
+    settled(path, setting.sub(f".param {parameter}={value:g}", header))
     folder = run["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    return dict(run, header=str(path), folder=folder, res_scale=res_scale)
+    return dict(run, header=str(path), folder=folder, **{parameter: value})
+
+
+def at_resistance(run, res_scale, name):
+    """A copy of the run whose header scales every resistor by res_scale."""
+    return scaled(run, "res_scale", res_scale, name)
+
+
+def at_capacitance(run, cap_scale, name):
+    """A copy of the run whose header scales every capacitor by cap_scale."""
+    return scaled(run, "cap_scale", cap_scale, name)
 
 
 def checked_temperature(log, temperature):
@@ -213,6 +238,19 @@ def own_shapes(vdd):
     return shapes
 
 
+def slope_point(run, band, vctrl):
+    """Frequency of phase 0 at one band and vctrl from a held run of SLOPE_STOP, fitted to its
+    rising edges."""
+    folder = run["folder"] / f"slope{band:02d}_{vctrl:.4f}"
+    start = decks.held_start(run, band, vctrl, folder)
+    log, _ = spice.run(decks.oscillator(run, band, vctrl, start, stop=SLOPE_STOP, held=True), folder, "oscillator")
+    checked_temperature(log, run["temp"])
+    wave = spice.read_wrdata(folder / "oscillator.dat", ["v(ph0)"])
+    if wave["time"][-1] < SLOPE_STOP * 0.999:
+        raise SystemExit(f"the held run of band {band} at {vctrl:.4f} V ended at {wave['time'][-1]:.3e} s")
+    return measure.fitted_frequency(wave["time"], wave["v(ph0)"], run["vdd"] / 2, decks.SETTLE, SLOPE_STOP)
+
+
 def oscillator_tables(table, edges, shape_vctrl, label):
     """Every band at mid-window, and the shape against vctrl of the shape bands, at both
     temperature ends."""
@@ -325,27 +363,29 @@ def clock_source(name, node, rises, vdd):
     return f"{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def pump_charges(run, edges, held):
+def pump_charges(run, edges, held, band=SHAPE_BAND, vctrl=None, offsets=OFFSETS, name=None):
     """Pump charge in each reference cycle, the fb edge placed at each offset, into vctrl held at
-    mid-window or, with held false, into the loop filter with vctrl free from mid-window."""
+    vctrl (mid-window unless given) or, with held false, into the loop filter with vctrl free from
+    there, with the band bias in band."""
     vdd = run["vdd"]
-    name = "charge" if held else "charge_filter"
+    start_vctrl = edges["mid"] if vctrl is None else vctrl
+    name = name or ("charge" if held else "charge_filter")
     folder = run["folder"] / name
-    log = decks.bias_operating_point(run, SHAPE_BAND, edges["mid"], folder / "bias")
+    log = decks.bias_operating_point(run, band, start_vctrl, folder / "bias")
     bits = " ".join(f"th{k}" for k in range(decks.UNITS))
     first = 2e-9
-    cycles = len(OFFSETS) * CYCLES_PER_OFFSET
+    cycles = len(offsets) * CYCLES_PER_OFFSET
     ref_rises = [first + k * PERIOD for k in range(cycles)]
-    fb_rises = [first + k * PERIOD + OFFSETS[k // CYCLES_PER_OFFSET] for k in range(cycles)]
+    fb_rises = [first + k * PERIOD + offsets[k // CYCLES_PER_OFFSET] for k in range(cycles)]
     stop = first + cycles * PERIOD
     lines = decks.preamble("kimsett phase detector and pump charge per cycle", run,
                            ["band_bias", "charge_pump", "pfd", "loop_filter"], decks.OPTIONS + " chgtol=1e-16")
     if held:
-        lines += [f"vctrl vctrl_source 0 {edges['mid']}", "rctrl vctrl_source vctrl 1"]
+        lines += [f"vctrl vctrl_source 0 {start_vctrl}", "rctrl vctrl_source vctrl 1"]
         measured, start = "i(vctrl)", ""
     else:
         lines += ["vprobe pump_out vctrl 0"]
-        measured, start = "i(vprobe)", f" v(vctrl)={edges['mid']} v(vint)={edges['mid']}"
+        measured, start = "i(vprobe)", f" v(vctrl)={start_vctrl} v(vint)={start_vctrl}"
     lines += ["vslew slew_bypass 0 0", f"venable enable 0 {vdd}",
               f"vring vring 0 {0.41 * vdd / 0.7:.4f}", f"vmid vmid 0 {edges['mid']}", "vprecharge precharge 0 0",
               clock_source("vref", "ref_source", [r - 10e-12 for r in ref_rises], vdd),
@@ -355,7 +395,7 @@ def pump_charges(run, edges, held):
               "xpfd refclk fb up upb dn dnb vdd 0 pfd",
               f"xcp up upb dn dnb icp {'vctrl' if held else 'pump_out'} vdd 0 charge_pump",
               "xfilter vctrl vint vmid precharge vdd 0 loop_filter"]
-    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(SHAPE_BAND))]
+    lines += [f"vth{k} th{k} 0 {vdd * level}" for k, level in enumerate(decks.thermometer(band))]
     lines += [f"xbias vctrl {bits} slew_bypass enable vring icp vdd 0 band_bias"]
     # icp is left to the operating point, because the pump's bias diode differs from the op deck's load
     lines += [decks.bias_start(log, "xbias", {"vdd": "vdd"}), ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0" + start]
@@ -369,16 +409,24 @@ def pump_charges(run, edges, held):
     if t[-1] < stop * 0.999:
         raise SystemExit(f"the {name} run ended at {t[-1]:.3e} s")
     charges = []
-    for index, offset in enumerate(OFFSETS):
+    for index, offset in enumerate(offsets):
         k = (index + 1) * CYCLES_PER_OFFSET - 1
         start = first + k * PERIOD - PERIOD / 2
         inside = (t >= start) & (t <= start + PERIOD)
         grid = np.concatenate(([start], t[inside], [start + PERIOD]))
         values = np.interp(grid, t, current)
         charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
-    print(f"charge per cycle {'into a held vctrl' if held else 'into the loop filter'}: "
-          + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for o, q in zip(OFFSETS, charges)))
+    print(f"charge per cycle {'into a held vctrl' if held else 'into the loop filter'} ({name}): "
+          + ", ".join(f"{o * 1e12:+.0f} ps {q * 1e15:+.3f} fC" for o, q in zip(offsets, charges)))
     return charges
+
+
+def case_charge(run, edges, band, vctrl):
+    """Mean of the up and down charge slopes of the pump into the loop filter, in A, with vctrl
+    free from vctrl and the band bias in band."""
+    charges = pump_charges(run, edges, False, band, vctrl, SLOPE_OFFSETS, f"charge_b{band:02d}_{vctrl:.4f}")
+    slopes = model_params.charge_slopes(SLOPE_OFFSETS, charges)
+    return (slopes["up_slope"] + slopes["down_slope"]) / 2
 
 
 def charge_per_cycle(run, edges):
@@ -519,10 +567,10 @@ def extreme_tasks(run, edges, res_scale, window, bands):
     return tasks, shape_vctrl
 
 
-def extreme_result(results, edges, res_scale, shape_vctrl, gain):
+def extreme_result(results, edges, res_scale, shape_vctrl):
     table = {key: value for (scale, key), value in results.items() if scale == res_scale and key != "pump"}
     values = oscillator_tables(table, edges, shape_vctrl, f"R x{res_scale:g}")
-    return extreme_table(values, model_params.with_pump_gain(results[(res_scale, "pump")], gain))
+    return extreme_table(values, results[(res_scale, "pump")])
 
 
 def measured_lock(points, share, target, low, high, step=5e-3):
@@ -559,58 +607,168 @@ def measured_lock(points, share, target, low, high, step=5e-3):
     return vctrl, float((frequency(above) - frequency(below)) / (above - below))
 
 
-def loop_cases(tables, window, measured=None):
-    """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme.
+def slope_lock(pairs, target):
+    """Lock vctrl and Kvco of a case from pairs of held runs at its own temperature, each
+    (vctrl below, hz, vctrl above, hz), and whether a pair holds the target between its points.
 
-    tables holds the block tables at each resistor extreme, which sets the filter's R there too.
-    No block table depends on cap_scale in steady state (the pump tables are dc sweeps, the ring
-    has no scaled capacitor, and the capacitors of the band bias and the pump's replica loop only
-    filter or compensate), so C takes both extremes here alone.
-
-    measured holds oscillator points of some bands, {(r_scale, band): {(end, vctrl): hz}}. A case
-    whose lock those points hold takes its vctrl and Kvco from them, and the others take the
-    interpolated shape. Each case's figures say which. A case whose band is measured on both sides
-    of its interpolated lock, but does not reach the target inside the window there, is dropped,
-    because that band does not lock at that ratio and temperature.
+    Where none does, the pair whose straight line meets the target nearest its own centre
+    gives the lock on that line, for the next pair to be placed about.
     """
-    measured = measured or {}
-    cases = []
-    used = {}
-    dropped = 0
+    best = None
+    for below, low, above, high in pairs:
+        for value in (low, high):
+            if not (math.isfinite(value) and value > 0):
+                raise SystemExit(f"a held run about a lock reads {value} Hz")
+        if not above > below or not high > low:
+            raise SystemExit(f"a band does not rise with vctrl from {below:.4f} to {above:.4f} V: "
+                             f"{low / 1e9:.5f} and {high / 1e9:.5f} GHz")
+        kvco = (high - low) / (above - below)
+        vctrl = below + (target - low) / kvco
+        held = low <= target <= high
+        distance = abs(vctrl - (below + above) / 2)
+        if best is None or (held, -distance) > (best[2], -best[3]):
+            best = (vctrl, kvco, held, distance)
+    return best[0], best[1], best[2]
+
+
+def gain_estimate(points):
+    """The pump's gain into the filter for cases without their own charge run, from the runs so
+    far ([(temperature, c_scale, gain)]): interpolated in temperature between those at the same
+    C, or between all where none is, and 1 with none."""
+    def estimate(temperature, c_scale):
+        chosen = [(t, gain) for t, c, gain in points if abs(c - c_scale) < 1e-9] or [(t, g) for t, _, g in points]
+        if not chosen:
+            return 1.0
+        found = {}
+        for t, gain in chosen:
+            found.setdefault(round(float(t), 3), []).append(gain)
+        grid = sorted(found)
+        return float(np.interp(temperature, grid, [np.mean(found[t]) for t in grid]))
+    return estimate
+
+
+def case_key(r_scale, temperature, band):
+    return (round(float(r_scale), 6), round(float(temperature), 3), int(band))
+
+
+def interpolated_locks(tables, window):
+    """(r_scale, ratio, band, temperature, vctrl, Kvco) of every case that the interpolated
+    tables lock inside the window."""
     low, high = window
+    locks = []
     for r_scale, p in tables.items():
         for ratio in RATIOS:
-            target = ratio * REFERENCE_HZ
             for band in range(model_params.BANDS):
                 for temperature in TEMP_GRID:
-                    vctrl = model_params.lock_vctrl(p, band, target, temperature, low, high)
-                    if vctrl is None:
-                        continue
-                    kvco = model_params.ring_gain(p, band, vctrl, temperature)
-                    found = None
-                    if (r_scale, band) in measured:
-                        share = model_params.temperature_share(p, temperature)
-                        found = measured_lock(measured[(r_scale, band)], share, target, low, high)
-                        if found is None and spans(measured[(r_scale, band)], vctrl):
-                            dropped += 1
-                            continue
-                    used.setdefault(ratio, set()).add(band)
-                    source = "interpolated"
-                    if found is not None:
-                        vctrl, kvco = found
-                        source = "measured"
-                    icp = model_params.pump_current_at(p, vctrl, temperature, band)
-                    for c_scale in PASSIVE_SCALES:
-                        figures = loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale,
-                                                        C2_NOMINAL * c_scale, PERIOD / 2)
-                        figures.update(gain=icp * kvco / ratio, band=band, ratio=ratio, temperature=temperature,
-                                       r_scale=r_scale, c_scale=c_scale, vctrl=vctrl, measured=found is not None)
-                        label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale:g} "
-                                 f"C x{c_scale:g}, Icp {icp * 1e6:.1f} uA, Kvco {kvco / 1e9:.3f} GHz/V, {source}")
-                        cases.append((label, figures))
+                    vctrl = model_params.lock_vctrl(p, band, ratio * REFERENCE_HZ, temperature, low, high)
+                    if vctrl is not None:
+                        locks.append((r_scale, ratio, band, temperature, vctrl,
+                                      model_params.ring_gain(p, band, vctrl, temperature)))
+    return locks
+
+
+@functools.lru_cache(maxsize=65536)
+def case_figures(icp, kvco, ratio, r_scale, c_scale):
+    return loop_response.figures(icp, kvco, ratio, R_NOMINAL * r_scale, C1_NOMINAL * c_scale, C2_NOMINAL * c_scale,
+                                 PERIOD / 2)
+
+
+def loop_cases(tables, window, measured=None, slopes=None, charges=None, corner=None, locks=None):
+    """Bandwidth and phase margin for every ratio, band used, temperature and passive extreme.
+
+    tables holds the block tables at each resistor extreme, which sets the filter's R there too,
+    with the pump's DC currents. No block table depends on cap_scale in steady state (the pump
+    tables are dc sweeps, the ring has no scaled capacitor, and the capacitors of the band bias
+    and the pump's replica loop only filter or compensate), so C takes both extremes here alone.
+
+    measured holds oscillator points of some bands at both temperature ends, {(r_scale, band):
+    {(end, vctrl): hz}}. A case whose lock those points hold takes its vctrl and Kvco from them,
+    and the others take the interpolated shape. A case whose band is measured on both sides of
+    its interpolated lock, but does not reach the target inside the window there, is dropped,
+    because that band does not lock at that ratio and temperature.
+
+    slopes holds pairs of held runs about a case's lock at its own temperature, {case_key:
+    [(vctrl, hz, vctrl, hz)]}, and a pair that holds the target gives the case its vctrl and
+    Kvco. charges holds the pump's charge slope into the filter at a case, {(case_key, c_scale):
+    [(vctrl, A)]}, and one within SLOPE_STEP of the lock gives the case its pump gain, the slope
+    over the DC current there. A case is measured where both hold it. locks, from
+    interpolated_locks, saves finding the interpolated locks again.
+
+    The other cases are estimates that only rank the cases. Their Kvco is scaled as the pair
+    scaled the case of their band and resistor extreme nearest in vctrl, and their pump gain is
+    interpolated in temperature between the charge runs and corner ((temperature, c_scale,
+    gain) or None). Without that, a measured case that moves by its correction hands its row to
+    a neighbour that has not had it, and the passes chase one another along the temperatures.
+    """
+    measured, slopes, charges = measured or {}, slopes or {}, charges or {}
+    low, high = window
+    runs = [] if corner is None else [corner]
+    for (key, c_scale), found in charges.items():
+        r_scale, temperature, band = key
+        for vctrl, slope in found:
+            current = model_params.pump_current_at(tables[r_scale], vctrl, temperature, band)
+            runs.append((temperature, c_scale, slope / current))
+    estimate = gain_estimate(runs)
+
+    # lock and Kvco of every case, and the pairs' corrections of the Kvco before them
+    found_locks, used, dropped, corrections = [], {}, 0, {}
+    for r_scale, ratio, band, temperature, vctrl, kvco in locks or interpolated_locks(tables, window):
+        p = tables[r_scale]
+        target = ratio * REFERENCE_HZ
+        source = "interpolated"
+        if (r_scale, band) in measured:
+            share = model_params.temperature_share(p, temperature)
+            found = measured_lock(measured[(r_scale, band)], share, target, low, high)
+            if found is None and spans(measured[(r_scale, band)], vctrl):
+                dropped += 1
+                continue
+            if found is not None:
+                vctrl, kvco = found
+                source = "grid"
+        key = case_key(r_scale, temperature, band)
+        if key in slopes:
+            vctrl, paired, held = slope_lock(slopes[key], target)
+            if not low <= vctrl <= high:
+                dropped += 1
+                continue
+            if held:
+                corrections.setdefault((r_scale, band, source), []).append((vctrl, paired / kvco))
+            kvco = paired
+            source = "measured" if held else "slope pair off its lock"
+        used.setdefault(ratio, set()).add(band)
+        found_locks.append([r_scale, ratio, band, temperature, key, vctrl, kvco, source, 1.0])
+    locks = found_locks
     missing = [ratio for ratio in RATIOS if ratio not in used]
     if missing:
         raise SystemExit(f"no band reaches N x 400 MHz inside the window for N = {missing}")
+    for lock in locks:
+        r_scale, band, vctrl, source = lock[0], lock[2], lock[5], lock[7]
+        if (r_scale, band, source) in corrections:
+            lock[8] = min(corrections[(r_scale, band, source)], key=lambda item: abs(item[0] - vctrl))[1]
+            lock[6] *= lock[8]
+
+    cases = []
+    for r_scale, ratio, band, temperature, key, vctrl, kvco, source, scale in locks:
+        p = tables[r_scale]
+        current = model_params.pump_current_at(p, vctrl, temperature, band)
+        for c_scale in PASSIVE_SCALES:
+            near = [(abs(at - vctrl), at, slope) for at, slope in charges.get((key, c_scale), [])
+                    if abs(at - vctrl) <= SLOPE_STEP]
+            if near:
+                _, at, slope = min(near)
+                gain = slope / model_params.pump_current_at(p, at, temperature, band)
+            else:
+                gain = estimate(temperature, c_scale)
+            icp = current * gain
+            figures = dict(case_figures(icp, kvco, ratio, r_scale, c_scale))
+            figures.update(gain=icp * kvco / ratio, band=band, ratio=ratio, temperature=temperature,
+                           r_scale=r_scale, c_scale=c_scale, vctrl=vctrl, kvco=kvco, source=source,
+                           pump_gain=gain, own_charge=bool(near), measured=source == "measured" and bool(near))
+            kind = source if scale == 1.0 else f"{source}, scaled by {scale:.4f} from a pair"
+            label = (f"N={ratio} band {band} {temperature:g} C vctrl {vctrl:.3f} V R x{r_scale:g} "
+                     f"C x{c_scale:g}, Icp {icp * 1e6:.1f} uA (DC x{gain:.4f}, "
+                     f"{'own charge run' if near else 'estimated'}), Kvco {kvco / 1e9:.3f} GHz/V, {kind}")
+            cases.append((label, figures))
     for ratio in RATIOS:
         print(f"bands used for N={ratio}: {sorted(used[ratio])}")
     if dropped:
@@ -646,49 +804,119 @@ def wanted_points(grid, figures, measured, step=5e-3):
     return [point_key(figures["r_scale"], end, figures["band"], point) for point in chosen for end in ("cold", "hot")]
 
 
-def confirmed_cases(tables, window, grid, known, run_points, budget=CONFIRM_POINTS, passes=CONFIRM_PASSES):
-    """Loop cases before and after the bands that set the bandwidth and margin rows are measured.
+def unconfirmed(cases):
+    """The cases that set bw_min, bw_max and pm_min and are not measured, each once."""
+    found = {}
+    for label, figures in loop_response.worst(cases).values():
+        if not figures["measured"]:
+            found[label] = figures
+    return found
 
-    Each pass takes the worst cases of bw_min, bw_max and pm_min that no measured points hold, and
-    measures each one's band at its resistor extreme and at both temperature ends, around its lock
-    vctrl on grid. Points in known, {point_key: hz}, cost no run, and run_points runs the others,
-    [point_key] to {point_key: hz}. The passes stop when every worst case is measured, after
-    passes, or where the next one would run more than budget points in all.
 
-    Gives the interpolated cases, the final cases and the number of points run.
+def checked_runs(found, asked, what):
+    if sorted(found) != sorted(asked):
+        raise SystemExit(f"the confirming pass did not get every {what} that it ran")
+    for key, value in found.items():
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+            raise SystemExit(f"the confirming pass's {what} {key} reads {value}")
+    return found
+
+
+def confirmed_cases(tables, window, grid, known, run_points, run_locks, corner=None,
+                    budget=CONFIRM_POINTS, charge_budget=CONFIRM_CHARGES, passes=CONFIRM_PASSES):
+    """Loop cases before and after the cases that set the bandwidth and margin rows are measured.
+
+    Each pass takes the worst cases of bw_min, bw_max and pm_min that are not measured. It first
+    runs each one's band at its resistor extreme and at both temperature ends on grid around its
+    lock vctrl, where those points do not hold it yet (point_key; points in known cost no run).
+    It then runs the worst cases that the band's points hold: the band at the case's own
+    temperature SLOPE_STEP either side of its lock ((r_scale, temperature, band, vctrl)), and
+    the pump's charge into the filter there at the case's C ((r_scale, c_scale, temperature,
+    band, vctrl)). run_points takes a list of grid keys and gives {key: hz}, and run_locks takes
+    the lists of pair and charge keys and gives ({key: hz}, {key: A}). The pass stops after
+    passes, or where its next step would run more than budget oscillator points or charge_budget
+    charge runs in all.
+
+    Gives {"interpolated", "cases", "points", "charges", "unconfirmed"}: the cases before and
+    after, the oscillator points and charge runs run, and the row-setting cases still not
+    measured at the end.
     """
     grid = [round(float(vctrl), 6) for vctrl in grid]
-    interpolated = loop_cases(tables, window)
-    cases, measured, spent, note = interpolated, {}, 0, None
-    for number in range(passes + 1):
+    locks = interpolated_locks(tables, window)
+    interpolated = loop_cases(tables, window, corner=corner, locks=locks)
+    cases, measured, slopes, charges = interpolated, {}, {}, {}
+    points, runs, note = 0, 0, None
+
+    def evaluate():
+        return loop_cases(tables, window, measured, slopes, charges, corner, locks)
+
+    for number in range(1, passes + 1):
+        # grid points of the bands that do not hold their cases' locks
+        open_cases = unconfirmed(cases)
+        if not open_cases:
+            break
         wanted = []
-        for _, figures in loop_response.worst(cases).values():
-            if not figures["measured"]:
+        for figures in open_cases.values():
+            if figures["source"] == "interpolated":
                 wanted += [key for key in wanted_points(grid, figures, measured) if key not in wanted]
-        if not wanted:
-            break
-        if number == passes:
-            note = f"the confirming pass stopped after {passes} passes with a worst case still interpolated"
-            break
         new = [key for key in wanted if key not in known]
-        if spent + len(new) > budget:
-            note = (f"the confirming pass stopped before pass {number + 1}, which needs {len(new)} points "
-                    f"with {budget - spent} of its {budget} left")
+        if points + len(new) > budget:
+            note = (f"the confirming pass stopped in pass {number}, whose grid points need {len(new)} runs "
+                    f"with {budget - points} of its {budget} left")
             break
-        found = run_points(new) if new else {}
-        if sorted(found) != sorted(new):
-            raise SystemExit("the confirming pass did not get every point that it ran")
-        known = {**known, **found}
-        spent += len(new)
-        for r_scale, end, band, vctrl in wanted:
-            measured.setdefault((r_scale, band), {})[(end, vctrl)] = known[(r_scale, end, band, vctrl)]
-        print(f"confirming pass {number + 1}: "
-              + ", ".join(f"band {band} at R x{r_scale:g}" for r_scale, band in sorted({(k[0], k[2]) for k in wanted}))
-              + f", {len(wanted)} points, {len(new)} of them run")
-        cases = loop_cases(tables, window, measured)
+        if wanted:
+            known = {**known, **checked_runs(run_points(new) if new else {}, new, "grid point")}
+            points += len(new)
+            for r_scale, end, band, vctrl in wanted:
+                measured.setdefault((r_scale, band), {})[(end, vctrl)] = known[(r_scale, end, band, vctrl)]
+            print(f"confirming pass {number}, grid: "
+                  + ", ".join(f"band {band} at R x{r_scale:g}" for r_scale, band in sorted({(k[0], k[2]) for k in wanted}))
+                  + f", {len(wanted)} points, {len(new)} of them run")
+            cases = evaluate()
+
+        # the pair about each lock and the pump's charge there
+        pairs, asked = {}, []
+        for figures in unconfirmed(cases).values():
+            if figures["source"] == "interpolated":
+                continue
+            key = case_key(figures["r_scale"], figures["temperature"], figures["band"])
+            centre = round(figures["vctrl"], 4)
+            if figures["source"] != "measured" and key not in pairs:
+                pairs[key] = centre
+            charge = (key[0], figures["c_scale"], key[1], key[2], centre)
+            if not figures["own_charge"] and charge not in asked:
+                asked.append(charge)
+        wanted = [(key[0], key[1], key[2], round(centre + side * SLOPE_STEP, 6))
+                  for key, centre in pairs.items() for side in (-1, 1)]
+        if points + len(wanted) > budget or runs + len(asked) > charge_budget:
+            note = (f"the confirming pass stopped in pass {number}, whose pairs about the locks need {len(wanted)} "
+                    f"points with {budget - points} left and {len(asked)} charge runs with {charge_budget - runs} left")
+            break
+        if wanted or asked:
+            found, slope = run_locks(wanted, asked)
+            found = checked_runs(found, wanted, "point about a lock")
+            slope = checked_runs(slope, asked, "charge slope")
+            points += len(wanted)
+            runs += len(asked)
+            for (r_scale, temperature, band), centre in pairs.items():
+                below = (r_scale, temperature, band, round(centre - SLOPE_STEP, 6))
+                above = (r_scale, temperature, band, round(centre + SLOPE_STEP, 6))
+                slopes.setdefault((r_scale, temperature, band), []).append((below[3], found[below], above[3], found[above]))
+            for key, value in slope.items():
+                r_scale, c_scale, temperature, band, vctrl = key
+                charges.setdefault(((r_scale, temperature, band), c_scale), []).append((vctrl, value))
+            print(f"confirming pass {number}, locks: "
+                  + ", ".join(f"band {band} at {temperature:g} C, R x{r_scale:g}, {centre:.4f} V"
+                              for (r_scale, temperature, band), centre in pairs.items())
+                  + f", {len(wanted)} points and {len(asked)} charge runs")
+            cases = evaluate()
+    left = unconfirmed(cases)
     if note:
         print(note)
-    return interpolated, cases, spent
+    for label in left:
+        print(f"still not measured: {label}")
+    return {"interpolated": interpolated, "cases": cases, "points": points, "charges": runs,
+            "unconfirmed": len(left), "charge_runs": charges, "slope_runs": slopes}
 
 
 # the model with the logic
@@ -775,6 +1003,15 @@ def main():
     charge = results["charge"]
     pump, own_ends = (model_params.with_pump_gain(table, charge["gain"]) for table in results["pump"])
     values.update(pump)
+
+    # the loop cases without their own charge run start from the corner's, against the DC current
+    corner_current = model_params.pump_current({name: np.asarray(value, dtype=float)
+                                                for name, value in results["pump"][0].items()},
+                                               edges["mid"], SHAPE_BAND)
+    corner_gain = model_params.filter_gain(charge, corner_current)
+    print(f"pump into the loop filter at the corner, band {SHAPE_BAND}, mid-window: {charge['gain']:.4f} of its charge "
+          f"into a held vctrl, {corner_gain:.4f} of its DC current ({corner_current * 1e6:.2f} uA)")
+    measure.print_figure("pump_gain_corner", corner_gain)
     values.update(pump_offset_s=charge["offset"], dead_zone_s=charge["dead_zone"])
     divider = results["divider"]
     if np.any(divider["counts"] != 8):
@@ -822,13 +1059,13 @@ def main():
         if abs(r_scale - run["res_scale"]) < 1e-9:
             own = {name: values[name] for name in ("shape_band", "shape_vctrl_v", "shape_cold", "shape_hot",
                                                    "band_cold_hz", "band_hot_hz")}
-            tables[r_scale] = extreme_table(own, own_ends)
+            tables[r_scale] = extreme_table(own, results["pump"][1])
         else:
             extra, grids[r_scale] = extreme_tasks(run, edges, r_scale, window, trims)
             tasks.update(extra)
     results = in_parallel(tasks)
     for r_scale, grid in grids.items():
-        tables[r_scale] = extreme_result(results, edges, r_scale, grid, charge["gain"])
+        tables[r_scale] = extreme_result(results, edges, r_scale, grid)
     extremes_cpu = children_cpu() - started
     # the tables stay in the run folder as the record behind the bandwidth and margin figures;
     # no bench reads them back
@@ -839,7 +1076,7 @@ def main():
         for band in trims:
             icp = [model_params.pump_current_at(table, edges["mid"], temperature, band)
                    for temperature in (TEMP_COLD, TEMP_HOT)]
-            print(f"R x{r_scale:g}: pump at mid-window from band {band} on {icp[0] * 1e6:.2f} uA cold, "
+            print(f"R x{r_scale:g}: pump DC current at mid-window from band {band} on {icp[0] * 1e6:.2f} uA cold, "
                   f"{icp[1] * 1e6:.2f} uA hot")
         print(f"R x{r_scale:g}: band {SHAPE_BAND} {table['band_cold_hz'][SHAPE_BAND] / 1e9:.4f} GHz cold, "
               f"{table['band_hot_hz'][SHAPE_BAND] / 1e9:.4f} GHz hot")
@@ -851,6 +1088,11 @@ def main():
     known.update({point_key(scale, *key): value for (scale, key), value in results.items()
                   if isinstance(key, tuple) and len(key) == 3})
 
+    def at_case(r_scale, temperature, c_scale=None):
+        copy = run if abs(r_scale - run["res_scale"]) < 1e-9 else at_resistance(run, r_scale, f"res_{r_scale:g}")
+        copy = at_temperature(copy, temperature, f"temp_{temperature:g}")
+        return copy if c_scale is None else at_capacitance(copy, c_scale, f"cap_{c_scale:g}")
+
     def run_points(keys):
         tasks = {}
         for key in keys:
@@ -860,7 +1102,18 @@ def main():
             tasks[key] = (decks.oscillator_frequency, copy, band, vctrl)
         return in_parallel(tasks)
 
-    interpolated, cases, spent = confirmed_cases(tables, window, shape_grid(vdd), known, run_points)
+    def run_locks(slope_keys, charge_keys):
+        # the charge runs take longest, so they go first
+        tasks = {("charge", key): (case_charge, at_case(key[0], key[2], key[1]), edges, key[3], key[4])
+                 for key in charge_keys}
+        tasks.update({("slope", key): (slope_point, at_case(key[0], key[1]), key[2], key[3]) for key in slope_keys})
+        found = in_parallel(tasks)
+        return ({key: value for (kind, key), value in found.items() if kind == "slope"},
+                {key: value for (kind, key), value in found.items() if kind == "charge"})
+
+    confirmed = confirmed_cases(tables, window, shape_grid(vdd), known, run_points, run_locks,
+                                (run["temp"], run["cap_scale"], corner_gain))
+    interpolated, cases = confirmed["interpolated"], confirmed["cases"]
     before, worst = loop_response.worst(interpolated), loop_response.worst(cases)
     for name, (label, figures) in worst.items():
         print(f"{name}: {label}: bandwidth {figures['bandwidth'] / 1e6:.2f} MHz, crossover "
@@ -871,8 +1124,29 @@ def main():
     measure.print_figure("bw_min_interpolated_mhz", before["bw_min"][1]["bandwidth"] / 1e6)
     measure.print_figure("bw_max_interpolated_mhz", before["bw_max"][1]["bandwidth"] / 1e6)
     measure.print_figure("pm_min_interpolated_deg", before["pm_min"][1]["margin"])
-    measure.print_figure("confirm_points", spent)
+    measure.print_figure("interpolated_cases", confirmed["unconfirmed"])
+    measure.print_figure("confirm_points", confirmed["points"])
+    measure.print_figure("confirm_charge_runs", confirmed["charges"])
     measure.print_figure("confirm_cpu_minutes", (children_cpu() - started) / 60)
+    (run["folder"] / "confirming_runs.json").write_text(json.dumps({
+        "charges": [[*key, c_scale, runs] for (key, c_scale), runs in confirmed["charge_runs"].items()],
+        "pairs": [[*key, pairs] for key, pairs in confirmed["slope_runs"].items()]}))
+
+    # the pump's gain into the filter at each row's case
+    pump_gains = {}
+    for name, (label, figures) in worst.items():
+        if figures["own_charge"]:
+            pump_gains[name] = figures["pump_gain"]
+            measure.print_figure(f"{name}_pump_gain", figures["pump_gain"])
+        else:
+            print(f"{name}: the case has no charge run of its own")
+    if pump_gains:
+        lowest, highest = min(pump_gains.values()), max(pump_gains.values())
+        measure.print_figure("pump_gain_min", lowest)
+        measure.print_figure("pump_gain_max", highest)
+        print(f"pump gain into the filter over the rows' cases: {lowest:.4f} to {highest:.4f}, "
+              f"{corner_gain:.4f} at the corner")
+
     lowest = min(cases, key=lambda case: case[1]["gain"])
     highest = max(cases, key=lambda case: case[1]["gain"])
     print(f"lowest Icp*Kvco/N {lowest[1]['gain'] / 1e3:.2f} kA*Hz/V: {lowest[0]}")

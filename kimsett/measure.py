@@ -97,6 +97,24 @@ def frequency(t, v, level, t_start, t_stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def fitted_frequency(t, v, level, t_start, t_stop):
+    """Frequency in Hz from the least-squares line of the rising crossings between t_start and
+    t_stop against their count.
+
+    A ring run on fixed steps shows a slow beat in its period, and the line reads through it
+    where the first and last crossings alone take its phase at both ends.
+    """
+    t, v = _waveform(t, v)
+    t_start, t_stop = _interval(t, t_start, t_stop)
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} rising crossings of {level:g} between "
+                         f"{t_start:g} and {t_stop:g} s, at least 3 are needed")
+    period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return 1 / period
+
+
 def cycles_per_period(t, fast, slow, level, t_start):
     """Rising edges of fast strictly between each pair of consecutive rising
     edges of slow at or after t_start, as an integer array.

@@ -267,16 +267,58 @@ def charge_figures(offsets, charges):
         raise ValueError("the charge does not rise through zero exactly once as fb lags more")
     k = rising[0]
     zero = offsets[k] - charges[k] * (offsets[k + 1] - offsets[k]) / (charges[k + 1] - charges[k])
-    up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
-    down = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    if up <= 0 or down <= 0:
-        raise ValueError("the charge slope is not positive on both sides")
+    up, down = _outer_slopes(offsets, charges)
     shortfall = 0.0
     for offset, charge in zip(offsets[1:-1], charges[1:-1]):
         slope = up if offset > zero else down
         shortfall = max(shortfall, abs(offset - zero) - abs(charge) / slope)
     return {"offset": float(zero), "dead_zone": float(max(shortfall, 0.0)), "up_slope": float(up),
             "down_slope": float(down)}
+
+
+def _outer_slopes(offsets, charges):
+    up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    down = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    if up <= 0 or down <= 0:
+        raise ValueError("the charge slope is not positive on both sides")
+    return up, down
+
+
+def charge_slopes(offsets, charges):
+    """Up and down slopes of the pump's charge per cycle against the reference-to-feedback offset
+    (fb minus reference, seconds), each from the two outermost offsets on its side, as
+    charge_figures takes them. Every lead must give a negative charge and every lag a positive
+    one."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size != charges.size:
+        raise ValueError("the charge slopes need one charge for each offset")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets and charges must be finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.sum(offsets < 0) < 2 or np.sum(offsets > 0) < 2:
+        raise ValueError("the charge slopes need two leads and two lags")
+    if np.any(charges[offsets < 0] >= 0) or np.any(charges[offsets > 0] <= 0):
+        raise ValueError(f"the charges {charges.tolist()} do not follow the sign of the offsets")
+    up, down = _outer_slopes(offsets, charges)
+    return {"up_slope": float(up), "down_slope": float(down)}
+
+
+def filter_gain(slopes, current):
+    """The pump's charge into the loop filter per unit of its DC current: the mean of the up and
+    down charge slopes of charge_slopes over the DC current, the mean of up and down."""
+    try:
+        pair = [float(slopes[name]) for name in ("up_slope", "down_slope")]
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("the charge figures hold no up and down slopes") from None
+    current = float(current)
+    if not all(math.isfinite(value) and value > 0 for value in pair + [current]):
+        raise ValueError(f"the charge slopes {pair} and the DC current {current} are not all positive")
+    gain = sum(pair) / 2 / current
+    if not 0.5 < gain < 1.5:
+        raise ValueError(f"a pump gain of {gain:.3f} into the filter is not a loading effect")
+    return gain
 
 
 def pump_gain(into_filter, into_held):

@@ -29,22 +29,55 @@ def round_tables():
     return tables, [float(v) for v in values["shape_vctrl_v"]]
 
 
-def runner(tables, off=None, share=1.0, log=None):
-    """Oscillator points from the round tables, with the tuning of band off scaled by share."""
+def ring(tables, off=None, share=1.0, speed=1.0):
+    """Frequency of a band at any temperature from the round tables, with the tuning of band off
+    scaled by share and its every frequency by speed."""
+    def frequency(r_scale, band, vctrl, temperature):
+        p = tables[r_scale]
+        shape = float(model_params.band_shape(p, band, vctrl, temperature))
+        centre = model_params.ring_frequency(p, band, vctrl, temperature) / shape
+        if (r_scale, band) != off:
+            return centre * shape
+        return centre * (1 + share * (shape - 1)) * speed
+    return frequency
+
+
+def runner(tables, frequency=None, log=None):
+    """Grid points at both temperature ends."""
+    frequency = frequency or ring(tables)
+
     def run_points(keys):
         found = {}
         for key in keys:
             r_scale, end, band, vctrl = key
-            p = tables[r_scale]
-            temperature = p["temp_cold_c"][0] if end == "cold" else p["temp_hot_c"][0]
-            shape = float(model_params.band_shape(p, band, vctrl, temperature))
-            centre = p[f"band_{end}_hz"][band]
-            scale = share if (r_scale, band) == off else 1.0
-            found[key] = centre * (1 + scale * (shape - 1))
+            temperature = tables[r_scale][f"temp_{end}_c"][0]
+            found[key] = frequency(r_scale, band, vctrl, temperature)
         if log is not None:
             log.append(list(keys))
         return found
     return run_points
+
+
+def lock_runner(tables, frequency=None, gain=lambda temperature, c_scale: 1.0, log=None):
+    """Pairs about the locks from frequency, and charge slopes of gain times the DC current."""
+    frequency = frequency or ring(tables)
+
+    def run_locks(slope_keys, charge_keys):
+        if log is not None:
+            log.append((list(slope_keys), list(charge_keys)))
+        slopes = {key: frequency(key[0], key[2], key[3], key[1]) for key in slope_keys}
+        charges = {}
+        for key in charge_keys:
+            r_scale, c_scale, temperature, band, vctrl = key
+            current = model_params.pump_current_at(tables[r_scale], vctrl, temperature, band)
+            charges[key] = gain(temperature, c_scale) * current
+        return slopes, charges
+    return run_locks
+
+
+def confirm(tables, grid, frequency=None, gain=lambda temperature, c_scale: 1.0, **options):
+    return model_bench.confirmed_cases(tables, WINDOW, grid, options.pop("known", {}), runner(tables, frequency),
+                                       lock_runner(tables, frequency, gain), **options)
 
 
 def interpolated_worst(tables):
@@ -53,11 +86,15 @@ def interpolated_worst(tables):
 
 def test_round_points_measured_as_interpolated_leave_every_figure():
     tables, grid = round_tables()
-    before, cases, spent = model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables))
-    first, last = loop_response.worst(before), loop_response.worst(cases)
-    assert 0 < spent <= model_bench.CONFIRM_POINTS
+    found = confirm(tables, grid)
+    first, last = loop_response.worst(found["interpolated"]), loop_response.worst(found["cases"])
+    assert 0 < found["points"] <= model_bench.CONFIRM_POINTS
+    assert 0 < found["charges"] <= model_bench.CONFIRM_CHARGES
+    assert found["unconfirmed"] == 0
+    for name in ("bw_min", "bw_max", "pm_min"):
+        assert last[name][1]["measured"] and last[name][1]["own_charge"]
+        assert last[name][1]["pump_gain"] == pytest.approx(1.0, rel=1e-9)
     for name in ("bw_min", "bw_max"):
-        assert last[name][1]["measured"]
         assert last[name][1]["bandwidth"] == pytest.approx(first[name][1]["bandwidth"], rel=2e-3)
     assert last["pm_min"][1]["margin"] == pytest.approx(first["pm_min"][1]["margin"], abs=0.05)
 
@@ -67,37 +104,79 @@ def test_a_band_off_the_interpolation_moves_the_lowest_bandwidth_by_its_gain(sha
     tables, grid = round_tables()
     worst = interpolated_worst(tables)["bw_min"][1]
     off = (worst["r_scale"], worst["band"])
-    _, cases, _ = model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables, off, share))
-    found = loop_response.worst(cases)["bw_min"][1]
-    assert found["measured"] and (found["r_scale"], found["band"]) == off
+    found = confirm(tables, grid, ring(tables, off, share))
+    case = loop_response.worst(found["cases"])["bw_min"][1]
+    assert case["measured"] and (case["r_scale"], case["band"]) == off
     # the round shapes are straight in vctrl and the pump is flat, so only Kvco moves, by share
-    assert found["gain"] / worst["gain"] == pytest.approx(share, rel=2e-3)
+    assert case["gain"] / worst["gain"] == pytest.approx(share, rel=2e-3)
     c_scale = worst["c_scale"]
     expected = loop_response.figures(worst["gain"] * share * worst["ratio"] / 1e9, 1e9, worst["ratio"],
                                      model_bench.R_NOMINAL * worst["r_scale"], model_bench.C1_NOMINAL * c_scale,
                                      model_bench.C2_NOMINAL * c_scale, model_bench.PERIOD / 2)
-    assert found["bandwidth"] == pytest.approx(expected["bandwidth"], rel=3e-3)
+    assert case["bandwidth"] == pytest.approx(expected["bandwidth"], rel=3e-3)
     # a tenth less gain is several per cent of bandwidth, far outside the tolerance above
-    assert found["bandwidth"] < worst["bandwidth"] * (1 - 0.4 * (1 - share))
+    assert case["bandwidth"] < worst["bandwidth"] * (1 - 0.4 * (1 - share))
 
 
-def test_points_already_run_cost_nothing():
+def test_grid_points_already_run_cost_nothing():
     tables, grid = round_tables()
     log = []
-    run_points = runner(tables, log=log)
-    _, _, spent = model_bench.confirmed_cases(tables, WINDOW, grid, {}, run_points)
+    found = model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables, log=log), lock_runner(tables))
     known = {key: value for keys in list(log) for key, value in runner(tables)(keys).items()}
     again = []
-    _, _, repeat = model_bench.confirmed_cases(tables, WINDOW, grid, known, runner(tables, log=again))
-    assert spent > 0 and repeat == 0 and again == []
+    repeat = model_bench.confirmed_cases(tables, WINDOW, grid, known, runner(tables, log=again), lock_runner(tables))
+    assert found["points"] > repeat["points"] > 0 and again == []
+    # the pairs about the locks and the charge runs are never known beforehand
+    assert repeat["points"] == found["points"] - sum(len(keys) for keys in log)
+    assert repeat["charges"] == found["charges"]
 
 
-def test_the_pass_keeps_to_its_budget_and_says_so(capsys):
+def test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case():
+    assert model_bench.CONFIRM_ROWS == len(loop_response.worst([("case", {"bandwidth": 1.0, "margin": 60.0})]))
+    assert model_bench.CONFIRM_POINTS == 3 * 2 * (6 + 2)
+    assert model_bench.CONFIRM_CHARGES == 3 * 2
+
+
+def test_a_sufficient_budget_leaves_no_row_on_an_interpolated_case():
     tables, grid = round_tables()
-    before, cases, spent = model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables), budget=2)
-    assert spent == 0
-    assert loop_response.worst(cases)["bw_min"][1]["measured"] is False
-    assert "stopped before pass 1" in capsys.readouterr().out
+    found = confirm(tables, grid)
+    again = confirm(tables, grid, budget=found["points"], charge_budget=found["charges"])
+    assert found["unconfirmed"] == 0 and again["unconfirmed"] == 0
+    assert all(figures["measured"] for _, figures in loop_response.worst(again["cases"]).values())
+
+
+@pytest.mark.parametrize("short", ["points", "charges"])
+def test_a_budget_short_of_the_worst_case_leaves_a_row_interpolated(short, capsys):
+    tables, grid = round_tables()
+    found = confirm(tables, grid)
+    budgets = {"budget": found["points"], "charge_budget": found["charges"]}
+    budgets["budget" if short == "points" else "charge_budget"] -= 1
+    tight = confirm(tables, grid, **budgets)
+    assert tight["unconfirmed"] > 0
+    assert "stopped in pass" in capsys.readouterr().out
+    assert any(not figures["measured"] for _, figures in loop_response.worst(tight["cases"]).values())
+    assert tight["points"] <= budgets["budget"] and tight["charges"] <= budgets["charge_budget"]
+
+
+def test_no_budget_counts_every_row_setting_case_once():
+    tables, grid = round_tables()
+    found = confirm(tables, grid, budget=2)
+    assert found["points"] == 0 and found["charges"] == 0
+    labels = {label for label, _ in loop_response.worst(found["cases"]).values()}
+    assert found["unconfirmed"] == len(labels) > 0
+
+
+def test_one_pass_too_few_leaves_the_count_where_the_worst_moves():
+    tables, grid = round_tables()
+    worst = interpolated_worst(tables)["bw_min"][1]
+    off = (worst["r_scale"], worst["band"])
+    # the interpolated worst band runs 20 % more tuning, so bw_min moves to another band
+    # that only a second pass measures
+    frequency = ring(tables, off, 1.2)
+    one = confirm(tables, grid, frequency, passes=1)
+    two = confirm(tables, grid, frequency)
+    assert one["unconfirmed"] > 0
+    assert two["unconfirmed"] == 0
 
 
 def test_a_missing_point_fails():
@@ -107,8 +186,8 @@ def test_a_missing_point_fails():
         found = runner(tables)(keys)
         found.pop(keys[0])
         return found
-    with pytest.raises(SystemExit, match="every point"):
-        model_bench.confirmed_cases(tables, WINDOW, grid, {}, short)
+    with pytest.raises(SystemExit, match="every"):
+        model_bench.confirmed_cases(tables, WINDOW, grid, {}, short, lock_runner(tables))
 
 
 @pytest.mark.parametrize("value", [math.nan, 0.0, -3e9])
@@ -120,7 +199,32 @@ def test_a_garbled_point_fails(value):
         found[keys[-1]] = value
         return found
     with pytest.raises(SystemExit, match="reads"):
-        model_bench.confirmed_cases(tables, WINDOW, grid, {}, garbled)
+        model_bench.confirmed_cases(tables, WINDOW, grid, {}, garbled, lock_runner(tables))
+
+
+@pytest.mark.parametrize("kind", [0, 1])
+def test_a_missing_run_about_a_lock_fails(kind):
+    tables, grid = round_tables()
+
+    def short(slope_keys, charge_keys):
+        found = list(lock_runner(tables)(slope_keys, charge_keys))
+        found[kind].pop(next(iter(found[kind])))
+        return tuple(found)
+    with pytest.raises(SystemExit, match="every"):
+        model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables), short)
+
+
+@pytest.mark.parametrize("kind", [0, 1])
+@pytest.mark.parametrize("value", [math.nan, 0.0, -50e-6, "50e-6"])
+def test_a_garbled_run_about_a_lock_fails(kind, value):
+    tables, grid = round_tables()
+
+    def garbled(slope_keys, charge_keys):
+        found = list(lock_runner(tables)(slope_keys, charge_keys))
+        found[kind][next(iter(found[kind]))] = value
+        return tuple(found)
+    with pytest.raises(SystemExit, match="reads"):
+        model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables), garbled)
 
 
 def test_measured_lock_mixes_the_ends_by_temperature():
@@ -156,28 +260,19 @@ def test_a_garbled_point_fails_even_without_a_pair():
         model_bench.measured_lock({("cold", 0.3): math.nan}, 0.5, 3.2e9, 0.25, 0.45)
 
 
-def slow_runner(tables, off, speed):
-    """Oscillator points from the round tables, with every frequency of band off scaled by speed."""
-    plain = runner(tables)
-
-    def run_points(keys):
-        found = plain(keys)
-        return {key: value * (speed if (key[0], key[2]) == off else 1.0) for key, value in found.items()}
-    return run_points
-
-
 def test_a_measured_band_that_cannot_reach_the_target_leaves_the_cases():
     tables, grid = round_tables()
     worst = interpolated_worst(tables)["bw_max"][1]
     off = (worst["r_scale"], worst["band"])
     # a band 10 % slow misses every target that the window's 5 % of tuning held before
-    _, cases, _ = model_bench.confirmed_cases(tables, WINDOW, grid, {}, slow_runner(tables, off, 0.9))
-    same = [figures for _, figures in cases
+    found = confirm(tables, grid, ring(tables, off, speed=0.9))
+    same = [figures for _, figures in found["cases"]
             if (figures["r_scale"], figures["band"], figures["ratio"], figures["temperature"])
             == (worst["r_scale"], worst["band"], worst["ratio"], worst["temperature"])]
     assert same == []
-    found = loop_response.worst(cases)["bw_max"][1]
-    assert (found["r_scale"], found["band"]) != off
+    case = loop_response.worst(found["cases"])["bw_max"][1]
+    assert (case["r_scale"], case["band"]) != off
+    assert found["unconfirmed"] == 0
 
 
 def test_spans_needs_both_ends_on_both_sides():
