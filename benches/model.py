@@ -53,9 +53,12 @@ PARALLEL = 4
 # Kvco at a confirmed case is the slope between held runs SLOPE_STEP either side of its lock. A
 # 2 ns run reads the ring within about 100 ppm, while 10 mV moves it about 2200 ppm, so these
 # runs last SLOPE_STOP and their edges are fitted by least squares. At tt in band 16 that reads
-# within 10 ppm of a smooth curve, and a lock inside the pair keeps the slope within 0.5 % of
-# its own where Kvco moves 10 % over a half-window.
+# within 10 ppm of a smooth curve. The grid's lock, which mixes the two temperature ends, missed
+# the lock at the case's own temperature by up to 6.5 mV at tt, so a pair also holds a lock that
+# lies up to SLOPE_REACH from its centre. Where Kvco moves 10 % over a half-window, its slope is
+# then within 1 % of the lock's own, and within 0.5 % where the lock lies between its points.
 SLOPE_STEP = 5e-3
+SLOPE_REACH = 10e-3
 SLOPE_STOP = 10e-9
 # The confirming pass may run, for each of the three rows in each of two passes, the grid points
 # of one case's band (at most three at both temperature ends), the pair about its lock and one
@@ -609,10 +612,11 @@ def measured_lock(points, share, target, low, high, step=5e-3):
 
 def slope_lock(pairs, target):
     """Lock vctrl and Kvco of a case from pairs of held runs at its own temperature, each
-    (vctrl below, hz, vctrl above, hz), and whether a pair holds the target between its points.
+    (vctrl below, hz, vctrl above, hz), and whether a pair holds the target: its straight line
+    meets the target within SLOPE_REACH of its centre.
 
-    Where none does, the pair whose straight line meets the target nearest its own centre
-    gives the lock on that line, for the next pair to be placed about.
+    Where none does, the pair whose line meets the target nearest its own centre gives the lock
+    on that line, for the next pair to be placed about.
     """
     best = None
     for below, low, above, high in pairs:
@@ -624,8 +628,8 @@ def slope_lock(pairs, target):
                              f"{low / 1e9:.5f} and {high / 1e9:.5f} GHz")
         kvco = (high - low) / (above - below)
         vctrl = below + (target - low) / kvco
-        held = low <= target <= high
         distance = abs(vctrl - (below + above) / 2)
+        held = distance <= SLOPE_REACH + 1e-9
         if best is None or (held, -distance) > (best[2], -best[3]):
             best = (vctrl, kvco, held, distance)
     return best[0], best[1], best[2]
@@ -633,10 +637,12 @@ def slope_lock(pairs, target):
 
 def gain_estimate(points):
     """The pump's gain into the filter for cases without their own charge run, from the runs so
-    far ([(temperature, c_scale, gain)]): interpolated in temperature between those at the same
-    C, or between all where none is, and 1 with none."""
-    def estimate(temperature, c_scale):
-        chosen = [(t, gain) for t, c, gain in points if abs(c - c_scale) < 1e-9] or [(t, g) for t, _, g in points]
+    far ([(temperature, r_scale, c_scale, gain)]): interpolated in temperature between those at
+    the same R and C, or else at the same C, or else between all, and 1 with none."""
+    def estimate(temperature, r_scale, c_scale):
+        same_c = [(t, r, gain) for t, r, c, gain in points if abs(c - c_scale) < 1e-9]
+        chosen = ([(t, gain) for t, r, gain in same_c if abs(r - r_scale) < 1e-9]
+                  or [(t, gain) for t, _, gain in same_c] or [(t, gain) for t, _, _, gain in points])
         if not chosen:
             return 1.0
         found = {}
@@ -690,14 +696,14 @@ def loop_cases(tables, window, measured=None, slopes=None, charges=None, corner=
     slopes holds pairs of held runs about a case's lock at its own temperature, {case_key:
     [(vctrl, hz, vctrl, hz)]}, and a pair that holds the target gives the case its vctrl and
     Kvco. charges holds the pump's charge slope into the filter at a case, {(case_key, c_scale):
-    [(vctrl, A)]}, and one within SLOPE_STEP of the lock gives the case its pump gain, the slope
+    [(vctrl, A)]}, and one within SLOPE_REACH of the lock gives the case its pump gain, the slope
     over the DC current there. A case is measured where both hold it. locks, from
     interpolated_locks, saves finding the interpolated locks again.
 
     The other cases are estimates that only rank the cases. Their Kvco is scaled as the pair
     scaled the case of their band and resistor extreme nearest in vctrl, and their pump gain is
-    interpolated in temperature between the charge runs and corner ((temperature, c_scale,
-    gain) or None). Without that, a measured case that moves by its correction hands its row to
+    interpolated in temperature between the charge runs and corner ((temperature, r_scale,
+    c_scale, gain) or None). Without that, a measured case that moves by its correction hands its row to
     a neighbour that has not had it, and the passes chase one another along the temperatures.
     """
     measured, slopes, charges = measured or {}, slopes or {}, charges or {}
@@ -707,7 +713,7 @@ def loop_cases(tables, window, measured=None, slopes=None, charges=None, corner=
         r_scale, temperature, band = key
         for vctrl, slope in found:
             current = model_params.pump_current_at(tables[r_scale], vctrl, temperature, band)
-            runs.append((temperature, c_scale, slope / current))
+            runs.append((temperature, r_scale, c_scale, slope / current))
     estimate = gain_estimate(runs)
 
     # lock and Kvco of every case, and the pairs' corrections of the Kvco before them
@@ -753,12 +759,12 @@ def loop_cases(tables, window, measured=None, slopes=None, charges=None, corner=
         current = model_params.pump_current_at(p, vctrl, temperature, band)
         for c_scale in PASSIVE_SCALES:
             near = [(abs(at - vctrl), at, slope) for at, slope in charges.get((key, c_scale), [])
-                    if abs(at - vctrl) <= SLOPE_STEP]
+                    if abs(at - vctrl) <= SLOPE_REACH + 1e-9]
             if near:
                 _, at, slope = min(near)
                 gain = slope / model_params.pump_current_at(p, at, temperature, band)
             else:
-                gain = estimate(temperature, c_scale)
+                gain = estimate(temperature, r_scale, c_scale)
             icp = current * gain
             figures = dict(case_figures(icp, kvco, ratio, r_scale, c_scale))
             figures.update(gain=icp * kvco / ratio, band=band, ratio=ratio, temperature=temperature,
@@ -1112,7 +1118,7 @@ def main():
                 {key: value for (kind, key), value in found.items() if kind == "charge"})
 
     confirmed = confirmed_cases(tables, window, shape_grid(vdd), known, run_points, run_locks,
-                                (run["temp"], run["cap_scale"], corner_gain))
+                                (run["temp"], run["res_scale"], run["cap_scale"], corner_gain))
     interpolated, cases = confirmed["interpolated"], confirmed["cases"]
     before, worst = loop_response.worst(interpolated), loop_response.worst(cases)
     for name, (label, figures) in worst.items():

@@ -72,14 +72,14 @@ def test_the_confirmed_rows_take_the_slope_about_their_own_lock():
     assert found["unconfirmed"] == 0
     for name, (label, case) in loop_response.worst(found["cases"]).items():
         key = model_bench.case_key(case["r_scale"], case["temperature"], case["band"])
-        pairs = [pair for pair in found["slope_runs"][key] if pair[1] <= case["ratio"] * 4e8 <= pair[3]]
+        pairs = found["slope_runs"][key]
         assert len(pairs) == 1
         centre = (pairs[0][0] + pairs[0][2]) / 2
         scale = frequency(case["r_scale"], case["band"], MID, case["temperature"])
         assert case["kvco"] == pytest.approx(scale * quadratic_slope(centre), rel=1e-6)
-        assert abs(case["vctrl"] - centre) <= model_bench.SLOPE_STEP
-        # within the pair, Kvco moves by at most 2 * CURVE * 5 mV, 2.5 % of the lowest slope in the window
-        assert case["kvco"] == pytest.approx(scale * quadratic_slope(case["vctrl"]), rel=0.025)
+        assert abs(case["vctrl"] - centre) <= model_bench.SLOPE_REACH
+        assert case["kvco"] / (scale * quadratic_slope(case["vctrl"])) - 1 == pytest.approx(
+            2 * CURVE * (centre - case["vctrl"]) / quadratic_slope(case["vctrl"]), abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -95,6 +95,21 @@ def test_the_pair_that_holds_the_target_is_taken_in_either_order(order):
     vctrl, kvco, holds = model_bench.slope_lock([near, missed][::order], target)
     assert not holds and kvco == pytest.approx(f0 * quadratic_slope(0.317), rel=1e-9)
     assert vctrl == pytest.approx(0.312 + (target - near[1]) / kvco, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_pair_holds_a_lock_up_to_its_reach_from_its_centre(order):
+    f0 = 3.2e9
+    reach = model_bench.SLOPE_REACH
+    inside = (0.300, f0 * quadratic(0.300), 0.310, f0 * quadratic(0.310))
+    outside = (0.320, f0 * quadratic(0.320), 0.330, f0 * quadratic(0.330))
+    kvco = f0 * quadratic_slope(0.305)
+    target = f0 * quadratic(0.300) + kvco * (0.305 + 0.9 * reach - 0.300)
+    vctrl, found, held = model_bench.slope_lock([inside, outside][::order], target)
+    assert held and vctrl == pytest.approx(0.305 + 0.9 * reach) and found == pytest.approx(kvco)
+    target = f0 * quadratic(0.300) + kvco * (0.305 - 1.1 * reach - 0.300)
+    vctrl, found, held = model_bench.slope_lock([inside, outside][::order], target)
+    assert not held and vctrl == pytest.approx(0.305 - 1.1 * reach) and found == pytest.approx(kvco)
 
 
 @pytest.mark.parametrize("pair", [(0.30, 3.2e9, 0.31, 3.1e9), (0.31, 3.1e9, 0.30, 3.2e9), (0.30, math.nan, 0.31, 3.2e9),
@@ -159,7 +174,7 @@ def case_gain(temperature, c_scale):
 
 def test_each_row_takes_the_pump_gain_of_its_own_charge_run():
     tables, grid = helpers.round_tables()
-    found = helpers.confirm(tables, grid, gain=case_gain, corner=(25.0, 1.0, 0.95))
+    found = helpers.confirm(tables, grid, gain=case_gain, corner=(25.0, 1.0, 1.0, 0.95))
     assert found["unconfirmed"] == 0
     worst = loop_response.worst(found["cases"])
     for name, (label, case) in worst.items():
@@ -179,15 +194,17 @@ def test_each_row_takes_the_pump_gain_of_its_own_charge_run():
 
 
 def test_cases_without_a_charge_run_take_the_gain_of_the_runs_nearest_in_temperature():
-    points = [(-40.0, 0.8, 0.97), (105.0, 0.8, 0.93), (25.0, 1.0, 0.956)]
+    points = [(-40.0, 0.8, 0.8, 0.97), (105.0, 0.8, 0.8, 0.93), (80.0, 1.2, 0.8, 0.90), (25.0, 1.0, 1.0, 0.956)]
     for order in (1, -1):
         estimate = model_bench.gain_estimate(points[::order])
-        assert estimate(32.5, 0.8) == pytest.approx(0.95)
-        assert estimate(-60.0, 0.8) == pytest.approx(0.97)
+        assert estimate(32.5, 0.8, 0.8) == pytest.approx(0.95)
+        assert estimate(-60.0, 0.8, 0.8) == pytest.approx(0.97)
+        # the run at R x1.2 alone counts there
+        assert estimate(32.5, 1.2, 0.8) == pytest.approx(0.90)
         # no run at C x1.2, so every run counts
-        assert estimate(25.0, 1.2) == pytest.approx(0.956)
-        assert estimate(65.0, 1.2) == pytest.approx(0.956 + (0.93 - 0.956) * 40 / 80)
-    assert model_bench.gain_estimate([])(25.0, 0.8) == 1.0
+        assert estimate(25.0, 0.8, 1.2) == pytest.approx(0.956)
+        assert estimate(65.0, 0.8, 1.2) == pytest.approx(0.956 + (0.90 - 0.956) * 40 / 55)
+    assert model_bench.gain_estimate([])(25.0, 0.8, 0.8) == 1.0
 
 
 @pytest.mark.parametrize("order", [1, -1])
