@@ -103,6 +103,9 @@ Mid-window tap too slow for precharge
 Operating point of the window comparator at ff
    The operating point of the comparator with the loop filter does not converge at ff, and nodesets do not help. Benches of it start from zero and let the vmid buffer settle first.
 
+Simulator's capacitor in the latch
+   The 5 fF across the StrongARM's latch nodes that let the settling run's 10 ps steps converge (Kickback onto the window edges, under Loop integration) slowed every latch's regeneration about 2.5 times, and a drawn latch would have paid for it. The cell no longer has it. The settling run and the comparator bench's runs under its settings carry the same 5 fF across each latch as a declared simulation aid in the deck, and the transistor decks (2 ps steps) and the model bench's trip-point staircases (3 ps) run through without it. At 0 mV of overdrive the decision now takes 49 to 89 ps on the transistor runs' settings against 134 to 362 ps with the capacitor, and 209 to 546 ps under the settling run's settings, inside the 1.25 ns half period. The kickback reads 0.15 to 0.39 mV as before (comparator bench sims at −40 and 105 °C, at ss on 626df27 and at tt and ff on the same cell and bench before they were committed).
+
 Divider
 -------
 
@@ -367,6 +370,12 @@ Fine path over its budget
 
 Whole-loop run without the pump's start state
    ``make loop_full`` stopped at once with a KeyError, because the loop bench's start snapshot now also carries the charge pump's operating point and the whole-loop bench did not give one. It now takes the pump's operating point at the preset band and mid-window, as the loop bench does. The rerun on 584359b ran on one core beside the other work and was stopped at 744 ns, before lock, when the working session ended.
+
+Whole-loop run stopped at its preset
+   ``make loop_full`` stopped within seconds, because benches/loop_full.py still called the loop bench's preset with two arguments after the preset took the comparators' trip points as a third, and no test reached that call. The make target piped the bench through ``tee``, so make reported success. The preset now runs its own comparator staircases and is the one function that both benches call, the target keeps the bench's exit status with ``pipefail``, and a test runs the whole-loop set-up through the preset with stubbed runs.
+
+Preset from below only
+   The loop bench preset the highest band that missed 3.2 GHz at the high trip point. A target that band 0 reaches inside the window had no such band and stopped the bench, and the two margins of the choice were printed but held to nothing, so a margin inside the trip point's reading could give zero or two closing steps. Where no band lies below, or either margin is under 5 mV, the preset now comes from above and the closing stage steps down once. At tt the preset is band 15 with margins of 62.8 and 64.5 mV, and at ss −40 °C band 20 with 53.4 and 66.0 mV.
 
 Model bench past its time limit
    In the clean-clone CI run on 503cb6b the model bench had not ended after its 60-minute limit at any corner, so every model row gave no value and the pump fault had nothing to catch. Its runs take 24 to 32 CPU-minutes, but they wait for the machine's slots behind the loop, ring and ring_enable runs, and the ring mismatch and noise benches now share them too. The bench now has 120 minutes, as the loop bench has 150.

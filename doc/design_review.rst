@@ -264,3 +264,63 @@ The landings after the model review were read with their CI figures, and the loo
      - medium
      - A transistor step run that has not settled with eight cycles of its record left is run again 1.3 times as long as the time it reached, at most twice and never past 200 cycles, and a step still unsettled fails the bench. Taken apart at ss, the ring's gain on transistors matched the model's (0.632 against 0.631 GHz/V) and matching the model's drift before the step to the transistors' moved its settling by under 1 ns, but the pump delivered about 6 % less charge into the loop filter than its DC current. The model and loop benches now measure that ratio and scale the model's pump by it, the pump's bias diode lost one fin to restore the loop gain, and the model's step starts with the transistors' drift. At ss −40 °C the frequency step's settling was set by the scatter of single fb periods (0.17 ps rms), and it is now read over four periods, which took the same runs from 28.2 to 10.2 % (design notes). In ``make loop_crossings`` on edadf44 the phase step agrees within 0.9 to 7.3 % and the frequency step within 2.2 to 5.8 % at the four crossings, 7.1 and 5.8 % at ss −40 °C and 3.4 and 2.6 % with ff and R and C ×1.2, and every step run settled inside its first record (README).
      - Loop bench sims at ss and ss −40 °C on 1ff7e69, in which the ss −40 °C steps were run again once, longer, and ``make loop_crossings`` on edadf44. Tests test_settled_in_record_needs_the_tail_after_settling, test_frequency_step_over_four_periods_reads_through_edge_jitter and test_pump_gain_of_a_loaded_pump. The agreement rows at the four crossings in doc/margins.rst and the README.
+
+Review of the loop-gain and settling landings
+---------------------------------------------
+
+The landings that put the loop-gain rows on measured bands, the preset on the comparators' trip points, the comparator's edge reservoirs and the loop bench at four crossings were read with the figures of a clean-clone CI run, and the whole-loop run was started on the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The confirming pass stops when its next pass needs more than its 16 points, and a row then stands on a case that is still interpolated, as bw_max at ff did (13.46 MHz). The measured gain is a chord over grid points 46 to 49 mV apart, which misreads the local slope by up to about 2.5 % against bw_min's 2.7 % margin.
+     - medium
+     - The budget is sized from need: three rows, two passes and eight oscillator points a case give 48 points, with six charge runs. Each case's Kvco and lock come from a pair of held 10 ns runs 5 mV either side of its lock at its own temperature, in place of the chord between grid points, and a pair holds a lock up to 10 mV from its centre. Project row loop_gain_cases_measured holds the count of row cases still interpolated to 0. At tt the count reads 0, bw_min 8.55 MHz, bw_max 11.62 MHz and pm_min 57.7° (model bench sim at tt on 281d3f1, replayed with 0f97406).
+     - Project row loop_gain_cases_measured at every corner. Tests test_a_budget_short_of_the_worst_case_leaves_a_row_interpolated, test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case, test_a_pair_gives_the_slope_at_its_centre_where_a_grid_chord_gives_another and test_the_confirmed_rows_take_the_slope_about_their_own_lock. The model bench's loop-gain rows at every corner.
+   * - P2
+     - The pump's charge into the loop filter per unit of its DC current is measured once a corner (band 16, mid-window) and applied to every case, while bw_min at ss is set near VL at 85 °C with C ×1.2, where it was never measured.
+     - medium
+     - Each case that sets a row gets its own charge run, in its band, at its lock vctrl, R, C and temperature, with four offsets; its gain is the mean of the up and down slopes over the DC current, and that row uses it. The other cases take the gain interpolated in temperature between the charge runs at the same R and C. The bench prints bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain, pump_gain_min, pump_gain_max and the corner's pump_gain_corner. At tt the rows' gains read 0.935 to 0.955 against 0.956 at the corner's point (model bench sim at tt on 281d3f1, replayed with 0f97406). The model bench costs about 9.4 CPU-minutes more a corner.
+     - Tests test_each_row_takes_the_pump_gain_of_its_own_charge_run, test_cases_without_a_charge_run_take_the_gain_of_the_runs_nearest_in_temperature, test_charge_slopes_of_a_known_pump and test_case_charge_runs_the_slope_offsets_in_the_case_band_and_vctrl. The model bench's log and rows at every corner.
+   * - P3
+     - The StrongARM carries a 5 fF capacitor across its latch nodes only so that the settling run's 10 ps steps converge, and every chip would pay the slower regeneration (134 to 362 ps at 0 mV of overdrive).
+     - medium
+     - The cell no longer has it. The settling run's deck, and the comparator bench's runs under its settings, carry 5 fF across each latch as a declared simulation aid. At 0 mV of overdrive the decision takes 49 to 89 ps on the transistor runs' settings at every corner at −40 and 105 °C, and the kickback reads 0.15 to 0.39 mV (comparator bench sims). At ss −40 °C the loop bench's settling run completes, locks at 1.124 µs after one step (band 20 to 21) and holds three windows, and every loop row is met (``make loop_crossing_ss_cold`` on d579fc9).
+     - Project row comparator_kickback of the comparator bench at every corner at −40 and 105 °C, whose runs under both settings must complete. Tests test_strongarm_cell_has_no_capacitor_but_its_wire_loads and test_settling_aid_lands_on_both_latches_of_the_window_comparator. The loop bench at every corner and at ss −40 °C.
+   * - P4
+     - The agreement rows compare the transistors with a model whose start is shifted until its drift matches theirs, so a model error that shows as drift cannot fail the row, and a match that misses its tolerance ends the bench with every loop row unmeasured.
+     - medium
+     - The rows read the model started from the lock state itself. The drift-matched step is printed beside them (phase_step_error_matched_pct, freq_step_error_matched_pct) as a diagnostic, and a match that misses its tolerance is printed and ends nothing. The README gives the reason for the frequency step's four-period reading and says that the cause of the single-period scatter was not found. At tt the rows read 2.97 and 1.32 % (3.46 and 1.20 % matched), and at ss −40 °C 7.66 and 6.29 % (7.11 and 5.77 %) (loop bench sim at tt and ``make loop_crossing_ss_cold``, on d579fc9).
+     - Loop bench rows phase_step_agreement and frequency_step_agreement at every corner.
+   * - P5
+     - The loop bench presets only from below, so a target that band 0 reaches inside the window stops the bench, and the two margins of the choice are printed but held to nothing.
+     - low
+     - Where no band lies below the target, or either margin (vint's run past the trip point in the preset band, the next band's lock inside it) is under 5 mV, the preset comes from above and the closing stage steps down once. Both margins are printed as figures. At tt they read 62.8 and 64.5 mV and at ss −40 °C 53.4 and 66.0 mV, both from below.
+     - Loop bench figures preset_step, preset_beyond_mv and preset_inside_mv, and project row closing_one_step. Tests in test_preset.py, among them test_preset_at_the_bottom_of_the_range_comes_from_above and test_preset_at_the_top_of_the_range_comes_from_below.
+   * - P6
+     - The README lost its Getting started section, its Tools table and its layout of the repository.
+     - medium
+     - All three are back, brought up to date with the tree, and the Tools table names signoff and says that only SIGNOFF PASS is signed off.
+     - README
+   * - P7
+     - Statements no longer true: the whole-loop record, the pump's gain into the filter, the trip-point step, the confirming pass's budget, the window buffer's capacitor and the comparator's judge in the sign-off configuration.
+     - low
+     - Each statement was brought up to the tree, and ``make loop_full`` was run again on the current circuits (P9).
+     - README, model/README.md, design notes, circuits/window_comparator.sp, signoff/kimsett.toml
+   * - P8
+     - The README gives only the fastest hop's 10–90 % time against the specification's "about 4 µs".
+     - low
+     - The README gives each corner's time up and down with the hold-off that follows. Centring the ramp on 4 µs at tt and narrowing its spread are not done.
+     - README; pending list, rows review and datasheet
+   * - P9
+     - ``make loop_full`` stops within seconds, because its bench calls the loop bench's preset with the wrong arguments, and make reports success because the bench is piped through ``tee``.
+     - high
+     - One preset function, trip points included, serves the loop bench and ``make loop_full``, and the target keeps the bench's exit status. @P9_RUN@
+     - Tests test_loop_full_setup_runs_through_the_shared_preset and test_loop_full_target_keeps_the_bench_status, and ``make loop_full`` recorded in the README.
