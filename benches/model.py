@@ -60,14 +60,28 @@ PARALLEL = 4
 SLOPE_STEP = 5e-3
 SLOPE_REACH = 10e-3
 SLOPE_STOP = 10e-9
-# The confirming pass may run, for each of the three rows in each of two passes, the grid points
-# of one case's band (at most three at both temperature ends), the pair about its lock and one
-# charge run.
+# A row whose case is not measured has its near cases measured together: those within
+# NEAR_BANDWIDTH of its bandwidth or NEAR_MARGIN of its margin, at most NEAR_CASES of them, the
+# worst first. Measuring only the worst case chased the row along the temperatures of one band at
+# ss (85, 100, then 90 C), because each measured case rose by about half a per cent above its
+# estimate and handed the row to a neighbour estimated as close. A per cent of bandwidth is about
+# 1.5 % of loop gain, and 0.25 deg of margin about the same, three times the estimates' error once
+# the first charge runs are in.
+NEAR_BANDWIDTH = 0.01
+NEAR_MARGIN = 0.25
+NEAR_CASES = 4
+# The confirming pass may run, for each of the three rows in each of six passes, the grid points
+# of one band (at most three at both temperature ends), and the pairs about the locks of its near
+# cases and a charge run at each. Two passes move a row onto a measured band and then measure it.
+# A pair can then show its case's lock outside the window and drop it, as band 21 at 85 C did at
+# ss, and the first pass's group is chosen on the corner's pump gain alone. At ff the highest
+# bandwidth went from band 5 (dropped) to bands 1, 20 and 0 and back to band 1 in four passes,
+# with the bands' estimates within 1 % of one another: six passes.
 CONFIRM_ROWS = 3
-CONFIRM_PASSES = 2
+CONFIRM_PASSES = 6
 CASE_GRID_POINTS = 6
-CONFIRM_POINTS = CONFIRM_ROWS * CONFIRM_PASSES * (CASE_GRID_POINTS + 2)
-CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES
+CONFIRM_POINTS = CONFIRM_ROWS * CONFIRM_PASSES * (CASE_GRID_POINTS + 2 * NEAR_CASES)
+CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES * NEAR_CASES
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 
 ROOT = decks.ROOT
@@ -793,10 +807,11 @@ def point_key(r_scale, end, band, vctrl):
     return (round(float(r_scale), 6), end, int(band), round(float(vctrl), 6))
 
 
-def wanted_points(grid, figures, measured, step=5e-3):
+def wanted_points(grid, figures, measured, step=SLOPE_REACH):
     """Grid points to measure for a worst case that its band's measured points do not hold: those
-    that span its lock vctrl and the difference step around it that gives Kvco, or where those
-    are measured already, one more on each side of the band's measured span."""
+    that span its lock vctrl and step around it, so that they also hold the locks of the band's
+    neighbours in temperature, or where those are measured already, one more on each side of the
+    band's measured span."""
     vctrl = figures["vctrl"]
     first = int(np.searchsorted(grid, vctrl - step, side="right")) - 1
     last = int(np.searchsorted(grid, vctrl + step, side="left"))
@@ -819,6 +834,26 @@ def unconfirmed(cases):
     return found
 
 
+def near_cases(cases, near_bandwidth=NEAR_BANDWIDTH, near_margin=NEAR_MARGIN, most=NEAR_CASES):
+    """For each row whose case is not measured, the cases not measured within near_bandwidth (a
+    share) of its bandwidth or near_margin (deg) of its margin, at most most of them, the worst
+    first, each once."""
+    rows = {"bw_min": (lambda f: f["bandwidth"], 1), "bw_max": (lambda f: f["bandwidth"], -1),
+            "pm_min": (lambda f: f["margin"], 1)}
+    found = {}
+    for name, (label, worst) in loop_response.worst(cases).items():
+        if worst["measured"]:
+            continue
+        figure, sign = rows[name]
+        reach = near_margin if name == "pm_min" else near_bandwidth * worst["bandwidth"]
+        near = sorted(((sign * figure(figures), label, figures) for label, figures in cases
+                       if not figures["measured"] and sign * (figure(figures) - figure(worst)) <= reach),
+                      key=lambda item: item[0])
+        for _, label, figures in near[:most]:
+            found[label] = figures
+    return found
+
+
 def checked_runs(found, asked, what):
     if sorted(found) != sorted(asked):
         raise SystemExit(f"the confirming pass did not get every {what} that it ran")
@@ -832,13 +867,13 @@ def confirmed_cases(tables, window, grid, known, run_points, run_locks, corner=N
                     budget=CONFIRM_POINTS, charge_budget=CONFIRM_CHARGES, passes=CONFIRM_PASSES):
     """Loop cases before and after the cases that set the bandwidth and margin rows are measured.
 
-    Each pass takes the worst cases of bw_min, bw_max and pm_min that are not measured. It first
-    runs each one's band at its resistor extreme and at both temperature ends on grid around its
-    lock vctrl, where those points do not hold it yet (point_key; points in known cost no run).
-    It then runs the worst cases that the band's points hold: the band at the case's own
-    temperature SLOPE_STEP either side of its lock ((r_scale, temperature, band, vctrl)), and
-    the pump's charge into the filter there at the case's C ((r_scale, c_scale, temperature,
-    band, vctrl)). run_points takes a list of grid keys and gives {key: hz}, and run_locks takes
+    Each pass takes the rows among bw_min, bw_max and pm_min whose case is not measured. It
+    first runs each such case's band at its resistor extreme and at both temperature ends on grid
+    around its lock vctrl, where those points do not hold it yet (point_key; points in known cost
+    no run). It then runs each such row's near cases (near_cases) that the bands' points hold:
+    the band at the case's own temperature SLOPE_STEP either side of its lock ((r_scale,
+    temperature, band, vctrl)), and the pump's charge into the filter there at the case's C
+    ((r_scale, c_scale, temperature, band, vctrl)). run_points takes a list of grid keys and gives {key: hz}, and run_locks takes
     the lists of pair and charge keys and gives ({key: hz}, {key: A}). The pass stops after
     passes, or where its next step would run more than budget oscillator points or charge_budget
     charge runs in all.
@@ -882,7 +917,7 @@ def confirmed_cases(tables, window, grid, known, run_points, run_locks, corner=N
 
         # the pair about each lock and the pump's charge there
         pairs, asked = {}, []
-        for figures in unconfirmed(cases).values():
+        for figures in near_cases(cases).values():
             if figures["source"] == "interpolated":
                 continue
             key = case_key(figures["r_scale"], figures["temperature"], figures["band"])

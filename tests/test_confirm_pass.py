@@ -133,8 +133,9 @@ def test_grid_points_already_run_cost_nothing():
 
 def test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case():
     assert model_bench.CONFIRM_ROWS == len(loop_response.worst([("case", {"bandwidth": 1.0, "margin": 60.0})]))
-    assert model_bench.CONFIRM_POINTS == 3 * 2 * (6 + 2)
-    assert model_bench.CONFIRM_CHARGES == 3 * 2
+    assert model_bench.NEAR_CASES == 4
+    assert model_bench.CONFIRM_POINTS == 3 * 6 * (6 + 2 * 4)
+    assert model_bench.CONFIRM_CHARGES == 3 * 6 * 4
 
 
 def test_a_sufficient_budget_leaves_no_row_on_an_interpolated_case():
@@ -283,3 +284,60 @@ def test_spans_needs_both_ends_on_both_sides():
     del points[("hot", 0.42)]
     assert not model_bench.spans(points, 0.41)
     assert not model_bench.spans({}, 0.41)
+
+
+def dropping(tables, temperatures, band_key):
+    """The round ring with band_key 5 % fast at the given temperatures, which puts its lock there
+    far below the window."""
+    base = ring(tables)
+
+    def frequency(r_scale, band, vctrl, temperature):
+        speed = 1.05 if (r_scale, band) == band_key and temperature in temperatures else 1.0
+        return base(r_scale, band, vctrl, temperature) * speed
+    return frequency
+
+
+def test_cases_dropped_by_their_pairs_hand_the_row_on_and_later_passes_measure_it():
+    tables, grid = round_tables()
+    first = loop_response.worst(confirm(tables, grid)["cases"])["bw_min"][1]
+    key = (first["r_scale"], first["band"])
+    # the first pass pairs the row's near cases of that band; drop every one of them
+    log = []
+    model_bench.confirmed_cases(tables, WINDOW, grid, {}, runner(tables), lock_runner(tables, log=log), passes=1)
+    dropped = {temperature for r_scale, temperature, band, _ in log[0][0] if (r_scale, band) == key}
+    assert first["temperature"] in dropped and len(dropped) > 1
+    frequency = dropping(tables, dropped, key)
+    short = confirm(tables, grid, frequency, passes=1)
+    assert short["unconfirmed"] > 0
+    found = confirm(tables, grid, frequency)
+    assert model_bench.CONFIRM_PASSES >= 2 and found["unconfirmed"] == 0
+    case = loop_response.worst(found["cases"])["bw_min"][1]
+    assert case["measured"] and (case["r_scale"], case["band"]) == key and case["temperature"] not in dropped
+
+
+def near_case(bandwidth, margin=70.0, measured=False):
+    return (f"{bandwidth:g} MHz {margin:g} deg", {"bandwidth": bandwidth * 1e6, "margin": margin, "measured": measured})
+
+
+def test_near_cases_take_the_rows_unmeasured_cases_within_reach_worst_first():
+    # margins a degree apart, so that pm_min takes the 7.00 MHz case alone
+    bandwidths = (7.00, 7.06, 7.03, 7.08, 7.20, 12.0, 11.9, 11.7)
+    cases = [near_case(b, 60.0 + number) for number, b in enumerate(bandwidths)]
+    found = model_bench.near_cases(cases, near_bandwidth=0.01, near_margin=0.25, most=4)
+    # bw_min: 7.00, 7.03 and 7.06 lie within 1 %, 7.08 and 7.20 do not; bw_max: 12.0 and 11.9, not 11.7
+    assert sorted(f["bandwidth"] / 1e6 for f in found.values()) == pytest.approx([7.00, 7.03, 7.06, 11.9, 12.0])
+    # the same cases in the other order give the same
+    again = model_bench.near_cases(list(reversed(cases)), near_bandwidth=0.01, near_margin=0.25, most=4)
+    assert sorted(again) == sorted(found)
+    # at most most of them, the worst first; among the first five, 7.20 MHz sets bw_max alone
+    two = model_bench.near_cases(cases[:5], near_bandwidth=0.01, near_margin=0.25, most=2)
+    assert sorted(f["bandwidth"] / 1e6 for f in two.values()) == pytest.approx([7.00, 7.03, 7.20])
+
+
+def test_near_cases_skip_a_row_whose_case_is_measured():
+    cases = [near_case(7.00, 60.0, measured=True), near_case(7.03, 60.1), near_case(9.0, 52.0), near_case(9.1, 52.2),
+             near_case(9.2, 52.4)]
+    found = model_bench.near_cases(cases, near_bandwidth=0.01, near_margin=0.25, most=4)
+    # bw_min is measured; pm_min takes 52.0 and 52.2 but not 52.4; bw_max takes 9.2 alone
+    assert sorted(f["margin"] for f in found.values()) == pytest.approx([52.0, 52.2, 52.4])
+    assert model_bench.near_cases([near_case(7.0, 60.0, measured=True)]) == {}

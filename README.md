@@ -202,7 +202,7 @@ The pump mismatch bench gives every device of the phase detector, charge pump, i
 
 The ring mismatch bench runs the ring and its eight output buffers at 3.2 GHz, fed by the band bias on transistors. Each phase drives 10 fF and each aux output drives the divider's input gate, as in the oscillator decks. The bench picks the band from mid-window frequencies and then sets vctrl by the secant method until the unmismatched ring runs within 0.2 % of 3.2 GHz. Every device of the ring and of each output buffer gets a threshold offset through delvtrand, 10 mV σ at one fin divided by √nfin, 98 devices a seed, drawn for seed indices 0 to 19 from numpy's default generator seeded with 5000 plus the index. The band bias is not mismatched, because its error moves the ring's frequency and not the spacing of its phases. Every seed starts from the unmismatched ring's running state and is measured from 0.5 to 1.6 ns at the half-supply crossings, rising and falling. Each spacing from phase k to phase k + 2 is compared with a quarter of that phase's own period, and each spacing to phase k + 1 with an eighth. spacing_error_ps is the worst 90° error over every seed, edge and phase, so it covers both quadrature sets. At tt the output buffers give 0.34 ps σ of the spacing error and the ring's own devices 0.16 ps, and falling edges are worse than rising ones (one-off split runs of 20 seeds). The bench takes 2.0 to 2.8 CPU-minutes a corner.
 
-The comparator bench drives the window comparator with the loop filter on vint, through 20 Ω so that the judged edge sees a static input, and clocks it from the reference buffer. Each comparator is first run for 28 reference edges on the full window, so that its edge reservoir reaches its steady sawtooth, and every decision run starts from that state. The trip point is bisected under the loop's transistor-run settings (2 ps step limit, 12 halvings) and under the settling run's (10 ps with 2 fF on every node, 18 halvings), and the comparator is then run 0, 0.1 and 1 mV past it. comparator_kickback_mv is the largest drop of the reservoir during an evaluation, comparator_tap_offset_mv its rise above its ladder tap between evaluations, and comparator_decision_ps the time from the reference edge to the output's half-supply crossing at 0 mV. Any of these runs that ends before its stop fails the bench. A one-tap window change, from the search's inner window to the full one, gives comparator_window_settle_ns. The bench takes about 3 CPU-minutes a temperature.
+The comparator bench drives the window comparator with the loop filter on vint, through 20 Ω so that the judged edge sees a static input, and clocks it from the reference buffer. Each comparator is first run for 28 reference edges on the full window, so that its edge reservoir reaches its steady sawtooth, and every decision run starts from that state. The trip point is bisected under the loop's transistor-run settings (2 ps step limit, 12 halvings) and under the settling run's (10 ps with 2 fF on every node, 18 halvings, and 5 fF across each latch as the settling run's declared simulation aid, which the cell does not have), and the comparator is then run 0, 0.1 and 1 mV past it. comparator_kickback_mv is the largest drop of the reservoir during an evaluation, comparator_tap_offset_mv its rise above its ladder tap between evaluations, and comparator_decision_ps the time from the reference edge to the output's half-supply crossing at 0 mV. Any of these runs that ends before its stop fails the bench. A one-tap window change, from the search's inner window to the full one, gives comparator_window_settle_ns. The bench takes about 3 CPU-minutes a temperature.
 
 The random jitter is an estimate from simulated sensitivities and device noise, not a transient noise simulation, because ngspice has no periodic noise analysis. The noise bench takes the band and vctrl of 3.2 GHz from the corner's model parameters and runs the ring with its output buffers, loaded as in the loop, from the band bias on transistors at 200 steps a cycle. Thirty-two kicks of 1.5 fC into p0 give the impulse sensitivity, eight kicks into p3 check that every phase shares it shifted by its own delay, and four kicks into vring give the ring's gain from current. The drain-current noise of each ring device comes from .noise on a grid of bias points, is followed over the cycle and is weighted by the sensitivity of the node that the device drives (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators"). The band bias, the charge pump with its idle buffer, and the loop filter each have their own .noise at the lock point, and the loop's transfer comes from the model's fitted parameters. The reference is taken as noiseless. The divider, phase detector and buffers are not simulated, and their budget of 0.5 ps is added in quadrature. supply_jitter_ps is the amplitude of the sinusoidal time error at ph0 that 10 mV peak of 100 MHz ripple on vdd gives, through the loop's error transfer at 100 MHz. The fine path sets about 80 % of the random jitter at every corner, and the bench takes 4.1 to 4.7 CPU-minutes a corner.
 
@@ -227,7 +227,7 @@ The frequency step is read over runs of four fb periods because single periods s
 
 ## Simulation set-up
 
-The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, the charge pump, vctrl and vint taken from their operating points at the lock state, as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
+The band bias has no operating point that ngspice finds with the whole oscillator attached, so each deck starts from initial conditions. Under `uic` the models' internal drain and source nodes start at zero, and the first step kicks the band bias's 2 µs reference filter, which leaves the ring current about 3 % low for microseconds (design notes). The oscillator decks and the loop's transistor run therefore start in two steps. A start run goes from the band bias's own operating point (with vring held at 0.41 V) with `uic` and gives the running state of the ring, buffers, divider and phase detector. The run that is measured then starts from that state, with the band bias, the charge pump, vctrl and vint taken from their operating points at the lock state, as `.ic` without `uic`, so its operating point holds every node and solves the internal ones with them. The settling run still starts with `uic`, and its band bias carries the decaying kick. `rshunt=1e10` puts 10 GΩ from every node to ground, which adds at most 50 pA to any node and lets that operating point converge. `xtrtol=7` keeps ngspice from cutting the truncation tolerance to 1 when XSPICE devices are present, which doubled the loop's run time. The transistor decks of the loop cap the step at 2 ps and use KLU, because a longer step that lands inside a fast logic edge can leave a Newton iterate of the kit's models far outside the supplies, and the run then stops with "timestep too small". The settling run keeps a 10 ps limit with `chgtol=1e-16` and 2 fF from every node to ground (`cshunt=2e-15`), because its fitted divider drives fb from an ideal edge. It also carries 5 fF across each latch of the window comparator, a simulation aid declared in the deck and not part of the cell, because a 10 ps trapezoidal step is about twice the latch's regeneration time constant at ss 105 °C and does not converge there. The oscillator decks use KLU. A point that measures frequency alone reads its held run from 0.5 to 2 ns, and a point that also averages vring and the ring current reads 0.5 to 2.5 ns, because band 0 at ss gives only one whole cycle in 2 ns. The settling and whole-loop decks resume after lock only when their last point shows lock, because a resume after a run that stopped on an error starts it again from zero with the logic spent, and ngspice then hangs. CPU-seconds a simulated ns rise by 20 to 40 % when the machine is loaded, so settings are compared by iteration counts. The design notes record how each of these was found.
 
 ## Layout of the repository
 

@@ -48,7 +48,7 @@ The loop bench writes a smaller step set for its step responses in lock. It hold
 
 ## Benches
 
-The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. The phase margin is read from the phase unwrapped from −180° at low frequency. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal, and it prints the case behind each figure and the spread of Icp·Kvco/N over all cases. The cases that set the three figures are then measured in a confirming pass of at most two passes. Each case's band is run at its resistor extreme on the shape grid around its lock at both temperature ends, and then at the case's own temperature 5 mV either side of its lock, in held runs of 10 ns whose rising edges are fitted by least squares. The lock and Kvco come from the straight line through that pair, which holds a lock up to 10 mV from its centre, because the grid's lock, which mixes the two temperature ends, can miss by about 6 mV at the temperatures between them. The pump's charge per cycle into the loop filter is run at the same case (its band, lock vctrl, R, C and temperature) at four offsets, and the mean of its up and down slopes over the DC current of the pump tables there is that case's pump gain into the filter. A figure stands on a measured case only when both runs hold it. interpolated_cases counts the cases that set a figure and are still not measured when the pass ends, and the bench prints each row's pump gain (bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain), their spread (pump_gain_min, pump_gain_max) and the corner's own (pump_gain_corner). The other cases only rank the candidates. They take the pump gain interpolated in temperature between the charge runs at the same R and C, and a case of a measured band takes the Kvco correction of its measured neighbour, so that a measured case does not hand its row to a neighbour whose correction is still missing. The pass may run 48 oscillator points and 6 charge runs, enough for three cases in each of two passes. Bands 0, 6, 12, 18, 24 and 31 are run at mid-window at each temperature end and resistor extreme, and the other bands come from a cubic in log frequency against the log of the reference fins that feed the ring at that band. The bench prints the fit's error at the bands that it leaves out (16 at every extreme, 8 and 24 at the corner's own resistance) and stops above 0.1 %. The shape bands are run at each resistor extreme. Bands 8 and 24 are run across the window at the corner's own resistance and compared with the interpolated shape. shape_error_pct is the worst error of the frequency and shape_tuning_error_pct the worst error of the tuning from mid-window, as a share of that tuning. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. cooling_peak_error_ps and cooling_lol_count come from the same runs locked at 105 °C and cooled to −40 °C, where the hops go down. The ramp scenario takes its ends from `+ramp_from` and `+ramp_to`, −40 and 105 °C unless given. lock_time_us runs from reset release to the locked output, search included. It is the slowest of the locks at every divide ratio and at both ends of the temperature range, and the bench prints that case. settled_peak_error_ps and settled_mean_error_ps are the worst of the same runs over the 2 µs after lock. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
+The model bench prints bw_min_mhz, bw_max_mhz and pm_min_deg from the loop's transfer function with the same equations, half a reference period of sampling delay included. The phase margin is read from the phase unwrapped from −180° at low frequency. It takes every divide ratio, every band that reaches N·400 MHz inside the window at any temperature on a 5 °C grid, and R and C each at 0.8 and 1.2 of nominal, and it prints the case behind each figure and the spread of Icp·Kvco/N over all cases. The cases that set the three figures are then measured in a confirming pass of at most four passes. Each case's band is run at its resistor extreme on the shape grid around its lock at both temperature ends, and then at the case's own temperature 5 mV either side of its lock, in held runs of 10 ns whose rising edges are fitted by least squares. The lock and Kvco come from the straight line through that pair, which holds a lock up to 10 mV from its centre, because the grid's lock, which mixes the two temperature ends, can miss by about 6 mV at the temperatures between them. The pump's charge per cycle into the loop filter is run at the same case (its band, lock vctrl, R, C and temperature) at four offsets, and the mean of its up and down slopes over the DC current of the pump tables there is that case's pump gain into the filter. A figure stands on a measured case only when both runs hold it. interpolated_cases counts the cases that set a figure and are still not measured when the pass ends, and the bench prints each row's pump gain (bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain), their spread (pump_gain_min, pump_gain_max) and the corner's own (pump_gain_corner). The other cases only rank the candidates. They take the pump gain interpolated in temperature between the charge runs at the same R and C, and a case of a measured band takes the Kvco correction of its measured neighbour, so that a measured case does not hand its row to a neighbour whose correction is still missing. The pass may run 96 oscillator points and 12 charge runs, enough for three cases in each of four passes: two move a case onto a measured band and measure it, and two more follow a row that a pair hands on, when the pair shows its case's lock outside the window and the case drops out. Bands 0, 6, 12, 18, 24 and 31 are run at mid-window at each temperature end and resistor extreme, and the other bands come from a cubic in log frequency against the log of the reference fins that feed the ring at that band. The bench prints the fit's error at the bands that it leaves out (16 at every extreme, 8 and 24 at the corner's own resistance) and stops above 0.1 %. The shape bands are run at each resistor extreme. Bands 8 and 24 are run across the window at the corner's own resistance and compared with the interpolated shape. shape_error_pct is the worst error of the frequency and shape_tuning_error_pct the worst error of the tuning from mid-window, as a share of that tuning. ramp_peak_error_ps and ramp_lol_count come from the model with the logic, locked at −40 °C and heated to 105 °C in 200 µs with tracking on, at every divide ratio. cooling_peak_error_ps and cooling_lol_count come from the same runs locked at 105 °C and cooled to −40 °C, where the hops go down. The ramp scenario takes its ends from `+ramp_from` and `+ramp_to`, −40 and 105 °C unless given. lock_time_us runs from reset release to the locked output, search included. It is the slowest of the locks at every divide ratio and at both ends of the temperature range, and the bench prints that case. settled_peak_error_ps and settled_mean_error_ps are the worst of the same runs over the 2 µs after lock. The testbench drives APB as software would: DIVIDE, then CTRL.enable (and track_enable for the ramp), then STATUS is polled.
 
 The step scenario (`+scenario=step`) needs a step set. It forces the band through BAND with the ring off, stops the free-running reference, gives the loop filter the vctrl and vint of `+vctrl` and `+vint`, and enables the ring. The reference is then driven edge by edge, each edge leading the fb edge by `+offset_ps` until edge `+edge`, from which it comes 50 ps earlier (`+step=phase`) or runs 0.25 % faster (`+step=frequency`). Every reference and fb edge is printed in picoseconds. The loop bench compares these edges with those of the whole transistor loop started in the same state.
 
