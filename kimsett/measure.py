@@ -85,15 +85,21 @@ def crossings(t, v, level, edge="rise"):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def frequency(t, v, level, t_start, t_stop):
-    """Mean frequency in Hz from the rising crossings between t_start and t_stop."""
+def _rising_edges(t, v, level, t_start, t_stop, least):
+    """The rising crossings of level between t_start and t_stop, at least least of them."""
     t, v = _waveform(t, v)
     t_start, t_stop = _interval(t, t_start, t_stop)
     edges = crossings(t, v, level, "rise")
     edges = edges[(edges >= t_start) & (edges <= t_stop)]
-    if edges.size < 2:
+    if edges.size < least:
         raise ValueError(f"{edges.size} rising crossings of {level:g} between "
-                         f"{t_start:g} and {t_stop:g} s, at least 2 are needed")
+                         f"{t_start:g} and {t_stop:g} s, at least {least} are needed")
+    return edges
+
+
+def frequency(t, v, level, t_start, t_stop):
+    """Mean frequency in Hz from the rising crossings between t_start and t_stop."""
+    edges = _rising_edges(t, v, level, t_start, t_stop, 2)
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -104,13 +110,7 @@ def fitted_frequency(t, v, level, t_start, t_stop):
     A ring run on fixed steps shows a slow beat in its period, and the line reads through it
     where the first and last crossings alone take its phase at both ends.
     """
-    t, v = _waveform(t, v)
-    t_start, t_stop = _interval(t, t_start, t_stop)
-    edges = crossings(t, v, level, "rise")
-    edges = edges[(edges >= t_start) & (edges <= t_stop)]
-    if edges.size < 3:
-        raise ValueError(f"{edges.size} rising crossings of {level:g} between "
-                         f"{t_start:g} and {t_stop:g} s, at least 3 are needed")
+    edges = _rising_edges(t, v, level, t_start, t_stop, 3)
     period = np.polyfit(np.arange(edges.size), edges, 1)[0]
     return 1 / period
 

@@ -462,17 +462,19 @@ def test_loop_cases_take_each_band_trim_state():
     assert min(gains) == pytest.approx(50e-6 * 0.2 / 0.7 * 3.2e9 / 8, rel=0.02)
 
 
-def test_resistance_copy_rewrites_the_header(tmp_path):
+@pytest.mark.parametrize("copier, name, other", [("at_resistance", "res_scale", "cap_scale"),
+                                                  ("at_capacitance", "cap_scale", "res_scale")])
+def test_passive_copy_rewrites_the_header(tmp_path, copier, name, other):
     header = tmp_path / "header.spice"
     header.write_text(".temp 105\n.param vdd=0.665\n.param res_scale=1.2\n.param cap_scale=1.2\n")
     run = {"header": str(header), "folder": tmp_path}
-    copy = model_bench.at_resistance(run, 0.8, "res_0.8")
+    copy = getattr(model_bench, copier)(run, 0.8, f"{name}_0.8")
     text = Path(copy["header"]).read_text()
-    assert ".param res_scale=0.8\n" in text and "res_scale=1.2" not in text and "cap_scale=1.2" in text
-    assert copy["res_scale"] == 0.8
-    header.write_text(".temp 105\n.param cap_scale=1.2\n")
+    assert f".param {name}=0.8\n" in text and f"{name}=1.2" not in text and f"{other}=1.2" in text
+    assert copy[name] == 0.8
+    header.write_text(f".temp 105\n.param {other}=1.2\n")
     with pytest.raises(SystemExit):
-        model_bench.at_resistance(run, 0.8, "res_0.8")
+        getattr(model_bench, copier)(run, 0.8, f"{name}_0.9")
 
 
 def shape_run(vdd=0.7):

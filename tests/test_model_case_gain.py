@@ -278,16 +278,3 @@ def test_the_charge_deck_sets_the_case_band_and_vctrl(monkeypatch, tmp_path):
     with pytest.raises(Stop):
         model_bench.pump_charges(case, decks.window(0.7), True, 21, 0.2513, model_bench.SLOPE_OFFSETS, "held")
     assert "vctrl vctrl_source 0 0.2513" in decks_seen[-1]
-
-
-def test_capacitance_copy_rewrites_the_header(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 105\n.param vdd=0.665\n.param res_scale=1.2\n.param cap_scale=1.2\n")
-    run = {"header": str(header), "folder": tmp_path}
-    copy = model_bench.at_capacitance(run, 0.8, "cap_0.8")
-    text = Path(copy["header"]).read_text()
-    assert ".param cap_scale=0.8\n" in text and "cap_scale=1.2" not in text and "res_scale=1.2" in text
-    assert copy["cap_scale"] == 0.8
-    header.write_text(".temp 105\n.param res_scale=1.2\n")
-    with pytest.raises(SystemExit):
-        model_bench.at_capacitance(run, 0.8, "cap_0.9")
