@@ -82,6 +82,9 @@ CONFIRM_PASSES = 6
 CASE_GRID_POINTS = 6
 CONFIRM_POINTS = CONFIRM_ROWS * CONFIRM_PASSES * (CASE_GRID_POINTS + 2 * NEAR_CASES)
 CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES * NEAR_CASES
+# The confirming pass's runs are the bench's tail, because each pass waits for the one before
+# it, so all the runs of a pass start at once and take what the machine's slots give them.
+CONFIRM_PARALLEL = CONFIRM_ROWS * (CASE_GRID_POINTS + 2 * NEAR_CASES)
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 
 ROOT = decks.ROOT
@@ -1141,14 +1144,14 @@ def main():
             copy = run if abs(r_scale - run["res_scale"]) < 1e-9 else at_resistance(run, r_scale, f"res_{r_scale:g}")
             copy = at_temperature(copy, TEMP_COLD if end == "cold" else TEMP_HOT, end)
             tasks[key] = (decks.oscillator_frequency, copy, band, vctrl)
-        return in_parallel(tasks)
+        return in_parallel(tasks, CONFIRM_PARALLEL)
 
     def run_locks(slope_keys, charge_keys):
         # the charge runs take longest, so they go first
         tasks = {("charge", key): (case_charge, at_case(key[0], key[2], key[1]), edges, key[3], key[4])
                  for key in charge_keys}
         tasks.update({("slope", key): (slope_point, at_case(key[0], key[1]), key[2], key[3]) for key in slope_keys})
-        found = in_parallel(tasks)
+        found = in_parallel(tasks, CONFIRM_PARALLEL)
         return ({key: value for (kind, key), value in found.items() if kind == "slope"},
                 {key: value for (kind, key), value in found.items() if kind == "charge"})
 
