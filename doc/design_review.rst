@@ -282,8 +282,8 @@ The landings that put the loop-gain rows on measured bands, the preset on the co
    * - P1
      - The confirming pass stops when its next pass needs more than its 16 points, and a row then stands on a case that is still interpolated, as bw_max at ff did (13.46 MHz). The measured gain is a chord over grid points 46 to 49 mV apart, which misreads the local slope by up to about 2.5 % against bw_min's 2.7 % margin.
      - medium
-     - The budget is sized from need: three rows, four passes and eight oscillator points a case give 96 points, with 12 charge runs. Two passes move a case onto a measured band and measure it, and two more follow a row that a pair hands on by showing its case's lock outside the window, as band 21 at 85 °C did at ss (design notes). Each case's Kvco and lock come from a pair of held 10 ns runs 5 mV either side of its lock at its own temperature, in place of the chord between grid points, and a pair holds a lock up to 10 mV from its centre. Project row loop_gain_cases_measured holds the count of row cases still interpolated to 0. At tt the count reads 0, bw_min 8.55 MHz, bw_max 11.62 MHz and pm_min 57.7° (model bench sim at tt on 281d3f1, replayed with 0f97406).
-     - Project row loop_gain_cases_measured at every corner. Tests test_a_budget_short_of_the_worst_case_leaves_a_row_interpolated, test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case, test_a_pair_gives_the_slope_at_its_centre_where_a_grid_chord_gives_another and test_the_confirmed_rows_take_the_slope_about_their_own_lock. The model bench's loop-gain rows at every corner.
+     - The budget is sized from need: three rows in each of six passes, each with one band's grid points (six) and the pairs about up to four near cases, give 252 oscillator points and 72 charge runs. A row whose case is not measured has its near cases measured together (within 1 % of its bandwidth or 0.25° of its margin), because measuring the worst case alone chased the row along the temperatures of band 21 at ss and across four bands at ff, where a pair showed its case's lock outside the window and each measured case came out above its estimate (design notes). Each case's Kvco and lock come from a pair of held 10 ns runs 5 mV either side of its lock at its own temperature, in place of the chord between grid points, and a pair holds a lock up to 10 mV from its centre. Project row loop_gain_cases_measured holds the count of row cases still interpolated to 0. @P1_FIGURES@
+     - Project row loop_gain_cases_measured at every corner. Tests test_a_budget_short_of_the_worst_case_leaves_a_row_interpolated, test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case, test_cases_dropped_by_their_pairs_hand_the_row_on_and_later_passes_measure_it, test_near_cases_take_the_rows_unmeasured_cases_within_reach_worst_first, test_a_pair_gives_the_slope_at_its_centre_where_a_grid_chord_gives_another and test_the_confirmed_rows_take_the_slope_about_their_own_lock. The model bench's loop-gain rows at every corner.
    * - P2
      - The pump's charge into the loop filter per unit of its DC current is measured once a corner (band 16, mid-window) and applied to every case, while bw_min at ss is set near VL at 85 °C with C ×1.2, where it was never measured.
      - medium
