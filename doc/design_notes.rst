@@ -327,7 +327,7 @@ Interpolated case kept after its band was measured
    In the CI run on 58a0f40 the highest bandwidth at ff, 13.46 MHz, came from N = 7, band 5, 30 °C, at vctrl 0.472 V, 0.5 mV under the window's top edge, and stayed interpolated after both confirming passes spent their 16 points. On its measured points band 5 runs slower there and does not reach 2.8 GHz inside the window at 30 °C, so the measured lock gave nothing and the case kept its interpolated lock, although that band does not lock at that ratio and temperature. A case whose band is measured on both sides of its interpolated lock and does not reach the target inside the window is now left out. At ff the highest bandwidth is then 13.08 MHz on a measured case (N = 6, band 0, 20 °C), with every worst case measured (model bench sim on 1bfe91b).
 
 Confirming pass chasing a row
-   With a budget for three cases in each of two passes, the model bench at ss ended with the lowest bandwidth and the phase margin on band 21 at 100 °C, which no pass had measured (interpolated_cases 2, model bench sim on a62aab9). Its pair at 85 °C had shown the lock outside the window and dropped that case, and the row passed to a neighbour. With four passes that each measured only the worst case, the same row went on to 90 °C, because each measured case came out about half a per cent above its estimate and handed the row to a neighbour estimated as close, and at ff the highest bandwidth went from band 5 (dropped) to bands 1, 20 and 0 and then to band 1 at −35 °C, still interpolated (model bench sims beside this work). A row whose case is not measured now has its near cases measured together: those within 1 % of its bandwidth or 0.25° of its margin, at most four, the worst first. A band's grid points span its case's lock by 10 mV on each side, so that they also hold its neighbours in temperature, and the pass may run six passes, 252 oscillator points and 72 charge runs. Every row then stood on a measured case: at ss after three passes, 7.19 MHz and 54.30° on band 21 at 105 °C and 11.39 MHz on band 16 at −40 °C, with 32 points and 17 charge runs (25.4 CPU-minutes of the pass, before the 10 mV span); at ff after five passes, 8.57 MHz and 57.72° on band 11 at 105 °C and 12.67 MHz on band 19 at −40 °C, with 42 points and 9 charge runs (18.1 CPU-minutes); at tt after two, 8.55 MHz and 57.65° on band 2 at 105 °C and 11.62 MHz on band 1 at 10 °C (7.7 CPU-minutes). The model bench took 33 to 47 CPU-minutes and 11 to 14 minutes of wall time a corner, two corners at a time beside ``make loop_full`` (model bench sims before the commit that holds this note).
+   With a budget for three cases in each of two passes, the model bench at ss ended with the lowest bandwidth and the phase margin on band 21 at 100 °C, which no pass had measured (interpolated_cases 2, model bench sim on a62aab9). Its pair at 85 °C had shown the lock outside the window and dropped that case, and the row passed to a neighbour. With four passes that each measured only the worst case, the same row went on to 90 °C, because each measured case came out about half a per cent above its estimate and handed the row to a neighbour estimated as close, and at ff the highest bandwidth went from band 5 (dropped) to bands 1, 20 and 0 and then to band 1 at −35 °C, still interpolated (model bench sims beside this work). A row whose case is not measured now has its near cases measured together: those within 1 % of its bandwidth or 0.25° of its margin, at most four, the worst first. A band's grid points span its case's lock by 10 mV on each side, so that they also hold its neighbours in temperature, and the pass may run six passes, 252 oscillator points and 72 charge runs. Every row then stood on a measured case: at ss after three passes, 7.19 MHz and 54.30° on band 21 at 105 °C and 11.39 MHz on band 16 at −40 °C, with 34 points and 17 charge runs; at ff after five passes, 8.57 MHz and 57.72° on band 11 at 105 °C and 12.67 MHz on band 19 at −40 °C, with 42 points and 9 charge runs; at tt after two, 8.55 MHz and 57.65° on band 2 at 105 °C and 11.62 MHz on band 1 at 10 °C, with 22 points and 4 charge runs (clean-clone CI run on a55b7b8; model bench sims of the same code before its commit gave the same rows). The confirming pass took 11 to 34 CPU-minutes and the model bench 40 to 58 a corner in that CI run, against 19 to 24 before, and the bench ran 75 minutes there, the spec stage's tail. Each pass waits for the one before it, so all the runs of a pass now start at once.
 
 Model bench cost
    The model bench ran every band at mid-window at both temperature ends, 64 oscillator points, and its block runs one after another. It now runs bands 0, 6, 12, 18, 24 and 31 and takes the others from a cubic in log frequency against the log of the reference fins that feed the ring at each band. Against the ring bench's every band at the CI run's six corner and temperature runs, that fit misses the bands that it does not use by 0.08 % at most, and in the model bench it misses bands 8 and 16 by 0.06 % at most. The bench runs its block runs and oscillator points four at a time. At tt it took 21.7 CPU-minutes against 38.7 before and gave 8.41 to 12.50 MHz and 52.6° against 8.39 to 12.59 MHz and 52.6° (signoff sim on cd001d0). Each band's own shape, the measured down hop and the cooling ramp then brought it back to 32 to 40 CPU-minutes on a loaded machine.

@@ -282,12 +282,12 @@ The landings that put the loop-gain rows on measured bands, the preset on the co
    * - P1
      - The confirming pass stops when its next pass needs more than its 16 points, and a row then stands on a case that is still interpolated, as bw_max at ff did (13.46 MHz). The measured gain is a chord over grid points 46 to 49 mV apart, which misreads the local slope by up to about 2.5 % against bw_min's 2.7 % margin.
      - medium
-     - The budget is sized from need: three rows in each of six passes, each with one band's grid points (six) and the pairs about up to four near cases, give 252 oscillator points and 72 charge runs. A row whose case is not measured has its near cases measured together (within 1 % of its bandwidth or 0.25° of its margin), because measuring the worst case alone chased the row along the temperatures of band 21 at ss and across four bands at ff, where a pair showed its case's lock outside the window and each measured case came out above its estimate (design notes). Each case's Kvco and lock come from a pair of held 10 ns runs 5 mV either side of its lock at its own temperature, in place of the chord between grid points, and a pair holds a lock up to 10 mV from its centre. Project row loop_gain_cases_measured holds the count of row cases still interpolated to 0. @P1_FIGURES@
+     - The budget is sized from need: three rows in each of six passes, each with one band's grid points (six) and the pairs about up to four near cases, give 252 oscillator points and 72 charge runs. A row whose case is not measured has its near cases measured together (within 1 % of its bandwidth or 0.25° of its margin), because measuring the worst case alone chased the row along the temperatures of band 21 at ss and across four bands at ff, where a pair showed its case's lock outside the window and each measured case came out above its estimate (design notes). Each case's Kvco and lock come from a pair of held 10 ns runs 5 mV either side of its lock at its own temperature, in place of the chord between grid points, and a pair holds a lock up to 10 mV from its centre. Project row loop_gain_cases_measured holds the count of row cases still interpolated to 0. The count reads 0 at tt, ss and ff, on cases measured in 2, 3 and 5 passes with 22, 34 and 42 oscillator points, and the rows read 7.19 MHz (ss), 12.67 MHz (ff) and 54.3° (ss) (clean-clone CI run on a55b7b8).
      - Project row loop_gain_cases_measured at every corner. Tests test_a_budget_short_of_the_worst_case_leaves_a_row_interpolated, test_the_budget_is_sized_from_the_rows_passes_and_points_of_a_case, test_cases_dropped_by_their_pairs_hand_the_row_on_and_later_passes_measure_it, test_near_cases_take_the_rows_unmeasured_cases_within_reach_worst_first, test_a_pair_gives_the_slope_at_its_centre_where_a_grid_chord_gives_another and test_the_confirmed_rows_take_the_slope_about_their_own_lock. The model bench's loop-gain rows at every corner.
    * - P2
      - The pump's charge into the loop filter per unit of its DC current is measured once a corner (band 16, mid-window) and applied to every case, while bw_min at ss is set near VL at 85 °C with C ×1.2, where it was never measured.
      - medium
-     - Each case that sets a row gets its own charge run, in its band, at its lock vctrl, R, C and temperature, with four offsets; its gain is the mean of the up and down slopes over the DC current, and that row uses it. The other cases take the gain interpolated in temperature between the charge runs at the same R and C. The bench prints bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain, pump_gain_min, pump_gain_max and the corner's pump_gain_corner. At tt the rows' gains read 0.935 to 0.955 against 0.956 at the corner's point (model bench sim at tt on 281d3f1, replayed with 0f97406). The model bench costs about 9.4 CPU-minutes more a corner.
+     - Each case that sets a row gets its own charge run, in its band, at its lock vctrl, R, C and temperature, with four offsets; its gain is the mean of the up and down slopes over the DC current, and that row uses it. The other cases take the gain interpolated in temperature between the charge runs at the same R and C. The bench prints bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain, pump_gain_min, pump_gain_max and the corner's pump_gain_corner. The rows' gains read 0.935 to 0.955 at tt against 0.956 at the corner's point, 0.931 to 0.956 at ss against 0.936, and 0.946 to 0.969 at ff against 1.004, where the corner's single figure had overstated the loop gain by 3 to 6 % (clean-clone CI run on a55b7b8). The confirming pass costs 11 to 34 CPU-minutes a corner, with 4 to 17 charge runs.
      - Tests test_each_row_takes_the_pump_gain_of_its_own_charge_run, test_cases_without_a_charge_run_take_the_gain_of_the_runs_nearest_in_temperature, test_charge_slopes_of_a_known_pump and test_case_charge_runs_the_slope_offsets_in_the_case_band_and_vctrl. The model bench's log and rows at every corner.
    * - P3
      - The StrongARM carries a 5 fF capacitor across its latch nodes only so that the settling run's 10 ps steps converge, and every chip would pay the slower regeneration (134 to 362 ps at 0 mV of overdrive).
@@ -322,5 +322,5 @@ The landings that put the loop-gain rows on measured bands, the preset on the co
    * - P9
      - ``make loop_full`` stops within seconds, because its bench calls the loop bench's preset with the wrong arguments, and make reports success because the bench is piped through ``tee``.
      - high
-     - One preset function, trip points included, serves the loop bench and ``make loop_full``, and the target keeps the bench's exit status. @P9_RUN@
+     - One preset function, trip points included, serves the loop bench and ``make loop_full``, and the target keeps the bench's exit status. ``make loop_full`` on a62aab9, one core beside other runs, locked at 1.124 µs after one hop (preset band 15 to 16), held 102 ns with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.47 ps, in 158.9 CPU-minutes, and make exited 0 (README).
      - Tests test_loop_full_setup_runs_through_the_shared_preset and test_loop_full_target_keeps_the_bench_status, and ``make loop_full`` recorded in the README.

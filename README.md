@@ -43,22 +43,22 @@ All figures are schematic runs with the kit's BSIM-CMG models, every net loaded 
 | Hop ramp up: 10–90 % time, peak slope against a linear 4 µs ramp, delay (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | 10–90 % time 6.07 µs at tt, 9.58 µs at ss, 3.58 µs at ff, against the specification's "about 4 µs" (below the table); slope worst 1.20 (ff); delay worst 0.043 µs (ss), 0.30 µs at ss, −40 °C | band_hop bench, CI run; the 10–90 % times from the CI run on 7bec74e; the ss −40 °C figure from a sim on 8159e54 |
 | Hop ramp down, same measures (project rows) | ≥ 3 µs, ≤ 1.3, ≤ 0.5 µs | 10–90 % time 6.55 µs at tt, 9.24 µs at ss, 4.17 µs at ff, against "about 4 µs"; slope and delay worst 0.95 and 0.32 µs (ff); 3.77 µs and 1.04 at ff, 105 °C, 0.40 µs at tt, −40 °C | band_hop bench, CI run; the 10–90 % times from the CI run on 7bec74e; the 105 °C and −40 °C figures from sims on 3bb6197 |
 | Lock at tt, two-run form | locked | locked: the settling run steps once from the preset band 15 to 16, locks at 1.124 µs, three lock-detector windows inside its 1.604 µs cut-off, and holds three windows with count errors of 0, and the transistor run from the bench's lock state (band 16, 0.0008 % from 3.2 GHz) counts 8 ring cycles in each of its 9 feedback periods and corrects the offset both ways | loop bench, CI run |
-| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23 in one step) and ff (band 9 to 10), both at 1.124 µs with three windows to spare, and held three windows | loop bench, CI run |
+| Lock at ss and ff, two-run form | locked | locked at ss (band 22 to 23 in one step, preset margins 27.2 and 91.8 mV) and ff (band 9 to 10, 102.3 and 32.4 mV), both at 1.124 µs with three windows to spare, and held three windows | loop bench, CI run |
 | One closing step, and room before the settling run's cut-off (project rows) | 1 step, ≥ 2 lock windows | 1 step and 3.00 windows at every corner | loop bench, CI run |
 | Static phase error, transistor run | ≤ 15 ps | 0.36 ps at tt, 0.48 ps at ss, 0.06 ps at ff | loop bench, transistor run, CI run |
 | Supply power at tt, 3.2 GHz, eight 10 fF loads | ≤ 20 mW | 2.04 mW (1.86 at ss, 2.32 at ff) | loop bench, transistor run, CI run |
 | Reference spur (stretch) | ≤ −35 dBc | −49.2 dBc at tt, −53.5 at ss, −45.1 at ff | loop bench, transistor run, CI run |
-| Agreement with the model on a reference phase step | ≤ 20 % | 3.5 % at tt, 4.6 % at ss, 4.5 % at ff (overshoot 8.49 ps on transistors against 8.34 ps in the model at tt, settling 138.1 against 133.3 ns) | loop bench, step runs from the bench's lock state against the model started with the transistors' drift, CI run |
-| Agreement with the model on a reference frequency step | ≤ 20 % | 1.2 % at tt, 2.2 % at ss, 0.3 % at ff (peak 40.8 ps on transistors against 40.9 ps in the model at tt, settling over four fb periods 129.3 against 130.8 ns) | loop bench, CI run |
-| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (band 15 to 16) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.49 ps over the hold (fb late), 136.7 CPU-minutes for 1.226 µs (6.7 CPU-seconds a simulated ns) | `make loop_full` with the circuits of 998fada (C1 10.8 pF), one core, with 2 fF on every node, beside the CI runs; not rerun since the pump and comparator changes that followed 998fada |
-| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.72 MHz at tt, 7.19 MHz at ss (N = 9, band 21, R ×0.8, C ×1.2), 9.11 MHz at ff | model bench, the band of each row's case measured at its resistor extreme and both temperature ends, CI run |
-| Closed-loop bandwidth, highest | ≤ 14 MHz | 12.05 MHz at tt, 11.77 at ss, 13.08 at ff (N = 6, band 0, 20 °C, R and C ×0.8, a measured band; the run on 58a0f40 read 13.46 MHz on an interpolated case, Loop-gain rows below) | model bench, CI run |
-| Phase margin | ≥ 50° | 57.9° at tt, 54.3° at ss (N = 9, band 21, R and C ×0.8), 58.6° at ff | model bench, CI run |
+| Agreement with the model on a reference phase step | ≤ 20 % | 2.97 % at tt, 4.71 % at ss, 3.88 % at ff (overshoot 8.49 ps on transistors against 8.34 ps in the model at tt, settling 138.1 against 134.0 ns; 3.46, 4.56 and 4.54 % against the model started with the transistors' drift) | loop bench, step runs from the bench's lock state against the model started from the same lock state, CI run |
+| Agreement with the model on a reference frequency step | ≤ 20 % | 1.32 % at tt, 1.78 % at ss, 0.45 % at ff (peak 40.8 ps on transistors against 41.0 ps in the model at tt, settling over four fb periods 129.3 against 131.0 ns; 1.20, 2.15 and 0.32 % against the model with the transistors' drift) | loop bench, CI run |
+| Whole loop on transistors to lock at tt (outside CI) | — | locked at 1.124 µs after one hop (preset band 15 to 16, margins 62.8 and 64.5 mV) and held 102 ns, with vctrl at 0.3834 V, vint at 0.3833 V and a mean offset of +0.47 ps over the hold (fb late), 158.9 CPU-minutes for 1.226 µs (7.8 CPU-seconds a simulated ns), 179 minutes of wall time | `make loop_full` on a62aab9, whose circuits are those of the CI run, one core, with the transistor run's options (2 ps step limit, KLU, no shunt capacitance), beside model bench sims and the CI runs; make exited 0 |
+| Closed-loop bandwidth, lowest | ≥ 7 MHz | 8.55 MHz at tt, 7.19 MHz at ss (N = 9, band 21, 105 °C, R ×0.8, C ×1.2), 8.57 MHz at ff | model bench, each row's case measured at its own lock and with its own charge run (Loop-gain rows, below), CI run |
+| Closed-loop bandwidth, highest | ≤ 14 MHz | 11.62 MHz at tt, 11.39 at ss, 12.67 at ff (N = 8, band 19, −40 °C, R ×1.2, C ×0.8) | model bench, CI run |
+| Phase margin | ≥ 50° | 57.6° at tt, 54.3° at ss (N = 9, band 21, 105 °C, R and C ×0.8), 57.7° at ff | model bench, CI run |
 | Temperature ramp −40 to 105 °C in 200 µs, peak phase error | ≤ 50 ps | 10.2 ps at tt, 9.7 ps at ss, 8.7 ps at ff | model bench, CI run |
-| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.5 ps at tt, 15.6 ps at ss, 10.4 ps at ff | model bench, CI run |
+| Cooling ramp 105 to −40 °C in 200 µs, peak phase error (project row) | ≤ 50 ps | 9.5 ps at tt, 15.7 ps at ss, 10.4 ps at ff | model bench, CI run |
 | Loss-of-lock events in either ramp | 0 | 0 at every corner | model bench, CI run |
 | Lock time from reset release at ss, search included, slowest over every ratio and both temperature ends | ≤ 3 µs | 2.24 µs (2.24 µs at tt and ff) | model bench, CI run |
-| Comparator kickback on its window edge, 0 to 1 mV past the trip point (project row) | ≤ 0.5 mV | 0.385 mV worst (ff, 105 °C), 0.154 mV at ss −40 °C | comparator bench, CI run, every corner at −40 and 105 °C |
+| Comparator kickback on its window edge, 0 to 1 mV past the trip point (project row) | ≤ 0.5 mV | 0.391 mV worst (ff, 105 °C), 0.157 mV at ss −40 °C; decision at 0 mV of overdrive 49 to 89 ps on the transistor runs' settings | comparator bench, CI run, every corner at −40 and 105 °C |
 | Logic bench failures, unreachable targets flagged, unknown outputs after reset | 0, flagged, 0 | 0 of 771 cases, flagged, 0 | logic bench, CI run |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -69,7 +69,7 @@ The specification has each tracking hop slew its unit current over about 4 µs. 
 
 The tracker holds off its next hop for 5400 reference cycles, 13.5 µs at 400 MHz (`HOLDOFF_CYCLES` in `rtl/kimsett_ctrl.sv`), 1.41 times the slowest 10–90 % time of that run (ss, up). The count was set at 1.25 times the slowest hop then measured, down at ss −40 °C, as its 0.05 µs delay, its 10.35 µs from 10 to 90 % and four time constants of R and C1 (0.36 µs with C1 at 9 pF). Those hop figures predate the unit's present turn-off path, and the cold hop has not been run again on the current unit. With C1 at 10.8 pF the four time constants at ss take 0.44 µs, and the same sum with the same 25 % margin comes to 13.54 µs, 18 cycles over the count. The hold-off and the hop's spread stand on the pending list.
 
-The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU with the 12-device units, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours. The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts. With C1 at 10.8 pF it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before several circuit changes, had settled with vint at 0.44 V (design notes).
+The whole loop on transistors costs 7.8 CPU-seconds a simulated ns at tt with a 2 ps step limit and KLU, and declared lock needs about 1.12 µs, so `make loop_full` takes about two and a half CPU-hours (158.9 CPU-minutes on a62aab9). The loop bench therefore uses the specification's two-run form at every corner, tt included, in two chains. The settling run keeps every block as transistors except the ring, its output buffers and the divider, which are replaced by a model fitted to the bench's own oscillator and divider runs at that corner. The logic acts in it through d_cosim, makes the closing stage's unslewed hop, declares lock and must then hold it for three lock-detector windows, with no band change and the feedback offset's spread over the last window at most 2 ps. Beside it, the bench finds a lock state of its own: the band and vctrl at which the ring on transistors runs within 0.01 % of 3.2 GHz with slew_bypass low, the band bias and the charge pump at their operating points, and vint equal to vctrl. The ring, divider and phase detector come from a start run, taken before the first fb edge after the ring has settled, with one reference pulse to clear the phase detector when the divider's start state gives an earlier edge. From that state the transistor run runs ten reference cycles on the whole transistor deck, with refclk 30 ps early for the first half and 30 ps late for the second, placed by the reference buffer's delay that a probe run measures. It must show eight ring cycles in every feedback period and a charge into the loop filter of the sign that reduces the offset, and the offset at which that charge crosses zero is the static phase error. `locked` is 1 only when both runs show their part. The two step runs start from the same state at the pump's own zero-charge offset, run eight cycles before the step and fail the bench if the offset drifts by more than 0.5 ps a cycle there. `make loop_full` runs the same start without the fitted parts, from the same preset function. On a62aab9, with the StrongARM cell free of its former latch capacitor and the current pump, it reached lock at 1.124 µs after the same hop as the settling run (1.1235 µs at tt), and settled at a vctrl of 0.3834 V, 2.5 mV under the lock state's 0.3859 V. The run on 9568a84, before several circuit changes, had settled with vint at 0.44 V (design notes).
 
 ![Whole loop on transistors at tt](doc/plots/loop_full_tt.png)
 
@@ -143,15 +143,15 @@ The model's figures are those of the model run started with the transistors' dri
 
 ### Loop-gain rows
 
-The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape. It then runs the band of each such case at that case's resistor extreme and at both temperature ends, on the points of the shape grid around its lock vctrl, and takes the case's Kvco and lock point from those runs. Where the worst case then moves to a band or segment that was not run, a second pass runs that one. The pass adds at most 16 oscillator points a corner in at most two passes, and says so when it stops short. The budget was 12 until the ff run on 76df0a8 spent it on its first pass and left the highest bandwidth on an interpolated band. The rows take the figures from the measured bands.
+The model bench first finds the cases that set the lowest and highest bandwidth and the lowest phase margin with each band's interpolated shape and the corner's pump gain. A confirming pass then measures them. Each case's band is run at its resistor extreme and at both temperature ends on the points of the shape grid within 10 mV of its lock vctrl. The case is then run at its own temperature 5 mV either side of its lock, in held runs of 10 ns, and the line through that pair gives its Kvco and lock in place of a chord between grid points 46 to 49 mV apart. The pump's charge into the loop filter is run at the same case (its band, lock vctrl, R, C and temperature), and its slope over the pump's DC current there is that case's pump gain. A row whose case is not measured has its near cases measured with it, up to four within 1 % of its bandwidth or 0.25° of its margin, because measuring the worst case alone chased the row from one neighbour to the next (design notes). The pass may run six passes, 252 oscillator points and 72 charge runs, and interpolated_cases, a project row held to 0, counts the row cases still not measured when it ends. The other cases take the Kvco correction of their band's nearest measured case and the pump gain interpolated in temperature between the charge runs at the same R and C, which only ranks them.
 
-| Row | Limit | Interpolated | Measured, worst corner | Margin |
-|---|---|---|---|---|
-| bandwidth_low | ≥ 7 MHz | 7.20 MHz (ss) | 7.19 MHz (ss) | 2.7 % |
-| bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 13.08 MHz (ff) | 6.6 % |
-| phase_margin | ≥ 50° | 54.35° (ss) | 54.32° (ss) | 8.6 % |
+| Row | Limit | Interpolated, worst corner | Measured, worst corner | Margin | Case |
+|---|---|---|---|---|---|
+| bandwidth_low | ≥ 7 MHz | 7.15 MHz (ss) | 7.19 MHz (ss) | 2.7 % | N = 9, band 21, 105 °C, R ×0.8, C ×1.2, pump gain 0.932 |
+| bandwidth_high | ≤ 14 MHz | 13.46 MHz (ff) | 12.67 MHz (ff) | 9.5 % | N = 8, band 19, −40 °C, R ×1.2, C ×0.8, pump gain 0.969 |
+| phase_margin | ≥ 50° | 54.21° (ss) | 54.30° (ss) | 8.6 % | N = 9, band 21, 105 °C, R and C ×0.8, pump gain 0.931 |
 
-The figures are from the CI run on 8fa28f5; the run on 58a0f40 gave the same at tt and ss, and the model bench sim on 1bfe91b the same at ff. The model's pump currents now carry the pump's gain into the loop filter, which took about 6 % off the loop gain at ss and none at ff, so the pump was made 2.6 % stronger to share the room between the two bandwidth rows (design notes). With the stronger pump that gain is 0.9440 at ss, 0.9595 at tt and 1.0038 at ff, as the title lines of the model bench's parameter files in `model/params/` give it (model bench sims on 76df0a8). The trip points are now read on 1 mV steps, and at ff the window's top edge moved up by about 2.5 mV against the reading on 4 mV steps. In the CI run on 58a0f40 the case that set the highest bandwidth at ff (N = 7, band 5, 30 °C, vctrl 0.472 V, R and C ×0.8, 13.46 MHz) stayed interpolated after both passes, because on its measured points band 5 does not reach 2.8 GHz inside the window at 30 °C. A case whose band is measured on both sides of its lock but does not reach the target inside the window is now left out, and the highest bandwidth at ff is 13.08 MHz on a measured case (N = 6, band 0, 20 °C). Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits.
+The figures are from the CI run; the same run read 8.55 to 11.62 MHz and 57.6° at tt (pump gains 0.935 to 0.955 at the rows' cases against 0.956 at the corner's own point, band 16 at mid-window), and 8.57 to 12.67 MHz and 57.7° at ff (0.946 to 0.969 against 1.004). The rows' cases took 2 confirming passes at tt, 3 at ss and 5 at ff, with 22, 34 and 42 oscillator points and 4, 17 and 9 charge runs, and left no row case interpolated. The corner's single pump gain, applied to every case before, overstated the loop gain at ff by 3 to 6 %: the interpolated highest bandwidth there, 13.46 MHz on band 5 at 30 °C, is a case that band 5 does not lock inside the window, and the lowest bandwidth fell from 9.06 to 8.57 MHz once band 11 at 105 °C had its own charge run (0.946). The measured pairs moved the ss rows by under 0.1 MHz and 0.1°. The trip points are read on 1 mV steps. Both bandwidth rows stay short of a 10 % margin, because the loop gain spreads about 1.9× against the 1.64× that 7.7 to 12.6 MHz admits. The confirming pass now costs 11 to 34 CPU-minutes a corner, and the model bench 40 to 58 (CI run).
 
 ## Getting started
 
@@ -189,7 +189,7 @@ Both first run `.ci/deps` (again only when it changes), which installs the Pytho
 | band_hop | `make band_hop` | hop_rise_us, hop_slope_ratio and hop_delay_us of one slewed hop up, and hop_fall_us, hop_fall_slope_ratio and hop_fall_delay_us of one down, on the ring's measured load |
 | loop | `make loop` | preset_band, preset_step, preset_beyond_mv, preset_inside_mv, settling_locked, lock_time_ns, lock_spare_windows, band_hops, final_band, transistor_counts_ok, transistor_corrects, locked, static_phase_error_ps, power_mw, ref_spur_dbc, the peaks and settling times of both steps in the model and on transistors, phase_step_error_pct and freq_step_error_pct, the same with the model started with the transistors' drift as a diagnostic (_matched), and the CPU minutes of each run |
 | comparator | `make comparator` | comparator_kickback_mv, comparator_tap_offset_mv, comparator_decision_ps and comparator_window_settle_ns of both window comparators at −40 and 105 °C |
-| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz and pm_min_deg from the measured bands beside bw_min_interpolated_mhz, bw_max_interpolated_mhz and pm_min_interpolated_deg, confirm_points, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
+| model | `make model_params` (every corner) | bw_min_mhz, bw_max_mhz and pm_min_deg on the rows' measured cases beside bw_min_interpolated_mhz, bw_max_interpolated_mhz and pm_min_interpolated_deg, interpolated_cases, the rows' pump gains into the filter (bw_min_pump_gain, bw_max_pump_gain, pm_min_pump_gain, pump_gain_min, pump_gain_max) and the corner's (pump_gain_corner), confirm_points, confirm_charge_runs, confirm_cpu_minutes, ramp_peak_error_ps, ramp_lol_count, cooling_peak_error_ps, cooling_lol_count and lock_time_us from the model fitted to the bench's own block runs, with shape_error_pct and shape_tuning_error_pct of its band interpolation |
 | pump_mismatch | `make pump_mismatch` | pump_offset_3sigma_ps, pump_offset_worst_ps and pump_offset_systematic_ps, each also at VL, mid-window and VH, from the phase detector, pump and loop filter over 20 fixed mismatch seeds |
 | ring_mismatch | `make ring_mismatch` | spacing_error_ps, spacing45_error_ps, spacing_systematic_ps, worst_seed, band, vctrl_v, frequency_ghz and cpu_minutes, from the eight buffered phases at 3.2 GHz over 20 fixed mismatch seeds |
 | noise | `make noise` | jitter_rms_ps, jitter_simulated_ps, noise_share_*_pct of the ring, J_ref path, fine path, pump, filter and allowance, supply_jitter_ps, the ring's phase noise at 1 MHz, isf_gamma_rms, isf_symmetry_error_pct and cpu_minutes |
