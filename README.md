@@ -23,7 +23,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's transistors, 
 
 ## Results
 
-All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 8fa28f5 (CI time, below), whose circuits are those of the run on 58a0f40 and which gave the same figures for every row. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
+All figures are schematic runs with the kit's BSIM-CMG models, every net loaded with 0.15 fF of wire, except where the run is named as the model. Each row names its run. "CI run" is the clean-clone `.ci/run` on commit 82427db (CI time, below); the run on a55b7b8, with the same circuits and benches, gave the same figures for every row. "sim" names a `signoff sim` run of one bench on the commit given. Rows not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
@@ -79,22 +79,22 @@ The settling run at tt starts in band 15 with vctrl at mid-window. vint climbs a
 
 ### CI time
 
-The last clean-clone `.ci/run`, on 8fa28f5, took 69 minutes (18:33:15 to 19:42:38, 4163 s) on an otherwise idle machine and passed with verdict SIGNOFF OPEN. The spec stage took 58 minutes (3460 s) and the fault stage 12 (694 s), and the tests ran beside the sign-off (pytest 95 s). The spec stage's benches took about 445 CPU-minutes (band_hop prints none), against 575 in the run on 58a0f40 (93 minutes), which shared the machine with a model bench sim and two loop benches. The loop bench took 73 to 78 CPU-minutes a corner against 93 to 110, because the step runs are now sized at 1.1 times the model's settling in place of 1.2 and no step run had to be extended. The CI run of the previous stop, on 31f9592 with the same circuits and benches, took 81 minutes (4886 s) on its own machine, past the 75-minute aim, so ci_time stays on the pending list.
+The last clean-clone `.ci/run`, on 82427db, took 111 minutes (6633 s, 07:31 to 09:21) and passed with verdict SIGNOFF OPEN (42 of 45 spec items, the three flow rows not built). The spec stage took 86 minutes (5132 s) and the fault stage 25 minutes (1488 s), and the tests ran beside the sign-off (481 passed). That is over the 100 minutes within which a change here closes, and ci_time stays on the pending list. The spec stage's benches took about 640 CPU-minutes against about 445 in the idle run on 8fa28f5 (69 minutes): the model bench's confirming pass now takes 9 to 29 CPU-minutes a corner against about 1 before, because each row's case and its near cases now have their own pair and charge run (Loop-gain rows, below), and the same decks cost 15 to 30 % more CPU than in that run (ring runs 11.1 to 13.0 against 8.3 to 9.8 CPU-minutes, loop 94 to 102 against 73 to 78). The fault stage reruns the model bench at every corner for the pump_half_source fault, and there the confirming pass took 9 to 33 CPU-minutes a corner again. The run before it, on a55b7b8 with the same benches and figures, shared the machine with `make loop_full`: its spec stage took 91 minutes (5450 s), and it was stopped in its fault stage.
 
 | Bench | Runs | CPU-minutes a run | Wall time a run, minutes |
 |---|---|---|---|
-| ring | 6 | 8.3 to 9.8 | 8 to 13 |
-| ring_mismatch | 3 | 1.7 to 1.9 | 2 to 3 |
-| ring_startup | 6 | 0.1 to 0.2 | 0 to 6 |
-| ring_enable | 6 | 4.0 to 6.2 | 4 to 6 |
-| band_hop | 3 | not printed | 1 to 6 |
-| divider | 3 | 2.6 to 3.0 | 2 to 3 |
-| loop | 3 | 73.5 to 78.4 | 32 to 44 |
-| model | 3 | 18.7 to 23.5 | 42 to 47 |
-| noise | 3 | 3.1 to 3.4 | 2 to 8 |
-| pump_mismatch | 3 | 8.0 to 8.7 | 7 |
-| comparator | 6 | 2.8 to 3.0 | 2 to 3 |
-| logic | 1 | 4.9 | 17 |
+| ring | 6 | 11.1 to 13.0 | 13 to 25 |
+| ring_mismatch | 3 | 2.0 to 2.9 | 3 to 4 |
+| ring_startup | 6 | 0.2 | 0 to 6 |
+| ring_enable | 6 | 5.2 to 8.2 | 6 to 12 |
+| band_hop | 3 | not printed | 1 to 7 |
+| divider | 3 | 3.8 to 4.5 | 4 to 6 |
+| loop | 3 | 94.2 to 101.6 | 48 to 62 |
+| model | 3 | 39.7 to 51.9 | 64 to 70 |
+| noise | 3 | 3.7 to 3.9 | 5 to 8 |
+| pump_mismatch | 3 | 9.7 to 10.4 | 11 to 12 |
+| comparator | 6 | 3.0 to 4.1 | 4 to 6 |
+| logic | 1 | 5.4 | 6 |
 
 The wall times run from the start of each bench's command log to its last line, so they include waits for ngspice slots.
 
@@ -162,7 +162,7 @@ make loop     # the main job: the loop bench at tt
 make check    # what CI runs: the tests beside a whole sign-off
 ```
 
-Both first run `.ci/deps` (again only when it changes), which installs the Python packages and stops if a tool or the kit's models are missing, and build the logic for d_cosim with Icarus. `make loop` then runs the loop bench through `signoff sim` at tt (`CORNER=ss` or `CORNER=ff` for another corner), which gives the settling run to lock, the transistor run from the lock state and the two step runs against the model, and writes them under `build/signoff/kimsett.sim.loop/`. It took 73 to 78 CPU-minutes a corner in the CI run on 8fa28f5 (CI time, above).
+Both first run `.ci/deps` (again only when it changes), which installs the Python packages and stops if a tool or the kit's models are missing, and build the logic for d_cosim with Icarus. `make loop` then runs the loop bench through `signoff sim` at tt (`CORNER=ss` or `CORNER=ff` for another corner), which gives the settling run to lock, the transistor run from the lock state and the two step runs against the model, and writes them under `build/signoff/kimsett.sim.loop/`. It took 92 to 101 CPU-minutes a corner in the clean-clone CI run on a55b7b8, which shared the machine with `make loop_full`, against 73 to 78 on an idle machine in the run on 8fa28f5 (CI time, above).
 
 `make check` runs the tests (pytest on `tests/`, the RTL testbenches and reset test, and the model's tests) beside `signoff run` on each configuration at the top of `signoff/`, which is `signoff/kimsett.toml` alone, and then prints the pending list and the tests' log. It fails when a test fails or when a verdict is anything but SIGNOFF PASS or SIGNOFF OPEN. `.ci/run` removes `build/`, runs `.ci/deps` and then `make check`. The other make targets run outside CI. The bench table below gives the target of each bench, and the sections on wire loads and crossings and on the loop bench at the crossings (above) give `make wire_loads`, `make crossings`, `make margins` and `make loop_crossings`.
 
