@@ -80,11 +80,11 @@ NEAR_CASES = 4
 CONFIRM_ROWS = 3
 CONFIRM_PASSES = 6
 CASE_GRID_POINTS = 6
-CONFIRM_POINTS = CONFIRM_ROWS * CONFIRM_PASSES * (CASE_GRID_POINTS + 2 * NEAR_CASES)
-CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES * NEAR_CASES
 # The confirming pass's runs are the bench's tail, because each pass waits for the one before
 # it, so all the runs of a pass start at once and take what the machine's slots give them.
 CONFIRM_PARALLEL = CONFIRM_ROWS * (CASE_GRID_POINTS + 2 * NEAR_CASES)
+CONFIRM_POINTS = CONFIRM_PASSES * CONFIRM_PARALLEL
+CONFIRM_CHARGES = CONFIRM_ROWS * CONFIRM_PASSES * NEAR_CASES
 R_NOMINAL, C1_NOMINAL, C2_NOMINAL = 7e3, 10.8e-12, 0.23e-12
 
 ROOT = decks.ROOT
@@ -841,16 +841,15 @@ def near_cases(cases, near_bandwidth=NEAR_BANDWIDTH, near_margin=NEAR_MARGIN, mo
     """For each row whose case is not measured, the cases not measured within near_bandwidth (a
     share) of its bandwidth or near_margin (deg) of its margin, at most most of them, the worst
     first, each once."""
-    rows = {"bw_min": (lambda f: f["bandwidth"], 1), "bw_max": (lambda f: f["bandwidth"], -1),
-            "pm_min": (lambda f: f["margin"], 1)}
+    rows = {"bw_min": ("bandwidth", 1), "bw_max": ("bandwidth", -1), "pm_min": ("margin", 1)}
     found = {}
     for name, (label, worst) in loop_response.worst(cases).items():
         if worst["measured"]:
             continue
         figure, sign = rows[name]
-        reach = near_margin if name == "pm_min" else near_bandwidth * worst["bandwidth"]
-        near = sorted(((sign * figure(figures), label, figures) for label, figures in cases
-                       if not figures["measured"] and sign * (figure(figures) - figure(worst)) <= reach),
+        reach = near_margin if figure == "margin" else near_bandwidth * worst[figure]
+        near = sorted(((sign * figures[figure], label, figures) for label, figures in cases
+                       if not figures["measured"] and sign * (figures[figure] - worst[figure]) <= reach),
                       key=lambda item: item[0])
         for _, label, figures in near[:most]:
             found[label] = figures
@@ -876,8 +875,8 @@ def confirmed_cases(tables, window, grid, known, run_points, run_locks, corner=N
     no run). It then runs each such row's near cases (near_cases) that the bands' points hold:
     the band at the case's own temperature SLOPE_STEP either side of its lock ((r_scale,
     temperature, band, vctrl)), and the pump's charge into the filter there at the case's C
-    ((r_scale, c_scale, temperature, band, vctrl)). run_points takes a list of grid keys and gives {key: hz}, and run_locks takes
-    the lists of pair and charge keys and gives ({key: hz}, {key: A}). The pass stops after
+    ((r_scale, c_scale, temperature, band, vctrl)). run_points takes a list of grid keys and gives
+    {key: hz}, and run_locks takes the lists of pair and charge keys and gives ({key: hz}, {key: A}). The pass stops after
     passes, or where its next step would run more than budget oscillator points or charge_budget
     charge runs in all.
 
